@@ -1,0 +1,59 @@
+# ============================================================================
+# Makefile  Stelpa build, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/stelpa.toml
+CORNER  ?= tt
+BENCH   ?= lane
+
+.PHONY: all check tools tables rtl test signoff sim plots pending clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+tools:
+	@for tool in ngspice iverilog signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+
+tables: tools
+	$(PYTHON) kit/sweep.py --out kit/tables
+
+rtl: tools
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/stelpa_lane_logic.vvp rtl/stelpa_tx_gearbox.sv rtl/stelpa_rx_gearbox.sv rtl/stelpa_lane_logic.sv
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+LANE_RUN ?= build/signoff/stelpa/spec/lane/tt
+
+plots:
+	$(PYTHON) stelpa/channel.py doc/img/channel_loss.png
+	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/img/eye_tt.png
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+check: rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,171 @@
+* ckrx bench, forwarded clock through a lossy pair into the receiver
+* ============================================================================
+* ckrx.sp  Forwarded-clock receiver delay, duty and power
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+vdd   vdd   0 {vdd}
+vddq  vddq  0 {vddq}
+vbch  vbch  0 {vdd}
+vhalf half  0 {vdd/2}
+
+* 50 uA sink behind 100 kohm, as the bias cell's output would be
+rbias ibias ibias_sink 100k
+isink ibias_sink 0 50u
+
+* ----------------------------------------------------------------------------
+* Far-end drivers and lossy pair
+* ----------------------------------------------------------------------------
+
+* Each pin is a 40 ohm driver with 150 ps edges between cm - swing and
+* cm + swing, followed by two RC sections of board loss. The far-end
+* differential swing that results is printed as input_pp_mv.
+.param cm=0.9 swing=0.276 edge=150p period=1.25n
+vsrcp srcp 0 pulse({cm-swing} {cm+swing} 0.2n {edge} {edge} {period/2-edge} {period})
+vsrcn srcn 0 pulse({cm+swing} {cm-swing} 0.2n {edge} {edge} {period/2-edge} {period})
+rdrvp srcp linep1 40
+rdrvn srcn linen1 40
+rlinep1 linep1 linep2 10
+rlinen1 linen1 linen2 10
+clinep1 linep2 0 1.2p
+clinen1 linen2 0 1.2p
+rlinep2 linep2 ckp 10
+rlinen2 linen2 ckn 10
+clinep2 ckp 0 1.2p
+clinen2 ckn 0 1.2p
+
+* ----------------------------------------------------------------------------
+* Receiver and its deskew load
+* ----------------------------------------------------------------------------
+
+xdut ckp ckn ibias rck rckb vdd vddq 0 stelpa_ckrx
+xload rck rckb 0 0 0 0 0 0 0 cke cko vbch 0 stelpa_deskew
+cw_cke cke 0 30f
+cw_cko cko 0 30f
+
+* ----------------------------------------------------------------------------
+* Cases
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* nominal, 0.5 V pp
+alterparam cm=0.9
+alterparam swing=0.276
+reset
+tran 10p 14n
+let half_vdd = v(half)[0]
+let vdiff = v(ckp) - v(ckn)
+let tx = -1
+let trise = -1
+let tfall = -1
+meas tran tx when vdiff=0 rise=9
+meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
+meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
+meas tran diffmax max vdiff from=11n to=13.5n
+meas tran diffmin min vdiff from=11n to=13.5n
+meas tran idd avg i(vdd) from=11n to=13.5n
+let delay = (trise - tx) * 1e12
+let duty = (tfall - trise) * 1e12 - 625
+let pp = (diffmax - diffmin) * 1e3
+let power = -idd * half_vdd * 2e6
+if tx > 0 & trise > tx & tfall > trise
+  echo delay_ps = $&delay
+  echo duty_err_ps = $&duty
+  echo input_pp_mv = $&pp
+  echo power_uw = $&power
+else
+  echo ckrx: nominal, 0.5 V pp case failed to measure
+end
+
+* low common mode, 0.3 V pp
+alterparam cm=0.7
+alterparam swing=0.166
+reset
+tran 10p 14n
+let half_vdd = v(half)[0]
+let vdiff = v(ckp) - v(ckn)
+let tx = -1
+let trise = -1
+let tfall = -1
+meas tran tx when vdiff=0 rise=9
+meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
+meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
+meas tran diffmax max vdiff from=11n to=13.5n
+meas tran diffmin min vdiff from=11n to=13.5n
+meas tran idd avg i(vdd) from=11n to=13.5n
+let delay = (trise - tx) * 1e12
+let duty = (tfall - trise) * 1e12 - 625
+let pp = (diffmax - diffmin) * 1e3
+let power = -idd * half_vdd * 2e6
+if tx > 0 & trise > tx & tfall > trise
+  echo delay_low_cm_ps = $&delay
+  echo duty_err_low_cm_ps = $&duty
+  echo input_low_cm_pp_mv = $&pp
+else
+  echo ckrx: low common mode, 0.3 V pp case failed to measure
+end
+
+* high common mode, 0.3 V pp
+alterparam cm=1.1
+alterparam swing=0.166
+reset
+tran 10p 14n
+let half_vdd = v(half)[0]
+let vdiff = v(ckp) - v(ckn)
+let tx = -1
+let trise = -1
+let tfall = -1
+meas tran tx when vdiff=0 rise=9
+meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
+meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
+meas tran diffmax max vdiff from=11n to=13.5n
+meas tran diffmin min vdiff from=11n to=13.5n
+meas tran idd avg i(vdd) from=11n to=13.5n
+let delay = (trise - tx) * 1e12
+let duty = (tfall - trise) * 1e12 - 625
+let pp = (diffmax - diffmin) * 1e3
+let power = -idd * half_vdd * 2e6
+if tx > 0 & trise > tx & tfall > trise
+  echo delay_high_cm_ps = $&delay
+  echo duty_err_high_cm_ps = $&duty
+  echo input_high_cm_pp_mv = $&pp
+else
+  echo ckrx: high common mode, 0.3 V pp case failed to measure
+end
+
+* large swing, 1.2 V pp
+alterparam cm=0.9
+alterparam swing=0.663
+reset
+tran 10p 14n
+let half_vdd = v(half)[0]
+let vdiff = v(ckp) - v(ckn)
+let tx = -1
+let trise = -1
+let tfall = -1
+meas tran tx when vdiff=0 rise=9
+meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
+meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
+meas tran diffmax max vdiff from=11n to=13.5n
+meas tran diffmin min vdiff from=11n to=13.5n
+meas tran idd avg i(vdd) from=11n to=13.5n
+let delay = (trise - tx) * 1e12
+let duty = (tfall - trise) * 1e12 - 625
+let pp = (diffmax - diffmin) * 1e3
+let power = -idd * half_vdd * 2e6
+if tx > 0 & trise > tx & tfall > trise
+  echo delay_large_ps = $&delay
+  echo duty_err_large_ps = $&duty
+  echo input_large_pp_mv = $&pp
+else
+  echo ckrx: large swing, 1.2 V pp case failed to measure
+end
+
+.endc
+
+.end

@@ -1,0 +1,95 @@
+* ============================================================================
+* stelpa_ckrx.spice  Forwarded-clock receiver to CMOS
+* ============================================================================
+
+.subckt stelpa_ckrx ckp ckn ibias rck rckb vdd vddq vss
+
+* ----------------------------------------------------------------------------
+* Termination
+* ----------------------------------------------------------------------------
+
+* vddq is not used inside. The pair is terminated differentially and its
+* centre tap goes to a capacitor only, so no current returns to VDDQ.
+Xrtp         ckp        ctr                              sky130_fd_pr__res_generic_po   w=20    l=20.69                                              $ 50.0 ohm at 48.2 ohm/sq less 0.056 um, 0.5 mA/um of the 10 mA loop
+Xrtn         ctr        ckn                              sky130_fd_pr__res_generic_po   w=20    l=20.69                                              $ 50.0 ohm at 48.2 ohm/sq less 0.056 um, 0.5 mA/um of the 10 mA loop
+Xctr         ctr        vss                              sky130_fd_pr__cap_mim_m3_1     w=30    l=30                                                 $ 1.8 pF, 110 ohm at 800 MHz for the common mode
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+Xbiasd       ibias      ibias      vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 50 uA diode, L 0.5 for matching
+Xbiasm       nbias      ibias      vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 1:1 copy into the NMOS diode
+Xbiasn       nbias      nbias      vss        vss        sky130_fd_pr__nfet_01v8        w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58        $ 50 uA diode for the tails
+
+* ----------------------------------------------------------------------------
+* Input amplifier
+* ----------------------------------------------------------------------------
+
+* first stage
+Xtail1       tail1      nbias      vss        vss        sky130_fd_pr__nfet_01v8        w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4  $ 200 uA, 4x the diode
+Xin1p        amp1n      ckp        tail1      vss        sky130_fd_pr__nfet_01v8_lvt    w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58        $ LVT keeps the tail in saturation at 0.7 V common mode
+Xin1n        amp1p      ckn        tail1      vss        sky130_fd_pr__nfet_01v8_lvt    w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58        $ LVT keeps the tail in saturation at 0.7 V common mode
+Xload1p      vdd        amp1p      vss                   sky130_fd_pr__res_high_po      w=0.69  l=3.6                                                $ 2 kohm, 0.4 V swing at 200 uA
+Xload1n      vdd        amp1n      vss                   sky130_fd_pr__res_high_po      w=0.69  l=3.6                                                $ 2 kohm, 0.4 V swing at 200 uA
+
+* second stage
+Xtail2       tail2      nbias      vss        vss        sky130_fd_pr__nfet_01v8        w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4  $ 200 uA, 4x the diode
+Xin2p        amp2n      amp1p      tail2      vss        sky130_fd_pr__nfet_01v8        w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58        $ gain 3 at 100 uA a side
+Xin2n        amp2p      amp1n      tail2      vss        sky130_fd_pr__nfet_01v8        w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58        $ gain 3 at 100 uA a side
+Xload2p      vdd        amp2p      vss                   sky130_fd_pr__res_high_po      w=0.69  l=3.6                                                $ 2 kohm, 0.4 V swing at 200 uA
+Xload2n      vdd        amp2n      vss                   sky130_fd_pr__res_high_po      w=0.69  l=3.6                                                $ 2 kohm, 0.4 V swing at 200 uA
+
+* ----------------------------------------------------------------------------
+* Conversion to CMOS
+* ----------------------------------------------------------------------------
+
+* The converter inputs are AC coupled and held at the trip point of a
+* replica inverter, so neither the amplifier's common mode nor the corner
+* moves the switching threshold. The output duty settles about 8 ns after
+* the clock starts.
+Xtrip_n      trip       trip       vss        vss        sky130_fd_pr__nfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26        $ replica of the converter inverter
+Xtrip_p      trip       trip       vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58        $ replica of the converter inverter
+Xctrip       trip       vss                              sky130_fd_pr__cap_mim_m3_1     w=10    l=10                                                 $ 200 fF keeps the kick from both inputs off the reference
+Xccp         amp2p      conv_p                           sky130_fd_pr__cap_mim_m3_1     w=7     l=7                                                  $ 110 fF, 10x the inverter gate
+Xccn         amp2n      conv_n                           sky130_fd_pr__cap_mim_m3_1     w=7     l=7                                                  $ 110 fF, 10x the inverter gate
+Xrbp         trip       conv_p     vss                   sky130_fd_pr__res_high_po      w=0.35  l=16                                                 $ 15 kohm, high-pass corner 100 MHz
+Xrbn         trip       conv_n     vss                   sky130_fd_pr__res_high_po      w=0.35  l=16                                                 $ 15 kohm, high-pass corner 100 MHz
+Xconvp_n     inv_p      conv_p     vss        vss        sky130_fd_pr__nfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26        $ same size as the replica
+Xconvp_p     inv_p      conv_p     vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58        $ same size as the replica
+Xconvn_n     inv_n      conv_n     vss        vss        sky130_fd_pr__nfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26        $ same size as the replica
+Xconvn_p     inv_n      conv_n     vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58        $ same size as the replica
+
+* restoring inverters
+Xrestorep_n  square_p   inv_p      vss        vss        sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58        $ FO3, inv_delay table
+Xrestorep_p  square_p   inv_p      vdd        vdd        sky130_fd_pr__pfet_01v8        w=2.4   l=0.15  ad=0.696  as=0.696  pd=5.38   ps=5.38        $ FO3, inv_delay table
+Xrestoren_n  square_n   inv_n      vss        vss        sky130_fd_pr__nfet_01v8        w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58        $ FO3, inv_delay table
+Xrestoren_p  square_n   inv_n      vdd        vdd        sky130_fd_pr__pfet_01v8        w=2.4   l=0.15  ad=0.696  as=0.696  pd=5.38   ps=5.38        $ FO3, inv_delay table
+
+* cross-coupled pair, pulls both phases together
+Xxcp_n       square_p   square_n   vss        vss        sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42        $ a third of the restoring inverter
+Xxcp_p       square_p   square_n   vdd        vdd        sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26        $ a third of the restoring inverter
+Xxcn_n       square_n   square_p   vss        vss        sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42        $ a third of the restoring inverter
+Xxcn_p       square_n   square_p   vdd        vdd        sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26        $ a third of the restoring inverter
+
+* output drivers
+Xoutp_n      rck        square_n   vss        vss        sky130_fd_pr__nfet_01v8        w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 20 fF of deskew input and wire
+Xoutp_p      rck        square_n   vdd        vdd        sky130_fd_pr__pfet_01v8        w=4.8   l=0.15  ad=1.392  as=1.392  pd=10.18  ps=10.18       $ 20 fF of deskew input and wire
+Xoutn_n      rckb       square_p   vss        vss        sky130_fd_pr__nfet_01v8        w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 20 fF of deskew input and wire
+Xoutn_p      rckb       square_p   vdd        vdd        sky130_fd_pr__pfet_01v8        w=4.8   l=0.15  ad=1.392  as=1.392  pd=10.18  ps=10.18       $ 20 fF of deskew input and wire
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+* 0.1 fF/um
+cw_amp1p      amp1p      vss   2f    $ 20 um
+cw_amp1n      amp1n      vss   2f    $ 20 um
+cw_amp2p      amp2p      vss   2f    $ 20 um
+cw_amp2n      amp2n      vss   2f    $ 20 um
+cw_square_p   square_p   vss   1f    $ 10 um
+cw_square_n   square_n   vss   1f    $ 10 um
+cw_rck        rck        vss   3f    $ 30 um to the cell edge
+cw_rckb       rckb       vss   3f    $ 30 um to the cell edge
+
+.ends stelpa_ckrx

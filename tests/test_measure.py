@@ -1,0 +1,284 @@
+# ============================================================================
+# test_measure.py  Known answers for the lane measurements
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from stelpa import measure  # noqa: E402
+from stelpa.measure import MeasureError  # noqa: E402
+
+UI = 625e-12
+
+
+# ----------------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order, tap", [(7, 6), (9, 5), (11, 9)])
+def test_prbs_recurrence_and_period(order, tap):
+    period = 2 ** order - 1
+    bits = measure.prbs(order, 2 * period + order)
+    n = np.arange(order, bits.size)
+    assert np.array_equal(bits[n], bits[n - order] ^ bits[n - tap])
+    assert np.array_equal(bits[:period], bits[period:2 * period])
+    assert bits[:period].sum() == 2 ** (order - 1)
+
+
+def test_prbs7_has_every_window_once():
+    bits = measure.prbs(7, 127 + 6)
+    windows = {tuple(bits[i:i + 7]) for i in range(127)}
+    assert len(windows) == 127
+
+
+@pytest.mark.parametrize("order, length", [(8, 10), (7, -1), (7, 2.5)])
+def test_prbs_rejects_bad_arguments(order, length):
+    with pytest.raises(MeasureError):
+        measure.prbs(order, length)
+
+
+def test_words_put_bit_zero_first():
+    assert list(measure.bits_to_words([1] + [0] * 15)) == [0x0001]
+    assert list(measure.bits_to_words([0] * 15 + [1])) == [0x8000]
+    bits = measure.prbs(7, 64)
+    assert np.array_equal(measure.words_to_bits(measure.bits_to_words(bits)), bits)
+
+
+@pytest.mark.parametrize("bits", [[], [0, 1, 2] + [0] * 13, [1] * 15])
+def test_words_reject_garbled_bits(bits):
+    with pytest.raises(MeasureError):
+        measure.bits_to_words(bits)
+
+
+# ----------------------------------------------------------------------------
+# Word compare
+# ----------------------------------------------------------------------------
+
+def delayed_words(bits, lag, filler=1):
+    stream = np.concatenate([np.full(lag, filler, dtype=np.uint8), bits])
+    return measure.bits_to_words(stream)
+
+
+def test_compare_finds_delay_and_rotation():
+    bits = measure.prbs(7, 320)
+    sent = measure.bits_to_words(bits)
+    result = measure.compare_words(sent, delayed_words(bits, 2 * 16 + 5))
+    assert (result["delay"], result["rotation"]) == (2, 5)
+    assert result["bit_errors"] == 0
+    assert result["bits_checked"] == (22 - 3) * 16
+    assert result["first_sent_bit"] == 3 * 16 - 37
+
+
+def test_compare_counts_errors_after_lock():
+    bits = measure.prbs(7, 320)
+    received = measure.words_to_bits(delayed_words(bits, 9))
+    for position in (40, 100, 250):
+        received[position] ^= 1
+    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received))
+    assert (result["delay"], result["rotation"], result["bit_errors"]) == (0, 9, 3)
+
+
+@pytest.mark.parametrize("lag", [5, 7 * 16 + 5])
+def test_compare_finds_the_lock_early_or_late_in_the_search(lag):
+    bits = measure.prbs(9, 400)
+    received = measure.words_to_bits(delayed_words(bits, lag))
+    received[300] ^= 1
+    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received))
+    assert result["delay"] * 16 + result["rotation"] == lag
+    assert result["locked"] and result["bit_errors"] == 1
+
+
+def test_compare_takes_the_shorter_of_two_prbs7_lags():
+    bits = measure.prbs(7, 400)
+    received = measure.words_to_bits(delayed_words(bits, 3))
+    for position in (20, 60, 200):
+        received[position] ^= 1
+    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received),
+                                   max_delay_words=9)
+    assert (result["delay"], result["rotation"], result["bit_errors"]) == (0, 3, 3)
+
+
+def test_compare_reports_a_wrong_stream():
+    sent = measure.bits_to_words(measure.prbs(7, 256))
+    received = measure.bits_to_words(measure.prbs(9, 256))
+    result = measure.compare_words(sent, received)
+    assert not result["locked"]
+    assert result["bit_errors"] > 0.2 * result["bits_checked"]
+
+
+@pytest.mark.parametrize("received", [[], [70000] * 10, [1.5] * 10, [float("nan")] * 10, ["a"] * 10, [1, 2]])
+def test_compare_rejects_garbled_input(received):
+    sent = measure.bits_to_words(measure.prbs(7, 160))
+    with pytest.raises(MeasureError):
+        measure.compare_words(sent, received)
+
+
+# ----------------------------------------------------------------------------
+# Eye
+# ----------------------------------------------------------------------------
+
+T0 = 1e-9
+EDGE = 20e-12
+JITTER = 25e-12
+
+
+def synthetic_eye(bits, one_levels, zero_levels, early=JITTER, late=JITTER):
+    """Pad-like wave with linear edges, each moved early or late by up to the jitter."""
+    levels = np.where(bits == 1, one_levels, zero_levels)
+    points_t, points_v = [0.0], [levels[0]]
+    for k in range(1, bits.size):
+        shift = (late, -early, 0.0)[k % 3]
+        centre = T0 + k * UI + shift
+        points_t += [centre - EDGE / 2, centre + EDGE / 2]
+        points_v += [levels[k - 1], levels[k]]
+    points_t.append(T0 + (bits.size + 2) * UI)
+    points_v.append(levels[-1])
+    t = np.arange(0.0, points_t[-1], 1e-12)
+    return t, np.interp(t, points_t, points_v)
+
+
+def eye_bits():
+    return measure.prbs(7, 160)
+
+
+def levels(bits, weak_one, weak_zero):
+    ones = np.where(bits == 1, 1.0, 0.0)
+    zeros = np.full(bits.size, 0.4)
+    for index, level in weak_one.items():
+        ones[index] = level
+    for index, level in weak_zero.items():
+        zeros[index] = level
+    return ones, zeros
+
+
+def test_eye_height_and_width_known():
+    bits = eye_bits()
+    one_index = np.nonzero(bits == 1)[0]
+    zero_index = np.nonzero(bits == 0)[0]
+    ones, zeros = levels(bits, {one_index[5]: 0.95}, {zero_index[9]: 0.45})
+    t, v = synthetic_eye(bits, ones, zeros)
+    height = measure.eye_height_mv(t, v, UI, T0, bits, phases=125)
+    width = measure.eye_width_ui(t, v, UI, 0.7, T0, bits, phases=125)
+    assert height == pytest.approx(500.0, abs=1.0)
+    assert width == pytest.approx((UI - 2 * JITTER) / UI, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.90, 0.95), (0.95, 0.90)])
+def test_eye_height_takes_the_lowest_one_in_either_order(first, second):
+    bits = eye_bits()
+    one_index = np.nonzero(bits == 1)[0]
+    ones, zeros = levels(bits, {one_index[3]: first, one_index[40]: second}, {})
+    t, v = synthetic_eye(bits, ones, zeros)
+    assert measure.eye_height_mv(t, v, UI, T0, bits) == pytest.approx(500.0, abs=1.0)
+
+
+@pytest.mark.parametrize("early, late", [(40e-12, 10e-12), (10e-12, 40e-12)])
+def test_eye_width_takes_both_edges_in_either_order(early, late):
+    bits = eye_bits()
+    ones, zeros = levels(bits, {}, {})
+    t, v = synthetic_eye(bits, ones, zeros, early=early, late=late)
+    width = measure.eye_width_ui(t, v, UI, 0.7, T0, bits, phases=125)
+    assert width == pytest.approx((UI - early - late) / UI, abs=0.02)
+
+
+def test_eye_closes_when_bits_are_misassigned():
+    bits = eye_bits()
+    ones, zeros = levels(bits, {}, {})
+    t, v = synthetic_eye(bits, ones, zeros)
+    assert measure.eye_height_mv(t, v, UI, T0 + UI, bits[:-2]) < 0
+    assert measure.eye_width_ui(t, v, UI, 0.7, T0 + UI, bits[:-2]) == 0
+
+
+def test_pad_eye_searches_the_arrival():
+    bits = eye_bits()
+    ones, zeros = levels(bits, {}, {7: 0.5})
+    t, v = synthetic_eye(bits, ones, zeros, early=30e-12, late=10e-12)
+    eye = measure.pad_eye(t, v, bits[:150], UI, vref=0.7, t_first=0.3e-9, t_last=2.5e-9, phases=125)
+    assert eye["height"] == pytest.approx(0.5, abs=0.002)
+    assert eye["width"] == pytest.approx((UI - 40e-12) / UI, abs=0.02)
+    centre = T0 + UI / 2 + (10e-12 - 30e-12) / 2
+    assert eye["centre_times"][0] == pytest.approx(centre, abs=6e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "constant", "length"])
+def test_eye_rejects_bad_input(case):
+    bits = eye_bits()
+    ones, zeros = levels(bits, {}, {})
+    t, v = synthetic_eye(bits, ones, zeros)
+    if case == "short":
+        t, v = t[: t.size // 2], v[: v.size // 2]
+    elif case == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif case == "constant":
+        bits = np.ones_like(bits)
+    elif case == "length":
+        v = v[:-1]
+    with pytest.raises(MeasureError):
+        measure.eye_height_mv(t, v, UI, T0, bits)
+
+
+# ----------------------------------------------------------------------------
+# Edges and sampling offset
+# ----------------------------------------------------------------------------
+
+def test_edge_time_of_a_linear_ramp():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.interp(t, [0, 0.5e-9, 0.6e-9, 1.2e-9, 1.4e-9, 2e-9], [0, 0, 1, 1, 0, 0])
+    assert measure.edge_time(t, v, 0, 1, rising=True) == pytest.approx(60e-12, rel=0.02)
+    assert measure.edge_time(t, v, 0, 1, rising=False) == pytest.approx(120e-12, rel=0.02)
+    assert measure.crossings(t, v, 0.5, rising=True)[0] == pytest.approx(0.55e-9, abs=1e-12)
+    assert measure.crossings(t, v, 0.5, rising=False)[0] == pytest.approx(1.3e-9, abs=1e-12)
+
+
+def test_sample_offset_sign():
+    centres = 1e-9 + np.arange(10) * UI
+    assert measure.sample_offset(centres[::2] + 30e-12, centres, UI) == pytest.approx(30e-12)
+    assert measure.sample_offset(centres[1::2] - 30e-12, centres, UI) == pytest.approx(-30e-12)
+    with pytest.raises(MeasureError):
+        measure.sample_offset([], centres, UI)
+
+
+# ----------------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------------
+
+def test_energy_of_a_known_current():
+    t = np.linspace(0, 20e-9, 2001)
+    current = np.where((t > 4.5e-9) & (t < 15.5e-9), 10e-3, 50e-3)
+    energy = measure.energy_pj_per_bit(t, [current], [1.8], 5e-9, 15e-9, 16)
+    assert energy == pytest.approx(1.8 * 10e-3 * 10e-9 / 16 * 1e12, rel=1e-3)
+
+
+def test_energy_counts_a_returning_source_negative():
+    t = np.linspace(0, 10e-9, 101)
+    delivered = np.full(t.size, 10e-3)
+    returned = np.full(t.size, -4e-3)
+    energy = measure.energy_pj_per_bit(t, [delivered, returned], [1.8, 1.8], 0, 10e-9, 10)
+    assert energy == pytest.approx(1.8 * 6e-3 * 10e-9 / 10 * 1e12, rel=1e-6)
+    spice_branch = -delivered
+    assert measure.energy_pj_per_bit(t, [spice_branch], [1.8], 0, 10e-9, 10) < 0
+
+
+@pytest.mark.parametrize("case", ["window", "bits", "mismatch", "nan", "count"])
+def test_energy_rejects_bad_input(case):
+    t = np.linspace(0, 10e-9, 101)
+    currents, voltages = [np.full(t.size, 1e-3)], [1.8]
+    start, stop, bits = 1e-9, 9e-9, 8
+    if case == "window":
+        stop = 11e-9
+    elif case == "bits":
+        bits = 0
+    elif case == "mismatch":
+        currents = [np.full(t.size - 1, 1e-3)]
+    elif case == "nan":
+        currents[0][5] = np.nan
+    elif case == "count":
+        voltages = [1.8, 1.8]
+    with pytest.raises(MeasureError):
+        measure.energy_pj_per_bit(t, currents, voltages, start, stop, bits)

@@ -1,0 +1,59 @@
+# Stelpa
+
+Stelpa is a single-ended data slice in the style of GDDR for the packet-buffer memory controller of a network-switch ASIC, on SKY130 at 1.8 V. A 16-bit word at 100 MHz leaves each pin half-rate at 1.6 Gb/s through a 40 ohm pseudo-open-drain (POD) driver, crosses a coupled channel, and is recovered by a one-tap DFE receiver on a forwarded 800 MHz clock. Adjacent DQ form pairs that launch on one clock phase, and neighbouring pairs launch half a UI (312.5 ps) apart on clk0 and clk90 (pair-wise staggering), so a victim takes crosstalk-induced jitter only from its pair mate. One DQ with its forwarded clock is built in transistors. The logic carries all 16 DQ.
+
+## 1. Block diagram
+
+The lane is drawn below. Names in brackets are leaf cells, each one hand-written SPICE subcircuit in cells/.
+
+```
+ word[15:0] @100M -> TX gearbox 16:8 (RTL) -> [stelpa_ser8to2] -> [stelpa_mux2pdrv] -> [stelpa_poddrv] -> [stelpa_pad]
+ clk0/clk90 @800M -> [stelpa_txclk] (glitch-free select, /2 /4 released by count, free /8 and /4)     |
+                                                                   package, 3 coupled microstrips, package
+ word[15:0] @100M <- RX gearbox 8:16, FIFO, slip (RTL) <- [stelpa_des2to8] <- [stelpa_slicer_pair] <- [stelpa_pad] + [stelpa_term]
+                                                       ^ [stelpa_tapdac]       ^ vref [stelpa_vrefdac]
+ forwarded clock: 2 x [stelpa_mux2pdrv] 1010 -> 2 x [stelpa_poddrv] -> pads -> line pair -> [stelpa_ckrx] -> [stelpa_deskew]
+ bias: bench 50 uA -> [stelpa_bias] -> clock receiver and tap DAC
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Cells
+
+The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (IO) and vss, both supplies 1.8 V within 5%.
+
+| Cell | Ports | Function |
+|---|---|---|
+| stelpa_txclk | ck0 ck0b ck90 ck90b sel90 por ck800 ck800b ck400 ck200 ckw ckr200 vdd vss | glitch-free clk0/clk90 select, /2 and /4 released from a fixed count of the free clk0 divider, free /8 word clock (ckw) and free /4 RX gearbox clock (ckr200) |
+| stelpa_ser8to2 | d0..d7 ck800 ck800b ck400 ck200 de do vdd vss | two 4:1 trees of 2:1 mux-latches, loaded on ck200 falling, d0 first |
+| stelpa_mux2pdrv | de do ck800 ck800b pu pdn vdd vddq vss | half-rate 2:1 mux and predriver (pu active low, pdn active high) |
+| stelpa_poddrv | pu pdn pad vddq vss | 40 ohm POD driver, staggered legs with break-before-make |
+| stelpa_pad | pad vddq vss | pad with the kit's ESD diodes, 210 fF at 1.26 V |
+| stelpa_term | pad vddq | 60 ohm kit poly resistor to VDDQ |
+| stelpa_ckrx | ckp ckn ibias rck rckb vdd vddq vss | forwarded-clock receiver with 100 ohm differential termination |
+| stelpa_deskew | cki ckib c0..c6 cke cko vdd vss | 7-bit per-bit deskew, thermometer coarse and binary fine MIM loads |
+| stelpa_vrefdac | c0..c6 vref vddq vss | resistor-ladder reference, 0.55 to 0.90 VDDQ in 127 steps |
+| stelpa_slicer_pair | din vref cke cko itap de do vdd vss | even and odd StrongARM slicers with a current-injected tap and SR latches |
+| stelpa_tapdac | t0..t4 ibias itap vdd vss | 5-bit tap current DAC |
+| stelpa_des2to8 | de do cke cko por q0..q7 qck vdd vss | 1:4 per phase on its own /4, no retiming |
+| stelpa_bias | iin ickrx itapdac vdd vss | 50 uA mirrors for the clock receiver and the tap DAC |
+
+The logic is SystemVerilog in rtl/: the TX gearbox 16:8 and the RX gearbox 8:16 with a 4-entry FIFO for each DQ, written on that DQ's divided bit clock and read on ckr200, and a 5-bit slip that lines every DQ up at one common word delay.
+
+## 4. Build and sign-off
+
+The project needs these tools on the path: ngspice 45, Icarus Verilog, Python 3.11 with the packages in requirements.txt, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+The test command is:
+
+```
+make check
+```
+
+It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=lane CORNER=tt` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs the Python packages and calls `make check`.
+
+## 5. Open items
+
+signoff/pending lists every row that is not met yet, with its reason, and every part of the specification that is not built yet: the link model, the training logic and its flow, the slicer pair's layout and the four faults. CI prints it at the end of every run. Design failures met on the way and their fixes are kept in doc/failures, and the review of the plan in doc/design_review.rst.

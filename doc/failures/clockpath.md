@@ -1,0 +1,37 @@
+# Design failures of the clock receiver and deskew line
+
+## 1. Deskew steps set by the neighbouring stage
+
+In the first cut the loaded inverters followed each other directly, with the coarse elements on stages 1 to 14 and the fine bits on stages 15 and 16. A unit then added more delay when the stage in front of it was loaded as well, because its driver saw a slower input edge. Coarse element 2 weighed 19.7 ps a unit at ss against 18.5 ps for element 1, and the step from code 31 to 32 was 36 ps. An unloaded inverter was put after every loaded stage.
+
+## 2. Heavier last stage
+
+The buffer after the last loaded stage first drove the output inverter directly, which has four times the gate of a stage. Its delay grew faster with the slower input edge, so the 8 units of c3 were 13% heavier than the coarse units and the step from code 7 to 8 was 33 ps at ss. The last stage now drives a stage-sized inverter ahead of the output taper.
+
+## 3. Unit load too large for the step row
+
+The first unit capacitor (1.45 um square) gave a range of 1.34 ns at ff and 3.5 ns at ss, that is 27.6 ps a code at ss on average with no room for the carry steps. The delay ratio between ss and ff is 2.6 here, because the MIM capacitance moves by about 25% between the corners as well as the inverters. The unit was cut to 1.24 um and set to 1.5 um once the steps were even.
+
+## 4. Floating bottom plates remember the start
+
+With only the NMOS switch, an open unit's bottom plate floats. A plate whose line node starts high is pulled below ground on the first falling edge and is clamped by the switch junction, while one whose node starts low never reaches the clamp and keeps its charge for microseconds. At code 0 the two lines then differed by 30 ps at ss. A PMOS that is on whenever the switch is off now ties each bottom plate to its line node, so the plate has a defined level and carries no charge.
+
+## 5. Fine bits on stages of their own
+
+With c0, c1, c2 and c3 on four stages, each stage held 1, 2, 4 or 8 units while a coarse stage holds 8. The delay of a stage grows slightly faster than its load, so the lone unit of c0 weighed 15.9 ps at ss against 19.1 ps for a coarse unit, and the carries stepped by 28 to 32 ps at ss. Sizing the fine capacitors to match at ss made tt and ff non-monotonic at the carries (-4 ps and -8 ps from code 63 to 64), because the trim did not track the corners. The bits c0 to c2 now share one stage with a dummy unit, so that stage fills like a coarse one.
+
+## 6. One isolating inverter was not enough
+
+With a single inverter after each loaded stage, the last loaded stage was still 7% lighter per unit than a coarse pair and the step from code 15 to 16 was 39 ps at ss. Two inverters now follow every loaded stage. A stage is then three inversions, so neighbouring stages see opposite edges. With c3 on one stage its units weighed 7.0 ps at ff against 8.9 ps on the stage of c0 to c2, and the step from code 7 to 8 was -6.6 ps. c3 is split over two neighbouring stages, as a coarse element is. The carries now stay positive at every corner, but only by 0.6 ps at ff, where they are the smallest steps of the table.
+
+## 7. Deskew bench paired the wrong edges
+
+The first bench counted rises from the start of the clock and paired the n-th input rise with the n-th output rise. At ss the first pulse into a cold line was sometimes lost, which shifted the pairing by a whole period and made the delay table jump by 1250 ps. The clock is now a burst that stops, the last rises are paired from the end, and each run lasts long enough after the last rise for the expected delay plus 1 ns.
+
+## 8. Code walk on a running clock
+
+To save run time the bench first walked all 128 codes on a running clock, four cycles a code. The line holds an edge for up to 3.4 ns at tt, so the last edges of each code were still inside it when the next code arrived, and at the carries their delays moved by up to 200 ps. A clean walk needs about a word clock per code and saves little over one burst per code, so the sweep stays with bursts, and a separate run with the clock running jumps across the large carries and counts edges.
+
+## 9. Duty error of the self-biased converter
+
+The first CMOS converter biased each AC-coupled inverter with a resistor from its own output. That holds the input's average at the output's average, so an inverter whose trip point is not at VDD/2 settles at a duty cycle away from 50%. At ss the duty error of rck was 11 ps at 0.5 V and 12.6 ps at 1.2 V, and a stronger cross-coupled pair made it worse (15 ps). The inputs are now held at the trip point of a replica inverter through 15 kohm, and the duty error is below 6 ps in every case and corner.

@@ -1,0 +1,69 @@
+# Driver design failures
+
+These notes cover stelpa_mux2pdrv, stelpa_poddrv and the driver bench.
+
+## 1. Transistor-heavy pull-down legs
+
+Cause. The kit NMOS at full gate drive spreads from x0.75 (ff, -20 C, 1.89 V) to x1.26 (ss, 105 C, 1.71 V), while 32 to 48 ohm allows a ratio of only 1.5 between the weak and the strong corner. A leg with a third of its resistance in the NMOS reached 1.5 and left no margin.
+
+Fix. Each pull-down unit leg puts nine tenths of its resistance in a short, head-heavy res_high_po. The head has no temperature coefficient, so the pull-down spreads only x0.84 to x1.18 and holds 33.1 to 46.7 ohm.
+
+## 2. Slew set by an RC on one pull-down gate
+
+Cause. The pad moves from 20 to 80% while the pull-down gate crosses a window only 0.22 V wide, near 0.9 V. A 200 ps edge needed a gate time constant near 600 ps, which put 450 ps of delay in front of the pad and left the gate unsettled after a 625 ps bit. The window centre also moves by 160 mV against VDDQ/2 over the corners, which would move the crossing by about 100 ps.
+
+Fix. The pull-down is split into four legs switched in turn by a delay line, and each leg gate is driven hard by its own inverter, so the edge is set by the leg spread and not by the threshold.
+
+## 3. Pull-up turn-on taken for the rising edge
+
+Cause. With the termination at the far end, a POD pad rises as soon as the pull-down releases (to 0.9 VDDQ at tt from the incident wave). A first predriver that slewed only the turn-on of each device gave a 109 ps rising edge.
+
+Fix. The pull-down release is staggered as carefully as its turn-on.
+
+## 4. Legs released in the order they were switched on
+
+Cause. The pad crosses its middle when a third of the pull-down conductance is on, but on release only once three quarters of it is off. With equal legs released first-in, first-out, the high time came out 110 to 190 ps too long in a behavioural estimate of the leg sequence.
+
+Fix. The legs have weights 1, 1, 2 and 3, switch on in the order A B C D and release in the order D C B A. The gate of each leg is an OR or an AND of a tap and its mirror tap.
+
+## 5. Pull-up interlock on an early node
+
+Cause. Gating the pull-up turn-on from the last delay-line tap instead of the leg A gate let the pull-up turn on while leg A was still releasing. The bench measured 0.6 mA of crowbar at tt and 1.5 mA at ff.
+
+Fix. The pull-up waits for the leg A gate itself, and the delay line waits for the pull-up gate to be high, so the crowbar figure is below 1 uA at every corner.
+
+## 6. Pad cell in the bench transient
+
+Cause. With stelpa_pad on the pad, ngspice stopped with a time step too small as the pad approached VDDQ. A single sky130_fd_pr__diode_pd2nw_05v5 behind 100 ohm and 200 fF showed the same stop, and its _esd variant did not, which pointed at the 600e-12 ohm internal series resistance of the plain model.
+
+Fix. The pad cell now uses the ESD diode variants, and the bench loads both ends of the line with stelpa_pad again. The figures move by less than 1 ps against the 200 fF capacitors. The lossless line still needs rel=10.
+
+## 7. Rising edge and 1010 pattern at the slow corner (open)
+
+Cause. At ss the termination is about 74 ohm, above the 62.5 ohm at which the released pad still reaches 80% of its swing from the incident wave (the incident step is Z0/Rt of the swing, 68% at ss). The last part of the rise therefore needs the pull-up, and the interlock holds the pull-up until every pull-down leg is off. At ss the pull-up gate falls about 140 ps after the leg A gate and 340 ps after the pad has passed 20%. At ff the released pad passes 80% before the pull-up turns on, so the two corners are limited by different paths. With the ff rising edge at 150 ps, the release alone takes about 250 ps at ss before the interlock and the pull-up add their share. The rising edge is 389 ps at ss, and in the 1010 pattern the pad high time is 157 ps short.
+
+Fix. None. A segmented pull-up interleaved with the pull-down legs would cross the pad linearly and independently of the termination, but a pull-up leg would conduct together with a pull-down leg that is still on, and the crowbar limit of 100 uA allows no such overlap. A termination with a smaller corner spread would close most of the gap (see section 9 for the spread of the kit poly).
+
+## 8. Faster pull-up interlock
+
+Cause. The leg A gate drove both its leg and 80 um of NOR input, and the NOR drove the pull-up gate inverter at a fan-out near eight. A copy of the leg A gate driver for the interlock and a doubled pull-up gate pull-down moved the pull-up turn-on 50 ps earlier at ss and shortened the ss rising edge from 379 to 335 ps with the crowbar unchanged. Doubling the NOR PMOS as well gave only 4 ps more, because the larger copy loaded the leg A logic.
+
+Fix. Not kept. At tt the rising edge grew from 237 to 262 ps and the duty error went from -9 to +35 ps. The falling pull-up gate couples a notch of up to 30 mV into the pad through the PMOS overlap capacitance, and at tt this notch lands on the 80% level.
+
+## 9. Delay steps dominated by poly
+
+Cause. The delay-step inverters spread x1.6 to x1.7 from ff to ss, and the 150 to 250 ps window allows x1.67. The first-cut falling edge spread x1.77 (139 ps at ff, 246 ps at ss). Every kit poly resistor moves the same way as the MOS (res_high_po body x1.17 at ss and x0.86 at ff, res_generic_po x1.27 and x0.82), so no element compensates, but the res_high_po body spreads only x1.39. Steps with 1.8 times the poly (l=1.3 um) in both directions gave falling edges of 153 ps (ff), 198 ps (tt) and 255 ps (ss).
+
+Fix. Not kept in this form. The longer steps lengthened the release as well, so the tt rising edge grew to 276 ps and the tt duty error to +24 ps.
+
+## 10. Turn-on and release in one delay step
+
+Cause. The falling edge needs more poly in the steps and the rising edge needs less. The difference between the ss and ff falling edges also stayed near 105 ps for any step length, because at ss the pad reaches 80% of its fall only when about 90% of the pull-down conductance is on (an incident-wave estimate), which puts the end of the ss edge inside the leg D turn-on.
+
+Fix. Each step now discharges its RC node through 530 ohm and charges it through a separate 320 ohm, so only the turn-on is slowed. Leg D turns on through a stronger NAND and a 72 um gate PMOS, which brings the ss falling edge to 250 ps, and its release PMOS is sized to hold the ff rising edge at 161 ps. The falling edge is now 157 ps at ff and 250 ps at ss, with no margin at ss.
+
+## 11. Duty error in the 1010 pattern
+
+Cause. In the 1010 pattern the pad rises only to about the incident-wave level before it falls again, so the 50% crossing sits on a flat part of the waveform. Widening the mux NMOS that pulls pdn low from 2 to 4 um moved the tt duty error from -33 to +62 ps, and narrowing the pu pull-up PMOS from 24 to 10 um moved it to +150 ps.
+
+Fix. The pdn NMOS is 2.5 um, which gives +5 ps at tt. The corner spread of the duty error (-157 ps at ss, +54 ps at ff) is unchanged by this trim and remains open together with section 7.
