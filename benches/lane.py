@@ -30,6 +30,8 @@ POR_RELEASE = 3.0e-9
 FIFO_RESET_RELEASE = 20.0e-9
 STOP_TIME = 240e-9
 PRESIM_STOP = 40e-9
+PATTERN_START = 20e-9
+RUN_TIME = 4e-9
 SOURCE_OHM = 50
 DRIVER_OHM = 40
 TERM_OHM = 60
@@ -150,6 +152,20 @@ xpad_txckn txckn vddq 0 stelpa_pad
 """
 
 
+def edge_pattern(net, vdd, clocked_level):
+    """A static level until PATTERN_START, then runs of RUN_TIME, through a kit buffer."""
+    level = vdd if clocked_level else 0.0
+    points = [(0.0, level), (PATTERN_START, level), (PATTERN_START + 100e-12, 0.0)]
+    for index in range(1, int((PRESIM_STOP - PATTERN_START) / RUN_TIME) + 1):
+        at = PATTERN_START + index * RUN_TIME
+        value = vdd if index % 2 else 0.0
+        points += [(at, points[-1][1]), (at + 100e-12, value)]
+    text = " ".join(f"{t:.5e} {v:.3f}" for t, v in points)
+    return (f"vsrc_{net} src_{net} 0 pwl({text})\n"
+            f"rsrc_{net} src_{net} {net}_in {SOURCE_OHM}\n"
+            f"xbuf_{net} {net}_in 0 0 vddl vddl {net} sky130_fd_sc_hd__buf_2")
+
+
 def line_ladder(near, far, sections):
     """50 ohm line of 10 ps a section as an LC ladder. ngspice's lossless T
     element collapsed the time step behind the POD driver."""
@@ -177,9 +193,10 @@ def presimulate(settings, workdir):
 {clock_sources(vdd)}
 {pulse_low_after('por', vdd, POR_RELEASE)}
 {tx_path(vdd)}
-* one data-like driver with a 1010 pattern into a matched line and termination
-xtie_pat 0 0 vddl vddl hi lo sky130_fd_sc_hd__conb_1
-xmux hi lo ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv
+* one data-like driver: a 1010 run for the launch phase, then 4 ns runs for its edges
+{edge_pattern('dpat', vdd, 1)}
+{edge_pattern('opat', vdd, 0)}
+xmux dpat opat ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv
 xdrv pu pdn pad vddq 0 stelpa_poddrv
 xpad pad vddq 0 stelpa_pad
 {line_ladder('pad', 'far', 20)}
@@ -189,6 +206,7 @@ cterm far 0 {PAD_FF}f
 xload_ckw ckw 0 0 vddl vddl ckw_out sky130_fd_sc_hd__buf_1
 xload_ck200 ck200 0 0 vddl vddl ck200_out sky130_fd_sc_hd__buf_1
 xload_ckr200 ckr200 0 0 vddl vddl ckr200_out sky130_fd_sc_hd__buf_1
+.save v(ckw) v(pad) v(ck0) v(ck200)
 .tran {TRAN_STEP:.1e} {PRESIM_STOP:.3e}
 .control
 set num_threads=1
@@ -209,21 +227,28 @@ write {workdir / 'presim.raw'} v(ckw) v(pad) v(ck0) v(ck200)
     if len(ckw_edges) < 2:
         raise BenchError("the word clock did not run in the pre-simulation")
 
-    high, low = vddq, vddq * DRIVER_OHM / (DRIVER_OHM + TERM_OHM)
+    # launch phase from the 1010 run, edges from the long runs between their settled levels
     pad = waves["v(pad)"]
-    settle = time > PRESIM_STOP / 2
-    rise = measure.edge_time(time[settle], pad[settle], low, high, rising=True)
-    fall = measure.edge_time(time[settle], pad[settle], low, high, rising=False)
-    mid = (high + low) / 2
-    pad_rises = measure.crossings(time[settle], pad[settle], mid, rising=True)
+    nominal_high, nominal_low = vddq, vddq * DRIVER_OHM / (DRIVER_OHM + TERM_OHM)
+    mid = (nominal_high + nominal_low) / 2
+    clocked = (time > PATTERN_START / 2) & (time < PATTERN_START)
+    pad_rises = measure.crossings(time[clocked], pad[clocked], mid, rising=True)
     if len(pad_rises) < 2:
         raise BenchError("the pre-simulation pad did not toggle")
+    runs = time > PATTERN_START + RUN_TIME / 2
+    settled_high = np.interp(PATTERN_START + np.arange(2, 5, 2) * RUN_TIME - 0.2e-9, time, pad)
+    settled_low = np.interp(PATTERN_START + np.arange(1, 6, 2) * RUN_TIME - 0.2e-9, time, pad)
+    high, low = float(np.mean(settled_high)), float(np.mean(settled_low))
+    rise = measure.edge_time(time[runs], pad[runs], low, high, rising=True)
+    fall = measure.edge_time(time[runs], pad[runs], low, high, rising=False)
     return {
         "ckw_edge": float(ckw_edges[0]),
         "ckw_period": float(np.median(np.diff(ckw_edges))),
         "pad_rise_phase": float(pad_rises[-1] % CLOCK_PERIOD),
         "edge_rise": rise,
         "edge_fall": fall,
+        "pad_high": high,
+        "pad_low": low,
     }
 
 
@@ -319,6 +344,8 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     saved = ["v(rxpad)", "v(vref)", "v(cke)", "v(ckw)", "v(txpad)", "v(rxckp)", "v(rxckn)",
              "i(vsupply_vdd)", "i(vsupply_vddq)", "v(iin)"]
     saved += [f"v(wout{bit})" for bit in range(16)]
+    # only the saved vectors are kept, because all of them take 13 GB at 240 ns
+    parts.append(".save " + " ".join(saved))
     parts.append(f"""
 .tran {TRAN_STEP:.1e} {STOP_TIME:.4e}
 .control
@@ -382,7 +409,8 @@ def report(settings, codes, timing, waves, victim_bits, victim_words):
             if np.interp(at, time, waves[f"v(wout{bit})"]) > vdd / 2:
                 word |= 1 << bit
         received.append(word)
-    result = measure.compare_words(victim_words, received)
+    # lags up to 6 words and 15 bits leave at least 16 words to compare in 240 ns
+    result = measure.compare_words(victim_words, received, max_delay_words=6)
 
     # an unlocked run still prints its figures, with the errors of its best lag
     # the pad eye over the compared bits, arrival searched within 64 UI of the

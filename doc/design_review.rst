@@ -129,8 +129,10 @@ run that shows it or the part that it waits for.
        clock, so bytes could change at the word clock's edge after some resets.
      - RX ck200 is the /4 stage of the free clk0 divider that makes the word
        clock (stelpa_txclk port ckr200).
-     - Fixed in stelpa_txclk. ckr200 rises a quarter word after ckw in every run
-       of the txclk bench. Timing the crossing in the flow waits for the flow.
+     - Fixed in stelpa_txclk, where ckr200 and ckw come from one synchronous
+       counter on clk0 that only the power-on reset clears. The lane runs its RX
+       gearbox on it. The txclk bench does not print the ckr200 phase yet, and
+       timing the crossing in the flow waits for the flow.
    * - SR-4
      - A software write to DESKEW can drop the delay by more than a clock period
        on one edge, so the bit's /4 loses a count while SLIP stays marked valid.

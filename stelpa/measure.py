@@ -148,21 +148,27 @@ def crossings(t, v, level, rising=True):
 
 
 def edge_time(t, v, low, high, rising=True):
-    """Median 20-80% transition time between the levels low and high."""
+    """Median 20-80% transition time between the levels low and high.
+
+    Each far crossing is paired with the latest near crossing before it, and
+    each near crossing with its first far crossing only, so a wiggle about one
+    level (a POD pad that dips after the pull-down lets go) is not taken for
+    an edge of its own.
+    """
     if not high > low:
         raise MeasureError("high must exceed low")
     lower = low + 0.2 * (high - low)
     upper = low + 0.8 * (high - low)
-    first = crossings(t, v, lower if rising else upper, rising)
-    second = crossings(t, v, upper if rising else lower, rising)
-    spans = []
-    for start in first:
-        later = second[second > start]
-        if later.size:
-            spans.append(later[0] - start)
+    near = crossings(t, v, lower if rising else upper, rising)
+    far = crossings(t, v, upper if rising else lower, rising)
+    spans = {}
+    for end in far:
+        prior = near[near < end]
+        if prior.size and prior[-1] not in spans:
+            spans[prior[-1]] = end - prior[-1]
     if not spans:
         raise MeasureError("no complete edge in the waveform")
-    return float(np.median(spans))
+    return float(np.median(list(spans.values())))
 
 
 # ----------------------------------------------------------------------------

@@ -236,6 +236,17 @@ def test_edge_time_of_a_linear_ramp():
     assert measure.crossings(t, v, 0.5, rising=False)[0] == pytest.approx(1.3e-9, abs=1e-12)
 
 
+def test_edge_time_ignores_a_dip_after_the_edge():
+    # a POD pad rises through 80%, dips back below it and settles: one 200 ps edge
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.interp(t, [0, 0.5e-9, 0.833e-9, 0.9e-9, 1.0e-9, 1.2e-9, 2.5e-9, 2.833e-9, 4e-9],
+                  [0, 0, 1.0, 0.75, 0.75, 1.0, 1.0, 0, 0])
+    rise = measure.edge_time(t, v, 0, 1, rising=True)
+    fall = measure.edge_time(t, v, 0, 1, rising=False)
+    assert rise == pytest.approx(0.6 * 0.333e-9, rel=0.03)
+    assert fall == pytest.approx(0.6 * 0.333e-9, rel=0.03)
+
+
 def test_sample_offset_sign():
     centres = 1e-9 + np.arange(10) * UI
     assert measure.sample_offset(centres[::2] + 30e-12, centres, UI) == pytest.approx(30e-12)

@@ -7,9 +7,9 @@
 
 [tt]
 vref   = 54   # 0.55 + 0.35 x 54/127 = 0.699 VDDQ, the mid level of 1.8 V and 0.72 V
-deskew = 40   # first estimate, set from the deskew and ckrx benches
+deskew = 35   # ckrx 230 ps plus deskew 2588 ps puts the clock 318 ps after a bit boundary, the eye centre
 tap    = 31   # largest code: the dfe bench gives 89 mV at tt against a 148 mV first post-cursor from the channel bench
-slip   = 0    # first estimate, set from the lane's word rotation
+slip   = 0    # not trained: the lane prints the word rotation that training must remove
 
 # The slow and fast corners are not trained yet. Their deskew codes put the
 # clock path (ckrx delay plus deskew delay, from the ckrx and deskew benches)
