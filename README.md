@@ -55,6 +55,10 @@ make check
 
 It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=lane CORNER=tt` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs the Python packages and calls `make check`.
 
-## 5. Open items
+## 5. Run time
+
+The whole CI run is set by the transistor lane. One lane of 240 ns (384 UI) at one corner takes more than 70 CPU minutes with about 2,300 transistors, against the 9 minutes that the plan estimated (see the lane notes among the design failures in doc/failures). The lane runs at tt, ss and ff in parallel with the block benches, so a run of `.ci/run` on 8 cores took more than 75 minutes, over the 30 minutes aimed at. On a 2-core machine it would pass the 120 minute limit of CI. Cutting the lane's cost (fewer simulated words, a lighter reference DAC in the lane) is the first task of the next work.
+
+## 6. Open items
 
 signoff/pending lists every row that is not met yet, with its reason, and every part of the specification that is not built yet: the link model, the training logic and its flow, the slicer pair's layout and the four faults. CI prints it at the end of every run. Design failures met on the way and their fixes are kept in doc/failures, and the review of the plan in doc/design_review.rst.

@@ -14,4 +14,12 @@ With the channel ladder cut into 6 ps sections (130 a line), one Newton iteratio
 
 ## 4. Time limit of the lane bench
 
-A 240 ns lane at tt takes about 30 CPU minutes, not the 9 minutes that the plan estimated, and the first run was stopped by the bench's 30 minute limit before it wrote its waveforms. The bench now allows 90 minutes. The cost is set by about 2,300 transistors at 13.6 ms an iteration and roughly 130,000 iterations.
+A 240 ns lane takes more than 70 CPU minutes a corner, not the 9 minutes that the plan estimated, and the first run was stopped by the bench's 30 minute limit before it wrote its waveforms. The bench now allows 110 minutes. The cost is set by about 2,300 transistors at 13.6 ms a Newton iteration or more.
+
+## 5. Every vector saved
+
+Without a .save list ngspice kept every node of the lane, about 6 GB at 108 ns, and five lanes run side by side were stopped by the kernel's out-of-memory killer. The lane now saves only the vectors that it measures and stays near 2 GB.
+
+## 6. Neighbour edge from a 1010 run
+
+The lane first took the neighbours' edge from the driver's 1010 run, where the pad never settles and a dip after the pull-down lets go crosses the 80% level twice. It read a 365 ps fall against the driver bench's 198 ps. The pre-simulation now measures the edge on 4 ns runs between the settled levels, and the edge measurement pairs each far crossing with the latest near crossing before it (242 ps rise and 206 ps fall at tt).
