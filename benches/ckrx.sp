@@ -20,12 +20,14 @@ isink ibias_sink 0 50u
 * Far-end drivers and lossy pair
 * ----------------------------------------------------------------------------
 
-* Each pin is a 40 ohm driver with 150 ps edges between cm - swing and
-* cm + swing, followed by two RC sections of board loss. The far-end
-* differential swing that results is printed as input_pp_mv.
-.param cm=0.9 swing=0.276 edge=150p period=1.25n
-vsrcp srcp 0 pulse({cm-swing} {cm+swing} 0.2n {edge} {edge} {period/2-edge} {period})
-vsrcn srcn 0 pulse({cm+swing} {cm-swing} 0.2n {edge} {edge} {period/2-edge} {period})
+* Each pin is a 40 ohm driver followed by two RC sections of board loss
+* and stelpa_term, 60 ohm to VDDQ, at the receiver, as in the lane. The
+* source levels are 2 x (cm -+ swing) - VDDQ, so that the far-end levels
+* at DC are cm -+ swing; the 800 MHz swing that results is printed as
+* input_pp_mv (differential).
+.param cm=1.2 swing=0.3 edge=150p period=1.25n
+vsrcp srcp 0 pulse({2*(cm-swing)-vddq} {2*(cm+swing)-vddq} 0.2n {edge} {edge} {period/2-edge} {period})
+vsrcn srcn 0 pulse({2*(cm+swing)-vddq} {2*(cm-swing)-vddq} 0.2n {edge} {edge} {period/2-edge} {period})
 rdrvp srcp linep1 40
 rdrvn srcn linen1 40
 rlinep1 linep1 linep2 10
@@ -41,6 +43,8 @@ clinen2 ckn 0 1.2p
 * Receiver and its deskew load
 * ----------------------------------------------------------------------------
 
+xtermp ckp vddq stelpa_term
+xtermn ckn vddq stelpa_term
 xdut ckp ckn ibias rck rckb vdd vddq 0 stelpa_ckrx
 xload rck rckb 0 0 0 0 0 0 0 cke cko vbch 0 stelpa_deskew
 cw_cke cke 0 30f
@@ -53,9 +57,9 @@ cw_cko cko 0 30f
 .control
 set num_threads=1
 
-* nominal, 0.5 V pp
-alterparam cm=0.9
-alterparam swing=0.276
+* nominal, the lane's typical receive levels (0.9 to 1.5 V)
+alterparam cm=1.2
+alterparam swing=0.3
 reset
 tran 10p 14n
 let half_vdd = v(half)[0]
@@ -79,12 +83,12 @@ if tx > 0 & trise > tx & tfall > trise
   echo input_pp_mv = $&pp
   echo power_uw = $&power
 else
-  echo ckrx: nominal, 0.5 V pp case failed to measure
+  echo ckrx: nominal case failed to measure
 end
 
 * low common mode, 0.3 V pp
-alterparam cm=0.7
-alterparam swing=0.166
+alterparam cm=1.0
+alterparam swing=0.15
 reset
 tran 10p 14n
 let half_vdd = v(half)[0]
@@ -111,8 +115,8 @@ else
 end
 
 * high common mode, 0.3 V pp
-alterparam cm=1.1
-alterparam swing=0.166
+alterparam cm=1.5
+alterparam swing=0.15
 reset
 tran 10p 14n
 let half_vdd = v(half)[0]
@@ -138,9 +142,9 @@ else
   echo ckrx: high common mode, 0.3 V pp case failed to measure
 end
 
-* large swing, 1.2 V pp
-alterparam cm=0.9
-alterparam swing=0.663
+* large swing, a full POD pair at the far end
+alterparam cm=1.35
+alterparam swing=0.45
 reset
 tran 10p 14n
 let half_vdd = v(half)[0]
@@ -163,7 +167,7 @@ if tx > 0 & trise > tx & tfall > trise
   echo duty_err_large_ps = $&duty
   echo input_large_pp_mv = $&pp
 else
-  echo ckrx: large swing, 1.2 V pp case failed to measure
+  echo ckrx: large swing case failed to measure
 end
 
 .endc

@@ -28,7 +28,7 @@ CLOCK_START = 0.5e-9
 CLOCK_EDGE = 80e-12
 POR_RELEASE = 3.0e-9
 FIFO_RESET_RELEASE = 20.0e-9
-STOP_TIME = 240e-9
+STOP_TIME = 250e-9
 PRESIM_STOP = 40e-9
 PATTERN_START = 20e-9
 RUN_TIME = 4e-9
@@ -37,6 +37,7 @@ DRIVER_OHM = 40
 TERM_OHM = 60
 PAD_FF = 200
 WORD_COUNT = 24
+TX_FILL_WORDS = 2
 TRAN_STEP = 10e-12
 
 KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"]
@@ -325,6 +326,8 @@ xpad_rx rxpad vddq 0 stelpa_pad
 xterm rxpad vddq stelpa_term
 xpad_rxckp rxckp vddq 0 stelpa_pad
 xpad_rxckn rxckn vddq 0 stelpa_pad
+xterm_rxckp rxckp vddq stelpa_term
+xterm_rxckn rxckn vddq stelpa_term
 xbias iin ickrx itapdac vdd 0 stelpa_bias
 
 * receive clock path
@@ -346,8 +349,18 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     saved += [f"v(wout{bit})" for bit in range(16)]
     # only the saved vectors are kept, because all of them take 13 GB at 240 ns
     parts.append(".save " + " ".join(saved))
+    # The d_cosim instance makes ngspice cut TRTOL from 7 to 1, which made
+    # the lane about 1.6 times slower; xtrtol restores the SPICE default.
+    # The lane starts from a power-up (uic), all nodes at 0 V: at ff the
+    # operating point failed in gmin and source stepping. The power-on reset
+    # holds the dividers until 3 ns and the reference settles long before
+    # the FIFO reset is released at 20 ns.
+    # Bypass skips devices whose terminal voltages have not moved, such as
+    # the static reference DAC: 15% faster, with the receive pad within
+    # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt.
     parts.append(f"""
-.tran {TRAN_STEP:.1e} {STOP_TIME:.4e}
+.option xtrtol=7 bypass=1
+.tran {TRAN_STEP:.1e} {STOP_TIME:.4e} uic
 .control
 set num_threads=1
 set filetype=binary
@@ -409,46 +422,73 @@ def report(settings, codes, timing, waves, victim_bits, victim_words):
             if np.interp(at, time, waves[f"v(wout{bit})"]) > vdd / 2:
                 word |= 1 << bit
         received.append(word)
-    # lags up to 6 words and 15 bits leave at least 16 words to compare in 240 ns
-    result = measure.compare_words(victim_words, received, max_delay_words=6)
+    # The TX gearbox holds its word register in reset for two word-clock
+    # edges after the power-on reset, so the first TX_FILL_WORDS words sent
+    # never leave it; the comparison starts after them. The lane's lag is 7
+    # words and up to 15 bits from the first compared word, which leaves 16
+    # words to compare in 250 ns. The delay is printed from the first word sent.
+    result = measure.compare_words(victim_words[TX_FILL_WORDS:], received, max_delay_words=8)
+    result["first_sent_bit"] += TX_FILL_WORDS * 16
+    result["delay"] -= TX_FILL_WORDS
 
     # an unlocked run still prints its figures, with the errors of its best lag
-    # the pad eye over the compared bits, arrival searched within 64 UI of the
-    # word-clock edge that took the first compared word, short of a PRBS7 period
-    vref = float(np.median(waves["v(vref)"][time > FIFO_RESET_RELEASE]))
-    t_first = ckw_edges[0] + result["first_sent_bit"] * UI
-    eye = measure.pad_eye(time, waves["v(rxpad)"], victim_bits, UI, result, vref=vref,
-                          t_first=t_first, t_last=t_first + 64 * UI)
-    start, stop = eye["window"]
-
-    # energy of every supply of the slice over the compared bits
-    energy = measure.energy_pj_per_bit(
-        time,
-        [-waves["i(vsupply_vdd)"], -waves["i(vsupply_vddq)"], np.full_like(time, 50e-6)],
-        [np.full_like(time, vdd), np.full_like(time, settings["vddq"]), waves["v(iin)"]],
-        start, stop, result["bits_checked"])
-
-    # trained sampling instant against the eye centre
-    cke_edges = measure.crossings(time, waves["v(cke)"], vdd / 2, rising=True)
-    offset = measure.sample_offset(cke_edges, eye["centre_times"], UI)
-
-    summary = {
-        "corner": settings["corner"], "window": [start, stop], "vref": vref,
-        "centre_time": float(eye["centre_times"][0]), "bits": result["bits_checked"],
-        "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width"],
-    }
-    (settings["dir"] / "lane_eye.json").write_text(json.dumps(summary, indent=1))
-
     print(f"bits_checked = {result['bits_checked']}")
     print(f"bit_errors = {result['bit_errors']}")
     print(f"word_lock = {int(result['locked'])}")
     print(f"word_rotation_bits = {result['rotation']}")
     print(f"word_delay_words = {result['delay']}")
-    print(f"eye_height_mv = {eye['height'] * 1e3:.1f}")
-    print(f"eye_width_ui = {eye['width']:.3f}")
-    print(f"energy_pj_per_bit = {energy:.2f}")
-    print(f"sample_offset_ps = {offset * 1e12:.1f}")
     print(f"neighbour_edge_ps = {0.5 * (timing['edge_rise'] + timing['edge_fall']) * 1e12:.1f}")
+
+    # Each figure below is measured on its own, so that one that cannot be
+    # measured leaves the others printed. A figure that is not printed leaves
+    # its row unmeasured, which fails it.
+    missing = []
+
+    # the pad eye over the compared bits, arrival searched within 64 UI of the
+    # word-clock edge that took the first compared word, short of a PRBS7 period
+    vref = float(np.median(waves["v(vref)"][time > FIFO_RESET_RELEASE]))
+    t_first = ckw_edges[0] + result["first_sent_bit"] * UI
+    try:
+        eye = measure.pad_eye(time, waves["v(rxpad)"], victim_bits, UI, result, vref=vref,
+                              t_first=t_first, t_last=t_first + 64 * UI)
+    except measure.MeasureError as error:
+        missing.append(f"pad eye: {error}")
+        eye = None
+    if eye is not None:
+        start, stop = eye["window"]
+        print(f"eye_height_mv = {eye['height'] * 1e3:.1f}")
+        print(f"eye_width_ui = {eye['width']:.3f}")
+
+        # energy of every supply of the slice over the compared bits
+        try:
+            energy = measure.energy_pj_per_bit(
+                time,
+                [-waves["i(vsupply_vdd)"], -waves["i(vsupply_vddq)"], np.full_like(time, 50e-6)],
+                [np.full_like(time, vdd), np.full_like(time, settings["vddq"]), waves["v(iin)"]],
+                start, stop, result["bits_checked"])
+            print(f"energy_pj_per_bit = {energy:.2f}")
+        except measure.MeasureError as error:
+            missing.append(f"energy: {error}")
+
+        # trained sampling instant against the eye centre
+        try:
+            cke_edges = measure.crossings(time, waves["v(cke)"], vdd / 2, rising=True)
+            offset = measure.sample_offset(cke_edges, eye["centre_times"], UI)
+            print(f"sample_offset_ps = {offset * 1e12:.1f}")
+        except measure.MeasureError as error:
+            missing.append(f"sample offset: {error}")
+
+        summary = {
+            "corner": settings["corner"], "window": [start, stop], "vref": vref,
+            "centre_time": float(eye["centre_times"][0]), "bits": result["bits_checked"],
+            "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width"],
+        }
+        (settings["dir"] / "lane_eye.json").write_text(json.dumps(summary, indent=1))
+    else:
+        missing.append("energy and sample offset: they need the eye's window")
+
+    for text in missing:
+        print(f"lane: not measured, {text}", file=sys.stderr)
 
 
 if __name__ == "__main__":

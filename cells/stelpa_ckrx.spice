@@ -8,11 +8,12 @@
 * Termination
 * ----------------------------------------------------------------------------
 
-* vddq is not used inside. The pair is terminated differentially and its
-* centre tap goes to a capacitor only, so no current returns to VDDQ.
-Xrtp         ckp        ctr                              sky130_fd_pr__res_generic_po   w=20    l=20.69                                              $ 50.0 ohm at 48.2 ohm/sq less 0.056 um, 0.5 mA/um of the 10 mA loop
-Xrtn         ctr        ckn                              sky130_fd_pr__res_generic_po   w=20    l=20.69                                              $ 50.0 ohm at 48.2 ohm/sq less 0.056 um, 0.5 mA/um of the 10 mA loop
-Xctr         ctr        vss                              sky130_fd_pr__cap_mim_m3_1     w=30    l=30                                                 $ 1.8 pF, 110 ohm at 800 MHz for the common mode
+* The pair is terminated at each receive pad by stelpa_term, 60 ohm to
+* VDDQ, as the DQ is. A differential termination with its centre tap on a
+* capacitor left the common mode to the POD drivers alone: their pull-up
+* turns on only after the last pull-down leg is off, so at 800 MHz the
+* pull-downs won and the common mode fell below the input pair's reach.
+* vddq is not used inside.
 
 * ----------------------------------------------------------------------------
 * Bias

@@ -51,7 +51,7 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 | stelpa_poddrv | pu pdn pad vddq vss | 40 ohm POD driver, staggered legs with break-before-make |
 | stelpa_pad | pad vddq vss | pad with the kit's ESD diodes, 210 fF at 1.26 V |
 | stelpa_term | pad vddq | 60 ohm kit poly resistor to VDDQ |
-| stelpa_ckrx | ckp ckn ibias rck rckb vdd vddq vss | forwarded-clock receiver with 100 ohm differential termination |
+| stelpa_ckrx | ckp ckn ibias rck rckb vdd vddq vss | forwarded-clock receiver; each clock pad carries stelpa_term, 60 ohm to VDDQ, as the DQ does |
 | stelpa_deskew | cki ckib c0..c6 cke cko vdd vss | 7-bit per-bit deskew, thermometer coarse and binary fine MIM loads |
 | stelpa_vrefdac | c0..c6 vref vddq vss | resistor-ladder reference, 0.55 to 0.90 VDDQ in 127 steps |
 | stelpa_slicer_pair | din vref cke cko itap de do vdd vss | even and odd StrongARM slicers with a current-injected tap and SR latches |
@@ -75,7 +75,7 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 5. Run time
 
-The whole CI run is set by the transistor lane. One lane of 240 ns (384 UI) at one corner takes more than 70 CPU minutes with about 2,300 transistors, against the 9 minutes that the plan estimated (see the lane notes among the design failures in doc/failures). The lane runs at tt, ss and ff in parallel with the block benches, so a run of `.ci/run` on 8 cores took more than 75 minutes, over the 30 minutes aimed at. On a 2-core machine it would pass the 120 minute limit of CI. Cutting the lane's cost (fewer simulated words, a lighter reference DAC in the lane) is the first task of the next work.
+The whole CI run is set by the transistor lane. One lane of 250 ns (400 UI) at one corner, about 2,700 transistors with the kit's standard cells at the logic boundary, took 35 to 39 CPU minutes (tt 36.4, ss 34.5, ff 39.1) when the three corners ran side by side on one machine, against the 9 minutes that the plan estimated. Restoring ngspice's TRTOL, which the co-simulation had cut from 7 to 1, and bypassing idle devices made it about twice as fast as before (see the lane notes, sections 4 and 8, among the design failures). The lane runs at tt, ss and ff in parallel with the block benches, so CI takes about as long as the slowest lane plus its set-up; the time of the run behind the results table is given with it.
 
 ## 6. Open items
 

@@ -35,3 +35,9 @@ To save run time the bench first walked all 128 codes on a running clock, four c
 ## 9. Duty error of the self-biased converter
 
 The first CMOS converter biased each AC-coupled inverter with a resistor from its own output. That holds the input's average at the output's average, so an inverter whose trip point is not at VDD/2 settles at a duty cycle away from 50%. At ss the duty error of rck was 11 ps at 0.5 V and 12.6 ps at 1.2 V, and a stronger cross-coupled pair made it worse (15 ps). The inputs are now held at the trip point of a replica inverter through 15 kohm, and the duty error is below 6 ps in every case and corner.
+
+## 10. Differential termination behind POD drivers
+
+Cause. The forwarded-clock pair was first terminated differentially, two 50 ohm resistors with the centre tap on a MIM capacitor, so that it drew no current to VDDQ. In the lane, both lines then fell towards ground within about 10 ns of the clock starting (schematic, lane deck at tt and ss, 12 ns runs): the POD driver's pull-up turns on only after its last pull-down leg is off, about 500 ps after its input at tt, so with an 800 MHz pattern the pull-up conducted for a small part of each half period and the pull-downs set the common mode. The centre-tap capacitor discharged, the receive pads sat near 0.1 V, and the clock receiver's NMOS input pair stopped. The ckrx bench had driven the receiver from sources at a fixed 0.9 V common mode and could not show it.
+
+Fix. Each clock pad is terminated by stelpa_term, 60 ohm to VDDQ, as the DQ is, and stelpa_ckrx no longer holds a termination. The receive pads then swing from 0.91 to 1.50 V at tt (schematic, forwarded-clock path alone, 20 ns at tt) and the receiver toggles on every edge. The ckrx bench now loads its pair with the same termination and drives it through 40 ohm at the lane's levels. The termination costs about 9 pJ/bit more than the differential one, an estimate from 18 mA in each low line half the time.

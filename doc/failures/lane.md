@@ -14,7 +14,7 @@ With the channel ladder cut into 6 ps sections (130 a line), one Newton iteratio
 
 ## 4. Time limit of the lane bench
 
-A 240 ns lane takes more than 70 CPU minutes a corner, not the 9 minutes that the plan estimated, and the first run was stopped by the bench's 30 minute limit before it wrote its waveforms. The bench now allows 110 minutes. The cost is set by about 2,300 transistors at 13.6 ms a Newton iteration or more.
+A 240 ns lane took more than 70 CPU minutes a corner, not the 9 minutes that the plan estimated, and the first run was stopped by the bench's 30 minute limit before it wrote its waveforms. The cost is set by about 2,700 transistors (the kit's standard cells of the logic boundary included) at 13.6 ms a Newton iteration or more; a profile of the running simulator put about 45% of the time in the transistor model and 40% in the sparse solver. Section 8 below made it about twice as fast.
 
 ## 5. Every vector saved
 
@@ -23,3 +23,19 @@ Without a .save list ngspice kept every node of the lane, about 6 GB at 108 ns, 
 ## 6. Neighbour edge from a 1010 run
 
 The lane first took the neighbours' edge from the driver's 1010 run, where the pad never settles and a dip after the pull-down lets go crosses the 80% level twice. It read a 365 ps fall against the driver bench's 198 ps. The pre-simulation now measures the edge on 4 ns runs between the settled levels, and the edge measurement pairs each far crossing with the latest near crossing before it (242 ps rise and 206 ps fall at tt).
+
+## 7. Forwarded clock lost in the lane
+
+The first lanes at ss and tt returned no clock at the receiver after about 10 ns: the differential termination of the clock pair let the POD drivers pull its common mode to ground (see the clock-path notes, section 10). The ss lane of the clean-clone run had therefore printed no sampling figures. The clock pads now carry the DQ's termination.
+
+## 8. TRTOL cut by the co-simulation
+
+ngspice prints "Reducing trtol to 1 for xspice 'A' devices" when a d_cosim instance is present, which makes its truncation-error control seven times stricter than the SPICE default. Over the first 30 ns of the tt lane (schematic), `.option xtrtol=7` cut the analysis time by a factor of 1.6 and `bypass=1` by another 15%, with the receive pad within 7 mV and the sampling clock within 1.5 ps of the strict run. Channel sections of 40 ps instead of 20 ps saved nothing, so the channel stays as it is.
+
+## 9. Operating point at ff
+
+With the clock pads terminated to VDDQ, the ff lane's operating point failed in gmin stepping, source stepping and the transient ramp ("timestep too small" on the clock receiver's input pair). The lane now starts from a power-up with all nodes at 0 V (`uic`); the power-on reset holds the dividers for the first 3 ns.
+
+## 10. Transmit pipeline counted as errors
+
+The ss lane first counted 11 errors in 288 bits, 9 of them in the first two compared words. The TX gearbox holds its word register in reset for two word-clock edges after the power-on reset, so the first two words sent never reach the pad, and the comparison had counted the zeros sent in their place. The comparison now starts at the third word sent, and the run is 250 ns long so that 16 words (256 bits) are still compared, 2 bits over the specification's 254; a longer run is the first step if the lag grows.
