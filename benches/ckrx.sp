@@ -86,7 +86,7 @@ else
   echo ckrx: nominal case failed to measure
 end
 
-* low common mode, 0.3 V pp
+* low common mode, 0.6 V pp differential about 1.0 V
 alterparam cm=1.0
 alterparam swing=0.15
 reset
@@ -111,10 +111,10 @@ if tx > 0 & trise > tx & tfall > trise
   echo duty_err_low_cm_ps = $&duty
   echo input_low_cm_pp_mv = $&pp
 else
-  echo ckrx: low common mode, 0.3 V pp case failed to measure
+  echo ckrx: low common mode case failed to measure
 end
 
-* high common mode, 0.3 V pp
+* high common mode, 0.6 V pp differential about 1.5 V
 alterparam cm=1.5
 alterparam swing=0.15
 reset
@@ -139,7 +139,7 @@ if tx > 0 & trise > tx & tfall > trise
   echo duty_err_high_cm_ps = $&duty
   echo input_high_cm_pp_mv = $&pp
 else
-  echo ckrx: high common mode, 0.3 V pp case failed to measure
+  echo ckrx: high common mode case failed to measure
 end
 
 * large swing, a full POD pair at the far end

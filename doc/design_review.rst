@@ -51,7 +51,10 @@ yet says so, and that part stands in signoff/pending.
      - The model takes the ckrx delay, the deskew delay of every code and the framing from
        block benches. The lane prints its sample offset and word rotation.
      - ckrx and deskew benches' delay tables, and the lane's sample_offset_ps and
-       word_rotation_bits at every corner. The model side waits for the link model.
+       word_rotation_bits at every corner. Lane runs on the schematic (250 ns, the lane
+       bench run directly on commit f2392cb's codes) printed -20.7, -11.2 and +16.9 ps
+       and rotations of 10, 7 and 11 bits at tt, ss and ff, so the framing does move
+       between corners. The model side waits for the link model.
    * - DR-5
      - A stagger change with running clocks leaves runt clocks and stale codes.
      - serious

@@ -33,14 +33,14 @@ def main(folder, output):
     value = np.interp(grid, time, pad)
     folded = ((grid - phase_origin) % (2 * UI)) / UI
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=90)
     breaks = np.nonzero(np.diff(folded) < 0)[0] + 1
     for segment_time, segment_value in zip(np.split(folded, breaks), np.split(value, breaks)):
         axes.plot(segment_time, segment_value, color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.axhline(summary["vref"], color="tab:red", linewidth=0.8, label="Vref")
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("receiver pad (V)")
-    axes.set_title(f"{summary['corner']}: eye {summary['eye_height_mv']:.0f} mV, "
+    axes.set_title(f"{summary['corner']}, schematic lane: pad eye {summary['eye_height_mv']:.0f} mV, "
                    f"{summary['eye_width_ui']:.2f} UI, {summary['bits']} bits", fontsize=9)
     axes.set_xlim(0, 2)
     axes.legend(fontsize=8, loc="upper right")

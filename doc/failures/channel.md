@@ -1,5 +1,7 @@
 # Channel model failures
 
+Each figure in these notes comes from the project's channel model (the RLGC ladder written by the channel generator) as computed by the generator or simulated by ngspice on the channel bench while the model was built, not from a measured board. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Lumped package with skin loss
 
 The first package was a lumped 1 nH and 0.4 pF section per end, with its 0.5 dB of loss in the skin-effect branches. The branches need about 5.9 ohm at 800 MHz, and their own reactance at that frequency is larger than 1 nH, so the main inductor came out negative.

@@ -1,5 +1,7 @@
 # Design failures of the clock receiver and deskew line
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Deskew steps set by the neighbouring stage
 
 In the first cut the loaded inverters followed each other directly, with the coarse elements on stages 1 to 14 and the fine bits on stages 15 and 16. A unit then added more delay when the stage in front of it was loaded as well, because its driver saw a slower input edge. Coarse element 2 weighed 19.7 ps a unit at ss against 18.5 ps for element 1, and the step from code 31 to 32 was 36 ps. An unloaded inverter was put after every loaded stage.

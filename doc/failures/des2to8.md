@@ -1,5 +1,7 @@
 # Deserializer failures
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Hold window after the bit clock
 
 In the first cut, de and do went straight to the transmission gates of their first flops. Those flops sample about two clock-buffer delays after cke or cko reaches the pin, so at ss a de launched up to about 105 ps after cke rising was lost (a launch of 152 ps passed). The bench launches at about 250 ps and passed, but a fast slicer at ff would have had little margin left. Two small inverters now sit in front of each first flop to offset the clock insertion delay. The failing launch window moved to about -95 to +30 ps at ss and -40 to +40 ps at ff, with cke rising at the pin as zero.

@@ -1,5 +1,7 @@
 # Driver design failures
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+
 These notes cover stelpa_mux2pdrv, stelpa_poddrv and the driver bench.
 
 ## 1. Transistor-heavy pull-down legs

@@ -1,5 +1,7 @@
 # Lane failures
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the lane was built, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. Run times and the profile are of ngspice itself, one thread a run, on an 8-core machine with other runs beside it. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Lossless line behind the POD driver
 
 The lane's launch-phase pre-simulation first loaded the driver with ngspice's lossless T element. The time step collapsed at the first edge of the pad, and 40 ns of simulation had not finished after six minutes. The pre-simulation now uses a 20-section LC ladder of 50 ohm and 200 ps, which runs in under a minute.
@@ -14,7 +16,7 @@ With the channel ladder cut into 6 ps sections (130 a line), one Newton iteratio
 
 ## 4. Time limit of the lane bench
 
-A 240 ns lane took more than 70 CPU minutes a corner, not the 9 minutes that the plan estimated, and the first run was stopped by the bench's 30 minute limit before it wrote its waveforms. The cost is set by about 2,700 transistors (the kit's standard cells of the logic boundary included) at 13.6 ms a Newton iteration or more; a profile of the running simulator put about 45% of the time in the transistor model and 40% in the sparse solver. Section 8 below made it about twice as fast.
+A 240 ns lane took more than 70 CPU minutes a corner, not the 9 minutes that the plan estimated, and the first run was stopped by the bench's 30 minute limit before it wrote its waveforms. The cost is set by about 2,700 transistors (the kit's standard cells of the logic boundary included) at 13.6 ms a Newton iteration or more; a sampling profile (perf) of ngspice running the tt lane put about 45% of the time in the transistor model and 40% in the sparse solver. Section 8 below made it about twice as fast.
 
 ## 5. Every vector saved
 

@@ -1,5 +1,7 @@
 # Lane logic and measurement failures
 
+Each figure in these notes comes from an Icarus run of the RTL or from the lane bench (schematic, no layout extracted) while the logic and its measurement were built. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Co-simulation input vector wider than 32 bits
 
 The first stelpa_lane_logic took all 35 inputs in one vector. In ngspice's Icarus shim every bit above bit 31 of a port stayed at 0, because the shim keeps one 32-bit value for each port. A 35-bit test module showed it, with bits 33 and 34 never reaching the output.

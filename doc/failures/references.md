@@ -1,5 +1,7 @@
 # Reference, bias and termination first-cut failures
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Reference DAC settling
 
 The first cut carried a 2 pF MIM plate on vref and transmission gates of NMOS 1 um and PMOS 2 um. With the 1.2 pF inside the slicer pair, a full-scale code step took 95 ns to settle to half a step at tt, which is longer than the 80 ns of settling that training allows after a code change. The plate was cut to 0.8 pF and both switch devices were doubled in width. The step now settles in 35 ns at tt and 47 ns at ss, and the kickback stays under 3 mV.

@@ -1,5 +1,7 @@
 # Slicer pair and tap DAC: design failures
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. Reference kickback
 
 The first cut had no capacitance on vref beyond the gates and the wire. Driven through 1 kohm, vref dipped by about 80 mV at every clock edge and had not recovered at the next one, which gave a systematic offset of more than 10 mV. A 1.25 pF kit MIM capacitor is now placed on vref inside the cell, and the kick is about 4 mV.

@@ -1,5 +1,7 @@
 # Design failures of the TX clocking and serializer
 
+Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+
 ## 1. ck400 and ck200 inverted
 
 The first output buffers of the /2 and /4 had three inverters, so ck400 and ck200 sat high through reset and the serializer loaded on the wrong ck200 edge. Each buffer now has two inverters.
