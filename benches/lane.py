@@ -353,8 +353,10 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     # the lane about 1.6 times slower; xtrtol restores the SPICE default.
     # The lane starts from a power-up (uic), all nodes at 0 V: at ff the
     # operating point failed in gmin and source stepping. The power-on reset
-    # holds the dividers until 3 ns and the reference settles long before
-    # the FIFO reset is released at 20 ns.
+    # holds the dividers until 3 ns. The reference does not settle by the
+    # FIFO reset at 20 ns: it comes within 10 mV of its final value only at
+    # 84 ns (tt), 112 ns (ss) and 49 ns (ff), after the first compared bits
+    # reach the slicers at about 43 ns (open; see the lane notes).
     # Bypass skips devices whose terminal voltages have not moved, such as
     # the static reference DAC: 15% faster, with the receive pad within
     # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt.

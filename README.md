@@ -88,7 +88,7 @@ The table below is copied from the run of .ci/run on a clean clone of commit f23
 
 The four clock-receiver rows are described here by the cases that their bench ran in that run; the run's own table still carried the descriptions of the bench's earlier cases, which the configuration has since been corrected to. The tt receive-pad eye of the same run, before the DFE, is drawn in doc/img/eye_tt.png (schematic, 256 bits).
 
-The lane's own figures of the same run at each corner are below (schematic, 250 ns a corner, codes of tests/cases/lane_codes.toml). 256 bits a corner show that the lane carries data; they prove no error rate.
+The lane's own figures of the same run at each corner are below (schematic, 250 ns a corner, codes of tests/cases/lane_codes.toml). 256 bits a corner show that the lane carries data; they prove no error rate. The lane starts from a power-up, and its reference settles only after the first compared bits (within 10 mV at 84, 112 and 49 ns at tt, ss and ff, against 43 ns), so the first bits met a reference up to 0.14 V low; this stands open on the pending list.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,7 +137,7 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 5. Run time
 
-The whole CI run is set by the transistor lane. One lane of 250 ns (400 UI) at one corner, about 2,700 transistors with the kit's standard cells at the logic boundary, took 35 to 39 CPU minutes (tt 36.4, ss 34.5, ff 39.1) when the three corners ran side by side on one machine, against the 9 minutes that the plan estimated. Restoring ngspice's TRTOL, which the co-simulation had cut from 7 to 1, and bypassing idle devices made it about twice as fast as before (see the lane notes, sections 4 and 8, among the design failures). The lane runs at tt, ss and ff in parallel with the block benches, so CI takes about as long as the slowest lane plus its set-up. In the run behind the results table the lanes shared the 8 cores with the block benches, took about 50 CPU minutes each, and the whole run took 3905 s (65 minutes), over the 30 minutes aimed at. A lighter logic boundary in the lane (kit buffers only where the logic meets a transistor block) and the lane's share of the cores are the next things to cut.
+The whole CI run is set by the transistor lane. One lane of 250 ns (400 UI) at one corner, about 2,700 transistors with the kit's standard cells at the logic boundary, took 35 to 39 CPU minutes (tt 36.4, ss 34.5, ff 39.1) when the three corners ran side by side on one machine (the lane bench run directly, outside signoff, on the tree of commit f2392cb), against the 9 minutes that the plan estimated. Restoring ngspice's TRTOL, which the co-simulation had cut from 7 to 1, and bypassing idle devices made it about twice as fast as before (see the lane notes, sections 4 and 8, among the design failures). The lane runs at tt, ss and ff in parallel with the block benches, so CI takes about as long as the slowest lane plus its set-up. In the run behind the results table the lanes shared the 8 cores with the block benches, took about 50 CPU minutes each, and the whole run took 3905 s (65 minutes), over the 30 minutes aimed at. A lighter logic boundary in the lane (kit buffers only where the logic meets a transistor block) and the lane's share of the cores are the next things to cut.
 
 ## 6. Open items
 

@@ -28,7 +28,7 @@ The lane first took the neighbours' edge from the driver's 1010 run, where the p
 
 ## 7. Forwarded clock lost in the lane
 
-The first lanes at ss and tt returned no clock at the receiver after about 10 ns: the differential termination of the clock pair let the POD drivers pull its common mode to ground (see the clock-path notes, section 10). The ss lane of the clean-clone run had therefore printed no sampling figures. The clock pads now carry the DQ's termination.
+The first lanes at ss and tt returned no clock at the receiver after about 10 ns: the differential termination of the clock pair let the POD drivers pull its common mode to ground (see the clock-path notes, section 10). The ss lane of the clean-clone run had therefore printed no figures at all, because its report stopped at the first figure it could not measure. The clock pads now carry the DQ's termination, and the report measures each figure on its own, prints those it has, and names on its error output those it could not measure, whose rows then stand unmeasured.
 
 ## 8. TRTOL cut by the co-simulation
 
@@ -40,4 +40,12 @@ With the clock pads terminated to VDDQ, the ff lane's operating point failed in 
 
 ## 10. Transmit pipeline counted as errors
 
-The ss lane first counted 11 errors in 288 bits, 9 of them in the first two compared words. The TX gearbox holds its word register in reset for two word-clock edges after the power-on reset, so the first two words sent never reach the pad, and the comparison had counted the zeros sent in their place. The comparison now starts at the third word sent, and the run is 250 ns long so that 16 words (256 bits) are still compared, 2 bits over the specification's 254; a longer run is the first step if the lag grows.
+The ss lane (schematic, 240 ns, Vref code 54, deskew code 16, the clock pads terminated to VDDQ) first counted 11 errors in 288 bits, 9 of them in the first two compared words. The TX gearbox holds its word register in reset for two word-clock edges after the power-on reset, so the first two words sent never reach the pad, and the comparison had counted the zeros sent in their place. The comparison now starts at the third word sent, and the run is 250 ns long so that 16 words (256 bits) are still compared, 2 bits over the specification's 254; a longer run is the first step if the lag grows.
+
+## 11. Reference at the mid level of the POD swing
+
+The tt lane (schematic, 240 ns, Vref code 54 at 1.258 V, deskew code 35) made 1 error in 256 compared bits. Folding the compared bits at the receive pad, with the reference moved up after a 1 and down after a 0 by the 89 mV tap, gave an eye 211 mV high about 1.149 V, so the reference sat 110 mV above its middle: a short 1 after a run of 0s never reaches the upper POD level through the channel, and the eye sits below the mid level of 1.8 V and 0.72 V. The ss and ff lanes showed the same (eye middles at 1.073 V and 1.30 V). The codes are now read from those eyes (Vref 31, 28 and 50; deskew 37, 18 and 46), with each reason in the lane's code file among the test cases, and the clean-clone run of commit f2392cb made no error in 256 bits at any corner.
+
+## 12. Reference still settling when the comparison starts (open)
+
+Since the lane starts from a power-up (section 9), its reference charges through the DAC's ladder into the 2 pF on the vref node. In the clean-clone run of commit f2392cb (schematic) it came within 10 mV of its final value only at 84 ns at tt, 112 ns at ss and 49 ns at ff, while the first compared bits reached the receive pad at 42.5, 44.6 and 41.8 ns, where the reference stood 96 mV (tt) and 144 mV (ss) below its final value. Those bits were sliced against a lower reference than the code sets; the run still made no error, but its first bits do not test the codes. Fix, not made yet: release the FIFO reset and start the comparison after the reference has settled, which lengthens the run by about 70 ns. It stands on the pending list as lane_reference_settling.
