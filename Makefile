@@ -7,9 +7,22 @@ CONFIG  := signoff/stelpa.toml
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools tables rtl test signoff sim plots pending clean
+.PHONY: all check tools deps tables rtl test signoff sim lane plots pending clean
 
 all: rtl
+
+# ----------------------------------------------------------------------------
+# Python packages, installed on first use
+# ----------------------------------------------------------------------------
+
+DEPS := build/.deps
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Build
@@ -21,7 +34,7 @@ tools:
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
 
-tables: tools
+tables: tools $(DEPS)
 	$(PYTHON) kit/sweep.py --out kit/tables
 
 rtl: tools
@@ -32,18 +45,21 @@ rtl: tools
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: rtl
+test: rtl $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl $(DEPS)
 	signoff run $(CONFIG)
 
-sim: rtl
+sim: rtl $(DEPS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lane: rtl $(DEPS)
+	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 LANE_RUN ?= build/signoff/stelpa/spec/lane/tt
 
-plots:
+plots: $(DEPS)
 	$(PYTHON) stelpa/channel.py doc/img/channel_loss.png
 	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/img/eye_tt.png
 
@@ -51,7 +67,7 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-check: rtl
+check: rtl $(DEPS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
 
