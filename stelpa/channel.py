@@ -113,31 +113,43 @@ def _capacitance(z, eps_eff):
     return math.sqrt(eps_eff) / (LIGHT_SPEED * z)
 
 
-def _maxwell_three(eps_r):
-    # The three-line matrix is built from pair solutions at the near and far
-    # spacing. The middle line does not shield the far pair here, so line 1 to
-    # line 3 coupling is slightly high, which errs on the side of crosstalk.
+def maxwell_matrix(eps_r, lines=3, reach=2):
+    """Maxwell C (F/m) of equal lines at the board spacing, pair by pair."""
+    # Built from pair solutions at each spacing out to reach lines. Inner
+    # lines do not shield the pairs across them, so coupling beyond the
+    # nearest neighbour is slightly high, which errs on the side of crosstalk.
+    # Pairs further apart than reach are taken as shielded.
     u = WIDTH_M / HEIGHT_M
     isolated = _capacitance(*microstrip(u, eps_r))
-    pair = []
-    for space in (SPACE_M, 2 * SPACE_M + WIDTH_M):
+    extra = {}
+    mutual = {}
+    for distance in range(1, min(reach, lines - 1) + 1):
+        space = distance * SPACE_M + (distance - 1) * WIDTH_M
         z_even, eps_even, z_odd, eps_odd = coupled_microstrip(u, space / HEIGHT_M, eps_r)
         c_even = _capacitance(z_even, eps_even)
         c_odd = _capacitance(z_odd, eps_odd)
-        pair.append(((c_even + c_odd) / 2 - isolated, (c_odd - c_even) / 2))
-    (near_extra, near_mutual), (far_extra, far_mutual) = pair
-    outer = isolated + near_extra + far_extra
-    middle = isolated + 2 * near_extra
-    return np.array([[outer, -near_mutual, -far_mutual],
-                     [-near_mutual, middle, -near_mutual],
-                     [-far_mutual, -near_mutual, outer]])
+        extra[distance] = (c_even + c_odd) / 2 - isolated
+        mutual[distance] = (c_odd - c_even) / 2
+    matrix = np.zeros((lines, lines))
+    for i in range(lines):
+        matrix[i, i] = isolated
+        for j in range(lines):
+            distance = abs(i - j)
+            if 0 < distance <= reach:
+                matrix[i, i] += extra[distance]
+                matrix[i, j] = -mutual[distance]
+    return matrix
 
 
-def line_matrices(coupled=True):
-    """Per-metre L (H/m) and Maxwell C (F/m) of the three lines, or of one."""
+def _maxwell_three(eps_r):
+    return maxwell_matrix(eps_r, 3)
+
+
+def line_matrices(coupled=True, lines=3):
+    """Per-metre L (H/m) and Maxwell C (F/m) of coupled lines, or of one."""
     if coupled:
-        c_matrix = _maxwell_three(EPS_R)
-        c_air = _maxwell_three(1.0)
+        c_matrix = maxwell_matrix(EPS_R, lines)
+        c_air = maxwell_matrix(1.0, lines)
     else:
         u = WIDTH_M / HEIGHT_M
         c_matrix = np.array([[_capacitance(*microstrip(u, EPS_R))]])
@@ -146,9 +158,9 @@ def line_matrices(coupled=True):
     return l_matrix, c_matrix
 
 
-def modal_delays(coupled=True):
+def modal_delays(coupled=True, lines=3):
     """Lossless modal delays over the line length, slowest first (s)."""
-    l_matrix, c_matrix = line_matrices(coupled)
+    l_matrix, c_matrix = line_matrices(coupled, lines)
     eigen = np.linalg.eigvals(l_matrix @ c_matrix).real
     return np.sort(np.sqrt(eigen))[::-1] * LENGTH_M
 
@@ -363,6 +375,21 @@ def channel_ladders(coupled=True):
     lines = 3 if coupled else 1
     ends = _package(lines, package)
     return [ends, _board(coupled, board, 1 if coupled else 0), ends]
+
+
+def wide_ladders(lines):
+    """Near package, board and far package of a bus of equal coupled lines."""
+    # The loss elements are those calibrated on the three-line channel, so a
+    # wider bus has exactly the lane's loss per line.
+    near, board, far = channel_ladders(True)
+    l_matrix, c_matrix = line_matrices(True, lines)
+    sections = math.ceil(modal_delays(True, lines)[0] / SECTION_DELAY_S)
+    wide_board = Ladder(l_matrix * LENGTH_M, c_matrix * LENGTH_M, sections,
+                        board.skin_ohm, board.dc_ohm, board.tan_delta)
+    ends = [Ladder(ladder.l_total[0, 0] * np.eye(lines), ladder.c_total[0, 0] * np.eye(lines),
+                   ladder.sections, ladder.skin_ohm, ladder.dc_ohm, ladder.tan_delta)
+            for ladder in (near, far)]
+    return [ends[0], wide_board, ends[1]]
 
 
 # ----------------------------------------------------------------------------
