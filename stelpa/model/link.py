@@ -290,6 +290,7 @@ class Link:
         if offsets.shape != (DQ_COUNT, 2) or not np.all(np.isfinite(offsets)):
             raise LinkError("offsets_v must be an (even, odd) pair or 16 of them")
         self.offsets = offsets
+        self.seed = seed
         self.random = np.random.default_rng(seed)
 
         network = bus.bus_network(DQ_COUNT, source_ohm(params), params["term_ohm"], params["pad_f"])
