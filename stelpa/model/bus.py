@@ -60,26 +60,27 @@ def cascade(ladders, freq):
     return chain
 
 
-def far_transfer(chain, freq, source_ohm, term_ohm, pad_f):
-    """Far-pad voltage per volt of source EMF, H[f, far line, driven line]."""
+def _diagonal(values, omega, capacitance, n):
+    conductance = np.broadcast_to(np.asarray(values, dtype=float), (n,))
+    capacitance = np.broadcast_to(np.asarray(capacitance, dtype=float), (n,))
+    return (1 / conductance)[None, :] + 1j * omega[:, None] * capacitance[None, :]
+
+
+def far_transfer(chain, freq, source_ohm, term_ohm, near_f, far_f=None):
+    """Far-pad voltage per volt of source EMF, H[f, far line, driven line].
+
+    Resistances and pad capacitances are one value or one for each line.
+    """
     n = chain.shape[1] // 2
+    far_f = near_f if far_f is None else far_f
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    identity = np.eye(n)
-    y_source = (1 / source_ohm + 1j * omega * pad_f)[:, None, None] * identity
-    y_load = (1 / term_ohm + 1j * omega * pad_f)[:, None, None] * identity
+    y_source = _diagonal(source_ohm, omega, near_f, n)[:, :, None] * np.eye(n)
+    y_load = _diagonal(term_ohm, omega, far_f, n)[:, :, None] * np.eye(n)
     a, b = chain[:, :n, :n], chain[:, :n, n:]
     c, d = chain[:, n:, :n], chain[:, n:, n:]
     system = y_source @ (a + b @ y_load) + c + d @ y_load
-    return np.linalg.inv(system) / source_ohm
-
-
-def near_transfer(chain, freq, source_ohm, term_ohm, pad_f):
-    """Near-pad voltage per volt of source EMF."""
-    n = chain.shape[1] // 2
-    omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    y_load = (1 / term_ohm + 1j * omega * pad_f)[:, None, None] * np.eye(n)
-    far = far_transfer(chain, freq, source_ohm, term_ohm, pad_f)
-    return (chain[:, :n, :n] + chain[:, :n, n:] @ y_load) @ far
+    source = np.broadcast_to(np.asarray(source_ohm, dtype=float), (n,))
+    return np.linalg.inv(system) / source[None, None, :]
 
 
 @functools.lru_cache(maxsize=4)
@@ -87,13 +88,18 @@ def _bus_chain(lines):
     freq = frequency().f
     if lines == 0:
         return freq, cascade(channel.channel_ladders(False), freq)
+    if lines == 3:
+        return freq, cascade(channel.channel_ladders(True), freq)
     return freq, cascade(channel.wide_ladders(lines), freq)
 
 
-def bus_network(lines, source_ohm, term_ohm, pad_f):
-    """Far-pad transfer of a bus (lines > 0) or one clock line (lines = 0)."""
+def bus_network(lines, source_ohm, term_ohm, near_f, far_f=None):
+    """Far-pad transfer of a bus (lines > 0) or one clock line (lines = 0).
+
+    Three lines are the lane's own channel, exactly as the lane deck has it.
+    """
     freq, chain = _bus_chain(lines)
-    transfer = far_transfer(chain, freq, source_ohm, term_ohm, pad_f)
+    transfer = far_transfer(chain, freq, source_ohm, term_ohm, near_f, far_f)
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=transfer,
                         name=f"far pad per source volt, {max(lines, 1)} lines")
 
@@ -123,7 +129,7 @@ def step_responses(network, edge):
 
     # The edge's derivative is a short pulse, so its periodic response is
     # exact once the channel has settled within the period.
-    slope = np.diff(edge_waveform(edge, samples + 1))
+    slope = np.diff(edge_waveform(edge, samples), prepend=0.0)
     spectrum = np.fft.rfft(slope)[:transfer.shape[0]]
     product = np.zeros((bins,) + transfer.shape[1:], dtype=complex)
     product[:transfer.shape[0]] = transfer * spectrum[:, None, None]

@@ -1,0 +1,332 @@
+# ============================================================================
+# test_model.py  Tests of the link model
+# ============================================================================
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from stelpa import channel, measure
+from stelpa.model import bus, lane, link, margin, params
+
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def development():
+    return params.development_set()
+
+
+@pytest.fixture(scope="module")
+def quiet_link(development):
+    return link.Link(development, jitter_rms_s=0, noise_rms_v=0, offsets_v=(0.0, 0.0))
+
+
+# ----------------------------------------------------------------------------
+# Parameter set
+# ----------------------------------------------------------------------------
+
+def test_development_set_validates_and_round_trips(development, tmp_path):
+    path = tmp_path / "set.json"
+    params.save(development, path)
+    assert params.load(path) == json.loads(json.dumps(development))
+
+
+@pytest.mark.parametrize("path", ["generated_by", "vddq", "driver.rise", "slicer.tap_v",
+                                  "deskew.cko_s", "ckrx.duty_s", "rx_framing.delay_words"])
+def test_missing_entry_fails(development, path):
+    broken = copy.deepcopy(development)
+    *parents, last = path.split(".")
+    node = broken
+    for key in parents:
+        node = node[key]
+    del node[last]
+    with pytest.raises(params.ParamsError, match="missing"):
+        params.validate(broken)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p["vref_v"].__setitem__(3, "0.9"),
+    lambda p: p["vref_v"].pop(),
+    lambda p: p["slicer"]["tap_v"].__setitem__(0, float("nan")),
+    lambda p: p["deskew"].__setitem__("cke_s", p["deskew"]["cke_s"][::-1][:100]),
+    lambda p: p.__setitem__("term_ohm", -60.0),
+    lambda p: p.__setitem__("vddq", True),
+    lambda p: p["driver"]["rise"]["level"].__setitem__(-1, 0.5),
+    lambda p: p["driver"]["fall"]["time_s"].reverse(),
+    lambda p: p["tx_framing"].__setitem__("first_bit", 1.5),
+    lambda p: p.__setitem__("generated_by", ""),
+])
+def test_garbled_entry_fails(development, change):
+    broken = copy.deepcopy(development)
+    change(broken)
+    with pytest.raises(params.ParamsError):
+        params.validate(broken)
+
+
+def test_unreadable_file_fails(tmp_path):
+    path = tmp_path / "set.json"
+    path.write_text('{"corner": "tt", ')
+    with pytest.raises(params.ParamsError):
+        params.load(path)
+    with pytest.raises(params.ParamsError):
+        params.load(tmp_path / "absent.json")
+
+
+# ----------------------------------------------------------------------------
+# Channel responses
+# ----------------------------------------------------------------------------
+
+def test_vectorised_chain_matches_the_ladder():
+    ladders = channel.channel_ladders(True)
+    freq = np.array([0.0, 3e8, 8e8, 4e9])
+    mine = bus.cascade(ladders, freq)
+    for k, f in enumerate(freq):
+        expected = np.eye(6)
+        for ladder in ladders:
+            expected = expected @ ladder.chain(f)
+        assert np.allclose(mine[k], expected, rtol=1e-9, atol=1e-12)
+
+
+def test_wide_bus_of_three_is_the_lane_channel():
+    freq = np.array([1e8, 8e8, 3e9])
+    lane_chain = bus.cascade(channel.channel_ladders(True), freq)
+    wide_chain = bus.cascade(channel.wide_ladders(3), freq)
+    assert np.allclose(lane_chain, wide_chain, rtol=1e-12)
+
+
+def test_settled_level_is_the_resistive_divider(quiet_link, development):
+    # 40 ohm source, the board's DC resistance and 60 ohm to VDDQ
+    board = channel.channel_ladders(True)[1].dc_ohm
+    expected = development["vddq"] * 60 / (40 + board + 60)
+    assert quiet_link.edges.settled[5, 5] == pytest.approx(expected, abs=1e-4)
+    assert quiet_link.edges.base[5] == pytest.approx(development["vddq"] - expected, abs=1e-3)
+    assert abs(quiet_link.edges.settled[5, 4]) < 1e-3
+
+
+def test_pairwise_stagger_delays_the_clk90_pairs(development):
+    pairwise = link.Link(development, stagger="pairwise")
+    off = link.Link(development, stagger="off")
+    assert list(np.nonzero(pairwise.launch)[0]) == [2, 3, 6, 7, 10, 11, 14, 15]
+    assert not off.launch.any()
+
+    # only DQ 6 toggles, so its own waveform moves by exactly half a UI
+    bits = np.zeros((16, 60), dtype=np.uint8)
+    bits[6] = measure.prbs(7, 60)
+    times = np.linspace(20, 50, 301) * link.UI_S
+    victims = np.full(times.size, 6)
+    early = off.edges.voltages(bits, off.launch, victims, times)
+    late = pairwise.edges.voltages(bits, pairwise.launch, victims, times + link.STAGGER_S)
+    assert np.allclose(early, late, atol=1e-9)
+    assert not np.allclose(early, pairwise.edges.voltages(bits, pairwise.launch, victims, times),
+                           atol=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Link
+# ----------------------------------------------------------------------------
+
+def test_kernel_matches_the_exact_sum(quiet_link):
+    rng = np.random.default_rng(7)
+    bits = rng.integers(0, 2, (16, 300), dtype=np.uint8)
+    quiet_link.set_codes([70] * 16, [20 + 5 * k for k in range(16)], 12)
+    first = -quiet_link.latency
+    times = quiet_link.sample_times(first, 300)
+    jitter = rng.normal(0, 5e-12, times.shape)
+    exact = quiet_link.edges.voltages(bits, quiet_link.launch, np.repeat(np.arange(16), 300),
+                                      (times + jitter).ravel()).reshape(16, 300)
+    fast = link.sampled_voltages(bits, first, first % 2, quiet_link.kernel, quiet_link.lags,
+                                 quiet_link.slope_lags, quiet_link.column_offset,
+                                 quiet_link.edges.settled, quiet_link.edges.base, jitter)
+    assert np.max(np.abs(fast - exact)) < 0.2e-3
+
+
+def test_stream_continues_across_calls(development):
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, (16, 96), dtype=np.uint8)
+    whole = link.Link(development, jitter_rms_s=0, noise_rms_v=0)
+    parts = link.Link(development, jitter_rms_s=0, noise_rms_v=0)
+    expected = whole.transfer(bits)
+    pieces = [parts.transfer(bits[:, k:k + 16]) for k in range(0, 96, 16)]
+    assert np.array_equal(np.concatenate(pieces, axis=1), expected)
+
+
+def test_same_seed_same_decisions(development):
+    bits = np.random.default_rng(4).integers(0, 2, (16, 64), dtype=np.uint8)
+    first = link.Link(development, seed=9).transfer(bits)
+    again = link.Link(development, seed=9).transfer(bits)
+    assert np.array_equal(first, again)
+
+
+def test_centred_codes_return_the_bits(development):
+    quiet = link.Link(development, jitter_rms_s=0, noise_rms_v=0)
+    codes = margin.centre_codes(quiet, 10, bits=512)
+    assert None not in codes["vref"] and None not in codes["deskew"]
+    quiet.set_codes(codes["vref"], codes["deskew"], codes["tap"])
+    bits = np.random.default_rng(11).integers(0, 2, (16, 800), dtype=np.uint8)
+    received = quiet.transfer(bits)
+    for dq in range(16):
+        lags = [s for s in range(0, 12)
+                if np.array_equal(received[dq, 100:], bits[dq, 100 - s:800 - s])]
+        assert len(lags) == 1, dq
+
+
+def test_dfe_moves_the_threshold_by_the_previous_decision():
+    voltage = np.full((1, 4), 1.0)
+    previous = np.array([1])
+    decisions = link._decide(voltage, np.array([1.0]), np.zeros((1, 2)), 0.05, 0, previous)
+    assert list(decisions[0]) == [0, 1, 0, 1]
+    assert previous[0] == 1
+
+
+def test_offsets_sit_on_the_even_and_odd_slicers():
+    voltage = np.full((1, 4), 1.02)
+    offsets = np.array([[0.04, -0.04]])
+    decisions = link._decide(voltage, np.array([1.0]), offsets, 0.0, 0, np.array([0]))
+    assert list(decisions[0]) == [0, 1, 0, 1]
+    decisions = link._decide(voltage, np.array([1.0]), offsets, 0.0, 1, np.array([0]))
+    assert list(decisions[0]) == [1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("bits", [np.zeros((15, 16), dtype=np.uint8),
+                                  np.full((16, 16), 2, dtype=np.uint8),
+                                  np.zeros(16, dtype=np.uint8),
+                                  np.full((16, 16), 0.5)])
+def test_garbled_bits_fail(quiet_link, bits):
+    with pytest.raises(link.LinkError):
+        quiet_link.transfer(bits)
+
+
+@pytest.mark.parametrize("codes", [([128] * 16, [0] * 16, 0), ([0] * 15, [0] * 16, 0),
+                                   ([0] * 16, [-1] * 16, 0), ([0] * 16, [0] * 16, 32),
+                                   ([0.5] * 16, [0] * 16, 0)])
+def test_garbled_codes_fail(quiet_link, codes):
+    with pytest.raises(link.LinkError):
+        quiet_link.set_codes(*codes)
+
+
+def test_bad_settings_fail(development):
+    with pytest.raises(link.LinkError):
+        link.Link(development, stagger="quadrature")
+    with pytest.raises(link.LinkError):
+        link.Link(development, offsets_v=(0.04,))
+    broken = copy.deepcopy(development)
+    del broken["ckrx"]
+    with pytest.raises(params.ParamsError):
+        link.Link(broken)
+
+
+# ----------------------------------------------------------------------------
+# Margin
+# ----------------------------------------------------------------------------
+
+def wall_bathtub(early_s, late_s):
+    """log10 BER rising 1 decade per 10 ps beyond walls at -early and +late."""
+    phases = np.arange(-400, 401) * 2.5 * PS
+    logs = np.maximum.reduce([np.full(phases.size, -20.0),
+                              -12 + (-early_s - phases) / (10 * PS),
+                              -12 + (phases - late_s) / (10 * PS)])
+    return phases, 10 ** np.minimum(logs, 0)
+
+
+@pytest.mark.parametrize("early, late", [(100 * PS, 160 * PS), (160 * PS, 100 * PS)])
+def test_margin_of_an_off_centre_bathtub(early, late):
+    phases, ber = wall_bathtub(early, late)
+    found_early, found_late, width = margin.bathtub_margin(phases, ber)
+    assert found_early == pytest.approx(early, abs=0.5 * PS)
+    assert found_late == pytest.approx(late, abs=0.5 * PS)
+    assert width == pytest.approx(200 * PS, abs=1 * PS)
+
+
+def test_margin_of_a_closed_sampling_instant_is_zero():
+    phases, ber = wall_bathtub(-20 * PS, 160 * PS)
+    assert margin.bathtub_margin(phases, ber) == (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("change", ["nan", "flat", "order", "shape", "range"])
+def test_garbled_bathtub_fails(change):
+    phases, ber = wall_bathtub(100 * PS, 100 * PS)
+    if change == "nan":
+        ber[10] = np.nan
+    elif change == "flat":
+        ber = np.where(phases > 0, 1e-20, ber)
+    elif change == "order":
+        phases = phases[::-1]
+    elif change == "shape":
+        ber = ber[:-1]
+    else:
+        ber[0] = 2.0
+    with pytest.raises(margin.MarginError):
+        margin.bathtub_margin(phases, ber)
+
+
+def test_jitter_spreads_a_wall_by_its_sigma():
+    # a wall of certain error at 0 reaches 1e-12 at Q^-1(1e-12) = 7.03 sigma
+    step = 0.5 * PS
+    phases = np.arange(-400, 401) * step
+    ber = np.where(phases < 0, 1.0, 0.0)
+    spread = margin.jitter_convolve(ber, step, 5 * PS)
+    at = np.interp(7.034 * 5 * PS, phases, np.log10(np.maximum(spread, 1e-300)))
+    assert at == pytest.approx(-12, abs=0.3)
+
+
+def test_worst_dq_and_slicer_are_picked_in_either_order(development, monkeypatch):
+    phases, wide = wall_bathtub(150 * PS, 150 * PS)
+    _, narrow = wall_bathtub(60 * PS, 200 * PS)
+    quiet = link.Link(development)
+    codes = {"vref": [64] * 16, "deskew": [64] * 16, "tap": 0, "slip": [0] * 16}
+    for dq, parity in ((3, 1), (12, 0)):
+        table = np.tile(wide, (16, 2, 1))
+        table[dq, parity] = narrow
+        monkeypatch.setattr(margin, "bathtubs", lambda *args, table=table: (phases, table))
+        worst, per_dq = margin.timing_margin_ui(quiet, codes)
+        assert worst == pytest.approx(120 * PS / link.UI_S, abs=0.002)
+        assert int(np.argmin(per_dq)) == dq
+
+
+@pytest.mark.parametrize("codes", [
+    {"vref": [64] * 16, "deskew": [64] * 16, "tap": 0},
+    {"vref": [64] * 16, "deskew": [64] * 15, "tap": 0, "slip": [0] * 16},
+    {"vref": [64] * 16, "deskew": [64] * 16, "tap": 40, "slip": [0] * 16},
+    {"vref": ["a"] * 16, "deskew": [64] * 16, "tap": 0, "slip": [0] * 16},
+    None,
+])
+def test_garbled_margin_codes_fail(quiet_link, codes):
+    with pytest.raises(margin.MarginError):
+        margin.timing_margin_ui(quiet_link, codes)
+
+
+def test_margin_of_centred_codes_is_open(development):
+    estimate = link.Link(development, stagger="off")
+    codes = margin.centre_codes(estimate, 10, bits=512)
+    worst, per_dq = margin.timing_margin_ui(estimate, codes, bits=512)
+    assert 0.1 < worst <= min(per_dq) + 1e-12 < 1.0
+
+
+# ----------------------------------------------------------------------------
+# Lane comparison
+# ----------------------------------------------------------------------------
+
+def test_eye_error_known_answer_and_closed_eye():
+    assert lane.eye_error_pct(0.110, 0.100) == pytest.approx(10.0)
+    assert lane.eye_error_pct(0.090, 0.100) == pytest.approx(10.0)
+    assert lane.eye_error_pct(0.100, 0.050) == pytest.approx(100.0)
+    for model, transistor in ((0.1, -0.05), (0.1, 0.0), (0.1, None), (float("nan"), 0.1)):
+        with pytest.raises(measure.MeasureError):
+            lane.eye_error_pct(model, transistor)
+
+
+def test_lane_waveform_needs_its_bits(development):
+    times = np.linspace(5e-9, 10e-9, 11)
+    victim = measure.prbs(7, 40)
+    with pytest.raises(lane.LaneError):
+        lane.lane_pad_waveform(development, times, victim, 1e-9, victim[:20], victim, 1e-9, 300e-12)
+    with pytest.raises(lane.LaneError):
+        lane.lane_pad_waveform(development, times, victim * 3, 1e-9, victim, victim, 1e-9, 300e-12)
+    with pytest.raises(lane.LaneError):
+        lane.lane_pad_waveform(development, [40e-9], victim, 1e-9, victim, victim, 1e-9, 300e-12)
+    assert math.isfinite(lane.lane_pad_waveform(development, times, victim, 1e-9, victim,
+                                                victim, 1e-9, 300e-12)[0])
