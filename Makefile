@@ -7,7 +7,7 @@ CONFIG  := signoff/stelpa.toml
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools deps tables rtl test signoff sim lane plots pending clean
+.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed clean
 
 all: rtl
 
@@ -70,6 +70,15 @@ pending:
 check: rtl $(DEPS)
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+# CROSSED_BENCH and CROSSED_CORNER narrow the runs, with commas between names.
+crossed: tools $(DEPS)
+	$(PYTHON) tools/crossed.py run $(if $(CROSSED_BENCH),--bench $(CROSSED_BENCH)) $(if $(CROSSED_CORNER),--corner $(CROSSED_CORNER)); \
+	status=$$?; $(PYTHON) tools/crossed.py report && exit $$status
 
 clean:
 	rm -rf build
