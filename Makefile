@@ -40,6 +40,8 @@ tables: tools $(DEPS)
 rtl: tools
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/stelpa_lane_logic.vvp rtl/stelpa_tx_gearbox.sv rtl/stelpa_rx_gearbox.sv rtl/stelpa_lane_logic.sv
+	iverilog -g2012 -s stelpa_slice_logic -o build/rtl/stelpa_slice_logic.vvp \
+	  rtl/stelpa_pkg.sv $(filter-out rtl/stelpa_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
