@@ -28,7 +28,7 @@ class LinkError(ValueError):
 # Pad voltage by superposed edges
 # ----------------------------------------------------------------------------
 
-@numba.njit(cache=True)
+@numba.njit
 def pad_voltages(bits, start, rise, fall, reach, settled, base, launch, victims, times):
     """Far-pad voltage of each victim line at each time.
 
@@ -76,7 +76,7 @@ def pad_voltages(bits, start, rise, fall, reach, settled, base, launch, victims,
     return result
 
 
-@numba.njit(cache=True)
+@numba.njit
 def _decide(voltage, threshold, offset, tap, first_parity, previous):
     lines, count = voltage.shape
     decisions = np.empty((lines, count), dtype=np.uint8)
@@ -91,7 +91,7 @@ def _decide(voltage, threshold, offset, tap, first_parity, previous):
     return decisions
 
 
-@numba.njit(cache=True)
+@numba.njit
 def _reversed_edges(bits):
     """Rising and falling edge flags of each line, latest bit first."""
     lines, columns = bits.shape
@@ -110,7 +110,7 @@ def _reversed_edges(bits):
     return rising, falling
 
 
-@numba.njit(cache=True, fastmath=True)
+@numba.njit(fastmath=True)
 def sampled_voltages(bits, first_column, first_parity, kernel, lags, slope_lags, column_offset,
                      settled, base, jitter):
     """Pad voltage at each DQ's sampling instants from per-phase kernels.
@@ -154,6 +154,56 @@ def sampled_voltages(bits, first_column, first_parity, kernel, lags, slope_lags,
     return result
 
 
+@numba.njit
+def _taylor(table, at, step):
+    index = int(at)
+    fraction = at - index
+    values = np.empty(3)
+    for k in range(3):
+        i = index + (k - 1) * step
+        values[k] = table[i] + fraction * (table[i + 1] - table[i])
+    return values
+
+
+@numba.njit
+def build_kernel(rise, fall, pad, reach, delays, launch):
+    lines = rise.shape[0]
+    per_ui = bus.STEPS_PER_UI
+    most = bus.WINDOW_UI + 1
+    h = TAYLOR_SAMPLES * STEP_S
+    kernel = np.zeros((lines, 2, lines, 6, most))
+    lags = np.zeros((lines, 2, lines), dtype=np.int64)
+    slope_lags = np.zeros((lines, 2, lines), dtype=np.int64)
+    offset = np.zeros((lines, 2, lines), dtype=np.int64)
+    for victim in range(lines):
+        for parity in range(2):
+            for line in range(lines):
+                samples = (delays[victim, parity] + parity * UI_S - launch[line]) / STEP_S
+                last = int(math.floor(samples / per_ui))
+                offset[victim, parity, line] = last - parity
+                age = samples - last * per_ui
+                count = int(math.ceil((reach[victim, line] - age) / per_ui))
+                lags[victim, parity, line] = min(max(count, 0), most)
+                for lag in range(most):
+                    at = pad + age + per_ui * lag
+                    swing = 0.0
+                    for column in (0, 3):
+                        table = rise[victim, line] if column == 0 else fall[victim, line]
+                        early, centre, late = _taylor(table, at, TAYLOR_SAMPLES)
+                        first = (late - early) / (2 * h)
+                        second = (late - 2 * centre + early) / h**2
+                        kernel[victim, parity, line, column, lag] = centre
+                        kernel[victim, parity, line, column + 1, lag] = first
+                        kernel[victim, parity, line, column + 2, lag] = second
+                        swing = max(swing, JITTER_SPAN_S * abs(first)
+                                    + 0.5 * JITTER_SPAN_S**2 * abs(second))
+                    # derivatives count only while they move the sum by
+                    # TAIL_V at 6 sigma of a 5 ps jitter
+                    if swing > TAIL_V:
+                        slope_lags[victim, parity, line] = lag + 1
+    return kernel, lags, slope_lags, offset
+
+
 class Edges:
     """Settled-difference edge tables of a set of lines into their far pads."""
 
@@ -163,6 +213,7 @@ class Edges:
         fall = -vddq * bus.step_responses(network, params["driver"]["fall"])
         self.settled = np.ascontiguousarray(rise[:, :, -1])
         self.base = vddq - self.settled.sum(axis=1)
+        self.padded = None
         self.rise = np.ascontiguousarray(rise - self.settled[:, :, None])
         self.fall = np.ascontiguousarray(fall + self.settled[:, :, None])
 
@@ -178,46 +229,19 @@ class Edges:
         and of the derivatives, and the column offset of the latest bit, as
         sampled_voltages takes them.
         """
-        lines = self.rise.shape[0]
-        per_ui = bus.STEPS_PER_UI
-        # the edge has not arrived before the table starts, so the table is
-        # extended by its first value on the left and by zero on the right
-        pad = 2 * TAYLOR_SAMPLES
-        rise = np.concatenate([np.repeat(self.rise[:, :, :1], pad, axis=2), self.rise,
-                               np.zeros((lines, lines, per_ui + pad))], axis=2)
-        fall = np.concatenate([np.repeat(self.fall[:, :, :1], pad, axis=2), self.fall,
-                               np.zeros((lines, lines, per_ui + pad))], axis=2)
-        most = bus.WINDOW_UI + 1
-        kernel = np.zeros((lines, 2, lines, 6, most))
-        lags = np.zeros((lines, 2, lines), dtype=np.int64)
-        offset = np.zeros((lines, 2, lines), dtype=np.int64)
-        step = TAYLOR_SAMPLES
-        h = step * STEP_S
-        for parity in range(2):
-            for line in range(lines):
-                samples = (delays[:, parity] + parity * UI_S - launch[line]) / STEP_S
-                last = np.floor(samples / per_ui).astype(np.int64)
-                offset[:, parity, line] = last - parity
-                age = samples - last * per_ui
-                for victim in range(lines):
-                    count = int(max(0, np.ceil((self.reach[victim, line] - age[victim]) / per_ui)))
-                    lags[victim, parity, line] = min(count, most)
-                    at = pad + age[victim] + per_ui * np.arange(most)
-                    grid = np.arange(rise.shape[2])
-                    for column, table in ((0, rise[victim, line]), (3, fall[victim, line])):
-                        centre = np.interp(at, grid, table)
-                        early = np.interp(at - step, grid, table)
-                        late = np.interp(at + step, grid, table)
-                        kernel[victim, parity, line, column] = centre
-                        kernel[victim, parity, line, column + 1] = (late - early) / (2 * h)
-                        kernel[victim, parity, line, column + 2] = (late - 2 * centre + early) / h**2
-        # derivatives count only while they move the sum by TAIL_V at 6 sigma
-        # of a 5 ps jitter
-        swing = JITTER_SPAN_S * np.abs(kernel[:, :, :, [1, 4]]).max(axis=3)
-        swing += 0.5 * JITTER_SPAN_S**2 * np.abs(kernel[:, :, :, [2, 5]]).max(axis=3)
-        live = swing > TAIL_V
-        slope_lags = np.where(live.any(axis=3), most - np.argmax(live[..., ::-1], axis=3), 0)
-        return kernel, lags, slope_lags.astype(np.int64), offset
+        if self.padded is None:
+            # the edge has not arrived before the table starts, so the table
+            # is extended by its first value on the left and by zero on the right
+            lines = self.rise.shape[0]
+            pad = 2 * TAYLOR_SAMPLES
+            tail = np.zeros((lines, lines, bus.STEPS_PER_UI + pad))
+            self.padded = tuple(
+                np.ascontiguousarray(np.concatenate(
+                    [np.repeat(table[:, :, :1], pad, axis=2), table, tail], axis=2))
+                for table in (self.rise, self.fall))
+        return build_kernel(self.padded[0], self.padded[1], 2 * TAYLOR_SAMPLES, self.reach,
+                            np.ascontiguousarray(delays, dtype=float),
+                            np.asarray(launch, dtype=float))
 
     def voltages(self, bits, launch, victims, times, start=0):
         bits = np.ascontiguousarray(bits, dtype=np.uint8)

@@ -86,7 +86,7 @@ def jitter_convolve(ber, step_s, jitter_rms_s):
 # Periodic pad waveform on the fine grid
 # ----------------------------------------------------------------------------
 
-@numba.njit(cache=True)
+@numba.njit
 def periodic_waveform(bits, rise, fall, reach, settled, base, launch_steps, victim):
     """Far-pad voltage of one line over one period of periodic bits."""
     lines, count = bits.shape
