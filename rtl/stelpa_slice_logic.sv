@@ -63,6 +63,8 @@ module stelpa_slice_logic
     logic [DQ_COUNT-1:0]             slip_write;
     logic [6:0]                      code_write;
     logic                            busy;
+    logic [DQ_COUNT-1:0]             trained;
+    logic [DQ_COUNT-1:0]             prbs_select;
     logic                            done;
     logic                            fail;
     logic [DQ_COUNT-1:0]             mask;
@@ -91,7 +93,7 @@ module stelpa_slice_logic
         .done           (done),
         .fail           (fail),
         .mask           (mask),
-        .data_valid     (data_valid),
+        .data_valid     (trained),
         .vref           (vref_code),
         .deskew         (deskew_target),
         .slip           (slip)
@@ -127,7 +129,8 @@ module stelpa_slice_logic
         .done           (done),
         .fail           (fail),
         .mask           (mask),
-        .data_valid     (data_valid)
+        .data_valid     (trained),
+        .prbs_select    (prbs_select)
     );
 
     // ------------------------------------------------------------------------
@@ -152,12 +155,24 @@ module stelpa_slice_logic
     logic [DQ_COUNT*WORD_BITS-1:0] prbs_word;
     logic [DQ_COUNT*WORD_BITS-1:0] send_word;
 
-    assign send_word = (prbs_enable || busy) ? prbs_word : tx_word;
-
     for (genvar dq = 0; dq < DQ_COUNT; dq++) begin : lane
 
-        logic [WORD_BITS-1:0] reference_word;
-        logic [WORD_BITS-1:0] received;
+        logic [WORD_BITS-1:0]         reference_word;
+        logic [WORD_BITS-1:0]         received;
+        logic                         prbs_sent;
+        logic [COMMON_WORD_DELAY-1:0] core_sent;
+
+        assign prbs_sent = prbs_enable || prbs_select[dq];
+        assign send_word[dq*WORD_BITS +: WORD_BITS] = prbs_sent ? prbs_word[dq*WORD_BITS +: WORD_BITS]
+                                                                : tx_word[dq*WORD_BITS +: WORD_BITS];
+
+        // Data valid waits until the words coming back are core words again,
+        // because PRBS from training is still in flight for the common delay.
+        always_ff @(posedge word_clk or posedge reset)
+            if (reset) core_sent <= '0;
+            else       core_sent <= {core_sent[COMMON_WORD_DELAY-2:0], !prbs_sent};
+
+        assign data_valid[dq] = trained[dq] && core_sent[COMMON_WORD_DELAY-1];
 
         stelpa_prbs7_gen #(.SEED(prbs_seed(dq))) generator (
             .clk    (word_clk),

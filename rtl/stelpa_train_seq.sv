@@ -37,7 +37,8 @@ module stelpa_train_seq
     output logic                            done,
     output logic                            fail,
     output logic [DQ_COUNT-1:0]             mask,
-    output logic [DQ_COUNT-1:0]             data_valid
+    output logic [DQ_COUNT-1:0]             data_valid,
+    output logic [DQ_COUNT-1:0]             prbs_select
 );
 
     typedef enum logic [3:0] {
@@ -137,6 +138,9 @@ module stelpa_train_seq
             endcase
 
     assign still_active = active & ~step_failed;
+
+    // DQ that send PRBS for training, every DQ but those left alone by a slip search
+    assign prbs_select = busy ? (relock ? active : '1) : '0;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin

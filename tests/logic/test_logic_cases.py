@@ -120,14 +120,18 @@ async def model_ff(dut):
 # ----------------------------------------------------------------------------
 
 def scripted_eyes(rng):
-    """Line delays from 2 to 12 bits, so the slips fall either side of a word."""
-    delays = rng.permutation(np.linspace(2, 12, DQ_COUNT).round().astype(int))
+    """Line delays from 3 to 9 bits, so the slips fall either side of a word.
+
+    A later sampling instant takes a later bit, so each line is at least as
+    long as the bits its deskew range spans.
+    """
+    delays = rng.permutation(np.linspace(3, 9, DQ_COUNT).round().astype(int))
     eyes = []
     for dq in range(DQ_COUNT):
         eyes.append({"sample_ps": float(rng.uniform(0, 625)), "step_ps": 10.0,
                      "open": (0.2, 0.75), "vref": (25, 105), "delay_bits": int(delays[dq])})
     for dq in WALK_DQ:
-        eyes[dq]["step_ps"] = 30.0
+        eyes[dq].update(step_ps=30.0, delay_bits=8)
     # DR-3: the wider window touches a range end and must not be taken
     eyes[FIRST_END_DQ].update(windows=[(0, 50), (90, 120)])
     eyes[LAST_END_DQ].update(windows=[(10, 40), (80, 127)])

@@ -13,3 +13,31 @@ The inputs are now split into lane_in[29:0] and slip_in[4:0]. Icarus keeps the d
 The first compare_words took the lag with the fewest bit errors. PRBS7 repeats every 127 bits, so a lag 127 bits longer fits as well, and it sees fewer received words and therefore fewer errors. A test with three flipped bits reported one error at the aliased lag.
 
 The compare now takes the shortest lag whose error rate is within the lock rate (10%) and counts every error from there on.
+
+## 3. Common word delay too short for the receive path
+
+The first training runs (Icarus, RTL, hand-placed eyes at a 4-bit line delay) searched every slip from 0 to 31 and found none on any DQ, so each DQ was masked at the slip step. The reference generators were started 5 words after the transmit generators, while the path from generator to checker at slip 0 measured 109 to 122 bits (gearboxes, deserializer queue and FIFO, with the bit-clock phases drawn at random). No slip of 0 to 31 bits can add to that and reach 80 bits.
+
+The common word delay is now 8 words (128 bits), which puts the slips at 6 to 19 bits for that line and leaves room for longer lines on both sides.
+
+## 4. First dwell word inside the FIFO reset transient
+
+With the FIFO reset asserted in the first two of the 8 settling words, every DQ reported errors at every coarse code (Icarus, RTL, open eyes). The read side restarts about 7 words after the reset is asserted and the word history then holds repeated bytes for another word, so the first word of the 32-word dwell still carried the transient.
+
+The 8 settling words now start after the two FIFO reset words. The transient ends one word before the dwell.
+
+## 5. Step results taken one code early
+
+On the link model (development set, tt) one DQ out of 16 was masked although it had found its slip (18) on the last code the search tried. The step's results were taken in the same clock in which the window trackers and the slip flags recorded that code, so the last code of every step was left out. A window closed by the last code, or a slip found on it, was lost.
+
+The sequencer now takes the results in a separate state one clock after the last record.
+
+## 6. PRBS generator slow in Icarus
+
+Written as a chain of sixteen continuous assignments on one vector, each generator was woken once for every bit of the vector, and the 32 generators took half the simulation time of the 16-DQ logic. A procedural loop was slower still. The recurrence is now unrolled 6, 6 and 4 bits at a time, which halves the Icarus time of the logic with no change in its output.
+
+## 7. A DESKEW write disturbed the other DQ
+
+In the first DESKEW-write case (Icarus, RTL, hand-placed eyes, core words running) every DQ took about 4,900 bit errors in 64 words. While the slip search of the written DQ ran, the sequencer was busy and the transmit mux sent PRBS on all 16 DQ, so the other DQ carried no core words although their data valid stayed high. The written DQ also took 67 errors, because its data valid rose as soon as its slip was found, while the PRBS words of the search were still on their way back.
+
+PRBS is now selected for each DQ on its own: every DQ during a training or a stagger change, and only the searched DQ during a slip search. Data valid rises only once the words that return at the common word delay were sent as core words.
