@@ -13,22 +13,24 @@ module stelpa_prbs7_gen #(
     output logic [15:0] word
 );
 
-    // Last seven bits, oldest in bit 0, then the sixteen new ones. The
-    // recurrence reaches back 6 bits, so it is unrolled 6, 6 and 4 at a time.
-    logic [6:0]  state;
-    logic [22:0] stream;
+    // The state holds the last seven bits, oldest in bit 0. The recurrence
+    // reaches back 6 bits, so the next 16 come 6, 6 and 4 at a time.
+    logic [6:0] state;
+    logic [5:0] first;
+    logic [5:0] second;
+    logic [3:0] third;
+
+    assign first  = state[6:1] ^ state[5:0];
+    assign second = first ^ {first[4:0], state[6]};
+    assign third  = second[3:0] ^ {second[2:0], first[5]};
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
             state <= SEED;
             word  <= '0;
         end else if (enable) begin
-            stream[6:0]   = state;
-            stream[12:7]  = stream[6:1]   ^ stream[5:0];
-            stream[18:13] = stream[12:7]  ^ stream[11:6];
-            stream[22:19] = stream[16:13] ^ stream[15:12];
-            state <= stream[22:16];
-            word  <= stream[22:7];
+            state <= {third, second[5:3]};
+            word  <= {third, second, first};
         end
 
 endmodule
