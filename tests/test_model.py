@@ -3,11 +3,13 @@
 # ============================================================================
 
 import copy
+import itertools
 import json
 import math
 
 import numpy as np
 import pytest
+from scipy import special
 
 from stelpa import channel, measure
 from stelpa.model import bus, lane, link, margin, params
@@ -299,11 +301,60 @@ def test_garbled_margin_codes_fail(quiet_link, codes):
         margin.timing_margin_ui(quiet_link, codes)
 
 
-def test_margin_of_centred_codes_is_open(development):
-    estimate = link.Link(development, stagger="off")
-    codes = margin.centre_codes(estimate, 10, bits=512)
-    worst, per_dq = margin.timing_margin_ui(estimate, codes, bits=512)
-    assert 0.1 < worst <= min(per_dq) + 1e-12 < 1.0
+def test_line_distribution_matches_every_pattern():
+    rng = np.random.default_rng(2)
+    step = 1e-3
+    # terms on the bin grid, so the histogram must be exact
+    rise = np.round(rng.normal(0, 0.05, 6) / step) * step
+    fall = np.round(rng.normal(0, 0.05, 6) / step) * step
+    rise[0], fall[0], settled = -0.29, 0.28, 0.3
+    low, high = margin._range(rise, fall, settled)
+    low -= 9 * step
+    bins = int(np.ceil((high - low) / step)) + 10
+    for forced in ([-1] * 6, [1, 0, -1, -1, -1, -1], [-1, 1, 1, -1, -1, -1]):
+        forced = np.array(forced)
+        found = margin.line_distribution(rise, fall, settled, forced, -low / step, step, bins)
+        expected = np.zeros(bins)
+        patterns = list(itertools.product((0, 1), repeat=7))
+        kept = [bits for bits in patterns
+                if all(f < 0 or bits[k] == f for k, f in enumerate(forced))]
+        for bits in kept:
+            value = settled * bits[0]
+            for lag in range(6):
+                if bits[lag] > bits[lag + 1]:
+                    value += rise[lag]
+                elif bits[lag] < bits[lag + 1]:
+                    value += fall[lag]
+            expected[int(round((value - low) / step))] += 1 / len(kept)
+        assert np.allclose(found, expected, atol=1e-12)
+
+
+def test_statistical_eye_agrees_with_counted_errors(development):
+    # at rates that 4096 bits can count, both must give the same bathtub
+    estimate = link.Link(development, stagger="off", jitter_rms_s=0)
+    bits = 4096
+    pattern = np.random.default_rng(5).integers(0, 2, (16, bits), dtype=np.uint8)
+    victim, parity = 5, 0
+    wave = margin.periodic_waveform(pattern, estimate.edges.rise, estimate.edges.fall,
+                                    estimate.edges.reach, estimate.edges.settled,
+                                    estimate.edges.base, np.zeros(16, dtype=np.int64), victim)
+    centre = margin.arrival_s(estimate, victim) + link.UI_S / 2
+    nominal = estimate.sample_delay(parity, [58] * 16)[victim]
+    shift = round((nominal - centre) / link.UI_S)
+    threshold = estimate.vref_table[57] + estimate.offsets[victim, parity]
+    tap = estimate.tap_table[10]
+    edges = np.arange(parity, bits, 2)
+    sent = (edges + shift) % bits
+    level = threshold + np.where(pattern[victim, sent - 1] == 1, tap, -tap)
+    for phase in (-225e-12, -175e-12, 200e-12, 250e-12):
+        index = np.rint((edges * link.UI_S + nominal + phase) / link.STEP_S).astype(int)
+        voltage = wave[index % wave.size]
+        distance = np.where(pattern[victim, sent] == 1, voltage - level, level - voltage)
+        counted = np.mean(0.5 * special.erfc(distance / (math.sqrt(2) * 2e-3)))
+        found = margin.statistical_error(estimate, victim, parity, nominal + phase, shift,
+                                         threshold, tap)
+        assert 1e-3 < counted < 0.2
+        assert found == pytest.approx(counted, rel=0.35)
 
 
 # ----------------------------------------------------------------------------

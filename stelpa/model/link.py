@@ -166,42 +166,66 @@ def _taylor(table, at, step):
 
 
 @numba.njit
-def build_kernel(rise, fall, pad, reach, delays, launch):
+def _fill_row(rise, fall, pad, reach, delay, parity, launch, victim,
+              kernel, lags, slope_lags, offset):
     lines = rise.shape[0]
     per_ui = bus.STEPS_PER_UI
-    most = bus.WINDOW_UI + 1
+    most = kernel.shape[2]
     h = TAYLOR_SAMPLES * STEP_S
+    for line in range(lines):
+        samples = (delay + parity * UI_S - launch[line]) / STEP_S
+        last = int(math.floor(samples / per_ui))
+        offset[line] = last - parity
+        age = samples - last * per_ui
+        count = int(math.ceil((reach[victim, line] - age) / per_ui))
+        lags[line] = min(max(count, 0), most)
+        slope_lags[line] = 0
+        for lag in range(most):
+            at = pad + age + per_ui * lag
+            swing = 0.0
+            for column in (0, 3):
+                table = rise[victim, line] if column == 0 else fall[victim, line]
+                early, centre, late = _taylor(table, at, TAYLOR_SAMPLES)
+                first = (late - early) / (2 * h)
+                second = (late - 2 * centre + early) / h**2
+                kernel[line, column, lag] = centre
+                kernel[line, column + 1, lag] = first
+                kernel[line, column + 2, lag] = second
+                swing = max(swing, JITTER_SPAN_S * abs(first)
+                            + 0.5 * JITTER_SPAN_S**2 * abs(second))
+            # derivatives count only while they move the sum by TAIL_V at
+            # 6 sigma of a 5 ps jitter
+            if swing > TAIL_V:
+                slope_lags[line] = lag + 1
+
+
+@numba.njit
+def build_kernel(rise, fall, pad, reach, delays, launch):
+    lines = rise.shape[0]
+    most = bus.WINDOW_UI + 1
     kernel = np.zeros((lines, 2, lines, 6, most))
     lags = np.zeros((lines, 2, lines), dtype=np.int64)
     slope_lags = np.zeros((lines, 2, lines), dtype=np.int64)
     offset = np.zeros((lines, 2, lines), dtype=np.int64)
     for victim in range(lines):
         for parity in range(2):
-            for line in range(lines):
-                samples = (delays[victim, parity] + parity * UI_S - launch[line]) / STEP_S
-                last = int(math.floor(samples / per_ui))
-                offset[victim, parity, line] = last - parity
-                age = samples - last * per_ui
-                count = int(math.ceil((reach[victim, line] - age) / per_ui))
-                lags[victim, parity, line] = min(max(count, 0), most)
-                for lag in range(most):
-                    at = pad + age + per_ui * lag
-                    swing = 0.0
-                    for column in (0, 3):
-                        table = rise[victim, line] if column == 0 else fall[victim, line]
-                        early, centre, late = _taylor(table, at, TAYLOR_SAMPLES)
-                        first = (late - early) / (2 * h)
-                        second = (late - 2 * centre + early) / h**2
-                        kernel[victim, parity, line, column, lag] = centre
-                        kernel[victim, parity, line, column + 1, lag] = first
-                        kernel[victim, parity, line, column + 2, lag] = second
-                        swing = max(swing, JITTER_SPAN_S * abs(first)
-                                    + 0.5 * JITTER_SPAN_S**2 * abs(second))
-                    # derivatives count only while they move the sum by
-                    # TAIL_V at 6 sigma of a 5 ps jitter
-                    if swing > TAIL_V:
-                        slope_lags[victim, parity, line] = lag + 1
+            _fill_row(rise, fall, pad, reach, delays[victim, parity], parity, launch, victim,
+                      kernel[victim, parity], lags[victim, parity], slope_lags[victim, parity],
+                      offset[victim, parity])
     return kernel, lags, slope_lags, offset
+
+
+@numba.njit
+def build_row(rise, fall, pad, reach, delay, parity, launch, victim):
+    lines = rise.shape[0]
+    most = bus.WINDOW_UI + 1
+    kernel = np.zeros((lines, 6, most))
+    lags = np.zeros(lines, dtype=np.int64)
+    slope_lags = np.zeros(lines, dtype=np.int64)
+    offset = np.zeros(lines, dtype=np.int64)
+    _fill_row(rise, fall, pad, reach, delay, parity, launch, victim,
+              kernel, lags, slope_lags, offset)
+    return kernel, lags, offset
 
 
 class Edges:
@@ -222,13 +246,7 @@ class Edges:
         last = live.shape[2] - 1 - np.argmax(live[:, :, ::-1], axis=2)
         self.reach = np.where(live.any(axis=2), np.minimum(last + 2, live.shape[2]), 0).astype(np.int64)
 
-    def kernel(self, delays, launch):
-        """Per-phase kernels of the sampling delays (lines, 2) after clk0.
-
-        Returns kernel (victim, parity, line, 6, lag), the lags of the values
-        and of the derivatives, and the column offset of the latest bit, as
-        sampled_voltages takes them.
-        """
+    def _padded(self):
         if self.padded is None:
             # the edge has not arrived before the table starts, so the table
             # is extended by its first value on the left and by zero on the right
@@ -239,7 +257,26 @@ class Edges:
                 np.ascontiguousarray(np.concatenate(
                     [np.repeat(table[:, :, :1], pad, axis=2), table, tail], axis=2))
                 for table in (self.rise, self.fall))
-        return build_kernel(self.padded[0], self.padded[1], 2 * TAYLOR_SAMPLES, self.reach,
+        return self.padded
+
+    def row(self, delay, parity, victim, launch):
+        """Edge terms of every line at one slicer's sampling delay.
+
+        Returns terms (line, 6, lag), lags and the offset of the latest bit.
+        """
+        rise, fall = self._padded()
+        return build_row(rise, fall, 2 * TAYLOR_SAMPLES, self.reach, float(delay), int(parity),
+                         np.asarray(launch, dtype=float), int(victim))
+
+    def kernel(self, delays, launch):
+        """Per-phase kernels of the sampling delays (lines, 2) after clk0.
+
+        Returns kernel (victim, parity, line, 6, lag), the lags of the values
+        and of the derivatives, and the column offset of the latest bit, as
+        sampled_voltages takes them.
+        """
+        rise, fall = self._padded()
+        return build_kernel(rise, fall, 2 * TAYLOR_SAMPLES, self.reach,
                             np.ascontiguousarray(delays, dtype=float),
                             np.asarray(launch, dtype=float))
 
