@@ -7,7 +7,7 @@ CONFIG  := signoff/stelpa.toml
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed clean
+.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params clean
 
 all: rtl
 
@@ -81,6 +81,19 @@ check: rtl $(DEPS)
 crossed: tools $(DEPS)
 	$(PYTHON) tools/crossed.py run $(if $(CROSSED_BENCH),--bench $(CROSSED_BENCH)) $(if $(CROSSED_CORNER),--corner $(CROSSED_CORNER)); \
 	status=$$?; $(PYTHON) tools/crossed.py report && exit $$status
+
+# ----------------------------------------------------------------------------
+# Model parameter sets of the logic bench, outside CI
+# ----------------------------------------------------------------------------
+
+# The model bench stops after its block runs when STELPA_BLOCKS_ONLY is set.
+MODEL_CORNERS ?= tt ss ff
+
+model-params: tools $(DEPS)
+	@for corner in $(MODEL_CORNERS); do \
+	  STELPA_BLOCKS_ONLY=1 signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model-params/$$corner; \
+	  cp build/model-params/$$corner/spec/model/$$corner/model_params.json tests/cases/model_params_$$corner.json || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,186 @@
+# ============================================================================
+# test_blocks.py  Block measurements for the link model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from stelpa import blocks
+from stelpa.blocks import BlockError
+
+
+# ----------------------------------------------------------------------------
+# Waveform pieces
+# ----------------------------------------------------------------------------
+
+def test_step_response_samples_from_the_edge():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.clip((time - 2e-9) / 1e-9, 0, 1)
+    samples = blocks.step_response(time, value, 2e-9, 2e-9, 0.5e-9)
+    assert samples == pytest.approx([0, 0.5, 1, 1, 1], abs=1e-9)
+
+
+def test_step_response_outside_or_garbled_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(BlockError):
+        blocks.step_response(time, np.zeros(101), 9e-9, 2e-9, 0.5e-9)
+    value = np.zeros(101)
+    value[5] = np.nan
+    with pytest.raises(BlockError):
+        blocks.step_response(time, value, 1e-9, 2e-9, 0.5e-9)
+
+
+def ramp(time, start, rising):
+    level = np.clip((time - start) / 50e-12, 0, 1)
+    return 0.02 * (level if rising else 1 - level)
+
+
+def test_break_interval_sign_and_size():
+    time = np.linspace(0, 2e-9, 4001)
+    off, on = ramp(time, 0.3e-9, False), ramp(time, 0.5e-9, True)
+    assert blocks.break_interval(time, off, on, 0.1e-9) == pytest.approx(0.2e-9, abs=2e-12)
+    # the other device releasing late is an overlap
+    off, on = ramp(time, 0.5e-9, False), ramp(time, 0.3e-9, True)
+    assert blocks.break_interval(time, off, on, 0.1e-9) == pytest.approx(-0.2e-9, abs=2e-12)
+
+
+def test_break_interval_still_current_fails():
+    time = np.linspace(0, 2e-9, 101)
+    with pytest.raises(BlockError):
+        blocks.break_interval(time, np.full(101, 0.01), ramp(time, 0.3e-9, True), 0.1e-9)
+
+
+def test_break_time_takes_the_longer_either_order():
+    assert blocks.break_time(30e-12, 80e-12) == 80e-12
+    assert blocks.break_time(80e-12, 30e-12) == 80e-12
+    assert blocks.break_time(-20e-12, -5e-12) == 0.0
+    with pytest.raises(BlockError):
+        blocks.break_time(float("nan"), 0.0)
+
+
+def test_source_waveform_behind_the_resistance():
+    # 40 ohm source stepping 0 to 1.8 V into 50 ohm: pad and current follow
+    source = np.concatenate([np.zeros(30), np.linspace(0, 1.8, 11), np.full(30, 1.8)])
+    current = source / 90
+    pad = current * 50
+    level, ends = blocks.source_waveform(pad, current, 40.0, 1.8, 0.0, 1.0)
+    assert level == pytest.approx(source / 1.8, abs=1e-9)
+    assert ends["end"] == pytest.approx(1.0)
+    # a falling source maps onto 1 to 0
+    level, _ = blocks.source_waveform(pad[::-1], current[::-1], 40.0, 1.8, 1.0, 0.0)
+    assert level[0] == pytest.approx(1.0) and level[-1] == pytest.approx(0.0)
+
+
+def test_source_waveform_without_an_edge_fails():
+    with pytest.raises(BlockError):
+        blocks.source_waveform(np.full(50, 0.7), np.full(50, 0.01), 40.0, 1.8, 0.0, 1.0)
+    with pytest.raises(BlockError):
+        blocks.source_waveform(np.zeros(5), np.zeros(4), 40.0, 1.8, 0.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Logs and tables
+# ----------------------------------------------------------------------------
+
+def test_log_values_in_order():
+    text = "vref 1 1.1\nnoise\nvref 0 1.0\nvref 2 1.2\n"
+    assert blocks.log_values(text, "vref") == [1.0, 1.1, 1.2]
+
+
+@pytest.mark.parametrize("text", ["vref 0 1.0\nvref 2 1.2\n", "vref 0 1.0\nvref 1 1.o\n",
+                                  "vref 0 1.0\nvref 0 1.0\n", "vref 0 nan\n", ""])
+def test_log_values_missing_or_garbled_fails(text):
+    with pytest.raises(BlockError):
+        blocks.log_values(text, "vref")
+
+
+def test_block_value_missing_fails():
+    assert blocks.block_value("block term 59.9\n", "term") == pytest.approx(59.9)
+    with pytest.raises(BlockError):
+        blocks.block_value("block term\n", "term")
+    with pytest.raises(BlockError):
+        blocks.block_value("block ron_pu 40\n", "term")
+
+
+def test_vref_table_checks_the_decoder():
+    ladder = list(0.99 + 0.005 * np.arange(128))
+    checked = [ladder[code] for code in blocks.VREF_CHECK_CODES]
+    assert blocks.vref_table(ladder, checked)[127] == pytest.approx(ladder[127])
+    checked[3] = ladder[62]
+    with pytest.raises(BlockError):
+        blocks.vref_table(ladder, checked)
+    with pytest.raises(BlockError):
+        blocks.vref_table(ladder[:-1], checked)
+
+
+def test_dac_currents_add_the_bits():
+    unit = 2e-6
+    measured = [-1e-9] + [-(1e-9 + unit * 2 ** bit) for bit in range(5)] + [-(1e-9 + 31 * unit)]
+    currents = blocks.dac_currents(measured)
+    assert currents[5] == pytest.approx(1e-9 + 5 * unit)
+    assert currents[31] == pytest.approx(1e-9 + 31 * unit)
+    measured[6] *= 2
+    with pytest.raises(BlockError):
+        blocks.dac_currents(measured)
+
+
+def test_tap_table_polarities():
+    currents = np.arange(32) * 2e-6
+    # prior 1 raises the threshold by 100 mV, prior 0 lowers it by 80 mV
+    taps = blocks.tap_table(currents, [0.0, 0.0, 0.100, -0.080])
+    assert taps["taps"][31] == pytest.approx(0.090)
+    assert taps["taps"][0] == 0.0
+    assert taps["tap_rising_polarity"] == pytest.approx(0.100)
+    assert taps["tap_falling_polarity"] == pytest.approx(0.080)
+    # a tap of the wrong sign comes out negative
+    assert blocks.tap_table(currents, [0.0, 0.0, -0.100, 0.080])["taps"][31] < 0
+    with pytest.raises(BlockError):
+        blocks.tap_table(currents[::-1], [0.0, 0.0, 0.1, -0.1])
+    with pytest.raises(BlockError):
+        blocks.tap_table(currents, [0.0, 0.0, 0.1])
+
+
+# ----------------------------------------------------------------------------
+# Framing and clock path
+# ----------------------------------------------------------------------------
+
+def test_bit_framing_finds_the_offset():
+    sent = [int(bit) for bit in np.random.default_rng(3).integers(0, 2, 80)]
+    captured = [sent[6 + 8 * index:14 + 8 * index] for index in range(5)]
+    assert blocks.bit_framing(captured, sent) == (6, 0)
+    captured[2] = [1 - bit for bit in captured[2]]
+    assert blocks.bit_framing(captured, sent) == (6, 1)
+
+
+def test_bit_framing_garbled_fails():
+    sent = [0, 1] * 20
+    with pytest.raises(BlockError):
+        blocks.bit_framing([[0, 1, 0]], sent)
+    with pytest.raises(BlockError):
+        blocks.bit_framing([], sent)
+    with pytest.raises(BlockError):
+        blocks.bit_framing([[1] * 8], sent)
+
+
+def square(time, first_rise, period, high, vdd=1.8):
+    phase = np.mod(time - first_rise, period)
+    wave = np.where((phase < high) & (time >= first_rise), vdd, 0.0)
+    return wave
+
+
+def test_clock_path_delay_and_duty():
+    time = np.arange(0, blocks.clock_path_stop(), 1e-12)
+    period = blocks.CLOCK_PERIOD
+    start = blocks.CKRX_START + 75e-12
+    vdiff = square(time, start, period, period / 2) - 0.9
+    rck = square(time, start + 200e-12, period, period / 2 + 10e-12)
+    figures = blocks.clock_path_figures({"time": time, "vdiff": vdiff, "v(rck)": rck}, 1.8)
+    assert figures["ckrx_delay"] == pytest.approx(200e-12, abs=2e-12)
+    assert figures["ckrx_duty_error"] == pytest.approx(10e-12, abs=2e-12)
+
+
+def test_clock_path_without_output_fails():
+    time = np.arange(0, blocks.clock_path_stop(), 1e-12)
+    vdiff = square(time, blocks.CKRX_START, blocks.CLOCK_PERIOD, blocks.UI) - 0.9
+    with pytest.raises(BlockError):
+        blocks.clock_path_figures({"time": time, "vdiff": vdiff, "v(rck)": np.zeros_like(time)}, 1.8)
