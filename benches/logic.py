@@ -6,9 +6,9 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -23,7 +23,7 @@ RESET_TOP = "stelpa_reset_tb"
 
 # Every case that the bench must report, in the order it runs them
 CASES = ["model_tt", "model_ss", "model_ff", "closed_eye", "deskew_range_ends", "word_boundary",
-         "deskew_write_traffic", "fifo_code_walks", "stagger_change"]
+         "deskew_write_traffic", "fifo_code_walks", "stagger_change", "step_timeout"]
 
 
 class LogicBenchError(RuntimeError):
@@ -115,7 +115,6 @@ def run_cases(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/work/logic/bench")).resolve()
-    started = time.process_time()
     try:
         unknown = run_reset(folder / "reset")
         (cases, failures, outcome), entries = run_cases(folder / "cases")
@@ -130,7 +129,8 @@ def main():
     for entry in entries:
         if entry["figures"]:
             print(f"# {entry['case']} figures: {json.dumps(entry['figures'])}")
-    print(f"# bench CPU of this process {time.process_time() - started:.1f} s, simulator excluded")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"# bench CPU {sum(use.ru_utime + use.ru_stime for use in usage):.0f} s, simulators included")
     print(f"logic.failures = {failures}")
     print(f"logic.cases = {cases}")
     print(f"logic.reset_unknown_outputs = {unknown}")

@@ -2,6 +2,8 @@
 // stelpa_pkg.sv  PRBS7 seeds, register map and training constants
 // ============================================================================
 
+`timescale 1ps/1ps
+
 package stelpa_pkg;
 
     // ------------------------------------------------------------------------

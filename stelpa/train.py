@@ -231,6 +231,7 @@ class Slice:
         self.valid_log = []
         self.loop = None
         self.address = None
+        self.code_changes = None
 
     # Word loop ---------------------------------------------------------------
 
@@ -249,21 +250,24 @@ class Slice:
         while True:
             await FallingEdge(dut.word_clk)
             self.words += 1
-            vref, deskew, tap, stagger = self._codes()
+            changes = int(dut.code_changes.value)
+            if changes != self.code_changes:
+                self.code_changes = changes
+                vref, deskew, tap, stagger = self._codes()
 
-            # A deskew code moves at most one step a word
-            if self.last_deskew is not None:
-                if max(abs(a - b) for a, b in zip(deskew, self.last_deskew)) > 1:
-                    self.walk_faults += 1
-            self.last_deskew = deskew
+                # A deskew code moves at most one step a word
+                if self.last_deskew is not None:
+                    if max(abs(a - b) for a, b in zip(deskew, self.last_deskew)) > 1:
+                        self.walk_faults += 1
+                self.last_deskew = deskew
 
-            if stagger != self.stagger_seen:
-                self.channel.set_stagger(stagger)
-                self.stagger_seen = stagger
-            codes = (vref, deskew, tap)
-            if codes != self.codes_seen:
-                self.channel.set_codes(vref, deskew, tap)
-                self.codes_seen = codes
+                if stagger != self.stagger_seen:
+                    self.channel.set_stagger(stagger)
+                    self.stagger_seen = stagger
+                codes = (vref, deskew, tap)
+                if codes != self.codes_seen:
+                    self.channel.set_codes(vref, deskew, tap)
+                    self.codes_seen = codes
 
             tx = unpack_bits(dut.tx_bits.value.to_unsigned(), DQ_COUNT * WORD_BITS).reshape(DQ_COUNT, WORD_BITS)
             rx = self.channel.transfer(tx)
@@ -364,7 +368,8 @@ class Slice:
                 "fail": (status >> m["STATUS_FAIL"]) & 1, "mask": (status >> m["STATUS_MASK"]) & 0xFFFF}
 
     async def wait_idle(self, limit_words=TRAIN_LIMIT_WORDS):
-        """Word clocks until STATUS shows busy low again; raises past the limit."""
+        """Word clocks from the last register write until STATUS shows busy
+        low again; raises past the limit."""
         first = self.words
         await self.words_later(2)
         while self.status_fields()["busy"]:
@@ -374,18 +379,21 @@ class Slice:
         return self.words - first
 
     async def train(self, tap=31, timeout_words=None, stagger=None):
-        """Start a training and return its result as the registers hold it."""
+        """Start a training and return its result as the registers hold it.
+
+        A stagger other than the present one is written with the start, and
+        its change sequence then trains in place of the start.
+        """
         m = self.map
         await self.write(m["REG_TAP"], tap)
         if timeout_words is not None:
             await self.write(m["REG_TIMEOUT"], timeout_words)
         if stagger is None:
             stagger = "pairwise" if int(self.dut.stagger_select.value) else "off"
-        begin = self.words
         await self.control(start=True, prbs=True, stagger=stagger)
-        await self.wait_idle()
+        word_clocks = await self.wait_idle()
         result = await self.result()
-        result["word_clocks"] = self.words - begin
+        result["word_clocks"] = word_clocks
         return result
 
     async def result(self):
@@ -463,11 +471,8 @@ async def train_logic(dut):
     bench = Slice(dut, channel, seed=settings["seed"])
     step = np.diff(np.asarray(params["deskew"]["cke_s"])).mean() * 1e12
     await bench.reset(code_step_ps=[step] * DQ_COUNT)
-    await bench.control(prbs=True, stagger=settings["stagger"])
-    await bench.wait_idle()
     result = await bench.train(tap=settings["tap"], timeout_words=settings["timeout_words"],
                                stagger=settings["stagger"])
-    result["mask"] = result["mask"]
     result["walk_faults"] = bench.walk_faults
     result["queue_faults"] = bench.queue_fault()
     Path(settings["result"]).write_text(json.dumps(result, indent=1) + "\n")

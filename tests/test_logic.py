@@ -165,7 +165,7 @@ def entries(misses_of):
 
 def test_tally_counts_failures():
     cases, failures, _ = logic_bench.tally(entries({"model_ss": ["x"], "closed_eye": ["y", "z"]}), XML_PASS)
-    assert (cases, failures) == (9, 2)
+    assert (cases, failures) == (len(logic_bench.CASES), 2)
 
 
 def test_tally_counts_a_missing_case():

@@ -64,10 +64,14 @@ module stelpa_logic_tb;
 
     stelpa_slice_logic dut (.*);
 
-    // All codes in one read for cocotb
+    // All codes in one read for cocotb, and a count of their changes so
+    // that cocotb reads them only when they have moved
     logic [DQ_COUNT*14+5:0] code_bus;
+    int                     code_changes = 0;
 
     assign code_bus = {stagger_select, tap_code, deskew_code, vref_code};
+
+    always @(code_bus) code_changes = code_changes + 1;
 
     // stelpa_txclk stops ck200 while its dividers are released again
     always @(stagger_select) begin

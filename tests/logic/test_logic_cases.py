@@ -24,6 +24,7 @@ FIRST_END_DQ = 0
 LAST_END_DQ = 1
 WALK_DQ = (6, 7)
 WRITE_DQ = 3
+STEP_TIMEOUT_WORDS = 100
 
 # ----------------------------------------------------------------------------
 # Case records
@@ -153,11 +154,10 @@ async def scripted(dut):
     await bench.reset(clock_phase_ps=phases, code_step_ps=[eye["step_ps"] for eye in eyes])
 
     # Stagger off from reset: the write runs the stagger sequence and trains
-    begin = bench.words
     await bench.control(prbs=True, stagger="off")
-    await bench.wait_idle()
+    word_clocks = await bench.wait_idle()
     trained = await bench.result()
-    trained["word_clocks"] = bench.words - begin
+    trained["word_clocks"] = word_clocks
     traffic = await bench.traffic(TRAFFIC_WORDS)
 
     # Closed eye
@@ -166,7 +166,12 @@ async def scripted(dut):
     expect(misses, (trained["mask"] >> CLOSED_DQ) & 1, f"DQ {CLOSED_DQ} with a closed eye is not masked")
     check_traffic(misses, traffic, expected_mask)
     check_bench(misses, bench)
-    record("closed_eye", misses, {"mask": trained["mask"], "word_clocks": trained["word_clocks"]})
+    for dq in range(DQ_COUNT):
+        if not (expected_mask >> dq) & 1:
+            expect(misses, abs(trained["vref"][dq] - 65) <= 1,
+                   f"DQ {dq}: Vref centred at {trained['vref'][dq]}, expected 65 in 25..105")
+    record("closed_eye", misses, {"mask": trained["mask"], "word_clocks": trained["word_clocks"],
+                                  "vref": trained["vref"], "deskew": trained["deskew"]})
 
     # DR-3
     misses = []
@@ -237,12 +242,22 @@ async def scripted(dut):
         expect(misses, bench.status_fields()["done"] == 0, f"STATUS done not cleared by stagger {stagger}")
         run = bench.stop_traffic()
         expect(misses, run["valid"][-1] == 0, f"data valid {run['valid'][-1]:#06x} after stagger {stagger}")
-        begin = bench.words
-        await bench.wait_idle()
+        word_clocks = await bench.wait_idle() + 3
         result = await bench.result()
-        result["word_clocks"] = bench.words - begin
+        result["word_clocks"] = word_clocks
         check_training(misses, result, expected_mask)
         check_traffic(misses, await bench.traffic(TRAFFIC_WORDS, stagger=stagger), expected_mask)
         figures[stagger] = {"deskew": result["deskew"], "word_clocks": result["word_clocks"]}
     check_bench(misses, bench)
     record("stagger_change", misses, figures)
+
+    # Time-out: the coarse step alone needs several hundred words
+    misses = []
+    result = await bench.train(tap=TAP_CODE, timeout_words=STEP_TIMEOUT_WORDS)
+    expect(misses, result["done"] == 1 and result["fail"] == 1, "a timed-out step left done or fail low")
+    expect(misses, result["mask"] == 0xFFFF, f"mask {result['mask']:#06x} after a timed-out first step")
+    expect(misses, result["valid"] == 0, f"data valid {result['valid']:#06x} after a timed-out first step")
+    expect(misses, STEP_TIMEOUT_WORDS <= result["word_clocks"] <= STEP_TIMEOUT_WORDS + 4,
+           f"the time-out took {result['word_clocks']} word clocks")
+    await bench.write(bench.map["REG_TIMEOUT"], 8192)
+    record("step_timeout", misses, {"word_clocks": result["word_clocks"]})
