@@ -27,4 +27,4 @@ The development set gives the margins below. Codes were centred by the model's o
 | pair-wise | none | 2 to 13 | 0 UI at every tap code | 23 to 30 s |
 | off | 20 | 10 | 0.110 UI | 18 to 23 s |
 
-With pair-wise staggering only DQ 0, 1, 14 and 15 stay open at 1e-12, and DQ 5 has a best error rate of about 1e-13 over every phase and Vref code at tap code 16. The lane's three-line channel carries only one late neighbour, so the transistor lane cannot show this effect. The premise of the technique rests on the far-pair coupling of the channel generator, which should be checked against a field solution of three or more lines before the margin row is judged on pair-wise staggering.
+With pair-wise staggering only DQ 0, 1, 14 and 15 stay open at 1e-12, and DQ 5 has a best error rate of about 1e-13 over every phase and Vref code at tap code 16. When the crosstalk into DQ 5 is cut to that of DQ 4 and DQ 6 alone, the lane's own configuration inside the bus, DQ 5 has 0.427 UI pair-wise (tap code 20) against 0.403 UI with staggering off (tap code 12). The technique therefore works as intended where only the adjacent lines couple, and it is the lines two or more spacings away that close the pair-wise eye. The lane's three-line channel carries only one late neighbour, so the transistor lane cannot show this effect. The premise of the technique rests on the far-pair coupling of the channel generator, which should be checked against a field solution of three or more lines before the margin row is judged on pair-wise staggering.
