@@ -22,7 +22,6 @@ WORD_BITS = 16
 UI_PS = 625.0
 BYTE_PERIOD_PS = 5000.0
 TRAIN_LIMIT_WORDS = 40000
-POLL_WORDS = 1
 
 
 class TrainError(RuntimeError):
@@ -232,6 +231,8 @@ class Slice:
         self.loop = None
         self.address = None
         self.code_changes = None
+        self.idle = None
+        self.idle_limit = 0
 
     # Word loop ---------------------------------------------------------------
 
@@ -279,6 +280,8 @@ class Slice:
 
             if self.address == self.map["REG_STATUS"]:
                 self.status = int(dut.reg_read_data.value.to_unsigned())
+            if self.idle is not None and (not self.status_fields()["busy"] or self.words > self.idle_limit):
+                self.idle.set()
 
             if self.mission is not None:
                 self.mission["rx"].append(unpack_bits(dut.rx_word.value.to_unsigned(), DQ_COUNT * WORD_BITS))
@@ -370,12 +373,15 @@ class Slice:
     async def wait_idle(self, limit_words=TRAIN_LIMIT_WORDS):
         """Word clocks from the last register write until STATUS shows busy
         low again; raises past the limit."""
+        from cocotb.triggers import Event
         first = self.words
         await self.words_later(2)
-        while self.status_fields()["busy"]:
-            if self.words - first > limit_words:
+        if self.status_fields()["busy"]:
+            self.idle, self.idle_limit = Event(), first + limit_words
+            await self.idle.wait()
+            self.idle = None
+            if self.status_fields()["busy"]:
                 raise TrainError(f"training still busy after {limit_words} word clocks")
-            await self.words_later(POLL_WORDS)
         return self.words - first
 
     async def train(self, tap=31, timeout_words=None, stagger=None):

@@ -96,7 +96,9 @@ module stelpa_logic_tb;
 
     // Set by cocotb: decisions of one word, bit 0 first, pushed on each toggle
     // of rx_push, and per DQ the divided clock's phase, its delay per deskew
-    // code (ps/100) and the bits queued at clear_queues.
+    // code (ps/100) and the bits queued at clear_queues. The clock arithmetic
+    // is in whole picoseconds, because real arithmetic here doubled the
+    // Icarus run time.
     logic [DQ_COUNT*16-1:0] rx_bits         = '0;
     logic                   rx_push         = 1'b0;
     logic                   clear_queues    = 1'b0;
@@ -108,11 +110,11 @@ module stelpa_logic_tb;
     for (genvar dq = 0; dq < DQ_COUNT; dq++) begin : deserializer
         logic [127:0] queue = '0;
         int           count = 16;
-        real          delay_now;
-        real          delay_last = 0.0;
-        real          phase_last = 0.0;
-        real          phase_now;
-        real          wait_ps;
+        int           delay_now;
+        int           delay_last = 0;
+        int           phase_last = 0;
+        int           phase_now;
+        int           wait_ps;
         logic         clock = 1'b0;
         logic [7:0]   data = '0;
 
@@ -149,7 +151,7 @@ module stelpa_logic_tb;
                     queue = queue >> 8;
                     count = count - 8;
                 end
-                delay_now = deskew_code[dq*7 +: 7] * code_step_cps[dq*16 +: 16] / 100.0;
+                delay_now = (deskew_code[dq*7 +: 7] * code_step_cps[dq*16 +: 16]) / 100;
                 phase_now = clock_phase_ps[dq*16 +: 16];
                 wait_ps   = BYTE_PERIOD / 2 + delay_now - delay_last;
                 if (phase_now != phase_last) begin
