@@ -21,6 +21,7 @@ DQ_COUNT = 16
 WORD_BITS = 16
 UI_PS = 625.0
 BYTE_PERIOD_PS = 5000.0
+WORD_MASK = (1 << (DQ_COUNT * WORD_BITS)) - 1
 TRAIN_LIMIT_WORDS = 40000
 
 
@@ -251,7 +252,8 @@ class Slice:
         while True:
             await FallingEdge(dut.word_clk)
             self.words += 1
-            changes = int(dut.code_changes.value)
+            probe = dut.probe.value.to_unsigned()
+            changes = probe >> (DQ_COUNT * WORD_BITS + 32)
             if changes != self.code_changes:
                 self.code_changes = changes
                 vref, deskew, tap, stagger = self._codes()
@@ -270,16 +272,15 @@ class Slice:
                     self.channel.set_codes(vref, deskew, tap)
                     self.codes_seen = codes
 
-            tx = unpack_bits(dut.tx_bits.value.to_unsigned(), DQ_COUNT * WORD_BITS).reshape(DQ_COUNT, WORD_BITS)
+            tx = unpack_bits(probe & WORD_MASK, DQ_COUNT * WORD_BITS).reshape(DQ_COUNT, WORD_BITS)
             rx = self.channel.transfer(tx)
             if rx.shape != (DQ_COUNT, WORD_BITS):
                 raise TrainError(f"channel returned shape {rx.shape}")
-            dut.rx_bits.value = pack_bits(rx)
             self.push ^= 1
-            dut.rx_push.value = self.push
+            dut.rx_input.value = pack_bits(rx) | (self.push << (DQ_COUNT * WORD_BITS))
 
             if self.address == self.map["REG_STATUS"]:
-                self.status = int(dut.reg_read_data.value.to_unsigned())
+                self.status = (probe >> (DQ_COUNT * WORD_BITS)) & 0xFFFFFFFF
             if self.idle is not None and (not self.status_fields()["busy"] or self.words > self.idle_limit):
                 self.idle.set()
 

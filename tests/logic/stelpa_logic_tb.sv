@@ -95,17 +95,25 @@ module stelpa_logic_tb;
     // ------------------------------------------------------------------------
 
     // Set by cocotb: decisions of one word, bit 0 first, pushed on each toggle
-    // of rx_push, and per DQ the divided clock's phase, its delay per deskew
+    // of rx_push (both in rx_input, to save a write a word), and per DQ the divided clock's phase, its delay per deskew
     // code (ps/100) and the bits queued at clear_queues. The clock arithmetic
     // is in whole picoseconds, because real arithmetic here doubled the
     // Icarus run time.
-    logic [DQ_COUNT*16-1:0] rx_bits         = '0;
-    logic                   rx_push         = 1'b0;
+    logic [DQ_COUNT*16:0]   rx_input        = '0;
+    logic [DQ_COUNT*16-1:0] rx_bits;
+    logic                   rx_push;
     logic                   clear_queues    = 1'b0;
     logic [DQ_COUNT*16-1:0] clock_phase_ps  = '0;
     logic [DQ_COUNT*16-1:0] code_step_cps   = '0;
     logic [DQ_COUNT*8-1:0]  queued_bits     = '0;
     logic [DQ_COUNT-1:0]    queue_fault     = '0;
+
+    assign {rx_push, rx_bits} = rx_input;
+
+    // Bits, STATUS and code changes in one read a word for cocotb
+    logic [DQ_COUNT*16+63:0] probe;
+
+    assign probe = {code_changes, reg_read_data, tx_bits};
 
     for (genvar dq = 0; dq < DQ_COUNT; dq++) begin : deserializer
         logic [127:0] queue = '0;
