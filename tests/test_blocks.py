@@ -184,3 +184,28 @@ def test_clock_path_without_output_fails():
     vdiff = square(time, blocks.CKRX_START, blocks.CLOCK_PERIOD, blocks.UI) - 0.9
     with pytest.raises(BlockError):
         blocks.clock_path_figures({"time": time, "vdiff": vdiff, "v(rck)": np.zeros_like(time)}, 1.8)
+
+
+def tx_waves(de_first, do_first):
+    time = np.arange(0, 24e-9, 2e-12)
+    return {
+        "time": time,
+        "v(ckw)": square(time, 8.37e-9, 10e-9, 5e-9),
+        "v(ck200)": square(time, 12.27e-9, 5e-9, 2.5e-9),
+        "v(ckr200)": square(time, 10.91e-9, 5e-9, 2.5e-9),
+        "v(ck800)": square(time, 0.77e-9, 1.25e-9, 0.625e-9),
+        "v(de)": square(time, de_first, 5e-9, 1.25e-9),
+        "v(do)": square(time, do_first, 5e-9, 1.25e-9),
+    }
+
+
+def test_tx_framing_launch_after_the_word_clock():
+    figures = blocks.tx_frame_figures(tx_waves(16.64e-9, 30e-9), 1.8)
+    # de rises 1.82 ns after the ck200 fall at 14.77 ns, the next ck800 rise is at 17.02 ns
+    assert figures["tx_bit0_launch"] == pytest.approx(17.02e-9 - 8.37e-9, abs=5e-12)
+    assert figures["ck200_after_word"] == pytest.approx(3.9e-9, abs=5e-12)
+
+
+def test_tx_framing_bit_on_the_odd_phase_fails():
+    with pytest.raises(BlockError):
+        blocks.tx_frame_figures(tx_waves(19e-9, 16.64e-9), 1.8)
