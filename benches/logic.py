@@ -131,9 +131,9 @@ def main():
             print(f"# {entry['case']} figures: {json.dumps(entry['figures'])}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"# bench CPU {sum(use.ru_utime + use.ru_stime for use in usage):.0f} s, simulators included")
-    print(f"logic.failures = {failures}")
-    print(f"logic.cases = {cases}")
-    print(f"logic.reset_unknown_outputs = {unknown}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknown_outputs = {unknown}")
     return 0
 
 
