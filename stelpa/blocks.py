@@ -232,6 +232,37 @@ def driver_bits():
     return [0] * RUN_BITS + [1] * RUN_BITS + [0] * RUN_BITS + [1] * 2
 
 
+def driver_legs(netlist, cell="stelpa_poddrv"):
+    """Pull-up and pull-down leg transistors of the driver, as (instance, model).
+
+    A leg is a transistor on the pad or on a net that a resistor joins to the
+    pad, so the break interval follows the cell as it is drawn today.
+    """
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise BlockError(f"{cell} is not in the netlist")
+    text = re.sub(r"\n\+", " ", match.group(0))
+    lines = [line.split("$")[0].split() for line in text.splitlines()]
+    lines = [tokens for tokens in lines if tokens and tokens[0][0] in "xXrRmM"]
+    legs = {"pad"}
+    for tokens in lines:
+        if len(tokens) >= 3 and any("res" in token.lower() for token in tokens[3:5]) and "pad" in tokens[1:3]:
+            legs.update(net for net in tokens[1:3] if net != "pad")
+    pullups, pulldowns = [], []
+    for tokens in lines:
+        model = next((token for token in tokens[1:7] if "fet" in token.lower()), None)
+        if model is None or not legs.intersection(tokens[1:5]) or tokens[2] in legs:
+            continue
+        (pullups if "pfet" in model.lower() else pulldowns).append((tokens[0].lower(), model.lower()))
+    if not pullups or not pulldowns:
+        raise BlockError(f"no pull-up or pull-down legs found in {cell}")
+    return pullups, pulldowns
+
+
+def leg_current(legs, instance="xdrv"):
+    return " + ".join(f"@m.{instance}.{name}.m{model}[id]" for name, model in legs)
+
+
 def driver_deck(settings, workdir, channel_names):
     vdd, vddq = settings["vdd"], settings["vddq"]
     bits = driver_bits()
@@ -241,6 +272,7 @@ def driver_deck(settings, workdir, channel_names):
     de_centres = [first - UI / 2 + 2 * k * UI for k in range(len(bits) // 2)]
     do_centres = [first + UI / 2 + 2 * k * UI for k in range(len(bits) // 2)]
     dq_channel = channel_names[0]
+    pullups, pulldowns = driver_legs(Path(settings["netlist"]).read_text())
     return deck_head("driver step responses into the channel", settings, workdir,
                      [workdir / "channel.spice"]) + f"""
 * ck800 through 50 ohm, rising mid-swing at {first * 1e9:.3f} ns and every period after
@@ -302,14 +334,10 @@ echo "block term $&term"
 ac lin 1 {PAD_PROBE_HZ:.4e} {PAD_PROBE_HZ:.4e}
 let pad_cap = abs(imag(i(vpad_probe))) / (2 * 3.14159265358979 * {PAD_PROBE_HZ:.4e})
 echo "block pad_cap $&pad_cap"
-save v(pad) v(far) v(ck800) i(vout)
-+ @m.xdrv.xmpu1.msky130_fd_pr__pfet_01v8[id] @m.xdrv.xmpu2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdrv.xmpu3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdrv.xmda.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xmdb.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdrv.xmdc.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xmdd.msky130_fd_pr__nfet_01v8[id]
+save v(pad) v(far) v(ck800) i(vout) {leg_current(pullups).replace(" + ", " ")} {leg_current(pulldowns).replace(" + ", " ")}
 tran 5p {DRIVER_STOP:.4e}
-let ipu = @m.xdrv.xmpu1.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmpu2.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmpu3.msky130_fd_pr__pfet_01v8[id]
-let ipd = @m.xdrv.xmda.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xmdb.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xmdc.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xmdd.msky130_fd_pr__nfet_01v8[id]
+let ipu = {leg_current(pullups)}
+let ipd = {leg_current(pulldowns)}
 write {workdir / 'driver.raw'} v(pad) v(far) v(ck800) i(vout) ipu ipd
 .endc
 .end

@@ -209,3 +209,30 @@ def test_tx_framing_launch_after_the_word_clock():
 def test_tx_framing_bit_on_the_odd_phase_fails():
     with pytest.raises(BlockError):
         blocks.tx_frame_figures(tx_waves(19e-9, 16.64e-9), 1.8)
+
+
+NETLIST = """
+.subckt stelpa_poddrv pu pdn pad vddq vss
+xmpu1 npu1 gpu vddq vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 $ leg
+xrpu1 pad npu1 vss sky130_fd_pr__res_high_po_5p73 l=0.3
+xmgp gpu nor vddq vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15
+xmda npda gpda vss vss
++ sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=7
+xrda1 pad npda vss sky130_fd_pr__res_high_po_2p85 l=0.97
+xmnl lga npda vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_driver_legs_from_the_netlist():
+    pullups, pulldowns = blocks.driver_legs(NETLIST)
+    assert pullups == [("xmpu1", "sky130_fd_pr__pfet_01v8")]
+    assert pulldowns == [("xmda", "sky130_fd_pr__nfet_01v8")]
+    assert blocks.leg_current(pulldowns) == "@m.xdrv.xmda.msky130_fd_pr__nfet_01v8[id]"
+
+
+def test_driver_legs_missing_fails():
+    with pytest.raises(BlockError):
+        blocks.driver_legs(NETLIST.replace("stelpa_poddrv", "stelpa_other"))
+    with pytest.raises(BlockError):
+        blocks.driver_legs(NETLIST.replace("xrda1 pad", "xrda1 nowhere"))

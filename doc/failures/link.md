@@ -1,0 +1,15 @@
+# Link bench failures
+
+Each figure in these notes comes from the model bench (benches/link.py model) at the corner named with it, on parameters measured from ngspice runs of the schematic (no layout is extracted yet). A margin is the model's estimate at 1e-12 with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV.
+
+## 1. Timing margin with pair-wise staggering at tt
+
+Cause. With the parameter set of the tt block runs and the codes that the logic found on the model (13,394 word clocks), the worst DQ had no margin with staggering pair-wise (0 UI, DQ 8 and DQ 12 near 0 while the other DQ lay between 0.17 and 0.49 UI). The model's worst receive-pad eye over 520 random bits was 86.8 mV and 0.33 UI wide with staggering pair-wise, against 228 mV with staggering off. DQ 8 and DQ 12 lead the clk0 pairs 4 and 6. The cause is not yet found.
+
+Fix. None yet. The row stays missed on the model.
+
+## 2. Block runs over their CPU budget
+
+Cause. The block runs of one corner took 472 CPU seconds at tt on a shared machine, against about 300 for the whole model bench. The deskew table (201 s, one clock burst per code on the lane's load) and the transmit framing run (82 s, the clock cell and serializer for 24 ns) are the largest.
+
+Fix. None yet for those two. In runs of the same decks at tt, an operating point for each reference code took 75 CPU seconds and threshold searches at a 2 ps step took 190 s. The reference table is now read from the ladder's taps in one operating point, with the decoder checked at eight codes (19 s), and the tap is measured at codes 0 and 31 only, the other codes following the tap DAC's current (48 s).
