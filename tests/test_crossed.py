@@ -106,3 +106,10 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "top.toml").write_text('include = "absent.toml"\n')
     with pytest.raises(CrossedError):
         load_config(tmp_path, "top.toml")
+
+
+def test_time_out_is_named():
+    text = ("vrefdac ss_cold: ngspice had not finished after 30 minutes (patience = 3 triples every "
+            "time-out); see run.log\nrow vref_low, not measured: 1 of 1 runs gave no value\n")
+    verdict = judge(record(text, exit_code=1), CONFIG)
+    assert verdict["error"].endswith("ngspice had not finished after 30 minutes (patience = 3 triples every time-out)")

@@ -197,7 +197,11 @@ def judge(record, config):
     specs = {spec["name"]: spec for spec in config["spec"]}
     result = {"figures": {}, "rows": [], "misses": [], "error": None}
     if record["exit"] != 0:
+        first = (record["stdout"].strip().splitlines() or [""])[0]
         result["error"] = f"signoff sim exited with {record['exit']}"
+        rest = first.split(": ", 1)[-1]
+        if first.startswith(f"{record['bench']} {record['corner']}: ") and not re.match(r"\w+=", rest):
+            result["error"] += ", " + rest.split(";")[0]
     try:
         result["figures"], rows = parse_output(record["stdout"], record["bench"], record["corner"])
     except CrossedError as error:
@@ -301,6 +305,8 @@ def generated_part(config, records):
             outcome = f"failed: {verdict['error']}"
         elif verdict["misses"]:
             outcome = "missed " + ", ".join(row["row"] for row in verdict["misses"])
+        elif not verdict["rows"]:
+            outcome = "figures only, no row judged"
         else:
             outcome = "every row met"
         text.append(f"| {record['bench']} | {record['corner']} | {record['commit'][:7]} | "
@@ -319,12 +325,14 @@ def generated_part(config, records):
 def command_report(arguments):
     records = []
     for bench in BENCHES:
-        for path in sorted((WORK / "runs" / bench).glob("*.json")):
+        for path in (WORK / "runs" / bench).glob("*.json"):
             records.append(json.loads(path.read_text()))
     if not records:
         raise CrossedError("no crossed run is recorded under build/work/crossed/runs")
     commits = {record["commit"] for record in records}
     config = load_config(snapshot(sorted(commits)[0]))
+    order = [corner["name"] for corner in crossings(config)]
+    records.sort(key=lambda record: (list(BENCHES).index(record["bench"]), order.index(record["corner"])))
     part = generated_part(config, records)
 
     text = DOC.read_text() if DOC.exists() else "# Crossed corners\n\n" + BEGIN + "\n" + END + "\n"

@@ -21,15 +21,40 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of commit f12ee2e (cells last changed in f2392cb). Misses are in bold. The runs took 12.7 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of commit f12ee2e (cells last changed in f2392cb). Misses are in bold. The runs took 59.5 CPU minutes in all.
 
 ### txclk
 
-The txclk bench was not run at any crossing.
+The txclk bench printed these figures.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
 
 ### ckrx
 
-The ckrx bench was not run at any crossing.
+The ckrx bench printed these figures.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| tx | none |  | 1.0339e-08..1.034e-08 | 1.0336e-08..1.0336e-08 | 1.0337e-08..1.0337e-08 | 1.0337e-08..1.0337e-08 | 1.0336e-08..1.0336e-08 | 1.0339e-08..1.0339e-08 |
+| trise | none |  | 1.0698e-08..1.0713e-08 | 1.0523e-08..1.0535e-08 | 1.0583e-08..1.0593e-08 | 1.053e-08..1.054e-08 | 1.0625e-08..1.0649e-08 | 1.05e-08..1.0507e-08 |
+| tfall | none |  | 1.1317e-08..1.1333e-08 | 1.1153e-08..1.1167e-08 | 1.1205e-08..1.1217e-08 | 1.1157e-08..1.1168e-08 | 1.1244e-08..1.1269e-08 | 1.1131e-08..1.1138e-08 |
+| diffmax | none |  | 0.3155..0.9465 | 0.29032..0.87095 | 0.29977..0.89932 | 0.29977..0.89932 | 0.29087..0.8726 | 0.31495..0.94486 |
+| diffmin | none |  | -0.9465..-0.3155 | -0.87095..-0.29032 | -0.89932..-0.29977 | -0.89932..-0.29977 | -0.8726..-0.29087 | -0.94486..-0.31495 |
+| idd | none |  | -0.00055227..-0.00051828 | -0.0006577..-0.00064266 | -0.00057874..-0.00055662 | -0.00064006..-0.00061863 | -0.00057572..-0.00054621 | -0.00065283..-0.00063537 |
+| delay_ps | none |  | 361.12 | 189.21 | 247.39 | 194.95 | 293.1 | 162.17 |
+| duty_err_ps | ckrx_duty | at least -15, at most 15 ps | -5.18 | 5.94 | -2.15 | 2.39 | -5.25 | 6.13 |
+| input_pp_mv | none |  | 1262 | 1161.3 | 1199.1 | 1199.1 | 1163.5 | 1259.8 |
+| power_uw | none |  | 933.4 | 1115.8 | 980.52 | 1199.7 | 973.78 | 1224.4 |
+| delay_low_cm_ps | none |  | 373.44 | 198.71 | 255.97 | 202.82 | 312.8 | 167.13 |
+| duty_err_low_cm_ps | ckrx_duty_low_cm | at least -15, at most 15 ps | -4.9 | 6.84 | -1.53 | 2.42 | -4.75 | 6.32 |
+| input_low_cm_pp_mv | none |  | 631 | 580.63 | 599.54 | 599.54 | 581.73 | 629.9 |
+| delay_high_cm_ps | none |  | 366.58 | 196.42 | 252.64 | 200.09 | 302.58 | 165.51 |
+| duty_err_high_cm_ps | ckrx_duty_high_cm | at least -15, at most 15 ps | -3.61 | 6.94 | -1.07 | 2.78 | -4.2 | 6.57 |
+| input_high_cm_pp_mv | none |  | 631 | 580.63 | 599.54 | 599.54 | 581.73 | 629.9 |
+| delay_large_ps | none |  | 358.16 | 186.87 | 245.21 | 193.08 | 289.08 | 161.02 |
+| duty_err_large_ps | ckrx_duty_large | at least -15, at most 15 ps | -5.7 | 5.59 | -2.61 | 1.75 | -5.76 | 5.74 |
+| input_large_pp_mv | none |  | 1893 | 1741.9 | 1798.6 | 1798.6 | 1745.2 | 1889.7 |
 
 ### deskew
 
@@ -51,11 +76,39 @@ The des2to8 bench printed these figures.
 
 ### dfe
 
-The dfe bench was not run at any crossing.
+The dfe bench printed these figures.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| tfirst | none |  | 6.3665e-10 | not run | not run | not run | not run | not run |
+| dnow_even | none |  | -1.4068e-05..1.71 | not run | not run | not run | not run | not run |
+| dnow_odd | none |  | -7.6934e-06..1.71 | not run | not run | not run | not run | not run |
+| te | none |  | 1.8863e-09..1.3136e-08 | not run | not run | not run | not run | not run |
+| tde | none |  | 1.9881e-09..1.3213e-08 | not run | not run | not run | not run | not run |
+| to | none |  | 6.2313e-09..1.3731e-08 | not run | not run | not run | not run | not run |
+| tq | none |  | 6.0771e-09..1.3577e-08 | not run | not run | not run | not run | not run |
+| tqb | none |  | 5.8602e-09..1.336e-08 | not run | not run | not run | not run | not run |
+| dodd | none |  | 0.00022297..1.7075 | not run | not run | not run | not run | not run |
+| deven | none |  | -1.257e-06..1.71 | not run | not run | not run | not run | not run |
+| tap_mv | dfe_tap | at least 100 mV | 126.4648 | not run | not run | not run | not run | not run |
+| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | not run | not run | not run | not run | not run |
+| loop_slack_wide_ps | none |  | 147.33 | not run | not run | not run | not run | not run |
+| strongarm_wide_ps | none |  | 76.85 | not run | not run | not run | not run | not run |
+| decision_ps | slicer_decision | at most 200 ps | 104.148 | not run | not run | not run | not run | not run |
+| loop_slack_ps | dfe_loop_slack | at least 0 ps | 120.032 | not run | not run | not run | not run | not run |
 
 ### slicer
 
-The slicer bench was not run at any crossing.
+The slicer bench printed these figures.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| tfirst | none |  | 6.3665e-10 | not run | not run | not run | not run | not run |
+| dnow_even | none |  | -4.8447e-06..1.71 | not run | not run | not run | not run | not run |
+| dnow_odd | none |  | -5.5251e-07..1.71 | not run | not run | not run | not run | not run |
+| offset_even_mv | none |  | 1.0547 | not run | not run | not run | not run | not run |
+| offset_odd_mv | none |  | 1.2891 | not run | not run | not run | not run | not run |
+| offset_mv | none |  | 14.648 | not run | not run | not run | not run | not run |
 
 ### driver
 
@@ -71,11 +124,20 @@ Each run is listed below with its CPU time and verdict.
 
 | Bench | Crossing | Commit | Cells | CPU (min) | Verdict |
 |---|---|---|---|---|---|
+| txclk | ss_cold | f12ee2e | f2392cb | 29.9 | failed: signoff sim exited with 1, ngspice had not finished after 30 minutes (patience = 3 triples every time-out) |
+| ckrx | ss_cold | f12ee2e | f2392cb | 1.0 | every row met |
+| ckrx | ff_hot_low | f12ee2e | f2392cb | 1.3 | every row met |
+| ckrx | tt_vdd_low | f12ee2e | f2392cb | 1.1 | every row met |
+| ckrx | tt_vddq_low | f12ee2e | f2392cb | 1.2 | every row met |
+| ckrx | ss_rc_low | f12ee2e | f2392cb | 0.9 | every row met |
+| ckrx | ff_rc_high | f12ee2e | f2392cb | 1.0 | every row met |
 | des2to8 | ss_cold | f12ee2e | f2392cb | 12.7 | every row met |
+| dfe | ss_cold | f12ee2e | f2392cb | 7.0 | every row met |
+| slicer | ss_cold | f12ee2e | f2392cb | 3.4 | figures only, no row judged |
 
 Notes on single runs: des2to8 at ss_cold: run in the working tree before the clean-copy runner, whose bench, measurement code and cell equal those of f12ee2e.
 
-These runs were not made: txclk at ss_cold, txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, ckrx at ss_cold, ckrx at ff_hot_low, ckrx at tt_vdd_low, ckrx at tt_vddq_low, ckrx at ss_rc_low, ckrx at ff_rc_high, deskew at ss_cold, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at ff_hot_low, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at ss_cold, dfe at ff_hot_low, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ss_rc_low, dfe at ff_rc_high, slicer at ss_cold, slicer at ff_hot_low, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, driver at ss_cold, driver at ff_hot_low, driver at tt_vdd_low, driver at tt_vddq_low, driver at ss_rc_low, driver at ff_rc_high, vrefdac at ss_cold, vrefdac at ff_hot_low, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
+These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ss_cold, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at ff_hot_low, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at ff_hot_low, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ss_rc_low, dfe at ff_rc_high, slicer at ff_hot_low, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, driver at ss_cold, driver at ff_hot_low, driver at tt_vdd_low, driver at tt_vddq_low, driver at ss_rc_low, driver at ff_rc_high, vrefdac at ss_cold, vrefdac at ff_hot_low, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
 
 <!-- end of generated part -->
 
