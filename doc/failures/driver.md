@@ -69,3 +69,49 @@ Fix. Each step now discharges its RC node through 530 ohm and charges it through
 Cause. In the 1010 pattern the pad rises only to about the incident-wave level before it falls again, so the 50% crossing sits on a flat part of the waveform. Widening the mux NMOS that pulls pdn low from 2 to 4 um moved the tt duty error from -33 to +62 ps, and narrowing the pu pull-up PMOS from 24 to 10 um moved it to +150 ps.
 
 Fix. The pdn NMOS is 2.5 um, which gives +5 ps at tt. The corner spread of the duty error (-157 ps at ss, +54 ps at ff) is unchanged by this trim and remains open together with section 7.
+
+## 12. Pull-up behind the whole release chain
+
+Cause. In the first cut the delay line started only once the pull-up was off, and the pull-up waited for leg A, the last leg of the line to let go. The rising edge thus passed through the input gate, three delay steps, the leg A logic, a NOR and the pull-up gate inverter in series, 889 ps at ss (section 7). Making the steps faster (two inverters each, every timed transition a PMOS charging a node) brought the pull-up gate to 441 ps at ss, but the duty error of the 1010 run stayed at +33 to +57 ps, because the pull-up then turned on late in every 1 and the following fall waited for it to let go (driver bench on the project's channel, schematic, runs made while designing).
+
+Fix. The predriver gives two taps, pdn early and pu one delay step later, and the driver switches every leg from them: leg A is on while either tap is high, leg D only while both are, and leg B follows pdn through half a step. The pull-up turns on through one NAND once leg A has let go, and lets go from pdn before any leg turns on. This is the scheme of pull-down on the middle tap and pull-up on the outer taps, with the taps made in the predriver.
+
+## 13. Both edges on one leg
+
+Cause. With legs of weights 1, 1, 2 and 3 the falling pad crossed the middle of its swing only during the turn-on of the big leg D, while the rising pad crossed it when leg A let go, 60 ps apart at ss.
+
+Fix. The legs are now weighted 1, 3 and 3 (A, B and D, seven units as before). A falling pad passes 80% when leg A or B turns on and crosses the middle when legs A and B are both on, and a rising pad crosses the middle when leg B lets go, at every corner, so both edges sit on the leg B tap. The pad resistance is unchanged (40.8 and 39.4 ohm at tt).
+
+## 14. Duty of the mux output
+
+Cause. The AOI22 of the mux pulled its output up through two 8 um PMOS in series against two 4 um NMOS, so the selected data came out about 20 ps longer high than low in the 1010 run at ss, before any driver stage.
+
+Fix. The AOI PMOS are 10 um. At 14 um the 1010 duty error went to -21 ps at tt and -44 ps at ss, and at 8 um it was +26 and +23 ps; 10 um gives +5.5 ps at tt, -10.2 ps at ss and +0.4 ps at ff.
+
+## 15. Pull-up and leg A from one edge
+
+Cause. The pull-up gate NAND and the leg A driver both follow the rise of lga. With 80 um NMOS in the NAND stack, the pull-up began to conduct before leg A was off, and the crowbar figure rose to 180 uA at tt and 340 uA at ss.
+
+Fix. The NAND stack is 40 um, which keeps the 600 fF pull-up gate slower than the 75 fF leg A gate. The crowbar figure is 10.8 uA at tt, 42.6 uA at ss and 2.7 uA at ff. The margin is thinnest at ss, and a larger NAND for a faster pull-up must be checked against this figure.
+
+## 16. Clocked bias for the delay step
+
+Cause. A step of two inverters spreads x1.6 from ff to ss, and the window of 150 to 250 ps allows x1.67, so a step made of gates leaves nothing for the rest of the edge.
+
+Fix tried. A MIM capacitor switched by ck800 into a diode set a bias current of 800 MHz x C x (VDDQ - V(diode)), and the step was a MIM load charged and discharged by mirrors of it. On a scratch bench of the mux alone (schematic) the reference held within 6% from ss to ff once the NMOS switch, stalled by its body effect, had a PMOS beside it. The step itself never held. A node named nsp in the step shorted it to the AOI's PMOS stack, which went unnoticed for several runs, so their step figures were discarded. With the short removed, the mirrors' 300 fF gates, which sat behind the 10 kohm ripple filter, took the step's swing through their overlap capacitance, and the pdn to pu delay became 1048 ps at tt and 149 ps at ff.
+
+Fix kept. The step is poly into gate capacitance (2.7 kohm into 17 fF), with no clock, filter or keeper. Its pdn to pu delay spreads x1.47 from ff to ss on the scratch bench of the mux (schematic). The lane's bias current (stelpa_bias) on a new port remains the way to a step that holds over the corners.
+
+## 17. Fast edges at ff (open)
+
+Cause. At ff the termination is 50 ohm, the line's incident wave takes a released pad to about 0.99 VDDQ, and a rising pad passes 80% as soon as legs D and B have let go. At ss the termination is 71 ohm, the incident wave reaches about 0.82 VDDQ, and the pad passes 80% only once the pull-up conducts, one step and two gates later. The rising edge thus spans about half the leg sequence at ff and all of it at ss, which with steps spreading x1.47 gives a ratio near 2 between the two corners. The falling edge at ff ends when legs A and B are on (a pad at 0.54 VDDQ against the 20% level of 0.52 VDDQ), before leg D.
+
+The figures of the driver bench (schematic) are below.
+
+| Corner | Rising edge (ps) | Falling edge (ps) | Pull-up on (ps) |
+|---|---|---|---|
+| tt | 176.8 | 164.7 | 437.8 |
+| ss | 237.1 | 233.8 | 549.3 |
+| ff | 119.8 | 82.5 | 325.8 |
+
+Fix. None yet. A shorter step would bring the pull-up on within 450 ps at ss but shorten the ff edges further. A step starved from the lane's bias current (a new port on stelpa_poddrv and the forwarded-clock drivers) would hold the step over the corners and leave the ratio of the termination alone, and a lighter leg B would make the falling edge at ff wait for leg D.
