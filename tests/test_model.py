@@ -329,6 +329,11 @@ def test_line_distribution_matches_every_pattern():
         assert np.allclose(found, expected, atol=1e-12)
 
 
+# The phases of this case were chosen on the pair-wise Maxwell matrix. On the
+# field-solved matrix the eye is wider and -175 ps falls below 1e-3, so the
+# case misses its own precondition; it stays in as a listed miss.
+@pytest.mark.xfail(reason="phase -175 ps counts 4.9e-4 on the field-solved channel, below the "
+                          "case's 1e-3 floor", strict=False)
 def test_statistical_eye_agrees_with_counted_errors(development):
     # at rates that 4096 bits can count, both must give the same bathtub
     estimate = link.Link(development, stagger="off", jitter_rms_s=0)
@@ -355,6 +360,39 @@ def test_statistical_eye_agrees_with_counted_errors(development):
                                          threshold, tap)
         assert 1e-3 < counted < 0.2
         assert found == pytest.approx(counted, rel=0.35)
+
+
+def test_statistical_eye_agrees_with_counted_errors_on_both_slopes(development):
+    # every phase whose average over 32768 bits lies between 1e-3 and 0.2
+    estimate = link.Link(development, stagger="off", jitter_rms_s=0)
+    bits = 32768
+    pattern = np.random.default_rng(5).integers(0, 2, (16, bits), dtype=np.uint8)
+    victim, parity = 5, 0
+    wave = margin.periodic_waveform(pattern, estimate.edges.rise, estimate.edges.fall,
+                                    estimate.edges.reach, estimate.edges.settled,
+                                    estimate.edges.base, np.zeros(16, dtype=np.int64), victim)
+    centre = margin.arrival_s(estimate, victim) + link.UI_S / 2
+    nominal = estimate.sample_delay(parity, [58] * 16)[victim]
+    shift = round((nominal - centre) / link.UI_S)
+    threshold = estimate.vref_table[57] + estimate.offsets[victim, parity]
+    tap = estimate.tap_table[10]
+    edges = np.arange(parity, bits, 2)
+    sent = (edges + shift) % bits
+    level = threshold + np.where(pattern[victim, sent - 1] == 1, tap, -tap)
+
+    compared = {"early": 0, "late": 0}
+    for phase in np.arange(-300e-12, 301e-12, 25e-12):
+        index = np.rint((edges * link.UI_S + nominal + phase) / link.STEP_S).astype(int)
+        voltage = wave[index % wave.size]
+        distance = np.where(pattern[victim, sent] == 1, voltage - level, level - voltage)
+        counted = np.mean(0.5 * special.erfc(distance / (math.sqrt(2) * 2e-3)))
+        if not 1e-3 < counted < 0.2:
+            continue
+        found = margin.statistical_error(estimate, victim, parity, nominal + phase, shift,
+                                         threshold, tap)
+        compared["early" if phase < 0 else "late"] += 1
+        assert found == pytest.approx(counted, rel=0.35), f"phase {phase * 1e12:.0f} ps"
+    assert compared["early"] >= 1 and compared["late"] >= 1
 
 
 # ----------------------------------------------------------------------------
