@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from stelpa import des_measure, stdcells  # noqa: E402
+from stelpa import des_measure, deskew_sim, stdcells  # noqa: E402
 from stelpa.bench import BenchError, corner_settings, run_ngspice  # noqa: E402
 from stelpa.rawfile import RawFileError, read_raw  # noqa: E402
 
@@ -20,78 +20,129 @@ from stelpa.rawfile import RawFileError, read_raw  # noqa: E402
 # ----------------------------------------------------------------------------
 
 CLOCK_PERIOD = 1.25e-9
-CLOCK_START = 0.5e-9
-CLOCK_EDGE = 80e-12
-DATA_LEAD = 150e-12
-CLOCK_SHIFTS = (0.0, 1.1e-9)
-POR_FIRST = 9.0e-9
-POR_STEPS = 8
-STOP_TIME = 40e-9
-SOURCE_OHM = 50
-WIRE_FF = 15
-BIT_COUNT = 80
+CLOCK_START  = 0.5e-9
+CLOCK_EDGE   = 80e-12
+DATA_LEAD    = 150e-12
+DESKEW_CODES = (0, 127)
+POR_LEAD     = 8.5e-9
+POR_STEPS    = 8
+CAPTURE_TIME = 30e-9
+MAX_STEP     = 20e-12
+SOURCE_OHM   = 50
+WIRE_FF      = 15
+BIT_COUNT    = 80
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
-OUTPUTS = [f"q{bit}" for bit in range(8)]
+OUTPUTS   = [f"q{bit}" for bit in range(8)]
 
 
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
 
-def clock_rise(shift, cycle):
-    """Mid-swing instant of the cke rising edge of one cycle."""
-    return CLOCK_START + shift + cycle * CLOCK_PERIOD + CLOCK_EDGE / 2
+def vector(points):
+    return "[ " + " ".join(f"{time:.5e} {volt:.4g}" for time, volt in points) + " ]"
 
 
-def pwl_points(values, centres, vdd):
+def data_points(values, centres, vdd):
     points = [(0.0, values[0] * vdd)]
     level = values[0]
     for value, centre in zip(values, centres):
         if value != level:
             points += [(centre - CLOCK_EDGE / 2, level * vdd), (centre + CLOCK_EDGE / 2, value * vdd)]
             level = value
-    return " ".join(f"{time:.4e} {volt:.4g}" for time, volt in points)
+    points.append((1e-6, level * vdd))
+    return points
 
 
-def deck(settings, workdir, shift, release, bits):
-    vdd = settings["vdd"]
-    cycles = len(bits) // 2
-    even_centres = [clock_rise(shift, cycle) + DATA_LEAD for cycle in range(cycles)]
-    odd_centres = [centre + CLOCK_PERIOD / 2 for centre in even_centres]
+def clock_rise(delay, cycle):
+    """Mid-swing instant of a cke rise, the source shifted by the deskew delay."""
+    return CLOCK_START + delay + cycle * CLOCK_PERIOD + CLOCK_EDGE / 2
+
+
+def shift_lines(vdd, delays, bits):
+    """Clocks shifted by the deskew delays of one code, de and do launched DATA_LEAD after their edges."""
+    even_delay, odd_delay = delays
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    cycles = len(bits) // 2
+    even = [clock_rise(even_delay, cycle) + DATA_LEAD for cycle in range(cycles)]
+    odd = [clock_rise(odd_delay, cycle) + CLOCK_PERIOD / 2 + DATA_LEAD for cycle in range(cycles)]
+    lines = []
+    for name, start in (("cke", CLOCK_START + even_delay), ("cko", CLOCK_START + odd_delay + CLOCK_PERIOD / 2)):
+        lines.append(f"alter @v{name}[pulse] = [ 0 {vdd} {start:.5e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{high:.5e} {CLOCK_PERIOD:.5e} ]")
+    lines.append(f"alter @vde[pwl] = {vector(data_points(bits[0::2], even, vdd))}")
+    lines.append(f"alter @vdo[pwl] = {vector(data_points(bits[1::2], odd, vdd))}")
+    return lines
+
+
+def release_instant(delay, step):
+    return CLOCK_START + delay + POR_LEAD + step * CLOCK_PERIOD / POR_STEPS
+
+
+def stop_time(delay):
+    return release_instant(delay, POR_STEPS) + CAPTURE_TIME
+
+
+def por_line(vdd, release):
+    points = [(0.0, vdd), (release - CLOCK_EDGE / 2, vdd), (release + CLOCK_EDGE / 2, 0.0), (1e-6, 0.0)]
+    return f"alter @vpor[pwl] = {vector(points)}"
+
+
+def raw_path(workdir, index):
+    return Path(workdir) / f"run{index:02d}.raw"
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(settings, workdir, delays, bits):
+    """Deserializer on clocks shifted by the deskew delays, one transient per code and reset instant."""
+    vdd = settings["vdd"]
     loads = "\n".join(
         f"cw_{net} {net} 0 {WIRE_FF}f\n"
         f"xload_{net} {net} 0 0 vbench vbench {net}_l sky130_fd_sc_hd__buf_1\n"
         f"cl_{net} {net}_l 0 2f"
         for net in OUTPUTS + ["qck"])
-    return f"""* des2to8 framing run
+    saved = "v(qck_l) " + " ".join(f"v({net}_l)" for net in OUTPUTS) + " v(cke) v(de) i(vdut)"
+
+    blocks = []
+    for index, code in enumerate(DESKEW_CODES):
+        blocks.append("\n".join(shift_lines(vdd, delays[code], bits)))
+        for step in range(POR_STEPS):
+            blocks.append(f"{por_line(vdd, release_instant(delays[code][0], step))}\n"
+                          f"tran {MAX_STEP:.1e} {stop_time(delays[code][0]):.4e}\n"
+                          f"write {raw_path(workdir, index * POR_STEPS + step)} {saved}\n"
+                          "destroy all")
+
+    return f"""* des2to8 framing on the deskew delays
 .include {settings['header']}
 .include {settings['netlist']}
-.include {workdir / 'kitcells.spice'}
+.include {Path(workdir) / 'kitcells.spice'}
 
 * supplies
 vdut vdd_dut 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
 * bit clock through 50 ohm
-vcke cke_src 0 pulse(0 {vdd} {CLOCK_START + shift:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})
-vcko cko_src 0 pulse(0 {vdd} {CLOCK_START + shift + CLOCK_PERIOD / 2:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})
+vcke cke_src 0 pulse(0 {vdd} 1e-9 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} 0.5e-9 {CLOCK_PERIOD:.4e})
+vcko cko_src 0 pulse(0 {vdd} 1e-9 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} 0.5e-9 {CLOCK_PERIOD:.4e})
 rcke cke_src cke {SOURCE_OHM}
 rcko cko_src cko {SOURCE_OHM}
 cw_cke cke 0 10f
 cw_cko cko 0 10f
 
 * slicer-like data from kit buffers
-vde de_src 0 pwl({pwl_points(bits[0::2], even_centres, vdd)})
-vdo do_src 0 pwl({pwl_points(bits[1::2], odd_centres, vdd)})
+vde de_src 0 pwl(0 0 1e-6 0)
+vdo do_src 0 pwl(0 0 1e-6 0)
 rde de_src de_in {SOURCE_OHM}
 rdo do_src do_in {SOURCE_OHM}
 xde de_in 0 0 vbench vbench de sky130_fd_sc_hd__buf_2
 xdo do_in 0 0 vbench vbench do sky130_fd_sc_hd__buf_2
 
 * reset released at the swept instant
-vpor por_src 0 pwl(0 {vdd} {release - CLOCK_EDGE / 2:.4e} {vdd} {release + CLOCK_EDGE / 2:.4e} 0)
+vpor por_src 0 pwl(0 {vdd} 1e-6 {vdd})
 rpor por_src por {SOURCE_OHM}
 
 xdut de do cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd_dut 0 stelpa_des2to8
@@ -99,12 +150,12 @@ xdut de do cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd_dut 0 stelpa_des2to8
 * gearbox inputs
 {loads}
 
-.tran 20p {STOP_TIME:.3e}
+.option bypass=1
+
 .control
 set num_threads=1
 set filetype=binary
-run
-write {workdir / 'run.raw'} v(qck_l) {' '.join(f'v({net}_l)' for net in OUTPUTS)} v(cke) v(de) i(vdut)
+{chr(10).join(blocks)}
 .endc
 .end
 """
@@ -141,17 +192,24 @@ def main():
     (workdir / "kitcells.spice").write_text(stdcells.subcircuits(KIT_CELLS))
     bits = des_measure.prbs7(BIT_COUNT)
 
+    # deskew delays of the end codes at this corner
+    table, _ = deskew_sim.run(settings, workdir / "deskew", DESKEW_CODES, False, "kit")
+    delays = {code: (float(table[code][0][1]), float(table[code][1][0])) for code in DESKEW_CODES}
+
+    path = workdir / "des2to8.sp"
+    path.write_text(deck(settings, workdir, delays, bits))
+    run_ngspice(path, workdir / "des2to8.log")
+
     runs = []
-    for shift in CLOCK_SHIFTS:
+    for index, code in enumerate(DESKEW_CODES):
         for step in range(POR_STEPS):
-            release = POR_FIRST + step * CLOCK_PERIOD / POR_STEPS
-            path = workdir / "run.sp"
-            path.write_text(deck(settings, workdir, shift, release, bits))
-            run_ngspice(path, workdir / f"run_{len(runs)}.log")
-            run = measure(read_raw(workdir / "run.raw"), settings["vdd"], release, bits)
-            (workdir / "run.raw").unlink()
-            print(f"# shift {shift * 1e12:.0f} ps, release {release * 1e9:.4f} ns: start {run['start']}, "
-                  f"errors {run['errors']}, bytes {len(run['words'])}")
+            release = release_instant(delays[code][0], step)
+            path = raw_path(workdir, index * POR_STEPS + step)
+            run = measure(read_raw(path), settings["vdd"], release, bits)
+            path.unlink()
+            print(f"# code {code}, cke and cko shifted {delays[code][0] * 1e12:.0f} and "
+                  f"{delays[code][1] * 1e12:.0f} ps, release {release * 1e9:.4f} ns: "
+                  f"start {run['start']}, errors {run['errors']}, bytes {len(run['words'])}")
             runs.append(run)
 
     figures = des_measure.summary(runs)

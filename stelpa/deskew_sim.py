@@ -1,0 +1,316 @@
+# ============================================================================
+# deskew_sim.py  Deskew line runs on the lane's clock load
+# ============================================================================
+
+from pathlib import Path
+
+from stelpa import deskew_measure, stdcells
+from stelpa.bench import BenchError, run_ngspice
+from stelpa.rawfile import read_raw
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+CLOCK_PERIOD = 1.25e-9
+CLOCK_START  = 0.1e-9
+CLOCK_EDGE   = 60e-12
+CODE_EDGE    = 60e-12
+SOURCE_OHM   = 50
+MAX_STEP     = 10e-12
+OPTIONS      = ""
+
+RISES        = 2
+END_RISES    = 4
+END_STOP     = 10e-9
+STOP_FACTOR  = 1.03
+STOP_MARGIN  = 0.15e-9
+
+JUMPS            = (0, 127, 0, 64, 63, 16, 15, 112, 111, 0)
+CYCLES_PER_JUMP  = 6
+DRAIN_TIME       = 4e-9
+
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_8"]
+NODES     = ["cki", "ckib", "cke", "cko"]
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def vector(points):
+    return "[ " + " ".join(f"{time:.5e} {volt:.4g}" for time, volt in points) + " ]"
+
+
+def pulse_points(vdd, inverted, rises=2):
+    """A burst of rises at cki that stops high, ckib its complement."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = clock_points(vdd, rises - 1, inverted)
+    start = CLOCK_START + (rises - 1) * CLOCK_PERIOD
+    return points + [(start, low), (start + CLOCK_EDGE, high), (1e-6, high)]
+
+
+def level_points(volt):
+    return [(0.0, volt), (1e-6, volt)]
+
+
+def clock_points(vdd, cycles, inverted):
+    """A clock of the given cycles that then stops low (cki) or high (ckib)."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for cycle in range(cycles):
+        start = CLOCK_START + cycle * CLOCK_PERIOD
+        middle = start + CLOCK_PERIOD / 2
+        points += [(start, low), (start + CLOCK_EDGE, high), (middle, high), (middle + CLOCK_EDGE, low)]
+    return points
+
+
+def jump_cycles():
+    return len(JUMPS) * CYCLES_PER_JUMP
+
+
+def jump_instant(index):
+    """Code change of jump index, a third of a period after a cki rise."""
+    return CLOCK_START + (index * CYCLES_PER_JUMP + 1 / 3) * CLOCK_PERIOD
+
+
+def jump_stop():
+    return CLOCK_START + jump_cycles() * CLOCK_PERIOD + DRAIN_TIME
+
+
+def code_points(vdd, bit):
+    level = JUMPS[0] >> bit & 1
+    points = [(0.0, level * vdd)]
+    for index, code in enumerate(JUMPS[1:], start=1):
+        value = code >> bit & 1
+        if value != level:
+            start = jump_instant(index)
+            points += [(start, level * vdd), (start + CODE_EDGE, value * vdd)]
+            level = value
+    points.append((jump_stop() + 1e-9, level * vdd))
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+LOADS = {
+    "lane": """vvref vref 0 {0.7 * vddq}
+vdin din 0 {0.7 * vddq + 0.2}
+ritap vbench itap 20k
+vpor por 0 {vdd}
+xslicer din vref cke cko itap de do vbench 0 stelpa_slicer_pair
+xdes de do cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vbench 0 stelpa_des2to8""",
+    "kit": """xload_e8 cke 0 0 vbench vbench load_e8 sky130_fd_sc_hd__inv_8
+xload_o4 cko 0 0 vbench vbench load_o4 sky130_fd_sc_hd__inv_4
+xload_o2 cko 0 0 vbench vbench load_o2 sky130_fd_sc_hd__inv_2
+xload_o1 cko 0 0 vbench vbench load_o1 sky130_fd_sc_hd__inv_1""",
+}
+LOAD = "lane"
+
+
+def deck(settings, workdir, control, load=None):
+    load = load or LOAD
+    """Deskew cell on the slicer pair and deserializer, as the lane connects them."""
+    vdd = settings["vdd"]
+    pulse = vector(pulse_points(vdd, False))[1:-1]
+    pulse_inverted = vector(pulse_points(vdd, True))[1:-1]
+    low = vector(level_points(0.0))[1:-1]
+    codes = "\n".join(f"vc{bit} c{bit}_src 0 pwl({low})\n"
+                      f"xc{bit} c{bit}_src 0 0 vbench vbench c{bit} sky130_fd_sc_hd__buf_1"
+                      for bit in range(7))
+    return f"""* deskew line on the lane's clock load
+.include {settings['header']}
+.include {settings['netlist']}
+.include {Path(workdir) / 'kitcells.spice'}
+
+* supplies
+vdut vdd_dut 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+
+* clock pair through 50 ohm and kit clock buffers
+vcki cki_src 0 pwl({pulse})
+vckib ckib_src 0 pwl({pulse_inverted})
+rcki cki_src cki_in {SOURCE_OHM}
+rckib ckib_src ckib_in {SOURCE_OHM}
+xcki cki_in 0 0 vbench vbench cki sky130_fd_sc_hd__clkbuf_4
+xckib ckib_in 0 0 vbench vbench ckib sky130_fd_sc_hd__clkbuf_4
+cw_cki cki 0 5f
+cw_ckib ckib 0 5f
+
+* code from kit buffers
+{codes}
+
+xdut cki ckib c0 c1 c2 c3 c4 c5 c6 cke cko vdd_dut 0 stelpa_deskew
+
+* slicer pair and deserializer on cke and cko, 30 fF of wire each
+cw_cke cke 0 30f
+cw_cko cko 0 30f
+{LOADS[load]}
+
+* Bypass skips devices whose terminals have not moved, most of the line
+* and of the deserializer at any instant. Delays moved by less than 0.3 ps
+* against a run without it.
+.option bypass=1 {OPTIONS}
+
+.control
+set num_threads=1
+set filetype=binary
+save cki ckib cke cko vdut#branch
+{control}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Control blocks
+# ----------------------------------------------------------------------------
+
+def code_lines(vdd, code):
+    return [f"alter @vc{bit}[pwl] = {vector(level_points(vdd if code >> bit & 1 else 0.0))}" for bit in range(7)]
+
+
+def raw_path(workdir, code):
+    return Path(workdir) / f"pulse{code:03d}.raw"
+
+
+def clock_lines(vdd, rises):
+    return [f"alter @vcki[pwl] = {vector(pulse_points(vdd, False, rises))}",
+            f"alter @vckib[pwl] = {vector(pulse_points(vdd, True, rises))}"]
+
+
+def sweep_control(vdd, workdir, codes):
+    """A short clock burst through the idle cell at each code, each from its own operating point.
+
+    The two end codes run first, with a longer burst, to a fixed stop. Their
+    longer delay, taken in ngspice, sets the stop of every other code by
+    linear interpolation.
+    """
+    first, last = 0, deskew_measure.CODES - 1
+    level = vdd / 2
+    written = " ".join(f"v({node})" for node in NODES)
+    blocks = []
+
+    # end codes
+    for code, name in ((first, "first"), (last, "last")):
+        lines = clock_lines(vdd, END_RISES) + code_lines(vdd, code)
+        lines.append(f"tran {MAX_STEP:.3e} {END_STOP:.4e}")
+        for line, source, target in (("e", "cki", "cke"), ("o", "ckib", "cko")):
+            lines.append(f"meas tran {name}_{line} trig v({source}) val={level:.4g} rise=1"
+                         f" targ v({target}) val={level:.4g} rise=1")
+            lines.append(f"set {name}_{line} = \"$&{name}_{line}\"")
+        lines.append(f"write {raw_path(workdir, code)} {written}")
+        lines.append("destroy all")
+        blocks.append("\n".join(lines))
+
+    # every other code, each run only as long as its burst needs
+    blocks.append("let first = $first_e\nif $first_o > $first_e\n  let first = $first_o\nend\n"
+                  "let last = $last_e\nif $last_o > $last_e\n  let last = $last_o\nend\n"
+                  "set first = \"$&first\"\nset last = \"$&last\"")
+    blocks.append("\n".join(clock_lines(vdd, RISES)))
+    for code in codes:
+        if code in (first, last):
+            continue
+        lines = code_lines(vdd, code)
+        lines.append(f"let stop = {CLOCK_START + (RISES - 1) * CLOCK_PERIOD + STOP_MARGIN:.4e} + {STOP_FACTOR}"
+                     f" * ($first + {code / last:.6f} * ($last - $first))")
+        lines.append(f"tran {MAX_STEP:.3e} $&stop")
+        lines.append(f"write {raw_path(workdir, code)} {written}")
+        lines.append("destroy all")
+        blocks.append("\n".join(lines))
+    return "\n\n".join(blocks)
+
+
+def jump_control(vdd, workdir):
+    """Large code changes on a running complementary clock, then a stop so the line drains."""
+    lines = [f"alter @vcki[pwl] = {vector(clock_points(vdd, jump_cycles(), False))}",
+             f"alter @vckib[pwl] = {vector(clock_points(vdd, jump_cycles(), True))}"]
+    lines += [f"alter @vc{bit}[pwl] = {vector(code_points(vdd, bit))}" for bit in range(7)]
+    lines.append(f"tran {MAX_STEP:.3e} {jump_stop():.4e}")
+    lines.append(f"write {Path(workdir) / 'jumps.raw'} " + " ".join(f"v({node})" for node in NODES) + " i(vdut)")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def _prepare(workdir):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "kitcells.spice").write_text(stdcells.subcircuits(KIT_CELLS))
+    return workdir
+
+
+def _waves(path):
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    waves = read_raw(path)
+    path.unlink()
+    return waves
+
+
+def run(settings, workdir, codes, with_jumps, load=None):
+    """One ngspice run: the burst sweep over codes and the end codes, then the code jumps if asked.
+
+    Returns {code: (cke delays, cko delays)} with the delay of every rise of
+    each burst in s, and the waveforms of the jump run (None without it).
+    """
+    workdir = _prepare(workdir)
+    codes = sorted(set(codes) | {0, deskew_measure.CODES - 1})
+    if codes[0] < 0 or codes[-1] >= deskew_measure.CODES:
+        raise BenchError(f"codes must lie in 0 to {deskew_measure.CODES - 1}")
+    vdd = settings["vdd"]
+    control = sweep_control(vdd, workdir, codes)
+    if with_jumps:
+        control += "\n\n" + jump_control(vdd, workdir)
+    path = workdir / "deskew.sp"
+    path.write_text(deck(settings, workdir, control, load))
+    run_ngspice(path, workdir / "deskew.log")
+
+    delays = {}
+    for code in codes:
+        waves = _waves(raw_path(workdir, code))
+        try:
+            delays[code] = deskew_measure.burst_delays(waves["time"], waves["v(cki)"], waves["v(ckib)"],
+                                                       waves["v(cke)"], waves["v(cko)"], vdd / 2)
+        except deskew_measure.DeskewError as error:
+            raise BenchError(f"code {code}: {error}") from error
+    return delays, _waves(workdir / "jumps.raw") if with_jumps else None
+
+
+def delay_table(settings, workdir, load="kit"):
+    """Delay of every deskew code at the corner of settings, from one short ngspice run.
+
+    settings holds corner (a name), vdd and vddq (V), and header and netlist
+    (the signoff header and a netlist that holds stelpa_deskew, and also
+    stelpa_slicer_pair and stelpa_des2to8 for load="lane"); workdir is a
+    folder of the caller's own. The cell is driven through kit clock buffers
+    and loaded by kit inverters of the lane's charge (load="kit", about a
+    minute at tt) or by the slicer pair and deserializer as the lane connects
+    them (load="lane", about three times the CPU). Code 0, each fine bit
+    alone, each coarse element at fine code 0 and code 127 are run, and
+    every other code is composed from them. The deskew bench prints, at its
+    corner, how far such a kit-load table lies from its full sweep on the
+    lane's load (model_table_error_ps). Delays are taken at vdd/2 at the
+    cell's pins, on the second rise of a burst from rest. Returned keys:
+
+      corner   settings["corner"]
+      codes    [0, 1, ... 127]
+      cke_s    cke rise less the cki rise that caused it, one per code (s)
+      cko_s    cko rise less the ckib rise (the cki fall) that caused it (s)
+      run_codes  the codes simulated, the others being composed
+
+    Raises BenchError when ngspice fails or an edge is lost, doubled or still
+    inside the line at the end of its run.
+    """
+    run_codes = deskew_measure.composition_codes() + [deskew_measure.CODES - 1]
+    delays, _ = run(settings, workdir, run_codes, False, load)
+    even = deskew_measure.composed_table({code: delays[code][0][1] for code in run_codes})
+    odd = deskew_measure.composed_table({code: delays[code][1][0] for code in run_codes})
+    deskew_measure.summary(even, odd)
+    return {"corner": settings["corner"], "codes": list(range(deskew_measure.CODES)),
+            "cke_s": even.tolist(), "cko_s": odd.tolist(), "run_codes": run_codes}

@@ -43,3 +43,21 @@ The first CMOS converter biased each AC-coupled inverter with a resistor from it
 Cause. The forwarded-clock pair was first terminated differentially, two 50 ohm resistors with the centre tap on a MIM capacitor, so that it drew no current to VDDQ. In the lane, both lines then fell towards ground within about 10 ns of the clock starting (schematic, lane deck at tt and ss, 12 ns runs): the POD driver's pull-up turns on only after its last pull-down leg is off, about 500 ps after its input at tt, so with an 800 MHz pattern the pull-up conducted for a small part of each half period and the pull-downs set the common mode. The centre-tap capacitor discharged, the receive pads sat near 0.1 V, and the clock receiver's NMOS input pair stopped. The ckrx bench had driven the receiver from sources at a fixed 0.9 V common mode and could not show it.
 
 Fix. Each clock pad is terminated by stelpa_term, 60 ohm to VDDQ, as the DQ is, and stelpa_ckrx no longer holds a termination. The receive pads then swing from 0.91 to 1.50 V at tt (schematic, forwarded-clock path alone, 20 ns at tt) and the receiver toggles on every edge. The ckrx bench now loads its pair with the same termination and drives it through 40 ohm at the lane's levels. The termination costs about 9 pJ/bit more than the differential one, an estimate from 18 mA in each low line half the time.
+
+## 11. Both deskew lines driven the same way
+
+Cause. To shorten each code's run, the sweep was first driven by one rising step into cki and ckib at once. At code 0 both lines then came out 34 ps faster than with complementary inputs (2118 against 2152 ps on cke, schematic, deskew sweep deck at tt), while code 127 moved by less than 0.2 ps. The error grows with the number of open units, so it most likely comes through the gates of the switch and hold devices into the code nets, whose long-channel drivers are weak. Edges of one direction in both lines add there, and complementary edges cancel.
+
+Fix. The sweep keeps cki and ckib complementary, as the clock receiver drives them in the lane.
+
+## 12. First rise after rest
+
+Cause. With one complementary pulse per code from its own operating point, the first cke rise came out up to 5.6 ps later than the settled delay of the code-jump run (code 111: 3539.4 against 3533.8 ps, schematic, tt), while the cko rise, which follows a fall of its own line, matched within 0.1 ps. In a burst of four rises at code 127 the first cke rise read 3739.2 ps and the other three 3733.0 to 3733.1 ps (schematic, kit stand-in load, tt).
+
+Fix. Each code runs a burst of two cki rises, and the table takes the second cke rise and the first cko rise, so each measured rise follows a fall of its own line half a period earlier, as in the lane. The end codes run four rises, and the bench fails when the measured rise differs from the last one by more than 1 ps.
+
+## 13. Sweep run time and the lane's load
+
+Cause. The sweep ran a five-cycle burst of about 10 ns for each code and took about 15 s a code at tt on the shared machine, so the bench needed about 35 CPU minutes a corner (schematic, deskew bench at tt, stopped after the first codes). Loading the line with the slicer pair and the deserializer instead of kit inverters makes each simulated nanosecond about 3.5 times dearer (about 2.2 against 0.6 CPU s at tt), because those cells add 458 transistors to the 416 of the cell. A larger time step does not help. With a 20 ps limit the steps between adjacent codes moved by up to 1.2 ps and the four rises of one burst spread by up to 5 ps, against 0.2 ps with the 10 ps limit (schematic, tt).
+
+Fix. Each code now runs only as long as its burst needs, from a stop that ngspice interpolates between the delays of the two end codes. The 128 codes and the code jumps share one ngspice run, so the set-up of the cell is paid once, and idle devices are bypassed (delays within 0.2 ps of a run without bypass). The 128 codes run on kit inverters of the lane's charge. A second run loads the line with the slicer pair and the deserializer as the lane connects them, at codes 0, 15, 16, 63, 64, 111, 112 and 127. Its mean offset from the stand-in corrects the table (-0.66 ps on cke and -0.75 ps on cko at tt), and its spread over those codes (0.14 ps at tt) is held to 1 ps by its own row. The code jumps run six cycles each instead of eight, which still leaves every code change followed by edges of the new code.

@@ -13,3 +13,15 @@ The first bench released por 3 ns into each run. With the bit clock shifted by 1
 ## 3. Bench run time
 
 The first bench ran its transients with a 2 ps step limit, which took 63 s a run and about 17 minutes a corner. A 20 ps limit brings a run to 10 to 15 s, and the setup and hold margins moved by less than 5 ps.
+
+## 4. Clock shift against the deskew range
+
+Cause. The bench shifted its bit clocks by 0 and 1.1 ns and its row named deskew codes 0 and 127, while the deskew cell moves its outputs by 2.3 ns over the codes at ss. The shift had been written for an earlier 6-bit line.
+
+Fix. The bench first runs the deskew cell at codes 0 and 127 at its own corner (the short sweep of the deskew bench, on the kit stand-in load) and shifts cke and cko by the delays of each line, so the phase between them is the cell's own. At tt the shifts are 2152 and 2151 ps at code 0 and 3733 and 3732 ps at code 127 (schematic). The reset is released from 8.5 ns after the first shifted cke edge, in 8 steps over 1.25 ns, so each code sees the same filled pipeline and the same sweep of the reset phase. The row text now says that the clocks are shifted by the cell's delays.
+
+Driving the deserializer through the deskew cell itself was tried first, with the slicer pair on the same clock. One 42 ns run then took 100 CPU s at tt (about 2,700 time points at 4.8 Newton iterations each, schematic), and 69 CPU s with the slicer pair left out and idle devices bypassed, so the 16 runs would take 18 to 27 CPU minutes a corner. The bench stays on shifted sources.
+
+## 5. Bench run time
+
+The 16 runs started one ngspice process each, and each paid the set-up of the cell again. They now run in one ngspice process, the code, clock shift, data and reset instant altered between transients, with idle devices bypassed. The bench took 14.1 CPU minutes at tt on the shared machine (deskew delays about 40 s, 16 runs of about 42 ns at about 50 s each), well over the 2 minutes planned.
