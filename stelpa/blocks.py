@@ -19,58 +19,55 @@ from stelpa.rawfile import read_raw
 # Timing and levels
 # ----------------------------------------------------------------------------
 
-UI = 625e-12
-CLOCK_PERIOD = 2 * UI
-CLOCK_EDGE = 80e-12
-SOURCE_OHM = 50
-DRIVER_OHM = 40
-PAD_FF = 200
-TERM_PROBE_V = 1.26
-PAD_PROBE_HZ = 800e6
+UI                = 625e-12
+CLOCK_PERIOD      = 2 * UI
+CLOCK_EDGE        = 80e-12
+SOURCE_OHM        = 50
+DRIVER_OHM        = 40
+PAD_FF            = 200
+TERM_PROBE_V      = 1.26
+PAD_PROBE_HZ      = 800e6
+TRAN_STEP         = 10e-12
 
-VREF_CODES = 128
-TAP_CODES = 32
-DESKEW_CODES = 128
+VREF_CODES        = 128
+TAP_CODES         = 32
+DESKEW_CODES      = 128
 
 # driver: runs of RUN_BITS, a rise at bit RUN_BITS and a fall at 2 * RUN_BITS
 DRIVER_FIRST_EDGE = 2.0e-9
-RUN_BITS = 16
-RESPONSE_SPAN = 8e-9
-RESPONSE_STEP = 5e-12
-SOURCE_SPAN = 3e-9
-DRIVER_STOP = DRIVER_FIRST_EDGE + (3 * RUN_BITS + 2) * UI
+RUN_BITS          = 16
+RESPONSE_SPAN     = 8e-9
+RESPONSE_STEP     = 5e-12
+SOURCE_SPAN       = 3e-9
+DRIVER_STOP       = DRIVER_FIRST_EDGE + (3 * RUN_BITS + 2) * UI
 
-# clock path: CKRX_CYCLES on code 0, then DESKEW_HOLD cycles on every code
-CKRX_CM = 1.2
-CKRX_SWING = 0.3
-CKRX_EDGE = 150e-12
-CKRX_START = 0.2e-9
-CKRX_CYCLES = 8
+# forwarded-clock receiver at the lane's levels
+CKRX_CM           = 1.2
+CKRX_SWING        = 0.3
+CKRX_EDGE         = 150e-12
+CKRX_START        = 0.2e-9
+CKRX_CYCLES       = 8
 
 # slicer: threshold searches and the sampling instant
-SEARCH_HALVINGS = 7
-SEARCH_STOP = 2.5e-9
-TAP_BIT_CODES = (0, 1, 2, 4, 8, 16, 31)
-SEARCH_SPAN_V = 0.25
-FORCE_V = 0.4
-APERTURE_SPAN = 150e-12
+TAP_BIT_CODES     = (0, 1, 2, 4, 8, 16, 31)
+SEARCH_HALVINGS   = 7
+SEARCH_SPAN_V     = 0.25
+SEARCH_STOP       = 2.5e-9
+FORCE_V           = 0.4
+APERTURE_SPAN     = 150e-12
 APERTURE_HALVINGS = 7
-APERTURE_STEP_V = 0.1
+APERTURE_STEP_V   = 0.1
 
-# framing: the lane's reset instant
-POR_RELEASE = 3.0e-9
-TX_STOP = 24e-9
-# cke rises half a period either side of the release
-RX_CLOCK_START = 1.125e-9
-RX_DATA_LEAD = 150e-12
-RX_STOP = 40e-9
-RX_BITS = 64
-
-TRAN_STEP = 10e-12
+# framing at the lane's reset instant, cke rising half a period either side of it
+POR_RELEASE       = 3.0e-9
+TX_STOP           = 24e-9
+RX_CLOCK_START    = 1.125e-9
+RX_DATA_LEAD      = 150e-12
+RX_STOP           = 40e-9
+RX_BITS           = 64
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4",
-             "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4",
-             "sky130_fd_sc_hd__conb_1"]
+             "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__conb_1"]
 
 
 class BlockError(BenchError):
