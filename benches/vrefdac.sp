@@ -3,9 +3,6 @@ Stelpa reference DAC, termination and bias testbench
 * vrefdac.sp  Vref DAC codes, termination and bias currents
 * ============================================================================
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
-.param s0=0 s1=0 s2=0 s3=0 s4=0 s5=0 s6=0
-
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -18,28 +15,35 @@ vvddq vddq 0 {vddq}
 * ----------------------------------------------------------------------------
 
 * Code drivers
-vcode0 code0 0 pwl(0 {b0*vdd} 2n {b0*vdd} 2.1n {s0*vdd})
-vcode1 code1 0 pwl(0 {b1*vdd} 2n {b1*vdd} 2.1n {s1*vdd})
-vcode2 code2 0 pwl(0 {b2*vdd} 2n {b2*vdd} 2.1n {s2*vdd})
-vcode3 code3 0 pwl(0 {b3*vdd} 2n {b3*vdd} 2.1n {s3*vdd})
-vcode4 code4 0 pwl(0 {b4*vdd} 2n {b4*vdd} 2.1n {s4*vdd})
-vcode5 code5 0 pwl(0 {b5*vdd} 2n {b5*vdd} 2.1n {s5*vdd})
-vcode6 code6 0 pwl(0 {b6*vdd} 2n {b6*vdd} 2.1n {s6*vdd})
-xbuf0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
-xbuf1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
-xbuf2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
-xbuf3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
-xbuf4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
-xbuf5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
-xbuf6 code6 0 0 vdd vdd c6 sky130_fd_sc_hd__buf_1
+* The DC analysis sweeps vcode over every code. In the first transient vcode
+* stays at 0 and vload lifts every bit at once at 2 ns, a full-scale step to
+* 127. The cold start holds code 31.
+.func codebit(value, weight) {floor((value + 0.5) / weight) - 2 * floor((value + 0.5) / (2 * weight))}
+.param startcode=0 fullscale=1 clockstart=70n
+vcode code 0 {startcode}
+vload load 0 pwl(0 0 2n 0 2.1n {fullscale})
+bbit0 bit0 0 v = {vdd} * min(1, codebit(v(code), 1)  + v(load))
+bbit1 bit1 0 v = {vdd} * min(1, codebit(v(code), 2)  + v(load))
+bbit2 bit2 0 v = {vdd} * min(1, codebit(v(code), 4)  + v(load))
+bbit3 bit3 0 v = {vdd} * min(1, codebit(v(code), 8)  + v(load))
+bbit4 bit4 0 v = {vdd} * min(1, codebit(v(code), 16) + v(load))
+bbit5 bit5 0 v = {vdd} * min(1, codebit(v(code), 32) + v(load))
+bbit6 bit6 0 v = {vdd} * min(1, codebit(v(code), 64) + v(load))
+xbuf0 bit0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
+xbuf1 bit1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
+xbuf2 bit2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
+xbuf3 bit3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
+xbuf4 bit4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_1
+xbuf5 bit5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_1
+xbuf6 bit6 0 0 vdd vdd c6 sky130_fd_sc_hd__buf_1
 
 xdac c0 c1 c2 c3 c4 c5 c6 vref vddq 0 stelpa_vrefdac
 
 * Slicer pair as the load
-* The clocks start at 70 ns, after the full-scale step has settled, so
-* that settling and kickback are measured apart.
-vclke clkein 0 pulse(0 {vdd} 70n 100p 100p 525p 1.25n)
-vclko clkoin 0 pulse({vdd} 0 70n 100p 100p 525p 1.25n)
+* In the full-scale step the clocks start at 70 ns, after the step has
+* settled, so that settling and kickback are measured apart.
+vclke clkein 0 pulse(0 {vdd} {clockstart} 100p 100p 525p 1.25n)
+vclko clkoin 0 pulse({vdd} 0 {clockstart} 100p 100p 525p 1.25n)
 rclke clkein cke 50
 rclko clkoin cko 50
 vdin  dinsrc 0 1.26
@@ -76,15 +80,7 @@ itap vdd itap 50u
 * ----------------------------------------------------------------------------
 
 .control
-let codes = vector(6)
-let vrefs = vector(6)
-let codes[0] = 0
-let codes[1] = 1
-let codes[2] = 63
-let codes[3] = 64
-let codes[4] = 126
-let codes[5] = 127
-let index = 0
+let vrefs = 0
 let supply = 0
 let ohms = 0
 let ckrx = 0
@@ -92,52 +88,26 @@ let tap = 0
 let ladder = 0
 let settle = 0
 let kick = 0
+let startup = 0
+let swept = 0
 
-while index < 6
-  let code = codes[index]
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32) - 2*floor(code/64)
-  let bit6 = floor(code/64) - 2*floor(code/128)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  alterparam b5 = $&bit5
-  alterparam b6 = $&bit6
-  reset
-  op
-  let const.vrefs[const.index] = v(vref)
-  let const.supply = v(vddq)
-  let const.ohms = (v(vddqterm) - v(pad)) / i(vpad)
-  let const.ckrx = i(vmckrx) * 1e6
-  let const.tap = i(vmtap) * 1e6
-  let const.ladder = -i(vvddq) * 1e6
-  let const.index = const.index + 1
-end
+* Every code
+* At ff every point of the sweep falls back on gmin stepping, with the old
+* cell too, and the sweep takes about 4 minutes there.
+dc vcode 0 127 1
+let const.swept = length(v(vref))
+let const.vrefs = v(vref)
+let const.supply = v(vddq)[0]
+let const.ohms = (v(vddqterm)[0] - v(pad)[0]) / i(vpad)[0]
+let const.ckrx = i(vmckrx)[0] * 1e6
+let const.tap = i(vmtap)[0] * 1e6
+let const.ladder = -i(vvddq)[0] * 1e6
 
 * Full-scale step, then both slicers clocked
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
-alterparam b3 = 0
-alterparam b4 = 0
-alterparam b5 = 0
-alterparam b6 = 0
-alterparam s0 = 1
-alterparam s1 = 1
-alterparam s2 = 1
-alterparam s3 = 1
-alterparam s4 = 1
-alterparam s5 = 1
-alterparam s6 = 1
-reset
-tran 5p 85n
-let final = const.vrefs[5]
+* A 20 ps print step lets the time step grow between clock edges. At 5 ps
+* the transient took three times as long, for a kickback 0.05 mV larger.
+tran 20p 85n
+let final = const.vrefs[127]
 let band = final - 0.0025
 meas tran settle_at_s when v(vref)=band rise=last from=2n to=70n
 meas tran kick_high_v max v(vref) from=75n to=85n
@@ -148,27 +118,37 @@ let deviation[0] = kick_high_v - final
 let deviation[1] = final - kick_low_v
 let const.kick = vecmax(deviation) * 1000
 
+* Cold start from 0 V on every node, as the lane starts
+alterparam startcode = 31
+alterparam fullscale = 0
+alterparam clockstart = 3e-9
+reset
+tran 50p 130n uic
+meas tran start_final avg v(vref) from=110n to=130n
+let offset = abs(v(vref) - start_final)
+meas tran start_at_s when offset=0.01 fall=last
+let const.startup = start_at_s * 1e9
+
 setplot const
-let fracs = vrefs / supply
-let steps = vector(3)
-let steps[0] = vrefs[1] - vrefs[0]
-let steps[1] = vrefs[3] - vrefs[2]
-let steps[2] = vrefs[5] - vrefs[4]
+let steps = vrefs[1,127] - vrefs[0,126]
 let step_max = vecmax(steps) * 1000
 let step_min = vecmin(steps) * 1000
+let step_mid = steps[63] * 1000
+let falling = steps le 0
+let nonmonotonic = mean(falling) * length(falling)
+let codes = vector(128)
 let ideal = supply * (0.55 + 0.35 * codes / 127)
 let error_max = vecmax(abs(vrefs - ideal)) * 1e6
-let frac_min = fracs[0]
-let frac_max = fracs[5]
-let vref_63 = vrefs[2]
-let vref_64 = vrefs[3]
+let frac_min = vrefs[0] / supply
+let frac_max = vrefs[127] / supply
 
+echo codes_swept = $&swept
 echo vref_min_frac = $&frac_min
 echo vref_max_frac = $&frac_max
-echo vref_63_v = $&vref_63
-echo vref_64_v = $&vref_64
 echo step_max_mv = $&step_max
 echo step_min_mv = $&step_min
+echo step_mid_mv = $&step_mid
+echo nonmonotonic_steps = $&nonmonotonic
 echo vref_error_uv = $&error_max
 echo ladder_ua = $&ladder
 echo term_ohm = $&ohms
@@ -176,6 +156,7 @@ echo bias_ckrx_ua = $&ckrx
 echo bias_tap_ua = $&tap
 echo settle_ns = $&settle
 echo kickback_mv = $&kick
+echo startup_ns = $&startup
 .endc
 
 .end

@@ -5,9 +5,11 @@
 .subckt stelpa_term pad vddq
 
 * Termination resistor
-* Generic poly at 48.2 ohm/sq with a 0.056 um width loss and no head term,
-* so 14.89/11.94 squares give 60.0 ohm at 25 C. Width 12 um keeps the
-* 18 mA of a low bit at about 1.5 mA/um.
-xterm pad vddq sky130_fd_pr__res_generic_po w=12 l=14.89
+* res_high_po has the smallest corner spread of the kit's resistors (50.4 to
+* 70.9 ohm against 60.0 at tt). It is drawn as 7 stripes of 5.73 um in
+* parallel, modelled as one 40.11 um device whose head term (8.6 ohm) is part
+* of the 60 ohm. The width holds the 18 mA of a low bit to 0.45 mA/um. The
+* body plate is tied to vddq, the only supply of the cell.
+xterm pad vddq vddq sky130_fd_pr__res_high_po w=40.11 l=6.114 $ 60.0 ohm at tt, 25 C
 
 .ends stelpa_term
