@@ -4,6 +4,8 @@
 # ============================================================================
 
 import json
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -29,9 +31,9 @@ CLOCK_EDGE = 80e-12
 POR_RELEASE = 3.0e-9
 FIFO_RESET_RELEASE = 20.0e-9
 STOP_TIME = 250e-9
-PRESIM_STOP = 40e-9
-PATTERN_START = 20e-9
-RUN_TIME = 4e-9
+PRESIM_STOP = 30e-9
+PATTERN_START = 15e-9
+RUN_TIME = 3e-9
 SOURCE_OHM = 50
 DRIVER_OHM = 40
 TERM_OHM = 60
@@ -39,6 +41,22 @@ PAD_FF = 200
 WORD_COUNT = 24
 TX_FILL_WORDS = 2
 TRAN_STEP = 10e-12
+MAX_STEP = 10e-12
+LANE_OPTIONS = "xtrtol=7 bypass=1"
+# The ideal-source diagnostic folds 256 bits from the second word that its
+# source sends, and stops once they have crossed the channel.
+IDEAL_FIRST_BIT = (TX_FILL_WORDS + 1) * 16
+IDEAL_BITS = 256
+IDEAL_STOP_TIME = 210e-9
+VREF_LOW = 0.55
+VREF_SPAN = 0.35
+
+# Words from the first word sent to its return at word_out, counted on the
+# gearboxes: capture and byte launch in the TX gearbox (1), serializer, line
+# and deserializer (1), two FIFO entries of 5 ns (1), and the window and
+# word_aligned registers (2). The analog delay moves only the rotation.
+WORD_DELAY = 5
+DELAY_SEARCH = (WORD_DELAY - 1, WORD_DELAY + 1)
 
 KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"]
 
@@ -55,16 +73,26 @@ def lane_codes(corner):
     table = tomllib.loads(path.read_text())
     if corner not in table:
         raise BenchError(f"{path.name} has no codes for corner {corner}")
-    codes = table[corner]
-    for key, width in (("vref", 7), ("deskew", 7), ("tap", 5), ("slip", 5)):
-        value = codes.get(key)
-        if not isinstance(value, int) or not 0 <= value < 2 ** width:
-            raise BenchError(f"code {key} at {corner} is missing or out of range")
-    return codes
+    try:
+        return check_codes(table[corner])
+    except BenchError as error:
+        raise BenchError(f"{path.name} at {corner}: {error}") from error
 
 
 def bits_of(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def check_codes(codes):
+    for key, width in (("vref", 7), ("deskew", 7), ("tap", 5), ("slip", 5)):
+        value = codes.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 2 ** width:
+            raise BenchError(f"code {key} is missing or out of range")
+    return codes
+
+
+def vref_level(code, vddq):
+    return (VREF_LOW + VREF_SPAN * code / 127) * vddq
 
 
 # ----------------------------------------------------------------------------
@@ -194,7 +222,7 @@ def presimulate(settings, workdir):
 {clock_sources(vdd)}
 {pulse_low_after('por', vdd, POR_RELEASE)}
 {tx_path(vdd)}
-* one data-like driver: a 1010 run for the launch phase, then 4 ns runs for its edges
+* one data-like driver: a 1010 run for the launch phase, then 3 ns runs for its edges
 {edge_pattern('dpat', vdd, 1)}
 {edge_pattern('opat', vdd, 0)}
 xmux dpat opat ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv
@@ -208,11 +236,13 @@ xload_ckw ckw 0 0 vddl vddl ckw_out sky130_fd_sc_hd__buf_1
 xload_ck200 ck200 0 0 vddl vddl ck200_out sky130_fd_sc_hd__buf_1
 xload_ckr200 ckr200 0 0 vddl vddl ckr200_out sky130_fd_sc_hd__buf_1
 .save v(ckw) v(pad) v(ck0) v(ck200)
+.option klu
 .tran {TRAN_STEP:.1e} {PRESIM_STOP:.3e}
 .control
 set num_threads=1
 set filetype=binary
 run
+rusage all
 write {workdir / 'presim.raw'} v(ckw) v(pad) v(ck0) v(ck200)
 .endc
 .end
@@ -257,11 +287,25 @@ write {workdir / 'presim.raw'} v(ckw) v(pad) v(ck0) v(ck200)
 # The whole lane
 # ----------------------------------------------------------------------------
 
-def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, logic_text, channel_names):
-    vdd, vddq = settings["vdd"], settings["vddq"]
-    high, low = vddq, 0.0
+def neighbour_timing(timing):
+    """0-100% ramp of the bench sources and the start of bit 0 of each neighbour."""
     edge = 0.5 * (timing["edge_rise"] + timing["edge_fall"]) / 0.6
     launch = timing["pad_rise_phase"] - edge / 2
+    return edge, (launch, launch + UI / 2)
+
+
+def ideal_victim_start(timing):
+    """Start of the first word sent on the launch grid, for the ideal source."""
+    _, (launch, _) = neighbour_timing(timing)
+    first = timing["ckw_edge"] + TX_FILL_WORDS * timing["ckw_period"]
+    return launch + math.ceil((first - launch) / UI) * UI
+
+
+def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, logic_text,
+              channel_names, ideal_victim=False):
+    vdd, vddq = settings["vdd"], settings["vddq"]
+    high, low = vddq, 0.0
+    edge, starts = neighbour_timing(timing)
     dq_channel, ck_channel = channel_names
 
     parts = [f"* Stelpa transistor lane at {settings['corner']}",
@@ -273,7 +317,9 @@ def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, lo
              supplies(settings),
              clock_sources(vdd),
              pulse_low_after("por", vdd, POR_RELEASE),
-             pulse_low_after("fiforst", vdd, FIFO_RESET_RELEASE),
+             f"vsrc_fiforst src_fiforst 0 pwl(0 {vdd} {FIFO_RESET_RELEASE:.4e} {vdd} "
+             f"{FIFO_RESET_RELEASE + 100e-12:.4e} 0)\n"
+             f"rsrc_fiforst src_fiforst fiforst {SOURCE_OHM}\n",
              tx_path(vdd)]
 
     # words from the bench, changed half a word after each word-clock edge
@@ -295,26 +341,39 @@ def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, lo
         word_lines.append(f"rsrc_word{bit} src_word{bit} word{bit} {SOURCE_OHM}")
     parts.append("\n".join(word_lines) + "\n")
 
-    parts.append(code_ties("slip", codes["slip"], 5))
+    # the slip code faces only the logic, so it comes from bench sources
+    slip_lines = ["* slip code"]
+    for index, bit in enumerate(bits_of(codes["slip"], 5)):
+        slip_lines.append(f"vsrc_slip{index} src_slip{index} 0 {vdd if bit else 0.0}")
+        slip_lines.append(f"rsrc_slip{index} src_slip{index} slip{index} {SOURCE_OHM}")
+    parts.append("\n".join(slip_lines) + "\n")
     parts.append(cosim.instance_line("xlogic"))
 
     parts.append("""
 * transmit data path
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck800 ck800b ck400 ck200 de_tx do_tx vdd 0 stelpa_ser8to2
-xmux de_tx do_tx ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv
-xdrv pu pdn txpad vddq 0 stelpa_poddrv
 xpad_tx txpad vddq 0 stelpa_pad
 """)
+    if ideal_victim:
+        bits = measure.words_to_bits(victim_words)[TX_FILL_WORDS * 16:]
+        parts.append("* diagnostic: the victim from a 40 ohm source with the neighbours' edge\n")
+        parts.append(pwl_bits("victim", bits, ideal_victim_start(timing), edge, high, low, "src_victim"))
+        parts.append(f"rsrc_victim src_victim txpad {DRIVER_OHM}\n")
+    else:
+        parts.append("xmux de_tx do_tx ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv\n"
+                     "xdrv pu pdn txpad vddq 0 stelpa_poddrv\n")
     parts.append(forwarded_clock_tx())
 
-    # neighbours: pair mate in phase, the other half a UI late
+    # Neighbours: pair mate in phase, the other half a UI late. Their far
+    # ends carry the victim's pad and termination, on the bench supply so
+    # that the slice's energy leaves them out.
     parts.append("* bench neighbours, 40 ohm with the driver's edge\n")
-    for name, bits, offset in (("mate", neighbour_bits[0], 0.0), ("late", neighbour_bits[1], UI / 2)):
-        parts.append(pwl_bits(name, bits, launch + offset, edge, high, low, f"src_{name}"))
+    for name, bits, start in zip(("mate", "late"), neighbour_bits, starts):
+        parts.append(pwl_bits(name, bits, start, edge, high, low, f"src_{name}"))
         parts.append(f"rsrc_{name} src_{name} near_{name} {DRIVER_OHM}\n"
                      f"cpad_near_{name} near_{name} 0 {PAD_FF}f\n"
-                     f"cpad_far_{name} far_{name} 0 {PAD_FF}f\n"
-                     f"rterm_far_{name} far_{name} vddqb {TERM_OHM}\n")
+                     f"xpad_far_{name} far_{name} vddqb 0 stelpa_pad\n"
+                     f"xterm_far_{name} far_{name} vddqb stelpa_term\n")
 
     parts.append(f"""
 * channel
@@ -344,152 +403,299 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     parts.append(code_ties("vrc", codes["vref"], 7))
     parts.append(code_ties("tap", codes["tap"], 5))
 
-    saved = ["v(rxpad)", "v(vref)", "v(cke)", "v(ckw)", "v(txpad)", "v(rxckp)", "v(rxckn)",
-             "i(vsupply_vdd)", "i(vsupply_vddq)", "v(iin)"]
-    saved += [f"v(wout{bit})" for bit in range(16)]
-    # only the saved vectors are kept, because all of them take 13 GB at 240 ns
-    parts.append(".save " + " ".join(saved))
+    # The reference starts at the level of its code. From 0 V its 2 pF took
+    # 49 to 112 ns to come within 10 mV through the ladder, longer than the
+    # pipeline takes to bring the first compared bits to the slicers.
+    parts.append(f".ic v(vref)={vref_level(codes['vref'], vddq):.5f}\n")
+
+    parts.append(".save " + " ".join(SAVED))
     # The d_cosim instance makes ngspice cut TRTOL from 7 to 1, which made
     # the lane about 1.6 times slower; xtrtol restores the SPICE default.
     # The lane starts from a power-up (uic), all nodes at 0 V: at ff the
     # operating point failed in gmin and source stepping. The power-on reset
-    # holds the dividers until 3 ns. The reference does not settle by the
-    # FIFO reset at 20 ns: it comes within 10 mV of its final value only at
-    # 84 ns (tt), 112 ns (ss) and 49 ns (ff), after the first compared bits
-    # reach the slicers at about 43 ns (open; see the lane notes).
+    # holds the dividers until 3 ns.
     # Bypass skips devices whose terminal voltages have not moved, such as
     # the static reference DAC: 15% faster, with the receive pad within
     # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt.
     parts.append(f"""
-.option xtrtol=7 bypass=1
-.tran {TRAN_STEP:.1e} {STOP_TIME:.4e} uic
+.option {LANE_OPTIONS}
+.tran {TRAN_STEP:.1e} {IDEAL_STOP_TIME if ideal_victim else STOP_TIME:.4e} 0 {MAX_STEP:.1e} uic
 .control
 set num_threads=1
 set filetype=binary
 run
-write {workdir / 'lane.raw'} {' '.join(saved)}
+rusage all
+write {workdir / 'lane.raw'} {' '.join(SAVED)}
 .endc
 .end
 """)
     return "\n".join(parts)
 
 
+# only the saved vectors are kept, because all of them take 13 GB at 240 ns
+SAVED = (["v(rxpad)", "v(vref)", "v(cke)", "v(cko)", "v(ckw)", "v(txpad)", "v(rxckp)", "v(rxckn)",
+          "i(vsupply_vdd)", "i(vsupply_vddq)", "v(iin)"] + [f"v(wout{bit})" for bit in range(16)])
+
+
 # ----------------------------------------------------------------------------
-# Simulation and figures
+# CPU time from the logs
 # ----------------------------------------------------------------------------
 
-def main():
-    settings = corner_settings()
-    workdir = settings["dir"]
-    workdir.mkdir(parents=True, exist_ok=True)
-    codes = lane_codes(settings["corner"])
-
-    victim_bits = measure.prbs(7, WORD_COUNT * 16)
-    victim_words = measure.bits_to_words(victim_bits)
-    neighbour_bits = (measure.prbs(9, WORD_COUNT * 16 + 64), measure.prbs(11, WORD_COUNT * 16 + 64))
-
-    # --analyse reads the waveforms of an earlier run in the same folder
-    if "--analyse" not in sys.argv:
-        (workdir / "kitcells.spice").write_text(stdcells.subcircuits(KIT_CELLS + cosim.KIT_CELLS))
-        channel_names = channel.write_channel(workdir / "channel.spice")
-        logic_text = cosim.build(workdir)
-
-        timing = presimulate(settings, workdir)
-        if abs(timing["ckw_period"] - WORD_PERIOD) > 20e-12:
-            raise BenchError(f"word clock period {timing['ckw_period']:.4e} s, {WORD_PERIOD:.4e} s expected")
-        (workdir / "presim.json").write_text(json.dumps(timing, indent=1))
-
-        deck = workdir / "lane.sp"
-        deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
-                                  logic_text, channel_names))
-        run_ngspice(deck, workdir / "lane.log")
-
-    timing = json.loads((workdir / "presim.json").read_text())
-    waves = read_raw(workdir / "lane.raw")
-    report(settings, codes, timing, waves, victim_bits, victim_words)
+def cpu_seconds(log):
+    """ngspice's own CPU time of one run, from its rusage report."""
+    text = Path(log).read_text(errors="replace")
+    found = re.findall(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
+    if not found:
+        raise BenchError(f"{Path(log).name} holds no rusage report")
+    return float(found[-1])
 
 
-def report(settings, codes, timing, waves, victim_bits, victim_words):
-    vdd = settings["vdd"]
-    time = waves["time"]
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
 
-    # returned words, read half a word after each word-clock edge
+def compare_received(victim_words, received):
+    """Lock the returned words onto those sent, lag searched around WORD_DELAY.
+
+    The TX gearbox drops the first TX_FILL_WORDS words, so the comparison
+    starts after them, and the delay and first bit are counted from the first
+    word sent. The search spans 48 bits, well short of a PRBS7 period.
+    """
+    first = (DELAY_SEARCH[0] + TX_FILL_WORDS) * 16
+    last = (DELAY_SEARCH[1] + TX_FILL_WORDS) * 16 + 15
+    result = measure.compare_words(victim_words[TX_FILL_WORDS:], received, (first, last))
+    result["first_sent_bit"] += TX_FILL_WORDS * 16
+    result["delay"] -= TX_FILL_WORDS
+    return result
+
+
+def received_words(time, waves, vdd):
+    """Returned words, read half a word after each word-clock edge."""
     ckw_edges = measure.crossings(time, waves["v(ckw)"], vdd / 2, rising=True)
     ckw_edges = ckw_edges[ckw_edges > POR_RELEASE]
-    samples = ckw_edges[:-1] + WORD_PERIOD / 2
-    received = []
-    for at in samples:
+    if ckw_edges.size < 2:
+        raise BenchError("the word clock did not run in the lane")
+    words = []
+    for at in ckw_edges[:-1] + WORD_PERIOD / 2:
         word = 0
         for bit in range(16):
             if np.interp(at, time, waves[f"v(wout{bit})"]) > vdd / 2:
                 word |= 1 << bit
-        received.append(word)
-    # The TX gearbox holds its word register in reset for two word-clock
-    # edges after the power-on reset, so the first TX_FILL_WORDS words sent
-    # never leave it; the comparison starts after them. The lane's lag is 7
-    # words and up to 15 bits from the first compared word, which leaves 16
-    # words to compare in 250 ns. The delay is printed from the first word sent.
-    result = measure.compare_words(victim_words[TX_FILL_WORDS:], received, max_delay_words=8)
-    result["first_sent_bit"] += TX_FILL_WORDS * 16
-    result["delay"] -= TX_FILL_WORDS
+        words.append(word)
+    return ckw_edges, words
 
-    # an unlocked run still prints its figures, with the errors of its best lag
-    print(f"bits_checked = {result['bits_checked']}")
-    print(f"bit_errors = {result['bit_errors']}")
-    print(f"word_lock = {int(result['locked'])}")
-    print(f"word_rotation_bits = {result['rotation']}")
-    print(f"word_delay_words = {result['delay']}")
-    print(f"neighbour_edge_ps = {0.5 * (timing['edge_rise'] + timing['edge_fall']) * 1e12:.1f}")
 
-    # Each figure below is measured on its own, so that one that cannot be
-    # measured leaves the others printed. A figure that is not printed leaves
-    # its row unmeasured, which fails it.
-    missing = []
+def reference_error_mv(time, vref, start, stop):
+    """Largest departure of a word's mean reference from the mean of the last
+    quarter of the window, over the words of the window."""
+    edges = np.arange(start, stop + WORD_PERIOD / 2, WORD_PERIOD)
+    if edges.size < 3 or edges[-1] > time[-1]:
+        raise measure.MeasureError("the reference window is shorter than two words")
+    means = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        inside = (time >= left) & (time < right)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError("too few time points in a word of the reference")
+        means.append(np.trapezoid(vref[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    means = np.array(means)
+    final = means[-max(1, means.size // 4):].mean()
+    return float(np.max(np.abs(means - final)) * 1e3)
 
-    # the pad eye over the compared bits, arrival searched within 64 UI of the
-    # word-clock edge that took the first compared word, short of a PRBS7 period
+
+# ----------------------------------------------------------------------------
+# Simulation and figures
+# ----------------------------------------------------------------------------
+
+def run_lane(settings, workdir, codes, ideal_victim=False):
+    """Run the transistor lane at one corner and return its figures.
+
+    settings is what stelpa.bench.corner_settings() returns, workdir the
+    folder for the decks, logs and waveforms, and codes a dict with int keys
+    vref, deskew, tap and slip. ideal_victim puts a 40 ohm source with the
+    neighbours' edge in place of the victim's mux and driver, for a
+    diagnostic outside sign-off.
+
+    Figures (a figure that could not be measured is left out and named in
+    "missing"):
+      bits_checked, bit_errors, word_lock (1 or 0), word_rotation_bits,
+      word_delay_words, neighbour_edge_ps, reference_error_mv,
+      eye_height_mv, eye_width_ui, energy_pj_per_bit, sample_offset_ps,
+      cpu_s (ngspice's own CPU seconds, pre-simulation and lane)
+    Arrays and values for a model run on the same bits:
+      victim_bits         every victim bit sent, bit 0 of word 0 first (uint8)
+      compared_first_bit  index in victim_bits of the first compared bit
+      compared_bits       number of compared bits
+      neighbour_bits      (mate, late) bit arrays (uint8)
+      neighbour_start_s   (mate, late) start of the edge of bit 0 at the source
+      neighbour_edge_s    0-100% ramp of the neighbours' 40 ohm sources
+      pad_time_s          receive-pad time axis over the compared bits
+      pad_voltage_v       receive-pad voltage on that axis
+      bit_arrival_s       instant of the widest opening of the first compared bit
+                          at the receive pad (the fold's best sampling phase)
+      victim_start_s      start of bit 0 of victim_bits at the transmit pad, half
+                          a UI before the best phase of the same fold there
+      sample_times_s      rising edges of cke and cko over the compared bits
+      vref_v              median reference over the compared bits
+      missing             texts naming the figures that were not measured
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    settings = dict(settings, dir=workdir)
+    check_codes(codes)
+    victim_bits, victim_words, neighbour_bits = patterns()
+
+    (workdir / "kitcells.spice").write_text(stdcells.subcircuits(KIT_CELLS + cosim.KIT_CELLS))
+    channel_names = channel.write_channel(workdir / "channel.spice")
+    logic_text = cosim.build(workdir)
+
+    timing = presimulate(settings, workdir)
+    if abs(timing["ckw_period"] - WORD_PERIOD) > 20e-12:
+        raise BenchError(f"word clock period {timing['ckw_period']:.4e} s, {WORD_PERIOD:.4e} s expected")
+    (workdir / "presim.json").write_text(json.dumps(timing, indent=1))
+
+    deck = workdir / "lane.sp"
+    deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
+                              logic_text, channel_names, ideal_victim))
+    run_ngspice(deck, workdir / "lane.log")
+    return analyse(settings, workdir, ideal_victim)
+
+
+def patterns():
+    victim_bits = measure.prbs(7, WORD_COUNT * 16)
+    neighbour_bits = (measure.prbs(9, WORD_COUNT * 16 + 64), measure.prbs(11, WORD_COUNT * 16 + 64))
+    return victim_bits, measure.bits_to_words(victim_bits), neighbour_bits
+
+
+def analyse(settings, workdir, ideal_victim=False):
+    """Figures of a finished run in workdir, as run_lane returns them."""
+    workdir = Path(workdir)
+    settings = dict(settings, dir=workdir)
+    victim_bits, victim_words, neighbour_bits = patterns()
+    timing = json.loads((workdir / "presim.json").read_text())
+    cpu = cpu_seconds(workdir / "presim.log") + cpu_seconds(workdir / "lane.log")
+
+    waves = read_raw(workdir / "lane.raw")
+    figures = report(settings, timing, waves, victim_bits, victim_words, ideal_victim)
+    figures["cpu_s"] = cpu
+    figures["neighbour_bits"] = neighbour_bits
+    edge, starts = neighbour_timing(timing)
+    figures["neighbour_start_s"] = starts
+    figures["neighbour_edge_s"] = edge
+    figures["victim_bits"] = victim_bits
+    return figures
+
+
+def report(settings, timing, waves, victim_bits, victim_words, ideal_victim=False):
+    vdd = settings["vdd"]
+    time = waves["time"]
+    figures = {"missing": []}
+    missing = figures["missing"]
+
+    ckw_edges, received = received_words(time, waves, vdd)
+    result = compare_received(victim_words, received)
+    # an unlocked run still gives its figures, with the errors of its best lag
+    figures.update({
+        "bits_checked": result["bits_checked"],
+        "bit_errors": result["bit_errors"],
+        "word_lock": int(result["locked"]),
+        "word_rotation_bits": result["rotation"],
+        "word_delay_words": result["delay"],
+        "neighbour_edge_ps": 0.5 * (timing["edge_rise"] + timing["edge_fall"]) * 1e12,
+    })
+
+    # The pad eye folds the compared bits, their arrival searched over the
+    # 64 UI after they leave, short of a PRBS7 period. The ideal source sends
+    # the same bits from a launch time of the bench's own.
+    first_bit, count = result["first_sent_bit"], result["bits_checked"]
+    if ideal_victim:
+        # a fixed window, since the shorter run returns too few words
+        first_bit, count = IDEAL_FIRST_BIT, IDEAL_BITS
+        t_first = ideal_victim_start(timing) + (first_bit - TX_FILL_WORDS * 16) * UI
+    else:
+        t_first = ckw_edges[0] + first_bit * UI
+    compared = {"first_sent_bit": first_bit, "bits_checked": count}
+    figures["compared_first_bit"] = first_bit
+    figures["compared_bits"] = count
     vref = float(np.median(waves["v(vref)"][time > FIFO_RESET_RELEASE]))
-    t_first = ckw_edges[0] + result["first_sent_bit"] * UI
     try:
-        eye = measure.pad_eye(time, waves["v(rxpad)"], victim_bits, UI, result, vref=vref,
+        eye = measure.pad_eye(time, waves["v(rxpad)"], victim_bits, UI, compared, vref=vref,
                               t_first=t_first, t_last=t_first + 64 * UI)
     except measure.MeasureError as error:
         missing.append(f"pad eye: {error}")
-        eye = None
-    if eye is not None:
-        start, stop = eye["window"]
-        print(f"eye_height_mv = {eye['height'] * 1e3:.1f}")
-        print(f"eye_width_ui = {eye['width']:.3f}")
+        return figures
 
-        # energy of every supply of the slice over the compared bits
-        try:
-            energy = measure.energy_pj_per_bit(
-                time,
-                [-waves["i(vsupply_vdd)"], -waves["i(vsupply_vddq)"], np.full_like(time, 50e-6)],
-                [np.full_like(time, vdd), np.full_like(time, settings["vddq"]), waves["v(iin)"]],
-                start, stop, result["bits_checked"])
-            print(f"energy_pj_per_bit = {energy:.2f}")
-        except measure.MeasureError as error:
-            missing.append(f"energy: {error}")
+    start, stop = eye["window"]
+    inside = (time >= start) & (time <= stop)
+    figures.update({
+        "eye_height_mv": eye["height"] * 1e3,
+        "eye_width_ui": eye["width"],
+        "pad_time_s": time[inside],
+        "pad_voltage_v": waves["v(rxpad)"][inside],
+        "bit_arrival_s": start,
+        "vref_v": float(np.median(waves["v(vref)"][inside])),
+    })
 
-        # trained sampling instant against the eye centre
-        try:
-            cke_edges = measure.crossings(time, waves["v(cke)"], vdd / 2, rising=True)
-            offset = measure.sample_offset(cke_edges, eye["centre_times"], UI)
-            print(f"sample_offset_ps = {offset * 1e12:.1f}")
-        except measure.MeasureError as error:
-            missing.append(f"sample offset: {error}")
+    # the same bits at the transmit pad, for the model's launch time
+    try:
+        tx_eye = measure.pad_eye(time, waves["v(txpad)"], victim_bits, UI, compared,
+                                 t_first=t_first - 8 * UI, t_last=start)
+        figures["victim_start_s"] = tx_eye["window"][0] - UI / 2 - first_bit * UI
+    except measure.MeasureError as error:
+        missing.append(f"transmit-pad fold: {error}")
 
-        summary = {
-            "corner": settings["corner"], "window": [start, stop], "vref": vref,
-            "centre_time": float(eye["centre_times"][0]), "bits": result["bits_checked"],
-            "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width"],
-        }
-        (settings["dir"] / "lane_eye.json").write_text(json.dumps(summary, indent=1))
+    try:
+        figures["reference_error_mv"] = reference_error_mv(time, waves["v(vref)"], start, stop)
+    except measure.MeasureError as error:
+        missing.append(f"reference: {error}")
+
+    # energy of every supply of the slice over the compared bits
+    try:
+        figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(
+            time,
+            [-waves["i(vsupply_vdd)"], -waves["i(vsupply_vddq)"], np.full_like(time, 50e-6)],
+            [np.full_like(time, vdd), np.full_like(time, settings["vddq"]), waves["v(iin)"]],
+            start, stop, count)
+    except measure.MeasureError as error:
+        missing.append(f"energy: {error}")
+
+    # trained sampling instants against the eye centre
+    try:
+        cke_edges = measure.crossings(time, waves["v(cke)"], vdd / 2, rising=True)
+        cko_edges = measure.crossings(time, waves["v(cko)"], vdd / 2, rising=True)
+        figures["sample_offset_ps"] = measure.sample_offset(cke_edges, eye["centre_times"], UI) * 1e12
+        both = np.sort(np.concatenate([cke_edges, cko_edges]))
+        figures["sample_times_s"] = both[(both >= start) & (both <= stop)]
+    except measure.MeasureError as error:
+        missing.append(f"sample offset: {error}")
+    return figures
+
+
+PRINTED = ["bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_delay_words",
+           "neighbour_edge_ps", "reference_error_mv", "eye_height_mv", "eye_width_ui",
+           "energy_pj_per_bit", "sample_offset_ps", "cpu_s"]
+FORMATS = {"neighbour_edge_ps": ".1f", "reference_error_mv": ".2f", "eye_height_mv": ".1f",
+           "eye_width_ui": ".3f", "energy_pj_per_bit": ".2f", "sample_offset_ps": ".1f", "cpu_s": ".0f"}
+
+
+def main():
+    settings = corner_settings()
+    codes = lane_codes(settings["corner"])
+    # --ideal-victim is a diagnostic of the channel and the receiver, never a sign-off run
+    ideal_victim = "--ideal-victim" in sys.argv
+    if "--analyse" in sys.argv:
+        # the waveforms of an earlier run in the same folder
+        figures = analyse(settings, settings["dir"], ideal_victim)
     else:
-        missing.append("energy and sample offset: they need the eye's window")
+        figures = run_lane(settings, settings["dir"], codes, ideal_victim)
 
-    for text in missing:
+    for name in PRINTED:
+        if name in figures:
+            print(f"{name} = {figures[name]:{FORMATS.get(name, '')}}")
+    summary = {name: figures[name] for name in PRINTED if name in figures}
+    summary.update(corner=settings["corner"], codes=codes, ideal_victim=ideal_victim,
+                   bit_arrival_s=figures.get("bit_arrival_s"), vref_v=figures.get("vref_v"))
+    (settings["dir"] / "lane_eye.json").write_text(json.dumps(summary, indent=1))
+    for text in figures["missing"]:
         print(f"lane: not measured, {text}", file=sys.stderr)
 
 

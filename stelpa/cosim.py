@@ -41,6 +41,12 @@ INPUTS = LANE_IN + SLIP_IN
 OUTPUTS = LANE_OUT
 PORTS = INPUTS + OUTPUTS + ["vdd", "vss"]
 
+# Ports that meet a transistor block get kit buffers. The others face only
+# the bench (words, slip code, FIFO reset), and their buffers were 190
+# transistors of device evaluation and set-up in every lane run.
+BUFFERED = (["ckw", "ck200", "ckr200", "qck", "por"] + [f"q{bit}" for bit in range(8)]
+            + [f"d{bit}" for bit in range(8)])
+
 # ivlng passes no more than 32 bits through one Verilog port.
 PORT_BITS_LIMIT = 32
 
@@ -121,14 +127,17 @@ def subcircuit(vvp, libvvp):
 
     lines.append("* input buffers")
     for name in INPUTS:
-        lines.append(f"xin_{name} {name} vss vss vdd vdd buf_{name} sky130_fd_sc_hd__buf_1")
+        if name in BUFFERED:
+            lines.append(f"xin_{name} {name} vss vss vdd vdd buf_{name} sky130_fd_sc_hd__buf_1")
     lines.append("")
 
     # adc_bridge and dac_bridge pair analog and digital nets by position.
     digital_in = _digital_order(INPUT_PORTS)
     digital_out = _digital_order(OUTPUT_PORTS)
-    buffered_in = ["buf_" + name[len("dig_"):] for name in digital_in]
-    driven_out = ["drv_" + name[len("dig_"):] for name in digital_out]
+    buffered_in = [("buf_" if name[len("dig_"):] in BUFFERED else "") + name[len("dig_"):]
+                   for name in digital_in]
+    driven_out = [("drv_" if name[len("dig_"):] in BUFFERED else "") + name[len("dig_"):]
+                  for name in digital_out]
 
     lines.append("* into the logic")
     lines.append("abridge_in [")
@@ -156,7 +165,8 @@ def subcircuit(vvp, libvvp):
 
     lines.append("* output buffers")
     for name in OUTPUTS:
-        lines.append(f"xout_{name} drv_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        if name in BUFFERED:
+            lines.append(f"xout_{name} drv_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines.append("")
 
     # The XSPICE defaults are 1 ns delays, so every delay and load is given.

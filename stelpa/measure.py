@@ -2,6 +2,8 @@
 # measure.py  Lane measurements: patterns, word compare, eye, energy
 # ============================================================================
 
+import re
+
 import numpy as np
 
 # ----------------------------------------------------------------------------
@@ -12,6 +14,7 @@ import numpy as np
 POLYNOMIALS = {7: (7, 6), 9: (9, 5), 11: (11, 9)}
 
 WORD_BITS = 16
+PRBS7_PERIOD = 127
 
 
 class MeasureError(ValueError):
@@ -80,24 +83,31 @@ def words_to_bits(words):
 # Word compare
 # ----------------------------------------------------------------------------
 
-def compare_words(sent_words, received_words, max_delay_words=8, min_words=4, lock_rate=0.1):
+def compare_words(sent_words, received_words, lags, min_words=4, lock_rate=0.1):
     """Lock the received words onto the sent ones and count bit errors.
 
     The received stream is taken to lag the sent stream by
-    delay * 16 + rotation bits, with rotation 0 to 15. Lags up to
-    max_delay_words words are tried from the shortest, and the first whose
-    error rate is at most lock_rate is the lock. PRBS7 repeats every 127
-    bits, so a longer lag can fit as well and would see fewer of the words.
-    Without a lock the lag of the lowest error rate is returned, with locked
-    false. Only received words fully covered by sent bits are checked.
+    delay * 16 + rotation bits, with rotation 0 to 15. Only the lags from
+    lags[0] to lags[1] (inclusive, in bits) are tried, from the shortest, and
+    the first whose error rate is at most lock_rate is the lock. The span must
+    be shorter than one PRBS7 period, so that a PRBS7 stream at some other
+    phase than the one sent cannot fit. Without a lock the lag of the lowest
+    error rate is returned, with locked false. Only received words fully
+    covered by sent bits are checked.
     """
     sent = words_to_bits(sent_words)
     received = words_to_bits(received_words)
-    if int(max_delay_words) != max_delay_words or max_delay_words < 0:
-        raise MeasureError(f"bad max_delay_words {max_delay_words}")
+    try:
+        first_lag, last_lag = (int(value) for value in lags)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"bad lag window {lags}") from error
+    if tuple(lags) != (first_lag, last_lag) or not 0 <= first_lag <= last_lag:
+        raise MeasureError(f"bad lag window {lags}")
+    if last_lag - first_lag + 1 >= PRBS7_PERIOD:
+        raise MeasureError(f"a lag window of {last_lag - first_lag + 1} bits fits any PRBS7 phase")
 
     candidates = []
-    for lag in range(int(max_delay_words) * WORD_BITS + WORD_BITS):
+    for lag in range(first_lag, last_lag + 1):
         # received bit i holds sent bit i - lag, so earlier words are skipped
         first_word = -(-lag // WORD_BITS)
         start = first_word * WORD_BITS
@@ -348,3 +358,25 @@ def energy_pj_per_bit(t, currents, voltages, t_start, t_stop, bits):
     values = np.interp(grid, t, power)
     energy = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
     return energy / int(bits) * 1e12
+
+
+# ----------------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------------
+
+def read_echo(path, name):
+    """The one number that a deck echoed as "name = value" into its log."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines give {name}, one expected")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a number") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return value

@@ -60,12 +60,31 @@ def test_ports_are_fixed():
 
 def test_wrapper_bridges_every_port(tmp_path):
     text = cosim.subcircuit(tmp_path / "logic.vvp", tmp_path / "libvvp.so")
+    bridged = text.split("abridge_in [")[1].split("stelpa_adc")[0].split()
+    driven = text.split("abridge_out [")[1].split("stelpa_dac")[0].split()
     for name in cosim.INPUTS:
-        assert f"xin_{name} {name} vss vss vdd vdd buf_{name} sky130_fd_sc_hd__buf_1" in text
+        if name in cosim.BUFFERED:
+            assert f"xin_{name} {name} vss vss vdd vdd buf_{name} sky130_fd_sc_hd__buf_1" in text
+            assert f"buf_{name}" in bridged and name not in bridged
+        else:
+            assert f"xin_{name} " not in text
+            assert name in bridged
     for name in cosim.OUTPUTS:
-        assert f"xout_{name} drv_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" in text
+        if name in cosim.BUFFERED:
+            assert f"xout_{name} drv_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" in text
+            assert f"drv_{name}" in driven
+        else:
+            assert f"xout_{name} " not in text
+            assert name in driven
     assert "rise_delay=1p" in text and "t_rise=50p" in text and "delay={clock_to_q}" in text
     assert "in_low={supply/2} in_high={supply/2}" in text
+
+
+def test_only_transistor_facing_ports_are_buffered():
+    facing = {"ckw", "ck200", "ckr200", "qck", "por"} | {f"q{bit}" for bit in range(8)} \
+        | {f"d{bit}" for bit in range(8)}
+    assert set(cosim.BUFFERED) == facing
+    assert facing <= set(cosim.PORTS)
 
 
 def test_digital_order_is_msb_first():
@@ -314,7 +333,7 @@ def test_rx_returns_the_words_at_the_set_slip(demo_waves):
     # the loop-back fills after four words, so earlier words are not compared
     received = [value_at(demo_waves, "wout", 16, edge + WORD_PERIOD / 2)
                 for edge in edges[FIRST_TX_EDGE + 4:] if edge + WORD_PERIOD / 2 < STOP]
-    result = measure.compare_words(sent, received, min_words=3)
+    result = measure.compare_words(sent, received, lags=(0, 120), min_words=3)
     assert result["locked"]
     assert result["bit_errors"] == 0
     assert result["rotation"] == ROTATION

@@ -64,10 +64,13 @@ def delayed_words(bits, lag, filler=1):
     return measure.bits_to_words(stream)
 
 
+WINDOW = (0, 63)
+
+
 def test_compare_finds_delay_and_rotation():
     bits = measure.prbs(7, 320)
     sent = measure.bits_to_words(bits)
-    result = measure.compare_words(sent, delayed_words(bits, 2 * 16 + 5))
+    result = measure.compare_words(sent, delayed_words(bits, 2 * 16 + 5), WINDOW)
     assert (result["delay"], result["rotation"]) == (2, 5)
     assert result["bit_errors"] == 0
     assert result["bits_checked"] == (22 - 3) * 16
@@ -79,34 +82,65 @@ def test_compare_counts_errors_after_lock():
     received = measure.words_to_bits(delayed_words(bits, 9))
     for position in (40, 100, 250):
         received[position] ^= 1
-    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received))
+    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received), WINDOW)
     assert (result["delay"], result["rotation"], result["bit_errors"]) == (0, 9, 3)
 
 
-@pytest.mark.parametrize("lag", [5, 7 * 16 + 5])
-def test_compare_finds_the_lock_early_or_late_in_the_search(lag):
+@pytest.mark.parametrize("lag", [40, 40 + 85])
+def test_compare_finds_the_lock_at_either_end_of_the_window(lag):
     bits = measure.prbs(9, 400)
     received = measure.words_to_bits(delayed_words(bits, lag))
     received[300] ^= 1
-    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received))
+    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received), (40, 125))
     assert result["delay"] * 16 + result["rotation"] == lag
     assert result["locked"] and result["bit_errors"] == 1
 
 
-def test_compare_takes_the_shorter_of_two_prbs7_lags():
+@pytest.mark.parametrize("lags", [(0, 126), (10, 140), (20, 10), (-1, 20), (0.5, 20), None, (1, 2, 3)])
+def test_compare_refuses_a_window_that_fits_any_prbs7_phase(lags):
     bits = measure.prbs(7, 400)
-    received = measure.words_to_bits(delayed_words(bits, 3))
-    for position in (20, 60, 200):
-        received[position] ^= 1
-    result = measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(received),
-                                   max_delay_words=9)
-    assert (result["delay"], result["rotation"], result["bit_errors"]) == (0, 3, 3)
+    with pytest.raises(MeasureError):
+        measure.compare_words(measure.bits_to_words(bits), measure.bits_to_words(bits), lags)
+
+
+def test_free_running_prbs7_fits_only_at_its_own_lag():
+    # A PRBS7 generator that runs on its own is the sent stream at some
+    # phase: inside the window it is the data, outside it must not lock.
+    period = measure.PRBS7_PERIOD
+    bits = measure.prbs(7, 3 * period + 64)
+    sent = measure.bits_to_words(bits[:320])
+    locked = []
+    for phase in range(period):
+        received = measure.bits_to_words(bits[phase:phase + 320])
+        result = measure.compare_words(sent, received, (48, 95))
+        if result["locked"]:
+            locked.append(phase)
+            assert result["bit_errors"] == 0
+            assert result["delay"] * 16 + result["rotation"] == period - phase
+    assert locked == [period - lag for lag in range(95, 47, -1)]
+
+
+@pytest.mark.parametrize("level", [0, 0xFFFF])
+def test_compare_refuses_a_stuck_output(level):
+    sent = measure.bits_to_words(measure.prbs(7, 320))
+    result = measure.compare_words(sent, [level] * 20, (48, 95))
+    assert not result["locked"]
+    assert result["bit_errors"] > 0.3 * result["bits_checked"]
+
+
+@pytest.mark.parametrize("shift", [1, 8, 15])
+def test_compare_refuses_words_rotated_in_place(shift):
+    bits = measure.prbs(7, 400)
+    words = delayed_words(bits, 64)
+    rotated = [((word << shift) | (word >> (16 - shift))) & 0xFFFF for word in words]
+    result = measure.compare_words(measure.bits_to_words(bits), rotated, (48, 95))
+    assert not result["locked"] or result["bit_errors"] > 0
 
 
 def test_compare_reports_a_wrong_stream():
     sent = measure.bits_to_words(measure.prbs(7, 256))
     received = measure.bits_to_words(measure.prbs(9, 256))
-    result = measure.compare_words(sent, received)
+    result = measure.compare_words(sent, received, WINDOW)
     assert not result["locked"]
     assert result["bit_errors"] > 0.2 * result["bits_checked"]
 
@@ -115,7 +149,7 @@ def test_compare_reports_a_wrong_stream():
 def test_compare_rejects_garbled_input(received):
     sent = measure.bits_to_words(measure.prbs(7, 160))
     with pytest.raises(MeasureError):
-        measure.compare_words(sent, received)
+        measure.compare_words(sent, received, WINDOW)
 
 
 # ----------------------------------------------------------------------------
@@ -293,3 +327,27 @@ def test_energy_rejects_bad_input(case):
         voltages = [1.8, 1.8]
     with pytest.raises(MeasureError):
         measure.energy_pj_per_bit(t, currents, voltages, start, stop, bits)
+
+
+# ----------------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------------
+
+def test_echo_is_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: bench\nterm_ohm_dc = 5.998e+01\nterm_ohm_dc_x = 3\n")
+    assert measure.read_echo(log, "term_ohm_dc") == pytest.approx(59.98)
+
+
+@pytest.mark.parametrize("text", ["", "term_ohm_dc = \n", "term_ohm_dc = abc\n", "term_ohm_dc = nan\n",
+                                  "term_ohm_dc = 1\nterm_ohm_dc = 2\n"])
+def test_echo_missing_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_echo(log, "term_ohm_dc")
+
+
+def test_echo_of_a_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_echo(tmp_path / "none.log", "term_ohm_dc")
