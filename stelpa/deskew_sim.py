@@ -1,5 +1,5 @@
 # ============================================================================
-# deskew_sim.py  Deskew line runs on the lane's clock load
+# deskew_sim.py  Short deskew runs for benches and the model
 # ============================================================================
 
 from pathlib import Path
@@ -18,11 +18,10 @@ CLOCK_EDGE   = 60e-12
 CODE_EDGE    = 60e-12
 SOURCE_OHM   = 50
 MAX_STEP     = 10e-12
-OPTIONS      = ""
 
 RISES        = 2
 END_RISES    = 4
-END_STOP     = 10e-9
+END_STOP     = 12e-9
 STOP_FACTOR  = 1.03
 STOP_MARGIN  = 0.15e-9
 
@@ -96,6 +95,7 @@ def code_points(vdd, bit):
 # Deck
 # ----------------------------------------------------------------------------
 
+# the lane's next stage, or kit inverters of about its charge
 LOADS = {
     "lane": """vvref vref 0 {0.7 * vddq}
 vdin din 0 {0.7 * vddq + 0.2}
@@ -108,12 +108,10 @@ xload_o4 cko 0 0 vbench vbench load_o4 sky130_fd_sc_hd__inv_4
 xload_o2 cko 0 0 vbench vbench load_o2 sky130_fd_sc_hd__inv_2
 xload_o1 cko 0 0 vbench vbench load_o1 sky130_fd_sc_hd__inv_1""",
 }
-LOAD = "lane"
 
 
-def deck(settings, workdir, control, load=None):
-    load = load or LOAD
-    """Deskew cell on the slicer pair and deserializer, as the lane connects them."""
+def deck(settings, workdir, control, load):
+    """Deskew cell driven like the lane's clock receiver drives it, on the given load."""
     vdd = settings["vdd"]
     pulse = vector(pulse_points(vdd, False))[1:-1]
     pulse_inverted = vector(pulse_points(vdd, True))[1:-1]
@@ -121,7 +119,7 @@ def deck(settings, workdir, control, load=None):
     codes = "\n".join(f"vc{bit} c{bit}_src 0 pwl({low})\n"
                       f"xc{bit} c{bit}_src 0 0 vbench vbench c{bit} sky130_fd_sc_hd__buf_1"
                       for bit in range(7))
-    return f"""* deskew line on the lane's clock load
+    return f"""* deskew line, {load} load
 .include {settings['header']}
 .include {settings['netlist']}
 .include {Path(workdir) / 'kitcells.spice'}
@@ -145,7 +143,7 @@ cw_ckib ckib 0 5f
 
 xdut cki ckib c0 c1 c2 c3 c4 c5 c6 cke cko vdd_dut 0 stelpa_deskew
 
-* slicer pair and deserializer on cke and cko, 30 fF of wire each
+* next stage on cke and cko, 30 fF of wire each
 cw_cke cke 0 30f
 cw_cko cko 0 30f
 {LOADS[load]}
@@ -153,7 +151,7 @@ cw_cko cko 0 30f
 * Bypass skips devices whose terminals have not moved, most of the line
 * and of the deserializer at any instant. Delays moved by less than 0.3 ps
 * against a run without it.
-.option bypass=1 {OPTIONS}
+.option bypass=1
 
 .control
 set num_threads=1
@@ -253,7 +251,7 @@ def _waves(path):
     return waves
 
 
-def run(settings, workdir, codes, with_jumps, load=None):
+def run(settings, workdir, codes, with_jumps, load):
     """One ngspice run: the burst sweep over codes and the end codes, then the code jumps if asked.
 
     Returns {code: (cke delays, cko delays)} with the delay of every rise of
