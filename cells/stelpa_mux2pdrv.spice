@@ -32,11 +32,11 @@ xmpd   pdn    sel    vddq   vddq   sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 a
 
 * Delay step
 * Poly into gate capacitance, about 210 ps from pdn to pu for rising data
-* and 240 ps for falling data at tt. The falling step is longer because the falling pad edge
-* starts late, after the pull-up has let go. The step still moves x1.5
-* from ff to ss with its inverters.
+* and 290 ps for falling data at tt. The falling step is longer because
+* the falling pad edge starts late, once the pull-up has let go. The step
+* still moves x1.5 from ff to ss with its inverters.
 xmnt   dly1   sel    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ discharges the step for rising data
-xmpt   dly1   sel    vddq   vddq   sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ weak, charges the step for falling data
+xmpt   dly1   sel    vddq   vddq   sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak, charges the step for falling data
 xrt    dly1   dly    vss    sky130_fd_pr__res_high_po_0p35 l=2                                           $ 2.7 kohm
 xmct   vss    dly    vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 17 fF, gate capacitance spreads least
 

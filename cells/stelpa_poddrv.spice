@@ -45,7 +45,7 @@ xrdd3  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97               
 * and leg D only while both are, so A is first on and last off. Leg B
 * follows pdn through about half the tap spacing, and both pad edges cross
 * their middle on it. The pull-up is the last to turn on and the first to
-* let go.
+* let go, and legs A and B turn on only once its gate is high.
 
 * Pull-up gate
 xmnpi  pdb    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 110 fF of NAND input
@@ -66,11 +66,15 @@ xmnga  gpda   lga    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 a
 xmpga  gpda   lga    vddq   vddq   sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as above
 
 * Leg B
-xmnb1  lb1    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ small next to the poly
-xmpb1  lb1    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmnb1  lb1    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ leg B turn-on
+xmpb1  lb1    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ weak, holds the leg B release as late as its interlocked turn-on
 xrb    lb1    lb2    vss    sky130_fd_pr__res_high_po_0p35 l=0.2                                           $ sets the middle tap with the gate load below
 xmngb  gpdb   lb2    vss    vss    sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 225 fF of leg gate
-xmpgb  gpdb   lb2    vddq   vddq   sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as above
+xmngb2 gpdb   gpub   vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ holds leg B off while the pull-up is on
+xmpgb  ngb    lb2    vddq   vddq   sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 2-stack, turns on once the pull-up is off
+xmpgb2 gpdb   gpub   ngb    vddq   sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ as above
+xmnpo  gpub   gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ interlock to leg B
+xmppo  gpub   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
 
 * Leg D
 xmldn1 lgd    pdn    nld    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2-stack, 160 fF of driver input
@@ -89,6 +93,7 @@ cw_pu   pu   vss 5f
 cw_pdn  pdn  vss 5f
 cw_pdb  pdb  vss 3f
 cw_lga  lga  vss 2f
+cw_gpub gpub vss 2f
 cw_lgd  lgd  vss 2f
 cw_lb2  lb2  vss 2f
 cw_gpda gpda vss 3f

@@ -74,11 +74,11 @@ Fix. The pdn NMOS is 2.5 um, which gives +5 ps at tt. The corner spread of the d
 
 Cause. In the first cut the delay line started only once the pull-up was off, and the pull-up waited for leg A, the last leg of the line to let go. The rising edge thus passed through the input gate, three delay steps, the leg A logic, a NOR and the pull-up gate inverter in series, 889 ps at ss (section 7). Making the steps faster (two inverters each, every timed transition a PMOS charging a node) brought the pull-up gate to 441 ps at ss, but the duty error of the 1010 run stayed at +33 to +57 ps, because the pull-up then turned on late in every 1 and the following fall waited for it to let go (driver bench on the project's channel, schematic, runs made while designing).
 
-Fix. The predriver gives two taps, pdn early and pu one delay step later, and the driver switches every leg from them: leg A is on while either tap is high, leg D only while both are, and leg B follows pdn through half a step. The pull-up turns on through one NAND once leg A has let go, and lets go from pdn before any leg turns on. This is the scheme of pull-down on the middle tap and pull-up on the outer taps, with the taps made in the predriver.
+Fix. The predriver gives two taps, pdn early and pu one delay step later, and the driver switches every leg from them: leg A is on while either tap is high, leg D only while both are, and leg B follows pdn through half a step. The pull-up gate falls through one NAND from the edge that releases leg A, sized slower than the 75 fF leg A gate, and rises from pdn before any leg turns on. This is the scheme of pull-down on the middle tap and pull-up on the outer taps, with the taps made in the predriver.
 
 ## 13. Both edges on one leg
 
-Cause. With legs of weights 1, 1, 2 and 3 the falling pad crossed the middle of its swing only during the turn-on of the big leg D, while the rising pad crossed it when leg A let go, 60 ps apart at ss.
+Cause. With legs of weights 1, 1, 2 and 3 the falling pad crossed the middle of its swing only during the turn-on of the big leg D, while the rising pad crossed it when leg A let go, about 50 ps apart at ss.
 
 Fix. The legs are now weighted 1, 3 and 3 (A, B and D, seven units as before). A falling pad passes 80% when leg A or B turns on and crosses the middle when legs A and B are both on, and a rising pad crosses the middle when leg B lets go, at every corner, so both edges sit on the leg B tap. The pad resistance is unchanged (40.8 and 39.4 ohm at tt).
 
@@ -86,13 +86,13 @@ Fix. The legs are now weighted 1, 3 and 3 (A, B and D, seven units as before). A
 
 Cause. The AOI22 of the mux pulled its output up through two 8 um PMOS in series against two 4 um NMOS, so the selected data came out about 20 ps longer high than low in the 1010 run at ss, before any driver stage.
 
-Fix. The AOI PMOS are 10 um. At 14 um the 1010 duty error went to -21 ps at tt and -44 ps at ss, and at 8 um it was +26 and +23 ps; 10 um gives +5.5 ps at tt, -10.2 ps at ss and +0.4 ps at ff.
+Fix. The AOI PMOS are 10 um. At 14 um the 1010 duty error of the driver went to -21 ps at tt and -44 ps at ss, and at 8 um it was +26 and +23 ps (driver bench, schematic, before section 15).
 
-## 15. Pull-up and leg A from one edge
+## 15. Leg B against the pull-up
 
-Cause. The pull-up gate NAND and the leg A driver both follow the rise of lga. With 80 um NMOS in the NAND stack, the pull-up began to conduct before leg A was off, and the crowbar figure rose to 180 uA at tt and 340 uA at ss.
+Cause. Only leg A waited for the pull-up gate before turning on. Leg B followed pdn through its own delay, and at ff with 105 C and 1.71 V it turned on while the pull-up gate was still rising, so the crowbar figure was 566 uA (driver bench, schematic). At the three corners of the rows it was 2.7 to 42.6 uA, which hid the race. A NAND stack of 80 um for a faster pull-up gate had raised the figure to 180 uA at tt and 340 uA at ss.
 
-Fix. The NAND stack is 40 um, which keeps the 600 fF pull-up gate slower than the 75 fF leg A gate. The crowbar figure is 10.8 uA at tt, 42.6 uA at ss and 2.7 uA at ff. The margin is thinnest at ss, and a larger NAND for a faster pull-up must be checked against this figure.
+Fix. Leg B is driven by a NOR of its delayed input and the inverse of the pull-up gate, so it turns on only once the pull-up gate is high, as leg A does. The pull-up gate NAND keeps 40 um. The later turn-on of leg B lengthened every 1, which is taken back by a weak 7 um PMOS that releases leg B later on the rising edge, and by a longer falling step in the mux (1.5 um PMOS) for the falling edge.
 
 ## 16. Clocked bias for the delay step
 
@@ -102,16 +102,31 @@ Fix tried. A MIM capacitor switched by ck800 into a diode set a bias current of 
 
 Fix kept. The step is poly into gate capacitance (2.7 kohm into 17 fF), with no clock, filter or keeper. Its pdn to pu delay spreads x1.47 from ff to ss on the scratch bench of the mux (schematic). The lane's bias current (stelpa_bias) on a new port remains the way to a step that holds over the corners.
 
-## 17. Fast edges at ff (open)
+## 17. Fast edges at ff and a late pull-up at ss (open)
 
-Cause. At ff the termination is 50 ohm, the line's incident wave takes a released pad to about 0.99 VDDQ, and a rising pad passes 80% as soon as legs D and B have let go. At ss the termination is 71 ohm, the incident wave reaches about 0.82 VDDQ, and the pad passes 80% only once the pull-up conducts, one step and two gates later. The rising edge thus spans about half the leg sequence at ff and all of it at ss, which with steps spreading x1.47 gives a ratio near 2 between the two corners. The falling edge at ff ends when legs A and B are on (a pad at 0.54 VDDQ against the 20% level of 0.52 VDDQ), before leg D.
+Cause. At ff the termination is 50 ohm, the line's incident wave takes a released pad to about 0.99 VDDQ, and a rising pad passes 80% as soon as legs D and B have let go. At ss the termination is 71 ohm, the incident wave reaches about 0.82 VDDQ, and the pad passes 80% only once the pull-up conducts, one step and two gates later. The rising edge thus spans about half the leg sequence at ff and all of it at ss, which with a step spreading x1.47 gives a ratio near 1.6 between the two corners. The falling edge at ff ends when legs A and B are on (a pad at 0.54 VDDQ against the 20% level of 0.52 VDDQ), before leg D. The pull-up at ss waits for the late tap (244 ps after pdn), leg A and the pull-up gate.
 
-The figures of the driver bench (schematic) are below.
+The figures of the driver bench at the three corners of the rows (schematic, runs in build/work/driver/tt, ss and ff) are below. The lower half of the table gives the same bench with the first cut's mux and driver at tt and ss, for comparison.
 
-| Corner | Rising edge (ps) | Falling edge (ps) | Pull-up on (ps) |
-|---|---|---|---|
-| tt | 176.8 | 164.7 | 437.8 |
-| ss | 237.1 | 233.8 | 549.3 |
-| ff | 119.8 | 82.5 | 325.8 |
+| Cells, corner | Rising edge (ps) | Falling edge (ps) | Duty error (ps) | Pull-up on (ps) | Crowbar (uA) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|
+| this design, tt | 170.9 | 153.5 | +13.7 | 439.4 | 0.18 | 11.58 |
+| this design, ss | 213.8 | 207.0 | +15.6 | 551.4 | 1.64 | 9.33 |
+| this design, ff | 130.1 | 87.1 | +7.0 | 326.8 | 0.09 | 14.43 |
+| first cut, tt | 250.5 | 195.9 | -45.9 | never on in the 1010 run | 0.005 | 11.75 |
+| first cut, ss | 416.2 | 246.4 | -118.5 | never on in the 1010 run | 0.14 | 9.44 |
 
-Fix. None yet. A shorter step would bring the pull-up on within 450 ps at ss but shorten the ff edges further. A step starved from the lane's bias current (a new port on stelpa_poddrv and the forwarded-clock drivers) would hold the step over the corners and leave the ratio of the termination alone, and a lighter leg B would make the falling edge at ff wait for leg D.
+Fix. None yet. A shorter step would bring the pull-up on within 450 ps at ss but shorten the ff edges further. A step starved from the lane's bias current (a new port on stelpa_poddrv and on the forwarded-clock drivers) would hold the step over the corners, though not the ratio that the termination sets, and a lighter leg B would make the falling edge at ff wait for leg D at the cost of a later rising crossing at ss.
+
+## 18. Crossed corners
+
+The predriver takes sel from the VDD domain straight into VDDQ inverters, with no level shifter. The driver bench was run with the supplies split both ways at tt, and at ss and ff with the temperature of the other extreme (schematic, runs in build/work/driver/x_lowvdd, x_lowvddq, x_sscold and x_ffhot). The results are below.
+
+| Run | Rising edge (ps) | Falling edge (ps) | Duty error (ps) | Pull-up on (ps) | Crowbar (uA) |
+|---|---|---|---|---|---|
+| tt, VDD 1.71 V, VDDQ 1.89 V | 151.3 | 143.2 | -11.7 | 421.8 | 0.25 |
+| tt, VDD 1.89 V, VDDQ 1.71 V | 193.9 | 166.7 | +38.9 | 463.4 | 0.10 |
+| ss, -20 C, 1.71 V | 232.5 | 202.7 | +67.5 | 528.0 | 0.0007 |
+| ff, 105 C, 1.71 V | 152.1 | 144.2 | +2.8 | 442.4 | 13.4 |
+
+No stage stops switching and the crowbar figure stays small, so the missing level shifter costs no function. At VDD 1.71 V and VDDQ 1.89 V the PMOS of the predriver sees 0.18 V of off-drive, and the energy of 12.9 pJ/bit against 11.6 pJ/bit at tt follows VDDQ squared. The duty error moves with the supplies and with temperature, by +39 ps with VDDQ below VDD and +67 ps at ss and -20 C. Its cause has not been traced. The rising crossing follows the release of leg B through a weak PMOS, and the falling one follows the pull-up gate through the leg B interlock, so the two paths differ in gate count and device type and need not track. These runs are not rows, and the duty error at the crossed corners stays open.
