@@ -16,14 +16,14 @@ sys.path.insert(0, str(ROOT))
 from stelpa import blocks, measure  # noqa: E402
 from stelpa.bench import BenchError  # noqa: E402
 
-UI = blocks.UI
-VICTIM_DQ = 5
-EYE_BITS = 640
+UI            = blocks.UI
+VICTIM_DQ     = 5
+STAGGERS      = ("pairwise", "off")
+EYE_BITS      = 640
 EYE_SKIP_BITS = 40
-EYE_PHASES = 64
-EYE_SEED = 11
 EYE_SEARCH_UI = 8
-STAGGERS = ("pairwise", "off")
+EYE_PHASES    = 64
+EYE_SEED      = 11
 
 
 class LinkBenchError(BenchError):

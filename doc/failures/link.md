@@ -6,7 +6,7 @@ Each figure in these notes comes from the model bench (benches/link.py model) at
 
 Cause. With the parameter set of the tt block runs and the codes that the logic found on the model (13,394 word clocks), the worst DQ had no margin with staggering pair-wise (0 UI, DQ 8 and DQ 12 near 0 while the other DQ lay between 0.17 and 0.49 UI). The model's worst receive-pad eye over 520 random bits was 86.8 mV and 0.33 UI wide with staggering pair-wise, against 228 mV with staggering off. DQ 8 and DQ 12 lead the clk0 pairs 4 and 6. The cause is not yet found.
 
-Fix. None yet. The row stays missed on the model.
+Fix. No change was made in the link bench. After the driver's legs were switched from early and late predriver taps, and with the model's later statistical margin, the same bench code on the committed tt parameter set gave 0.282 UI with staggering pair-wise (worst DQ 7) and 0.318 UI with staggering off, and a worst pad eye of 230 mV and 0.56 UI (pair-wise) against 378 mV (off), over 520 random bits. Which of the two changes closed the gap was not separated.
 
 ## 2. Block runs over their CPU budget
 
