@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from stelpa import channel  # noqa: E402
+from stelpa import channel, measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -108,12 +108,17 @@ def ac_deck(header, netlist, model):
         f"r_ck_ln ck_fn 0 {PORT_OHM}",
         f"v_pad pad_s 0 dc {PAD_BIAS_V} ac 1",
         "xpad pad_s vddq 0 stelpa_pad",
+        f"v_term term_s 0 dc {PAD_BIAS_V}",
+        "xterm term_s vddq stelpa_term",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"ac lin {FFT_BINS + 1} 0 {FFT_STEP_HZ * FFT_BINS:.6g}",
         "wrdata ac.txt v(lo_fv) v(lo_na1) v(lo_fa1) v(ck_fp) v(pad_s) i(v_pad)",
+        "op",
+        "let term_ohm = (v(vddq) - v(term_s)) / i(v_term)",
+        "echo term_ohm_dc = $&term_ohm",
         ".endc",
         ".end",
     ]
@@ -179,6 +184,7 @@ def main():
     channel.write_channel(model)
     (folder / "ac.sp").write_text(ac_deck(header, netlist, model))
     run(folder / "ac.sp")
+    term_ohm = measure.read_echo(folder / "ac.log", "term_ohm_dc")
 
     # small signal
     names = ["v(lo_fv)", "v(lo_na1)", "v(lo_fa1)", "v(ck_fp)", "v(pad_s)", "i(v_pad)"]
@@ -227,6 +233,7 @@ def main():
         ("main_cursor_mv", main_cursor),
         ("post_cursor_mv", post_cursor),
         ("pulse_fft_error_pct", fft_error),
+        ("term_ohm", term_ohm),
     ]
     for name, value in figures:
         print(f"{name} = {value:.4g}")

@@ -22,6 +22,10 @@ Most of the board loss is now dielectric loss (conductor share 0.15), and the be
 The glitch and pulse runs first used the stelpa_pad cell at both ends of every line. A pad held at VDDQ (the idle high level) stops the transient at about 0.1 ns with "timestep too small" on the VDDQ source, also with one pad and no channel. A pad at 1.2 V or 0.72 V runs normally.
 These two runs now load each pad node with a plain capacitor of the pad_cap_ff that the same bench measures. The pad cell itself is still measured in the small-signal run.
 
+## 5. Vector fit not taken for the lane
+
+The vector fit of the channel with its delay in T lines was meant to cut the transistor lane's run time. Before it was built, the ladder's own share was measured. The two channel subcircuits alone, driven from 40 ohm sources and terminated by 60 ohm, took 1.3 ms a Newton iteration in ngspice (25 ns at a 10 ps maximum step, 6,641 iterations in 8.9 s). The whole tt lane (schematic) took 18.8 ms an iteration with KLU and 54.5 ms with the default solver over the same 25 ns. A fit could therefore save at most about 7% of the lane, and it would bring back the T line behind the POD driver, which collapsed the time step in the lane's first pre-simulation (see the lane notes, section 1). The lane keeps the ladder, and the fit is not built.
+
 ## 6. Far coupling of the pair-wise Maxwell matrix
 
 The Maxwell matrix was first assembled from isolated pair solutions (Kirschning and Jansen) at each spacing out to two lines. Inner lines did not shield the pairs across them, and the inductance matrix, which is the inverse of the air capacitance matrix, carried the error to every line. On the 16-line bus of the link model, far-end crosstalk two lines away came out almost equal to that of the adjacent line (section 4 of the link model notes).
