@@ -438,6 +438,71 @@ SAVED = (["v(rxpad)", "v(vref)", "v(cke)", "v(cko)", "v(ckw)", "v(txpad)", "v(rx
 
 
 # ----------------------------------------------------------------------------
+# Ideal source at the pads alone
+# ----------------------------------------------------------------------------
+
+def pad_deck(settings, workdir, timing, victim_words, neighbour_bits, channel_names):
+    """The lane's three lines with bench sources on all of them and no blocks
+    beyond the pads and terminations, for a pad eye of the channel alone."""
+    vddq = settings["vddq"]
+    edge, starts = neighbour_timing(timing)
+    bits = measure.words_to_bits(victim_words)[TX_FILL_WORDS * 16:]
+    parts = [f"* Stelpa lane pads with ideal sources at {settings['corner']}",
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {workdir / 'channel.spice'}",
+             f"vsupply_vddq vddq 0 {vddq}",
+             pwl_bits("victim", bits, ideal_victim_start(timing), edge, vddq, 0.0, "src_victim"),
+             f"rsrc_victim src_victim txpad {DRIVER_OHM}",
+             "xpad_tx txpad vddq 0 stelpa_pad"]
+    for name, pattern, start in zip(("mate", "late"), neighbour_bits, starts):
+        parts.append(pwl_bits(name, pattern, start, edge, vddq, 0.0, f"src_{name}"))
+        parts.append(f"rsrc_{name} src_{name} near_{name} {DRIVER_OHM}\n"
+                     f"cpad_near_{name} near_{name} 0 {PAD_FF}f\n"
+                     f"xpad_far_{name} far_{name} vddq 0 stelpa_pad\n"
+                     f"xterm_far_{name} far_{name} vddq stelpa_term")
+    parts.append(f"""xchannel_dq near_mate txpad near_late far_mate rxpad far_late 0 {channel_names[0]}
+xpad_rx rxpad vddq 0 stelpa_pad
+xterm rxpad vddq stelpa_term
+.option klu
+.tran {TRAN_STEP:.1e} {IDEAL_STOP_TIME:.4e} 0 {MAX_STEP:.1e} uic
+.control
+set num_threads=1
+set filetype=binary
+run
+rusage all
+write {workdir / 'pads.raw'} v(rxpad) v(txpad)
+.endc
+.end
+""")
+    return "\n".join(parts)
+
+
+def run_pads(settings, workdir):
+    """Pad eye of the channel with ideal 40 ohm sources on all three lines."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    settings = dict(settings, dir=workdir)
+    victim_bits, victim_words, neighbour_bits = patterns()
+    (workdir / "kitcells.spice").write_text(stdcells.subcircuits(KIT_CELLS))
+    channel_names = channel.write_channel(workdir / "channel.spice")
+    timing = presimulate(settings, workdir)
+    deck = workdir / "pads.sp"
+    deck.write_text(pad_deck(settings, workdir, timing, victim_words, neighbour_bits, channel_names))
+    run_ngspice(deck, workdir / "pads.log")
+    waves = read_raw(workdir / "pads.raw")
+    time = waves["time"]
+    t_first = ideal_victim_start(timing) + (IDEAL_FIRST_BIT - TX_FILL_WORDS * 16) * UI
+    compared = {"first_sent_bit": IDEAL_FIRST_BIT, "bits_checked": IDEAL_BITS}
+    eye = measure.pad_eye(time, waves["v(rxpad)"], victim_bits, UI, compared,
+                          t_first=t_first, t_last=t_first + 64 * UI)
+    return {"eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width"],
+            "eye_middle_v": eye["vref"], "neighbour_edge_ps": 0.5 * (timing["edge_rise"] + timing["edge_fall"]) * 1e12,
+            "cpu_s": cpu_seconds(workdir / "presim.log") + cpu_seconds(workdir / "pads.log"),
+            "missing": []}
+
+
+# ----------------------------------------------------------------------------
 # CPU time from the logs
 # ----------------------------------------------------------------------------
 
@@ -685,6 +750,12 @@ def main():
     if "--analyse" in sys.argv:
         # the waveforms of an earlier run in the same folder
         figures = analyse(settings, settings["dir"], ideal_victim)
+    elif "--pads-only" in sys.argv:
+        # diagnostic: ideal sources on the channel, no blocks beyond the pads
+        figures = run_pads(settings, settings["dir"])
+        for name in ("eye_height_mv", "eye_width_ui", "eye_middle_v", "neighbour_edge_ps", "cpu_s"):
+            print(f"{name} = {figures[name]:.4g}")
+        return
     else:
         figures = run_lane(settings, settings["dir"], codes, ideal_victim)
 

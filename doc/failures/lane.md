@@ -46,6 +46,41 @@ The ss lane (schematic, 240 ns, Vref code 54, deskew code 16, the clock pads ter
 
 The tt lane (schematic, 240 ns, Vref code 54 at 1.258 V, deskew code 35) made 1 error in 256 compared bits. Folding the compared bits at the receive pad, with the reference moved up after a 1 and down after a 0 by the 89 mV tap, gave an eye 211 mV high about 1.149 V, so the reference sat 110 mV above its middle: a short 1 after a run of 0s never reaches the upper POD level through the channel, and the eye sits below the mid level of 1.8 V and 0.72 V. The ss and ff lanes showed the same (eye middles at 1.073 V and 1.30 V). The codes are now read from those eyes (Vref 31, 28 and 50; deskew 37, 18 and 46), with each reason in the lane's code file among the test cases, and the clean-clone run of commit f2392cb made no error in 256 bits at any corner.
 
-## 12. Reference still settling when the comparison starts (open)
+## 12. Reference still settling when the comparison started
 
-Since the lane starts from a power-up (section 9), its reference charges through the DAC's ladder into the 2 pF on the vref node. In the clean-clone run of commit f2392cb (schematic) it came within 10 mV of its final value only at 84 ns at tt, 112 ns at ss and 49 ns at ff, while the first compared bits reached the receive pad at 42.5, 44.6 and 41.8 ns, where the reference stood 96 mV (tt) and 144 mV (ss) below its final value. Those bits were sliced against a lower reference than the code sets; the run still made no error, but its first bits do not test the codes. Fix, not made yet: release the FIFO reset and start the comparison after the reference has settled, which lengthens the run by about 70 ns. It stands on the pending list as lane_reference_settling.
+Since the lane starts from a power-up (section 9), its reference charged through the DAC's ladder into the 2 pF on the vref node. In the clean-clone run of commit f2392cb (schematic) it came within 10 mV of its final value only at 84 ns at tt, 112 ns at ss and 49 ns at ff, while the first compared bits reached the receive pad at 42.5, 44.6 and 41.8 ns, where the reference stood 96 mV (tt) and 144 mV (ss) below its final value. Those bits were sliced against a lower reference than the code sets.
+The vref node now starts at the level of its code, (0.55 + 0.35 code/127) VDDQ, as an initial condition of the power-up, so the ladder has only the small difference to the real level left to settle. Delaying the FIFO reset instead would have lengthened every run by about 70 ns. The bench prints the largest departure of a word's mean reference from the mean of the last quarter of the compared words (reference_error_mv), and its row holds it to half a step (2.6 mV), so that every compared bit tests the code that was set.
+
+## 13. Lane cost
+
+The lane must come down to about 12 CPU minutes a corner. Each lever was measured over the first 25 ns of the tt lane (schematic), one run at a time on the shared 8-core machine, from ngspice's own rusage report. The table below gives the runs.
+
+| Run | CPU (s) | Iterations | Time points | Load, factor, solve (s) |
+|---|---|---|---|---|
+| SPARSE 1.3, every logic port buffered | 725 | 13,007 | 3,222 | 338, 195, 135 |
+| KLU, kit buffers only where the logic meets a transistor block | 256 | 12,948 | 3,218 | 169, 29, 9.6 |
+| as above, maximum step 25 ps instead of 10 ps | 227 | 11,316 | 2,253 (379 rejected) | 147, 27, 8.7 |
+
+KLU (`.options klu`) cut factoring and solving by a factor of 7 to 14. The logic's ports that face only the bench (the words, the slip code and the FIFO reset) lost their kit buffers, 190 transistors, and the slip code now comes from bench sources. Over these 25 ns the receive pad stayed within 1.4 mV and the sampling clock within 4 ps of the first run. The load time fell by half as well, more than the buffers account for, so part of that gain came from a lighter machine. A maximum step of 25 ps saved only 12%, because the steps it allowed needed more Newton iterations and 379 were rejected, and it moved the sampling clock by up to 7.3 ps and the transmit pad by 18.6 mV, so the step stays at 10 ps. The channel ladder alone costs 1.3 ms of the 18.8 ms of a lane iteration, so a vector fit was not built (see the channel notes, section 5).
+The pre-simulation now uses KLU and runs 30 ns with 3 ns runs for the edges instead of 40 ns with 4 ns runs. It took 92 CPU seconds at tt, and its launch phase and edges moved by less than 1 ps (241.5 ps rise and 206.0 ps fall).
+The device models now take most of the time (69% of the 25 ns run), about 4 Newton iterations at each of about 130 time points a nanosecond, and no solver option changes that.
+
+## 14. Lag search longer than a PRBS7 period
+
+The comparison first searched lags of 0 to 143 bits, longer than the 127-bit period of PRBS7, so a PRBS7 stream at any phase, unrelated to the words sent, could lock with no error. The search now spans the pipeline's own latency, 4 to 6 words from the first word sent with any rotation (48 lags), and two rows judge the result: the lock (lane.word_lock, must be 1) and the word delay (lane.word_delay_words, exactly 5). Counted on the gearboxes, a word takes one word clock to be captured and launched as bytes, one through the serializer, the line and the deserializer, one in the FIFO (the write pointer restarts two 5 ns entries ahead of the read pointer) and two in the window and word_aligned registers. The clean-clone run of commit f2392cb returned it 5 words late at tt, ss and ff, and the analog delay moved only the rotation (10, 7 and 11 bits). Unit tests feed a free-running PRBS7 stream at every phase, a stuck output, words rotated in place and a stream one word early or late, and each of them fails the lock, the error count or the word delay.
+
+## 15. Ideal far ends on the neighbours
+
+The neighbours' far ends were a 200 fF capacitor and an ideal 60 ohm resistor, while the victim's far end has the pad cell and the kit's termination (74 ohm at ss with the earlier generic poly). Both neighbours now end in stelpa_pad and stelpa_term like the victim. They are supplied from the bench's VDDQ source, so that their termination current stays out of the slice's energy.
+
+## 16. Transistor pad eye far below the channel's (diagnostic)
+
+The lane's pad eye before the DFE was 56.4 mV at tt and -113.0 mV at ss in the clean-clone run of commit f2392cb (schematic), far below what the channel allows. To separate the driver from the channel, the lane script takes two diagnostic options that sign-off never uses. With --ideal-victim the whole lane runs with a 40 ohm source carrying the victim's bits, with the neighbours' edge, in place of the victim's mux and driver. With --pads-only the same three sources drive the channel with nothing beyond the pads and terminations, which costs about 2 CPU minutes a corner instead of a whole lane. Both fold 256 bits from the second word that the source sends.
+The table below gives the pad eyes of the channel with ideal sources from the --pads-only runs, beside the transistor eyes, all before the driver repair (schematic, termination in res_high_po, neighbours ending in the pad cell and the termination). The ideal eyes are folded over 256 bits, and their widths are taken at the middle of the eye's own levels.
+
+| Corner | Neighbours' edge (ps) | Ideal sources, --pads-only (mV, UI) | Transistor lane, commit f2392cb (mV, UI) |
+|---|---|---|---|
+| tt | 223.7 | 344.4, 0.59 | 56.4, 0.25 |
+| ss | 280.1 | 300.0, 0.55 | -113.0, 0 |
+
+With ideal sources the channel leaves an eye of 300 mV at ss, over twice the 120 mV that the specification asks for, so the driver, not the channel, closes the transistor eye. The figures agree with the review's linear analysis on the lane's own patterns (317 mV at tt) and with its ss lane with an ideal source (275 mV over 247 bits from 90 ns, with ideal far ends on the neighbours).
