@@ -8,9 +8,9 @@ Cause. With the parameter set of the tt block runs and the codes that the logic 
 
 Fix. No change was made in the link bench. After the driver's legs were switched from early and late predriver taps, and with the model's later statistical margin, the same bench code on the committed tt parameter set gave 0.282 UI with staggering pair-wise (worst DQ 7) and 0.318 UI with staggering off, and a worst pad eye of 230 mV and 0.56 UI (pair-wise) against 378 mV (off), over 520 random bits. Which of the two changes closed the gap was not separated.
 
-## 2. Timing margin at ss and training with staggering off at ff
+## 2. Timing margin at ss and ff, training with staggering off at ff
 
-Cause. On the committed ss parameter set the logic trained all 16 DQ in 13,386 word clocks (pair-wise) and 13,400 (off), but the margin was 0 UI pair-wise (worst DQ 1) and 0.008 UI with staggering off (worst DQ 9). The model's worst pad eye at ss was 180 mV and 0.47 UI pair-wise and 303 mV and 0.42 UI off, over 520 random bits. On the committed ff set, training with staggering off ended with fail set and DQ 0 masked, its reference left at code 127. The causes are not yet found.
+Cause. On the committed ss parameter set the logic trained all 16 DQ in 13,386 word clocks (pair-wise) and 13,400 (off), but the margin was 0 UI pair-wise (worst DQ 1) and 0.008 UI with staggering off (worst DQ 9). The model's worst pad eye at ss was 180 mV and 0.47 UI pair-wise and 303 mV and 0.42 UI off, over 520 random bits. On the committed ff set the pair-wise margin was 0.160 UI (worst DQ 6, pad eye 284 mV and 0.61 UI), and training with staggering off ended with fail set and DQ 0 masked, its reference left at code 127. The causes are not yet found.
 
 Fix. None yet. Both stay missed on the model.
 
