@@ -194,7 +194,8 @@ def main():
 
     # deskew delays of the end codes at this corner
     table, _ = deskew_sim.run(settings, workdir / "deskew", DESKEW_CODES, False, "kit")
-    delays = {code: (float(table[code][0][1]), float(table[code][1][0])) for code in DESKEW_CODES}
+    delays = {code: (deskew_sim.measured_even(table[code]), deskew_sim.measured_odd(table[code]))
+              for code in DESKEW_CODES}
 
     path = workdir / "des2to8.sp"
     path.write_text(deck(settings, workdir, delays, bits))

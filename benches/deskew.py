@@ -29,13 +29,14 @@ SETTLE_PS  = 1.0
 # ----------------------------------------------------------------------------
 
 def settle_spread(runs):
-    """Largest move between the measured rise and the last rise of the long end-code bursts."""
+    """Largest move between the measured rise and the last rise of the longer end-code bursts."""
     spread = 0.0
     for code in (0, deskew_measure.CODES - 1):
         even, odd = runs[code]
-        if even.size < 3 or odd.size < 2:
+        if even.size <= deskew_sim.RISES:
             raise BenchError(f"code {code}: the end-code burst is too short to show settling")
-        spread = max(spread, abs(even[-1] - even[1]), abs(odd[-1] - odd[0]))
+        spread = max(spread, abs(even[-1] - deskew_sim.measured_even(runs[code])),
+                     abs(odd[-1] - deskew_sim.measured_odd(runs[code])))
     return spread
 
 
@@ -77,13 +78,13 @@ def main():
     settle = settle_spread(kit)
     if settle * 1e12 > SETTLE_PS:
         raise BenchError(f"the measured rise differs by {settle * 1e12:.2f} ps from the last of a long burst")
-    kit_even = np.array([kit[code][0][1] for code in codes])
-    kit_odd = np.array([kit[code][1][0] for code in codes])
+    kit_even = np.array([deskew_sim.measured_even(kit[code]) for code in codes])
+    kit_odd = np.array([deskew_sim.measured_odd(kit[code]) for code in codes])
 
     # the slicer pair and deserializer as the lane connects them, at a few codes
     lane, _ = deskew_sim.run(settings, workdir / "lane", LANE_CODES, False, "lane")
-    lane_even = np.array([lane[code][0][1] for code in LANE_CODES])
-    lane_odd = np.array([lane[code][1][0] for code in LANE_CODES])
+    lane_even = np.array([deskew_sim.measured_even(lane[code]) for code in LANE_CODES])
+    lane_odd = np.array([deskew_sim.measured_odd(lane[code]) for code in LANE_CODES])
     offset_even, offset_odd, spread = deskew_measure.load_offsets(
         kit_even[list(LANE_CODES)], kit_odd[list(LANE_CODES)], lane_even, lane_odd)
 

@@ -19,9 +19,9 @@ CODE_EDGE    = 60e-12
 SOURCE_OHM   = 50
 MAX_STEP     = 10e-12
 
-RISES        = 2
-END_RISES    = 4
-END_STOP     = 12e-9
+RISES        = 4
+END_RISES    = 6
+END_STOP     = 14e-9
 STOP_FACTOR  = 1.03
 STOP_MARGIN  = 0.15e-9
 
@@ -42,7 +42,7 @@ def vector(points):
     return "[ " + " ".join(f"{time:.5e} {volt:.4g}" for time, volt in points) + " ]"
 
 
-def pulse_points(vdd, inverted, rises=2):
+def pulse_points(vdd, inverted, rises=RISES):
     """A burst of rises at cki that stops high, ckib its complement."""
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
     points = clock_points(vdd, rises - 1, inverted)
@@ -280,6 +280,16 @@ def run(settings, workdir, codes, with_jumps, load):
     return delays, _waves(workdir / "jumps.raw") if with_jumps else None
 
 
+def measured_even(delays):
+    """cke delay of the last rise of a short burst, after RISES - 1 whole cycles."""
+    return float(delays[0][RISES - 1])
+
+
+def measured_odd(delays):
+    """cko delay of the matching ckib rise, half a period earlier."""
+    return float(delays[1][RISES - 2])
+
+
 def delay_table(settings, workdir, load="kit"):
     """Delay of every deskew code at the corner of settings, from one short ngspice run.
 
@@ -294,7 +304,7 @@ def delay_table(settings, workdir, load="kit"):
     every other code is composed from them. The deskew bench prints, at its
     corner, how far such a kit-load table lies from its full sweep on the
     lane's load (model_table_error_ps). Delays are taken at vdd/2 at the
-    cell's pins, on the second rise of a burst from rest. Returned keys:
+    cell's pins, on the last rise of a burst of four from rest. Returned keys:
 
       corner   settings["corner"]
       codes    [0, 1, ... 127]
@@ -307,8 +317,8 @@ def delay_table(settings, workdir, load="kit"):
     """
     run_codes = deskew_measure.composition_codes() + [deskew_measure.CODES - 1]
     delays, _ = run(settings, workdir, run_codes, False, load)
-    even = deskew_measure.composed_table({code: delays[code][0][1] for code in run_codes})
-    odd = deskew_measure.composed_table({code: delays[code][1][0] for code in run_codes})
+    even = deskew_measure.composed_table({code: measured_even(delays[code]) for code in run_codes})
+    odd = deskew_measure.composed_table({code: measured_odd(delays[code]) for code in run_codes})
     deskew_measure.summary(even, odd)
     return {"corner": settings["corner"], "codes": list(range(deskew_measure.CODES)),
             "cke_s": even.tolist(), "cko_s": odd.tolist(), "run_codes": run_codes}
