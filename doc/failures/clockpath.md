@@ -50,14 +50,14 @@ Cause. To shorten each code's run, the sweep was first driven by one rising step
 
 Fix. The sweep keeps cki and ckib complementary, as the clock receiver drives them in the lane.
 
-## 12. First rise after rest
+## 12. First rises after rest
 
-Cause. With one complementary pulse per code from its own operating point, the first cke rise came out up to 5.6 ps later than the settled delay of the code-jump run (code 111: 3539.4 against 3533.8 ps, schematic, tt), while the cko rise, which follows a fall of its own line, matched within 0.1 ps. In a burst of four rises at code 127 the first cke rise read 3739.2 ps and the other three 3733.0 to 3733.1 ps (schematic, kit stand-in load, tt).
+Cause. With one complementary pulse per code from its own operating point, the first cke rise came out up to 5.6 ps later than the settled delay of the code-jump run (code 111: 3539.4 against 3533.8 ps, schematic, tt), while the cko rise, which follows a fall of its own line, matched within 0.1 ps. A burst of two cki rises, taking the second cke rise and the first cko rise, settled within 0.21 ps at tt, but the deskew bench then failed its settling check at ss by 311 ps. At ss code 127 the line holds more than four periods, and it needs three cycles from rest to settle: the cke rises of one burst read 5297, 5199, 5165 and 5162 ps, and the cko rises 4862, 5149 and 5160 ps, so the first low pulse at cko shrank to 177 ps (schematic, kit stand-in load, end codes run alone).
 
-Fix. Each code runs a burst of two cki rises, and the table takes the second cke rise and the first cko rise, so each measured rise follows a fall of its own line half a period earlier, as in the lane. The end codes run four rises, and the bench fails when the measured rise differs from the last one by more than 1 ps.
+Fix. Each code runs a burst of four cki rises, and the table takes the fourth cke rise and the third cko rise. The end codes run six rises, and the bench fails when the measured rise differs from the last one by more than 1 ps. At ss the end codes then settle within 0.31 ps. Because the lane clock runs without a break, the settled delay is the one that the lane and the model need, but a line that starts from rest (after power-up or a clock stop) delivers its first two or three edges early or late at ss.
 
 ## 13. Sweep run time and the lane's load
 
 Cause. The sweep ran a five-cycle burst of about 10 ns for each code and took about 15 s a code at tt on the shared machine, so the bench would have needed about 35 CPU minutes a corner (an estimate from that rate, schematic, deskew bench at tt, stopped after the first codes). Loading the line with the slicer pair and the deserializer instead of kit inverters makes each simulated nanosecond about 3.5 times dearer (about 2.2 against 0.6 CPU s at tt), because those cells add 458 transistors to the 416 of the cell. A larger time step does not help. With a 20 ps limit the steps between adjacent codes moved by up to 1.2 ps and the four rises of one burst spread by up to 5 ps, against 0.2 ps with the 10 ps limit (schematic, tt).
 
-Fix. Each code now runs only as long as its burst needs, from a stop that ngspice interpolates between the delays of the two end codes. The 128 codes and the code jumps share one ngspice run, so the set-up of the cell is paid once, and idle devices are bypassed (delays within 0.2 ps of a run without bypass). The 128 codes run on kit inverters of the lane's charge. A second run loads the line with the slicer pair and the deserializer as the lane connects them, at codes 0, 15, 16, 63, 64, 111, 112 and 127. Its mean offset from the stand-in corrects the table (-0.66 ps on cke and -0.75 ps on cko at tt), and its spread over those codes (0.14 ps at tt) is held to 1 ps by its own row. The code jumps run six cycles each instead of eight, and every edge sent is still counted at the output. The bench took 19.1 CPU minutes at tt on the shared machine (load average 8 on 8 cores): about 12.5 for the 128 codes, 3 for the code jumps and 3.4 for the run on the lane's load (schematic). That is well under the 35 minutes before, but still over the 3 minutes planned, because every code needs its own 4.6 ns of line delay and burst at a 10 ps step.
+Fix. Each code now runs only as long as its burst needs, from a stop that ngspice interpolates between the delays of the two end codes. The 128 codes and the code jumps share one ngspice run, so the set-up of the cell is paid once, and idle devices are bypassed (delays within 0.2 ps of a run without bypass). The 128 codes run on kit inverters of the lane's charge. A second run loads the line with the slicer pair and the deserializer as the lane connects them, at codes 0, 15, 16, 63, 64, 111, 112 and 127. Its mean offset from the stand-in corrects the table (-0.66 ps on cke and -0.75 ps on cko at tt), and its spread over those codes (0.14 ps at tt) is held to 1 ps by its own row. The code jumps run six cycles each instead of eight, and every edge sent is still counted at the output. With bursts of two rises the bench took 19.1 CPU minutes at tt on the shared machine (load average 8 on 8 cores): about 12.5 for the 128 codes, 3 for the code jumps and 3.4 for the run on the lane's load (schematic). The four-rise bursts of section 12 add 2.5 ns to every code, about a third more. That is still over the 3 minutes planned, because every code needs its own line delay and burst at a 10 ps step.
