@@ -23,7 +23,7 @@ CONFIG = {
 }
 
 
-def record(stdout, corner="ss_cold", exit_code=0):
+def record(stdout, corner="ss_cold", exit_code=1):
     return {"bench": "vrefdac", "corner": corner, "exit": exit_code, "stdout": stdout}
 
 
@@ -77,13 +77,27 @@ def test_row_of_the_same_process_is_a_miss():
 
 
 def test_failed_exit_is_an_error():
-    verdict = judge(record(OUTPUT, exit_code=1), CONFIG)
-    assert verdict["error"] == "signoff sim exited with 1"
+    text = OUTPUT.replace("missed", "met")
+    assert judge(record(text, exit_code=0), CONFIG)["error"] is None
+    assert judge(record(text, exit_code=1), CONFIG)["error"] == "signoff sim exited with 1"
+
+
+def test_exit_explained_by_a_row_of_another_corner():
+    lines = [line for line in OUTPUT.splitlines() if not line.startswith("row vref_settle")]
+    verdict = judge(record("\n".join(lines)), CONFIG)
+    assert verdict["error"] is None and verdict["misses"] == []
 
 
 def test_crash_without_figures_is_an_error():
     verdict = judge(record("Traceback (most recent call last):\n"), CONFIG)
     assert "unread line" in verdict["error"]
+
+
+def test_time_out_is_named():
+    text = ("vrefdac ss_cold: ngspice had not finished after 30 minutes (patience = 3 triples every "
+            "time-out); see run.log\nrow vref_low, not measured: 1 of 1 runs gave no value\n")
+    verdict = judge(record(text, exit_code=1), CONFIG)
+    assert verdict["error"].endswith("ngspice had not finished after 30 minutes (patience = 3 triples every time-out)")
 
 
 def test_unknown_row_fails():
@@ -107,9 +121,3 @@ def test_missing_include_fails(tmp_path):
     with pytest.raises(CrossedError):
         load_config(tmp_path, "top.toml")
 
-
-def test_time_out_is_named():
-    text = ("vrefdac ss_cold: ngspice had not finished after 30 minutes (patience = 3 triples every "
-            "time-out); see run.log\nrow vref_low, not measured: 1 of 1 runs gave no value\n")
-    verdict = judge(record(text, exit_code=1), CONFIG)
-    assert verdict["error"].endswith("ngspice had not finished after 30 minutes (patience = 3 triples every time-out)")

@@ -196,17 +196,11 @@ def judge(record, config):
     corner = next(item for item in config["corner"] if item["name"] == record["corner"])
     specs = {spec["name"]: spec for spec in config["spec"]}
     result = {"figures": {}, "rows": [], "misses": [], "error": None}
-    if record["exit"] != 0:
-        first = (record["stdout"].strip().splitlines() or [""])[0]
-        result["error"] = f"signoff sim exited with {record['exit']}"
-        rest = first.split(": ", 1)[-1]
-        if first.startswith(f"{record['bench']} {record['corner']}: ") and not re.match(r"\w+=", rest):
-            result["error"] += ", " + rest.split(";")[0]
     try:
         result["figures"], rows = parse_output(record["stdout"], record["bench"], record["corner"])
     except CrossedError as error:
-        result["error"] = result["error"] or str(error)
-        return result
+        result["error"] = str(error)
+        rows = []
     for row in rows:
         spec = specs.get(row["row"])
         if spec is None:
@@ -216,6 +210,18 @@ def judge(record, config):
         result["rows"].append(row)
         if row["holds"] and not row["status"].startswith("met"):
             result["misses"].append(row)
+
+    # signoff judges every row at the crossing, so a miss of a row that names
+    # other corners alone explains a failed exit
+    explained = any(not row["status"].startswith("met") for row in result["rows"])
+    if record["exit"] != 0 and not explained:
+        first = (record["stdout"].strip().splitlines() or [""])[0]
+        rest = first.split(": ", 1)[-1]
+        message = f"signoff sim exited with {record['exit']}"
+        if first.startswith(f"{record['bench']} {record['corner']}: ") and not re.match(r"\w+=", rest):
+            result["error"] = f"{message}, {rest.split(';')[0]}"
+        else:
+            result["error"] = f"{message}, {result['error']}" if result["error"] else message
     return result
 
 
@@ -297,8 +303,11 @@ def generated_part(config, records):
         text += bench_table(bench, names, {name: verdicts.get((bench, name)) for name in names})
         text.append("")
 
-    text += ["## 3. Runs", "", "Each run is listed below with its CPU time and verdict.", "",
-             "| Bench | Crossing | Commit | Cells | CPU (min) | Verdict |", "|---|---|---|---|---|---|"]
+    text += ["## 3. Runs", "",
+             "Each run is listed below with its CPU and wall time and its verdict. A run that signoff "
+             "stopped at its time-out counts only the CPU time of the processes that ended by themselves, "
+             "so its wall time is the better measure of its cost.", "",
+             "| Bench | Crossing | Commit | Cells | CPU (min) | Wall (min) | Verdict |", "|---|---|---|---|---|---|---|"]
     for record in records:
         verdict = verdicts[(record["bench"], record["corner"])]
         if verdict["error"]:
@@ -309,8 +318,11 @@ def generated_part(config, records):
             outcome = "figures only, no row judged"
         else:
             outcome = "every row met"
+        beyond = [row["row"] for row in verdict["rows"] if not row["holds"] and not row["status"].startswith("met")]
+        if beyond and not verdict["error"]:
+            outcome += ", and " + ", ".join(beyond) + " missed where its row names other corners"
         text.append(f"| {record['bench']} | {record['corner']} | {record['commit'][:7]} | "
-                    f"{record['cells_commit'][:7]} | {record['cpu_s'] / 60:.1f} | {outcome} |")
+                    f"{record['cells_commit'][:7]} | {record['cpu_s'] / 60:.1f} | {record['wall_s'] / 60:.1f} | {outcome} |")
     notes = [f"{record['bench']} at {record['corner']}: {record['note']}" for record in records if record.get("note")]
     if notes:
         text += ["", "Notes on single runs: " + "; ".join(notes) + "."]

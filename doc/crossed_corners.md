@@ -21,7 +21,7 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of commit f12ee2e (cells last changed in f2392cb). Misses are in bold. The runs took 59.5 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of commit 0ba83df, f12ee2e (cells last changed in 1fc6fcb, f2392cb). Misses are in bold. The runs took 92.5 CPU minutes in all.
 
 ### txclk
 
@@ -58,7 +58,10 @@ The ckrx bench printed these figures.
 
 ### deskew
 
-The deskew bench was not run at any crossing.
+The deskew bench printed these figures.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
 
 ### des2to8
 
@@ -66,13 +69,13 @@ The des2to8 bench printed these figures.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| capture_errors | des_capture_errors | at most 0 bytes | 0 | not run | not run | not run | not run | not run |
-| framings_seen | none |  | 3 | not run | not run | not run | not run | not run |
-| bytes_checked | des_bytes_checked | at least 64 bytes | 80 | not run | not run | not run | not run | not run |
-| setup_margin_ps | des_setup_margin | at least 0 ps | 2586 | not run | not run | not run | not run | not run |
-| hold_margin_ps | des_hold_margin | at least 0 ps | 2388 | not run | not run | not run | not run | not run |
-| power_uw | none |  | 401.1 | not run | not run | not run | not run | not run |
-| launch_delay_ps | none |  | 253.7 | not run | not run | not run | not run | not run |
+| capture_errors | des_capture_errors | at most 0 bytes | 0 | 0 | not run | not run | not run | not run |
+| framings_seen | none |  | 3 | 3 | not run | not run | not run | not run |
+| bytes_checked | des_bytes_checked | at least 64 bytes | 80 | 80 | not run | not run | not run | not run |
+| setup_margin_ps | des_setup_margin | at least 0 ps | 2586 | 2582 | not run | not run | not run | not run |
+| hold_margin_ps | des_hold_margin | at least 0 ps | 2388 | 2396 | not run | not run | not run | not run |
+| power_uw | none |  | 401.1 | 452.8 | not run | not run | not run | not run |
+| launch_delay_ps | none |  | 253.7 | 224 | not run | not run | not run | not run |
 
 ### dfe
 
@@ -80,22 +83,22 @@ The dfe bench printed these figures.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| tfirst | none |  | 6.3665e-10 | not run | not run | not run | not run | not run |
-| dnow_even | none |  | -1.4068e-05..1.71 | not run | not run | not run | not run | not run |
-| dnow_odd | none |  | -7.6934e-06..1.71 | not run | not run | not run | not run | not run |
-| te | none |  | 1.8863e-09..1.3136e-08 | not run | not run | not run | not run | not run |
-| tde | none |  | 1.9881e-09..1.3213e-08 | not run | not run | not run | not run | not run |
-| to | none |  | 6.2313e-09..1.3731e-08 | not run | not run | not run | not run | not run |
-| tq | none |  | 6.0771e-09..1.3577e-08 | not run | not run | not run | not run | not run |
-| tqb | none |  | 5.8602e-09..1.336e-08 | not run | not run | not run | not run | not run |
-| dodd | none |  | 0.00022297..1.7075 | not run | not run | not run | not run | not run |
-| deven | none |  | -1.257e-06..1.71 | not run | not run | not run | not run | not run |
-| tap_mv | dfe_tap | at least 100 mV | 126.4648 | not run | not run | not run | not run | not run |
-| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | not run | not run | not run | not run | not run |
-| loop_slack_wide_ps | none |  | 147.33 | not run | not run | not run | not run | not run |
-| strongarm_wide_ps | none |  | 76.85 | not run | not run | not run | not run | not run |
-| decision_ps | slicer_decision | at most 200 ps | 104.148 | not run | not run | not run | not run | not run |
-| loop_slack_ps | dfe_loop_slack | at least 0 ps | 120.032 | not run | not run | not run | not run | not run |
+| tfirst | none |  | 6.3665e-10 | 6.0416e-10 | not run | not run | 6.3633e-10 | not run |
+| dnow_even | none |  | -1.4068e-05..1.71 | 0.00010148..1.71 | not run | not run | 1.1169e-07..1.71 | not run |
+| dnow_odd | none |  | -7.6934e-06..1.71 | 0.00010045..1.71 | not run | not run | 4.8771e-06..1.71 | not run |
+| te | none |  | 1.8863e-09..1.3136e-08 | 1.854e-09..1.3104e-08 | not run | not run | 1.8861e-09..1.3136e-08 | not run |
+| tde | none |  | 1.9881e-09..1.3213e-08 | 1.936e-09..1.3163e-08 | not run | not run | 1.9975e-09..1.3218e-08 | not run |
+| to | none |  | 6.2313e-09..1.3731e-08 | 6.1991e-09..1.3699e-08 | not run | not run | 6.2311e-09..1.3731e-08 | not run |
+| tq | none |  | 6.0771e-09..1.3577e-08 | 5.9308e-09..1.3431e-08 | not run | not run | 6.0703e-09..1.357e-08 | not run |
+| tqb | none |  | 5.8602e-09..1.336e-08 | 5.7775e-09..1.3277e-08 | not run | not run | 5.8747e-09..1.3375e-08 | not run |
+| dodd | none |  | 0.00022297..1.7075 | 9.0963e-05..1.71 | not run | not run | 0.0023623..1.7081 | not run |
+| deven | none |  | -1.257e-06..1.71 | 9.3326e-05..1.71 | not run | not run | 1.1346e-06..1.71 | not run |
+| tap_mv | dfe_tap | at least 100 mV | 126.4648 | 96.67969 (no row) | not run | not run | 128.418 | not run |
+| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | 0 | not run | not run | 0 | not run |
+| loop_slack_wide_ps | none |  | 147.33 | 265.45 | not run | not run | 154.48 | not run |
+| strongarm_wide_ps | none |  | 76.85 | 58.88 | not run | not run | 82.009 | not run |
+| decision_ps | slicer_decision | at most 200 ps | 104.148 | 87.83 | not run | not run | 111.929 | not run |
+| loop_slack_ps | dfe_loop_slack | at least 0 ps | 120.032 | 236.5 | not run | not run | 124.56 | not run |
 
 ### slicer
 
@@ -103,16 +106,34 @@ The slicer bench printed these figures.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| tfirst | none |  | 6.3665e-10 | not run | not run | not run | not run | not run |
-| dnow_even | none |  | -4.8447e-06..1.71 | not run | not run | not run | not run | not run |
-| dnow_odd | none |  | -5.5251e-07..1.71 | not run | not run | not run | not run | not run |
-| offset_even_mv | none |  | 1.0547 | not run | not run | not run | not run | not run |
-| offset_odd_mv | none |  | 1.2891 | not run | not run | not run | not run | not run |
-| offset_mv | none |  | 14.648 | not run | not run | not run | not run | not run |
+| tfirst | none |  | 6.3665e-10 | 6.0416e-10 | not run | not run | not run | not run |
+| dnow_even | none |  | -4.8447e-06..1.71 | 9.7952e-05..1.71 | not run | not run | not run | not run |
+| dnow_odd | none |  | -5.5251e-07..1.71 | 9.9074e-05..1.71 | not run | not run | not run | not run |
+| offset_even_mv | none |  | 1.0547 | 0.9375 | not run | not run | not run | not run |
+| offset_odd_mv | none |  | 1.2891 | 1.1719 | not run | not run | not run | not run |
+| offset_mv | none |  | 14.648 | 25.195 | not run | not run | not run | not run |
 
 ### driver
 
-The driver bench was not run at any crossing.
+The driver bench printed these figures.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| ron_pu_ohm | driver_ron_pu | at least 32, at most 48 ohm | 46.712 | not run | not run | not run | not run | not run |
+| ron_pd_ohm | driver_ron_pd | at least 32, at most 48 ohm | 43.774 | not run | not run | not run | not run | not run |
+| low_v | none |  | 0.67403 | not run | not run | not run | not run | not run |
+| high_v | none |  | 1.7068 | not run | not run | not run | not run | not run |
+| edge_rise_ps | driver_edge_rise | at least 150, at most 250 ps | 232.54 | not run | not run | not run | not run | not run |
+| edge_fall_ps | driver_edge_fall | at least 150, at most 250 ps | 202.67 | not run | not run | not run | not run | not run |
+| duty_err_ps | driver_duty | at least -20, at most 20 ps | **67.458** | not run | not run | not run | not run | not run |
+| far_low_v | none |  | 0.67543 | not run | not run | not run | not run | not run |
+| far_high_v | none |  | 1.705 | not run | not run | not run | not run | not run |
+| far_edge_rise_ps | none |  | 735.68 | not run | not run | not run | not run | not run |
+| far_edge_fall_ps | none |  | 742.52 | not run | not run | not run | not run | not run |
+| far_duty_err_ps | none |  | 141.08 | not run | not run | not run | not run | not run |
+| pu_on_ps | driver_pu_on | at most 450 ps | **528** | not run | not run | not run | not run | not run |
+| crowbar_ua | driver_crowbar | at most 100 uA | 0.00072391 | not run | not run | not run | not run | not run |
+| energy_pj_per_bit | none |  | 9.481 | not run | not run | not run | not run | not run |
 
 ### vrefdac
 
@@ -120,24 +141,30 @@ The vrefdac bench was not run at any crossing.
 
 ## 3. Runs
 
-Each run is listed below with its CPU time and verdict.
+Each run is listed below with its CPU and wall time and its verdict. A run that signoff stopped at its time-out counts only the CPU time of the processes that ended by themselves, so its wall time is the better measure of its cost.
 
-| Bench | Crossing | Commit | Cells | CPU (min) | Verdict |
-|---|---|---|---|---|---|
-| txclk | ss_cold | f12ee2e | f2392cb | 29.9 | failed: signoff sim exited with 1, ngspice had not finished after 30 minutes (patience = 3 triples every time-out) |
-| ckrx | ss_cold | f12ee2e | f2392cb | 1.0 | every row met |
-| ckrx | ff_hot_low | f12ee2e | f2392cb | 1.3 | every row met |
-| ckrx | tt_vdd_low | f12ee2e | f2392cb | 1.1 | every row met |
-| ckrx | tt_vddq_low | f12ee2e | f2392cb | 1.2 | every row met |
-| ckrx | ss_rc_low | f12ee2e | f2392cb | 0.9 | every row met |
-| ckrx | ff_rc_high | f12ee2e | f2392cb | 1.0 | every row met |
-| des2to8 | ss_cold | f12ee2e | f2392cb | 12.7 | every row met |
-| dfe | ss_cold | f12ee2e | f2392cb | 7.0 | every row met |
-| slicer | ss_cold | f12ee2e | f2392cb | 3.4 | figures only, no row judged |
+| Bench | Crossing | Commit | Cells | CPU (min) | Wall (min) | Verdict |
+|---|---|---|---|---|---|---|
+| txclk | ss_cold | f12ee2e | f2392cb | 29.9 | 30.0 | failed: signoff sim exited with 1, ngspice had not finished after 30 minutes (patience = 3 triples every time-out) |
+| ckrx | ss_cold | f12ee2e | f2392cb | 1.0 | 1.1 | every row met |
+| ckrx | ff_hot_low | f12ee2e | f2392cb | 1.3 | 1.3 | every row met |
+| ckrx | tt_vdd_low | f12ee2e | f2392cb | 1.1 | 1.2 | every row met |
+| ckrx | tt_vddq_low | f12ee2e | f2392cb | 1.2 | 1.2 | every row met |
+| ckrx | ss_rc_low | f12ee2e | f2392cb | 0.9 | 0.9 | every row met |
+| ckrx | ff_rc_high | f12ee2e | f2392cb | 1.0 | 1.0 | every row met |
+| deskew | ss_cold | f12ee2e | f2392cb | 2.7 | 25.0 | failed: signoff sim exited with 1, the command of bench deskew had not finished after 25 minutes (patience = 3 triples every time-out) |
+| des2to8 | ss_cold | f12ee2e | f2392cb | 12.7 | 13.1 | every row met |
+| des2to8 | ff_hot_low | f12ee2e | f2392cb | 11.7 | 11.7 | every row met |
+| dfe | ss_cold | f12ee2e | f2392cb | 7.0 | 7.0 | every row met |
+| dfe | ff_hot_low | f12ee2e | f2392cb | 6.8 | 6.8 | every row met, and dfe_tap missed where its row names other corners |
+| dfe | ss_rc_low | f12ee2e | f2392cb | 7.7 | 7.7 | every row met |
+| slicer | ss_cold | f12ee2e | f2392cb | 3.4 | 3.4 | figures only, no row judged |
+| slicer | ff_hot_low | f12ee2e | f2392cb | 2.7 | 2.7 | figures only, no row judged |
+| driver | ss_cold | 0ba83df | 1fc6fcb | 1.4 | 1.4 | missed driver_duty, driver_pu_on |
 
 Notes on single runs: des2to8 at ss_cold: run in the working tree before the clean-copy runner, whose bench, measurement code and cell equal those of f12ee2e.
 
-These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ss_cold, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at ff_hot_low, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at ff_hot_low, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ss_rc_low, dfe at ff_rc_high, slicer at ff_hot_low, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, driver at ss_cold, driver at ff_hot_low, driver at tt_vdd_low, driver at tt_vddq_low, driver at ss_rc_low, driver at ff_rc_high, vrefdac at ss_cold, vrefdac at ff_hot_low, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
+These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, driver at ff_hot_low, driver at tt_vdd_low, driver at tt_vddq_low, driver at ss_rc_low, driver at ff_rc_high, vrefdac at ss_cold, vrefdac at ff_hot_low, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
 
 <!-- end of generated part -->
 
