@@ -239,9 +239,17 @@ def corner_table(corners):
     return lines
 
 
-def bench_table(bench, names, verdicts):
+def limit_text(spec):
+    bounds = [f"at least {spec['min']}" if "min" in spec else "", f"at most {spec['max']}" if "max" in spec else ""]
+    text = ", ".join(bound for bound in bounds if bound)
+    return f"{text} {spec.get('unit', '')}".strip()
+
+
+def bench_table(bench, names, verdicts, config):
     """Figures of one bench, a column for each crossing; misses in bold."""
-    figures = []
+    own = {spec["figure"].split(".", 1)[1]: spec for spec in config["spec"]
+           if spec["figure"].startswith(f"{bench}.") and "samples" not in spec}
+    figures = list(own)
     for name in names:
         verdict = verdicts.get(name)
         if verdict:
@@ -250,7 +258,8 @@ def bench_table(bench, names, verdicts):
                     figures.append(figure)
     lines = ["| Figure | Row | Limit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for figure in figures:
-        row_name, limit, cells = "", "", []
+        spec = own.get(figure, {})
+        row_name, limit, cells = spec.get("name", ""), limit_text(spec), []
         for name in names:
             verdict = verdicts.get(name)
             if verdict is None:
@@ -292,15 +301,15 @@ def generated_part(config, records):
              "A figure marked (no row) was printed where its row names other corners.", "",
              "## 2. Figures", "",
              f"Every figure below comes from a simulation of the schematic, run by `signoff sim` with one "
-             f"core on a clean copy of commit {', '.join(commits) or 'none'} (cells last changed in "
-             f"{', '.join(cells_commits) or 'none'}). Misses are in bold. The runs took {total_cpu:.1f} "
-             f"CPU minutes in all.", ""]
+             f"core on a clean copy of one of the commits {', '.join(commits) or 'none'} (cells last "
+             f"changed in {', '.join(cells_commits) or 'none'}), as listed for each run in section 3. "
+             f"Misses are in bold. The runs took {total_cpu:.1f} CPU minutes in all.", ""]
     for bench in BENCHES:
         if not any(record["bench"] == bench for record in records):
             text += [f"### {bench}", "", f"The {bench} bench was not run at any crossing.", ""]
             continue
-        text += [f"### {bench}", "", f"The {bench} bench printed these figures.", ""]
-        text += bench_table(bench, names, {name: verdicts.get((bench, name)) for name in names})
+        text += [f"### {bench}", "", f"The figures of the {bench} bench are given below.", ""]
+        text += bench_table(bench, names, {name: verdicts.get((bench, name)) for name in names}, config)
         text.append("")
 
     text += ["## 3. Runs", "",

@@ -21,21 +21,32 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of commit 0ba83df, f12ee2e (cells last changed in 1fc6fcb, f2392cb). Misses are in bold. The runs took 98.1 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, f12ee2e (cells last changed in 1fc6fcb, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 98.1 CPU minutes in all.
 
 ### txclk
 
-The txclk bench printed these figures.
+The figures of the txclk bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
+| ck200_phase_spread_ps | txclk_phase_spread | at most 5 ps | failed | not run | not run | not run | not run | not run |
+| duty_err_ps | txclk_duty | at least -10, at most 10 ps | failed | not run | not run | not run | not run | not run |
+| runt_min_ps | txclk_runt | at least 500 ps | failed | not run | not run | not run | not run | not run |
+| release_margin_ps | txclk_release_margin | at least 150 ps | failed | not run | not run | not run | not run | not run |
+| ser_errors | ser_errors | at most 0 bits | failed | not run | not run | not run | not run | not run |
+| ser_bits | ser_bits | at least 40 bits | failed | not run | not run | not run | not run | not run |
+| ser_margin_ps | ser_margin | at least 100 ps | failed | not run | not run | not run | not run | not run |
 
 ### ckrx
 
-The ckrx bench printed these figures.
+The figures of the ckrx bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
+| duty_err_ps | ckrx_duty | at least -15, at most 15 ps | -5.18 | 5.94 | -2.15 | 2.39 | -5.25 | 6.13 |
+| duty_err_low_cm_ps | ckrx_duty_low_cm | at least -15, at most 15 ps | -4.9 | 6.84 | -1.53 | 2.42 | -4.75 | 6.32 |
+| duty_err_high_cm_ps | ckrx_duty_high_cm | at least -15, at most 15 ps | -3.61 | 6.94 | -1.07 | 2.78 | -4.2 | 6.57 |
+| duty_err_large_ps | ckrx_duty_large | at least -15, at most 15 ps | -5.7 | 5.59 | -2.61 | 1.75 | -5.76 | 5.74 |
 | tx | none |  | 1.0339e-08..1.034e-08 | 1.0336e-08..1.0336e-08 | 1.0337e-08..1.0337e-08 | 1.0337e-08..1.0337e-08 | 1.0336e-08..1.0336e-08 | 1.0339e-08..1.0339e-08 |
 | trise | none |  | 1.0698e-08..1.0713e-08 | 1.0523e-08..1.0535e-08 | 1.0583e-08..1.0593e-08 | 1.053e-08..1.054e-08 | 1.0625e-08..1.0649e-08 | 1.05e-08..1.0507e-08 |
 | tfall | none |  | 1.1317e-08..1.1333e-08 | 1.1153e-08..1.1167e-08 | 1.1205e-08..1.1217e-08 | 1.1157e-08..1.1168e-08 | 1.1244e-08..1.1269e-08 | 1.1131e-08..1.1138e-08 |
@@ -43,46 +54,52 @@ The ckrx bench printed these figures.
 | diffmin | none |  | -0.9465..-0.3155 | -0.87095..-0.29032 | -0.89932..-0.29977 | -0.89932..-0.29977 | -0.8726..-0.29087 | -0.94486..-0.31495 |
 | idd | none |  | -0.00055227..-0.00051828 | -0.0006577..-0.00064266 | -0.00057874..-0.00055662 | -0.00064006..-0.00061863 | -0.00057572..-0.00054621 | -0.00065283..-0.00063537 |
 | delay_ps | none |  | 361.12 | 189.21 | 247.39 | 194.95 | 293.1 | 162.17 |
-| duty_err_ps | ckrx_duty | at least -15, at most 15 ps | -5.18 | 5.94 | -2.15 | 2.39 | -5.25 | 6.13 |
 | input_pp_mv | none |  | 1262 | 1161.3 | 1199.1 | 1199.1 | 1163.5 | 1259.8 |
 | power_uw | none |  | 933.4 | 1115.8 | 980.52 | 1199.7 | 973.78 | 1224.4 |
 | delay_low_cm_ps | none |  | 373.44 | 198.71 | 255.97 | 202.82 | 312.8 | 167.13 |
-| duty_err_low_cm_ps | ckrx_duty_low_cm | at least -15, at most 15 ps | -4.9 | 6.84 | -1.53 | 2.42 | -4.75 | 6.32 |
 | input_low_cm_pp_mv | none |  | 631 | 580.63 | 599.54 | 599.54 | 581.73 | 629.9 |
 | delay_high_cm_ps | none |  | 366.58 | 196.42 | 252.64 | 200.09 | 302.58 | 165.51 |
-| duty_err_high_cm_ps | ckrx_duty_high_cm | at least -15, at most 15 ps | -3.61 | 6.94 | -1.07 | 2.78 | -4.2 | 6.57 |
 | input_high_cm_pp_mv | none |  | 631 | 580.63 | 599.54 | 599.54 | 581.73 | 629.9 |
 | delay_large_ps | none |  | 358.16 | 186.87 | 245.21 | 193.08 | 289.08 | 161.02 |
-| duty_err_large_ps | ckrx_duty_large | at least -15, at most 15 ps | -5.7 | 5.59 | -2.61 | 1.75 | -5.76 | 5.74 |
 | input_large_pp_mv | none |  | 1893 | 1741.9 | 1798.6 | 1798.6 | 1745.2 | 1889.7 |
 
 ### deskew
 
-The deskew bench printed these figures.
+The figures of the deskew bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
+| range_ps | deskew_range | at least 640 ps | failed | not run | not run | not run | not run | not run |
+| step_ps | deskew_step | at most 30 ps | failed | not run | not run | not run | not run | not run |
+| nonmonotonic_steps | deskew_monotonic | at most 0 steps | failed | not run | not run | not run | not run | not run |
+| lost_edges | deskew_lost_edges | at most 0 edges | failed | not run | not run | not run | not run | not run |
+| phase_mismatch_ps | deskew_phase_match | at most 10 ps | failed | not run | not run | not run | not run | not run |
+| load_error_spread_ps | deskew_load_error | at most 1 ps | failed | not run | not run | not run | not run | not run |
 
 ### des2to8
 
-The des2to8 bench printed these figures.
+The figures of the des2to8 bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
 | capture_errors | des_capture_errors | at most 0 bytes | 0 | 0 | not run | not run | not run | not run |
-| framings_seen | none |  | 3 | 3 | not run | not run | not run | not run |
 | bytes_checked | des_bytes_checked | at least 64 bytes | 80 | 80 | not run | not run | not run | not run |
 | setup_margin_ps | des_setup_margin | at least 0 ps | 2586 | 2582 | not run | not run | not run | not run |
 | hold_margin_ps | des_hold_margin | at least 0 ps | 2388 | 2396 | not run | not run | not run | not run |
+| framings_seen | none |  | 3 | 3 | not run | not run | not run | not run |
 | power_uw | none |  | 401.1 | 452.8 | not run | not run | not run | not run |
 | launch_delay_ps | none |  | 253.7 | 224 | not run | not run | not run | not run |
 
 ### dfe
 
-The dfe bench printed these figures.
+The figures of the dfe bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
+| tap_mv | dfe_tap | at least 100 mV | 126.4648 | 96.67969 (no row) | not run | not run | 128.418 | not run |
+| loop_slack_ps | dfe_loop_slack | at least 0 ps | 120.032 | 236.5 | not run | not run | 124.56 | not run |
+| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | 0 | not run | not run | 0 | not run |
+| decision_ps | slicer_decision | at most 200 ps | 104.148 | 87.83 | not run | not run | 111.929 | not run |
 | tfirst | none |  | 6.3665e-10 | 6.0416e-10 | not run | not run | 6.3633e-10 | not run |
 | dnow_even | none |  | -1.4068e-05..1.71 | 0.00010148..1.71 | not run | not run | 1.1169e-07..1.71 | not run |
 | dnow_odd | none |  | -7.6934e-06..1.71 | 0.00010045..1.71 | not run | not run | 4.8771e-06..1.71 | not run |
@@ -93,16 +110,12 @@ The dfe bench printed these figures.
 | tqb | none |  | 5.8602e-09..1.336e-08 | 5.7775e-09..1.3277e-08 | not run | not run | 5.8747e-09..1.3375e-08 | not run |
 | dodd | none |  | 0.00022297..1.7075 | 9.0963e-05..1.71 | not run | not run | 0.0023623..1.7081 | not run |
 | deven | none |  | -1.257e-06..1.71 | 9.3326e-05..1.71 | not run | not run | 1.1346e-06..1.71 | not run |
-| tap_mv | dfe_tap | at least 100 mV | 126.4648 | 96.67969 (no row) | not run | not run | 128.418 | not run |
-| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | 0 | not run | not run | 0 | not run |
 | loop_slack_wide_ps | none |  | 147.33 | 265.45 | not run | not run | 154.48 | not run |
 | strongarm_wide_ps | none |  | 76.85 | 58.88 | not run | not run | 82.009 | not run |
-| decision_ps | slicer_decision | at most 200 ps | 104.148 | 87.83 | not run | not run | 111.929 | not run |
-| loop_slack_ps | dfe_loop_slack | at least 0 ps | 120.032 | 236.5 | not run | not run | 124.56 | not run |
 
 ### slicer
 
-The slicer bench printed these figures.
+The figures of the slicer bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
@@ -115,24 +128,24 @@ The slicer bench printed these figures.
 
 ### driver
 
-The driver bench printed these figures.
+The figures of the driver bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
 | ron_pu_ohm | driver_ron_pu | at least 32, at most 48 ohm | 46.712 | 36.032 | 39.309 | 41.683 | 38.231 | 42.554 |
 | ron_pd_ohm | driver_ron_pd | at least 32, at most 48 ohm | 43.774 | 36.818 | 39.324 | 39.583 | 36.53 | 42.846 |
-| low_v | none |  | 0.67403 | 0.69679 | 0.74758 | 0.67907 | 0.69376 | 0.73612 |
-| high_v | none |  | 1.7068 | 1.7092 | 1.8879 | 1.7081 | 1.7091 | 1.887 |
 | edge_rise_ps | driver_edge_rise | at least 150, at most 250 ps | 232.54 | 152.13 | 151.32 | 193.9 | 173.56 | **138.04** |
 | edge_fall_ps | driver_edge_fall | at least 150, at most 250 ps | 202.67 | **144.16** | **143.21** | 166.69 | 176.22 | **144.5** |
 | duty_err_ps | driver_duty | at least -20, at most 20 ps | **67.458** | 2.8085 | -11.708 | **38.903** | **38.701** | -13.301 |
+| crowbar_ua | driver_crowbar | at most 100 uA | 0.00072391 | 13.438 | 0.25073 | 0.10353 | 1.157 | 0.12369 |
+| pu_on_ps | driver_pu_on | at most 450 ps | **528** | 442.41 | 421.76 | **463.44** | **525.78** | 352.27 |
+| low_v | none |  | 0.67403 | 0.69679 | 0.74758 | 0.67907 | 0.69376 | 0.73612 |
+| high_v | none |  | 1.7068 | 1.7092 | 1.8879 | 1.7081 | 1.7091 | 1.887 |
 | far_low_v | none |  | 0.67543 | 0.6985 | 0.7493 | 0.68063 | 0.69549 | 0.73785 |
 | far_high_v | none |  | 1.705 | 1.7058 | 1.8853 | 1.7057 | 1.7054 | 1.8854 |
 | far_edge_rise_ps | none |  | 735.68 | 688.34 | 686.11 | 700.42 | 700.86 | 694.53 |
 | far_edge_fall_ps | none |  | 742.52 | 709.19 | 703.3 | 710.18 | 715.29 | 718.58 |
 | far_duty_err_ps | none |  | 141.08 | 79.179 | 52.621 | 108.33 | 126.73 | 43.311 |
-| pu_on_ps | driver_pu_on | at most 450 ps | **528** | 442.41 | 421.76 | **463.44** | **525.78** | 352.27 |
-| crowbar_ua | driver_crowbar | at most 100 uA | 0.00072391 | 13.438 | 0.25073 | 0.10353 | 1.157 | 0.12369 |
 | energy_pj_per_bit | none |  | 9.481 | 11.241 | 12.899 | 10.34 | 11.076 | 12.047 |
 
 ### vrefdac
