@@ -304,11 +304,11 @@ def generated_part(config, records):
              f"core on a clean copy of one of the commits {', '.join(commits) or 'none'} (cells last "
              f"changed in {', '.join(cells_commits) or 'none'}), as listed for each run in section 3. "
              f"Misses are in bold. The runs took {total_cpu:.1f} CPU minutes in all.", ""]
-    for bench in BENCHES:
+    for index, bench in enumerate(BENCHES, 1):
         if not any(record["bench"] == bench for record in records):
-            text += [f"### {bench}", "", f"The {bench} bench was not run at any crossing.", ""]
+            text += [f"### 2.{index} {bench}", "", f"The {bench} bench was not run at any crossing.", ""]
             continue
-        text += [f"### {bench}", "", f"The figures of the {bench} bench are given below.", ""]
+        text += [f"### 2.{index} {bench}", "", f"The figures of the {bench} bench are given below.", ""]
         text += bench_table(bench, names, {name: verdicts.get((bench, name)) for name in names}, config)
         text.append("")
 

@@ -21,9 +21,9 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, f12ee2e (cells last changed in 1fc6fcb, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 98.1 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, 209ea8b, f12ee2e (cells last changed in 1fc6fcb, 609fb7e, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 109.8 CPU minutes in all.
 
-### txclk
+### 2.1 txclk
 
 The figures of the txclk bench are given below.
 
@@ -37,7 +37,7 @@ The figures of the txclk bench are given below.
 | ser_bits | ser_bits | at least 40 bits | failed | not run | not run | not run | not run | not run |
 | ser_margin_ps | ser_margin | at least 100 ps | failed | not run | not run | not run | not run | not run |
 
-### ckrx
+### 2.2 ckrx
 
 The figures of the ckrx bench are given below.
 
@@ -63,7 +63,7 @@ The figures of the ckrx bench are given below.
 | delay_large_ps | none |  | 358.16 | 186.87 | 245.21 | 193.08 | 289.08 | 161.02 |
 | input_large_pp_mv | none |  | 1893 | 1741.9 | 1798.6 | 1798.6 | 1745.2 | 1889.7 |
 
-### deskew
+### 2.3 deskew
 
 The figures of the deskew bench are given below.
 
@@ -76,7 +76,7 @@ The figures of the deskew bench are given below.
 | phase_mismatch_ps | deskew_phase_match | at most 10 ps | failed | not run | not run | not run | not run | not run |
 | load_error_spread_ps | deskew_load_error | at most 1 ps | failed | not run | not run | not run | not run | not run |
 
-### des2to8
+### 2.4 des2to8
 
 The figures of the des2to8 bench are given below.
 
@@ -90,7 +90,7 @@ The figures of the des2to8 bench are given below.
 | power_uw | none |  | 401.1 | 452.8 | not run | not run | not run | not run |
 | launch_delay_ps | none |  | 253.7 | 224 | not run | not run | not run | not run |
 
-### dfe
+### 2.5 dfe
 
 The figures of the dfe bench are given below.
 
@@ -113,7 +113,7 @@ The figures of the dfe bench are given below.
 | loop_slack_wide_ps | none |  | 147.33 | 265.45 | not run | not run | 154.48 | not run |
 | strongarm_wide_ps | none |  | 76.85 | 58.88 | not run | not run | 82.009 | not run |
 
-### slicer
+### 2.6 slicer
 
 The figures of the slicer bench are given below.
 
@@ -126,7 +126,7 @@ The figures of the slicer bench are given below.
 | offset_odd_mv | none |  | 1.2891 | 1.1719 | not run | not run | not run | not run |
 | offset_mv | none |  | 14.648 | 25.195 | not run | not run | not run | not run |
 
-### driver
+### 2.7 driver
 
 The figures of the driver bench are given below.
 
@@ -148,9 +148,32 @@ The figures of the driver bench are given below.
 | far_duty_err_ps | none |  | 141.08 | 79.179 | 52.621 | 108.33 | 126.73 | 43.311 |
 | energy_pj_per_bit | none |  | 9.481 | 11.241 | 12.899 | 10.34 | 11.076 | 12.047 |
 
-### vrefdac
+### 2.8 vrefdac
 
-The vrefdac bench was not run at any crossing.
+The figures of the vrefdac bench are given below.
+
+| Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | not run | not run | not run | not run |
+| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | not run | not run | not run | not run |
+| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | not run | not run | not run | not run |
+| kickback_mv | vref_kickback | at most 5 mV | 1.71008 | 1.84994 | not run | not run | not run | not run |
+| settle_ns | vref_settle | at most 80 ns | 41.8662 | 26.2057 | not run | not run | not run | not run |
+| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | not run | not run | not run | not run |
+| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | not run | not run | not run | not run |
+| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | not run | not run | not run | not run |
+| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | not run | not run | not run | not run |
+| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | not run | not run | not run | not run |
+| settle_at_s | none |  | 4.3916e-08 | 2.8256e-08 | not run | not run | not run | not run |
+| kick_high_v | none |  | 1.5415 | 1.5412 | not run | not run | not run | not run |
+| kick_low_v | none |  | 1.5394 | 1.5389 | not run | not run | not run | not run |
+| start_final | none |  | 1.0387 | 1.0877 | not run | not run | not run | not run |
+| start_at_s | none |  | 1.2682e-07 | 4.8813e-08 | not run | not run | not run | not run |
+| step_min_mv | none |  | 4.7271 | 4.7153 | not run | not run | not run | not run |
+| step_mid_mv | none |  | 4.7271 | 4.7184 | not run | not run | not run | not run |
+| vref_error_uv | none |  | 2125.1 | 1778.9 | not run | not run | not run | not run |
+| ladder_ua | none |  | 206.98 | 262.05 | not run | not run | not run | not run |
+| startup_ns | none |  | 126.82 | 48.813 | not run | not run | not run | not run |
 
 ## 3. Runs
 
@@ -179,10 +202,12 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 | driver | tt_vddq_low | 0ba83df | 1fc6fcb | 1.1 | 1.1 | missed driver_duty, driver_pu_on |
 | driver | ss_rc_low | 0ba83df | 1fc6fcb | 1.2 | 1.2 | missed driver_duty, driver_pu_on |
 | driver | ff_rc_high | 0ba83df | 1fc6fcb | 0.8 | 0.8 | missed driver_edge_rise, driver_edge_fall |
+| vrefdac | ss_cold | 209ea8b | 609fb7e | 5.8 | 5.8 | missed bias_ckrx, bias_tap, and termination missed where its row names other corners |
+| vrefdac | ff_hot_low | 209ea8b | 609fb7e | 5.9 | 5.9 | every row met, and termination missed where its row names other corners |
 
 Notes on single runs: des2to8 at ss_cold: run in the working tree before the clean-copy runner, whose bench, measurement code and cell equal those of f12ee2e.
 
-These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at ss_cold, vrefdac at ff_hot_low, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
+These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
 
 <!-- end of generated part -->
 
@@ -218,14 +243,22 @@ The pull-up turns on at the end of the leg sequence, so its delay follows the sa
 
 The falling edge is faster than 150 ps at tt with VDDQ at 1.89 V (143.2 ps, against 153.5 ps at tt) and at both ff crossings. This is the corner spread of the edge that RV-14 of the design review describes, and its fix (steps starved from the bias so that the edge holds over the corners) covers these crossings too.
 
-### 4.2 Benches that ran out of time
+### 4.2 Bias currents
+
+At ss_cold both bias outputs give 44.75 uA against the row's 45 to 55 uA (vrefdac bench, schematic, commit 209ea8b). Each output of stelpa_bias drives a PMOS diode of W 4 um and L 1 um to VDD on the bench. At ss and -20 C with VDD at 1.71 V that diode needs about 1.62 V, so the mirror output sits at 93 mV, below the 0.15 V from which the self-cascode copies within 5%. An operating point of the cell and its bench loads with the run's own models gave 93 mV and 44.75 uA at -20 C, 156 mV and 47.5 uA at 105 C, and 340 mV and 49.1 uA with the diode widened to 16 um. The clock receiver's own bias diode (W 2 um, L 0.5 um) has the same aspect ratio as the bench load, so the receiver will see the same error in the lane. The tap DAC's diode is 25 um wide and is less affected.
+
+The proposed fix, not tried here, is to widen the clock receiver's bias diode and its 1:1 copy to about four times their aspect ratio, and to make the bench loads stand for the receiver's and the tap DAC's own diodes. The termination's spread at the crossings follows the kit's resistor corners (67.0 ohm at ss_cold, 53.5 ohm at ff_hot_low) and has no row outside tt.
+
+### 4.3 Benches that ran out of time
 
 The txclk bench at ss_cold was stopped by signoff at its own limit of 30 minutes (29.9 CPU minutes) and printed no figure, so its seven rows are not measured there. The deskew bench at ss_cold was stopped at its limit of 25 minutes after 75 of the 128 codes of its sweep had been written, so its five rows are not measured there either. Both count as failures. Neither log shows a simulator error, and both blocks met every row at ss and ff in the last full sign-off run, so these are costs rather than shown circuit faults. Each bench must fit its limit at the slowest crossing with the machine shared, for example by cutting its run (KLU, fewer or shorter cases in one deck) or by a longer limit, before its figures at ss_cold can be read.
 
-### 4.3 Figures outside their rows
+### 4.4 Figures outside their rows
 
 The DFE tap is 96.7 mV at ff_hot_low, under the 100 mV that the specification states at the slow corner. Its row names ss only, so this is not a miss, but it confirms that the tap is weakest on fast transistors (RV-8). With the mismatch samples left out, the slicer bench prints a worst threshold of 25.2 mV at ff_hot_low against 14.6 mV at ss_cold. This is the systematic part of the offset (RV-9), and it leaves less room for mismatch under the 40 mV row than at the locked corners, where the mismatch run was made at tt only.
 
-### 4.4 Runs not made
+### 4.5 Runs not made and cost
 
-One core was used for every run. The runs listed as not made in section 3 were left out for lack of time and stay open. They were chosen last because the crossing does not bear on the block: VDDQ and the kit's resistors and capacitors do not reach the txclk, ser8to2 and des2to8 cells, and the split supplies change only VDD for the blocks without VDDQ.
+One core was used for every run. The runs listed as not made in section 3 were left out for lack of time and stay open. Most of them were put last because the crossing does not bear on the block: VDDQ and the kit's resistors and capacitors do not reach the txclk, ser8to2 and des2to8 cells, and the split supplies change only VDD for the blocks without VDDQ. The vrefdac bench at ff_rc_high was left out for time as well.
+
+A whole `make crossed` is estimated at about 500 CPU minutes on one core from the runs above (per crossing about 30 for txclk, 25 or more for deskew, 12 for des2to8, 7 for dfe, 6 for vrefdac, 3 for the slicer and about 1 each for ckrx and the driver). This is a lower bound, because txclk and deskew reached their limits at ss_cold.
