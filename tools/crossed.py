@@ -329,12 +329,12 @@ def generated_part(config, records):
             outcome = "every row met"
         beyond = [row["row"] for row in verdict["rows"] if not row["holds"] and not row["status"].startswith("met")]
         if beyond and not verdict["error"]:
-            outcome += ", and " + ", ".join(beyond) + " missed where its row names other corners"
+            outcome += ", and " + ", ".join(beyond) + " outside a row that names other corners"
         text.append(f"| {record['bench']} | {record['corner']} | {record['commit'][:7]} | "
                     f"{record['cells_commit'][:7]} | {record['cpu_s'] / 60:.1f} | {record['wall_s'] / 60:.1f} | {outcome} |")
-    notes = [f"{record['bench']} at {record['corner']}: {record['note']}" for record in records if record.get("note")]
+    notes = [record["note"] for record in records if record.get("note")]
     if notes:
-        text += ["", "Notes on single runs: " + "; ".join(notes) + "."]
+        text += [""] + [" ".join(notes)]
     missing = [f"{bench} at {name}" for bench in BENCHES for name in names
                if (bench, name) not in verdicts]
     if missing:

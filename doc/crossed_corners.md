@@ -192,7 +192,7 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 | des2to8 | ss_cold | f12ee2e | f2392cb | 12.7 | 13.1 | every row met |
 | des2to8 | ff_hot_low | f12ee2e | f2392cb | 11.7 | 11.7 | every row met |
 | dfe | ss_cold | f12ee2e | f2392cb | 7.0 | 7.0 | every row met |
-| dfe | ff_hot_low | f12ee2e | f2392cb | 6.8 | 6.8 | every row met, and dfe_tap missed where its row names other corners |
+| dfe | ff_hot_low | f12ee2e | f2392cb | 6.8 | 6.8 | every row met, and dfe_tap outside a row that names other corners |
 | dfe | ss_rc_low | f12ee2e | f2392cb | 7.7 | 7.7 | every row met |
 | slicer | ss_cold | f12ee2e | f2392cb | 3.4 | 3.4 | figures only, no row judged |
 | slicer | ff_hot_low | f12ee2e | f2392cb | 2.7 | 2.7 | figures only, no row judged |
@@ -202,10 +202,10 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 | driver | tt_vddq_low | 0ba83df | 1fc6fcb | 1.1 | 1.1 | missed driver_duty, driver_pu_on |
 | driver | ss_rc_low | 0ba83df | 1fc6fcb | 1.2 | 1.2 | missed driver_duty, driver_pu_on |
 | driver | ff_rc_high | 0ba83df | 1fc6fcb | 0.8 | 0.8 | missed driver_edge_rise, driver_edge_fall |
-| vrefdac | ss_cold | 209ea8b | 609fb7e | 5.8 | 5.8 | missed bias_ckrx, bias_tap, and termination missed where its row names other corners |
-| vrefdac | ff_hot_low | 209ea8b | 609fb7e | 5.9 | 5.9 | every row met, and termination missed where its row names other corners |
+| vrefdac | ss_cold | 209ea8b | 609fb7e | 5.8 | 5.8 | missed bias_ckrx, bias_tap, and termination outside a row that names other corners |
+| vrefdac | ff_hot_low | 209ea8b | 609fb7e | 5.9 | 5.9 | every row met, and termination outside a row that names other corners |
 
-Notes on single runs: des2to8 at ss_cold: run in the working tree before the clean-copy runner, whose bench, measurement code and cell equal those of f12ee2e.
+The des2to8 run at ss_cold was made in the working tree before the clean-copy runner existed, on a bench, measurement code and cell equal to those of f12ee2e.
 
 These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
 
