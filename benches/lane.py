@@ -42,7 +42,7 @@ WORD_COUNT = 24
 TX_FILL_WORDS = 2
 TRAN_STEP = 10e-12
 MAX_STEP = 10e-12
-LANE_OPTIONS = "xtrtol=7 bypass=1"
+LANE_OPTIONS = "xtrtol=7 bypass=1 klu"
 # The ideal-source diagnostic folds 256 bits from the second word that its
 # source sends, and stops once they have crossed the channel.
 IDEAL_FIRST_BIT = (TX_FILL_WORDS + 1) * 16
@@ -416,7 +416,8 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     # holds the dividers until 3 ns.
     # Bypass skips devices whose terminal voltages have not moved, such as
     # the static reference DAC: 15% faster, with the receive pad within
-    # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt.
+    # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt. KLU cut
+    # factoring and solving by 7 to 14 times over the first 25 ns at tt.
     parts.append(f"""
 .option {LANE_OPTIONS}
 .tran {TRAN_STEP:.1e} {IDEAL_STOP_TIME if ideal_victim else STOP_TIME:.4e} 0 {MAX_STEP:.1e} uic

@@ -223,3 +223,17 @@ def test_ideal_source_folds_its_own_window():
                           ideal_victim=True)
     assert (figures["compared_first_bit"], figures["compared_bits"]) == (lane.IDEAL_FIRST_BIT, 256)
     assert figures["eye_height_mv"] == pytest.approx(600, abs=1)
+
+
+def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
+    timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
+              "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
+    settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
+    bits, words = sent()
+    neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
+    deck = lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 0}, timing,
+                          words, neighbours, "", ("dq", "ck"))
+    option = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert option and "klu" in option[0].split()
+    assert ".tran 1.0e-11 2.5000e-07 0 1.0e-11 uic" in deck
+    assert ".ic v(vref)=1.14378" in deck
