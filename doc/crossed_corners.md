@@ -21,7 +21,7 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, 209ea8b, f12ee2e (cells last changed in 1fc6fcb, 609fb7e, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 109.8 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, 209ea8b, f12ee2e (cells last changed in 1fc6fcb, 609fb7e, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 124.5 CPU minutes in all.
 
 ### 2.1 txclk
 
@@ -154,26 +154,26 @@ The figures of the vrefdac bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | not run | not run | not run | not run |
-| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | not run | not run | not run | not run |
-| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | not run | not run | not run | not run |
-| kickback_mv | vref_kickback | at most 5 mV | 1.71008 | 1.84994 | not run | not run | not run | not run |
-| settle_ns | vref_settle | at most 80 ns | 41.8662 | 26.2057 | not run | not run | not run | not run |
-| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | not run | not run | not run | not run |
-| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | not run | not run | not run | not run |
-| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | not run | not run | not run | not run |
-| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | not run | not run | not run | not run |
-| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | not run | not run | not run | not run |
-| settle_at_s | none |  | 4.3916e-08 | 2.8256e-08 | not run | not run | not run | not run |
-| kick_high_v | none |  | 1.5415 | 1.5412 | not run | not run | not run | not run |
-| kick_low_v | none |  | 1.5394 | 1.5389 | not run | not run | not run | not run |
-| start_final | none |  | 1.0387 | 1.0877 | not run | not run | not run | not run |
-| start_at_s | none |  | 1.2682e-07 | 4.8813e-08 | not run | not run | not run | not run |
-| step_min_mv | none |  | 4.7271 | 4.7153 | not run | not run | not run | not run |
-| step_mid_mv | none |  | 4.7271 | 4.7184 | not run | not run | not run | not run |
-| vref_error_uv | none |  | 2125.1 | 1778.9 | not run | not run | not run | not run |
-| ladder_ua | none |  | 206.98 | 262.05 | not run | not run | not run | not run |
-| startup_ns | none |  | 126.82 | 48.813 | not run | not run | not run | not run |
+| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | 0.550351 | 0.550351 | not run | not run |
+| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | 0.901145 | 0.901145 | not run | not run |
+| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | 5.22048 | 4.7233 | not run | not run |
+| kickback_mv | vref_kickback | at most 5 mV | 1.71008 | 1.84994 | 2.0665 | 1.80536 | not run | not run |
+| settle_ns | vref_settle | at most 80 ns | 41.8662 | 26.2057 | 33.2773 | 32.9382 | not run | not run |
+| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | 0 | 0 | not run | not run |
+| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | 128 | 128 | not run | not run |
+| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | 60.0007 | 60.0007 | not run | not run |
+| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | not run | not run |
+| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | not run | not run |
+| settle_at_s | none |  | 4.3916e-08 | 2.8256e-08 | 3.5327e-08 | 3.4988e-08 | not run | not run |
+| kick_high_v | none |  | 1.5415 | 1.5412 | 1.7037 | 1.5413 | not run | not run |
+| kick_low_v | none |  | 1.5394 | 1.5389 | 1.7011 | 1.5392 | not run | not run |
+| start_final | none |  | 1.0387 | 1.0877 | 1.2018 | 1.0871 | not run | not run |
+| start_at_s | none |  | 1.2682e-07 | 4.8813e-08 | 6.5631e-08 | 7.313e-08 | not run | not run |
+| step_min_mv | none |  | 4.7271 | 4.7153 | 5.2205 | 4.7233 | not run | not run |
+| step_mid_mv | none |  | 4.7271 | 4.7184 | 5.2205 | 4.7233 | not run | not run |
+| vref_error_uv | none |  | 2125.1 | 1778.9 | 2164.5 | 1958.4 | not run | not run |
+| ladder_ua | none |  | 206.98 | 262.05 | 255.5 | 231.16 | not run | not run |
+| startup_ns | none |  | 126.82 | 48.813 | 65.631 | 73.13 | not run | not run |
 
 ## 3. Runs
 
@@ -204,10 +204,12 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 | driver | ff_rc_high | 0ba83df | 1fc6fcb | 0.8 | 0.8 | missed driver_edge_rise, driver_edge_fall |
 | vrefdac | ss_cold | 209ea8b | 609fb7e | 5.8 | 5.8 | missed bias_ckrx, bias_tap, and termination outside a row that names other corners |
 | vrefdac | ff_hot_low | 209ea8b | 609fb7e | 5.9 | 5.9 | every row met, and termination outside a row that names other corners |
+| vrefdac | tt_vdd_low | 209ea8b | 609fb7e | 6.4 | 6.4 | every row met |
+| vrefdac | tt_vddq_low | 209ea8b | 609fb7e | 8.2 | 8.2 | every row met |
 
 The des2to8 run at ss_cold was made in the working tree before the clean-copy runner existed, on a bench, measurement code and cell equal to those of f12ee2e.
 
-These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at tt_vdd_low, vrefdac at tt_vddq_low, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
+These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
 
 <!-- end of generated part -->
 
@@ -235,7 +237,7 @@ The duty error was split into the share of the mux and the share of the driver b
 | tt_vdd_low | 1.71 | 1.89 | +8.7 | -22.9 | -31.6 |
 | ff_rc_high | 1.89 | 1.89 | +3.4 | -28.5 | -31.9 |
 
-The driver's share follows the speed of the VDDQ domain. It is +21 to +31 ps wherever VDDQ is 1.71 V on a tt or ss transistor and about -32 ps wherever VDDQ is 1.89 V. In the poddrv cell a falling pad edge waits for four VDDQ stages (pdb, gpu, gpub, then gpdb through the two-stack PMOS of leg B), while a rising one needs two (lb1 through the weak 7 um PMOS and the poly resistor, then gpdb through its NMOS). A slower VDDQ domain therefore delays the fall more than the rise and lengthens every 1. The AOI22 mux adds its own +17.8 ps only at ss and -20 C with VDD at 1.71 V, where its two series PMOS are weakest. The splits show no sign of the missing level shifter (RV-7). No stage stops switching at either split, and the crowbar figure stays at 0.25 uA or less there.
+The driver's share follows the speed of the VDDQ domain. It is +21 to +31 ps wherever VDDQ is 1.71 V on a tt or ss transistor and about -32 ps wherever VDDQ is 1.89 V. In the poddrv cell a falling pad edge waits for four VDDQ stages (pdb, gpu, gpub, then gpdb through the two-stack PMOS of leg B), while a rising one needs two (lb1 through the weak 7 um PMOS and the poly resistor, then gpdb through its NMOS). A slower VDDQ domain therefore delays the fall more than the rise and lengthens every 1. The AOI22 mux adds +17.8 ps of its own at ss and -20 C and +8.7 ps at tt, both with VDD at 1.71 V, where its two series PMOS are weakest. At the other crossings its share stays under 4 ps. The splits show no sign of the missing level shifter (RV-7). No stage stops switching at either split, and the crowbar figure stays at 0.25 uA or less there.
 
 The proposed fix, not tried here, is to give both pad edges the same number and kind of VDDQ stages, for example by taking the leg B release from a replica of the pdb to gpub chain in place of the weak PMOS and resistor, so that the difference tracks the corner. The mux's PMOS stack should be widened until its own duty stays within a few picoseconds at ss and -20 C.
 
