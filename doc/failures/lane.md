@@ -64,6 +64,7 @@ The lane must come down to about 12 CPU minutes a corner. Each lever was measure
 KLU (`.options klu`) cut factoring and solving by a factor of 7 to 14. The logic's ports that face only the bench (the words, the slip code and the FIFO reset) lost their kit buffers, 190 transistors, and the slip code now comes from bench sources. Over these 25 ns the receive pad stayed within 1.4 mV and the sampling clock within 4 ps of the first run. The load time fell by half as well, more than the buffers account for, so part of that gain came from a lighter machine. A maximum step of 25 ps saved only 12%, because the steps it allowed needed more Newton iterations and 379 were rejected, and it moved the sampling clock by up to 7.3 ps and the transmit pad by 18.6 mV, so the step stays at 10 ps. The channel ladder alone costs 1.3 ms of the 18.8 ms of a lane iteration, so a vector fit was not built (see the channel notes, section 5).
 The pre-simulation now uses KLU and runs 30 ns with 3 ns runs for the edges instead of 40 ns with 4 ns runs. It took 92 CPU seconds at tt, and its launch phase and edges moved by less than 1 ps (241.5 ps rise and 206.0 ps fall).
 The device models now take most of the time (69% of the 25 ns run), about 4 Newton iterations at each of about 130 time points a nanosecond, and no solver option changes that.
+Over its first 60 ns with KLU the tt lane took 770 CPU seconds (32,600 iterations at 7,821 time points, 541 s of them loading the devices), and from 25 to 60 ns it took 14.7 CPU seconds a nanosecond, so a whole lane at that rate needs about 60 CPU minutes on this machine, far from the 12 minutes aimed at (open). Only fewer transistors in the lane or fewer time points can close that gap.
 The first whole tt lane with these changes (schematic, termination in res_high_po, driver before its repair) ran without KLU, because the lane deck's option line still lacked it, and the bench's 110-minute limit stopped it after about 108 CPU minutes on a fully loaded machine, before it wrote its waveforms. The deck now selects KLU, and a unit test checks the option line and the time step.
 
 ## 14. Lag search longer than a PRBS7 period
