@@ -60,4 +60,4 @@ Fix. Each code runs a burst of four cki rises, and the table takes the fourth ck
 
 Cause. The sweep ran a five-cycle burst of about 10 ns for each code and took about 15 s a code at tt on the shared machine, so the bench would have needed about 35 CPU minutes a corner (an estimate from that rate, schematic, deskew bench at tt, stopped after the first codes). Loading the line with the slicer pair and the deserializer instead of kit inverters makes each simulated nanosecond about 3.5 times dearer (about 2.2 against 0.6 CPU s at tt), because those cells add 458 transistors to the 416 of the cell. A larger time step does not help. With a 20 ps limit the steps between adjacent codes moved by up to 1.2 ps and the four rises of one burst spread by up to 5 ps, against 0.2 ps with the 10 ps limit (schematic, tt).
 
-Fix. Each code now runs only as long as its burst needs, from a stop that ngspice interpolates between the delays of the two end codes. The 128 codes and the code jumps share one ngspice run, so the set-up of the cell is paid once, and idle devices are bypassed (delays within 0.2 ps of a run without bypass). The 128 codes run on kit inverters of the lane's charge. A second run loads the line with the slicer pair and the deserializer as the lane connects them, at codes 0, 15, 16, 63, 64, 111, 112 and 127. Its mean offset from the stand-in corrects the table (-0.66 ps on cke and -0.75 ps on cko at tt), and its spread over those codes (0.14 ps at tt) is held to 1 ps by its own row. The code jumps run six cycles each instead of eight, and every edge sent is still counted at the output. With bursts of two rises the bench took 19.1 CPU minutes at tt on the shared machine (load average 8 on 8 cores): about 12.5 for the 128 codes, 3 for the code jumps and 3.4 for the run on the lane's load (schematic). The four-rise bursts of section 12 add 2.5 ns to every code, about a third more. That is still over the 3 minutes planned, because every code needs its own line delay and burst at a 10 ps step.
+Fix. Each code now runs only as long as its burst needs, from a stop that ngspice interpolates between the delays of the two end codes. The 128 codes and the code jumps share one ngspice run, so the set-up of the cell is paid once, and idle devices are bypassed (delays within 0.2 ps of a run without bypass). The 128 codes run on kit inverters of the lane's charge. A second run loads the line with the slicer pair and the deserializer as the lane connects them, at codes 0, 15, 16, 63, 64, 111, 112 and 127. Its mean offset from the stand-in corrects the table (-0.66 ps on cke and -0.75 ps on cko at tt), and its spread over those codes (0.14 ps at tt) is held to 1 ps by its own row. The code jumps run six cycles each instead of eight, and every edge sent is still counted at the output. With bursts of two rises the bench took 19.1 CPU minutes at tt on the shared machine (load average 8 on 8 cores): about 12.5 for the 128 codes, 3 for the code jumps and 3.4 for the run on the lane's load (schematic). The four-rise bursts of section 12 add 2.5 ns to every code, and the bench then took 36.0 CPU minutes at ss on the same machine (schematic). That is still over the 3 minutes planned, because every code needs its own line delay and burst at a 10 ps step.
