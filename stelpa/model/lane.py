@@ -10,7 +10,6 @@ from stelpa.model.link import Edges, pad_voltages, source_ohm
 
 UI_S            = bus.UI_S
 BENCH_OHM       = 40.0
-BENCH_TERM_OHM  = 60.0
 BENCH_PAD_F     = 200e-15
 # lines of the lane's channel: pair mate, victim, late neighbour
 MATE, VICTIM, LATE = 0, 1, 2
@@ -43,8 +42,8 @@ def lane_pad_waveform(params, times, victim_bits, victim_start_s, mate_bits, lat
     Victim bit m leaves the model driver on the ck800 edge at
     victim_start_s + m UI. The pair mate's bit m ramps linearly over
     neighbour_edge_s from neighbour_start_s + m UI, and the other neighbour
-    half a UI later, each from 40 ohm with 200 fF pads and 60 ohm to VDDQ at
-    the far end. Every line holds its first bit before it starts.
+    half a UI later, each from 40 ohm behind a 200 fF near pad, with the
+    corner's pad and termination at the far end. Every line holds its first bit before it starts.
     """
     parameters.validate(params)
     times = np.asarray(times, dtype=float)
@@ -57,10 +56,12 @@ def lane_pad_waveform(params, times, victim_bits, victim_start_s, mate_bits, lat
     mate = _bits(mate_bits, count, "pair-mate bits")
     late = _bits(late_bits, count, "late-neighbour bits")
 
+    # the neighbours' far ends carry the pad cell and the termination, as the victim's
     sources = np.array([BENCH_OHM, source_ohm(params), BENCH_OHM])
-    terms = np.array([BENCH_TERM_OHM, params["term_ohm"], BENCH_TERM_OHM])
-    pads = np.array([BENCH_PAD_F, params["pad_f"], BENCH_PAD_F])
-    network = bus.bus_network(3, sources, terms, pads)
+    terms = np.full(3, params["term_ohm"])
+    near = np.array([BENCH_PAD_F, params["pad_f"], BENCH_PAD_F])
+    far = np.full(3, params["pad_f"])
+    network = bus.bus_network(3, sources, terms, near, far)
 
     # the driver's edges on the victim, the bench ramps on the neighbours
     driver = Edges(network, params)
