@@ -21,7 +21,7 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, 209ea8b, f12ee2e (cells last changed in 1fc6fcb, 609fb7e, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 124.5 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, 209ea8b, f12ee2e (cells last changed in 1fc6fcb, 609fb7e, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 129.3 CPU minutes in all.
 
 ### 2.1 txclk
 
@@ -154,26 +154,26 @@ The figures of the vrefdac bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | 0.550351 | 0.550351 | not run | not run |
-| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | 0.901145 | 0.901145 | not run | not run |
-| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | 5.22048 | 4.7233 | not run | not run |
-| kickback_mv | vref_kickback | at most 5 mV | 1.71008 | 1.84994 | 2.0665 | 1.80536 | not run | not run |
-| settle_ns | vref_settle | at most 80 ns | 41.8662 | 26.2057 | 33.2773 | 32.9382 | not run | not run |
-| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | 0 | 0 | not run | not run |
-| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | 128 | 128 | not run | not run |
-| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | 60.0007 | 60.0007 | not run | not run |
-| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | not run | not run |
-| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | not run | not run |
-| settle_at_s | none |  | 4.3916e-08 | 2.8256e-08 | 3.5327e-08 | 3.4988e-08 | not run | not run |
-| kick_high_v | none |  | 1.5415 | 1.5412 | 1.7037 | 1.5413 | not run | not run |
-| kick_low_v | none |  | 1.5394 | 1.5389 | 1.7011 | 1.5392 | not run | not run |
-| start_final | none |  | 1.0387 | 1.0877 | 1.2018 | 1.0871 | not run | not run |
-| start_at_s | none |  | 1.2682e-07 | 4.8813e-08 | 6.5631e-08 | 7.313e-08 | not run | not run |
-| step_min_mv | none |  | 4.7271 | 4.7153 | 5.2205 | 4.7233 | not run | not run |
-| step_mid_mv | none |  | 4.7271 | 4.7184 | 5.2205 | 4.7233 | not run | not run |
-| vref_error_uv | none |  | 2125.1 | 1778.9 | 2164.5 | 1958.4 | not run | not run |
-| ladder_ua | none |  | 206.98 | 262.05 | 255.5 | 231.16 | not run | not run |
-| startup_ns | none |  | 126.82 | 48.813 | 65.631 | 73.13 | not run | not run |
+| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | 0.550351 | 0.550351 | 0.550181 | not run |
+| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | 0.901145 | 0.901145 | 0.901236 | not run |
+| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | 5.22048 | 4.7233 | 4.72683 | not run |
+| kickback_mv | vref_kickback | at most 5 mV | 1.71008 | 1.84994 | 2.0665 | 1.80536 | 1.66552 | not run |
+| settle_ns | vref_settle | at most 80 ns | 41.8662 | 26.2057 | 33.2773 | 32.9382 | 28.5175 | not run |
+| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | 0 | 0 | 0 | not run |
+| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | 128 | 128 | 128 | not run |
+| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | 60.0007 | 60.0007 | 53.4259 (no row) | not run |
+| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | 47.5187 | not run |
+| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | 47.5187 | not run |
+| settle_at_s | none |  | 4.3916e-08 | 2.8256e-08 | 3.5327e-08 | 3.4988e-08 | 3.0567e-08 | not run |
+| kick_high_v | none |  | 1.5415 | 1.5412 | 1.7037 | 1.5413 | 1.5416 | not run |
+| kick_low_v | none |  | 1.5394 | 1.5389 | 1.7011 | 1.5392 | 1.5394 | not run |
+| start_final | none |  | 1.0387 | 1.0877 | 1.2018 | 1.0871 | 1.0873 | not run |
+| start_at_s | none |  | 1.2682e-07 | 4.8813e-08 | 6.5631e-08 | 7.313e-08 | 5.6334e-08 | not run |
+| step_min_mv | none |  | 4.7271 | 4.7153 | 5.2205 | 4.7233 | 4.7268 | not run |
+| step_mid_mv | none |  | 4.7271 | 4.7184 | 5.2205 | 4.7233 | 4.7268 | not run |
+| vref_error_uv | none |  | 2125.1 | 1778.9 | 2164.5 | 1958.4 | 2113.5 | not run |
+| ladder_ua | none |  | 206.98 | 262.05 | 255.5 | 231.16 | 260.4 | not run |
+| startup_ns | none |  | 126.82 | 48.813 | 65.631 | 73.13 | 56.334 | not run |
 
 ## 3. Runs
 
@@ -206,10 +206,11 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 | vrefdac | ff_hot_low | 209ea8b | 609fb7e | 5.9 | 5.9 | every row met, and termination outside a row that names other corners |
 | vrefdac | tt_vdd_low | 209ea8b | 609fb7e | 6.4 | 6.4 | every row met |
 | vrefdac | tt_vddq_low | 209ea8b | 609fb7e | 8.2 | 8.2 | every row met |
+| vrefdac | ss_rc_low | 209ea8b | 609fb7e | 4.9 | 4.8 | every row met, and termination outside a row that names other corners |
 
 The des2to8 run at ss_cold was made in the working tree before the clean-copy runner existed, on a bench, measurement code and cell equal to those of f12ee2e.
 
-These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at ss_rc_low, vrefdac at ff_rc_high.
+These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at ff_rc_high.
 
 <!-- end of generated part -->
 
@@ -249,7 +250,7 @@ The falling edge is faster than 150 ps at tt with VDDQ at 1.89 V (143.2 ps, agai
 
 At ss_cold both bias outputs give 44.75 uA against the row's 45 to 55 uA (vrefdac bench, schematic, commit 209ea8b). Each output of stelpa_bias drives a PMOS diode of W 4 um and L 1 um to VDD on the bench. At ss and -20 C with VDD at 1.71 V that diode needs about 1.62 V, so the mirror output sits at 93 mV, below the 0.15 V from which the self-cascode copies within 5%. An operating point of the cell and its bench loads with the run's own models gave 93 mV and 44.75 uA at -20 C, 156 mV and 47.5 uA at 105 C, and 340 mV and 49.1 uA with the diode widened to 16 um. The clock receiver's own bias diode (W 2 um, L 0.5 um) has the same aspect ratio as the bench load, so the receiver will see the same error in the lane. The tap DAC's diode is 25 um wide and is less affected.
 
-The proposed fix, not tried here, is to widen the clock receiver's bias diode and its 1:1 copy to about four times their aspect ratio, and to make the bench loads stand for the receiver's and the tap DAC's own diodes. The termination's spread at the crossings follows the kit's resistor corners (67.0 ohm at ss_cold, 53.5 ohm at ff_hot_low) and has no row outside tt.
+The proposed fix, not tried here, is to widen the clock receiver's bias diode and its 1:1 copy to about four times their aspect ratio, and to make the bench loads stand for the receiver's and the tap DAC's own diodes. The termination's spread at the crossings follows the kit's resistor corners (67.0 ohm at ss_cold, 53.5 ohm at ff_hot_low and 53.4 ohm at ss_rc_low) and has no row outside tt.
 
 ### 4.3 Benches that ran out of time
 
