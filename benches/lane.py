@@ -66,10 +66,11 @@ KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_
 # ----------------------------------------------------------------------------
 
 def lane_codes(corner):
-    # --codes FILE runs a trial set of codes in place of the case file
-    path = ROOT / "tests/cases/lane_codes.toml"
-    if "--codes" in sys.argv:
-        path = Path(sys.argv[sys.argv.index("--codes") + 1])
+    # Run on its own, the lane takes its codes from --codes FILE. Sign-off runs
+    # it through benches/link.py on the codes that the logic trains on the model.
+    if "--codes" not in sys.argv:
+        raise BenchError("give the codes with --codes FILE")
+    path = Path(sys.argv[sys.argv.index("--codes") + 1])
     table = tomllib.loads(path.read_text())
     if corner not in table:
         raise BenchError(f"{path.name} has no codes for corner {corner}")

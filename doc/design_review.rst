@@ -35,15 +35,16 @@ yet says so, and that part stands in signoff/pending.
      - A 4-entry FIFO for each DQ in the RX gearbox, written on the bit's divided clock,
        pointers reset two apart. Deskew codes walked one code per word clock.
      - des2to8 bench at every corner with the bit clock at the delays of codes 0 and 127
-       and the reset swept over 1.25 ns (capture_errors). The code walk waits for the
-       training logic.
+       and the reset swept over 1.25 ns (capture_errors), and the logic bench's
+       fifo_code_walks case with random bit-clock phases and 63-code walks.
    * - DR-3
      - A 1 UI deskew range at ff cuts one of the clk0 and clk90 windows at a range end.
      - serious
      - 7-bit deskew for 1.1 ns at ff and 25 ps steps at ss. Windows that touch an end are
        never centred.
-     - deskew bench at every corner (range_ps, step_ps, nonmonotonic_steps). The window
-       rule waits for the training logic.
+     - deskew bench at every corner (range_ps, step_ps, nonmonotonic_steps), and the
+       logic bench's deskew_range_ends case, where windows touching code 0 or 127 are
+       never centred.
    * - DR-4
      - Codes trained on a model that lacks the clock path's absolute delay and the framing
        swap even and odd and rotate every word.
@@ -54,14 +55,17 @@ yet says so, and that part stands in signoff/pending.
        word_rotation_bits at every corner. Lane runs on the schematic (250 ns, the lane
        bench run directly on commit f2392cb's codes) printed -20.7, -11.2 and +16.9 ps
        and rotations of 10, 7 and 11 bits at tt, ss and ff, so the framing does move
-       between corners. The model side waits for the link model.
+       between corners. The model bench measures the clock receiver's delay, the deskew
+       delay of every code, the slicer's sampling instant and the TX and RX framing at
+       its own corner (stelpa/blocks.py), and the lane runs on the codes trained on that
+       model.
    * - DR-5
      - A stagger change with running clocks leaves runt clocks and stale codes.
      - serious
      - Glitch-free clock select, dividers released again, VREF, DESKEW and SLIP
        invalidated and retrained.
-     - txclk bench with the select switched at 50 ps and 900 ps (runt_min_ps). The logic
-       case waits for the training logic.
+     - txclk bench with the select switched at 50 ps and 900 ps (runt_min_ps), and the
+       logic bench's stagger_change case, off to pair-wise to off.
    * - DR-6
      - A 2.5 mV/ps far-end edge gives an 88 mV glitch of either polarity and closes the ss
        pad eye.
@@ -80,7 +84,9 @@ yet says so, and that part stands in signoff/pending.
      - A total opening can pass while a trained point off centre fails on one side.
      - moderate
      - Margin as twice the smaller distance from the trained instant to the contour.
-     - Waits for the link model and its margin unit test.
+     - The model's margin is twice the smaller distance from the trained instant
+       to the estimated 1e-12 contour, with unit tests on known bathtubs off centre
+       in both directions (tests/test_model.py).
    * - DR-9
      - Offsets counted once, a 10.5 mV Vref step at ff, a 24% termination spread.
      - moderate
@@ -116,17 +122,20 @@ run that shows it or the part that it waits for.
      - The RX gearbox carries the 5-bit slip and the common word delay. A 16-DQ
        Icarus case with path delays of 0 to 8 bits and random bit-clock phases
        lines every DQ up at one word delay (tests/test_cosim.py), and fails with a
-       4-bit slip. The training search over one common delay waits for the
-       training logic.
+       4-bit slip. The training logic compares every DQ with its generator at one
+       common word delay of 8 words, and the logic bench's word_boundary case spreads
+       the slips over 0 to 20 bits, across a word.
    * - SR-2
      - With one PRBS seed for every DQ, pair mates always switch together, so
        training centres on even-mode edges and the model never sees the 70 ps of
        mate jitter.
      - Every DQ's generator gets its own seed, mates and neighbours far apart in
        the sequence, and the margin is computed with independent data.
-     - Waits for the training logic and the link model. In the transistor lane
-       the victim runs PRBS7 and the two neighbours PRBS9 and PRBS11, so the mate
-       switches independently.
+     - Every DQ's PRBS7 generator starts 30 bits further into the sequence than the
+       one before it (rtl/stelpa_pkg.sv), so mates and neighbours sit at least 30 bits
+       apart. The model's margin is a statistical eye over every bit pattern of every
+       line, so it assumes independent data. In the transistor lane the victim runs
+       PRBS7 and the two neighbours PRBS9 and PRBS11.
    * - SR-3
      - The common RX ck200 had no source and no defined phase against the word
        clock, so bytes could change at the word clock's edge after some resets.
@@ -141,7 +150,9 @@ run that shows it or the part that it waits for.
        on one edge, so the bit's /4 loses a count while SLIP stays marked valid.
      - Every DESKEW change, software writes included, is walked one code per word
        clock, and data valid drops and SLIP is found again after each write.
-     - Waits for the training logic, where the rule is part of its description.
+     - The logic bench's deskew_write_traffic case writes DESKEW of one DQ during
+       traffic: the code is walked one code a word clock, only that DQ drops data
+       valid, its slip is found again and the others stay error-free.
    * - SR-5
      - A TX divider release from the word clock's domain can land on either of
        two clk0 edges between corners, so ck200 has two phases 1.25 ns apart.
@@ -150,3 +161,147 @@ run that shows it or the part that it waits for.
      - Fixed. The txclk bench prints release_margin_ps for clk0 and clk90 at
        every corner and ck200_phase_spread_ps over releases swept across one
        800 MHz period.
+
+3. Findings on the first lane
+=============================
+
+The first transistor lane was read as a design review of its cells, benches,
+measurement code and results. Each finding below is entered with its fix and the
+bench, row or run that covers it. RV-8, RV-9 and RV-16 sit in the slicer pair,
+which is finished before it is drawn, and wait for that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - At ss the pull-up gate fell 889 ps after the mux output, so in a 1010 run the
+       pull-up never turned on and the driver worked as an open drain.
+     - serious
+     - The predriver gives an early and a late tap. Leg A is on while either tap is high
+       and leg D only while both are, both pad edges cross their middle on leg B, and
+       the pull-up is last on and first off.
+     - driver bench at every corner on the project's channel (driver_pu_on,
+       driver_edge_rise, driver_duty) and the lane's ss pad eye. The ss turn-on is
+       still above 450 ps and stands in signoff/pending.
+   * - RV-2
+     - Generic poly gave the termination 74.6 ohm at ss against 60.0 at tt.
+     - moderate
+     - stelpa_term in res_high_po (71.0 ohm at ss, 50.5 at ff).
+     - channel bench (term_ohm at every corner) and vrefdac bench (termination row
+       at tt).
+   * - RV-3
+     - The transistor pad eye lay far below the channel's linear bound.
+     - serious
+     - Driver repaired (RV-1, RV-13), and the lane run with ideal sources to separate
+       the driver from the channel.
+     - The lane script's --pads-only and --ideal-victim diagnostic runs, outside CI,
+       recorded in the lane notes (section 16), and the lane's pad eye at every corner.
+   * - RV-4
+     - The lag search spanned 0 to 143 bits, so a free-running PRBS7 stream locked with
+       no error.
+     - serious
+     - The lag is searched only around the pipeline's known word delay, and own rows
+       hold the lock and the word delay.
+     - lane rows for the lock and the word delay at every corner, and unit tests with
+       a free-running PRBS7 stream, a stuck output and rotated and shifted streams.
+   * - RV-5
+     - The lane's codes were read from the runs that judged them.
+     - serious
+     - The lane bench trains the real logic on the link model at its own corner and
+       runs the transistor lane on the codes found.
+     - bench lane (codes.json in its run folder). The codes file of fixed codes is
+       gone.
+   * - RV-6
+     - The neighbours ended in ideal resistors, and the reference settled only after
+       the first compared bits.
+     - moderate
+     - stelpa_pad and stelpa_term on the neighbours' far ends. The reference node starts
+       at its code's level, and a row holds the reference over the compared words.
+     - lane bench (reference_error_mv row).
+   * - RV-7
+     - VDD and VDDQ never moved apart, so the predriver's crossing from VDD to VDDQ was
+       untested.
+     - moderate
+     - Crossed corners with the supplies split both ways. No level shifter was needed.
+     - driver bench at VDD 1.71 V with VDDQ 1.89 V and the reverse (driver notes), and
+       make crossed (doc/crossed_corners.md).
+   * - RV-8
+     - The DFE tap is mostly reset-phase IR drop and spreads from 60 to 129 mV.
+     - serious
+     - Tap current steered into the integration nodes only during evaluation.
+     - Waits for the slicer pair's finishing, listed in signoff/pending.
+   * - RV-9
+     - A residual tap of about 35 mV at tap code 0.
+     - serious
+     - Balanced dummy switches and an input pair sized for offset, mismatch run at ss.
+     - Waits for the slicer pair's finishing, listed in signoff/pending.
+   * - RV-10
+     - The lane took 35 to 50 CPU minutes a corner, which puts CI over 120 minutes on a
+       two-core machine.
+     - serious
+     - KLU and kit buffers only where the logic meets a transistor block.
+     - The CPU minutes in the README. The lane still stands above the 12 CPU minutes
+       a corner aimed at, listed in signoff/pending.
+   * - RV-11
+     - The driver bench measured into an ideal lossless line.
+     - moderate
+     - The driver bench drives the project's channel and prints the far-end edges and
+       duty as results.
+     - driver bench at every corner.
+   * - RV-12
+     - Vref steps of 0.4 squares of generic poly, whose model has no contact heads.
+     - moderate
+     - Every ladder element is one res_high_po stripe with its heads, 24 in parallel
+       a step.
+     - vrefdac bench (step_max_mv over all 128 codes, vref_monotonic).
+   * - RV-13
+     - Break-before-make in turn lengthened every 1 by a tap spacing.
+     - serious
+     - Both pad edges on one leg (leg B), the pull-up last on and first off.
+     - driver bench duty row at every corner.
+   * - RV-14
+     - A 150 to 250 ps edge window against a 2.4 corner ratio of the first cut.
+     - serious
+     - Delay steps of poly into gate capacitance (x1.47 over the corners). The ff
+       edges still fall below 150 ps, and a bias-starved step needs a new port.
+     - driver bench at every corner and the crossed corners. The ff edges stand in
+       signoff/pending with their attempts.
+   * - RV-15
+     - A single-edge linear source cannot agree with the transistor eye, and a
+       percentage of a small or negative eye means nothing.
+     - serious
+     - The model takes the driver's rising and falling responses with the break
+       interval, and the comparison is made only where the transistor eye is open.
+     - lane.model_eye_error_pct at every corner, and the model's unit tests of the
+       closed-eye case.
+   * - RV-16
+     - A tap injected only during evaluation loses most of its strength.
+     - serious
+     - Tap current from a replica of the slicer's tail, sized for 170 mV at ss.
+     - Waits for the slicer pair's finishing, listed in signoff/pending.
+   * - RV-17
+     - The energy budget left out the clock terminations' own share.
+     - moderate
+     - Budget restated in the plan.
+     - lane energy_pj_per_bit at tt.
+   * - RV-18
+     - The model and lane benches repeat block simulations.
+     - moderate
+     - The model's block measurements are short runs of their own (stelpa/blocks.py).
+     - The CPU minutes of the model bench in the README.
+   * - RV-19
+     - The deskew range was judged on stand-in loads.
+     - moderate
+     - The deskew sweep carries the lane's slicer and deserializer load.
+     - deskew bench at every corner.
+   * - RV-20
+     - The deserializer row named deskew codes that its bench did not use.
+     - moderate
+     - The bench drives the deserializer through the deskew cell at both end codes.
+     - des2to8 bench at every corner.

@@ -72,10 +72,8 @@ def check_bench(misses, bench):
 # ----------------------------------------------------------------------------
 
 def parameter_set(corner):
-    """The committed set of a corner, or the development set when asked for."""
-    from stelpa.model.params import development_set, load
-    if os.environ.get("STELPA_LOGIC_DEVELOPMENT") == "1":
-        return development_set(corner), "development set"
+    """The committed set of a corner, made from the block runs at that corner."""
+    from stelpa.model.params import load
     path = CASES / f"model_params_{corner}.json"
     return load(path), path.name
 

@@ -1,6 +1,6 @@
 # Stelpa
 
-Stelpa is a single-ended data slice in the style of GDDR for the packet-buffer memory controller of a network-switch ASIC, on SKY130 at 1.8 V. A 16-bit word at 100 MHz leaves each pin half-rate at 1.6 Gb/s through a 40 ohm pseudo-open-drain (POD) driver, crosses a coupled channel, and is recovered by a one-tap DFE receiver on a forwarded 800 MHz clock. Adjacent DQ form pairs that launch on one clock phase, and neighbouring pairs launch half a UI (312.5 ps) apart on clk0 and clk90 (pair-wise staggering), so a victim takes crosstalk-induced jitter only from its pair mate. One DQ with its forwarded clock is built in transistors. The logic carries all 16 DQ.
+Stelpa is a single-ended data slice in the style of GDDR for the packet-buffer memory controller of a network-switch ASIC, on SKY130 at 1.8 V. A 16-bit word at 100 MHz leaves each pin half-rate at 1.6 Gb/s through a 40 ohm pseudo-open-drain (POD) driver, crosses a coupled channel, and is recovered by a one-tap DFE receiver on a forwarded 800 MHz clock. Adjacent DQ form pairs that launch on one clock phase, and neighbouring pairs launch half a UI (312.5 ps) apart on clk0 and clk90 (pair-wise staggering), so a victim takes crosstalk-induced jitter only from its pair mate. One DQ with its forwarded clock is built in transistors. The logic and the link model carry all 16 DQ. The slice trains itself: the training logic closes a reference search and a per-bit deskew loop on the link model, and the transistor lane runs on the codes that it finds.
 
 ## 1. Block diagram
 
@@ -14,6 +14,7 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
                                                        ^ [stelpa_tapdac]       ^ vref [stelpa_vrefdac]
  forwarded clock: 2 x [stelpa_mux2pdrv] 1010 -> 2 x [stelpa_poddrv] -> pads -> line pair -> [stelpa_ckrx] -> [stelpa_deskew]
  bias: bench 50 uA -> [stelpa_bias] -> clock receiver and tap DAC
+ training: PRBS7 generators and checkers, registers, sequencer (RTL, 16 DQ) <-> link model of 16 DQ (Python)
 ```
 
 ## 2. Results
@@ -109,23 +110,54 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 |---|---|---|
 | stelpa_txclk | ck0 ck0b ck90 ck90b sel90 por ck800 ck800b ck400 ck200 ckw ckr200 vdd vss | glitch-free clk0/clk90 select, /2 and /4 released from a fixed count of the free clk0 divider, free /8 word clock (ckw) and free /4 RX gearbox clock (ckr200) |
 | stelpa_ser8to2 | d0..d7 ck800 ck800b ck400 ck200 de do vdd vss | two 4:1 trees of 2:1 mux-latches, loaded on ck200 falling, d0 first |
-| stelpa_mux2pdrv | de do ck800 ck800b pu pdn vdd vddq vss | half-rate 2:1 mux and predriver (pu active low, pdn active high) |
-| stelpa_poddrv | pu pdn pad vddq vss | 40 ohm POD driver, staggered legs with break-before-make |
+| stelpa_mux2pdrv | de do ck800 ck800b pu pdn vdd vddq vss | half-rate 2:1 mux and predriver with an early tap (pdn) and a late tap (pu), both the inverse of the data |
+| stelpa_poddrv | pu pdn pad vddq vss | 40 ohm POD driver: leg A on while either tap is high, leg D only while both are, both pad edges on leg B, the pull-up last on and first off (break-before-make) |
 | stelpa_pad | pad vddq vss | pad with the kit's ESD diodes, 210 fF at 1.26 V |
-| stelpa_term | pad vddq | 60 ohm kit poly resistor to VDDQ |
+| stelpa_term | pad vddq | 60 ohm res_high_po to VDDQ (71.0 ohm at ss, 50.5 at ff) |
 | stelpa_ckrx | ckp ckn ibias rck rckb vdd vddq vss | forwarded-clock receiver; each clock pad carries stelpa_term, 60 ohm to VDDQ, as the DQ does |
 | stelpa_deskew | cki ckib c0..c6 cke cko vdd vss | 7-bit per-bit deskew, thermometer coarse and binary fine MIM loads |
-| stelpa_vrefdac | c0..c6 vref vddq vss | resistor-ladder reference, 0.55 to 0.90 VDDQ in 127 steps |
+| stelpa_vrefdac | c0..c6 vref vddq vss | ladder of res_high_po stripes with their heads, 0.55 to 0.90 VDDQ in 127 steps |
 | stelpa_slicer_pair | din vref cke cko itap de do vdd vss | even and odd StrongARM slicers with a current-injected tap and SR latches |
 | stelpa_tapdac | t0..t4 ibias itap vdd vss | 5-bit tap current DAC |
 | stelpa_des2to8 | de do cke cko por q0..q7 qck vdd vss | 1:4 per phase on its own /4, no retiming |
 | stelpa_bias | iin ickrx itapdac vdd vss | 50 uA mirrors for the clock receiver and the tap DAC |
 
-The logic is SystemVerilog in rtl/: the TX gearbox 16:8 and the RX gearbox 8:16 with a 4-entry FIFO for each DQ, written on that DQ's divided bit clock and read on ckr200, and a 5-bit slip that lines every DQ up at one common word delay.
+## 4. Logic
 
-## 4. Build and sign-off
+The logic is synthesisable SystemVerilog in rtl/, on the 100 MHz word clock with the gearboxes on 200 MHz. stelpa_slice_logic holds, for 16 DQ, the TX gearbox 16:8, the RX gearbox 8:16 with a 4-entry FIFO for each DQ (written on that DQ's divided bit clock, read on ckr200), a PRBS7 generator and a self-synchronising checker for each DQ, the registers and the training sequencer. Every DQ's generator starts 30 bits further into the sequence than the one before it, so pair mates and neighbours sit far apart. The seeds, polynomial and register map are in rtl/stelpa_pkg.sv. The transistor lane co-simulates the one-DQ gearboxes of stelpa_lane_logic in Icarus through ngspice's d_cosim.
 
-The project needs these tools on the path: ngspice 45, Icarus Verilog, Python 3.11 with the packages in requirements.txt, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The registers are listed below.
+
+| Register | Address | Bits | Function |
+|---|---|---|---|
+| CTRL | 0x00 | start, prbs, stagger | training start, PRBS on, stagger 0 off or 1 pair-wise |
+| TAP | 0x01 | 5 | DFE tap code, set by software |
+| TIMEOUT | 0x02 | 16 | word clocks allowed for each training step |
+| STATUS | 0x03 | busy, done, fail, mask[15:0] | result of the last training |
+| VALID | 0x04 | 16 | data valid of each DQ |
+| VREF[dq] | 0x10 + dq | 7 | trained or written |
+| DESKEW[dq] | 0x20 + dq | 7 | trained or written, walked one code per word clock |
+| SLIP[dq] | 0x30 + dq | 5 | bit slip to the one common word delay of 8 words, found by training |
+
+Training runs on all DQ at once: a coarse deskew sweep at mid Vref finds an open phase, a Vref sweep centres the reference, a full deskew sweep centres the phase, and the slip is found against the generator's sequence. Each code dwells 32 words after 8 words of settling and the FIFO reset, and each step has a time-out. A window that touches the first or last deskew code is never centred. A DQ with no complete window sets fail and its mask bit and leaves the others trained. A DESKEW write is walked one code per word clock, drops that DQ's data valid and is followed by a new slip search, and a stagger write runs the whole sequence again.
+
+## 5. Link model
+
+The link model (stelpa/model, numpy, numba and scikit-rf) carries 16 DQ and the forwarded clock bit by bit. Its channel comes from the same RLGC generator as the lane's (stelpa/channel.py), widened to 16 lines, with the per-unit-length matrices from a 2-D field solution of the strips on the grounded slab. Its parameters come from short block simulations at the bench's own corner (stelpa/blocks.py): the driver's rising and falling responses into the channel with the break-before-make interval, the termination and pad, the slicer's sampling instant and the tap of each code, the Vref table, the deskew delay of every code, the clock receiver's delay and duty, and the TX and RX framing. The 1e-12 timing margin is an estimate from a statistical eye over every bit pattern of every line, with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, taken as twice the smaller distance from the trained sampling instant to the contour for the worst DQ.
+
+The logic bench (benches/logic.py) runs the real logic under cocotb on Icarus against the model at the tt, ss and ff parameter sets in tests/cases (made by `make model-params` from the block simulations). Its cases are training at each set, a stagger change off to pair-wise to off, DQ on both sides of a word boundary, a DESKEW write during traffic, windows at each end of the deskew range, random bit-clock phases with code walks at the FIFOs, a step time-out, and a closed eye where training cannot succeed and STATUS must show fail with that DQ's mask bit. A reset test fails on any unknown output.
+
+The model and lane benches are one script (benches/link.py). Bench model measures the blocks, trains the logic on the model with staggering pair-wise and off, and prints the margins. Bench lane does the same, writes the codes found for DQ 5 into its run folder (codes.json), runs the transistor lane on them (DQ 5 is the lane's victim, its pair mate switches in phase and its other neighbour half a UI late) and compares the model's pad eye with the transistor eye on the same bits.
+
+## 6. Build and sign-off
+
+The project needs these tools on the path: ngspice 45, Icarus Verilog, Python 3.11, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. The Python packages of requirements.txt are installed by make on first use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+The main command trains the slice on the model at tt and runs the transistor lane on the codes found:
+
+```
+make lane
+```
 
 The test command is:
 
@@ -133,12 +165,12 @@ The test command is:
 make check
 ```
 
-It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=lane CORNER=tt` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs the Python packages and calls `make check`.
+It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
 
-## 5. Run time
+## 7. Run time
 
-The whole CI run is set by the transistor lane. One lane of 250 ns (400 UI) at one corner, about 2,700 transistors with the kit's standard cells at the logic boundary, took 35 to 39 CPU minutes (tt 36.4, ss 34.5, ff 39.1) when the three corners ran side by side on one machine (the lane bench run directly, outside signoff, on the tree of commit f2392cb), against the 9 minutes that the plan estimated. Restoring ngspice's TRTOL, which the co-simulation had cut from 7 to 1, and bypassing idle devices made it about twice as fast as before (see the lane notes, sections 4 and 8, among the design failures). The lane runs at tt, ss and ff in parallel with the block benches, so CI takes about as long as the slowest lane plus its set-up. In the run behind the results table the lanes shared the 8 cores with the block benches, took about 50 CPU minutes each, and the whole run took 3905 s (65 minutes), over the 30 minutes aimed at. A lighter logic boundary in the lane (kit buffers only where the logic meets a transistor block) and the lane's share of the cores are the next things to cut.
+RUNTIME_PLACEHOLDER
 
-## 6. Open items
+## 8. Open items
 
-signoff/pending lists every row that is not met yet, with its reason, and every part of the specification that is not built yet: the link model, the training logic and its flow, the slicer pair's layout and the four faults. CI prints it at the end of every run. Design failures met on the way and their fixes are kept in doc/failures, and the review of the plan in doc/design_review.rst.
+signoff/pending lists every row that is not met yet, with its best figure and its attempts, and every part of the specification that is not built yet: the slicer pair's finishing and layout, the logic's flow, the four faults, the datasheet, the comparison of staggering modes and the area report. CI prints it at the end of every run. Design failures met on the way and their fixes are kept in doc/failures, the review of the plan and of the first lane in doc/design_review.rst, and the crossed-corner runs in doc/crossed_corners.md.
