@@ -28,3 +28,9 @@ The development set gives the margins below. Codes were centred by the model's o
 | off | 20 | 10 | 0.110 UI | 18 to 23 s |
 
 With pair-wise staggering only DQ 0, 1, 14 and 15 stay open at 1e-12, and DQ 5 has a best error rate of about 1e-13 over every phase and Vref code at tap code 16. When the crosstalk into DQ 5 is cut to that of DQ 4 and DQ 6 alone, the lane's own configuration inside the bus, DQ 5 has 0.427 UI pair-wise (tap code 20) against 0.403 UI with staggering off (tap code 12). The technique therefore works as intended where only the adjacent lines couple, and it is the lines two or more spacings away that close the pair-wise eye. The lane's three-line channel carries only one late neighbour, so the transistor lane cannot show this effect. The premise of the technique rests on the far-pair coupling of the channel generator, which should be checked against a field solution of three or more lines before the margin row is judged on pair-wise staggering.
+
+## 5. Far coupling on the field-solved matrices
+
+Section 4 rests on the Maxwell matrix built from isolated pair solutions, in which inner lines do not shield the pairs across them. The line matrices now come from a 2-D field solution of the strips on the grounded slab (see the channel notes, section 6). Seen from DQ 5 of the 16-line bus, the mutual inductance is 83.9 nH/m to the adjacent line and 31.4 nH/m two lines away, and the mutual capacitance 27.3 and 0.81 pF/m. The far-end crosstalk peak at the far pad of DQ 5 (model, development set) is -24.5 mV per volt of source step from DQ 4 and DQ 6, -17.8 mV from DQ 3 and DQ 7 and -8.4 mV from DQ 2 and DQ 8. The line two spacings away still gives 73% of the adjacent line's crosstalk, nearly all of it inductive, because the line between them blocks almost all of the capacitive coupling. On the development set the margins became 0.130 UI pair-wise (tap code 20, worst DQ 10) and 0.281 UI with staggering off (tap code 24, worst DQ 7), so pair-wise staggering is the worse mode on a 16-line bus of this geometry.
+
+The unit test that compared the statistical eye with counted errors at four fixed phases lost its precondition on the wider eye (4.9e-4 at -175 ps against its 1e-3 floor). It stays in as a listed miss. A second case compares every phase on both slopes whose average over 32768 bits lies between 1e-3 and 0.2, to the same 35%.
