@@ -329,6 +329,39 @@ def test_line_distribution_matches_every_pattern():
         assert np.allclose(found, expected, atol=1e-12)
 
 
+class CountedBathtub:
+    """Error rate of DQ 5's even slicer averaged over a random pattern."""
+
+    def __init__(self, development, bits):
+        self.link = link.Link(development, stagger="off", jitter_rms_s=0)
+        self.pattern = np.random.default_rng(5).integers(0, 2, (16, bits), dtype=np.uint8)
+        self.victim, self.parity = 5, 0
+        edges = self.link.edges
+        self.wave = margin.periodic_waveform(self.pattern, edges.rise, edges.fall, edges.reach,
+                                             edges.settled, edges.base,
+                                             np.zeros(16, dtype=np.int64), self.victim)
+        centre = margin.arrival_s(self.link, self.victim) + link.UI_S / 2
+        self.nominal = self.link.sample_delay(self.parity, [58] * 16)[self.victim]
+        self.shift = round((self.nominal - centre) / link.UI_S)
+        self.threshold = self.link.vref_table[57] + self.link.offsets[self.victim, self.parity]
+        self.tap = self.link.tap_table[10]
+        self.edges = np.arange(self.parity, bits, 2)
+        self.sent = (self.edges + self.shift) % bits
+        previous = self.pattern[self.victim, self.sent - 1] == 1
+        self.level = self.threshold + np.where(previous, self.tap, -self.tap)
+
+    def counted(self, phase):
+        index = np.rint((self.edges * link.UI_S + self.nominal + phase) / link.STEP_S).astype(int)
+        voltage = self.wave[index % self.wave.size]
+        ones = self.pattern[self.victim, self.sent] == 1
+        distance = np.where(ones, voltage - self.level, self.level - voltage)
+        return np.mean(0.5 * special.erfc(distance / (math.sqrt(2) * 2e-3)))
+
+    def estimated(self, phase):
+        return margin.statistical_error(self.link, self.victim, self.parity, self.nominal + phase,
+                                        self.shift, self.threshold, self.tap)
+
+
 # The phases of this case were chosen on the pair-wise Maxwell matrix. On the
 # field-solved matrix the eye is wider and -175 ps falls below 1e-3, so the
 # case misses its own precondition; it stays in as a listed miss.
@@ -336,60 +369,23 @@ def test_line_distribution_matches_every_pattern():
                           "case's 1e-3 floor", strict=False)
 def test_statistical_eye_agrees_with_counted_errors(development):
     # at rates that 4096 bits can count, both must give the same bathtub
-    estimate = link.Link(development, stagger="off", jitter_rms_s=0)
-    bits = 4096
-    pattern = np.random.default_rng(5).integers(0, 2, (16, bits), dtype=np.uint8)
-    victim, parity = 5, 0
-    wave = margin.periodic_waveform(pattern, estimate.edges.rise, estimate.edges.fall,
-                                    estimate.edges.reach, estimate.edges.settled,
-                                    estimate.edges.base, np.zeros(16, dtype=np.int64), victim)
-    centre = margin.arrival_s(estimate, victim) + link.UI_S / 2
-    nominal = estimate.sample_delay(parity, [58] * 16)[victim]
-    shift = round((nominal - centre) / link.UI_S)
-    threshold = estimate.vref_table[57] + estimate.offsets[victim, parity]
-    tap = estimate.tap_table[10]
-    edges = np.arange(parity, bits, 2)
-    sent = (edges + shift) % bits
-    level = threshold + np.where(pattern[victim, sent - 1] == 1, tap, -tap)
+    bathtub = CountedBathtub(development, 4096)
     for phase in (-225e-12, -175e-12, 200e-12, 250e-12):
-        index = np.rint((edges * link.UI_S + nominal + phase) / link.STEP_S).astype(int)
-        voltage = wave[index % wave.size]
-        distance = np.where(pattern[victim, sent] == 1, voltage - level, level - voltage)
-        counted = np.mean(0.5 * special.erfc(distance / (math.sqrt(2) * 2e-3)))
-        found = margin.statistical_error(estimate, victim, parity, nominal + phase, shift,
-                                         threshold, tap)
+        counted = bathtub.counted(phase)
+        found = bathtub.estimated(phase)
         assert 1e-3 < counted < 0.2
         assert found == pytest.approx(counted, rel=0.35)
 
 
 def test_statistical_eye_agrees_with_counted_errors_on_both_slopes(development):
     # every phase whose average over 32768 bits lies between 1e-3 and 0.2
-    estimate = link.Link(development, stagger="off", jitter_rms_s=0)
-    bits = 32768
-    pattern = np.random.default_rng(5).integers(0, 2, (16, bits), dtype=np.uint8)
-    victim, parity = 5, 0
-    wave = margin.periodic_waveform(pattern, estimate.edges.rise, estimate.edges.fall,
-                                    estimate.edges.reach, estimate.edges.settled,
-                                    estimate.edges.base, np.zeros(16, dtype=np.int64), victim)
-    centre = margin.arrival_s(estimate, victim) + link.UI_S / 2
-    nominal = estimate.sample_delay(parity, [58] * 16)[victim]
-    shift = round((nominal - centre) / link.UI_S)
-    threshold = estimate.vref_table[57] + estimate.offsets[victim, parity]
-    tap = estimate.tap_table[10]
-    edges = np.arange(parity, bits, 2)
-    sent = (edges + shift) % bits
-    level = threshold + np.where(pattern[victim, sent - 1] == 1, tap, -tap)
-
+    bathtub = CountedBathtub(development, 32768)
     compared = {"early": 0, "late": 0}
     for phase in np.arange(-300e-12, 301e-12, 25e-12):
-        index = np.rint((edges * link.UI_S + nominal + phase) / link.STEP_S).astype(int)
-        voltage = wave[index % wave.size]
-        distance = np.where(pattern[victim, sent] == 1, voltage - level, level - voltage)
-        counted = np.mean(0.5 * special.erfc(distance / (math.sqrt(2) * 2e-3)))
+        counted = bathtub.counted(phase)
         if not 1e-3 < counted < 0.2:
             continue
-        found = margin.statistical_error(estimate, victim, parity, nominal + phase, shift,
-                                         threshold, tap)
+        found = bathtub.estimated(phase)
         compared["early" if phase < 0 else "late"] += 1
         assert found == pytest.approx(counted, rel=0.35), f"phase {phase * 1e12:.0f} ps"
     assert compared["early"] >= 1 and compared["late"] >= 1
