@@ -169,7 +169,22 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 7. Run time
 
-RUNTIME_PLACEHOLDER
+The whole CI run is set by the transistor lane and by the block benches that run beside it. In the clean-clone run of commit c5cbb10 (8 cores, empty HOME) the whole of .ci/run took WALL, and the benches used about 630 CPU minutes in all, far above the 150 aimed at, so CI would not finish within 120 minutes on a two-core machine (listed in signoff/pending as lane_cost and block_bench_cost). The table below gives the CPU minutes of each bench over its three corners in that run, sampled from the simulator processes every 15 s. The slicer's first 20 mismatch samples, the channel bench and the first minutes of the lane's block runs started before the sampling, and their figures are estimated from the samples that were caught.
+
+| Bench | CPU minutes, all corners | Note |
+|---|---|---|
+| lane | 210 | 58 to 64 CPU minutes of transistor lane a corner (printed cpu_s 3680, 3468 and 3868 s at tt, ss and ff), plus about 9 of block runs and training |
+| slicer | about 105 | 30 mismatch samples of about 3.5 minutes on the loaded machine |
+| deskew | 114 | 128 codes on the kit stand-in, then the lane's load at eight codes |
+| des2to8 | about 60 | |
+| model | 36 | block runs (8.6 to 8.8 CPU minutes a corner), training pair-wise and off, margins |
+| txclk | TXCLK | |
+| vrefdac | 22 | all 128 codes in a DC sweep |
+| dfe | 21 | |
+| logic | 6 | ten cases and the reset test, cocotb on Icarus |
+| driver, ckrx, channel | about 8 | |
+
+Over the first 25 ns at tt the lane took 256 CPU seconds with KLU and kit buffers only where the logic meets a transistor block, against 725 with the earlier deck, but a whole lane still costs about an hour (see the lane notes, section 13). Device evaluation is now about 70% of its time, so only fewer transistors or fewer time points can close the gap to the 12 CPU minutes aimed at.
 
 ## 8. Open items
 
