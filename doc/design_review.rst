@@ -298,10 +298,13 @@ which is finished before it is drawn, and wait for that work.
    * - RV-19
      - The deskew range was judged on stand-in loads.
      - moderate
-     - The deskew sweep carries the lane's slicer and deserializer load.
-     - deskew bench at every corner.
+     - The 128-code sweep runs on the kit stand-in, and a second run with the lane's
+       slicer and deserializer load at eight codes corrects it and bounds the error.
+     - deskew bench at every corner (load_error_spread_ps row, at most 1 ps).
    * - RV-20
      - The deserializer row named deskew codes that its bench did not use.
      - moderate
-     - The bench drives the deserializer through the deskew cell at both end codes.
-     - des2to8 bench at every corner.
+     - The row's text says what the bench does: sources shifted by the deskew cell's
+       measured delays at codes 0 and 127. Driving the deserializer through the cell
+       cost 18 to 27 CPU minutes a corner more.
+     - des2to8 bench at every corner (capture_errors).
