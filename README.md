@@ -20,85 +20,42 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
 ## 2. Results
 
 <!-- results -->
-The table below is copied from the run of .ci/run on a clean clone of commit f2392cb with an empty HOME (8 cores, CI time 3905 s, about 65 minutes, over the 30 minutes aimed at; the lane is the long pole, see section 5). Every figure comes from a simulation of the schematic (no layout is extracted yet) at the corners named under Where, and Status gives the verdict of that run.
+The figures below come from the clean-clone run of .ci/run on commit c5cbb10 with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. The rows still unmet stand in signoff/pending with their figures.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PRBS7 at 1.6 Gb/s through the transistor lane, both neighbours switching pair-wise | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| PRBS7 at 1.6 Gb/s, both neighbours switching pair-wise, slicer pair extracted | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| victim bits compared with those sent in one transistor run | at least 254 | 256 | bits | tt | 256 | 256 | met on the schematic |
-| receiver-pad eye height, neighbours switching pair-wise | at least 120 | -113 | mV | ss | -113 | -113 | missed on the schematic |
-| receiver-pad eye width at the trained reference, neighbours switching pair-wise | at least 0.45 | 0 | UI | ss | 0 | 0 | missed on the schematic |
-| every supply of the slice, termination and forwarded clock included, per DQ bit | at most 55 | 47.46 | pJ/bit | tt | 47.46 | 47.46 | met on the schematic |
-| model against transistors on receiver-pad eye height, same bits, same corner | at most 20 |  | % |  |  |  | not measured |
-| insertion loss at 800 MHz of package and coupled microstrip, 50 ohm ports | at least 6, at most 6.5 | 6.2 | dB | tt | 6.2 | 6.2 | met on the schematic |
-| pad and ESD capacitance at the reference level | at least 200 | 210 | fF | tt | 210 | 210 | met on the schematic |
-| worst input offset of the two slicers, no trim, mismatch run | at most 40 | 36.914 | mV | tt sample 16 | 20.039 | 36.914 | met on the schematic |
-| largest tap, input-referred, weaker polarity of both slicers | at least 100 | 128.91 | mV | ss | 128.91 | 128.91 | met on the schematic |
-| delay of the last code less that of the first | at least 640 | 1004 | ps | ff | 1004 | 2313 | met on the schematic |
-| largest delay step between adjacent codes | at most 30 | 20.12 | ps | ss | 9.269 | 20.12 | met on the schematic |
-| worst DQ after training, pair-wise staggering, estimated 1e-12, 5 ps rms jitter, 2 mV rms noise | at least 0.25 |  | UI |  |  |  | not measured |
-| as timing_margin with staggering off | at least 0.25 |  | UI |  |  |  | not measured (stretch) |
-| word clocks until all 16 DQ are trained | at most 200000 |  | clocks |  |  |  | not measured (stretch) |
-| self-checking bench with loops closed around the model | at most 0 |  | cases |  |  |  | not measured |
-| cases run, one of them a calibration that cannot succeed | at least 4 |  | cases |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| bytes fitting no consistent framing, bit clock at deskew codes 0 and 127, por swept over 1.25 ns in 8 steps | at most 0 | 0 | bytes | tt | 0 | 0 | met on the schematic |
-| bytes compared over the sweep | at least 64 | 80 | bytes | tt | 80 | 80 | met on the schematic |
-| q settled before qck rising, worst, at the gearbox buffers | at least 0 | 2559 | ps | ff | 2559 | 2615 | met on the schematic |
-| q held after qck rising, worst, at the gearbox buffers | at least 0 | 2378 | ps | ss | 2378 | 2415 | met on the schematic |
-| reference at code 0 | at least 0.545, at most 0.555 | 0.55 | VDDQ | tt | 0.55 | 0.55 | met on the schematic |
-| reference at code 127 | at least 0.895, at most 0.905 | 0.9 | VDDQ | tt | 0.9 | 0.9 | met on the schematic |
-| largest reference step measured, mid-scale step included | at most 5.3 | 5.2086 | mV | ff | 4.7125 | 5.2086 | met on the schematic |
-| reference disturbance from the clocked slicer pair | at most 5 | 2.9083 | mV | ff | 1.7802 | 2.9083 | met on the schematic |
-| full-scale step settled to half a step, within the 8 words of settling | at most 80 | 47.453 | ns | ss | 26.224 | 47.453 | met on the schematic |
-| DC resistance of the on-die termination at 1.26 V | at least 57, at most 63 | 59.982 | ohm | tt | 59.982 | 59.982 | met on the schematic |
-| bias current to the clock receiver | at least 45, at most 55 | 47.519 | uA | ss | 47.519 | 48.918 | met on the schematic |
-| bias current to the tap DAC | at least 45, at most 55 | 47.519 | uA | ss | 47.519 | 48.918 | met on the schematic |
-| transient pulse of the ladder against the inverse FFT of its own S21 | at most 5 | 0.05194 | % | tt | 0.05194 | 0.05194 | met on the schematic |
-| even-odd modal delay spread over 120 mm, on which the crosstalk budget rests | at least 66, at most 72 | 70.16 | ps | tt | 70.16 | 70.16 | met on the schematic |
-| pull-up resistance, 40 ohm within 20% | at least 32, at most 48 | 47.097 | ohm | ss | 34.259 | 47.097 | met on the schematic |
-| pull-down resistance, 40 ohm within 20% | at least 32, at most 48 | 33.125 | ohm | ff | 33.125 | 46.666 | met on the schematic |
-| pad 20-80% rising edge into the line and termination | at least 150, at most 250 | 389.1 | ps | ss | 161.1 | 389.1 | missed on the schematic |
-| pad 20-80% falling edge into the line and termination | at least 150, at most 250 | 249.56 | ps | ss | 157.09 | 249.56 | met on the schematic |
-| pad high time of a 1010 run less 625 ps | at least -20, at most 20 | -157.23 | ps | ss | -157.23 | 53.69 | missed on the schematic |
-| largest current through pull-up and pull-down at once | at most 100 | 0.085546 | uA | ss | 0.0025668 | 0.085546 | met on the schematic |
-| ck200 phase against the word clock over reset releases swept over one 800 MHz period, clk0 and clk90 | at most 5 | 1.7 | ps | ff | 0.4 | 1.7 | met on the schematic |
-| ck800 high time less 625 ps | at least -10, at most 10 | 5.1 | ps | ss | -0.9 | 5.1 | met on the schematic |
-| shortest clock pulse with the select switched at 50 ps and 900 ps | at least 500 | 617.7 | ps | ss | 617.7 | 623.4 | met on the schematic |
-| release launch to the nearer sampling edge of the synchroniser, clk0 and clk90 | at least 150 | 384.7 | ps | ff | 384.7 | 440.6 | met on the schematic |
-| serializer bits that differ from those sent | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| serializer bits compared in one run | at least 40 | 40 | bits | tt | 40 | 48 | met on the schematic |
-| de and do settled before the mux selects them | at least 100 | 179.4 | ps | ff | 179.4 | 266.2 | met on the schematic |
-| even decision through its latch and the odd tap settled to 10% before the odd clock edge, 30 ps duty error against it | at least 0 | 124.92 | ps | ss | 124.92 | 305.11 | met on the schematic |
-| wrong decisions in the largest-code loop run, where the odd slicer is right only if the even tap lands in time | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
-| clock edge to StrongARM output at 10 mV beyond the threshold, largest tap code | at most 200 | 111.61 | ps | ss | 58.107 | 111.61 | met on the schematic |
-| steps between adjacent codes whose delay falls | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| clock edges added or lost across code changes with the clock running | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| cke against cko delay difference, worst code | at most 10 | 2.177 | ps | ff | 1.476 | 2.177 | met on the schematic |
-| rck high time less 625 ps, POD-terminated pair at the lane's levels, 1.2 V pp differential about 1.2 V | at least -15, at most 15 | 3.53 | ps | ff | 0.56 | 3.53 | met on the schematic |
-| as ckrx_duty, 0.6 V pp differential about 1.0 V | at least -15, at most 15 | 4.36 | ps | ff | 0.47 | 4.36 | met on the schematic |
-| as ckrx_duty, 0.6 V pp differential about 1.5 V | at least -15, at most 15 | 4.51 | ps | ff | 1.28 | 4.51 | met on the schematic |
-| as ckrx_duty, a full POD pair at the far end, 1.8 V pp differential about 1.35 V | at least -15, at most 15 | 3.01 | ps | ff | 0.01 | 3.01 | met on the schematic |
-
-The four clock-receiver rows are described here by the cases that their bench ran in that run; the run's own table still carried the descriptions of the bench's earlier cases, which the configuration has since been corrected to. The tt receive-pad eye of the same run, before the DFE, is drawn in doc/img/eye_tt.png (schematic, 256 bits).
-
-The lane's own figures of the same run at each corner are below (schematic, 250 ns a corner, codes of tests/cases/lane_codes.toml). 256 bits a corner show that the lane carries data; they prove no error rate. The lane starts from a power-up, and its reference settles only after the first compared bits (within 10 mV at 84, 112 and 49 ns at tt, ss and ff, against 43 ns), so the first bits met a reference up to 0.14 V low; this stands open on the pending list.
+The lane's own figures at each corner are below (schematic, 250 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 56, 30 and 17 at tt, 55, 79 and 16 at ss, 53, 39 and 18 at ff, tap 31). 240 bits a corner show that the lane carries data; they prove no error rate.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-| bits compared / bit errors | 256 / 0 | 256 / 0 | 256 / 0 |
-| receive-pad eye before the DFE (mV, UI at Vref) | 56.4, 0.25 | -113.0, 0 | 350.2, 0.53 |
-| energy (pJ/bit) | 47.46 | 38.47 | 55.89 |
-| clock edge from the pad eye's centre (ps) | -20.7 | -2.2 | +16.2 |
-| word rotation against slip 0 (bits) / word delay (words) | 10 / 5 | 7 / 5 | 11 / 5 |
-| neighbour pad edge, mean of rise and fall (ps) | 224.5 | 280.1 | 184.9 |
+| bits compared / bit errors | 240 / 0 | 240 / 0 | 240 / 0 |
+| word lock / word delay (words) / rotation against the trained slip (bits) | 1 / 6 / 11 | 1 / 6 / 1 | 1 / 6 / 13 |
+| receive-pad eye before the DFE (mV, UI at Vref) | 307.2, 0.531 | 162.6, 0.438 | 401.6, 0.594 |
+| model's pad eye on the same bits (mV) and its error | 364.2, 18.6% | 234.7, 44.3% | 368.9, 8.1% |
+| energy (pJ/bit) | 46.32 | 39.67 | 56.01 |
+| clock edge from the pad eye's centre (ps) | -70.7 | -87.1 | -31.8 |
+| largest departure of the reference over the compared words (mV) | 25.4 | 41.1 | 8.7 |
+| neighbour pad edge, mean of rise and fall (ps) | 170.0 | 214.5 | 124.6 |
+| transistor lane CPU (s) | 3681 | 3468 | 3868 |
+
+The model bench of the same run gives the figures below (model estimates at 1e-12 with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, worst of 16 DQ, pad eyes over 520 random bits a DQ).
+
+| Model figure | tt | ss | ff |
+|---|---|---|---|
+| timing margin, pair-wise / off (UI) | 0.240 / 0.280 | 0 / 0.118 | 0.182 / 0.309 |
+| word clocks to train 16 DQ, pair-wise / off | 13,393 / 13,452 | 13,342 / 13,362 | 13,420 / 13,388 |
+| worst pad eye, pair-wise / off (mV) | 220.8 / 369.9 | 164.7 / 278.7 | 277.9 / 418.0 |
+
+The block benches of the same run give the figures below for the rows that changed in this work.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| driver pad rise / fall (ps) | 170.9 / 153.5 | 213.8 / 207.0 | 130.1 / 87.1 | 150 to 250 |
+| driver duty error (ps) | +13.7 | +15.6 | +7.0 | -20 to +20 |
+| pull-up fully on after the data edge (ps) | 439.4 | 551.4 | 326.8 | at most 450 |
+| driver far-end rise / fall (ps), no row | 692 / 706 | 737 / 772 | 692 / 702 | |
+| deskew range / largest step (ps) | 1581 / 13.8 | 2312 / 20.1 | 1004 / 9.7 | at least 640 at ff / at most 30 at ss |
+| deskew load error spread (ps) | 0.145 | 0.117 | 0.078 | at most 1 |
+| termination at 1.26 V (ohm) | 60.0 | 71.0 | 50.5 | 57 to 63 at tt |
+| channel loss at 800 MHz (dB) / modal spread (ps) | 6.2 / 57.19 | | | 6.0 to 6.5 / 66 to 72 |
 
 <!-- end of results -->
 
