@@ -126,7 +126,7 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 7. Run time
 
-The whole CI run is set by the transistor lane and by the block benches that run beside it. In the clean-clone run of commit c5cbb10 (8 cores, empty HOME) the whole of .ci/run had not finished after 108 minutes, when this README was written, because the txclk bench, the last that signoff started, had then run 32 CPU minutes a corner and was still running, and the benches used about 630 CPU minutes in all, far above the 150 aimed at, so CI would not finish within 120 minutes on a two-core machine (listed in signoff/pending as lane_cost and block_bench_cost). The table below gives the CPU minutes of each bench over its three corners in that run, sampled from the simulator processes every 15 s. The slicer's first 20 mismatch samples, the channel bench and the first minutes of the lane's block runs started before the sampling, and their figures are estimated from the samples that were caught.
+The whole CI run is set by the transistor lane and by the block benches that run beside it. In the clean-clone run of commit c5cbb10 (8 cores, empty HOME) the whole of .ci/run had not finished after 108 minutes, when this README was written, because the txclk bench, the last that signoff started, had then run 32 CPU minutes a corner and was still running, and the benches used more than 690 CPU minutes in all, far above the 150 aimed at, so CI would not finish within 120 minutes on a two-core machine (listed in signoff/pending as lane_cost and block_bench_cost). The table below gives the CPU minutes of each bench over its three corners in that run, sampled from the simulator processes every 15 s. The slicer's first 20 mismatch samples, the channel bench and the first minutes of the lane's block runs started before the sampling, and their figures are estimated from the samples that were caught.
 
 | Bench | CPU minutes, all corners | Note |
 |---|---|---|
