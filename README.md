@@ -141,7 +141,7 @@ The whole CI run is set by the transistor lane and by the block benches that run
 | logic | 6 | ten cases and the reset test, cocotb on Icarus |
 | driver, ckrx, channel | about 8 | |
 
-Over the first 25 ns at tt the lane took 256 CPU seconds with KLU and kit buffers only where the logic meets a transistor block, against 725 with the earlier deck, but a whole lane still costs about an hour (see the lane notes, section 13). Device evaluation is now about 70% of its time, so only fewer transistors or fewer time points can close the gap to the 12 CPU minutes aimed at.
+Over the first 25 ns at tt the lane took 256 CPU seconds with KLU and kit buffers only where the logic meets a transistor block, against 725 with the earlier deck, but a whole lane still costs about an hour (see the lane notes, section 13). Device evaluation is now about 70% of its time, so only fewer transistors or fewer time points can close the gap to the 12 CPU minutes aimed at. signoff starts the benches in the order in which the rows first name them, and in that run the txclk bench started only after the lanes, 76 minutes into the run, so its rows now come first among the project's own rows (commit d681fd8, which changes no row or limit).
 
 ## 8. Open items
 
