@@ -61,3 +61,28 @@ Fix. Each code runs a burst of four cki rises, and the table takes the fourth ck
 Cause. The sweep ran a five-cycle burst of about 10 ns for each code and took about 15 s a code at tt on the shared machine, so the bench would have needed about 35 CPU minutes a corner (an estimate from that rate, schematic, deskew bench at tt, stopped after the first codes). Loading the line with the slicer pair and the deserializer instead of kit inverters makes each simulated nanosecond about 3.5 times dearer (about 2.2 against 0.6 CPU s at tt), because those cells add 458 transistors to the 416 of the cell. A larger time step does not help. With a 20 ps limit the steps between adjacent codes moved by up to 1.2 ps and the four rises of one burst spread by up to 5 ps, against 0.2 ps with the 10 ps limit (schematic, tt).
 
 Fix. Each code now runs only as long as its burst needs, from a stop that ngspice interpolates between the delays of the two end codes. The 128 codes and the code jumps share one ngspice run, so the set-up of the cell is paid once, and idle devices are bypassed (delays within 0.2 ps of a run without bypass). The 128 codes run on kit inverters of the lane's charge. A second run loads the line with the slicer pair and the deserializer as the lane connects them, at codes 0, 15, 16, 63, 64, 111, 112 and 127. Its mean offset from the stand-in corrects the table (-0.66 ps on cke and -0.75 ps on cko at tt), and its spread over those codes (0.14 ps at tt) is held to 1 ps by its own row. The code jumps run six cycles each instead of eight, and every edge sent is still counted at the output. With bursts of two rises the bench took 19.1 CPU minutes at tt on the shared machine (load average 8 on 8 cores): about 12.5 for the 128 codes, 3 for the code jumps and 3.4 for the run on the lane's load (schematic). The four-rise bursts of section 12 add 2.5 ns to every code, and the bench then took 36.0 CPU minutes at ss on the same machine (schematic). That is still over the 3 minutes planned, because every code needs its own line delay and burst at a 10 ps step.
+
+## 14. Cost floor of the code sweep
+
+Cause. The deskew bench took 23.4 CPU minutes at tt on the shared machine at a load average of 8 (schematic, deskew bench at tt): about 20 minutes for the 128 codes and the code jumps on the kit stand-in and 3.7 minutes for the eight codes on the lane's load. Run alone at tt, the code-jump run took 85 CPU s and delay_table() took 111 CPU s (schematic, kit stand-in). Each code of the sweep holds 757 accepted time points and about 3,000 Newton iterations at tt (code 64), because the 10 ps limit sets nearly every step, and about 70% of the analysis goes to loading the devices. A code therefore costs 5.4 to 6.7 CPU s of analysis in a deck of its own, and the bench's sweep wrote one code every 7 to 11 s. The code jumps and the lane's load alone exceed the 3 CPU minutes a corner of the plan, before any code of the sweep is run.
+
+The time step was varied on code 64 at tt (kit stand-in, deck alone), and the results are given in the table below. The error is that of the fourth cke rise against a run with a 2 ps limit (2937.1 ps), and the spread is that of the second to fourth rises of the burst, which the settled line should repeat.
+
+| Step control | Time points | Analysis (CPU s) | cke error (ps) | Spread of rises (ps) |
+|---|---|---|---|---|
+| 2 ps limit | 3,595 | 30.1 | reference | 0.01 |
+| 10 ps limit, as run by the bench | 757 | 5.4 | +8.1 | 0.47 |
+| 20 ps limit | 403 | 2.8 | +29.5 | 2.6 |
+| 40 ps limit | 257 | 2.8 | +98.8 | 44.9 |
+| 50 ps limit, trtol=1 | 627 | 5.7 | +8.2 | 1.3 |
+| 50 ps limit, trtol=0.3 | 992 | 10.4 | +3.8 | 0.22 |
+| 50 ps limit, Gear, trtol=1 | 885 | 7.5 | +13.5 | 1.1 |
+| 10 ps limit with KLU | 757 | 6.5 | +8.1 | 0.47 |
+
+The error grows with the square of the step, so the delays of the table are about 0.3% long at the 10 ps limit, and no step control gave a cheaper run of equal accuracy. Bypass saves about a quarter of the analysis (7.4 s without it), and a looser abstol and vntol saved nothing.
+
+Eight copies of the line in one deck, each with its own clock buffers, code buffers, supply and kit stand-in, at codes 60 to 67 in one 7.1 ns transient, took 397 CPU s against about 55 s estimated for the same codes run one after another (schematic, tt). The subcircuit and parameter expansion of ngspice grew from 7.4 s for one copy to 310 s for eight and the parsing from 2.2 s to 90 s. Loading the devices alone took 49.7 s against 4.7 s for one copy, so no solver can bring several copies below the same codes in sequence. Code 64 came out within 0.01 ps of the lone line.
+
+Walking codes 0 to 15 on a running clock, three periods a code, took 61 CPU s (schematic, tt, kit stand-in), but three periods leave no edge that is both clear of one code change and free of the next. The last cke rise before each change differed from the bursts from rest by up to 1.06 ps, and by 4.9 ps at code 7, whose change to code 8 switches c3 and the fine bits of stage 15 together. The last cko rise differed by up to 0.64 ps, and by 2.0 ps at code 8.
+
+A burst from rest for every code at the 10 ps limit therefore costs 11.5 to 14 CPU minutes at tt for the sweep alone (128 codes at 5.4 to 6.7 s of analysis), and the sweep is unchanged. Composing the codes inside each coarse element from codes 0 to 15, with every code 16k and 16k - 1 run so that each carry step is still simulated, would have differed from the full tt sweep by at most 0.36 ps on cke and 0.54 ps on cko, and the steps inside the elements by at most 0.57 ps, but the monotonicity and step rows are judged on a simulation of every code.
