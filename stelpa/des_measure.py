@@ -77,6 +77,27 @@ def capture(time, outputs, clock, level, after=None):
     return {"edges": edges, "words": words, "setup": np.array(setup), "hold": np.array(hold)}
 
 
+def window(waves, start, end):
+    """The waveforms between start and end, both included."""
+    if "time" not in waves:
+        raise CaptureError("no time vector")
+    if not end > start:
+        raise CaptureError(f"empty window {start:.4e} to {end:.4e}")
+    time = np.asarray(waves["time"], dtype=float)
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise CaptureError(f"fewer than two points between {start:.4e} and {end:.4e}")
+    return {name: np.asarray(wave)[inside] for name, wave in waves.items()}
+
+
+def check_stopped(time, clock, level, start, end):
+    """Raise when the clock rises between start and end, where a reset must hold it."""
+    edges = crossings(time, clock, level, rising=True)
+    running = edges[(edges > start) & (edges < end)]
+    if running.size:
+        raise CaptureError(f"clock rose at {running[0]:.4e} s, inside the reset from {start:.4e} to {end:.4e} s")
+
+
 # ----------------------------------------------------------------------------
 # Framing
 # ----------------------------------------------------------------------------

@@ -2,11 +2,21 @@
 # test_des_measure.py  Deserializer capture, framing and margin checks
 # ============================================================================
 
+import importlib.util
+import math
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from stelpa import des_measure
 from stelpa.des_measure import CaptureError
+
+SPEC = importlib.util.spec_from_file_location(
+    "des2to8_bench", Path(__file__).resolve().parent.parent / "benches/des2to8.py")
+BENCH = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(BENCH)
 
 PERIOD = 5e-9
 EDGE = 50e-12
@@ -129,6 +139,105 @@ def test_capture_rejects_stopped_clock():
     time, outputs, _ = bench_waves([2e-9] * 5, ALTERNATE)
     with pytest.raises(CaptureError):
         des_measure.capture(time, outputs, np.zeros(time.size), VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# Segments of one transient
+# ----------------------------------------------------------------------------
+
+def test_window_keeps_points_inside():
+    waves = {"time": np.arange(10.0), "v(a)": np.arange(10.0) * 2}
+    part = des_measure.window(waves, 2.0, 5.0)
+    assert list(part["time"]) == [2.0, 3.0, 4.0, 5.0]
+    assert list(part["v(a)"]) == [4.0, 6.0, 8.0, 10.0]
+
+
+def test_window_rejects_reversed_or_empty_or_timeless():
+    waves = {"time": np.arange(10.0), "v(a)": np.zeros(10)}
+    with pytest.raises(CaptureError):
+        des_measure.window(waves, 5.0, 2.0)
+    with pytest.raises(CaptureError):
+        des_measure.window(waves, 20.0, 30.0)
+    with pytest.raises(CaptureError):
+        des_measure.window({"v(a)": np.zeros(10)}, 2.0, 5.0)
+
+
+def test_check_stopped_passes_a_still_clock():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 1e-9, PERIOD)
+    # rises at 1, 6, 11 and 16 ns, none between 1.5 and 5.5 ns
+    des_measure.check_stopped(time, clock, VDD / 2, 1.5e-9, 5.5e-9)
+
+
+@pytest.mark.parametrize("start, end", [(0.5e-9, 5.5e-9), (1.5e-9, 6.5e-9)])
+def test_check_stopped_rejects_a_rise_at_either_end(start, end):
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 1e-9, PERIOD)
+    with pytest.raises(CaptureError):
+        des_measure.check_stopped(time, clock, VDD / 2, start, end)
+
+
+def test_check_stopped_ignores_a_fall():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 1e-9, PERIOD)
+    # falls at 3.5 ns only
+    des_measure.check_stopped(time, clock, VDD / 2, 2e-9, 5e-9)
+
+
+def por_points(delay):
+    line = BENCH.por_line(1.8, delay)
+    values = [float(value) for value in line.split("= [")[1].split("]")[0].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_segment_is_whole_cycles_and_even_bits():
+    cycles = BENCH.SEGMENT / BENCH.CLOCK_PERIOD
+    assert cycles == pytest.approx(round(cycles))
+    assert BENCH.SEGMENT_BITS == 2 * round(cycles)
+    assert BENCH.SEGMENT_BITS % 2 == 0
+
+
+def test_por_released_once_a_segment_at_its_step():
+    delay = 2.15e-9
+    points = por_points(delay)
+    falls = [(before[0] + after[0]) / 2 for before, after in zip(points, points[1:])
+             if before[1] > 0.9 and after[1] < 0.9]
+    rises = [(before[0] + after[0]) / 2 for before, after in zip(points, points[1:])
+             if before[1] < 0.9 and after[1] > 0.9]
+    assert len(falls) == BENCH.POR_STEPS and len(rises) == BENCH.POR_STEPS - 1
+    first = BENCH.CLOCK_START + delay + BENCH.POR_LEAD
+    for step, fall in enumerate(falls):
+        expected = first + step * BENCH.SEGMENT + step * BENCH.CLOCK_PERIOD / BENCH.POR_STEPS
+        assert fall == pytest.approx(expected, abs=1e-13)
+    for step, rise in enumerate(rises):
+        # asserted again just after the bytes of its segment, well before the next release
+        end = BENCH.capture_end(delay, step)
+        assert end < rise < end + BENCH.CLOCK_EDGE
+        assert falls[step + 1] - rise > BENCH.RESET_HOLD - BENCH.CLOCK_EDGE
+    assert points[-1][1] == 0.0
+
+
+def odd_clock_level(time, shift_ns):
+    """The behavioural cko source of the bench evaluated at one instant."""
+    expression = BENCH.odd_clock(1.8).split(" v = ", 1)[1].replace("v(ckoshift)", "shift")
+    scale, condition, level = re.fullmatch(r"(.*?) \* \((.*?) \? (.*) : 0\)", expression).groups()
+    python = f"{scale} * (({level}) if ({condition}) else 0)"
+    return eval(python, {"floor": math.floor, "min": min, "max": max, "time": time, "shift": shift_ns})
+
+
+@pytest.mark.parametrize("offset, level", [(-0.5e-9, 0.0), (40e-12, 0.9), (300e-12, 1.8), (665e-12, 0.9),
+                                           (1.0e-9, 0.0), (1.25e-9 + 40e-12, 0.9), (1.25e-9 + 300e-12, 1.8)])
+def test_odd_clock_is_the_pulse_of_cke(offset, level):
+    # ramps of 80 ps from the shift, high until half a period, period 1.25 ns
+    assert odd_clock_level(3.0e-9 + offset, 3.0) == pytest.approx(level, abs=1e-6)
+
+
+def test_capture_end_matches_a_run_of_its_own():
+    # a lone run read bytes until CAPTURE_TIME after the last step of the sweep
+    delay = 3.7e-9
+    for step in range(BENCH.POR_STEPS):
+        last_step = BENCH.segment_start(delay, step) + BENCH.CLOCK_PERIOD
+        assert BENCH.capture_end(delay, step) == pytest.approx(last_step + BENCH.CAPTURE_TIME)
 
 
 # ----------------------------------------------------------------------------
