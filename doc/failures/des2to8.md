@@ -28,9 +28,9 @@ The 16 runs started one ngspice process each, and each paid the set-up of the ce
 
 ## 6. Bench run time, one transient per code
 
-Cause. Profiled at tt (schematic, signoff sim with one thread), the bench took 10.5 CPU minutes. The deskew delays took 37 CPU s in two 14 ns runs of the line at its 10 ps step limit. Each of the 16 deserializer runs took about 42 CPU s for 42.4 ns, with 3,746 time points and 13,794 Newton iterations. Three things set that count. The 20 ps step limit held the step between edges. cko started 1 ps before the fall of cke (the deskew cell's own phase at both codes), and two breakpoints that close cut the time step to a tenth of their gap four times a cycle, which raised the iteration count by about a third. Every run also spent its first 11 ns filling the pipeline before its release.
+Cause. Profiled at tt (schematic, signoff sim with one thread), the bench took 10.5 CPU minutes. The deskew delays took 37 CPU s in two 14 ns runs of the line at its 10 ps step limit. The first of the 16 deserializer runs, repeated alone, took 42.7 CPU s for 42.4 ns, with 3,746 time points and 13,794 Newton iterations, and the others were alike. Three things set that cost. The 20 ps step limit held the step between edges. cko started 1 ps before the fall of cke (the deskew cell's own phase at both codes), and two breakpoints that close cut the time step to a tenth of their gap four times a cycle, which raised the iteration count by about a third. Every run also spent its first 11 ns filling the pipeline before its release.
 
-Fix. Each code now runs as one transient that holds the 8 reset instants in turn. The transient is cut into segments of 33.75 ns (27 bit-clock cycles). por is asserted 2.5 ns before a segment, released at the segment's step, and the bytes are read until 30 ns after the last step of the sweep, exactly as in a run of its own, so the pipeline is filled once per code. The PRBS7 stream runs on through all segments, and each segment is framed against the 80 bits sent from its own start. qck moves once, about 0.6 ns after por is asserted at tt, and the bench fails if it rises again before one bit-clock cycle after the next release, because the divider would then not have been cleared. cko comes from a behavioural source of the same shape, which sets no breakpoints. The step limit is 100 ps and KLU is selected. The deskew delays come from one burst of four rises per end code, stopped 5 ns (code 0) and 7.5 ns (code 127) after the last rise rather than at 14 ns. They are unchanged to 0.01 ps (2152 and 2151 ps at code 0, 3733 and 3732 ps at code 127, tt).
+Fix. Each code now runs as one transient that holds the 8 reset instants in turn. The transient is cut into segments of 33.75 ns (27 bit-clock cycles). por is asserted 2.5 ns before a segment, released at the segment's step, and the bytes are read until 30 ns after the end of the 1.25 ns sweep, exactly as in a run of its own, so the pipeline is filled once per code. The PRBS7 stream runs on through all segments, and each segment is framed against the 80 bits sent from its own start. qck moves once, about 0.6 ns after por is asserted at tt, and the bench fails if it rises again before one bit-clock cycle after the next release, because the divider would then not have been cleared. cko comes from a behavioural source of the same shape, which sets no breakpoints. The step limit is 100 ps and KLU is selected. The deskew delays come from one burst of four rises per end code, stopped 5 ns (code 0) and 7.5 ns (code 127) after the last rise rather than at 14 ns. They are unchanged to 0.01 ps (2152 and 2151 ps at code 0, 3733 and 3732 ps at code 127, tt).
 
 The figures at tt before and after the change are listed below (des2to8 bench, tt, schematic). The CPU time is the user time of signoff sim on the shared machine, where it varied by up to a quarter between runs of the same deck.
 
@@ -48,3 +48,5 @@ The figures at tt before and after the change are listed below (des2to8 bench, t
 The first segment of code 0 has the release, the window and the bits of the former first run, so it shows the effect of the coarser step alone. Its setup margin moved from 2583.2 to 2581.3 ps, its hold margin from 2404.5 to 2403.8 ps, its power from 467.1 to 467.3 uW and its launch delay from 229.2 to 231.0 ps. All 16 former runs sent the same 80 bits, while the segments now send 16 different stretches of the stream. The worst setup and hold margins over the segments therefore lie 11 to 14 ps lower, within the spread of 2567 to 2592 ps (setup) and 2394 to 2411 ps (hold) over the segments, and the largest power covers more data patterns. The launch delay is the median of the delays of rising de edges (229 ps at tt) and falling ones (255 ps). The former 80 bits held one rising edge more than falling ones, and the median over the segments now falls between the two values.
 
 The 2 minutes planned for the bench are not reached. The 16 segments read 80 bytes at 5 ns each, and the deserializer costs about 0.5 CPU s per ns of transient at a 100 ps limit. On a single 42 ns run, a behavioural cke saved another quarter of the iterations but moved single setup and hold values by up to 35 ps, and behavioural data sources moved the launch delay by 20 ps, so neither was taken.
+
+At ss and ff the bench took 3.6 and 4.5 CPU minutes (same machine) and met every row, with setup margins of 2596 and 2538 ps, hold margins of 2362 and 2390 ps, no capture error and 80 bytes at each. The deskew delays there were 2864 and 2863 ps at code 0 and 5177 and 5175 ps at code 127 (ss), and 1686 ps at both lines at code 0 and 2690 and 2689 ps at code 127 (ff).
