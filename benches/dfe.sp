@@ -54,19 +54,17 @@ vref   vref_src 0 {0.7*vddq}
 rref   vref_src vref 1k
 
 * ----------------------------------------------------------------------------
-* Tap code from register drivers
+* Tap code
 * ----------------------------------------------------------------------------
 
-vt0    t0_src 0 0
-vt1    t1_src 0 0
-vt2    t2_src 0 0
-vt3    t3_src 0 0
-vt4    t4_src 0 0
-xbt0   t0_src 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
-xbt1   t1_src 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
-xbt2   t2_src 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
-xbt3   t3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
-xbt4   t4_src 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+* The code is static in every run, so it comes straight from sources. Kit
+* buffers in front of it took about a quarter of the run time and moved no
+* threshold by more than one search step.
+vt0    t0 0 0
+vt1    t1 0 0
+vt2    t2 0 0
+vt3    t3 0 0
+vt4    t4 0 0
 
 * ----------------------------------------------------------------------------
 * Devices under test
@@ -83,6 +81,8 @@ cw_do  do 0 2f
 
 .control
 set num_threads=1
+* only the probed nets
+save v(cke) v(cko) v(de) v(do) v(xs.e_outm) v(xs.e_outp) v(xs.e_q) v(xs.e_qb)
 
 * Vectors live in the const plot so that they survive every analysis.
 let vs          = @vsup[dc]
@@ -92,11 +92,18 @@ let qhigh       = 0.9 * vs
 let qlow        = 0.1 * vs
 let tsample     = 0
 let tread       = 0
+let tstop       = 0
 let tper        = 1.25e-9
 let tdin        = 80e-12
 let force       = 0.4
 let thr         = vector(8)
+let lo_found    = vector(8)
+let hi_found    = vector(8)
+let lo_start    = 0
+let hi_start    = 0
+let steps       = 0
 let bad         = 0
+let bad_range   = 0
 let bad_decide  = 0
 let bad_loop    = 0
 let c           = 0
@@ -144,7 +151,7 @@ compose cfg_force  values 1 0 1 0 1 0 1 0
 
 * The clock buffers add over 100 ps, so the data windows are placed from the
 * measured cke edge and not from the source.
-tran 2p 1.5n
+tran 5p 1.5n
 meas tran tfirst when v(cke)=$&half rise=1
 let tsample = tfirst
 if tsample lt 0.5e-9
@@ -155,9 +162,13 @@ end
 * Threshold searches
 * ----------------------------------------------------------------------------
 
-* Eight searches of ten halvings (0.5 mV) over slicer (0 even, 1 odd), code
-* (0 or 31) and the level forced on the other slicer (1 or 0), which steers
-* the tap.
+* Eight searches over slicer (0 even, 1 odd), code (0 or 31) and the level
+* forced on the other slicer (1 or 0), which steers the tap. Code 0 searches
+* 62.5 mV either side of vref in seven halvings. At code 31 the tap moves
+* the threshold away from its code 0 value, which bounds one side of a
+* 250 mV range searched in eight halvings. Both resolve 0.98 mV, well inside
+* the 100 mV tap row and the 10 mV decision margin. A threshold in the end
+* step of its range lies outside it and voids the figures.
 while c lt 8
   let slicer = cfg_slicer[c]
   let code   = cfg_code[c]
@@ -177,21 +188,48 @@ while c lt 8
   alter @vpa[pulse] = [ 0 $&amp $&tdf  80p 80p 545p 1.25n ]
   alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 1.25n ]
 
-  let lo = -0.25
-  let hi = 0.25
-  let k  = 0
-  while k lt 10
+  if code gt 0
+    if forced gt 0
+      let lo_start = lo_found[c - 2]
+      let hi_start = lo_start + 0.25
+    else
+      let hi_start = hi_found[c - 2]
+      let lo_start = hi_start - 0.25
+    end
+    let steps = 8
+  else
+    let lo_start = -0.0625
+    let hi_start = 0.0625
+    let steps = 7
+  end
+  let lo = lo_start
+  let hi = hi_start
+
+  * Every trial is a run of its own from the operating point, because vref
+  * (1 kohm, 1.25 pF) remembers the kicks of earlier edges, and several
+  * trials in one run moved the thresholds by up to 2.2 mV. The trial is
+  * the searched slicer's second edge. Its latch is read 200 ps after the
+  * StrongARM resets, and the other latch just before its own next edge,
+  * while it still holds the decision that steered the tap. The 5 ps step
+  * limit keeps the thresholds within one step of a 2 ps run, where 10 ps
+  * moved them by up to 4.4 mV.
+  let tread  = tsample + tper + slicer * 595e-12 + 800e-12
+  let tcheck = tsample + tper + 545e-12 + slicer * 655e-12
+  let tstop  = tread + 20e-12
+  let k = 0
+  while k lt steps
     let mid = (lo + hi) / 2
     let vin = vr + mid
     alter vdc dc = $&vin
-    tran 2p 3.8n
-    let tread = tsample + 2 * tper - 50e-12 + slicer * 595e-12
-    meas tran dnow_even find v(de) at=$&tread
-    meas tran dnow_odd  find v(do) at=$&tread
+    tran 5p $&tstop
     if slicer gt 0
+      meas tran dnow_odd  find v(do) at=$&tread
+      meas tran dnow_even find v(de) at=$&tcheck
       let own   = dnow_odd
       let other = dnow_even
     else
+      meas tran dnow_even find v(de) at=$&tread
+      meas tran dnow_odd  find v(do) at=$&tcheck
       let own   = dnow_even
       let other = dnow_odd
     end
@@ -205,6 +243,11 @@ while c lt 8
     end
     let k = k + 1
   end
+  if (lo eq lo_start) or (hi eq hi_start)
+    let bad_range = bad_range + 1
+  end
+  let lo_found[c] = lo
+  let hi_found[c] = hi
   let thr[c] = (lo + hi) / 2
   let c = c + 1
 end
@@ -242,7 +285,7 @@ while c lt 4
   alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 1.25n ]
   let vin = vr + thr[c] + 0.010 * (2 * forced - 1)
   alter vdc dc = $&vin
-  tran 2p 3.8n
+  tran 5p 3.8n
   let k = 1
   while k lt 3
     let n = k + 1
@@ -289,7 +332,7 @@ let tdf2 = tdf + tper
 alter vdc dc = $&vin
 alter @vpa[pulse] = [ 0 $&ampa $&tdf  80p 80p 545p 2.5n ]
 alter @vpb[pulse] = [ 0 $&ampb $&tdf2 80p 80p 545p 2.5n ]
-tran 2p 15.5n
+tran 5p 14.5n
 
 * Even decision k is 1 for even k and the odd decision that follows is 0.
 let k = 4
@@ -350,8 +393,12 @@ end
 
 * The loop slack at 10 mV needs the decision run. Without it only the slack
 * at the wide loop margin is printed, under its own name.
+if bad_range gt 0
+  echo dfe bench: $&bad_range thresholds outside their search range
+  let bad = bad + bad_range
+end
 if bad gt 0
-  echo dfe bench: $&bad forcing checks failed, no figures
+  echo dfe bench: $&bad forcing or range checks failed, no figures
 else
   let tap_mv = tap_low * 1000
   print tap_mv
