@@ -57,14 +57,20 @@ rref   vref_src vref 1k
 * Tap code
 * ----------------------------------------------------------------------------
 
-* The code is static in every run, so it comes straight from sources. Kit
-* buffers in front of it took about a quarter of the run time and moved no
-* threshold by more than one search step.
-vt0    t0 0 0
-vt1    t1 0 0
-vt2    t2 0 0
-vt3    t3 0 0
-vt4    t4 0 0
+* The code is static in every run, so it comes from sources through the
+* 1 kohm output resistance of a register bit. Kit buffers in front of it took
+* about a quarter of the run time and moved no threshold by more than one
+* search step.
+vt0    t0_src 0 0
+vt1    t1_src 0 0
+vt2    t2_src 0 0
+vt3    t3_src 0 0
+vt4    t4_src 0 0
+rt0    t0_src t0 1k
+rt1    t1_src t1 1k
+rt2    t2_src t2 1k
+rt3    t3_src t3 1k
+rt4    t4_src t4 1k
 
 * ----------------------------------------------------------------------------
 * Devices under test
