@@ -7,11 +7,12 @@
 * Timing
 * ----------------------------------------------------------------------------
 
-.param tck    = 0.5n
+* The first cke edge comes 0.2 ns after the operating point, which is all
+* the lead-in that the data staircase needs.
+.param tck    = 0.2n
 .param tedge  = 60p
 .param thigh  = 625p
 .param tper   = 1.25n
-.param tdin   = 80p
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -39,11 +40,9 @@ cw_cko cko 0 5f
 * Data and reference
 * ----------------------------------------------------------------------------
 
-* din is a DC level plus two pulse trains that set the level seen at every
-* other sampling edge. The control section moves all three.
-vdc    din_a 0 {0.7*vddq}
-vpa    din_b din_a pulse(0 0 0 {tdin} {tdin} 545p 2.5n)
-vpb    din_src din_b pulse(0 0 0 {tdin} {tdin} 545p 2.5n)
+* din holds one level for each slicer edge. The control section writes the
+* whole staircase before every transient.
+vdin   din_src 0 pwl(0 {0.7*vddq} 1n {0.7*vddq})
 rdin   din_src din 50
 cpad   din 0 200f
 
@@ -81,35 +80,98 @@ cw_do  do 0 2f
 .control
 set num_threads=1
 
+* At the project's reltol of 1e-3 the thresholds scatter by 1 to 2 mV with
+* the time step and the netlist order. At 1e-4 a 20 ps step keeps them
+* within about 0.5 mV of a 2 ps step (1 mV at worst), in fewer iterations
+* than a 7 ps step takes at 1e-3.
+option reltol=1e-4
+
 * Vectors live in the const plot so that they survive every analysis.
 let vs          = @vsup[dc]
 let vr          = @vref[dc]
 let half        = vs / 2
-let tsample     = 0
-let tread       = 0
-let tper        = 1.25e-9
-let tdin        = 80e-12
+let tedge       = 625e-12
 let force       = 0.3
-let thr         = vector(4)
+let tstep       = 20e-12
+
+* A threshold beyond the range voids the run, which the 40 mV limit would
+* fail in any case.
+let range       = 0.064
+let steps       = 7
+let nedge       = 12
+let tsample     = 0
+let tstop       = 0
+let tread       = 0
+let tstate      = 0
 let bad         = 0
 let c           = 0
+let i           = 0
 let k           = 0
-let lo          = 0
-let hi          = 0
-let mid         = 0
-let vin         = 0
-let tdf         = 0
-let tdf2        = 0
-let amp         = 0
+let code        = 0
+let level       = 0
 let slicer      = 0
-let forced      = 0
-let own         = 0
-let other       = 0
 let worst       = 0
+let edge_level  = vector(12)
+let staircase   = vector(46)
+let lo          = vector(4) * 0 - range
+let hi          = vector(4) * 0 + range
+let mid         = vector(4) * 0
+let thr         = vector(4) * 0
+let trial_edge  = vector(4) * 0 - 1
+let owner       = vector(12) * 0 - 1
+let bracket     = 2 * range / 2^steps
 
 * search table
 compose cfg_slicer values 0 0 1 1
 compose cfg_force  values 1 0 1 0
+
+* edge plan
+* One entry per slicer edge, even and odd in turn from the first cke edge:
+* 0 and 1 force the decision, 2 to 5 carry a trial of search 0 to 3. Each
+* trial follows a forced decision of the other slicer and, one period
+* earlier, a forced decision of its own slicer, opposite to the other one,
+* so that no trial depends on the outcome of another. A forced level lies
+* force above or below the level of the trial that it precedes, because
+* the size of the swing before a trial moves its threshold.
+compose plan values 0 1 2 0 1 4 1 0 3 1 0 5
+
+* A trial out of place in the plan voids the run.
+let i = 0
+while i lt nedge
+  let code = plan[i]
+  if code ge 2
+    let c = code - 2
+    if (trial_edge[c] ge 0) or (i lt 2)
+      let bad = bad + 1
+    else
+      let trial_edge[c] = i
+      let owner[i]      = c
+      let owner[i - 1]  = c
+      let owner[i - 2]  = c
+      if (i - 2 * floor(i / 2)) ne cfg_slicer[c]
+        let bad = bad + 1
+      end
+      if (plan[i - 1] ne cfg_force[c]) or (plan[i - 2] ne 1 - cfg_force[c])
+        let bad = bad + 1
+      end
+    end
+  end
+  let i = i + 1
+end
+let c = 0
+while c lt 4
+  if trial_edge[c] lt 0
+    let bad = bad + 1
+  end
+  let c = c + 1
+end
+let i = 0
+while i lt nedge
+  if owner[i] lt 0
+    let bad = bad + 1
+  end
+  let i = i + 1
+end
 
 * ----------------------------------------------------------------------------
 * Sampling instant
@@ -117,64 +179,92 @@ compose cfg_force  values 1 0 1 0
 
 * The clock buffers add over 100 ps, so the data windows are placed from the
 * measured cke edge and not from the source.
-tran 2p 1.5n
+tran $&tstep 0.8n
 meas tran tfirst when v(cke)=$&half rise=1
 let tsample = tfirst
-if tsample lt 0.5e-9
+if tsample lt 170e-12
   let bad = bad + 1
 end
+
+* Edge i falls at tsample + i * tedge. A trial is read 300 ps after its
+* slicer has gone back into reset.
+let tstop = tsample + nedge * tedge + 310e-12
 
 * ----------------------------------------------------------------------------
 * Threshold searches
 * ----------------------------------------------------------------------------
 
-* Four searches: slicer (0 even, 1 odd) with the other slicer's last
-* decision forced to 1 and to 0. Ten halvings of 240 mV give 0.23 mV.
-while c lt 4
-  let slicer = cfg_slicer[c]
-  let forced = cfg_force[c]
+* The four searches halve their ranges side by side, one trial each per
+* transient. Seven halvings of 128 mV leave 1 mV.
+let k = 0
+while (k lt steps) and (bad eq 0)
+  let mid = (lo + hi) / 2
 
-  * forcing windows sit on the other slicer's edges
-  let tdf  = tsample + 300e-12 - tdin / 2 - slicer * 625e-12
-  let tdf2 = tdf + tper
-  let amp  = force * (2 * forced - 1)
-  alter @vpa[pulse] = [ 0 $&amp $&tdf  80p 80p 545p 1.25n ]
-  alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 1.25n ]
-
-  let lo = -0.12
-  let hi = 0.12
-  let k  = 0
-  while k lt 10
-    let mid = (lo + hi) / 2
-    let vin = vr + mid
-    alter vdc dc = $&vin
-    tran 2p 3.8n
-    let tread = tsample + 2 * tper - 50e-12 + slicer * 595e-12
-    meas tran dnow_even find v(de) at=$&tread
-    meas tran dnow_odd  find v(do) at=$&tread
-    if slicer gt 0
-      let own   = dnow_odd
-      let other = dnow_even
-    else
-      let own   = dnow_even
-      let other = dnow_odd
+  * staircase
+  * Each level holds from 260 ps after the edge before to 260 ps after its
+  * own edge, with 80 ps ramps, so din has settled 285 ps ahead of every
+  * edge. The first one holds from the operating point on.
+  let i = 0
+  while i lt nedge
+    let code  = plan[i]
+    let level = vr + mid[owner[i]]
+    if code lt 2
+      let level = level + force * (2 * code - 1)
     end
-    if (other gt half) ne (forced gt 0)
+    let edge_level[i] = level
+    if i eq 0
+      let staircase[0] = 0
+      let staircase[1] = level
+    else
+      let staircase[4 * i - 2] = tsample + (i - 1) * tedge + 260e-12
+      let staircase[4 * i - 1] = edge_level[i - 1]
+      let staircase[4 * i]     = tsample + (i - 1) * tedge + 340e-12
+      let staircase[4 * i + 1] = level
+    end
+    let i = i + 1
+  end
+  alter @vdin[pwl] = staircase
+  tran $&tstep $&tstop
+
+  * decisions
+  let c = 0
+  while c lt 4
+    let i      = trial_edge[c]
+    let slicer = cfg_slicer[c]
+    let tstate = tsample + i * tedge - 20e-12
+    let tread  = tsample + (i + 1) * tedge + 300e-12
+    if slicer gt 0
+      meas tran dprior find v(do) at=$&tstate
+      meas tran dother find v(de) at=$&tstate
+      meas tran down   find v(do) at=$&tread
+    else
+      meas tran dprior find v(de) at=$&tstate
+      meas tran dother find v(do) at=$&tstate
+      meas tran down   find v(de) at=$&tread
+    end
+    if (dother gt half) ne (plan[i - 1] gt 0)
       let bad = bad + 1
     end
-    if own gt half
-      let hi = mid
-    else
-      let lo = mid
+    if (dprior gt half) ne (plan[i - 2] gt 0)
+      let bad = bad + 1
     end
-    let k = k + 1
+    if down gt half
+      let hi[c] = mid[c]
+    else
+      let lo[c] = mid[c]
+    end
+    let c = c + 1
   end
+  let k = k + 1
+end
 
-  * a threshold on the search limit is out of range, not measured
-  if (hi lt -0.1195) or (lo gt 0.1195)
+* a threshold on the search limit is out of range, not measured
+let c = 0
+while c lt 4
+  if (hi[c] lt 1.5 * bracket - range) or (lo[c] gt range - 1.5 * bracket)
     let bad = bad + 1
   end
-  let thr[c] = (lo + hi) / 2
+  let thr[c] = (lo[c] + hi[c]) / 2
   let c = c + 1
 end
 

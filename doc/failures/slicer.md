@@ -29,3 +29,25 @@ A decision run that stepped din 10 mV either side of the threshold did not toggl
 ## 7. Hysteresis from the SR latch load
 
 With the NAND latch driven straight from the StrongARM outputs, a search and a later run at 10 mV beyond the found threshold gave opposite decisions at ss. The threshold depended on the slicer's own last decision by 10 to 20 mV, because the gate charge that a NAND input presents depends on the state the latch holds. Each StrongARM output now drives one inverter, whose state is the same at every clock edge, and the inverters set a NOR latch. The extra stage costs loop slack, and 125 ps remain at ss.
+
+## 8. Cost of the offset bench
+
+The first offset bench found each of the four thresholds (even or odd slicer, with the other slicer's last decision forced to 1 or to 0) by ten halvings of 240 mV, each a separate 3.8 ns transient with a 2 ps step from the operating point. A run made 41 transients and took 136 to 182 CPU seconds on the shared machine, so the three corners and the 30 mismatch samples of the offset row cost about 84 CPU minutes, and about 105 in CI.
+
+The bench now runs the four searches side by side. One transient carries twelve slicer edges, three for each search: a forced decision of the trial slicer, a forced decision of the other slicer and the trial. Seven halvings of 128 mV leave a 1 mV bracket, so a run makes eight transients of about 8 ns, the first of which only finds the cke edge. The slicer's own last decision moved its threshold by 0.5 to 0.9 mV at tt and by 0.5 mV at ss (forced to 1 against 0), so it is forced as well, opposite to the other slicer's, which gave the larger worst offset at both corners. Thresholds beyond 64 mV void the run, which the 40 mV limit would fail anyway.
+
+Two faults of the first bench came to light on the way. Its forcing pulse trains were altered to a 1.25 ns period and overlapped, so the odd slicer's searches were forced with 0.6 V and the even slicer's with 0.3 V. The swing ahead of a trial moves the threshold, and at ss a 0.6 V swing moved the odd threshold after a forced 0 from 13.1 to 15.9 mV (copy of the new deck at ss with a 5 ps step and the forced levels set from vref, 0.25 mV resolution). Every forced level now lies 0.3 V from the level of its own trial, and this accounts for the drop of the ss figure from 15.8 to 12.5 mV. The second fault was the simulator tolerance. At the project's reltol of 1e-3, steps of 3 ps or more moved single thresholds by up to 1.75 mV against a 2 ps step. The deck sets reltol to 1e-4, with which a 20 ps step stays within 0.25 mV of a 2 ps step on 11 of the 12 thresholds compared at tt, ss and sample 1 (0.25 mV resolution), and within 1 mV on the last (tt, odd slicer after a forced 1). It also takes fewer Newton iterations than a 7 ps step at 1e-3 (30,193 against 38,868 for nine halvings on sample 1).
+
+The tap code buffers stay in the deck although the code is static, because they draw their mismatch ahead of the slicer pair. Without them every seed gives a different slicer.
+
+The table below lists every figure before and after, from `signoff sim` of the slicer bench on the schematic with one ngspice thread. Samples 1 and 2 are the first two of the tt mismatch run (seeds 1 and 2). CPU seconds are those of the whole command, with about seven other simulations sharing the eight cores.
+
+| Run      | offset_even_mv before | after | offset_odd_mv before | after | offset_mv before | after | CPU s before | after |
+|----------|----------------------:|------:|---------------------:|------:|-----------------:|------:|-------------:|------:|
+| tt       |                 1.289 |   1.5 |                1.758 |   1.5 |           20.977 |  20.5 |          137 |    22 |
+| sample 1 |                13.125 |  12.5 |               -8.203 |  -7.5 |           30.820 |  29.5 |          154 |    22 |
+| sample 2 |               -11.953 | -12.0 |               -3.867 |  -3.5 |           31.055 |  31.5 |          154 |    22 |
+| ss       |                 0.469 |   0.5 |                0.703 |   0.5 |           15.820 |  12.5 |          182 |    21 |
+| ff       |                 2.578 |   3.0 |                2.813 |   3.0 |           24.258 |  24.5 |          142 |    25 |
+
+The two samples ran as one command each way (307 and 45 CPU seconds). With 30 samples at tt the whole bench now takes about 12.3 CPU minutes, against about 84 before.
