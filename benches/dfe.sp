@@ -187,12 +187,13 @@ while c lt 8
   alter vt3 dc = $&vt
   alter vt4 dc = $&vt
 
-  * forcing windows sit on the other slicer's edges
+  * forcing windows sit on the other slicer's edges, one pulse from each
+  * source in the run, so that the two never add
   let tdf = tsample + 300e-12 - tdin / 2 - slicer * 625e-12
   let tdf2 = tdf + tper
   let amp  = force * (2 * forced - 1)
-  alter @vpa[pulse] = [ 0 $&amp $&tdf  80p 80p 545p 1.25n ]
-  alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 1.25n ]
+  alter @vpa[pulse] = [ 0 $&amp $&tdf  80p 80p 545p 10n ]
+  alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 10n ]
 
   if code gt 0
     if forced gt 0
@@ -287,8 +288,8 @@ while c lt 4
   let amp  = force * (2 * forced - 1)
   let tdf  = tsample + 300e-12 - tdin / 2
   let tdf2 = tdf + tper
-  alter @vpa[pulse] = [ 0 $&amp $&tdf  80p 80p 545p 1.25n ]
-  alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 1.25n ]
+  alter @vpa[pulse] = [ 0 $&amp $&tdf  80p 80p 545p 10n ]
+  alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 10n ]
   let vin = vr + thr[c] + 0.010 * (2 * forced - 1)
   alter vdc dc = $&vin
   tran 5p 3.8n

@@ -34,3 +34,7 @@ The bench now takes 60 search runs, and 49,110 time points and 145,152 iteration
 | loop_slack_ps | 225.20 | 225.67 | 124.92 | 124.14 | 305.11 | 305.72 |
 
 The ff run took 146,049 iterations, as many as tt, and its higher CPU time came from the load of the machine. A repeat of the tt deck at a load average of 8.3 took 93 CPU s. The decision figures move by up to 1 ps because a threshold may now lie up to 0.49 mV from the one the finer search found, which changes the 10 mV overdrive by up to 5%.
+
+## 2. Forcing pulses that added
+
+The forcing sources of the threshold searches and of the decision-time runs (two pulse sources in series on din) were altered to a 1.25 ns period with the second one clock period after the first, so from the second forced edge on both pulsed together and din was forced with twice the set swing. Each source now gives one pulse in the run (10 ns period). On the dfe bench (schematic) the tap moved from 128.9 to 127.9 mV at ss and from 90.8 to 89.8 mV at tt, and the loop slack at tt from 225.7 to 232.4 ps; no other row moved by more than 0.1 ps.
