@@ -27,44 +27,61 @@ DRIVER_OHM        = 40
 PAD_FF            = 200
 TERM_PROBE_V      = 1.26
 PAD_PROBE_HZ      = 800e6
-TRAN_STEP         = 10e-12
 
 VREF_CODES        = 128
 TAP_CODES         = 32
 DESKEW_CODES      = 128
 
-# driver: runs of RUN_BITS, a rise at bit RUN_BITS and a fall at 2 * RUN_BITS
-DRIVER_FIRST_EDGE = 2.0e-9
+# driver: LEAD_BITS low, RUN_BITS high, then low to the end of the fall's response
+DRIVER_FIRST_EDGE = 1.0e-9
+LEAD_BITS         = 4
 RUN_BITS          = 16
+DRIVER_TAIL       = 0.2e-9
 RESPONSE_SPAN     = 8e-9
 RESPONSE_STEP     = 5e-12
 SOURCE_SPAN       = 3e-9
-DRIVER_STOP       = DRIVER_FIRST_EDGE + (3 * RUN_BITS + 2) * UI
+# 10 ps put the source edge 1.5% of the swing and a break 1.5 ps off a 2.5 ps run
+DRIVER_STEP       = 5e-12
 
 # forwarded-clock receiver at the lane's levels
 CKRX_CM           = 1.2
 CKRX_SWING        = 0.3
 CKRX_EDGE         = 150e-12
 CKRX_START        = 0.2e-9
+# the receiver delay still grows by 1 to 2 ps a cycle at cycle 8, so no fewer
 CKRX_CYCLES       = 8
+CKRX_STEP         = 10e-12
 
 # slicer: threshold searches and the sampling instant
 TAP_BIT_CODES     = (0, 1, 2, 4, 8, 16, 31)
 SEARCH_HALVINGS   = 7
 SEARCH_SPAN_V     = 0.25
-SEARCH_STOP       = 2.5e-9
+READ_DELAY        = 450e-12
+SEARCH_TAIL       = 50e-12
 FORCE_V           = 0.4
 APERTURE_SPAN     = 150e-12
 APERTURE_HALVINGS = 7
 APERTURE_STEP_V   = 0.1
+# 10 ps moved a code-31 threshold by two search steps (7.8 mV)
+SEARCH_STEP       = 5e-12
 
 # framing at the lane's reset instant, cke rising half a period either side of it
 POR_RELEASE       = 3.0e-9
-TX_STOP           = 24e-9
 RX_CLOCK_START    = 1.125e-9
 RX_DATA_LEAD      = 150e-12
-RX_STOP           = 40e-9
-RX_BITS           = 64
+RX_STEP           = 20e-12
+# four bytes after the first that holds the idle level
+RX_BITS           = 48
+RX_STOP           = 31e-9
+
+# The run ends two periods after bit 0 leaves de (17.9 ns at tt, 18.1 ns at
+# ss), which also takes in the second word-clock edge after the reset. A
+# 15 ps step moves the framing edges by less than 1.4 ps against 5 ps, and
+# 20 ps moved ck200 by 2.5 ps.
+TX_STOP           = 21e-9
+TX_STEP           = 15e-12
+
+SOLVER_OPTIONS    = ".options klu"
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4",
              "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__conb_1"]
@@ -185,13 +202,13 @@ def log_values(text, prefix):
 # Deck pieces
 # ----------------------------------------------------------------------------
 
-def deck_head(title, settings, workdir, extra=()):
+def deck_head(title, settings, workdir, extra=(), solver=SOLVER_OPTIONS):
     lines = [f"* {title}",
              f".include {settings['header']}",
              f".include {settings['netlist']}",
              f".include {workdir / 'kitcells.spice'}"]
     lines += [f".include {path}" for path in extra]
-    lines += ["", "vsupply_vdd  vdd   0 {vdd}", "vsupply_vddq vddq  0 {vddq}", "vbench vbench 0 {vdd}", ""]
+    lines += ["", solver, "vsupply_vdd  vdd   0 {vdd}", "vsupply_vddq vddq  0 {vddq}", "vbench vbench 0 {vdd}", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -226,7 +243,11 @@ def run_deck(workdir, name, text):
 # ----------------------------------------------------------------------------
 
 def driver_bits():
-    return [0] * RUN_BITS + [1] * RUN_BITS + [0] * RUN_BITS + [1] * 2
+    return [0] * LEAD_BITS + [1] * RUN_BITS + [0] * RUN_BITS
+
+
+def driver_stop():
+    return DRIVER_FIRST_EDGE + (LEAD_BITS + RUN_BITS) * UI + RESPONSE_SPAN + DRIVER_TAIL
 
 
 def driver_legs(netlist, cell="stelpa_poddrv"):
@@ -332,7 +353,7 @@ ac lin 1 {PAD_PROBE_HZ:.4e} {PAD_PROBE_HZ:.4e}
 let pad_cap = abs(imag(i(vpad_probe))) / (2 * 3.14159265358979 * {PAD_PROBE_HZ:.4e})
 echo "block pad_cap $&pad_cap"
 save v(pad) v(far) v(ck800) i(vout) {leg_current(pullups).replace(" + ", " ")} {leg_current(pulldowns).replace(" + ", " ")}
-tran 5p {DRIVER_STOP:.4e}
+tran {DRIVER_STEP:.3e} {driver_stop():.4e}
 let ipu = {leg_current(pullups)}
 let ipd = {leg_current(pulldowns)}
 write {workdir / 'driver.raw'} v(pad) v(far) v(ck800) i(vout) ipu ipd
@@ -379,11 +400,11 @@ def driver_figures(waves, vdd):
     """Step responses at the driver and far pads, launch instants and break intervals."""
     time = waves["time"]
     ck_rises = measure.crossings(time, waves["v(ck800)"], vdd / 2, rising=True)
-    if ck_rises.size < 2 * RUN_BITS // 2 + 1:
+    if ck_rises.size < (LEAD_BITS + RUN_BITS) // 2 + 1:
         raise BlockError("ck800 did not run in the driver run")
     # bit n of the pattern is launched by ck800 rising (even n) or falling (odd n)
-    rise_edge = edge_after(ck_rises, DRIVER_FIRST_EDGE + RUN_BITS * UI - UI / 4)
-    fall_edge = edge_after(ck_rises, DRIVER_FIRST_EDGE + 2 * RUN_BITS * UI - UI / 4)
+    rise_edge = edge_after(ck_rises, DRIVER_FIRST_EDGE + LEAD_BITS * UI - UI / 4)
+    fall_edge = edge_after(ck_rises, DRIVER_FIRST_EDGE + (LEAD_BITS + RUN_BITS) * UI - UI / 4)
     figures = {"rise_edge": rise_edge, "fall_edge": fall_edge}
     for name, node in (("near", "v(pad)"), ("far", "v(far)")):
         figures[f"rise_{name}"] = step_response(time, waves[node], rise_edge, RESPONSE_SPAN, RESPONSE_STEP)
@@ -464,7 +485,7 @@ def slicer_deck(settings, workdir):
     tsample = 0.5e-9
     # Vectors made before any analysis live in the const plot, which survives
     # every analysis and destroy.
-    names = ["tsample", "tdf", "tdf2", "amp", "lo", "hi", "k", "mid", "vin", "tread", "thr", "itap_now",
+    names = ["tsample", "tread", "tstop", "tdf", "tdf2", "amp", "lo", "hi", "k", "mid", "vin", "thr", "itap_now",
              "vlow", "early", "late", "tstep", "aperture"]
     lines = [f"let {name} = 0" for name in names]
     lines.append("save v(de) v(do) v(cke) i(vitap)")
@@ -476,7 +497,9 @@ def slicer_deck(settings, workdir):
 
     # measured even clock edge, then threshold searches with the odd decision forced
     lines += ["tran 2p 1.5n", f"meas tran tfirst when v(cke)={vdd / 2:.4f} rise=1",
-              "let tsample = tfirst", 'echo "block tsample $&tsample"', "destroy all"]
+              "let tsample = tfirst", 'echo "block tsample $&tsample"', "destroy all",
+              f"let tread = tsample + {CLOCK_PERIOD + READ_DELAY:.4e}",
+              f"let tstop = tread + {SEARCH_TAIL:.4e}"]
     for case, (code, forced) in enumerate(((0, 1), (0, 0), (TAP_CODES - 1, 1), (TAP_CODES - 1, 0))):
         level = vdd if code else 0
         lines += [f"alter vt{bit} dc={level}" for bit in range(5)]
@@ -491,8 +514,7 @@ def slicer_deck(settings, workdir):
             "  let mid = (lo + hi) / 2",
             f"  let vin = {vref:.5f} + mid",
             "  alter vdc dc = $&vin",
-            f"  tran 5p {SEARCH_STOP:.4e}",
-            "  let tread = tsample + 1.25e-9 + 450e-12",
+            f"  tran {SEARCH_STEP:.3e} $&tstop",
             "  meas tran dnow find v(de) at=$&tread",
             "  meas tran dother find v(do) at=$&tread",
             f"  if (dother gt {vdd / 2:.4f}) ne {forced}",
@@ -522,8 +544,7 @@ def slicer_deck(settings, workdir):
         "  let mid = (early + late) / 2",
         "  let tstep = tsample + 1.25e-9 + mid - 10e-12",
         f"  alter @vpc[pulse] = [ 0 {APERTURE_STEP_V} $&tstep 20p 20p 10n 20n ]",
-        f"  tran 5p {SEARCH_STOP:.4e}",
-        "  let tread = tsample + 1.25e-9 + 450e-12",
+        f"  tran {SEARCH_STEP:.3e} $&tstop",
         "  meas tran dnow find v(de) at=$&tread",
         f"  if dnow gt {vdd / 2:.4f}",
         "    let early = mid",
@@ -537,7 +558,9 @@ def slicer_deck(settings, workdir):
         'echo "block aperture $&aperture"',
     ]
     tck, tedge, thigh = tsample, 60e-12, UI - 30e-12
-    return deck_head("tap DAC and slicer pair", settings, workdir) + f"""
+    # The sparse solver is kept here, because KLU moved two threshold decisions
+    # across a search step at tt.
+    return deck_head("tap DAC and slicer pair", settings, workdir, solver="") + f"""
 * bench bias through the bias cell, as in the lane
 ibias_bench vbench iin 50u
 rbias_bench vbench iin 1meg
@@ -674,7 +697,7 @@ cw_cko cko 0 30f
 set num_threads=1
 set filetype=binary
 save v(ckp) v(ckn) v(rck)
-tran {TRAN_STEP:.1e} {clock_path_stop():.5e}
+tran {CKRX_STEP:.3e} {clock_path_stop():.5e}
 let vdiff = v(ckp) - v(ckn)
 write {workdir / 'clockpath.raw'} vdiff v(rck)
 .endc
@@ -754,7 +777,7 @@ xload_ckr200 ckr200 0 0 vbench vbench ckr200_out sky130_fd_sc_hd__buf_1
 set num_threads=1
 set filetype=binary
 save v(ck800) v(ck200) v(ckw) v(ckr200) v(de) v(do)
-tran {TRAN_STEP:.1e} {TX_STOP:.4e}
+tran {TX_STEP:.3e} {TX_STOP:.4e}
 write {workdir / 'txframe.raw'} v(ck800) v(ck200) v(ckw) v(ckr200) v(de) v(do)
 .endc
 .end
@@ -766,8 +789,11 @@ def tx_frame_figures(waves, vdd):
 
     The gearbox takes a word on ckw rising, puts its low byte out on the next
     ck200 rising, and the serializer loads it on the ck200 falling edge after.
-    With d0 alone high, de pulses once a byte; the ck800 rising edge after that
-    pulse's rise launches bit 0 at the mux.
+    With d0 alone high, de is high for one period a byte. The serializer is
+    not reset, so de may already be high from its power-up state when d0
+    arrives. Bit 0 is therefore found by the end of its pulse, the first de
+    fall after the load that stays low for two periods: the ck800 rising edge
+    after that fall launches bit 2, and the one before it launched bit 0.
     """
     time = waves["time"]
     level = vdd / 2
@@ -778,6 +804,7 @@ def tx_frame_figures(waves, vdd):
     ckr200 = measure.crossings(time, waves["v(ckr200)"], level, True)
     ck800 = measure.crossings(time, waves["v(ck800)"], level, True)
     de_rises = measure.crossings(time, waves["v(de)"], level, True)
+    de_falls = measure.crossings(time, waves["v(de)"], level, False)
     do_rises = measure.crossings(time, waves["v(do)"], level, True)
     if ckw.size < 2:
         raise BlockError("the word clock did not run in the framing run")
@@ -791,12 +818,23 @@ def tx_frame_figures(waves, vdd):
         raise BlockError("ck200 did not start after the word clock")
     word_edge = edge_before(ckw, running[0])
     load = edge_after(ck200_falls, running[0])
-    de_pulse = edge_after(de_rises, load)
-    if do_rises.size and do_rises[-1] > load and edge_after(do_rises, load) < de_pulse:
-        raise BlockError("d0 came out on do, the odd phase")
-    if de_pulse - load > 4 * CLOCK_PERIOD:
+
+    # end of the bit-0 pulse on de
+    quiet = 2 * CLOCK_PERIOD
+    end = None
+    for fall in de_falls[de_falls > load]:
+        if fall + quiet > time[-1]:
+            break
+        if not np.any((de_rises > fall) & (de_rises < fall + quiet)):
+            end = float(fall)
+            break
+    if end is None:
+        raise BlockError("no de pulse ends within the run after the serializer load")
+    if np.any((do_rises > load) & (do_rises < end + quiet)):
+        raise BlockError("do rose after the serializer load, so d0 may have come out on the odd phase")
+    launch = edge_before(ck800, edge_after(ck800, end))
+    if launch - load > 4 * CLOCK_PERIOD:
         raise BlockError("no de pulse within a byte of the serializer load")
-    launch = edge_after(ck800, de_pulse)
     return {"tx_bit0_launch": launch - word_edge, "word_clock_period": period,
             "ck200_after_word": edge_after(ck200_rises, word_edge) - word_edge,
             "ckr200_after_word": edge_after(ckr200, word_edge) - word_edge,
@@ -846,7 +884,7 @@ xdes de do cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
 set num_threads=1
 set filetype=binary
 save v(cke) v(qck_l) {' '.join(f'v(q{bit}_l)' for bit in range(8))}
-tran 20p {RX_STOP:.4e}
+tran {RX_STEP:.3e} {RX_STOP:.4e}
 write {workdir / 'rxframe.raw'} v(cke) v(qck_l) {' '.join(f'v(q{bit}_l)' for bit in range(8))}
 .endc
 .end

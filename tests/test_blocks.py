@@ -2,6 +2,9 @@
 # test_blocks.py  Block measurements for the link model
 # ============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -211,6 +214,31 @@ def test_tx_framing_bit_on_the_odd_phase_fails():
         blocks.tx_frame_figures(tx_waves(19e-9, 16.64e-9), 1.8)
 
 
+def test_tx_framing_with_the_serializer_high_from_power_up():
+    # de high from 6.8 ns until bit 0 ends, as the unreset serializer left it at ss
+    waves = tx_waves(16.64e-9, 30e-9)
+    time = waves["time"]
+    waves["v(de)"] = np.where((time > 6.8e-9) & (time < 16.64e-9), 1.8, waves["v(de)"])
+    figures = blocks.tx_frame_figures(waves, 1.8)
+    assert figures["tx_bit0_launch"] == pytest.approx(17.02e-9 - 8.37e-9, abs=5e-12)
+    assert figures["ckr200_after_word"] == pytest.approx(10.91e-9 - 8.37e-9, abs=5e-12)
+
+
+def test_tx_framing_skips_a_pulse_left_from_power_up():
+    waves = tx_waves(16.64e-9, 30e-9)
+    time = waves["time"]
+    waves["v(de)"] = np.where((time > 15.2e-9) & (time < 15.6e-9), 1.8, waves["v(de)"])
+    figures = blocks.tx_frame_figures(waves, 1.8)
+    assert figures["tx_bit0_launch"] == pytest.approx(17.02e-9 - 8.37e-9, abs=5e-12)
+
+
+def test_tx_framing_run_ending_inside_the_check_fails():
+    waves = tx_waves(16.64e-9, 30e-9)
+    short = waves["time"] < 19e-9
+    with pytest.raises(BlockError):
+        blocks.tx_frame_figures({name: wave[short] for name, wave in waves.items()}, 1.8)
+
+
 NETLIST = """
 .subckt stelpa_poddrv pu pdn pad vddq vss
 xmpu1 npu1 gpu vddq vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 $ leg
@@ -236,3 +264,87 @@ def test_driver_legs_missing_fails():
         blocks.driver_legs(NETLIST.replace("stelpa_poddrv", "stelpa_other"))
     with pytest.raises(BlockError):
         blocks.driver_legs(NETLIST.replace("xrda1 pad", "xrda1 nowhere"))
+
+
+# ----------------------------------------------------------------------------
+# Driver pattern and run length
+# ----------------------------------------------------------------------------
+
+def test_driver_pattern_edges():
+    bits = blocks.driver_bits()
+    assert len(bits) % 2 == 0
+    assert bits.index(1) == blocks.LEAD_BITS
+    assert bits.index(0, blocks.LEAD_BITS) == blocks.LEAD_BITS + blocks.RUN_BITS
+    assert sum(bits) == blocks.RUN_BITS
+
+
+def driver_waves(stop, launch=450e-12):
+    """ck800 from the first edge, the pad stepping 0.7 to 1.8 V launch after the pattern's edges."""
+    time = np.arange(0, stop, 1e-12)
+    vdd, first = 1.8, blocks.DRIVER_FIRST_EDGE
+    rise = first + blocks.LEAD_BITS * blocks.UI
+    fall = rise + blocks.RUN_BITS * blocks.UI
+    up = np.clip((time - rise - launch) / 100e-12 + 0.5, 0, 1)
+    down = np.clip((time - fall - launch) / 100e-12 + 0.5, 0, 1)
+    pad = 0.7 + 1.1 * (up - down)
+    pulldown = 0.02 * (1 - np.clip((time - rise - 300e-12) / 50e-12, 0, 1)
+                       + np.clip((time - fall - 420e-12) / 50e-12, 0, 1))
+    pullup = 0.02 * (np.clip((time - rise - 380e-12) / 50e-12, 0, 1)
+                     - np.clip((time - fall - 350e-12) / 50e-12, 0, 1))
+    return {"time": time, "v(ck800)": square(time, first, blocks.CLOCK_PERIOD, blocks.UI, vdd),
+            "v(pad)": pad, "v(far)": pad - 0.1, "i(vout)": pad / 40, "ipu": pullup, "ipd": pulldown}
+
+
+def test_driver_figures_launch_and_break():
+    figures = blocks.driver_figures(driver_waves(blocks.driver_stop(), launch=450e-12), 1.8)
+    assert figures["rise_edge"] == pytest.approx(blocks.DRIVER_FIRST_EDGE + blocks.LEAD_BITS * blocks.UI, abs=2e-12)
+    assert figures["fall_edge"] - figures["rise_edge"] == pytest.approx(blocks.RUN_BITS * blocks.UI, abs=2e-12)
+    assert figures["launch_rise"] == pytest.approx(450e-12, abs=2e-12)
+    assert figures["launch_fall"] == pytest.approx(450e-12, abs=2e-12)
+    # releasing leg 10% down at 305 and 355 ps, engaging leg 10% up at 385 and 425 ps
+    assert figures["break_rise"] == pytest.approx(80e-12, abs=2e-12)
+    assert figures["break_fall"] == pytest.approx(70e-12, abs=2e-12)
+    assert figures["fall_far"][0] == pytest.approx(1.7) and figures["fall_far"][-1] == pytest.approx(0.6)
+
+
+def test_driver_run_too_short_fails():
+    with pytest.raises(BlockError):
+        blocks.driver_figures(driver_waves(blocks.driver_stop() - blocks.DRIVER_TAIL - 1e-9), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Slicer searches
+# ----------------------------------------------------------------------------
+
+def slicer_text():
+    settings = {"vdd": 1.8, "vddq": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    return blocks.slicer_deck(settings, Path("work"))
+
+
+def test_slicer_threshold_order_and_forcing():
+    text = slicer_text()
+    # tap_table takes code 0 forced 1, code 0 forced 0, code 31 forced 1, code 31 forced 0
+    cases = text.split('echo "threshold ')
+    assert [int(case.split()[0]) for case in cases[1:]] == [0, 1, 2, 3]
+    forced = [float(re.findall(r"let amp = (\S+)", case)[-1]) for case in cases[:4]]
+    assert forced == [blocks.FORCE_V, -blocks.FORCE_V, blocks.FORCE_V, -blocks.FORCE_V]
+    codes = [re.findall(r"alter vt4 dc=(\S+)", case)[-1] for case in cases[:4]]
+    assert codes == ["0", "0", "1.8", "1.8"]
+    assert all(f"while k lt {blocks.SEARCH_HALVINGS}" in case for case in cases[:4])
+    assert f"while k lt {blocks.APERTURE_HALVINGS}" in cases[4]
+
+
+def test_slicer_runs_end_just_after_the_read():
+    text = slicer_text()
+    read = float(re.search(r"let tread = tsample \+ (\S+)", text).group(1))
+    tail = float(re.search(r"let tstop = tread \+ (\S+)", text).group(1))
+    assert read == pytest.approx(blocks.CLOCK_PERIOD + blocks.READ_DELAY)
+    assert 0 < tail <= 100e-12
+    searches = re.findall(r"^\s*tran (\S+) (\S+)$", text, re.M)[1:]
+    assert len(searches) == 5
+    assert all(stop == "$&tstop" for _, stop in searches)
+
+
+def test_search_resolution_within_the_threshold_tolerance():
+    assert 2 * blocks.SEARCH_SPAN_V / 2 ** blocks.SEARCH_HALVINGS / 2 <= 2e-3
+    assert 2 * blocks.APERTURE_SPAN / 2 ** blocks.APERTURE_HALVINGS / 2 <= 1.2e-12

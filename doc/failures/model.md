@@ -34,3 +34,80 @@ With pair-wise staggering only DQ 0, 1, 14 and 15 stay open at 1e-12, and DQ 5 h
 Section 4 rests on the Maxwell matrix built from isolated pair solutions, in which inner lines do not shield the pairs across them. The line matrices now come from a 2-D field solution of the strips on the grounded slab (see the channel notes, section 6). Seen from DQ 5 of the 16-line bus, the mutual inductance is 83.9 nH/m to the adjacent line and 31.4 nH/m two lines away, and the mutual capacitance 27.3 and 0.81 pF/m. The far-end crosstalk peak at the far pad of DQ 5 (model, development set) is -24.5 mV per volt of source step from DQ 4 and DQ 6, -17.8 mV from DQ 3 and DQ 7 and -8.4 mV from DQ 2 and DQ 8. The line two spacings away still gives 73% of the adjacent line's crosstalk, nearly all of it inductive, because the line between them blocks almost all of the capacitive coupling. On the development set the margins became 0.130 UI pair-wise (tap code 20, worst DQ 10) and 0.281 UI with staggering off (tap code 24, worst DQ 7), so pair-wise staggering is the worse mode on a 16-line bus of this geometry.
 
 The unit test that compared the statistical eye with counted errors at four fixed phases lost its precondition on the wider eye (4.9e-4 at -175 ps against its 1e-3 floor). It stays in as a listed miss. A second case compares every phase on both slopes whose average over 32768 bits lies between 1e-3 and 0.2, to the same 35%.
+
+## 6. Cost of the block runs
+
+Cause. The model bench and the lane bench both make the block runs at their corner, so every corner pays for them twice. In the first timed run at tt (model bench with STELPA_BLOCKS_ONLY, schematic of every cell, load average 2 to 5 on the 8 cores) they took 287 CPU s. Of these, 106 s went to the deskew table, which the deskew line's own short run makes and which is left out below, and 181 s to the other six decks. The transmit framing cost most. Its deck holds the clock cell and the serializer, about 760 transistors, which take 19 s of set-up before the first time step, and its transient ran on at a 10 ps step for 5.5 ns past the last edge it used. The driver run started its rise after 16 low bits, although the operating point already holds the low state, and it ran 3.25 ns past the end of the fall's response. The receive framing ran 64 bits to check five bytes, and every threshold and sampling-instant search ran to 2.5 ns although its decision is read at 2.31 ns.
+
+Fix. The decks were changed as follows, each figure keeping its meaning:
+
+- The driver run starts its clock at 1 ns, rises after 4 low bits and stops 0.2 ns after the fall's 8 ns response.
+- The transmit framing stops at 21 ns with a 15 ps step. The serializer is not reset, and at ss, with KLU and the 15 ps step, de was high from 6.8 ns until bit 0 had passed, so the de rise that the launch was taken from did not exist. Bit 0 is now found by the end of its de pulse, the first fall after the load that stays low for two periods, and the ck800 rising edge before the one that follows that fall is its launch.
+- The receive framing runs 48 bits and stops at 31 ns, which checks four bytes after the first.
+- Each slicer search stops 50 ps after its read.
+- Every deck except the slicer's uses KLU. The figures agree with the sparse solver to better than 1e-13 of their value.
+
+The table below gives the CPU seconds of each deck at tt in two pairs of runs made one after the other at a load average of 6 to 8, with the deskew table left out. The two rounds show how much a figure moves with the load of the shared machine. The time points are those of the transients and do not depend on the load.
+
+| Deck | Before (CPU s) | After (CPU s) | Time points before | Time points after |
+|---|---|---|---|---|
+| driver | 35.3, 36.9 | 18.4, 21.3 | 6,991 | 4,572 |
+| vref | 18.6, 19.1 | 16.8, 16.1 | operating points | operating points |
+| slicer | 51.6, 51.6 | 43.3, 43.2 | 21,002 | 19,882 |
+| clockpath | 20.8, 19.7 | 18.6, 16.3 | 1,184 | 1,184 |
+| txframe | 85.4, 87.4 | 62.7, 45.2 | 2,845 | 1,760 |
+| rxframe | 30.8, 36.4 | 32.2, 26.7 | 2,544 | 1,966 |
+| sum | 242.6, 251.0 | 192.1, 168.8 | | |
+
+The sum fell by 27% on the loaded machine. Applied to the 181 s of the first run, the same ratio gives about 132 CPU s (2.2 CPU minutes) a corner for the six decks, and the deskew table comes on top. In the final run at tt (load average 8) the bench printed 30.5, 8.8, 51.0, 18.0, 49.7 and 28.4 s for the six decks and 67.8 s for the deskew table, and the run at ss (load average 4 to 7) printed 23.5, 4.6, 37.6, 10.4, 39.5 and 24.4 s and 48.7 s for the deskew table. Run back to back on the same decks, the receive framing took 34.3 CPU s before and 24.1 to 27.0 s after, with 10,048 against 7,742 Newton iterations, so its pairs above mostly show the load.
+
+The changes below were tried and left out, because they moved a figure by more than its use allows or close to it. The references are a driver run with a 2.5 ps step, a transmit framing run with a 5 ps step and threshold searches with ten halvings (0.5 mV) on the sparse solver.
+
+| Change | Effect at tt unless named |
+|---|---|
+| driver step 10 ps | source edge 1.5% of the swing and fall break 1.5 ps off the reference, against 0.3% and 0.4 ps at 5 ps |
+| slicer step 10 ps | a code-31 threshold moved by two search steps (7.8 mV) |
+| KLU in the slicer deck | two threshold decisions crossed a search step (3.9 mV), although both sides lie within 2.2 mV of the reference |
+| both forced polarities of a code in one transient | within 1.5 mV of the reference at tt, but at ss the residual split went from -11.7 to 0 mV and the falling tap moved by 15.6 mV, because din after the first decision differs from that of a single search |
+| searches on the first even decision of the run | threshold 6.6 mV and sampling instant 7 ps off |
+| clock receiver over 6 cycles in place of 8 | delay 4.4 ps shorter |
+| transmit framing step 20 ps | ck200 2.5 ps off the reference |
+
+The clock receiver's delay has not settled at the end of its run. It grows from 195 ps at the third input edge to 217 ps at the ninth, and the median of the settled edges gives 212 ps, so the figure depends on the run's length.
+
+The parameters of the runs at tt before and after the change are given in the table below (model bench with STELPA_BLOCKS_ONLY, schematic). The run before gave exactly the parameter set kept with the tests for tt. At ss every parameter of the run after equals that of the set kept for ss within 5e-5 of its value or its table's span, except ck200 after the word clock (+1.4 ps) and the deskew table.
+
+| Parameter | Before | After | Change |
+|---|---|---|---|
+| driver pull-up (ohm) | 39.829 | 39.829 | 0 |
+| driver pull-down (ohm) | 39.556 | 39.556 | 0 |
+| break, rising (ps) | 242.449 | 242.449 | 0 |
+| break, falling (ps) | 107.763 | 107.763 | 0 |
+| launch, rising (ps) | 455.520 | 455.519 | -0.001 |
+| launch, falling (ps) | 440.171 | 440.171 | 0 |
+| termination (ohm) | 60.001 | 60.001 | 0 |
+| pad (fF) | 209.998 | 209.998 | 0 |
+| sampling instant (ps) | 15.234 | 15.234 | 0 |
+| tap, rising polarity (mV) | 105.469 | 105.469 | 0 |
+| tap, falling polarity (mV) | 97.656 | 97.656 | 0 |
+| residual split (mV) | -39.062 | -39.062 | 0 |
+| clock receiver delay (ps) | 212.183 | 212.183 | 0 |
+| clock receiver duty error (ps) | 9.351 | 9.351 | 0 |
+| TX bit-0 launch after the word clock (ps) | 8656.462 | 8656.454 | -0.008 |
+| ck200 after the word clock (ps) | 3903.205 | 3904.067 | +0.863 |
+| ckr200 after the word clock (ps) | 2541.627 | 2541.278 | -0.349 |
+| qck after the q0 edge (ps) | 10133.291 | 10133.291 | 0 |
+| first bit after the reset, rotation | 2, 2 | 2, 2 | 0 |
+
+The largest change of each table is given below, absolute and against the table's span. The deskew table is made by the deskew line's own run, which was being changed at the same time, so its change does not come from these decks.
+
+| Table | Points | Largest change | Against the span |
+|---|---|---|---|
+| driver rise source | 601 | 6.5e-6 of VDDQ | 6.5e-6 |
+| driver fall source | 601 | 1.3e-10 of VDDQ | 1.2e-10 |
+| far pad, rise | 1601 | 0.0017 mV | 1.5e-6 |
+| far pad, fall | 1601 | 3e-7 mV | 2.8e-10 |
+| tap of every code | 32 | 0 | 0 |
+| tap current | 32 | 0 | 0 |
+| Vref table | 128 | 0 | 0 |
+| deskew cke, cko | 128 | 0.85, 0.89 ps | 5.4e-4, 5.7e-4 |
