@@ -149,8 +149,14 @@ cl_ck200   ck200_rtl  0  20f
 .save v(ckw) v(ckr200) v(xtx.rel) v(de) v(do)
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
+* The step limit is given, because without it ngspice holds every step to
+* the 5 ps print step (33 CPU minutes at tt). At 10 ps every saved edge of
+* the tt run stayed within 1.1 ps of the 5 ps run, while 20 ps moved edges
+* by up to 3.7 ps. KLU cuts factoring and solving by about four times.
+.options klu
+
 .control
-tran 5p 320n
+tran 5p 320n 0 10p
 write txclk.raw
 .endc
 

@@ -2,6 +2,8 @@
 # test_txclk_measure.py  Known answers for the txclk bench figures
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -225,6 +227,16 @@ def test_stable_margin_both_orders():
 # ----------------------------------------------------------------------------
 # Whole bench
 # ----------------------------------------------------------------------------
+
+def test_deck_limits_the_step_and_selects_klu():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "txclk.sp").read_text().lower().splitlines()
+    tran = [line.split() for line in deck if line.startswith("tran ")]
+    assert len(tran) == 1
+    # without a fourth value ngspice holds every step to the 5 ps print step
+    assert tran[0][1:] == ["5p", "320n", "0", "10p"]
+    options = [line.split() for line in deck if line.startswith(".option")]
+    assert any("klu" in line for line in options)
+
 
 def test_bench_needs_every_net():
     wave = serializer_wave(WORDS)

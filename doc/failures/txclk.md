@@ -25,3 +25,37 @@ With the kit pad cell on the driver output the transient stopped with a time ste
 ## 6. Two-strobe hold-off
 
 A first version of the release control waited for two word clocks of unchanged select, clocked by ckw. It delayed the release after every reset by two words and made the reset sweep twice as long. One dirty flag on clk0 and one strobe now suffice, because the mux switches over within five periods and the next strobe is at least eight periods after the change.
+
+## 7. Run time of the bench
+
+The bench's transient of 320 ns took 33 CPU minutes at tt (1,974 s of user time, 70,959 time points) in a run of the schematic through signoff before this change. The run line gave no maximum step, and ngspice then holds every step to the 5 ps print step whenever that is shorter than a fiftieth of the run, so the edges set the step only where they needed less than 5 ps. At ss_cold it ran out of its time limit (Crossed corners, section 4.3).
+
+The deck now gives a maximum step of 10 ps explicitly and selects KLU. The step was chosen from the trials below, each run directly with ngspice on a copy of the deck that signoff wrote at tt (schematic), stopped at 40 ns, and compared edge by edge with the first 40 ns of the 5 ps run. The last column gives the largest shift of any mid-swing crossing of a saved net.
+
+| Maximum step | Options | CPU (s) | Time points | Newton iterations | Largest edge shift (ps) |
+|---|---|---|---|---|---|
+| 50 ps | SPARSE 1.3 | 79 | 1,903 | 9,470 | 7.7 |
+| 50 ps | KLU | 54 | 1,904 | 9,449 | 7.7 |
+| 50 ps | KLU, trtol=1 | 123 | 3,565 | 17,206 | 1.8 |
+| 20 ps | KLU | 79 | 2,731 | 11,148 | 3.7 |
+| 20 ps | KLU, gear | 86 | 2,948 | 11,965 | 8.5 |
+| 10 ps | KLU | 109 | 4,754 | 16,711 | 0.83 |
+| 10 ps | KLU, bypass=1 | 106 | 4,754 | 16,844 | 0.78 |
+| 10 ps | KLU, abstol=1e-10, vntol=1e-5 | 115 | 4,754 | 16,084 | 0.83 |
+
+Without a cap the step settles near 19 ps, because some node of the clock tree or the dividers is switching at almost every instant, and the edges then move by up to 7.7 ps, more than the phase spread that the specification allows. KLU cut factoring and solving from 23 s to 6 s and moved no edge by more than 0.3 ps. Bypass, gear integration and looser Newton tolerances saved nothing. At 10 ps a time point costs about 3.5 Newton iterations of 5 ms each, almost all of it in the models of about 830 transistors.
+
+The table below gives every figure of the whole bench before and after the change, each from a run of the schematic through signoff at the corner named.
+
+| Figure | tt, 5 ps, SPARSE (before) | tt, 10 ps, KLU | ss, 10 ps, KLU | ff, 10 ps, KLU |
+|---|---|---|---|---|
+| ck200_phase_spread_ps | 0.4 | 0.4 | 0.6 | 0.3 |
+| duty_err_ps | 1.2 | 1.0 | 4.4 | -1.4 |
+| runt_min_ps | 621.8 | 622.1 | 618.5 | 623.0 |
+| release_margin_ps | 406.6 | 406.5 | 438.7 | 383.6 |
+| ser_margin_ps | 234.9 | 235.6 | 263.4 | 181.5 |
+| ser_errors | 0 | 0 | 0 | 0 |
+| ser_bits | 40 | 40 | 40 | 48 |
+| CPU (min) | 32.9 | 14.7 | 15.0 | 14.6 |
+
+Over the whole tt run every saved edge stayed within 1.1 ps of the 5 ps run (38,224 time points against 70,959). The bench still costs about five times the 2 to 3 CPU minutes a corner that the plan gives it (open). A whole run at 10 ps needs about 38,000 time points, and 3 minutes allow about 8,000. The sweep of 16 resets alone takes 220 ns, and a reset episode cannot be much shorter than its 13.75 ns, because each release reaches its first ck200 rising edge 8.2 to 9.6 ns after the reset at tt and 8.5 to 9.9 ns at ss. Only a shorter sweep or fewer transistors in it can close the gap. Note also that the serializer section checks exactly the 40 bits that the specification asks for, with no margin, so it cannot be shortened either.
