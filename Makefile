@@ -7,7 +7,7 @@ CONFIG  := signoff/stelpa.toml
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params clean
+.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params deskew-sweep clean
 
 all: rtl
 
@@ -93,6 +93,17 @@ model-params: tools $(DEPS)
 	@for corner in $(MODEL_CORNERS); do \
 	  STELPA_BLOCKS_ONLY=1 signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model-params/$$corner; \
 	  cp build/model-params/$$corner/spec/model/$$corner/model_params.json tests/cases/model_params_$$corner.json || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Full deskew sweep against the composed table, outside CI
+# ----------------------------------------------------------------------------
+
+# Every code is simulated, one corner at a time, and the bench adds the
+# differences between the composed table and the full one to its figures.
+deskew-sweep: tools $(DEPS)
+	@for corner in $(or $(DESKEW_CORNERS),tt ss ff); do \
+	  STELPA_DESKEW_FULL=1 signoff sim $(CONFIG) deskew --corner $$corner -j 1 --out build/deskew-sweep/$$corner || exit 1; \
 	done
 
 clean:

@@ -64,6 +64,27 @@ def burst_delays(time, cki, ckib, cke, cko, level):
     return delays[0], delays[1]
 
 
+def leading_delays(time, cki, ckib, cke, cko, level, count):
+    """Delay of each of the first count rises of cke and cko, for a burst stopped with edges still in the line.
+
+    Output rises are paired with input rises in order from the start, so a
+    lost first edge shifts the pairing by a period; the caller compares the
+    delays with those of a whole burst. Raises when an output has fewer than
+    count rises or rises before its input.
+    """
+    delays = []
+    for name, source, target in (("cke", cki, cke), ("cko", ckib, cko)):
+        source_rises, target_rises = rises(time, source, level), rises(time, target, level)
+        if source_rises.size < count or target_rises.size < count:
+            raise DeskewError(f"{name} rose {target_rises.size} times and its input {source_rises.size}, "
+                              f"{count} needed")
+        edge = target_rises[:count] - source_rises[:count]
+        if np.any(edge <= 0):
+            raise DeskewError(f"{name} rises before its input")
+        delays.append(edge)
+    return delays[0], delays[1]
+
+
 def supply_charge(time, current):
     """Charge drawn from a supply whose source current is current (ngspice sign), in C."""
     time = np.asarray(time, dtype=float)
@@ -137,35 +158,78 @@ def load_offsets(kit_even, kit_odd, lane_even, lane_odd):
     return offsets[0], offsets[1], max(spreads)
 
 
+FINE_CODES = 1 << FINE_BITS
+
+
 def composition_codes():
-    """Code 0, each fine bit alone and each coarse element at fine code 0."""
-    fine = [1 << bit for bit in range(FINE_BITS)]
-    coarse = list(range(1 << FINE_BITS, CODES, 1 << FINE_BITS))
-    return [0] + fine + coarse
+    """Codes that the deskew bench simulates at every corner.
+
+    Codes 0 to 15 hold every fine code on the first coarse element, and
+    every carry is run on both sides (16k - 1 and 16k), so that the smallest
+    steps of the table are simulated rather than composed.
+    """
+    carries = [code for step in range(FINE_CODES, CODES, FINE_CODES) for code in (step - 1, step)]
+    return sorted(set(range(FINE_CODES)) | set(carries))
+
+
+def table_codes():
+    """Codes that the short table of the model simulates.
+
+    Codes 7 and 8 hold the change from the stage of c0 to c2 to that of c3,
+    the largest bend of the fine steps, and three coarse codes follow the
+    coarse steps, which shrink with the code at ss.
+    """
+    return [0, 7, 8, FINE_CODES - 1, 4 * FINE_CODES, CODES - FINE_CODES]
+
+
+def _coarse_delays(values):
+    """Delay of each coarse code 16k at fine code 0; a code not run lies on a parabola through those run."""
+    anchors = [code for code in range(0, CODES, FINE_CODES) if code in values]
+    if anchors[0] != 0 or anchors[-1] != CODES - FINE_CODES:
+        raise DeskewError(f"codes 0 and {CODES - FINE_CODES} are needed to compose the table")
+    fit = np.polyfit(anchors, [values[code] for code in anchors], min(2, len(anchors) - 1))
+    return {code: values[code] if code in values else float(np.polyval(fit, code))
+            for code in range(0, CODES, FINE_CODES)}
+
+
+def _fine_steps(values):
+    """Delay of each fine code over code 0; a code not run is interpolated between those run."""
+    if FINE_CODES - 1 not in values:
+        raise DeskewError(f"code {FINE_CODES - 1} is needed to compose the table")
+    anchors = [code for code in range(FINE_CODES) if code in values]
+    return np.interp(np.arange(FINE_CODES), anchors, [values[code] - values[0] for code in anchors])
 
 
 def composed_table(measured):
-    """Delay of every code from those of composition_codes(), each fine bit adding its own step.
+    """Delay of every code, those not in measured as delay(16k) + delay(f) - delay(0) for code 16k + f.
 
-    measured maps codes to delays; a code present in measured keeps its own
-    delay. Coarse and fine loads sit on separate, isolated stages, so the
-    bench checks the table against a full sweep at its corner.
+    measured maps codes to delays; a code present keeps its own delay. A
+    coarse code 16k that was not run lies on a parabola through those that
+    were, and a fine code f that was not run is interpolated between the
+    fine codes that were. Codes 0, 15 and 112 are needed.
     """
-    missing = [code for code in composition_codes() if code not in measured]
-    if missing:
-        raise DeskewError(f"codes {missing} are needed to compose the table")
-    values = {code: float(value) for code, value in measured.items()}
+    values = {int(code): float(value) for code, value in measured.items()}
     if not all(np.isfinite(value) for value in values.values()):
         raise DeskewError("a measured delay is non-finite")
-    base = values[0]
+    if 0 not in values:
+        raise DeskewError("code 0 is needed to compose the table")
+    coarse = _coarse_delays(values)
+    fine = _fine_steps(values)
     table = []
     for code in range(CODES):
         if code in values:
             table.append(values[code])
             continue
-        delay = values[code & ~((1 << FINE_BITS) - 1)]
-        for bit in range(FINE_BITS):
-            if code >> bit & 1:
-                delay += values[1 << bit] - base
-        table.append(delay)
+        table.append(coarse[code - code % FINE_CODES] + fine[code % FINE_CODES])
     return np.array(table)
+
+
+def composition_error(composed, full):
+    """Largest difference in s between a composed table and a full sweep, and between their steps."""
+    composed = np.asarray(composed, dtype=float)
+    full = np.asarray(full, dtype=float)
+    if composed.shape != (CODES,) or full.shape != (CODES,):
+        raise DeskewError(f"expected {CODES} delays in both tables")
+    if not (np.all(np.isfinite(composed)) and np.all(np.isfinite(full))):
+        raise DeskewError("a table holds a missing or non-finite delay")
+    return float(np.max(np.abs(composed - full))), float(np.max(np.abs(np.diff(composed) - np.diff(full))))

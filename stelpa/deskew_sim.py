@@ -21,13 +21,21 @@ MAX_STEP     = 10e-12
 
 RISES        = 4
 END_RISES    = 6
-END_STOP     = 14e-9
 STOP_FACTOR  = 1.03
 STOP_MARGIN  = 0.15e-9
 
-JUMPS            = (0, 127, 0, 64, 63, 16, 15, 112, 111, 0)
-CYCLES_PER_JUMP  = 6
-DRAIN_TIME       = 4e-9
+# The lowest code of a run gets FIRST_SPAN after its burst, against 2.9 ns
+# for code 0 at ss, and the highest code gets LAST_RATIO times the delay of
+# the lowest, against 1.8 at ss. A run cut short fails its edge count.
+FIRST_SPAN   = 5e-9
+LAST_RATIO   = 2.0
+
+# The first visits of codes 0 and 127 hold six cycles, so that their last
+# whole period, where the supply power is taken, holds only edges sent at
+# that code. The carries need only their code changes with edges in flight.
+JUMPS        = (0, 127, 0, 64, 63, 16, 15, 112, 111, 0)
+JUMP_CYCLES  = (6, 6, 4, 4, 4, 4, 4, 4, 4, 4)
+DRAIN_TIME   = 4e-9
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1",
              "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_8"]
@@ -66,12 +74,17 @@ def clock_points(vdd, cycles, inverted):
 
 
 def jump_cycles():
-    return len(JUMPS) * CYCLES_PER_JUMP
+    return sum(JUMP_CYCLES)
+
+
+def jump_first_cycle(index):
+    """Clock cycle in which the code of jump index is set."""
+    return sum(JUMP_CYCLES[:index])
 
 
 def jump_instant(index):
     """Code change of jump index, a third of a period after a cki rise."""
-    return CLOCK_START + (index * CYCLES_PER_JUMP + 1 / 3) * CLOCK_PERIOD
+    return CLOCK_START + (jump_first_cycle(index) + 1 / 3) * CLOCK_PERIOD
 
 
 def jump_stop():
@@ -183,39 +196,77 @@ def clock_lines(vdd, rises):
 def sweep_control(vdd, workdir, codes):
     """A short clock burst through the idle cell at each code, each from its own operating point.
 
-    The two end codes run first, with a longer burst, to a fixed stop. Their
-    longer delay, taken in ngspice, sets the stop of every other code by
-    linear interpolation.
+    The two end codes run first, with a longer burst, and set the stop of
+    every other code.
     """
-    first, last = 0, deskew_measure.CODES - 1
+    return _bounded_control(vdd, workdir, set(codes) | {0, deskew_measure.CODES - 1}, END_RISES)
+
+
+def table_control(vdd, workdir, codes):
+    """A burst of RISES at each code, the lowest and highest run first to set the stops of the others."""
+    return _bounded_control(vdd, workdir, codes, RISES)
+
+
+def burst_stop(delay, rises=RISES):
+    """End of a run whose last output rise comes delay (s) after the last cki rise of a burst."""
+    return CLOCK_START + (rises - 1) * CLOCK_PERIOD + STOP_MARGIN + STOP_FACTOR * delay
+
+
+def _bounded_control(vdd, workdir, codes, end_rises):
+    """Bursts at codes, each run only as long as its burst needs.
+
+    The lowest code runs first, with end_rises rises, to a fixed span after
+    its burst. Its delay, taken in ngspice, bounds that of the highest code
+    by LAST_RATIO, which runs next with end_rises rises. The two delays set
+    the stop of every other code by linear interpolation.
+    """
+    codes = sorted(codes)
+    first, last = codes[0], codes[-1]
     level = vdd / 2
     written = " ".join(f"v({node})" for node in NODES)
     blocks = []
 
-    # end codes
+    # lowest and highest code
     for code, name in ((first, "first"), (last, "last")):
-        lines = clock_lines(vdd, END_RISES) + code_lines(vdd, code)
-        lines.append(f"tran {MAX_STEP:.3e} {END_STOP:.4e}")
+        lines = clock_lines(vdd, end_rises) + code_lines(vdd, code)
+        if code == first:
+            lines.append(f"tran {MAX_STEP:.3e} {burst_stop(0.0, end_rises) + FIRST_SPAN:.4e}")
+        else:
+            lines.append(f"let stop = {burst_stop(0.0, end_rises):.4e} + {STOP_FACTOR * LAST_RATIO:.4g} * $first")
+            lines.append(f"tran {MAX_STEP:.3e} $&stop")
         for line, source, target in (("e", "cki", "cke"), ("o", "ckib", "cko")):
             lines.append(f"meas tran {name}_{line} trig v({source}) val={level:.4g} rise=1"
                          f" targ v({target}) val={level:.4g} rise=1")
             lines.append(f"set {name}_{line} = \"$&{name}_{line}\"")
+        lines.append(f"let {name} = ${name}_e\nif ${name}_o > ${name}_e\n  let {name} = ${name}_o\nend")
+        lines.append(f"set {name} = \"$&{name}\"")
         lines.append(f"write {raw_path(workdir, code)} {written}")
         lines.append("destroy all")
         blocks.append("\n".join(lines))
 
-    # every other code, each run only as long as its burst needs
-    blocks.append("let first = $first_e\nif $first_o > $first_e\n  let first = $first_o\nend\n"
-                  "let last = $last_e\nif $last_o > $last_e\n  let last = $last_o\nend\n"
-                  "set first = \"$&first\"\nset last = \"$&last\"")
+    # every other code
     blocks.append("\n".join(clock_lines(vdd, RISES)))
-    for code in codes:
-        if code in (first, last):
-            continue
+    for code in codes[1:-1]:
         lines = code_lines(vdd, code)
-        lines.append(f"let stop = {CLOCK_START + (RISES - 1) * CLOCK_PERIOD + STOP_MARGIN:.4e} + {STOP_FACTOR}"
-                     f" * ($first + {code / last:.6f} * ($last - $first))")
+        lines.append(f"let stop = {burst_stop(0.0):.4e} + {STOP_FACTOR}"
+                     f" * ($first + {(code - first) / (last - first):.6f} * ($last - $first))")
         lines.append(f"tran {MAX_STEP:.3e} $&stop")
+        lines.append(f"write {raw_path(workdir, code)} {written}")
+        lines.append("destroy all")
+        blocks.append("\n".join(lines))
+    return "\n\n".join(blocks)
+
+
+def burst_control(vdd, workdir, stops, rises):
+    """A burst through the idle cell at each code of stops, each run to its own stop (s).
+
+    rises maps each code to the rises of its burst.
+    """
+    written = " ".join(f"v({node})" for node in NODES)
+    blocks = []
+    for code, stop in stops.items():
+        lines = clock_lines(vdd, rises[code]) + code_lines(vdd, code)
+        lines.append(f"tran {MAX_STEP:.3e} {stop:.4e}")
         lines.append(f"write {raw_path(workdir, code)} {written}")
         lines.append("destroy all")
         blocks.append("\n".join(lines))
@@ -258,9 +309,7 @@ def run(settings, workdir, codes, with_jumps, load):
     each burst in s, and the waveforms of the jump run (None without it).
     """
     workdir = _prepare(workdir)
-    codes = sorted(set(codes) | {0, deskew_measure.CODES - 1})
-    if codes[0] < 0 or codes[-1] >= deskew_measure.CODES:
-        raise BenchError(f"codes must lie in 0 to {deskew_measure.CODES - 1}")
+    codes = _checked_codes(set(codes) | {0, deskew_measure.CODES - 1})
     vdd = settings["vdd"]
     control = sweep_control(vdd, workdir, codes)
     if with_jumps:
@@ -268,7 +317,17 @@ def run(settings, workdir, codes, with_jumps, load):
     path = workdir / "deskew.sp"
     path.write_text(deck(settings, workdir, control, load))
     run_ngspice(path, workdir / "deskew.log")
+    return _burst_delays(workdir, codes, vdd), _waves(workdir / "jumps.raw") if with_jumps else None
 
+
+def _checked_codes(codes):
+    codes = sorted(set(codes))
+    if not codes or codes[0] < 0 or codes[-1] >= deskew_measure.CODES:
+        raise BenchError(f"codes must lie in 0 to {deskew_measure.CODES - 1}")
+    return codes
+
+
+def _burst_delays(workdir, codes, vdd):
     delays = {}
     for code in codes:
         waves = _waves(raw_path(workdir, code))
@@ -277,7 +336,31 @@ def run(settings, workdir, codes, with_jumps, load):
                                                        waves["v(cke)"], waves["v(cko)"], vdd / 2)
         except deskew_measure.DeskewError as error:
             raise BenchError(f"code {code}: {error}") from error
-    return delays, _waves(workdir / "jumps.raw") if with_jumps else None
+    return delays
+
+
+def run_bursts(settings, workdir, stops, rises, load, leading):
+    """One ngspice run of a burst at each code of stops, each to its own stop (s), with rises[code] rises.
+
+    The runs stop once the first leading rises of both lines are out.
+    Returns {code: (cke delays, cko delays)} of those rises.
+    """
+    workdir = _prepare(workdir)
+    codes = _checked_codes(stops)
+    vdd = settings["vdd"]
+    path = workdir / "deskew.sp"
+    path.write_text(deck(settings, workdir, burst_control(vdd, workdir, {code: stops[code] for code in codes}, rises),
+                         load))
+    run_ngspice(path, workdir / "deskew.log")
+    delays = {}
+    for code in codes:
+        waves = _waves(raw_path(workdir, code))
+        try:
+            delays[code] = deskew_measure.leading_delays(waves["time"], waves["v(cki)"], waves["v(ckib)"],
+                                                         waves["v(cke)"], waves["v(cko)"], vdd / 2, leading)
+        except deskew_measure.DeskewError as error:
+            raise BenchError(f"code {code}: {error}") from error
+    return delays
 
 
 def measured_even(delays):
@@ -297,26 +380,32 @@ def delay_table(settings, workdir, load="kit"):
     (the signoff header and a netlist that holds stelpa_deskew, and also
     stelpa_slicer_pair and stelpa_des2to8 for load="lane"); workdir is a
     folder of the caller's own. The cell is driven through kit clock buffers
-    and loaded by kit inverters of the lane's charge (load="kit", about a
-    minute at tt) or by the slicer pair and deserializer as the lane connects
-    them (load="lane", about three times the CPU). Code 0, each fine bit
-    alone, each coarse element at fine code 0 and code 127 are run, and
-    every other code is composed from them. The deskew bench prints, at its
-    corner, how far such a kit-load table lies from its full sweep on the
-    lane's load (model_table_error_ps). Delays are taken at vdd/2 at the
-    cell's pins, on the last rise of a burst of four from rest. Returned keys:
+    and loaded by kit inverters of the lane's charge (load="kit", under a
+    CPU minute at tt) or by the slicer pair and deserializer as the lane
+    connects them (load="lane", about three times the CPU). The codes of
+    deskew_measure.table_codes() are run and every other code is composed
+    from them. The deskew bench prints, at its corner, how far such a
+    kit-load table lies from its own table on the lane's load
+    (model_table_error_ps). Delays are taken at vdd/2 at the cell's pins, on
+    the last rise of a burst of four from rest. Returned keys:
 
-      corner   settings["corner"]
-      codes    [0, 1, ... 127]
-      cke_s    cke rise less the cki rise that caused it, one per code (s)
-      cko_s    cko rise less the ckib rise (the cki fall) that caused it (s)
+      corner     settings["corner"]
+      codes      [0, 1, ... 127]
+      cke_s      cke rise less the cki rise that caused it, one per code (s)
+      cko_s      cko rise less the ckib rise (the cki fall) that caused it (s)
       run_codes  the codes simulated, the others being composed
 
     Raises BenchError when ngspice fails or an edge is lost, doubled or still
     inside the line at the end of its run.
     """
-    run_codes = deskew_measure.composition_codes() + [deskew_measure.CODES - 1]
-    delays, _ = run(settings, workdir, run_codes, False, load)
+    workdir = _prepare(workdir)
+    run_codes = _checked_codes(deskew_measure.table_codes())
+    vdd = settings["vdd"]
+    path = workdir / "deskew.sp"
+    path.write_text(deck(settings, workdir, table_control(vdd, workdir, run_codes), load))
+    run_ngspice(path, workdir / "deskew.log")
+    delays = _burst_delays(workdir, run_codes, vdd)
+
     even = deskew_measure.composed_table({code: measured_even(delays[code]) for code in run_codes})
     odd = deskew_measure.composed_table({code: measured_odd(delays[code]) for code in run_codes})
     deskew_measure.summary(even, odd)

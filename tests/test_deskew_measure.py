@@ -2,11 +2,19 @@
 # test_deskew_measure.py  Deskew edge pairing and figures
 # ============================================================================
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from stelpa import deskew_measure as dm
 from stelpa import deskew_sim
+from stelpa.bench import BenchError
+
+SPEC = importlib.util.spec_from_file_location("deskew_bench", Path(__file__).resolve().parent.parent / "benches/deskew.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 PERIOD = 1.25e-9
 
@@ -172,26 +180,121 @@ def test_load_offsets_reject_missing_codes():
         dm.load_offsets([1e-9, 2e-9], [1e-9, 2e-9], [1e-9, np.nan], [1e-9, 2e-9])
 
 
+FINE_STEPS = (9e-12, 18.5e-12, 37e-12, 74e-12)
+
+
 def additive(code):
-    fine_steps = [9e-12, 18.5e-12, 37e-12, 74e-12]
     delay = 2e-9 + 150e-12 * (code >> 4)
-    return delay + sum(step for bit, step in enumerate(fine_steps) if code >> bit & 1)
+    return delay + sum(step for bit, step in enumerate(FINE_STEPS) if code >> bit & 1)
 
 
-def test_composed_table_rebuilds_an_additive_line():
-    measured = {code: additive(code) for code in dm.composition_codes()}
+def carried(code):
+    """A line whose fine step grows with the coarse code, with small carry steps."""
+    coarse, fine = code >> 4, code & 15
+    return 2e-9 + coarse * 152e-12 + fine * (10e-12 + coarse * 0.01e-12)
+
+
+def test_composition_codes_hold_every_fine_code_and_both_sides_of_each_carry():
+    codes = dm.composition_codes()
+    assert codes == sorted(set(codes))
+    assert set(range(16)) <= set(codes)
+    for carry in range(16, dm.CODES, 16):
+        assert {carry - 1, carry} <= set(codes)
+    assert len(codes) == 29
+
+
+def test_composed_table_known_answer_with_carries():
+    measured = {code: carried(code) for code in dm.composition_codes()}
     table = dm.composed_table(measured)
-    assert table == pytest.approx([additive(code) for code in range(dm.CODES)], abs=1e-15)
-    assert len(dm.composition_codes()) == 12
+    for code in range(dm.CODES):
+        expected = carried(code) if code in measured else carried(code & ~15) + (code & 15) * 10e-12
+        assert table[code] == pytest.approx(expected, abs=1e-16)
+    steps = np.diff(table)
+    assert steps[15] == pytest.approx(2e-12, abs=1e-16)
+    assert steps[63] == pytest.approx(152e-12 - 15 * 10.03e-12, abs=1e-16)
+    assert np.all(steps > 0)
 
 
-def test_composed_table_keeps_measured_codes_and_needs_every_bit():
+def bent(code):
+    """Coarse steps that shrink with the code and fine steps with a bend between codes 7 and 8."""
+    coarse, fine = code >> 4, code & 15
+    return 2e-9 + coarse * 290e-12 - coarse ** 2 * 0.6e-12 + fine * 19e-12 + (fine >= 8) * 6e-12
+
+
+def test_composed_table_rebuilds_a_bent_line_from_the_table_codes():
+    measured = {code: bent(code) for code in dm.table_codes()}
+    table = dm.composed_table(measured)
+    assert table == pytest.approx([bent(code) for code in range(dm.CODES)], abs=1e-15)
+    assert len(dm.table_codes()) == 6
+    assert set(dm.table_codes()) <= set(dm.composition_codes()) | {dm.CODES - 1}
+
+
+def test_composed_table_keeps_measured_codes():
     measured = {code: additive(code) for code in dm.composition_codes()}
     measured[127] = additive(127) + 5e-12
-    assert dm.composed_table(measured)[127] == pytest.approx(additive(127) + 5e-12)
-    del measured[4]
+    table = dm.composed_table(measured)
+    assert table[127] == pytest.approx(additive(127) + 5e-12)
+    assert table[126] == pytest.approx(additive(126))
+
+
+def test_composed_table_fails_on_a_missing_or_garbled_code():
+    for missing in (0, 15, 112):
+        measured = {code: bent(code) for code in dm.table_codes()}
+        del measured[missing]
+        with pytest.raises(dm.DeskewError):
+            dm.composed_table(measured)
+    measured = {code: additive(code) for code in dm.composition_codes()}
+    del measured[16]
+    table = dm.composed_table(measured)
+    assert table[17] == pytest.approx(additive(17), abs=1e-15)
+    measured = {code: additive(code) for code in dm.composition_codes()}
+    measured[5] = float("nan")
     with pytest.raises(dm.DeskewError):
         dm.composed_table(measured)
+
+
+def test_composition_error_known_answer_and_garbled_input():
+    full = ramp_table(8e-12)
+    composed = full.copy()
+    composed[40] += 0.5e-12
+    largest, step = dm.composition_error(composed, full)
+    assert largest == pytest.approx(0.5e-12)
+    assert step == pytest.approx(0.5e-12)
+    assert dm.composition_error(full, composed) == pytest.approx((0.5e-12, 0.5e-12))
+    with pytest.raises(dm.DeskewError):
+        dm.composition_error(composed[:-1], full)
+    composed[3] = np.nan
+    with pytest.raises(dm.DeskewError):
+        dm.composition_error(composed, full)
+
+
+# ----------------------------------------------------------------------------
+# Leading rises
+# ----------------------------------------------------------------------------
+
+def test_leading_delays_known_answer_on_a_stopped_burst():
+    time, cki, ckib, cke, cko = burst(4, 2.9e-9, 2.7e-9, 5.4e-9)
+    even, odd = dm.leading_delays(time, cki, ckib, cke, cko, VDD / 2, 2)
+    assert even == pytest.approx([2.9e-9, 2.9e-9], abs=1e-12)
+    assert odd == pytest.approx([2.7e-9, 2.7e-9], abs=1e-12)
+    swapped_even, swapped_odd = dm.leading_delays(time, ckib, cki, cko, cke, VDD / 2, 2)
+    assert swapped_even == pytest.approx(odd, abs=1e-15)
+    assert swapped_odd == pytest.approx(even, abs=1e-15)
+
+
+def test_leading_delays_fail_when_a_rise_is_not_out():
+    time, *waves = burst(4, 2.9e-9, 2.7e-9, 4.0e-9)
+    with pytest.raises(dm.DeskewError):
+        dm.leading_delays(time, *waves, VDD / 2, 2)
+    time, cki, ckib, cke, cko = burst(4, 2.9e-9, 2.7e-9, 5.4e-9)
+    with pytest.raises(dm.DeskewError):
+        dm.leading_delays(time, cki, ckib, cki, cko, VDD / 2, 2)
+
+
+def test_leading_delays_show_a_lost_first_edge_as_a_period():
+    time, cki, ckib, cke, cko = burst(4, 2.9e-9, 2.7e-9, 6.8e-9, drop=(2.9e-9, 3.7e-9))
+    even, _ = dm.leading_delays(time, cki, ckib, cke, cko, VDD / 2, 2)
+    assert even[0] == pytest.approx(2.9e-9 + PERIOD, abs=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -214,3 +317,92 @@ def test_sweep_control_runs_every_code_once(tmp_path):
     for code in range(dm.CODES):
         assert text.count(f"pulse{code:03d}.raw") == 1
     assert text.index("pulse127.raw") < text.index("pulse001.raw")
+
+
+def test_table_control_runs_the_ends_first_and_every_code_once(tmp_path):
+    codes = dm.table_codes()
+    text = deskew_sim.table_control(VDD, tmp_path, codes)
+    for code in codes:
+        assert text.count(f"pulse{code:03d}.raw") == 1
+    order = [text.index(f"pulse{code:03d}.raw") for code in (0, 112, 7, 64)]
+    assert order == sorted(order)
+    assert text.count("\ntran ") == len(codes)
+    assert "$&stop" in text
+
+
+def test_burst_control_gives_each_code_its_own_burst_and_stop(tmp_path):
+    text = deskew_sim.burst_control(VDD, tmp_path, {0: 5e-9, 64: 6e-9}, {0: 6, 64: 4})
+    first, second = text.split("\n\n")
+    assert "pulse000.raw" in first and "tran 1.000e-11 5.0000e-09" in first
+    assert "pulse064.raw" in second and "tran 1.000e-11 6.0000e-09" in second
+    assert first.count("1.8") > second.count("1.8")
+
+
+def test_jump_cycles_and_instants():
+    assert deskew_sim.jump_cycles() == sum(deskew_sim.JUMP_CYCLES)
+    assert deskew_sim.jump_first_cycle(0) == 0
+    assert deskew_sim.jump_first_cycle(2) == deskew_sim.JUMP_CYCLES[0] + deskew_sim.JUMP_CYCLES[1]
+    assert deskew_sim.jump_instant(1) == pytest.approx(START + (deskew_sim.JUMP_CYCLES[0] + 1 / 3) * PERIOD)
+    assert deskew_sim.jump_stop() > START + deskew_sim.jump_cycles() * PERIOD
+    # every code change of the jump list appears on the bits that change
+    bit6 = deskew_sim.code_points(VDD, 6)
+    assert len(bit6) == 2 + 2 * 6
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def kit_bursts(codes):
+    runs = {}
+    for code in codes:
+        rises = deskew_sim.END_RISES if code in (0, dm.CODES - 1) else deskew_sim.RISES
+        delay = additive(code)
+        runs[code] = (np.full(rises, delay), np.full(rises - 1, delay - 1e-12))
+    return runs
+
+
+def test_lane_offsets_known_answer(monkeypatch, tmp_path):
+    kit = kit_bursts(bench.LANE_CODES)
+    seen = {}
+
+    def run_bursts(settings, workdir, stops, rises, load, leading):
+        seen.update(rises=rises, load=load, leading=leading, stops=stops)
+        return {code: (kit[code][0][:leading] + 0.5e-12 + code * 1e-15, kit[code][1][:leading] - 0.3e-12)
+                for code in stops}
+
+    monkeypatch.setattr(bench.deskew_sim, "run_bursts", run_bursts)
+    even, odd, spread = bench.lane_offsets({}, tmp_path, kit)
+    assert even == pytest.approx(0.5e-12 + np.mean(bench.LANE_CODES) * 1e-15)
+    assert odd == pytest.approx(-0.3e-12)
+    assert spread == pytest.approx(127e-15)
+    assert seen["load"] == "lane" and seen["leading"] == bench.LANE_RISE
+    assert seen["rises"][0] == deskew_sim.END_RISES and seen["rises"][64] == deskew_sim.RISES
+    assert seen["stops"][127] > seen["stops"][0]
+
+
+def test_lane_offsets_fail_on_a_shifted_pairing(monkeypatch, tmp_path):
+    kit = kit_bursts(bench.LANE_CODES)
+
+    def run_bursts(settings, workdir, stops, rises, load, leading):
+        runs = {code: (kit[code][0][:leading].copy(), kit[code][1][:leading].copy()) for code in stops}
+        runs[64][1][1] += PERIOD
+        return runs
+
+    monkeypatch.setattr(bench.deskew_sim, "run_bursts", run_bursts)
+    with pytest.raises(BenchError):
+        bench.lane_offsets({}, tmp_path, kit)
+
+
+def test_composition_figures_known_answer():
+    kit = kit_bursts(range(dm.CODES))
+    figures = bench.composition_figures(kit)
+    assert figures["composition_error_cke_ps"] == pytest.approx(0.0, abs=1e-6)
+    kit[40][0][deskew_sim.RISES - 1] += 0.7e-12
+    figures = bench.composition_figures(kit)
+    assert figures["composition_error_cke_ps"] == pytest.approx(0.7)
+    assert figures["composition_step_error_cke_ps"] == pytest.approx(0.7)
+    assert figures["composition_error_cko_ps"] == pytest.approx(0.0, abs=1e-6)
+    del kit[41]
+    with pytest.raises(KeyError):
+        bench.composition_figures(kit)
