@@ -5,7 +5,7 @@
 
 import json
 import math
-import re
+import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -30,7 +30,8 @@ CLOCK_START = 0.5e-9
 CLOCK_EDGE = 80e-12
 POR_RELEASE = 3.0e-9
 FIFO_RESET_RELEASE = 20.0e-9
-STOP_TIME = 250e-9
+COMPARED_WORDS = 16
+STOP_MARGIN = 1.5e-9
 PRESIM_STOP = 30e-9
 PATTERN_START = 15e-9
 RUN_TIME = 3e-9
@@ -48,13 +49,22 @@ LANE_OPTIONS = "xtrtol=7 bypass=1 klu"
 IDEAL_FIRST_BIT = (TX_FILL_WORDS + 1) * 16
 IDEAL_BITS = 256
 IDEAL_STOP_TIME = 210e-9
-VREF_LOW = 0.55
-VREF_SPAN = 0.35
+# Reference string of stelpa_vrefdac in steps: 25 groups of 8 below tap 0,
+# one step a code, and 3 groups of 12 above tap 127.
+STRING_LOW_GROUPS = 25
+STRING_LOW_STEPS = 8
+STRING_HIGH_GROUPS = 3
+STRING_HIGH_STEPS = 12
+STRING_TAP0 = STRING_LOW_GROUPS * STRING_LOW_STEPS
+STRING_STEPS = STRING_TAP0 + 127 + STRING_HIGH_GROUPS * STRING_HIGH_STEPS
 
 # Words from the first word sent to its return at word_out, counted on the
 # gearboxes: capture and byte launch in the TX gearbox (1), serializer, line
 # and deserializer (1), two FIFO entries of 5 ns (1), and the window and
-# word_aligned registers (2). The analog delay moves only the rotation.
+# word_aligned registers (2). The analog delay moves only the rotation, and
+# the slip code takes its own number of bits older out of the history, so
+# the gearboxes return a word WORD_DELAY words and slip bits late, plus the
+# framing of the line (0 to 15 bits).
 WORD_DELAY = 5
 DELAY_SEARCH = (WORD_DELAY - 1, WORD_DELAY + 1)
 
@@ -92,8 +102,27 @@ def check_codes(codes):
     return codes
 
 
-def vref_level(code, vddq):
-    return (VREF_LOW + VREF_SPAN * code / 127) * vddq
+def string_levels(code, vddq):
+    """DC level of every node of the reference string, its group buses and vref."""
+    step = vddq / STRING_STEPS
+    levels = {f"xvref.low{index}": index * STRING_LOW_STEPS * step
+              for index in range(1, STRING_LOW_GROUPS)}
+    levels.update({f"xvref.tap{index}": (STRING_TAP0 + index) * step for index in range(128)})
+    levels.update({f"xvref.high{index}": (STRING_TAP0 + 127 + index * STRING_HIGH_STEPS) * step
+                   for index in range(1, STRING_HIGH_GROUPS)})
+    # every group bus carries the tap of the fine code in its group
+    levels.update({f"xvref.grp{group}": (STRING_TAP0 + 8 * group + code % 8) * step for group in range(16)})
+    levels["vref"] = (STRING_TAP0 + code) * step
+
+    # code bits and decoders at their logic levels
+    for index, bit in enumerate(bits_of(code, 7)):
+        levels[f"vrc{index}"] = vddq * bit
+        levels[f"xvref.c{index}b"] = vddq * (1 - bit)
+    for name, count, selected in (("fsel", 8, code % 8), ("csel", 16, code // 8)):
+        for index in range(count):
+            levels[f"xvref.{name}{index}"] = vddq * (index == selected)
+            levels[f"xvref.{name}b{index}"] = vddq * (index != selected)
+    return levels
 
 
 # ----------------------------------------------------------------------------
@@ -115,18 +144,44 @@ rbias_bench vddl iin 1meg
 """
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, stop=None):
+    """Forwarded clock pairs as pulse sources, or up to stop as breakpoint-free
+    sources of the same waveform."""
     lines = ["* forwarded 800 MHz pairs, clk90 a quarter period late"]
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     for name, delay in (("ck0", 0.0), ("ck90", CLOCK_PERIOD / 4)):
         start = CLOCK_START + delay
-        lines.append(f"vsrc_{name} src_{name} 0 pulse(0 {vdd} {start:.4e} {CLOCK_EDGE:.3e} "
-                     f"{CLOCK_EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})")
-        lines.append(f"vsrc_{name}b src_{name}b 0 pulse({vdd} 0 {start:.4e} {CLOCK_EDGE:.3e} "
-                     f"{CLOCK_EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})")
+        if stop is None:
+            lines.append(f"vsrc_{name} src_{name} 0 pulse(0 {vdd} {start:.4e} {CLOCK_EDGE:.3e} "
+                         f"{CLOCK_EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})")
+            lines.append(f"vsrc_{name}b src_{name}b 0 pulse({vdd} 0 {start:.4e} {CLOCK_EDGE:.3e} "
+                         f"{CLOCK_EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})")
+        else:
+            points = [(0.0, 0.0)]
+            for period in range(int((stop - start) / CLOCK_PERIOD) + 1):
+                at = start + period * CLOCK_PERIOD
+                points += [(at, 0.0), (at + CLOCK_EDGE, vdd), (at + CLOCK_EDGE + high, vdd),
+                           (at + 2 * CLOCK_EDGE + high, 0.0)]
+            lines.append(pwl_source(f"bsrc_{name}", f"src_{name}", points))
+            lines.append(pwl_source(f"bsrc_{name}b", f"src_{name}b", [(t, vdd - v) for t, v in points]))
         lines.append(f"rsrc_{name} src_{name} {name} {SOURCE_OHM}")
         lines.append(f"rsrc_{name}b src_{name}b {name}b {SOURCE_OHM}")
     return "\n".join(lines) + "\n"
+
+
+def pwl_source(name, node, points):
+    """Piecewise-linear bench source as a B source of time.
+
+    ngspice sets a breakpoint at every corner of a PWL or PULSE source and
+    restarts the step at a tenth of its size there. A B source leaves the
+    corners to the truncation error control, which saved the lane about 30
+    of its 132 time points a nanosecond.
+    """
+    pairs = [f"{t:.5e},{v:.4f}" for t, v in points]
+    lines = [f"{name} {node} 0 v=pwl(time,"]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + ",".join(pairs[start:start + 6]) + ("," if start + 6 < len(pairs) else ")"))
+    return "\n".join(lines)
 
 
 def pulse_low_after(name, vdd, release):
@@ -157,8 +212,7 @@ def pwl_bits(name, bits, start, edge, high, low, node):
             points.append((at, level))
             points.append((at + edge, target))
             level = target
-    text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-    return f"vsrc_{name} {node} 0 pwl({text})\n"
+    return pwl_source(f"bsrc_{name}", node, points) + "\n"
 
 
 def tx_path(vdd):
@@ -250,7 +304,7 @@ write {workdir / 'presim.raw'} v(ckw) v(pad) v(ck0) v(ck200)
 """
     path = workdir / "presim.sp"
     path.write_text(deck)
-    run_ngspice(path, workdir / "presim.log")
+    timed_ngspice(path, workdir / "presim.log")
     waves = read_raw(workdir / "presim.raw")
     time = waves["time"]
 
@@ -303,10 +357,12 @@ def ideal_victim_start(timing):
 
 
 def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, logic_text,
-              channel_names, ideal_victim=False):
+              channel_names, ideal_victim=False, stop=None):
     vdd, vddq = settings["vdd"], settings["vddq"]
     high, low = vddq, 0.0
     edge, starts = neighbour_timing(timing)
+    if stop is None:
+        stop = IDEAL_STOP_TIME if ideal_victim else stop_time(codes["slip"], timing["ckw_edge"])
     dq_channel, ck_channel = channel_names
 
     parts = [f"* Stelpa transistor lane at {settings['corner']}",
@@ -316,7 +372,7 @@ def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, lo
              f".include {workdir / 'channel.spice'}",
              logic_text,
              supplies(settings),
-             clock_sources(vdd),
+             clock_sources(vdd, stop),
              pulse_low_after("por", vdd, POR_RELEASE),
              f"vsrc_fiforst src_fiforst 0 pwl(0 {vdd} {FIFO_RESET_RELEASE:.4e} {vdd} "
              f"{FIFO_RESET_RELEASE + 100e-12:.4e} 0)\n"
@@ -404,10 +460,14 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     parts.append(code_ties("vrc", codes["vref"], 7))
     parts.append(code_ties("tap", codes["tap"], 5))
 
-    # The reference starts at the level of its code. From 0 V its 2 pF took
-    # 49 to 112 ns to come within 10 mV through the ladder, longer than the
-    # pipeline takes to bring the first compared bits to the slicers.
-    parts.append(f".ic v(vref)={vref_level(codes['vref'], vddq):.5f}\n")
+    # The reference DAC starts at its DC levels, string, buses and decoders.
+    # From 0 V the string pulled the 2 pF of vref about 270 mV down in the
+    # first 10 ns. The body nodes inside the kit's PMOS models still start
+    # at 0 V and lift vref as they charge, which no .ic can reach.
+    levels = string_levels(codes["vref"], vddq)
+    ic_lines = [f"v({node})={level:.5f}" for node, level in levels.items()]
+    parts.append("\n".join(".ic " + " ".join(ic_lines[start:start + 6])
+                            for start in range(0, len(ic_lines), 6)) + "\n")
 
     parts.append(".save " + " ".join(SAVED))
     # The d_cosim instance makes ngspice cut TRTOL from 7 to 1, which made
@@ -419,9 +479,12 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     # the static reference DAC: 15% faster, with the receive pad within
     # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt. KLU cut
     # factoring and solving by 7 to 14 times over the first 25 ns at tt.
+    # The maximum step stays at 10 ps. Over 60 ns at tt a 30 ps step moved
+    # the sampling clock by 17 ps, and 63 ps with reltol=3e-3, because the
+    # error adds up along the deskew line and the transmit dividers.
     parts.append(f"""
 .option {LANE_OPTIONS}
-.tran {TRAN_STEP:.1e} {IDEAL_STOP_TIME if ideal_victim else STOP_TIME:.4e} 0 {MAX_STEP:.1e} uic
+.tran {TRAN_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e} uic
 .control
 set num_threads=1
 set filetype=binary
@@ -491,7 +554,7 @@ def run_pads(settings, workdir):
     timing = presimulate(settings, workdir)
     deck = workdir / "pads.sp"
     deck.write_text(pad_deck(settings, workdir, timing, victim_words, neighbour_bits, channel_names))
-    run_ngspice(deck, workdir / "pads.log")
+    timed_ngspice(deck, workdir / "pads.log")
     waves = read_raw(workdir / "pads.raw")
     time = waves["time"]
     t_first = ideal_victim_start(timing) + (IDEAL_FIRST_BIT - TX_FILL_WORDS * 16) * UI
@@ -505,35 +568,66 @@ def run_pads(settings, workdir):
 
 
 # ----------------------------------------------------------------------------
-# CPU time from the logs
+# CPU time of the runs
 # ----------------------------------------------------------------------------
 
+def timed_ngspice(deck, log):
+    """Run a deck and keep its CPU time, user and system, beside its log.
+    ngspice's own rusage gives only the wall time of the run, which grows
+    with the load of the machine."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_ngspice(deck, log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    Path(log).with_suffix(".cpu").write_text(f"{seconds:.2f}\n")
+
+
 def cpu_seconds(log):
-    """ngspice's own CPU time of one run, from its rusage report."""
-    text = Path(log).read_text(errors="replace")
-    found = re.findall(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", text, re.M)
-    if not found:
-        raise BenchError(f"{Path(log).name} holds no rusage report")
-    return float(found[-1])
+    """CPU time of one ngspice run, as timed_ngspice kept it."""
+    path = Path(log).with_suffix(".cpu")
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing")
+    try:
+        seconds = float(path.read_text())
+    except ValueError as error:
+        raise BenchError(f"{path.name} holds no CPU time") from error
+    if not seconds > 0:
+        raise BenchError(f"{path.name} holds no CPU time")
+    return seconds
 
 
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
-def compare_received(victim_words, received):
-    """Lock the returned words onto those sent, lag searched around WORD_DELAY.
+def compare_received(victim_words, received, slip):
+    """Lock the returned words onto those sent, lag searched around WORD_DELAY
+    words and slip bits.
 
     The TX gearbox drops the first TX_FILL_WORDS words, so the comparison
     starts after them, and the delay and first bit are counted from the first
     word sent. The search spans 48 bits, well short of a PRBS7 period.
+    delay_error is the delay in whole words with the slip's bits taken out,
+    less WORD_DELAY.
     """
-    first = (DELAY_SEARCH[0] + TX_FILL_WORDS) * 16
-    last = (DELAY_SEARCH[1] + TX_FILL_WORDS) * 16 + 15
+    if not isinstance(slip, int) or isinstance(slip, bool) or not 0 <= slip < 32:
+        raise BenchError(f"slip code {slip!r} is not 0 to 31")
+    first = (DELAY_SEARCH[0] + TX_FILL_WORDS) * 16 + slip
+    last = (DELAY_SEARCH[1] + TX_FILL_WORDS) * 16 + 15 + slip
     result = measure.compare_words(victim_words[TX_FILL_WORDS:], received, (first, last))
     result["first_sent_bit"] += TX_FILL_WORDS * 16
     result["delay"] -= TX_FILL_WORDS
+    result["delay_error"] = (result["delay"] * 16 + result["rotation"] - slip) // 16 - WORD_DELAY
     return result
+
+
+def stop_time(slip, ckw_edge):
+    """End of the run: COMPARED_WORDS whole words past the latest first word
+    that a lock within the gearbox delay can have, and the word-clock edge
+    that reads the last of them."""
+    last_lag = (TX_FILL_WORDS + WORD_DELAY) * 16 + 15 + slip
+    first_word = -(-last_lag // 16)
+    return ckw_edge + (first_word + COMPARED_WORDS) * WORD_PERIOD + STOP_MARGIN
 
 
 def received_words(time, waves, vdd):
@@ -573,21 +667,23 @@ def reference_error_mv(time, vref, start, stop):
 # Simulation and figures
 # ----------------------------------------------------------------------------
 
-def run_lane(settings, workdir, codes, ideal_victim=False):
+def run_lane(settings, workdir, codes, ideal_victim=False, stop=None):
     """Run the transistor lane at one corner and return its figures.
 
     settings is what stelpa.bench.corner_settings() returns, workdir the
     folder for the decks, logs and waveforms, and codes a dict with int keys
     vref, deskew, tap and slip. ideal_victim puts a 40 ohm source with the
     neighbours' edge in place of the victim's mux and driver, for a
-    diagnostic outside sign-off.
+    diagnostic outside sign-off. stop cuts the run short for a test of the
+    deck over a window, never in sign-off.
 
     Figures (a figure that could not be measured is left out and named in
     "missing"):
       bits_checked, bit_errors, word_lock (1 or 0), word_rotation_bits,
-      word_delay_words, neighbour_edge_ps, reference_error_mv,
+      word_delay_words, word_delay_error_words (the delay less the slip's
+      bits, against WORD_DELAY), neighbour_edge_ps, reference_error_mv,
       eye_height_mv, eye_width_ui, energy_pj_per_bit, sample_offset_ps,
-      cpu_s (ngspice's own CPU seconds, pre-simulation and lane)
+      cpu_s (CPU seconds of ngspice, pre-simulation and lane)
     Arrays and values for a model run on the same bits:
       victim_bits         every victim bit sent, bit 0 of word 0 first (uint8)
       compared_first_bit  index in victim_bits of the first compared bit
@@ -622,9 +718,9 @@ def run_lane(settings, workdir, codes, ideal_victim=False):
 
     deck = workdir / "lane.sp"
     deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
-                              logic_text, channel_names, ideal_victim))
-    run_ngspice(deck, workdir / "lane.log")
-    return analyse(settings, workdir, ideal_victim)
+                              logic_text, channel_names, ideal_victim, stop))
+    timed_ngspice(deck, workdir / "lane.log")
+    return analyse(settings, workdir, codes, ideal_victim)
 
 
 def patterns():
@@ -633,7 +729,7 @@ def patterns():
     return victim_bits, measure.bits_to_words(victim_bits), neighbour_bits
 
 
-def analyse(settings, workdir, ideal_victim=False):
+def analyse(settings, workdir, codes, ideal_victim=False):
     """Figures of a finished run in workdir, as run_lane returns them."""
     workdir = Path(workdir)
     settings = dict(settings, dir=workdir)
@@ -642,7 +738,7 @@ def analyse(settings, workdir, ideal_victim=False):
     cpu = cpu_seconds(workdir / "presim.log") + cpu_seconds(workdir / "lane.log")
 
     waves = read_raw(workdir / "lane.raw")
-    figures = report(settings, timing, waves, victim_bits, victim_words, ideal_victim)
+    figures = report(settings, timing, waves, victim_bits, victim_words, codes["slip"], ideal_victim)
     figures["cpu_s"] = cpu
     figures["neighbour_bits"] = neighbour_bits
     edge, starts = neighbour_timing(timing)
@@ -652,14 +748,14 @@ def analyse(settings, workdir, ideal_victim=False):
     return figures
 
 
-def report(settings, timing, waves, victim_bits, victim_words, ideal_victim=False):
+def report(settings, timing, waves, victim_bits, victim_words, slip, ideal_victim=False):
     vdd = settings["vdd"]
     time = waves["time"]
     figures = {"missing": []}
     missing = figures["missing"]
 
     ckw_edges, received = received_words(time, waves, vdd)
-    result = compare_received(victim_words, received)
+    result = compare_received(victim_words, received, slip)
     # an unlocked run still gives its figures, with the errors of its best lag
     figures.update({
         "bits_checked": result["bits_checked"],
@@ -667,6 +763,7 @@ def report(settings, timing, waves, victim_bits, victim_words, ideal_victim=Fals
         "word_lock": int(result["locked"]),
         "word_rotation_bits": result["rotation"],
         "word_delay_words": result["delay"],
+        "word_delay_error_words": result["delay_error"],
         "neighbour_edge_ps": 0.5 * (timing["edge_rise"] + timing["edge_fall"]) * 1e12,
     })
 
@@ -738,6 +835,7 @@ def report(settings, timing, waves, victim_bits, victim_words, ideal_victim=Fals
 
 
 PRINTED = ["bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_delay_words",
+           "word_delay_error_words",
            "neighbour_edge_ps", "reference_error_mv", "eye_height_mv", "eye_width_ui",
            "energy_pj_per_bit", "sample_offset_ps", "cpu_s"]
 FORMATS = {"neighbour_edge_ps": ".1f", "reference_error_mv": ".2f", "eye_height_mv": ".1f",
@@ -751,7 +849,7 @@ def main():
     ideal_victim = "--ideal-victim" in sys.argv
     if "--analyse" in sys.argv:
         # the waveforms of an earlier run in the same folder
-        figures = analyse(settings, settings["dir"], ideal_victim)
+        figures = analyse(settings, settings["dir"], codes, ideal_victim)
     elif "--pads-only" in sys.argv:
         # diagnostic: ideal sources on the channel, no blocks beyond the pads
         figures = run_pads(settings, settings["dir"])
@@ -759,7 +857,9 @@ def main():
             print(f"{name} = {figures[name]:.4g}")
         return
     else:
-        figures = run_lane(settings, settings["dir"], codes, ideal_victim)
+        # --stop SECONDS ends the run early, for a test of the deck over a window
+        stop = float(sys.argv[sys.argv.index("--stop") + 1]) if "--stop" in sys.argv else None
+        figures = run_lane(settings, settings["dir"], codes, ideal_victim, stop)
 
     for name in PRINTED:
         if name in figures:

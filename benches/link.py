@@ -149,7 +149,7 @@ def run(mode):
     import lane as lane_bench
     lane = lane_bench.run_lane(settings, workdir / "lane", lane_codes(codes))
     for name in ("bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_delay_words",
-                 "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "sample_offset_ps",
+                 "word_delay_error_words", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "sample_offset_ps",
                  "neighbour_edge_ps", "reference_error_mv", "cpu_s"):
         if name in lane:
             print(f"{name} = {lane[name]}")

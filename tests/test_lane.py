@@ -3,6 +3,9 @@
 # ============================================================================
 
 import importlib.util
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -25,55 +28,93 @@ def sent():
     return bits, measure.bits_to_words(bits)
 
 
-def returned(bits, lag, filler=0):
-    """Words at word_out, lag bits after the first word sent."""
+def returned(bits, lag, filler=0, count=lane.WORD_COUNT):
+    """count words at word_out, lag bits after the first word sent."""
     stream = np.concatenate([np.full(lag, filler, dtype=np.uint8), bits])
-    return list(measure.bits_to_words(stream[:lane.WORD_COUNT * 16]))
+    return list(measure.bits_to_words(stream[:count * 16]))
 
 
-@pytest.mark.parametrize("rotation", [0, 10, 15])
-def test_the_stream_sent_locks_at_the_gearbox_delay(rotation):
+@pytest.mark.parametrize("rotation, slip", [(0, 0), (10, 0), (15, 0), (10, 17), (1, 16), (13, 31)])
+def test_the_stream_sent_locks_at_the_gearbox_delay(rotation, slip):
     bits, words = sent()
-    result = lane.compare_received(words, returned(bits, lane.WORD_DELAY * 16 + rotation))
+    lag = lane.WORD_DELAY * 16 + rotation + slip
+    result = lane.compare_received(words, returned(bits, lag, count=lane.WORD_COUNT + 2), slip)
     assert result["locked"] and result["bit_errors"] == 0
-    assert (result["delay"], result["rotation"]) == (lane.WORD_DELAY, rotation)
+    assert (result["delay"], result["rotation"]) == (lag // 16, lag % 16)
+    assert result["delay_error"] == 0
     assert result["bits_checked"] >= 254
     assert result["first_sent_bit"] >= lane.TX_FILL_WORDS * 16
 
 
-def test_free_running_prbs7_never_shows_the_gearbox_delay_unless_it_is_the_data():
+def test_a_slip_of_16_or_more_adds_a_word_by_itself():
     bits, words = sent()
-    true_lags = set(range(lane.WORD_DELAY * 16, lane.WORD_DELAY * 16 + 16))
+    result = lane.compare_received(words, returned(bits, lane.WORD_DELAY * 16 + 11 + 17), 17)
+    assert (result["delay"], result["rotation"], result["delay_error"]) == (lane.WORD_DELAY + 1, 12, 0)
+
+
+@pytest.mark.parametrize("slip", [0, 17])
+def test_free_running_prbs7_never_shows_the_gearbox_delay_unless_it_is_the_data(slip):
+    bits, words = sent()
+    true_lags = set(range(lane.WORD_DELAY * 16 + slip, lane.WORD_DELAY * 16 + slip + 16))
     passes = []
     long_run = measure.prbs(7, 3 * 127 + lane.WORD_COUNT * 16)
     for phase in range(127):
         stream = long_run[phase:phase + lane.WORD_COUNT * 16]
-        result = lane.compare_received(words, list(measure.bits_to_words(stream)))
-        if result["locked"] and result["delay"] == lane.WORD_DELAY and result["bit_errors"] == 0:
+        result = lane.compare_received(words, list(measure.bits_to_words(stream)), slip)
+        if result["locked"] and result["delay_error"] == 0 and result["bit_errors"] == 0:
             passes.append(result["delay"] * 16 + result["rotation"])
     # a phase that passes is the sent stream at a lag of the gearbox delay
     assert set(passes) <= true_lags and len(passes) == 16
 
 
 @pytest.mark.parametrize("level", [0, 0xFFFF])
-def test_a_stuck_output_fails(level):
+@pytest.mark.parametrize("slip", [0, 17])
+def test_a_stuck_output_fails(level, slip):
     _, words = sent()
-    result = lane.compare_received(words, [level] * lane.WORD_COUNT)
+    result = lane.compare_received(words, [level] * lane.WORD_COUNT, slip)
     assert not result["locked"]
 
 
 @pytest.mark.parametrize("words_late", [-1, 1])
-def test_a_stream_rotated_by_a_word_fails_the_delay(words_late):
+@pytest.mark.parametrize("slip", [0, 17])
+def test_a_stream_rotated_by_a_word_fails_the_delay(words_late, slip):
     bits, words = sent()
-    result = lane.compare_received(words, returned(bits, (lane.WORD_DELAY + words_late) * 16 + 4))
+    result = lane.compare_received(words, returned(bits, (lane.WORD_DELAY + words_late) * 16 + 4 + slip), slip)
     assert result["locked"]
-    assert result["delay"] != lane.WORD_DELAY
+    assert result["delay_error"] == words_late
 
 
 def test_a_stream_rotated_beyond_the_search_fails_the_lock():
     bits, words = sent()
-    result = lane.compare_received(words, returned(bits, (lane.WORD_DELAY + 3) * 16))
+    result = lane.compare_received(words, returned(bits, (lane.WORD_DELAY + 3) * 16), 0)
     assert not result["locked"]
+
+
+def test_the_slip_of_another_stream_fails_the_delay():
+    # the stream of slip 0 judged as if the slip were 17
+    bits, words = sent()
+    result = lane.compare_received(words, returned(bits, lane.WORD_DELAY * 16 + 4), 17)
+    assert not result["locked"] or result["delay_error"] != 0
+
+
+@pytest.mark.parametrize("slip", [-1, 32, 3.0, None, True])
+def test_a_garbled_slip_fails(slip):
+    bits, words = sent()
+    with pytest.raises(lane.BenchError):
+        lane.compare_received(words, returned(bits, lane.WORD_DELAY * 16), slip)
+
+
+@pytest.mark.parametrize("slip", [0, 15, 16, 17, 31])
+def test_the_run_returns_sixteen_words_at_the_latest_framing(slip):
+    bits, words = sent()
+    ckw_edge = 8.37e-9
+    lag = lane.WORD_DELAY * 16 + 15 + slip
+    # words at word_out until the last word-clock edge before the stop, as received_words reads them
+    edges = ckw_edge + np.arange(40) * lane.WORD_PERIOD
+    count = np.count_nonzero(edges < lane.stop_time(slip, ckw_edge)) - 1
+    result = lane.compare_received(words, returned(bits, lag, count=count), slip)
+    assert result["locked"] and result["bits_checked"] >= 256
+    assert lane.stop_time(slip, ckw_edge) < lane.stop_time(slip, ckw_edge + 1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -108,9 +149,31 @@ def test_codes_out_of_range_fail():
             lane.check_codes(codes)
 
 
-def test_reference_level_of_the_end_codes():
-    assert lane.vref_level(0, 1.8) == pytest.approx(0.55 * 1.8)
-    assert lane.vref_level(127, 1.8) == pytest.approx(0.90 * 1.8)
+def test_string_levels_follow_the_ladder():
+    levels = lane.string_levels(56, 1.8)
+    step = 1.8 / 363
+    assert levels["vref"] == pytest.approx(256 * step)
+    assert levels["xvref.tap0"] == pytest.approx(200 * step)
+    assert levels["xvref.tap127"] == pytest.approx(327 * step)
+    assert levels["xvref.low1"] == pytest.approx(8 * step)
+    assert levels["xvref.high2"] == pytest.approx(351 * step)
+    # code 56 is fine code 0 of group 7, so group bus 7 carries vref
+    assert levels["xvref.grp7"] == pytest.approx(levels["vref"])
+    assert levels["xvref.grp0"] == pytest.approx(levels["xvref.tap0"])
+    taps = [levels[f"xvref.tap{index}"] for index in range(128)]
+    assert np.all(np.diff(taps) > 0) and len(levels) == 24 + 128 + 2 + 16 + 1 + 2 * 7 + 2 * 8 + 2 * 16
+    # code 56: bits 3, 4 and 5 set, fine select 0, coarse select 7
+    assert [levels[f"vrc{index}"] for index in range(7)] == [0, 0, 0, 1.8, 1.8, 1.8, 0]
+    assert levels["xvref.c3b"] == 0 and levels["xvref.c0b"] == 1.8
+    assert (levels["xvref.fsel0"], levels["xvref.fselb0"], levels["xvref.fsel1"]) == (1.8, 0, 0)
+    assert (levels["xvref.csel7"], levels["xvref.cselb7"], levels["xvref.cselb6"]) == (1.8, 0, 1.8)
+
+
+def test_string_levels_of_a_fine_code():
+    levels = lane.string_levels(61, 1.8)
+    assert levels["xvref.grp7"] == pytest.approx(levels["vref"])
+    assert levels["xvref.grp2"] == pytest.approx(levels["xvref.tap21"])
+    assert levels["xvref.grp6"] < levels["vref"] < levels["xvref.grp8"]
 
 
 # ----------------------------------------------------------------------------
@@ -120,6 +183,7 @@ def test_reference_level_of_the_end_codes():
 STEP = 10e-12
 CKW_EDGE = 8.37e-9
 ROTATION = 10
+SLIP = 17
 FLIGHT_UI = 20
 CLOCK_LATE = 30e-12
 
@@ -135,8 +199,8 @@ def bit_wave(time, bits, start, low, high):
     return np.where(index < 0, high, level)
 
 
-def synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + ROTATION):
-    time = np.arange(0.0, lane.STOP_TIME, STEP)
+def synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + ROTATION + SLIP):
+    time = np.arange(0.0, lane.stop_time(SLIP, CKW_EDGE), STEP)
     bits, _ = sent()
     waves = {"time": time, "v(ckw)": square(time, CKW_EDGE, lane.WORD_PERIOD)}
     stream = np.concatenate([np.zeros(lag_bits, dtype=np.uint8), bits])
@@ -163,15 +227,17 @@ def synthetic_report(waves):
     timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
               "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
     bits, words = sent()
-    return lane.report(settings, timing, waves, bits, words)
+    return lane.report(settings, timing, waves, bits, words, SLIP)
 
 
 def test_report_of_a_clean_lane():
     waves, tx_start, rx_start = synthetic_waves()
     figures = synthetic_report(waves)
     assert figures["missing"] == []
+    lag = lane.WORD_DELAY * 16 + ROTATION + SLIP
     assert (figures["word_lock"], figures["word_delay_words"], figures["word_rotation_bits"]) == \
-        (1, lane.WORD_DELAY, ROTATION)
+        (1, lag // 16, lag % 16)
+    assert figures["word_delay_error_words"] == 0
     assert figures["bit_errors"] == 0 and figures["bits_checked"] == 256
     first = figures["compared_first_bit"]
     # a sampling edge lies CLOCK_LATE after the centre of the bit it samples
@@ -188,9 +254,9 @@ def test_report_of_a_clean_lane():
 
 
 def test_report_of_a_stream_a_word_late():
-    waves, _, _ = synthetic_waves(lag_bits=(lane.WORD_DELAY + 1) * 16 + ROTATION)
+    waves, _, _ = synthetic_waves(lag_bits=(lane.WORD_DELAY + 1) * 16 + ROTATION + SLIP)
     figures = synthetic_report(waves)
-    assert figures["word_lock"] == 1 and figures["word_delay_words"] == lane.WORD_DELAY + 1
+    assert figures["word_lock"] == 1 and figures["word_delay_error_words"] == 1
 
 
 def test_report_of_a_stuck_lane():
@@ -219,7 +285,7 @@ def test_ideal_source_folds_its_own_window():
                                 bits[lane.TX_FILL_WORDS * 16:]])
     waves["v(rxpad)"] = bit_wave(waves["time"], sent_from, start - lane.TX_FILL_WORDS * 16 * lane.UI
                                  + 3 * lane.UI, 0.9, 1.5)
-    figures = lane.report({"corner": "tt", "vdd": 1.8, "vddq": 1.8}, timing, waves, bits, words,
+    figures = lane.report({"corner": "tt", "vdd": 1.8, "vddq": 1.8}, timing, waves, bits, words, SLIP,
                           ideal_victim=True)
     assert (figures["compared_first_bit"], figures["compared_bits"]) == (lane.IDEAL_FIRST_BIT, 256)
     assert figures["eye_height_mv"] == pytest.approx(600, abs=1)
@@ -231,9 +297,67 @@ def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
     settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
     bits, words = sent()
     neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
-    deck = lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 0}, timing,
+    deck = lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
                           words, neighbours, "", ("dq", "ck"))
     option = [line for line in deck.splitlines() if line.startswith(".option")]
     assert option and "klu" in option[0].split()
-    assert ".tran 1.0e-11 2.5000e-07 0 1.0e-11 uic" in deck
-    assert ".ic v(vref)=1.14378" in deck
+    # 16 words after the latest lock at slip 17 end with the word-clock edge at 258.37 ns
+    assert ".tran 1.0e-11 2.5987e-07 0 1.0e-11 uic" in deck
+    assert "v(vref)=1.14545" in deck and "v(xvref.tap127)=1.62149" in deck
+    assert "v(xvref.csel3)=1.80000" in deck and "v(xvref.cselb3)=0.00000" in deck
+
+
+def test_bench_sources_set_no_breakpoints(tmp_path):
+    timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
+              "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
+    settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
+    bits, words = sent()
+    neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
+    deck = lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
+                          words, neighbours, "", ("dq", "ck"))
+    for name in ("ck0", "ck0b", "ck90", "ck90b", "mate", "late"):
+        assert f"bsrc_{name} src_{name} 0 v=pwl(time," in deck
+        assert f"vsrc_{name} " not in deck
+    assert " pulse(" not in deck
+
+
+def test_clock_source_has_the_pulse_waveform():
+    text = lane.clock_sources(1.8, 20e-9)
+    body = text[text.index("bsrc_ck90 "):text.index("bsrc_ck90b")].split("pwl(time,")[1]
+    numbers = [float(value) for value in re.findall(r"[-0-9.]+e[-+][0-9]+|[-0-9.]+", body)]
+    points = np.array(numbers).reshape(-1, 2)
+    # a quarter period late, 80 ps edges, 1.25 ns period, high from 50% to 50% for half of it
+    probe = np.array([0.9, 0.8125 + 0.04, 0.8125 + 0.6, 0.8125 + 0.625 + 0.04, 0.8125 + 1.25 + 0.04]) * 1e-9
+    assert np.interp(probe, points[:, 0], points[:, 1]) == pytest.approx([1.8, 0.9, 1.8, 0.9, 0.9])
+    assert np.interp(0.8e-9, points[:, 0], points[:, 1]) == 0
+    complement = text[text.index("bsrc_ck90b"):text.index("rsrc_ck90 ")].split("pwl(time,")[1]
+    assert complement.split(",")[1] == "1.8000"
+
+
+# ----------------------------------------------------------------------------
+# CPU time of a run
+# ----------------------------------------------------------------------------
+
+def child_run(command):
+    def run(deck, log):
+        subprocess.run([sys.executable, "-c", command], check=True)
+        Path(log).write_text("done\n")
+    return run
+
+
+def test_cpu_time_counts_the_simulator_not_the_clock(tmp_path, monkeypatch):
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4: pass"
+    monkeypatch.setattr(lane, "run_ngspice", child_run(busy))
+    lane.timed_ngspice(tmp_path / "busy.sp", tmp_path / "busy.log")
+    assert 0.4 <= lane.cpu_seconds(tmp_path / "busy.log") < 0.7
+    monkeypatch.setattr(lane, "run_ngspice", child_run("import time\ntime.sleep(0.6)"))
+    lane.timed_ngspice(tmp_path / "idle.sp", tmp_path / "idle.log")
+    assert lane.cpu_seconds(tmp_path / "idle.log") < 0.2
+
+
+@pytest.mark.parametrize("text", [None, "", "nan\n", "0\n", "elapsed\n"])
+def test_a_missing_or_garbled_cpu_time_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "lane.cpu").write_text(text)
+    with pytest.raises(lane.BenchError):
+        lane.cpu_seconds(tmp_path / "lane.log")

@@ -86,3 +86,64 @@ The table below gives the pad eyes of the channel with ideal sources from the --
 | ss | 280.1 | 300.0, 0.55 | -113.0, 0 |
 
 With ideal sources the channel leaves an eye of 300 mV at ss, over twice the 120 mV that the specification asks for, so the driver, not the channel, closes the transistor eye. The figures agree with the review's linear analysis on the lane's own patterns (317 mV at tt) and with its ss lane with an ideal source (275 mV over 247 bits from 90 ns, with ideal far ends on the neighbours).
+
+## 17. Lane cost, second round
+
+Over its first 60 ns at tt (schematic, codes of the clean-clone run of commit c5cbb10: Vref 56, deskew 30, tap 31, slip 17) the lane deck of commit a944d75 took 647 CPU seconds when run on its own. About 190 s of it went to setting up the netlist, because the kit's continuous models hold every bin of a transistor inside its subcircuit and the deck grows to 536,183 lines once expanded. Under signoff, whose ngspice start-up file skips the model checks, the same set-up takes about 23 s. The transient accepted 7,900 time points (132 a nanosecond) with 32,904 Newton iterations. After 30 ns, 56% of the points sat at the 10 ps maximum step, and most of the others followed a breakpoint. ngspice sets one at every corner of a PULSE or PWL source and restarts the step at a tenth of its size there, and the forwarded clock pairs and the neighbours put about 10 corners into every nanosecond.
+
+Each lever was measured on its own over 0 to 60 ns at tt, one or two runs at a time on the shared machine. CPU is the user time of the ngspice process, set-up included. The sampling clock and the receive pad are compared with the run of commit a944d75 from 35 to 60 ns, where 20 rising and 20 falling edges of cke and of cko fall, and the same codes and bits are used throughout. The table below gives the runs.
+
+| Run (tt, schematic, 60 ns) | CPU (s) | Time points, rejected | Iterations | cke, cko against a944d75 (ps) | Receive pad against a944d75 (mV) |
+|---|---|---|---|---|---|
+| deck of commit a944d75 | 647 | 7,900, 287 | 32,904 | | |
+| bench sources without breakpoints | 541 | 6,163, 126 | 27,835 | 2.5 | 1.1 |
+| as above, maximum step 30 ps | 570 | 4,124, 1,430 | 26,673 | 22.7 | 6.5 |
+| as above, reltol 3e-3 | 337 | 2,291, 269 | 14,796 | 79.7 | 22.7 |
+| as above, bypass off | 423 | 2,293, 279 | 14,815 | 88.7 | 21.8 |
+| sources without breakpoints, reltol 2e-3 | 588 | 6,088, 12 | 26,335 | 3.2 | 1.0 |
+
+The clock pairs and the neighbours now come from B sources that follow the same piecewise-linear waveform of time, which set no breakpoints and leave the corners to the truncation error control. This cut the time points by 22% and the iterations by 15%. The words, the resets and the pre-simulation keep their PWL and PULSE sources. The table below gives the largest differences from the deck of commit a944d75 over 35 to 60 ns at tt, with the same codes and bits.
+
+| Waveform | Largest difference | Mean difference |
+|---|---|---|
+| receive pad | 1.1 mV | |
+| cke, rising and falling edges | 2.5 ps, 2.0 ps | 1.4 ps, 0.8 ps late |
+| cko, rising and falling edges | 2.5 ps, 2.5 ps | 1.0 ps, 1.2 ps late |
+| word clock ckw | 0.3 ps | 0.2 ps late |
+| transmit pad | 11 mV, about 2 ps of its edge | |
+
+A larger maximum step did not pay. At 30 ps the truncation error control rejected 1,430 points, and the sampling clock came 17 ps late on average, because the error of each stage adds up along the deskew line and the transmit dividers (the word clock moved by 1.5 ps). With reltol=3e-3 as well the lane ran twice as fast, but the sampling clock came 61 ps late and the transmit pad moved by 160 mV on its edges, and the same run without bypass gave the same shift, so the integration, not the bypass, causes it. reltol=2e-3 at 10 ps saved only 5% of the iterations. Gear integration with a 50 ps maximum step advanced more slowly over its first 11 ns than the deck of commit a944d75, so it was stopped. vntol=1e-4 with abstol=1e-10 ran no faster than the deck without them over the first 50 ns.
+
+The table below gives the whole lane under signoff before and after these changes (schematic, the codes trained on the model, unchanged at tt). The earlier run is the clean-clone run of commit c5cbb10, whose cpu_s was the wall time of ngspice (section 20). The ss lane was run by the bench script on the codes of that run (Vref 55, deskew 79, slip 16, tap 31), without the model agreement.
+
+| Figure | tt, c5cbb10 | tt, now | ss, c5cbb10 | ss, now |
+|---|---|---|---|---|
+| bits compared / bit errors | 240 / 0 | 256 / 0 | 240 / 0 | 256 / 0 |
+| word lock / word delay (words) / rotation (bits) | 1 / 6 / 11 | 1 / 6 / 13 | 1 / 6 / 1 | 1 / 6 / 1 |
+| word delay less the slip (words against 5) | | 0 | | 0 |
+| receive-pad eye (mV, UI) | 307.2, 0.531 | 307.8, 0.531 | 162.6, 0.438 | 162.4, 0.453 |
+| model's pad eye (mV) and its error | 364.2, 18.6% | 364.3, 18.35% | | |
+| energy (pJ/bit) | 46.32 | 46.27 | 39.67 | 39.67 |
+| clock edge from the pad eye's centre (ps) | -70.7 | -69.4 | -87.1 | -94.2 |
+| reference departure over the compared words (mV) | 25.4 | 13.5 | 41.1 | 17.2 |
+| neighbour pad edge (ps) | 170.0 | 170.1 | 214.5 | 214.4 |
+| ngspice wall time, pre-simulation and lane (s) | 3681 | 2417 | 3468 | 2111 |
+| ngspice CPU time, pre-simulation and lane (s) | | 2252 | | 1960 |
+
+The eye, the energy and the clock edge now fold 256 bits instead of 240, so part of their change comes from the extra word (the ss eye width moved by 0.015 UI, 9 ps, with its centre). The rotation at tt moved by 2 bits, which is the phase in which the deserializer's divider starts after power-up, and the delay less the slip stays 0. The tt lane took 121,672 iterations at 26,649 time points (102 a nanosecond) and 2,162 CPU seconds, 8.3 a nanosecond.
+
+The lane thus costs about 33 to 38 CPU minutes a corner instead of 58 to 64, far from the 12 aimed at. With the set-up at 23 s, 12 minutes would leave about 2.6 CPU seconds a nanosecond for the 260 ns, a third of what the lane now costs at the 10 ps step that the deskew line needs. Only fewer transistor instances (the static reference DAC holds 682 of the lane's 2,732 kit devices) or a shorter run could close that gap (open).
+
+## 18. Reference at power-up
+
+Section 12 started only the vref node at its code's level. The lane of commit a944d75 (tt, schematic) then rose by 150 mV within 0.1 ns and fell to 270 mV below its final level by 10 ns, because the string's taps started at 0 V and pulled vref down through the switches, and it still stood 40 mV low at 40 ns, where the first compared bits reach the slicers. The deck now starts every node of the string, the group buses, the code bits and the decoder outputs at its DC level, computed from the string's 363 steps (string_levels in the bench). The string is then right at the first time point, but in the tt lane of section 17 vref rose by 290 mV over the first 2 ns and settled with a time constant of about 12 ns, to 21 mV above its final level at 40 ns, 4.6 mV at 60 ns and 1.2 mV at 80 ns (ss: 267 mV at 5 ns, 41 mV at 40 ns, 3.4 mV at 80 ns). A short deck of the DAC alone with the slicers' 1.25 pF gave the same. The internal body nodes of the kit's PMOS models (rbodymod = 1) start at 0 V under uic, and as they charge to VDDQ in the first picoseconds their junctions lift every node that a PMOS switch touches. ngspice accepts no initial condition on these internal nodes. The reference figure fell from 25.4 to 13.5 mV at tt and from 41.1 to 17.2 mV at ss, still far above the 2.6 mV of the row (open). Starting from an operating point instead of uic would remove the lift, if the ff operating point of section 9 now converges, and waiting for the reference to settle would add about 40 ns to every run.
+
+## 19. Word delay against the trained slip
+
+The slip code takes slip bits older out of the RX gearbox's history, so a trained slip of 16 or more adds a whole word by itself, and the clean-clone run of commit c5cbb10 returned the words 6 words late at every corner (slip 17, 16 and 18), against the 5 words that the lane_word_delay row asks for. The comparison now searches the 48 lags from 4 to 6 words plus the slip's bits, and the bench prints word_delay_error_words, the locked delay with the slip's bits taken out, in whole words, less the 5 words of the gearboxes, beside word_delay_words as measured. The clean-clone run gives 0 at every corner (6 words and 11 bits less 17 bits at tt, 6 words and 1 bit less 16 at ss, 6 words and 13 bits less 18 at ff).
+
+The run now ends at the word-clock edge that reads the 16th whole word after the latest first word that a lock within the gearbox delay can have, plus 1.5 ns, so 256 bits are compared whatever the framing of the line (259.9 ns at slip 17 on the tt word clock, against 250 ns and 240 bits before). Unit tests lock a stream at slips from 0 to 31, and a free-running PRBS7 stream at every phase, a stuck output, a stream one word early or late and a stream with another slip each fail the lock, the errors or the delay.
+
+## 20. CPU figure of the lane
+
+ngspice's rusage report gives the wall time of the run ("Total elapsed time"), which the bench had printed as cpu_s, so that figure grew with the load of the machine. The 60 ns run of section 17 reported 802 s for 647 s of CPU, and the tt lane of section 17 2417 s for 2252 s. The bench now takes the user and system time of each ngspice process from the operating system and prints their sum for the pre-simulation and the lane as cpu_s.
