@@ -11,6 +11,17 @@ vvdd  vdd  0 {vdd}
 vvddq vddq 0 {vddq}
 
 * ----------------------------------------------------------------------------
+* Solver
+* ----------------------------------------------------------------------------
+
+* In the HSPICE compatibility mode that the kit needs, each point of the
+* code sweep is a fresh operating point. Its plain Newton attempt stalled
+* at about half the codes at tt, and gmin stepping then solved them after
+* 100 lost iterations. noopiter starts every point with gmin stepping and
+* left every reference at tt unchanged.
+.options klu noopiter
+
+* ----------------------------------------------------------------------------
 * Reference DAC
 * ----------------------------------------------------------------------------
 
@@ -92,8 +103,6 @@ let startup = 0
 let swept = 0
 
 * Every code
-* At ff every point of the sweep falls back on gmin stepping, with the old
-* cell too, and the sweep takes about 4 minutes there.
 dc vcode 0 127 1
 let const.swept = length(v(vref))
 let const.vrefs = v(vref)
@@ -104,9 +113,10 @@ let const.tap = i(vmtap)[0] * 1e6
 let const.ladder = -i(vvddq)[0] * 1e6
 
 * Full-scale step, then both slicers clocked
-* A 20 ps print step lets the time step grow between clock edges. At 5 ps
-* the transient took three times as long, for a kickback 0.05 mV larger.
-tran 20p 85n
+* Without a maximum step ngspice caps the step at the print step, so the
+* 1 ns maximum lets the step grow in the settling tail while the clock
+* edges and the truncation error still set it near the slicer events.
+tran 20p 85n 0 1n
 let final = const.vrefs[127]
 let band = final - 0.0025
 meas tran settle_at_s when v(vref)=band rise=last from=2n to=70n
@@ -123,7 +133,7 @@ alterparam startcode = 31
 alterparam fullscale = 0
 alterparam clockstart = 3e-9
 reset
-tran 50p 130n uic
+tran 50p 130n 0 1n uic
 meas tran start_final avg v(vref) from=110n to=130n
 let offset = abs(v(vref) - start_final)
 meas tran start_at_s when offset=0.01 fall=last
