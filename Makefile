@@ -7,7 +7,7 @@ CONFIG  := signoff/stelpa.toml
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params deskew-sweep clean
+.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params deskew-sweep txclk-sweep clean
 
 all: rtl
 
@@ -104,6 +104,24 @@ model-params: tools $(DEPS)
 deskew-sweep: tools $(DEPS)
 	@for corner in $(or $(DESKEW_CORNERS),tt ss ff); do \
 	  STELPA_DESKEW_FULL=1 signoff sim $(CONFIG) deskew --corner $$corner -j 1 --out build/deskew-sweep/$$corner || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Full txclk release sweep, outside CI
+# ----------------------------------------------------------------------------
+
+# The sign-off run has two releases a select. This target runs the 16 resets
+# of txclk_sweep.sp through a copy of the configuration that names that deck.
+txclk-sweep: tools $(DEPS)
+	@mkdir -p build/txclk-sweep
+	@sed -e 's#"benches/txclk.sp"#"benches/txclk_sweep.sp"#' \
+	  -e 's#"python3 benches/txclk.py"#"python3 benches/txclk.py --releases-per-select 8"#' \
+	  $(CONFIG) > build/txclk-sweep/stelpa.toml
+	@grep -q '"benches/txclk_sweep.sp"' build/txclk-sweep/stelpa.toml && \
+	  grep -q 'releases-per-select 8"' build/txclk-sweep/stelpa.toml || \
+	  { echo "txclk-sweep: the txclk bench entry of $(CONFIG) has changed"; exit 1; }
+	@for corner in $(or $(TXCLK_CORNERS),tt ss ff); do \
+	  signoff sim build/txclk-sweep/stelpa.toml txclk --corner $$corner -j 1 --out build/txclk-sweep/$$corner || exit 1; \
 	done
 
 clean:
