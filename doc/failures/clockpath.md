@@ -86,3 +86,62 @@ Eight copies of the line in one deck, each with its own clock buffers, code buff
 Walking codes 0 to 15 on a running clock, three periods a code, took 61 CPU s (schematic, tt, kit stand-in), but three periods leave no edge that is both clear of one code change and free of the next. The last cke rise before each change differed from the bursts from rest by up to 1.06 ps, and by 4.9 ps at code 7, whose change to code 8 switches c3 and the fine bits of stage 15 together. The last cko rise differed by up to 0.64 ps, and by 2.0 ps at code 8.
 
 A burst from rest for every code at the 10 ps limit therefore costs 11.5 to 14 CPU minutes at tt for the sweep alone (128 codes at 5.4 to 6.7 s of analysis), and the sweep is unchanged. Composing the codes inside each coarse element from codes 0 to 15, with every code 16k and 16k - 1 run so that each carry step is still simulated, would have differed from the full tt sweep by at most 0.36 ps on cke and 0.54 ps on cko, and the steps inside the elements by at most 0.57 ps, but the monotonicity and step rows are judged on a simulation of every code.
+
+## 15. Composed code table
+
+Cause. Section 14 left the bench at 23.4 CPU minutes at tt, and the clean-clone run of c5cbb10 spent 114 CPU minutes on it over three corners. Beside the 128 bursts, the two end codes ran to a fixed 14 ns stop (1,469 time points each, twice a regular code), the run on the lane's load repeated those long end bursts on a deck that costs about 3.5 times as much per time point and about 37 s to set up, and the code jumps spent six cycles on every code. The deskew bench before the change made 97,492 time points in the sweep, 8,641 in the code jumps and 7,440 on the lane's load (schematic, deskew bench at tt).
+
+Fix. The bench now simulates 30 codes in one ngspice run: codes 0 to 15, both codes of every carry (16k - 1 and 16k) and code 127. Every other code 16k + f is composed as delay(16k) + delay(f) - delay(0), so every carry step is still simulated and only the steps inside the coarse elements above the first are composed. The bench prints the number of codes simulated as composition_codes. The lowest code of a run now stops 5 ns after its burst and the highest code at twice the lowest code's delay, against ratios of 1.74 at tt and 1.81 at ss. The code jumps keep six cycles on the first visits of codes 0 and 127, where the supply power is taken, and four cycles on each carry. On the lane's load, each code runs the burst of its kit-load run but stops once the second rise of both lines is out, and the load offset is taken at that rise. Run with whole four-rise bursts at tt, those offsets matched the ones at the measured rise within 0.04 ps on cke and 0.01 ps on cko at the six codes whose bursts were alike on both loads. A lost first edge would shift the pairing by a period, so every rise on the lane's load must lie within 20 ps of its kit-load rise.
+
+The bench still takes 7 to 9 CPU minutes a corner, above the 3 planned. The 30 bursts hold 20,000 to 25,000 time points at the 10 ps limit, and the run on the lane's load spends about 37 s on set-up and about 10 s on each code. At tt the second rise of the end codes lay within 0.3 ps of the last, so a burst length chosen at each corner from the end codes would save about a third of the sweep at such a corner, but the table would then be taken at a different rise at each corner, and it was not done.
+
+The model's short table (delay_table) runs codes 0, 7, 8, 15, 64 and 112 in one ngspice run. A fine code that is not run is interpolated between those that are, because the c0 to c2 stage makes the fine steps bend at code 8 and the bits do not add exactly, and a coarse code that is not run lies on a parabola through codes 0, 64 and 112, because the coarse steps shrink from 291.6 to 287.9 ps with the code at ss. Against the composed bench tables of the same corners, the six codes give errors of at most 0.67 ps at tt, 2.3 ps at ss and 1.47 ps at ff on the kit stand-in. The previous 13 codes with bitwise fine steps gave 1.0 ps at tt and 4.3 ps at ss on the same tables. The table took 39 CPU s at tt against 111 s before (kit stand-in, load average about 5).
+
+The time points and CPU of each bench run are given in the table below. Every run is of the schematic on the shared machine at a load average of 5 to 8, so the CPU minutes vary by about a third between runs of the same work (9.7 CPU minutes for the tt run below at a load average of 8), and the time points measure the work itself.
+
+| Run | Sweep time points | Jump time points | Lane-load time points | CPU minutes |
+|---|---|---|---|---|
+| deskew bench at tt, before the change | 97,492 | 8,641 | 7,440 | 23.4 |
+| deskew bench at tt | 22,384 | 6,466 | 4,517 | 7.4 |
+| deskew bench at ss | 25,280 | 6,466 | 5,429 | 9.1 |
+| deskew bench at ff | 20,475 | 6,466 | 3,882 | 8.1 |
+
+The figures of the bench before and after the change are compared in the table below (schematic, deskew bench). The simulated codes repeat the full sweep within 0.02 ps, and the composed codes lie within 0.36 ps on cke and 0.54 ps on cko of it at tt, which moves step_ps and phase_mismatch_ps, whose worst codes are composed.
+
+| Figure | tt before | tt after | ss after | ff after |
+|---|---|---|---|---|
+| range_ps | 1581 | 1581 | 2312 | 1004 |
+| step_ps | 13.8 | 13.63 | 20.07 | 9.674 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 |
+| delay0_ps | 2151 | 2151 | 2864 | 1685 |
+| phase_mismatch_ps | 1.737 | 1.531 | 2.025 | 1.49 |
+| composition_codes | not printed (128 run) | 30 | 30 | 30 |
+| settle_spread_ps | 0.199 | 0.199 | 0.543 | 0.526 |
+| load_offset_cke_ps | -0.66 | -0.661 | -0.563 | -0.918 |
+| load_offset_cko_ps | -0.753 | -0.769 | -0.691 | -0.955 |
+| load_error_spread_ps | 0.145 | 0.143 | 0.112 | 0.0786 |
+| model_table_error_ps | 1.57 | 1.38 | 2.99 | 2.36 |
+| lost_edges | 0 | 0 | 0 | 0 |
+| shortest_pulse_ps | 347.1 | 347.1 | 335.1 | 393.7 |
+| power_code0_uw | 3414 | 3414 | 3195 | 3674 |
+| power_code127_uw | 4768 | 4768 | 5391 | 5828 |
+
+The ss and ff runs were made before the short table moved to its final codes, and printed model_table_error_ps of 7.29 and 4.95 ps with codes 0, 1, 2, 4, 8 and 112. The values above are recomputed from the tables of those runs with the final codes. The other figures do not depend on those codes. The clean-clone run of c5cbb10 gave range_ps, step_ps and load_error_spread_ps of 2312, 20.1 and 0.117 at ss and 1004, 9.7 and 0.078 at ff.
+
+## 16. Composed table against the full sweep
+
+`make deskew-sweep` runs the deskew bench with every code simulated, one corner at a time, and adds the largest differences between the composed table and the full one to its figures. The results are given in the table below (schematic, kit stand-in with the lane's load offset added). The tt column comes from the deskew bench at tt before the change of section 15, which ran the same full sweep, and the ff column from the command of `make deskew-sweep` at ff (15.4 CPU minutes at a load average of about 5). The sweep was not run at ss.
+
+| Figure | tt | ff |
+|---|---|---|
+| largest difference, cke (ps) | 0.36 | 1.28 |
+| largest difference, cko (ps) | 0.54 | 1.39 |
+| largest step difference, cke (ps) | 0.41 | 0.71 |
+| largest step difference, cko (ps) | 0.57 | 1.17 |
+| range_ps, full table | 1581 | 1004 |
+| step_ps, full table | 13.8 | 9.674 |
+| nonmonotonic_steps, full table | 0 | 0 |
+| phase_mismatch_ps, full table | 1.737 | 1.822 |
+| smallest step, full and composed (ps) | 5.34 | 0.77 |
+
+The largest differences at ff lie inside the coarse elements (codes 50, 51, 100 and 101), while every carry, where the smallest steps are, is simulated in both tables. The composed table gave step_ps within 0.2 ps and phase_mismatch_ps up to 0.33 ps below the full one, against margins of about 10 ps and 8 ps to their limits at the corners run.
