@@ -724,7 +724,7 @@ def clock_path_figures(waves, vdd):
 
 
 def deskew_table(settings, workdir):
-    """cke and cko delay of every code, from the deskew line's own run on the lane's load."""
+    """cke and cko delay of every code, composed from a short run of the deskew line on kit inverters of the lane's charge."""
     from stelpa import deskew_sim
     table = deskew_sim.delay_table(settings, workdir)
     even = np.asarray(table["cke_s"], dtype=float)
