@@ -3,6 +3,7 @@
 # txclk.py  Figures of the txclk bench from its transient
 # ============================================================================
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -15,13 +16,19 @@ from stelpa.rawfile import read_raw  # noqa: E402
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--releases-per-select", type=int, default=2)
+    options = parser.parse_args()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         sys.exit(f"txclk: signoff environment incomplete: {error}")
     wave = read_raw(folder / "txclk.raw")
-    figures = txclk_measure.bench_figures(wave, vdd)
+    try:
+        figures = txclk_measure.bench_figures(wave, vdd, options.releases_per_select)
+    except txclk_measure.MeasureError as error:
+        sys.exit(f"txclk: {error}")
     for name, value in figures.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

@@ -26,40 +26,31 @@ rck90b  ck90b_src ck90b  50
 * ----------------------------------------------------------------------------
 * Power-on reset through a kit buffer
 * ----------------------------------------------------------------------------
-* Sixteen resets, 13.75 ns apart. Each is released 2 ns after it starts plus
-* one eighth of a clock period more than the one before, so every eight
-* releases cover one period. The first eight run with clk0 selected and the
-* last eight with clk90. The first and the ninth reset are held 3.75 ns
-* longer, so that the select synchroniser has flushed before the release.
+* Four resets, two with each select. Each is released 2 ns after it starts
+* plus 2/8 or 6/8 of a clock period, and the first and the third are held
+* 3.75 ns longer, so that the select synchroniser has flushed before the
+* release. At 2/8 the por net falls about 40 ps before a clk0 rising
+* crossing at the pins at tt. This is just past the point at which the free
+* divider starts one period later, which the 16-reset sweep of
+* txclk_sweep.sp places between 1/8 and 2/8 at tt and ff and between 0 and
+* 1/8 at ss. 6/8 is half a period away.
 vpor    por_src 0 pwl(
-+ 0 {vdd}  5.750n {vdd}  5.833n 0
-+ 17.500n 0  17.583n {vdd}  19.656n {vdd}  19.740n 0
-+ 31.250n 0  31.333n {vdd}  33.562n {vdd}  33.646n 0
-+ 45.000n 0  45.083n {vdd}  47.469n {vdd}  47.552n 0
-+ 58.750n 0  58.833n {vdd}  61.375n {vdd}  61.458n 0
-+ 72.500n 0  72.583n {vdd}  75.281n {vdd}  75.365n 0
-+ 86.250n 0  86.333n {vdd}  89.188n {vdd}  89.271n 0
-+ 100.000n 0  100.083n {vdd}  103.094n {vdd}  103.177n 0
-+ 113.750n 0  113.833n {vdd}  119.500n {vdd}  119.583n 0
-+ 131.250n 0  131.333n {vdd}  133.406n {vdd}  133.490n 0
-+ 145.000n 0  145.083n {vdd}  147.312n {vdd}  147.396n 0
-+ 158.750n 0  158.833n {vdd}  161.219n {vdd}  161.302n 0
-+ 172.500n 0  172.583n {vdd}  175.125n {vdd}  175.208n 0
-+ 186.250n 0  186.333n {vdd}  189.031n {vdd}  189.115n 0
-+ 200.000n 0  200.083n {vdd}  202.938n {vdd}  203.021n 0
-+ 213.750n 0  213.833n {vdd}  216.844n {vdd}  216.927n 0 )
++ 0 {vdd}  6.062n {vdd}  6.146n 0
++ 17.500n 0  17.583n {vdd}  20.438n {vdd}  20.521n 0
++ 31.250n 0  31.333n {vdd}  37.938n {vdd}  38.021n 0
++ 48.750n 0  48.833n {vdd}  51.062n {vdd}  51.146n 0 )
 xporbuf por_src 0 0 vdd vdd por         sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Stagger select through 50 ohm
 * ----------------------------------------------------------------------------
-* clk90 is selected from the ninth reset on. The select then falls 50 ps
-* after the clk0 rising crossing at 227.5 ns and rises 900 ps after the one
-* at 267.5 ns.
+* clk90 is selected from the third reset on. The select then falls 50 ps
+* after the clk0 rising crossing at 62.5 ns and rises 900 ps after the one
+* at 102.5 ns.
 vsel    sel_src 0 pwl(
-+ 0 0  113.850n 0  113.933n {vdd}
-+ 227.5083n {vdd}  227.5917n 0
-+ 268.3583n 0  268.4417n {vdd} )
++ 0 0  31.350n 0  31.433n {vdd}
++ 62.5083n {vdd}  62.5917n 0
++ 103.3583n 0  103.4417n {vdd} )
 rsel    sel_src sel90  50
 
 * ----------------------------------------------------------------------------
@@ -69,35 +60,35 @@ rsel    sel_src sel90  50
 * edges on which ck200 rises once the stagger changes start, and reach the
 * serializer 0.4 to 0.9 ns after ck200 rises, as from the gearbox.
 vd0     d0_src 0 pwl(0 0
-+ 236.2n 0  236.2833n {vdd}  241.2n {vdd}  241.2833n 0  246.2n 0  246.2833n {vdd}  251.2n {vdd}  251.2833n 0
-+ 266.2n 0  266.2833n {vdd}  286.2n {vdd}  286.2833n 0  296.2n 0  296.2833n {vdd}  301.2n {vdd}  301.2833n 0
-+ 316.2n 0  316.2833n {vdd} )
++ 71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0  81.2n 0  81.2833n {vdd}  86.2n {vdd}  86.2833n 0
++ 101.2n 0  101.2833n {vdd}  121.2n {vdd}  121.2833n 0  131.2n 0  131.2833n {vdd}  136.2n {vdd}  136.2833n 0
++ 151.2n 0  151.2833n {vdd} )
 vd1     d1_src 0 pwl(0 0
-+ 236.2n 0  236.2833n {vdd}  241.2n {vdd}  241.2833n 0  246.2n 0  246.2833n {vdd}  256.2n {vdd}  256.2833n 0
-+ 266.2n 0  266.2833n {vdd}  281.2n {vdd}  281.2833n 0  286.2n 0  286.2833n {vdd}  291.2n {vdd}  291.2833n 0
-+ 296.2n 0  296.2833n {vdd}  301.2n {vdd}  301.2833n 0  311.2n 0  311.2833n {vdd} )
++ 71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0  81.2n 0  81.2833n {vdd}  91.2n {vdd}  91.2833n 0
++ 101.2n 0  101.2833n {vdd}  116.2n {vdd}  116.2833n 0  121.2n 0  121.2833n {vdd}  126.2n {vdd}  126.2833n 0
++ 131.2n 0  131.2833n {vdd}  136.2n {vdd}  136.2833n 0  146.2n 0  146.2833n {vdd} )
 vd2     d2_src 0 pwl(0 0
-+ 231.2n 0  231.2833n {vdd}  256.2n {vdd}  256.2833n 0  261.2n 0  261.2833n {vdd}  266.2n {vdd}  266.2833n 0
-+ 286.2n 0  286.2833n {vdd}  301.2n {vdd}  301.2833n 0  316.2n 0  316.2833n {vdd} )
++ 66.2n 0  66.2833n {vdd}  91.2n {vdd}  91.2833n 0  96.2n 0  96.2833n {vdd}  101.2n {vdd}  101.2833n 0
++ 121.2n 0  121.2833n {vdd}  136.2n {vdd}  136.2833n 0  151.2n 0  151.2833n {vdd} )
 vd3     d3_src 0 pwl(0 0
-+ 236.2n 0  236.2833n {vdd}  241.2n {vdd}  241.2833n 0  251.2n 0  251.2833n {vdd}  256.2n {vdd}  256.2833n 0
-+ 266.2n 0  266.2833n {vdd}  276.2n {vdd}  276.2833n 0  281.2n 0  281.2833n {vdd}  291.2n {vdd}  291.2833n 0
-+ 296.2n 0  296.2833n {vdd}  301.2n {vdd}  301.2833n 0  306.2n 0  306.2833n {vdd}  316.2n {vdd}  316.2833n 0 )
++ 71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0  86.2n 0  86.2833n {vdd}  91.2n {vdd}  91.2833n 0
++ 101.2n 0  101.2833n {vdd}  111.2n {vdd}  111.2833n 0  116.2n 0  116.2833n {vdd}  126.2n {vdd}  126.2833n 0
++ 131.2n 0  131.2833n {vdd}  136.2n {vdd}  136.2833n 0  141.2n 0  141.2833n {vdd}  151.2n {vdd}  151.2833n 0 )
 vd4     d4_src 0 pwl(0 0
-+ 226.2n 0  226.2833n {vdd}  236.2n {vdd}  236.2833n 0  241.2n 0  241.2833n {vdd}  261.2n {vdd}  261.2833n 0
-+ 266.2n 0  266.2833n {vdd}  276.2n {vdd}  276.2833n 0  291.2n 0  291.2833n {vdd}  301.2n {vdd}  301.2833n 0
-+ 306.2n 0  306.2833n {vdd}  311.2n {vdd}  311.2833n 0 )
++ 61.2n 0  61.2833n {vdd}  71.2n {vdd}  71.2833n 0  76.2n 0  76.2833n {vdd}  96.2n {vdd}  96.2833n 0
++ 101.2n 0  101.2833n {vdd}  111.2n {vdd}  111.2833n 0  126.2n 0  126.2833n {vdd}  136.2n {vdd}  136.2833n 0
++ 141.2n 0  141.2833n {vdd}  146.2n {vdd}  146.2833n 0 )
 vd5     d5_src 0 pwl(0 0
-+ 226.2n 0  226.2833n {vdd}  231.2n {vdd}  231.2833n 0  241.2n 0  241.2833n {vdd}  246.2n {vdd}  246.2833n 0
-+ 251.2n 0  251.2833n {vdd}  266.2n {vdd}  266.2833n 0  271.2n 0  271.2833n {vdd}  286.2n {vdd}  286.2833n 0
-+ 296.2n 0  296.2833n {vdd}  306.2n {vdd}  306.2833n 0  316.2n 0  316.2833n {vdd} )
++ 61.2n 0  61.2833n {vdd}  66.2n {vdd}  66.2833n 0  76.2n 0  76.2833n {vdd}  81.2n {vdd}  81.2833n 0
++ 86.2n 0  86.2833n {vdd}  101.2n {vdd}  101.2833n 0  106.2n 0  106.2833n {vdd}  121.2n {vdd}  121.2833n 0
++ 131.2n 0  131.2833n {vdd}  141.2n {vdd}  141.2833n 0  151.2n 0  151.2833n {vdd} )
 vd6     d6_src 0 pwl(0 0
-+ 221.2n 0  221.2833n {vdd}  226.2n {vdd}  226.2833n 0  236.2n 0  236.2833n {vdd}  241.2n {vdd}  241.2833n 0
-+ 246.2n 0  246.2833n {vdd}  251.2n {vdd}  251.2833n 0  256.2n 0  256.2833n {vdd}  261.2n {vdd}  261.2833n 0
-+ 266.2n 0  266.2833n {vdd}  301.2n {vdd}  301.2833n 0 )
++ 56.2n 0  56.2833n {vdd}  61.2n {vdd}  61.2833n 0  71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0
++ 81.2n 0  81.2833n {vdd}  86.2n {vdd}  86.2833n 0  91.2n 0  91.2833n {vdd}  96.2n {vdd}  96.2833n 0
++ 101.2n 0  101.2833n {vdd}  136.2n {vdd}  136.2833n 0 )
 vd7     d7_src 0 pwl(0 0
-+ 251.2n 0  251.2833n {vdd}  256.2n {vdd}  256.2833n 0  281.2n 0  281.2833n {vdd}  291.2n {vdd}  291.2833n 0
-+ 311.2n 0  311.2833n {vdd}  316.2n {vdd}  316.2833n 0 )
++ 86.2n 0  86.2833n {vdd}  91.2n {vdd}  91.2833n 0  116.2n 0  116.2833n {vdd}  126.2n {vdd}  126.2833n 0
++ 146.2n 0  146.2833n {vdd}  151.2n {vdd}  151.2833n 0 )
 xbd0    d0_src 0 0 vdd vdd d0              sky130_fd_sc_hd__buf_1
 xbd1    d1_src 0 0 vdd vdd d1              sky130_fd_sc_hd__buf_1
 xbd2    d2_src 0 0 vdd vdd d2              sky130_fd_sc_hd__buf_1
@@ -150,13 +141,15 @@ cl_ck200   ck200_rtl  0  20f
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
 * The step limit is given, because without it ngspice holds every step to
-* the 5 ps print step (33 CPU minutes at tt). At 10 ps every saved edge of
-* the tt run stayed within 1.1 ps of the 5 ps run, while 20 ps moved edges
-* by up to 3.7 ps. KLU cuts factoring and solving by about four times.
+* the 5 ps print step. At 10 ps every saved edge of the tt run stayed within
+* 1.1 ps of the 5 ps run, while 20 ps moved edges by up to 3.7 ps. KLU cuts
+* factoring and solving by about four times. The run ends 8.5 periods after
+* the sixth word loaded since the second select change, the last that the
+* serializer check can use, so that 48 bits are compared against the 40 due.
 .options klu
 
 .control
-tran 5p 320n 0 10p
+tran 5p 160n 0 10p
 write txclk.raw
 .endc
 

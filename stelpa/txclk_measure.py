@@ -80,6 +80,19 @@ def release_phases(releases, ck200_rises, ckw_rises):
     return np.array(phases)
 
 
+def release_groups(time, select_wave, releases, level, releases_per_select):
+    """Releases split by the select level at each, {0: clk0, 1: clk90}."""
+    if not releases_per_select >= 2:
+        raise MeasureError(f"{releases_per_select} releases a select give no spread")
+    releases = np.asarray(releases, dtype=float)
+    selects = np.array([level_at(time, select_wave, t, level) for t in releases], dtype=int)
+    groups = {select: releases[selects == select] for select in (0, 1)}
+    for select, group in groups.items():
+        if group.size < releases_per_select:
+            raise MeasureError(f"{group.size} releases with sel90={select}, {releases_per_select} needed")
+    return groups
+
+
 def release_margins(launches, clock_rises):
     """Distances from each release launch to the sampling clock edges around
     it: (hold side, setup side) pairs."""
@@ -220,8 +233,9 @@ def serializer_margin(wave, level):
 # Whole bench
 # ----------------------------------------------------------------------------
 
-def bench_figures(wave, vdd, releases_per_select=8):
-    """All txclk bench figures from one transient, in ps unless a count."""
+def bench_figures(wave, vdd, releases_per_select):
+    """All txclk bench figures from one transient, in ps unless a count.
+    Every select must see at least releases_per_select resets."""
     missing = [net for net in ["time", "v(por)", "v(sel90)", "v(ck800)", "v(ck400)", "v(ck200)", "v(ckw)",
                                "v(xtx.rel)", "v(de)", "v(do)"] + DATA_NETS if net not in wave]
     if missing:
@@ -235,12 +249,8 @@ def bench_figures(wave, vdd, releases_per_select=8):
 
     # releases grouped by the select
     releases = edges["v(por)"][1]
-    selects = np.array([level_at(time, wave["v(sel90)"], t, level) for t in releases])
     switches = np.sort(np.concatenate(edges["v(sel90)"]))
-    groups = {select: releases[selects == select] for select in (0, 1)}
-    for select, group in groups.items():
-        if group.size < releases_per_select:
-            raise MeasureError(f"{group.size} releases with sel90={select}, {releases_per_select} needed")
+    groups = release_groups(time, wave["v(sel90)"], releases, level, releases_per_select)
 
     # phase after every release
     phases = {select: release_phases(group, edges["v(ck200)"][0], edges["v(ckw)"][0])
@@ -281,6 +291,7 @@ def bench_figures(wave, vdd, releases_per_select=8):
         "ck200_phase_ps": float(np.median(phases[0])) * 1e12,
         "ck200_phase90_ps": float(np.median(phases[1])) * 1e12,
         "ck200_phase_spread_ps": max(float(np.ptp(p)) for p in phases.values()) * 1e12,
+        "release_phases": int(releases.size),
         "duty_err_ps": worst(duty) * 1e12,
         "runt_min_ps": min(runts) * 1e12,
         "release_margin_ps": min(min(pair) for pair in margins) * 1e12,

@@ -2,6 +2,9 @@
 # test_txclk_measure.py  Known answers for the txclk bench figures
 # ============================================================================
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +16,7 @@ VDD = 1.8
 LEVEL = VDD / 2
 RAMP = 20e-12
 PERIOD = 1.25e-9
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def waveform(edges, start_high, stop):
@@ -88,6 +92,41 @@ def test_release_phase_against_preceding_word_edge():
 def test_release_phase_fails_without_edges():
     with pytest.raises(tm.MeasureError):
         tm.release_phases([1.0e-9], np.array([0.5e-9]), np.array([0.2e-9]))
+
+
+def reset_sweep(releases, select_rise):
+    """por high from the start and again 2 ns before each later release,
+    sel90 rising once."""
+    por_edges = [releases[0]]
+    for release in releases[1:]:
+        por_edges += [release - 2e-9, release]
+    stop = releases[-1] + 10e-9
+    time, por = waveform(por_edges, True, stop)
+    select_time, select = waveform([select_rise], False, stop)
+    return time, por, np.interp(time, select_time, select)
+
+
+def test_release_groups_split_by_select():
+    time, por, select = reset_sweep([5e-9, 15e-9, 25e-9, 35e-9, 45e-9], 30e-9)
+    releases = tm.crossings(time, por, LEVEL, False)
+    groups = tm.release_groups(time, select, releases, LEVEL, 2)
+    assert groups[0] == pytest.approx([5e-9, 15e-9, 25e-9])
+    assert groups[1] == pytest.approx([35e-9, 45e-9])
+
+
+def test_release_groups_fail_when_too_few():
+    time, por, select = reset_sweep([5e-9, 15e-9, 25e-9, 35e-9, 45e-9], 30e-9)
+    releases = tm.crossings(time, por, LEVEL, False)
+    with pytest.raises(tm.MeasureError):
+        tm.release_groups(time, select, releases, LEVEL, 3)
+
+    # no release with clk90 selected
+    with pytest.raises(tm.MeasureError):
+        tm.release_groups(time, select, releases[:3], LEVEL, 2)
+
+    # one release a select has no spread
+    with pytest.raises(tm.MeasureError):
+        tm.release_groups(time, select, releases, LEVEL, 1)
 
 
 def test_release_margins_hold_then_setup():
@@ -228,20 +267,38 @@ def test_stable_margin_both_orders():
 # Whole bench
 # ----------------------------------------------------------------------------
 
-def test_deck_limits_the_step_and_selects_klu():
-    deck = (Path(__file__).resolve().parent.parent / "benches" / "txclk.sp").read_text().lower().splitlines()
+def deck_lines(name):
+    return (ROOT / "benches" / name).read_text().lower().splitlines()
+
+
+def por_releases(lines):
+    """Falling steps of the por source's PWL."""
+    start = next(index for index, line in enumerate(lines) if line.startswith("vpor "))
+    values = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        values += line.strip("+ )").split()
+    levels = [value != "0" for value in values[1::2]]
+    return sum(1 for before, after in zip(levels, levels[1:]) if before and not after)
+
+
+@pytest.mark.parametrize("name, stop, resets", [("txclk.sp", "160n", 4), ("txclk_sweep.sp", "320n", 16)])
+def test_decks_limit_the_step_and_select_klu(name, stop, resets):
+    deck = deck_lines(name)
     tran = [line.split() for line in deck if line.startswith("tran ")]
     assert len(tran) == 1
     # without a fourth value ngspice holds every step to the 5 ps print step
-    assert tran[0][1:] == ["5p", "320n", "0", "10p"]
+    assert tran[0][1:] == ["5p", stop, "0", "10p"]
     options = [line.split() for line in deck if line.startswith(".option")]
     assert any("klu" in line for line in options)
+    assert por_releases(deck) == resets
 
 
 def test_bench_needs_every_net():
     wave = serializer_wave(WORDS)
     with pytest.raises(tm.MeasureError):
-        tm.bench_figures(wave, VDD)
+        tm.bench_figures(wave, VDD, 2)
 
 
 def test_bench_rejects_bad_supply():
@@ -249,4 +306,12 @@ def test_bench_rejects_bad_supply():
     for net in ["v(por)", "v(sel90)", "v(ck400)", "v(ckw)", "v(xtx.rel)"]:
         wave[net] = np.zeros_like(wave["time"])
     with pytest.raises(tm.MeasureError):
-        tm.bench_figures(wave, 0.0)
+        tm.bench_figures(wave, 0.0, 2)
+
+
+def test_post_script_fails_without_waveform(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "txclk.py")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

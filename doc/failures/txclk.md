@@ -59,3 +59,25 @@ The table below gives every figure of the whole bench before and after the chang
 | CPU (min) | 32.9 | 14.7 | 15.0 | 14.6 |
 
 Over the whole tt run every saved edge stayed within 1.1 ps of the 5 ps run (38,224 time points against 70,959). The bench still costs about five times the 2 to 3 CPU minutes a corner that the plan gives it (open). A whole run at 10 ps needs about 38,000 time points, and 3 minutes allow about 8,000. The sweep of 16 resets alone takes 220 ns, and a reset episode cannot be much shorter than its 13.75 ns, because each release reaches its first ck200 rising edge 8.2 to 9.6 ns after the reset at tt and 8.5 to 9.9 ns at ss. Only a shorter sweep or fewer transistors in it can close the gap. Note also that the serializer section checks exactly the 40 bits that the specification asks for, with no margin, so it cannot be shortened either.
+
+## 8. Short release sweep in the sign-off run
+
+The txclk bench of the sign-off run now releases two resets with each select instead of eight. Each release comes 2 ns after its reset starts plus 2/8 or 6/8 of a clock period, and the select changes and serializer words follow as before, 165 ns earlier. The run is 160 ns instead of 320 ns. The 16-reset sweep is kept unchanged in a second deck, which `make txclk-sweep` runs at tt, ss and ff outside CI through the same post script with eight releases a select.
+
+The two phases come from the full sweep. The release launch moves one clk0 period later, because the free divider starts one edge later, between the releases at 1/8 and 2/8 at tt and ff and between 0 and 1/8 at ss. At 2/8 the por net falls 41 ps before a clk0 rising crossing at the pins at tt, the closest of the swept phases to that point on its late side, and 6/8 is half a period away. Apart from the first release after power-up, which sat 0.4 ps above the rest at tt and stays the first release of the short run, every release of the full sweep gave the same ck200 phase within 0.2 ps. The serializer section runs 5 ns longer than before, so that six words (48 bits) are compared against the 40 bits due.
+
+The table below gives each figure of the full sweep, from the runs of section 7 (txclk bench of commit 04d1124 through signoff, schematic, maximum step 10 ps, KLU), beside those of the short run through signoff (schematic) at the same corner. The full sweep's release_phases was counted afterwards by the present post script on the same waveforms.
+
+| Figure | tt, 16 resets | tt, 4 resets | ss, 16 resets | ss, 4 resets | ff, 16 resets | ff, 4 resets |
+|---|---|---|---|---|---|---|
+| ck200_phase_spread_ps | 0.4 | 0.3 | 0.6 | 0.4 | 0.3 | 0.3 |
+| release_phases | 16 | 4 | 16 | 4 | 16 | 4 |
+| duty_err_ps | 1.0 | 1.0 | 4.4 | 4.5 | -1.4 | -1.3 |
+| runt_min_ps | 622.1 | 622.1 | 618.5 | 618.5 | 623.0 | 623.0 |
+| release_margin_ps | 406.5 | 406.5 | 438.7 | 438.7 | 383.6 | 383.6 |
+| ser_margin_ps | 235.6 | 235.6 | 263.4 | 263.4 | 181.5 | 181.5 |
+| ser_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| ser_bits | 40 | 48 | 40 | 48 | 48 | 56 |
+| CPU (min) | 14.7 | 5.7 | 15.0 | 5.7 | 14.6 | 6.8 |
+
+At tt the short run took 341 s of user time for 19,132 time points, against 884 s and 38,224 points. At ff it took 407 s for 19,197 points, so the cost of a time point varied between 18 and 21 ms on the shared machine. The ck200 phases of the short runs agree with those of the full sweep within 0.1 ps, with the first release after power-up again the highest. At ss the short run reads a spread of 0.4 ps against 0.6 ps, because the lowest release of the full sweep at ss, at 1/8, is not among its phases. The bench still costs somewhat more than 5 CPU minutes a corner, because the part after the resets cannot shrink without changing what it checks. Each select change made outside reset stops the clocks until the second strobe after it raises the request again, about 28 ns later, runts are searched for 35 ns after each change, and the words compared must follow a restart.
