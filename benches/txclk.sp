@@ -143,9 +143,10 @@ cl_ck200   ck200_rtl  0  20f
 * The step limit is given, because without it ngspice holds every step to
 * the 5 ps print step. At 10 ps every saved edge of the tt run stayed within
 * 1.1 ps of the 5 ps run, while 20 ps moved edges by up to 3.7 ps. KLU cuts
-* factoring and solving by about four times. The run ends 8.5 periods after
-* the sixth word loaded since the second select change, the last that the
-* serializer check can use, so that 48 bits are compared against the 40 due.
+* factoring and solving by about four times. The run ends about nine periods
+* after the fourth word loaded since the second select change, so that the
+* serializer check still uses that word and compares six words (48 bits)
+* against the 40 bits due.
 .options klu
 
 .control
