@@ -115,6 +115,11 @@ def _columns(prefix, items, width=8):
 
 def subcircuit(vvp, libvvp):
     """Return the SPICE text of the wrapper around a compiled .vvp."""
+    # ngspice lowercases the model line, sim_args included, and a logic that
+    # it cannot open leaves every output at 0 without an error
+    for path in (vvp, libvvp):
+        if str(path) != str(path).lower():
+            raise CosimError(f"{path} holds capitals, which ngspice lowercases on the model line")
     lines = [
         "* " + "=" * 76,
         f"* {SUBCKT}  Lane logic behind kit standard cells",

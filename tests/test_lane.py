@@ -361,3 +361,12 @@ def test_a_missing_or_garbled_cpu_time_fails(tmp_path, text):
         (tmp_path / "lane.cpu").write_text(text)
     with pytest.raises(lane.BenchError):
         lane.cpu_seconds(tmp_path / "lane.log")
+
+
+@pytest.mark.parametrize("vvp, libvvp", [("/tmp/Run/logic.vvp", "/usr/lib/libvvp.so"),
+                                         ("/tmp/run/logic.vvp", "/usr/Lib/libvvp.so")])
+def test_a_logic_path_with_capitals_fails(vvp, libvvp):
+    with pytest.raises(lane.cosim.CosimError):
+        lane.cosim.subcircuit(Path(vvp), Path(libvvp))
+    text = lane.cosim.subcircuit(Path(vvp.lower()), Path(libvvp.lower()))
+    assert f'sim_args=["{vvp.lower()}"]' in text

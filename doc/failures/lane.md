@@ -147,3 +147,27 @@ The run now ends at the word-clock edge that reads the 16th whole word after the
 ## 20. CPU figure of the lane
 
 ngspice's rusage report gives the wall time of the run ("Total elapsed time"), which the bench had printed as cpu_s, so that figure grew with the load of the machine. The 60 ns run of section 17 reported 802 s for 647 s of CPU, and the tt lane of section 17 2417 s for 2252 s. The bench now takes the user and system time of each ngspice process from the operating system and prints their sum for the pre-simulation and the lane as cpu_s.
+
+## 21. Operating point instead of a power-up (tried)
+
+Section 18 left the reference 13.5 mV (tt) and 17.2 mV (ss) from its final value over the compared words, because the body nodes of the kit's PMOS models start at 0 V under uic. Starting the lane from its operating point removes that lift. The lane deck of this commit was run with an operating point alone, the string levels of section 18 given as .nodeset instead of .ic (schematic, codes of section 17 at every corner, the power-on and FIFO resets asserted). The table below gives the runs.
+
+| Corner | Convergence | Iterations | Analysis (s) |
+|---|---|---|---|
+| tt | dynamic gmin stepping | 364 | 8.0 |
+| ss | dynamic gmin stepping | 337 | 9.5 |
+| ff (1.89 V, -20 C, res and cap low) | dynamic gmin stepping failed, true gmin stepping converged | 1,652 | 80.4 |
+
+The ff failure of section 9 did not recur with the present blocks. Over the whole tt lane started from this operating point, vref stayed within 3.3 mV of the mean of its last 50 ns from the first time point on and within 0.45 mV from 20 ns on (reference_error_mv 0.31), against 290 mV at 2 ns and 21 mV at 40 ns under uic. That run is void for every other figure, because it ran in a folder whose name held a capital. ngspice lowercases the model line of the d_cosim instance, so Icarus could not open the compiled logic ("Unable to open input file"), the logic's outputs stayed at 0, and the transmit pad never left its low level. ngspice went on without an error, so the bench printed 128 errors in 256 bits. The logic wrapper now refuses a path with capitals. The bench still starts under uic until a whole lane from the operating point has been run at every corner.
+
+The 260 ns of the tt lane of section 17 divide as follows, from its waveforms (slip 17, rotation 13):
+
+| Interval | From (ns) | To (ns) |
+|---|---|---|
+| power-on reset (3 ns) and the transmit dividers' start, to the first word-clock edge | 0 | 8.4 |
+| the two words that the TX gearbox drops, and the framing | 8.4 | 30.2 |
+| the 256 compared bits leave the TX gearbox | 30.2 | 190.2 |
+| the last compared bit through the line, the deserializer, the FIFO and the word registers, to its read half a word after its edge | 190.2 | 253.4 |
+| the rest of that word and 1.5 ns to the following edge | 253.4 | 259.9 |
+
+From the operating point, the power-on reset can end at 1 ns, which moved the first word-clock edge from 8.37 to 5.87 ns, and the last word can be read without waiting for the following edge. Together these end the run at 251.9 ns instead of 259.9 ns, about 66 CPU s at 8.3 CPU s a ns. The FIFO reset does not bound the run, since the first compared bytes reach the FIFO at about 43 ns, long after its release at 20 ns. Nothing else in the 260 ns can go without the gearboxes changing, and 16 words are the least that give 254 bits.
