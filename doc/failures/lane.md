@@ -158,7 +158,7 @@ Section 18 left the reference 13.5 mV (tt) and 17.2 mV (ss) from its final value
 | ss | dynamic gmin stepping | 337 | 9.5 |
 | ff (1.89 V, -20 C, res and cap low) | dynamic gmin stepping failed, true gmin stepping converged | 1,652 | 80.4 |
 
-The ff failure of section 9 did not recur with the present blocks. Over the whole tt lane started from this operating point, vref stayed within 3.3 mV of the mean of its last 50 ns from the first time point on and within 0.45 mV from 20 ns on (reference_error_mv 0.31), against 290 mV at 2 ns and 21 mV at 40 ns under uic. That run is void for every other figure, because it ran in a folder whose name held a capital. ngspice lowercases the model line of the d_cosim instance, so Icarus could not open the compiled logic ("Unable to open input file"), the logic's outputs stayed at 0, and the transmit pad never left its low level. ngspice went on without an error, so the bench printed 128 errors in 256 bits. The logic wrapper now refuses a path with capitals. The bench still starts under uic until a whole lane from the operating point has been run at every corner.
+The ff failure of section 9 did not recur with the present blocks. Over the whole tt lane started from this operating point, vref stayed within 3.3 mV of the mean of its last 50 ns from the first time point on and within 0.45 mV from 20 ns on (reference_error_mv 0.31), against 290 mV at 2 ns and 21 mV at 40 ns under uic. That run is void for every other figure, because it ran in a folder whose name held a capital. ngspice lowercases the model line of the d_cosim instance, so Icarus could not open the compiled logic ("Unable to open input file"), the logic's outputs stayed at 0, and the transmit pad never left its low level. ngspice went on without an error, so the bench printed 128 errors in 256 bits. The logic wrapper now refuses a path with capitals. Over the first 60 ns of the tt lane from the operating point with the logic loaded (528 CPU s), the receive pad stayed within 0.2 mV, the transmit pad within 1.5 mV, and the rising edges of cke and cko within 0.6 ps of the run of section 17 from 35 to 60 ns, while vref stayed within 1.6 mV of that run's final value, against 33 mV under uic. The bench still starts under uic until a whole lane from the operating point has been run at every corner.
 
 The 260 ns of the tt lane of section 17 divide as follows, from its waveforms (slip 17, rotation 13):
 
@@ -171,3 +171,4 @@ The 260 ns of the tt lane of section 17 divide as follows, from its waveforms (s
 | the rest of that word and 1.5 ns to the following edge | 253.4 | 259.9 |
 
 From the operating point, the power-on reset can end at 1 ns, which moved the first word-clock edge from 8.37 to 5.87 ns, and the last word can be read without waiting for the following edge. Together these end the run at 251.9 ns instead of 259.9 ns, about 66 CPU s at 8.3 CPU s a ns. The FIFO reset does not bound the run, since the first compared bytes reach the FIFO at about 43 ns, long after its release at 20 ns. Nothing else in the 260 ns can go without the gearboxes changing, and 16 words are the least that give 254 bits.
+An earlier release moves the victim's bits by 2.5 ns against the neighbours' bench sources, whose bits start at fixed times, so the victim meets other neighbour bits: from 35 to 57 ns the receive pad, shifted back by 2.5 ns, differed by up to 198 mV from the run with the release at 3 ns, while cke moved by 1.6 ps at most. The neighbours' sources must move with the release before this saving can be taken without a change of crosstalk pattern.
