@@ -460,21 +460,20 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     parts.append(code_ties("vrc", codes["vref"], 7))
     parts.append(code_ties("tap", codes["tap"], 5))
 
-    # The reference DAC starts at its DC levels, string, buses and decoders.
-    # From 0 V the string pulled the 2 pF of vref about 270 mV down in the
-    # first 10 ns. The body nodes inside the kit's PMOS models still start
-    # at 0 V and lift vref as they charge, which no .ic can reach.
+    # reference DAC guessed at its DC levels for the operating point
     levels = string_levels(codes["vref"], vddq)
-    ic_lines = [f"v({node})={level:.5f}" for node, level in levels.items()]
-    parts.append("\n".join(".ic " + " ".join(ic_lines[start:start + 6])
-                            for start in range(0, len(ic_lines), 6)) + "\n")
+    guesses = [f"v({node})={level:.5f}" for node, level in levels.items()]
+    parts.append("\n".join(".nodeset " + " ".join(guesses[start:start + 6])
+                            for start in range(0, len(guesses), 6)) + "\n")
 
     parts.append(".save " + " ".join(SAVED))
     # The d_cosim instance makes ngspice cut TRTOL from 7 to 1, which made
     # the lane about 1.6 times slower; xtrtol restores the SPICE default.
-    # The lane starts from a power-up (uic), all nodes at 0 V: at ff the
-    # operating point failed in gmin and source stepping. The power-on reset
-    # holds the dividers until 3 ns.
+    # The lane starts from its operating point with the power-on and FIFO
+    # resets asserted. A power-up under uic left the body nodes inside the
+    # kit's PMOS models at 0 V, and as they charged they lifted vref by about
+    # 290 mV, which then settled over some 80 ns. The ff operating point
+    # needs true gmin stepping (about 80 s of analysis).
     # Bypass skips devices whose terminal voltages have not moved, such as
     # the static reference DAC: 15% faster, with the receive pad within
     # 7 mV and the sampling clock within 1.5 ps over 30 ns at tt. KLU cut
@@ -484,7 +483,7 @@ xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     # error adds up along the deskew line and the transmit dividers.
     parts.append(f"""
 .option {LANE_OPTIONS}
-.tran {TRAN_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e} uic
+.tran {TRAN_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1
 set filetype=binary

@@ -38,3 +38,7 @@ def run_ngspice(deck, log):
     text = log.read_text(errors="replace")
     if re.search(r"^\s*Error|Timestep too small", text, re.M):
         raise BenchError(f"ngspice reported an error on {deck.name}, see {log}")
+    # A d_cosim logic that Icarus cannot open leaves its outputs at 0 with no
+    # error from ngspice.
+    if re.search(r"Unable to open input file", text):
+        raise BenchError(f"a co-simulated logic could not be opened on {deck.name}, see {log}")

@@ -35,6 +35,24 @@ def test_broken_deck_raises(tmp_path):
         run_ngspice(deck, tmp_path / "broken.log")
 
 
+UNOPENED_LOGIC = """logic not opened
+v1 a 0 1
+r1 a 0 1k
+.control
+echo /tmp/lane/stelpa_lane_logic.vvp: Unable to open input file.
+op
+.endc
+.end
+"""
+
+
+def test_unopened_logic_raises(tmp_path):
+    deck = tmp_path / "unopened.sp"
+    deck.write_text(UNOPENED_LOGIC)
+    with pytest.raises(BenchError, match="could not be opened"):
+        run_ngspice(deck, tmp_path / "unopened.log")
+
+
 def test_missing_deck_raises(tmp_path):
     with pytest.raises(BenchError):
         run_ngspice(tmp_path / "absent.sp", tmp_path / "absent.log")

@@ -301,9 +301,10 @@ def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
                           words, neighbours, "", ("dq", "ck"))
     option = [line for line in deck.splitlines() if line.startswith(".option")]
     assert option and "klu" in option[0].split()
-    # 16 words after the latest lock at slip 17 end with the word-clock edge at 258.37 ns
-    assert ".tran 1.0e-11 2.5987e-07 0 1.0e-11 uic" in deck
-    assert "v(vref)=1.14545" in deck and "v(xvref.tap127)=1.62149" in deck
+    # 16 words after the latest lock at slip 17 end with the word-clock edge at 258.37 ns, from the operating point
+    assert re.search(r"^\.tran 1\.0e-11 2\.5987e-07 0 1\.0e-11$", deck, re.M)
+    assert " uic" not in deck and not re.search(r"^\.ic ", deck, re.M)
+    assert re.search(r"^\.nodeset .*v\(vref\)=1\.14545", deck, re.M) and "v(xvref.tap127)=1.62149" in deck
     assert "v(xvref.csel3)=1.80000" in deck and "v(xvref.cselb3)=0.00000" in deck
 
 
