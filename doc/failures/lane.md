@@ -148,7 +148,7 @@ The run now ends at the word-clock edge that reads the 16th whole word after the
 
 ngspice's rusage report gives the wall time of the run ("Total elapsed time"), which the bench had printed as cpu_s, so that figure grew with the load of the machine. The 60 ns run of section 17 reported 802 s for 647 s of CPU, and the tt lane of section 17 2417 s for 2252 s. The bench now takes the user and system time of each ngspice process from the operating system and prints their sum for the pre-simulation and the lane as cpu_s.
 
-## 21. Operating point instead of a power-up (tried)
+## 21. Operating point instead of a power-up
 
 Section 18 left the reference 13.5 mV (tt) and 17.2 mV (ss) from its final value over the compared words, because the body nodes of the kit's PMOS models start at 0 V under uic. Starting the lane from its operating point removes that lift. The lane deck of this commit was run with an operating point alone, the string levels of section 18 given as .nodeset instead of .ic (schematic, codes of section 17 at every corner, the power-on and FIFO resets asserted). The table below gives the runs.
 
@@ -158,7 +158,7 @@ Section 18 left the reference 13.5 mV (tt) and 17.2 mV (ss) from its final value
 | ss | dynamic gmin stepping | 337 | 9.5 |
 | ff (1.89 V, -20 C, res and cap low) | dynamic gmin stepping failed, true gmin stepping converged | 1,652 | 80.4 |
 
-The ff failure of section 9 did not recur with the present blocks. Over the whole tt lane started from this operating point, vref stayed within 3.3 mV of the mean of its last 50 ns from the first time point on and within 0.45 mV from 20 ns on (reference_error_mv 0.31), against 290 mV at 2 ns and 21 mV at 40 ns under uic. That run is void for every other figure, because it ran in a folder whose name held a capital. ngspice lowercases the model line of the d_cosim instance, so Icarus could not open the compiled logic ("Unable to open input file"), the logic's outputs stayed at 0, and the transmit pad never left its low level. ngspice went on without an error, so the bench printed 128 errors in 256 bits. The logic wrapper now refuses a path with capitals. Over the first 60 ns of the tt lane from the operating point with the logic loaded (528 CPU s), the receive pad stayed within 0.2 mV, the transmit pad within 1.5 mV, and the rising edges of cke and cko within 0.6 ps of the run of section 17 from 35 to 60 ns, while vref stayed within 1.6 mV of that run's final value, against 33 mV under uic. The bench still starts under uic until a whole lane from the operating point has been run at every corner.
+The ff failure of section 9 did not recur with the present blocks. Over the whole tt lane started from this operating point, vref stayed within 3.3 mV of the mean of its last 50 ns from the first time point on and within 0.45 mV from 20 ns on (reference_error_mv 0.31), against 290 mV at 2 ns and 21 mV at 40 ns under uic. That run is void for every other figure, because it ran in a folder whose name held a capital. ngspice lowercases the model line of the d_cosim instance, so Icarus could not open the compiled logic ("Unable to open input file"), the logic's outputs stayed at 0, and the transmit pad never left its low level. ngspice went on without an error, so the bench printed 128 errors in 256 bits. The logic wrapper now refuses a path with capitals. Over the first 60 ns of the tt lane from the operating point with the logic loaded (528 CPU s), the receive pad stayed within 0.2 mV, the transmit pad within 1.5 mV, and the rising edges of cke and cko within 0.6 ps of the run of section 17 from 35 to 60 ns, while vref stayed within 1.6 mV of that run's final value, against 33 mV under uic. The bench now starts the lane from this operating point, with the power-on reset still released at 3 ns, and ngspice runs fail when a co-simulated logic cannot be opened. Its first whole lanes at tt, ss and ff are those of the clean-clone run that the README's results table gives.
 
 The 260 ns of the tt lane of section 17 divide as follows, from its waveforms (slip 17, rotation 13):
 
