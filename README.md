@@ -100,7 +100,7 @@ Training runs on all DQ at once: a coarse deskew sweep at mid Vref finds an open
 
 ## 5. Link model
 
-The link model (stelpa/model, numpy, numba and scikit-rf) carries 16 DQ and the forwarded clock bit by bit. Its channel comes from the same RLGC generator as the lane's (stelpa/channel.py), widened to 16 lines, with the per-unit-length matrices from a 2-D field solution of the strips on the grounded slab. Its parameters come from short block simulations at the bench's own corner (stelpa/blocks.py): the driver's rising and falling responses into the channel with the break-before-make interval, the termination and pad, the slicer's sampling instant and the tap of each code, the Vref table, the deskew delay of every code, the clock receiver's delay and duty, and the TX and RX framing. The 1e-12 timing margin is an estimate from a statistical eye over every bit pattern of every line, with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, taken as twice the smaller distance from the trained sampling instant to the contour for the worst DQ.
+The link model (stelpa/model, numpy, numba and scikit-rf) carries 16 DQ and the forwarded clock bit by bit. Its channel comes from the same RLGC generator as the lane's (stelpa/channel.py), widened to 16 lines, with the per-unit-length matrices from a 2-D field solution of the strips on the grounded slab. Its parameters come from short block simulations at the bench's own corner (stelpa/blocks.py): the driver's rising and falling responses into the channel with the break-before-make interval, the termination and pad, the slicer's sampling instant and the tap of each code, the Vref table, the deskew delay of every code (composed from six codes run on the line), the clock receiver's delay and duty, and the TX and RX framing. The 1e-12 timing margin is an estimate from a statistical eye over every bit pattern of every line, with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, taken as twice the smaller distance from the trained sampling instant to the contour for the worst DQ.
 
 The logic bench (benches/logic.py) runs the real logic under cocotb on Icarus against the model at the tt, ss and ff parameter sets in tests/cases (made by `make model-params` from the block simulations). Its cases are training at each set, a stagger change off to pair-wise to off, DQ on both sides of a word boundary, a DESKEW write during traffic, windows at each end of the deskew range, random bit-clock phases with code walks at the FIFOs, a step time-out, and a closed eye where training cannot succeed and STATUS must show fail with that DQ's mask bit. A reset test fails on any unknown output.
 
@@ -122,7 +122,7 @@ The test command is:
 make check
 ```
 
-It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
+It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make deskew-sweep` and `make txclk-sweep` run the full deskew code sweep and the full 16-reset txclk release sweep that CI shortens, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
 
 ## 7. Run time
 

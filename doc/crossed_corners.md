@@ -21,7 +21,7 @@ A row is judged at a crossing where it holds at the locked corner of the same pr
 
 ## 2. Figures
 
-Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits 0ba83df, 209ea8b, f12ee2e (cells last changed in 1fc6fcb, 609fb7e, f2392cb), as listed for each run in section 3. Misses are in bold. The runs took 129.3 CPU minutes in all.
+Every figure below comes from a simulation of the schematic, run by `signoff sim` with one core on a clean copy of one of the commits e0e7995 (cells last changed in 609fb7e), as listed for each run in section 3. Misses are in bold. The runs took 173.6 CPU minutes in all.
 
 ### 2.1 txclk
 
@@ -29,13 +29,16 @@ The figures of the txclk bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| ck200_phase_spread_ps | txclk_phase_spread | at most 5 ps | failed | not run | not run | not run | not run | not run |
-| duty_err_ps | txclk_duty | at least -10, at most 10 ps | failed | not run | not run | not run | not run | not run |
-| runt_min_ps | txclk_runt | at least 500 ps | failed | not run | not run | not run | not run | not run |
-| release_margin_ps | txclk_release_margin | at least 150 ps | failed | not run | not run | not run | not run | not run |
-| ser_errors | ser_errors | at most 0 bits | failed | not run | not run | not run | not run | not run |
-| ser_bits | ser_bits | at least 40 bits | failed | not run | not run | not run | not run | not run |
-| ser_margin_ps | ser_margin | at least 100 ps | failed | not run | not run | not run | not run | not run |
+| ck200_phase_spread_ps | txclk_phase_spread | at most 5 ps | 0.4 | 0.2 | 0.4 | 0.3 | 0.4 | 0.3 |
+| duty_err_ps | txclk_duty | at least -10, at most 10 ps | 3 | 0.8 | 0.6 | 1.4 | 4.5 | -1.3 |
+| runt_min_ps | txclk_runt | at least 500 ps | 619.8 | 622.2 | 622.4 | 621.7 | 618.5 | 623 |
+| release_margin_ps | txclk_release_margin | at least 150 ps | 450 | 386.8 | 418 | 397.5 | 438.7 | 383.6 |
+| ser_errors | ser_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| ser_bits | ser_bits | at least 40 bits | 48 | 48 | 48 | 48 | 48 | 56 |
+| ser_margin_ps | ser_margin | at least 100 ps | 265.8 | 216.3 | 258.7 | 216.7 | 263.4 | 181.5 |
+| ck200_phase_ps | none |  | 3933.4 | 3902.4 | 3915 | 3889.1 | 3950 | 3865.6 |
+| ck200_phase90_ps | none |  | 4245.6 | 4214.6 | 4227.2 | 4201.3 | 4262.1 | 4177.8 |
+| release_phases | none |  | 4 | 4 | 4 | 4 | 4 | 4 |
 
 ### 2.2 ckrx
 
@@ -43,25 +46,25 @@ The figures of the ckrx bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| duty_err_ps | ckrx_duty | at least -15, at most 15 ps | -5.18 | 5.94 | -2.15 | 2.39 | -5.25 | 6.13 |
-| duty_err_low_cm_ps | ckrx_duty_low_cm | at least -15, at most 15 ps | -4.9 | 6.84 | -1.53 | 2.42 | -4.75 | 6.32 |
-| duty_err_high_cm_ps | ckrx_duty_high_cm | at least -15, at most 15 ps | -3.61 | 6.94 | -1.07 | 2.78 | -4.2 | 6.57 |
-| duty_err_large_ps | ckrx_duty_large | at least -15, at most 15 ps | -5.7 | 5.59 | -2.61 | 1.75 | -5.76 | 5.74 |
-| tx | none |  | 1.0339e-08..1.034e-08 | 1.0336e-08..1.0336e-08 | 1.0337e-08..1.0337e-08 | 1.0337e-08..1.0337e-08 | 1.0336e-08..1.0336e-08 | 1.0339e-08..1.0339e-08 |
-| trise | none |  | 1.0698e-08..1.0713e-08 | 1.0523e-08..1.0535e-08 | 1.0583e-08..1.0593e-08 | 1.053e-08..1.054e-08 | 1.0625e-08..1.0649e-08 | 1.05e-08..1.0507e-08 |
-| tfall | none |  | 1.1317e-08..1.1333e-08 | 1.1153e-08..1.1167e-08 | 1.1205e-08..1.1217e-08 | 1.1157e-08..1.1168e-08 | 1.1244e-08..1.1269e-08 | 1.1131e-08..1.1138e-08 |
-| diffmax | none |  | 0.3155..0.9465 | 0.29032..0.87095 | 0.29977..0.89932 | 0.29977..0.89932 | 0.29087..0.8726 | 0.31495..0.94486 |
-| diffmin | none |  | -0.9465..-0.3155 | -0.87095..-0.29032 | -0.89932..-0.29977 | -0.89932..-0.29977 | -0.8726..-0.29087 | -0.94486..-0.31495 |
-| idd | none |  | -0.00055227..-0.00051828 | -0.0006577..-0.00064266 | -0.00057874..-0.00055662 | -0.00064006..-0.00061863 | -0.00057572..-0.00054621 | -0.00065283..-0.00063537 |
-| delay_ps | none |  | 361.12 | 189.21 | 247.39 | 194.95 | 293.1 | 162.17 |
-| input_pp_mv | none |  | 1262 | 1161.3 | 1199.1 | 1199.1 | 1163.5 | 1259.8 |
-| power_uw | none |  | 933.4 | 1115.8 | 980.52 | 1199.7 | 973.78 | 1224.4 |
-| delay_low_cm_ps | none |  | 373.44 | 198.71 | 255.97 | 202.82 | 312.8 | 167.13 |
-| input_low_cm_pp_mv | none |  | 631 | 580.63 | 599.54 | 599.54 | 581.73 | 629.9 |
-| delay_high_cm_ps | none |  | 366.58 | 196.42 | 252.64 | 200.09 | 302.58 | 165.51 |
-| input_high_cm_pp_mv | none |  | 631 | 580.63 | 599.54 | 599.54 | 581.73 | 629.9 |
-| delay_large_ps | none |  | 358.16 | 186.87 | 245.21 | 193.08 | 289.08 | 161.02 |
-| input_large_pp_mv | none |  | 1893 | 1741.9 | 1798.6 | 1798.6 | 1745.2 | 1889.7 |
+| duty_err_ps | ckrx_duty | at least -15, at most 15 ps | -5.19 | 6.03 | -2.16 | 2.42 | -5.25 | 6.1 |
+| duty_err_low_cm_ps | ckrx_duty_low_cm | at least -15, at most 15 ps | -4.92 | 6.92 | -1.52 | 2.45 | -4.75 | 6.37 |
+| duty_err_high_cm_ps | ckrx_duty_high_cm | at least -15, at most 15 ps | -3.59 | 6.97 | -1.07 | 2.77 | -4.22 | 6.52 |
+| duty_err_large_ps | ckrx_duty_large | at least -15, at most 15 ps | -5.69 | 5.65 | -2.62 | 1.78 | -5.67 | 5.73 |
+| tx | none |  | 1.034e-08..1.034e-08 | 1.0335e-08..1.0335e-08 | 1.0338e-08..1.0338e-08 | 1.0338e-08..1.0338e-08 | 1.0335e-08..1.0335e-08 | 1.034e-08..1.034e-08 |
+| trise | none |  | 1.0698e-08..1.0714e-08 | 1.0522e-08..1.0534e-08 | 1.0583e-08..1.0594e-08 | 1.0531e-08..1.0541e-08 | 1.0624e-08..1.0647e-08 | 1.0501e-08..1.0507e-08 |
+| tfall | none |  | 1.1318e-08..1.1334e-08 | 1.1153e-08..1.1166e-08 | 1.1205e-08..1.1217e-08 | 1.1158e-08..1.1168e-08 | 1.1244e-08..1.1268e-08 | 1.1132e-08..1.1139e-08 |
+| diffmax | none |  | 0.31622..0.94867 | 0.28258..0.84774 | 0.29981..0.89943 | 0.29981..0.89943 | 0.2825..0.84749 | 0.3163..0.94891 |
+| diffmin | none |  | -0.94867..-0.31622 | -0.84774..-0.28258 | -0.89943..-0.29981 | -0.89943..-0.29981 | -0.84749..-0.2825 | -0.94891..-0.3163 |
+| idd | none |  | -0.00055227..-0.00051795 | -0.00065789..-0.00064393 | -0.00057874..-0.0005566 | -0.00064005..-0.00061862 | -0.00057575..-0.00054876 | -0.0006528..-0.00063507 |
+| delay_ps | none |  | 361.14 | 189.22 | 247.43 | 194.97 | 293.18 | 162.18 |
+| input_pp_mv | none |  | 1264.9 | 1130.3 | 1199.2 | 1199.2 | 1130 | 1265.2 |
+| power_uw | none |  | 933.35 | 1116.1 | 980.51 | 1199.6 | 974.33 | 1224.3 |
+| delay_low_cm_ps | none |  | 373.62 | 198.78 | 256.05 | 202.87 | 312.33 | 167.21 |
+| input_low_cm_pp_mv | none |  | 632.44 | 565.16 | 599.62 | 599.62 | 564.99 | 632.6 |
+| delay_high_cm_ps | none |  | 366.63 | 196.78 | 252.69 | 200.15 | 303.2 | 165.62 |
+| input_high_cm_pp_mv | none |  | 632.44 | 565.16 | 599.62 | 599.62 | 564.99 | 632.6 |
+| delay_large_ps | none |  | 358.18 | 186.92 | 245.23 | 193.08 | 289.14 | 161 |
+| input_large_pp_mv | none |  | 1897.3 | 1695.5 | 1798.8 | 1798.8 | 1695 | 1897.8 |
 
 ### 2.3 deskew
 
@@ -69,12 +72,21 @@ The figures of the deskew bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| range_ps | deskew_range | at least 640 ps | failed | not run | not run | not run | not run | not run |
-| step_ps | deskew_step | at most 30 ps | failed | not run | not run | not run | not run | not run |
-| nonmonotonic_steps | deskew_monotonic | at most 0 steps | failed | not run | not run | not run | not run | not run |
-| lost_edges | deskew_lost_edges | at most 0 edges | failed | not run | not run | not run | not run | not run |
-| phase_mismatch_ps | deskew_phase_match | at most 10 ps | failed | not run | not run | not run | not run | not run |
-| load_error_spread_ps | deskew_load_error | at most 1 ps | failed | not run | not run | not run | not run | not run |
+| range_ps | deskew_range | at least 640 ps | 2741 | 1122 | 1763 | 1438 | 1484 | failed |
+| step_ps | deskew_step | at most 30 ps | 24.98 | 10.32 | 15.47 | 12.47 | 12.27 | failed |
+| nonmonotonic_steps | deskew_monotonic | at most 0 steps | **14** | 0 | 0 | 0 | 0 | failed |
+| lost_edges | deskew_lost_edges | at most 0 edges | 0 | 0 | 0 | 0 | 0 | failed |
+| phase_mismatch_ps | deskew_phase_match | at most 10 ps | 2.265 | 1.773 | 1.877 | 1.746 | 1.92 | failed |
+| load_error_spread_ps | deskew_load_error | at most 1 ps | 0.143 | 0.0754 | 0.128 | 0.114 | 0.0457 | failed |
+| delay0_ps | none |  | 2748 | 2086 | 2345 | 1995 | 2845 | failed |
+| composition_codes | none |  | 30 | 30 | 30 | 30 | 30 | failed |
+| settle_spread_ps | none |  | 0.212 | 0.768 | 0.561 | 0.913 | 0.207 | failed |
+| load_offset_cke_ps | none |  | -0.0335 | -0.931 | -0.483 | -0.794 | -0.575 | failed |
+| load_offset_cko_ps | none |  | -0.238 | -0.982 | -0.615 | -0.855 | -0.712 | failed |
+| model_table_error_ps | none |  | 1.46 | 2.04 | 1.43 | 1.75 | 1.51 | failed |
+| shortest_pulse_ps | none |  | 215 | 388.2 | 338.2 | 358.7 | 394.6 | failed |
+| power_code0_uw | none |  | 3023 | 3178 | 3068 | 3779 | 3177 | failed |
+| power_code127_uw | none |  | 4932 | 4366 | 3966 | 5821 | 4512 | failed |
 
 ### 2.4 des2to8
 
@@ -82,13 +94,13 @@ The figures of the des2to8 bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| capture_errors | des_capture_errors | at most 0 bytes | 0 | 0 | not run | not run | not run | not run |
-| bytes_checked | des_bytes_checked | at least 64 bytes | 80 | 80 | not run | not run | not run | not run |
-| setup_margin_ps | des_setup_margin | at least 0 ps | 2586 | 2582 | not run | not run | not run | not run |
-| hold_margin_ps | des_hold_margin | at least 0 ps | 2388 | 2396 | not run | not run | not run | not run |
-| framings_seen | none |  | 3 | 3 | not run | not run | not run | not run |
-| power_uw | none |  | 401.1 | 452.8 | not run | not run | not run | not run |
-| launch_delay_ps | none |  | 253.7 | 224 | not run | not run | not run | not run |
+| capture_errors | des_capture_errors | at most 0 bytes | 0 | 0 | 0 | 0 | 0 | 0 |
+| bytes_checked | des_bytes_checked | at least 64 bytes | 80 | 80 | 80 | 80 | 80 | 80 |
+| setup_margin_ps | des_setup_margin | at least 0 ps | 2577 | 2567 | 2570 | 2558 | 2598 | 2539 |
+| hold_margin_ps | des_hold_margin | at least 0 ps | 2365 | 2379 | 2375 | 2395 | 2361 | 2387 |
+| framings_seen | none |  | 2 | 2 | 2 | 2 | 2 | 2 |
+| power_uw | none |  | 412.2 | 468 | 429 | 536.4 | 433.6 | 534.6 |
+| launch_delay_ps | none |  | 275.4 | 233.4 | 249 | 235 | 269.7 | 223.8 |
 
 ### 2.5 dfe
 
@@ -96,22 +108,22 @@ The figures of the dfe bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| tap_mv | dfe_tap | at least 100 mV | 126.4648 | 96.67969 (no row) | not run | not run | 128.418 | not run |
-| loop_slack_ps | dfe_loop_slack | at least 0 ps | 120.032 | 236.5 | not run | not run | 124.56 | not run |
-| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | 0 | not run | not run | 0 | not run |
-| decision_ps | slicer_decision | at most 200 ps | 104.148 | 87.83 | not run | not run | 111.929 | not run |
-| tfirst | none |  | 6.3665e-10 | 6.0416e-10 | not run | not run | 6.3633e-10 | not run |
-| dnow_even | none |  | -1.4068e-05..1.71 | 0.00010148..1.71 | not run | not run | 1.1169e-07..1.71 | not run |
-| dnow_odd | none |  | -7.6934e-06..1.71 | 0.00010045..1.71 | not run | not run | 4.8771e-06..1.71 | not run |
-| te | none |  | 1.8863e-09..1.3136e-08 | 1.854e-09..1.3104e-08 | not run | not run | 1.8861e-09..1.3136e-08 | not run |
-| tde | none |  | 1.9881e-09..1.3213e-08 | 1.936e-09..1.3163e-08 | not run | not run | 1.9975e-09..1.3218e-08 | not run |
-| to | none |  | 6.2313e-09..1.3731e-08 | 6.1991e-09..1.3699e-08 | not run | not run | 6.2311e-09..1.3731e-08 | not run |
-| tq | none |  | 6.0771e-09..1.3577e-08 | 5.9308e-09..1.3431e-08 | not run | not run | 6.0703e-09..1.357e-08 | not run |
-| tqb | none |  | 5.8602e-09..1.336e-08 | 5.7775e-09..1.3277e-08 | not run | not run | 5.8747e-09..1.3375e-08 | not run |
-| dodd | none |  | 0.00022297..1.7075 | 9.0963e-05..1.71 | not run | not run | 0.0023623..1.7081 | not run |
-| deven | none |  | -1.257e-06..1.71 | 9.3326e-05..1.71 | not run | not run | 1.1346e-06..1.71 | not run |
-| loop_slack_wide_ps | none |  | 147.33 | 265.45 | not run | not run | 154.48 | not run |
-| strongarm_wide_ps | none |  | 76.85 | 58.88 | not run | not run | 82.009 | not run |
+| tap_mv | dfe_tap | at least 100 mV | 123.0469 | 95.70312 (no row) | 109.375 (no row) | 78.125 (no row) | 127.9297 | 59.57031 (no row) |
+| loop_slack_ps | dfe_loop_slack | at least 0 ps | 109.429 | 241.611 | 201.696 | 252.148 | 123.709 | 308.024 |
+| loop_errors | dfe_loop_errors | at most 0 decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision_ps | slicer_decision | at most 200 ps | 113.99 | 82.563 | 87.041 | 74.548 | 112.93 | 55.084 |
+| tfirst | none |  | 6.3663e-10 | 6.0422e-10 | 6.1455e-10 | 5.9954e-10 | 6.3633e-10 | 5.8842e-10 |
+| dnow_even | none |  | -4.0831e-05..1.71 | 0.00010251..1.712 | 2.9813e-06..1.71 | -5.5903e-05..1.8923 | -0.00022201..1.71 | 1.3001e-06..1.8906 |
+| dnow_odd | none |  | -6.0441e-05..1.7101 | 0.00010152..1.71 | 2.5975e-06..1.7101 | 1.5288e-06..1.89 | 6.5393e-06..1.7102 | 1.2409e-06..1.89 |
+| te | none |  | 1.8863e-09..1.3136e-08 | 1.8541e-09..1.3104e-08 | 1.8644e-09..1.3114e-08 | 1.8494e-09..1.3099e-08 | 1.8861e-09..1.3136e-08 | 1.8382e-09..1.3088e-08 |
+| tde | none |  | 1.9871e-09..1.3214e-08 | 1.9362e-09..1.3163e-08 | 1.9486e-09..1.3179e-08 | 1.9238e-09..1.3152e-08 | 1.9971e-09..1.3217e-08 | 1.8922e-09..1.3129e-08 |
+| to | none |  | 6.2313e-09..1.3731e-08 | 6.1991e-09..1.3699e-08 | 6.2094e-09..1.3709e-08 | 6.1944e-09..1.3694e-08 | 6.2311e-09..1.3731e-08 | 6.1833e-09..1.3683e-08 |
+| tq | none |  | 6.078e-09..1.3578e-08 | 5.931e-09..1.3431e-08 | 5.9854e-09..1.3485e-08 | 5.9138e-09..1.3414e-08 | 6.0693e-09..1.3569e-08 | 5.8606e-09..1.3361e-08 |
+| tqb | none |  | 5.8613e-09..1.3361e-08 | 5.7777e-09..1.3278e-08 | 5.8058e-09..1.3306e-08 | 5.7608e-09..1.3261e-08 | 5.8738e-09..1.3374e-08 | 5.7219e-09..1.3222e-08 |
+| dodd | none |  | 0.00022116..1.7075 | 9.0903e-05..1.71 | -1.5735e-06..1.7097 | -5.0829e-06..1.89 | 0.0023649..1.7081 | -8.1281e-06..1.89 |
+| deven | none |  | -1.2814e-06..1.71 | 9.346e-05..1.71 | -2.929e-06..1.71 | -3.3303e-06..1.89 | 1.1397e-06..1.71 | -2.6078e-06..1.89 |
+| loop_slack_wide_ps | none |  | 146.03 | 265.24 | 223.93 | 274.45 | 155.43 | 322.26 |
+| strongarm_wide_ps | none |  | 77.389 | 58.935 | 64.81 | 52.246 | 81.209 | 40.848 |
 
 ### 2.6 slicer
 
@@ -119,12 +131,13 @@ The figures of the slicer bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| tfirst | none |  | 6.3665e-10 | 6.0416e-10 | not run | not run | not run | not run |
-| dnow_even | none |  | -4.8447e-06..1.71 | 9.7952e-05..1.71 | not run | not run | not run | not run |
-| dnow_odd | none |  | -5.5251e-07..1.71 | 9.9074e-05..1.71 | not run | not run | not run | not run |
-| offset_even_mv | none |  | 1.0547 | 0.9375 | not run | not run | not run | not run |
-| offset_odd_mv | none |  | 1.2891 | 1.1719 | not run | not run | not run | not run |
-| offset_mv | none |  | 14.648 | 25.195 | not run | not run | not run | not run |
+| tfirst | none |  | 3.3651e-10 | 3.0464e-10 | 3.1435e-10 | 2.9986e-10 | 3.3622e-10 | 2.8877e-10 |
+| dprior | none |  | -2.0041e-06..1.71 | 9.3027e-05..1.71 | -3.2103e-06..1.71 | -3.9193e-06..1.89 | -1.5209e-06..1.71 | -3.1549e-06..1.89 |
+| dother | none |  | 3.0565e-06..1.71 | 0.00010817..1.71 | 7.6775e-06..1.71 | 1.0211e-05..1.89 | 1.0466e-05..1.71 | 8.7553e-06..1.89 |
+| down | none |  | 1.8861e-05..1.7106 | 0.00010791..1.7101 | 1.3275e-05..1.7104 | 3.7117e-06..1.8901 | 4.8174e-05..1.7117 | -8.6715e-08..1.89 |
+| offset_even_mv | none |  | 2.5 | 2 | 2.5 | 1.5 | 0.5 | 3.5 |
+| offset_odd_mv | none |  | 2.5 | 2 | 2.5 | 1.5 | 0.5 | 3.5 |
+| offset_mv | none |  | 14.5 | 24.5 | 17.5 | 23.5 | 12.5 | 24.5 |
 
 ### 2.7 driver
 
@@ -154,26 +167,26 @@ The figures of the vrefdac bench are given below.
 
 | Figure | Row | Limit | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | 0.550351 | 0.550351 | 0.550181 | not run |
-| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | 0.901145 | 0.901145 | 0.901236 | not run |
-| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | 5.22048 | 4.7233 | 4.72683 | not run |
-| kickback_mv | vref_kickback | at most 5 mV | 1.71008 | 1.84994 | 2.0665 | 1.80536 | 1.66552 | not run |
-| settle_ns | vref_settle | at most 80 ns | 41.8662 | 26.2057 | 33.2773 | 32.9382 | 28.5175 | not run |
-| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | 0 | 0 | 0 | not run |
-| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | 128 | 128 | 128 | not run |
-| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | 60.0007 | 60.0007 | 53.4259 (no row) | not run |
-| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | 47.5187 | not run |
-| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | 47.5187 | not run |
-| settle_at_s | none |  | 4.3916e-08 | 2.8256e-08 | 3.5327e-08 | 3.4988e-08 | 3.0567e-08 | not run |
-| kick_high_v | none |  | 1.5415 | 1.5412 | 1.7037 | 1.5413 | 1.5416 | not run |
-| kick_low_v | none |  | 1.5394 | 1.5389 | 1.7011 | 1.5392 | 1.5394 | not run |
-| start_final | none |  | 1.0387 | 1.0877 | 1.2018 | 1.0871 | 1.0873 | not run |
-| start_at_s | none |  | 1.2682e-07 | 4.8813e-08 | 6.5631e-08 | 7.313e-08 | 5.6334e-08 | not run |
-| step_min_mv | none |  | 4.7271 | 4.7153 | 5.2205 | 4.7233 | 4.7268 | not run |
-| step_mid_mv | none |  | 4.7271 | 4.7184 | 5.2205 | 4.7233 | 4.7268 | not run |
-| vref_error_uv | none |  | 2125.1 | 1778.9 | 2164.5 | 1958.4 | 2113.5 | not run |
-| ladder_ua | none |  | 206.98 | 262.05 | 255.5 | 231.16 | 260.4 | not run |
-| startup_ns | none |  | 126.82 | 48.813 | 65.631 | 73.13 | 56.334 | not run |
+| vref_min_frac | vref_low | at least 0.545, at most 0.555 VDDQ | 0.550166 | 0.550546 | 0.550351 | 0.550351 | 0.550181 | 0.550529 |
+| vref_max_frac | vref_high | at least 0.895, at most 0.905 VDDQ | 0.901243 | 0.90104 | 0.901145 | 0.901145 | 0.901236 | 0.901052 |
+| step_max_mv | vref_step | at most 5.3 mV | 4.72711 | 4.72006 | 5.22048 | 4.7233 | 4.72683 | 5.21645 |
+| kickback_mv | vref_kickback | at most 5 mV | 1.69408 | 1.84894 | 2.0385 | 1.79236 | 1.61752 | 2.24158 |
+| settle_ns | vref_settle | at most 80 ns | 41.8766 | 26.1848 | 33.282 | 32.9542 | 28.4794 | 38.7624 |
+| nonmonotonic_steps | vref_monotonic | at most 0 steps | 0 | 0 | 0 | 0 | 0 | 0 |
+| codes_swept | vref_codes_swept | at least 128 codes | 128 | 128 | 128 | 128 | 128 | 128 |
+| term_ohm | termination | at least 57, at most 63 ohm | 66.9944 (no row) | 53.4552 (no row) | 60.0007 | 60.0007 | 53.4259 (no row) | 67.0312 (no row) |
+| bias_ckrx_ua | bias_ckrx | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | 47.5187 | 48.9182 |
+| bias_tap_ua | bias_tap | at least 45, at most 55 uA | **44.7531** | 48.4554 | 46.9381 | 49.0819 | 47.5187 | 48.9182 |
+| settle_at_s | none |  | 4.3927e-08 | 2.8235e-08 | 3.5332e-08 | 3.5004e-08 | 3.0529e-08 | 4.0812e-08 |
+| kick_high_v | none |  | 1.5415 | 1.5412 | 1.7037 | 1.5413 | 1.5416 | 1.7034 |
+| kick_low_v | none |  | 1.5394 | 1.5389 | 1.7011 | 1.5392 | 1.5395 | 1.7007 |
+| start_final | none |  | 1.0386 | 1.0877 | 1.2018 | 1.0871 | 1.0873 | 1.2015 |
+| start_at_s | none |  | 1.2683e-07 | 4.8813e-08 | 6.5636e-08 | 7.3128e-08 | 5.6333e-08 | 7.7509e-08 |
+| step_min_mv | none |  | 4.7271 | 4.7153 | 5.2205 | 4.7233 | 4.7268 | 5.2164 |
+| step_mid_mv | none |  | 4.7271 | 4.7184 | 5.2205 | 4.7233 | 4.7268 | 5.2164 |
+| vref_error_uv | none |  | 2125.1 | 1778.9 | 2164.5 | 1958.4 | 2113.5 | 1987.6 |
+| ladder_ua | none |  | 206.98 | 262.05 | 255.5 | 231.16 | 260.4 | 228.34 |
+| startup_ns | none |  | 126.83 | 48.813 | 65.636 | 73.128 | 56.333 | 77.509 |
 
 ## 3. Runs
 
@@ -181,36 +194,54 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 
 | Bench | Crossing | Commit | Cells | CPU (min) | Wall (min) | Verdict |
 |---|---|---|---|---|---|---|
-| txclk | ss_cold | f12ee2e | f2392cb | 29.9 | 30.0 | failed: signoff sim exited with 1, ngspice had not finished after 30 minutes (patience = 3 triples every time-out) |
-| ckrx | ss_cold | f12ee2e | f2392cb | 1.0 | 1.1 | every row met |
-| ckrx | ff_hot_low | f12ee2e | f2392cb | 1.3 | 1.3 | every row met |
-| ckrx | tt_vdd_low | f12ee2e | f2392cb | 1.1 | 1.2 | every row met |
-| ckrx | tt_vddq_low | f12ee2e | f2392cb | 1.2 | 1.2 | every row met |
-| ckrx | ss_rc_low | f12ee2e | f2392cb | 0.9 | 0.9 | every row met |
-| ckrx | ff_rc_high | f12ee2e | f2392cb | 1.0 | 1.0 | every row met |
-| deskew | ss_cold | f12ee2e | f2392cb | 2.7 | 25.0 | failed: signoff sim exited with 1, the command of bench deskew had not finished after 25 minutes (patience = 3 triples every time-out) |
-| des2to8 | ss_cold | f12ee2e | f2392cb | 12.7 | 13.1 | every row met |
-| des2to8 | ff_hot_low | f12ee2e | f2392cb | 11.7 | 11.7 | every row met |
-| dfe | ss_cold | f12ee2e | f2392cb | 7.0 | 7.0 | every row met |
-| dfe | ff_hot_low | f12ee2e | f2392cb | 6.8 | 6.8 | every row met, and dfe_tap outside a row that names other corners |
-| dfe | ss_rc_low | f12ee2e | f2392cb | 7.7 | 7.7 | every row met |
-| slicer | ss_cold | f12ee2e | f2392cb | 3.4 | 3.4 | figures only, no row judged |
-| slicer | ff_hot_low | f12ee2e | f2392cb | 2.7 | 2.7 | figures only, no row judged |
-| driver | ss_cold | 0ba83df | 1fc6fcb | 1.4 | 1.4 | missed driver_duty, driver_pu_on |
-| driver | ff_hot_low | 0ba83df | 1fc6fcb | 1.2 | 1.2 | missed driver_edge_fall |
-| driver | tt_vdd_low | 0ba83df | 1fc6fcb | 1.3 | 1.3 | missed driver_edge_fall |
-| driver | tt_vddq_low | 0ba83df | 1fc6fcb | 1.1 | 1.1 | missed driver_duty, driver_pu_on |
-| driver | ss_rc_low | 0ba83df | 1fc6fcb | 1.2 | 1.2 | missed driver_duty, driver_pu_on |
-| driver | ff_rc_high | 0ba83df | 1fc6fcb | 0.8 | 0.8 | missed driver_edge_rise, driver_edge_fall |
-| vrefdac | ss_cold | 209ea8b | 609fb7e | 5.8 | 5.8 | missed bias_ckrx, bias_tap, and termination outside a row that names other corners |
-| vrefdac | ff_hot_low | 209ea8b | 609fb7e | 5.9 | 5.9 | every row met, and termination outside a row that names other corners |
-| vrefdac | tt_vdd_low | 209ea8b | 609fb7e | 6.4 | 6.4 | every row met |
-| vrefdac | tt_vddq_low | 209ea8b | 609fb7e | 8.2 | 8.2 | every row met |
-| vrefdac | ss_rc_low | 209ea8b | 609fb7e | 4.9 | 4.8 | every row met, and termination outside a row that names other corners |
-
-The des2to8 run at ss_cold was made in the working tree before the clean-copy runner existed, on a bench, measurement code and cell equal to those of f12ee2e.
-
-These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_vddq_low, txclk at ss_rc_low, txclk at ff_rc_high, deskew at ff_hot_low, deskew at tt_vdd_low, deskew at tt_vddq_low, deskew at ss_rc_low, deskew at ff_rc_high, des2to8 at tt_vdd_low, des2to8 at tt_vddq_low, des2to8 at ss_rc_low, des2to8 at ff_rc_high, dfe at tt_vdd_low, dfe at tt_vddq_low, dfe at ff_rc_high, slicer at tt_vdd_low, slicer at tt_vddq_low, slicer at ss_rc_low, slicer at ff_rc_high, vrefdac at ff_rc_high.
+| txclk | ss_cold | e0e7995 | 609fb7e | 7.6 | 7.7 | every row met |
+| txclk | ff_hot_low | e0e7995 | 609fb7e | 7.8 | 7.9 | every row met |
+| txclk | tt_vdd_low | e0e7995 | 609fb7e | 7.5 | 7.7 | every row met |
+| txclk | tt_vddq_low | e0e7995 | 609fb7e | 7.8 | 8.0 | every row met |
+| txclk | ss_rc_low | e0e7995 | 609fb7e | 7.6 | 7.7 | every row met |
+| txclk | ff_rc_high | e0e7995 | 609fb7e | 8.3 | 8.4 | every row met |
+| ckrx | ss_cold | e0e7995 | 609fb7e | 1.1 | 1.1 | every row met |
+| ckrx | ff_hot_low | e0e7995 | 609fb7e | 1.1 | 1.1 | every row met |
+| ckrx | tt_vdd_low | e0e7995 | 609fb7e | 1.2 | 1.2 | every row met |
+| ckrx | tt_vddq_low | e0e7995 | 609fb7e | 1.2 | 1.2 | every row met |
+| ckrx | ss_rc_low | e0e7995 | 609fb7e | 1.1 | 1.1 | every row met |
+| ckrx | ff_rc_high | e0e7995 | 609fb7e | 1.3 | 1.3 | every row met |
+| deskew | ss_cold | e0e7995 | 609fb7e | 11.4 | 12.0 | missed deskew_monotonic |
+| deskew | ff_hot_low | e0e7995 | 609fb7e | 10.1 | 10.6 | every row met |
+| deskew | tt_vdd_low | e0e7995 | 609fb7e | 10.6 | 11.2 | every row met |
+| deskew | tt_vddq_low | e0e7995 | 609fb7e | 10.4 | 11.0 | every row met |
+| deskew | ss_rc_low | e0e7995 | 609fb7e | 10.7 | 11.2 | every row met |
+| deskew | ff_rc_high | e0e7995 | 609fb7e | 7.7 | 8.2 | failed: signoff sim exited with 1, the command of bench deskew exited with 1: deskew: the measured rise differs by 1.16 ps from the last of a long burst |
+| des2to8 | ss_cold | e0e7995 | 609fb7e | 3.9 | 3.9 | every row met |
+| des2to8 | ff_hot_low | e0e7995 | 609fb7e | 4.1 | 4.1 | every row met |
+| des2to8 | tt_vdd_low | e0e7995 | 609fb7e | 4.1 | 4.1 | every row met |
+| des2to8 | tt_vddq_low | e0e7995 | 609fb7e | 4.5 | 4.5 | every row met |
+| des2to8 | ss_rc_low | e0e7995 | 609fb7e | 4.0 | 4.0 | every row met |
+| des2to8 | ff_rc_high | e0e7995 | 609fb7e | 4.4 | 4.4 | every row met |
+| dfe | ss_cold | e0e7995 | 609fb7e | 1.3 | 1.3 | every row met |
+| dfe | ff_hot_low | e0e7995 | 609fb7e | 1.4 | 1.4 | every row met, and dfe_tap outside a row that names other corners |
+| dfe | tt_vdd_low | e0e7995 | 609fb7e | 1.4 | 1.4 | every row met |
+| dfe | tt_vddq_low | e0e7995 | 609fb7e | 1.3 | 1.3 | every row met, and dfe_tap outside a row that names other corners |
+| dfe | ss_rc_low | e0e7995 | 609fb7e | 1.4 | 1.4 | every row met |
+| dfe | ff_rc_high | e0e7995 | 609fb7e | 1.4 | 1.3 | every row met, and dfe_tap outside a row that names other corners |
+| slicer | ss_cold | e0e7995 | 609fb7e | 0.3 | 0.3 | figures only, no row judged |
+| slicer | ff_hot_low | e0e7995 | 609fb7e | 0.3 | 0.3 | figures only, no row judged |
+| slicer | tt_vdd_low | e0e7995 | 609fb7e | 0.3 | 0.3 | figures only, no row judged |
+| slicer | tt_vddq_low | e0e7995 | 609fb7e | 0.3 | 0.3 | figures only, no row judged |
+| slicer | ss_rc_low | e0e7995 | 609fb7e | 0.4 | 0.4 | figures only, no row judged |
+| slicer | ff_rc_high | e0e7995 | 609fb7e | 0.3 | 0.3 | figures only, no row judged |
+| driver | ss_cold | e0e7995 | 609fb7e | 1.3 | 7.8 | missed driver_duty, driver_pu_on |
+| driver | ff_hot_low | e0e7995 | 609fb7e | 1.0 | 1.0 | missed driver_edge_fall |
+| driver | tt_vdd_low | e0e7995 | 609fb7e | 1.2 | 5.0 | missed driver_edge_fall |
+| driver | tt_vddq_low | e0e7995 | 609fb7e | 1.4 | 11.6 | missed driver_duty, driver_pu_on |
+| driver | ss_rc_low | e0e7995 | 609fb7e | 1.3 | 6.3 | missed driver_duty, driver_pu_on |
+| driver | ff_rc_high | e0e7995 | 609fb7e | 1.0 | 1.0 | missed driver_edge_rise, driver_edge_fall |
+| vrefdac | ss_cold | e0e7995 | 609fb7e | 3.3 | 18.3 | missed bias_ckrx, bias_tap, and termination outside a row that names other corners |
+| vrefdac | ff_hot_low | e0e7995 | 609fb7e | 2.2 | 20.6 | every row met, and termination outside a row that names other corners |
+| vrefdac | tt_vdd_low | e0e7995 | 609fb7e | 2.3 | 19.9 | every row met |
+| vrefdac | tt_vddq_low | e0e7995 | 609fb7e | 2.4 | 13.7 | every row met |
+| vrefdac | ss_rc_low | e0e7995 | 609fb7e | 2.2 | 18.5 | every row met, and termination outside a row that names other corners |
+| vrefdac | ff_rc_high | e0e7995 | 609fb7e | 4.3 | 25.7 | every row met, and termination outside a row that names other corners |
 
 <!-- end of generated part -->
 
@@ -218,7 +249,7 @@ These runs were not made: txclk at ff_hot_low, txclk at tt_vdd_low, txclk at tt_
 
 ### 4.1 Driver
 
-The driver misses at least one row at every crossing (driver bench, schematic, commit 0ba83df, cells of 1fc6fcb). The misses are listed below with the figure of the locked corner of the same process, taken from the driver's design notes on the same cells.
+The driver misses at least one row at every crossing (driver bench, schematic, commit e0e7995, cells of 609fb7e). The misses are listed below with the figure of the locked corner of the same process, taken from the driver's design notes on the same cells.
 
 | Row | Crossings missed, figure | Locked corner |
 |---|---|---|
@@ -248,20 +279,20 @@ The falling edge is faster than 150 ps at tt with VDDQ at 1.89 V (143.2 ps, agai
 
 ### 4.2 Bias currents
 
-At ss_cold both bias outputs give 44.75 uA against the row's 45 to 55 uA (vrefdac bench, schematic, commit 209ea8b). Each output of stelpa_bias drives a PMOS diode of W 4 um and L 1 um to VDD on the bench. At ss and -20 C with VDD at 1.71 V that diode needs about 1.62 V, so the mirror output sits at 93 mV, below the 0.15 V from which the self-cascode copies within 5%. An operating point of the cell and its bench loads with the run's own models gave 93 mV and 44.75 uA at -20 C, 156 mV and 47.5 uA at 105 C, and 340 mV and 49.1 uA with the diode widened to 16 um. The clock receiver's own bias diode (W 2 um, L 0.5 um) has the same aspect ratio as the bench load, so the receiver will see the same error in the lane. The tap DAC's diode is 25 um wide and is less affected.
+At ss_cold both bias outputs give 44.75 uA against the row's 45 to 55 uA (vrefdac bench, schematic, commit e0e7995). Each output of stelpa_bias drives a PMOS diode of W 4 um and L 1 um to VDD on the bench. At ss and -20 C with VDD at 1.71 V that diode needs about 1.62 V, so the mirror output sits at 93 mV, below the 0.15 V from which the self-cascode copies within 5%. An operating point of the cell and its bench loads with the run's own models gave 93 mV and 44.75 uA at -20 C, 156 mV and 47.5 uA at 105 C, and 340 mV and 49.1 uA with the diode widened to 16 um. The clock receiver's own bias diode (W 2 um, L 0.5 um) has the same aspect ratio as the bench load, so the receiver will see the same error in the lane. The tap DAC's diode is 25 um wide and is less affected.
 
 The proposed fix, not tried here, is to widen the clock receiver's bias diode and its 1:1 copy to about four times their aspect ratio, and to make the bench loads stand for the receiver's and the tap DAC's own diodes. The termination's spread at the crossings follows the kit's resistor corners (67.0 ohm at ss_cold, 53.5 ohm at ff_hot_low and 53.4 ohm at ss_rc_low) and has no row outside tt.
 
-### 4.3 Benches that ran out of time
+### 4.3 Deskew line
 
-The txclk bench at ss_cold was stopped by signoff at its own limit of 30 minutes (29.9 CPU minutes) and printed no figure, so its seven rows are not measured there. The deskew bench at ss_cold was stopped at its limit of 25 minutes after 75 of the 128 codes of its sweep had been written, so its five rows are not measured there either. Both count as failures. Neither log shows a simulator error, and both blocks met every row at ss and ff in the last full sign-off run, so these are costs rather than shown circuit faults. Each bench must fit its limit at the slowest crossing with the machine shared, for example by cutting its run (KLU, fewer or shorter cases in one deck) or by a longer limit, before its figures at ss_cold can be read.
+At ss_cold the deskew bench counts 14 codes whose delay falls below that of the code before (deskew bench, schematic, commit e0e7995), while range, step and the other rows hold. The bench simulates 30 of the 128 codes and composes the others from the first coarse element and the carries (clock-path notes, section 15), and that composition has been held against a full sweep only at tt and ff, within 1.4 ps. At ss_cold the largest step is 25 ps, so a composition error of a few picoseconds inside a coarse element would be enough to reverse 14 small fine steps. Whether the line itself or the composition falls there is not settled until the full sweep (make deskew-sweep) runs at ss_cold, which is open.
+
+At ff_rc_high the deskew bench stopped with an error of its own: a rise of a shortened burst differed by 1.16 ps from the last rise of a long burst, beyond the tolerance under which the bench accepts the shortened runs. No row is measured there. The check works as meant, and the shortened bursts need one more cycle at that crossing, or the tolerance a reason, before the figures can be read.
 
 ### 4.4 Figures outside their rows
 
-The DFE tap is 96.7 mV at ff_hot_low, under the 100 mV that the specification states at the slow corner. Its row names ss only, so this is not a miss, but it confirms that the tap is weakest on fast transistors (RV-8). With the mismatch samples left out, the slicer bench prints a worst threshold of 25.2 mV at ff_hot_low against 14.6 mV at ss_cold. This is the systematic part of the offset (RV-9), and it leaves less room for mismatch under the 40 mV row than at the locked corners, where the mismatch run was made at tt only.
+The DFE tap is 95.7 mV at ff_hot_low, 78.1 mV at tt_vddq_low and 59.6 mV at ff_rc_high, under the 100 mV that the specification states at the slow corner. Its row names ss only, so these are not misses, but they confirm that the tap is weakest on fast transistors (RV-8). With the mismatch samples left out, the slicer bench prints a worst threshold of 24.5 mV at ff_hot_low and ff_rc_high against 14.5 mV at ss_cold. This is the systematic part of the offset (RV-9), and it leaves less room for mismatch under the 40 mV row than at the locked corners, where the mismatch run is made at tt only.
 
-### 4.5 Runs not made and cost
+### 4.5 Cost
 
-One core was used for every run. The runs listed as not made in section 3 were left out for lack of time and stay open. Most of them were put last because the crossing does not bear on the block: VDDQ and the kit's resistors and capacitors do not reach the txclk, ser8to2 and des2to8 cells, and the split supplies change only VDD for the blocks without VDDQ. The vrefdac bench at ff_rc_high was left out for time as well.
-
-A whole `make crossed` is estimated at about 500 CPU minutes on one core from the runs above (per crossing about 30 for txclk, 25 or more for deskew, 12 for des2to8, 7 for dfe, 6 for vrefdac, 3 for the slicer and about 1 each for ckrx and the driver). This is a lower bound, because txclk and deskew reached their limits at ss_cold.
+Every one of the 48 runs was made on commit e0e7995, one core a run with six runs side by side on the shared machine, and they took 173.6 CPU minutes in all (section 3). Per crossing the txclk bench took about 8 CPU minutes, deskew 8 to 11, des2to8 4, vrefdac 2 to 4, dfe 1.4, ckrx and the driver about 1 each, and the slicer without its mismatch samples 0.3.
