@@ -20,40 +20,40 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
 ## 2. Results
 
 <!-- results -->
-The figures below come from the clean-clone run of .ci/run on commit c5cbb10 with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. The rows still unmet stand in signoff/pending with their figures.
+The figures below come from the clean-clone run of .ci/run on commit ef4e07c with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF FAIL only on three lane rows that the pending list did not yet hold (prbs_bits at ss, lane_word_delay at tt and ss, lane_reference_settled at ff); they are listed now with these figures, and every other failing row was already on the list.
 
-The lane's own figures at each corner are below (schematic, 250 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 56, 30 and 17 at tt, 55, 79 and 16 at ss, 53, 39 and 18 at ff, tap 31). 240 bits a corner show that the lane carries data; they prove no error rate.
+The lane's own figures at each corner are below (schematic, started from its operating point, 260 to 270 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 56, 30 and 17 at tt, 55, 79 and 16 at ss, 53, 39 and 18 at ff, tap 31). 240 to 272 bits a corner show that the lane carries data; they prove no error rate.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-| bits compared / bit errors | 240 / 0 | 240 / 0 | 240 / 0 |
-| word lock / word delay (words) / rotation against the trained slip (bits) | 1 / 6 / 11 | 1 / 6 / 1 | 1 / 6 / 13 |
-| receive-pad eye before the DFE (mV, UI at Vref) | 307.2, 0.531 | 162.6, 0.438 | 401.6, 0.594 |
-| model's pad eye on the same bits (mV) and its error | 364.2, 18.6% | 234.7, 44.3% | 368.9, 8.1% |
-| energy (pJ/bit) | 46.32 | 39.67 | 56.01 |
-| clock edge from the pad eye's centre (ps) | -70.7 | -87.1 | -31.8 |
-| largest departure of the reference over the compared words (mV) | 25.4 | 41.1 | 8.7 |
+| bits compared / bit errors | 272 / 0 | 240 / 0 | 272 / 0 |
+| word lock / word delay (words) / rotation (bits) | 1 / 5 / 11 | 1 / 7 / 3 | 1 / 6 / 13 |
+| word delay less the trained slip, against 5 words | -1 | +1 | 0 |
+| receive-pad eye before the DFE (mV, UI at Vref) | 307.8, 0.531 | 162.5, 0.453 | 401.8, 0.594 |
+| model's pad eye on the same bits (mV) and its error | 366.1, 18.9% | 234.8, 44.5% | 366.1, 8.9% |
+| energy (pJ/bit) | 46.21 | 39.60 | 55.96 |
+| clock edge from the pad eye's centre (ps) | -69.2 | -81.1 | -30.4 |
+| largest departure of the reference over the compared words (mV) | 0.53 | 0.24 | 5.88 |
 | neighbour pad edge, mean of rise and fall (ps) | 170.0 | 214.5 | 124.6 |
-| transistor lane CPU (s) | 3681 | 3468 | 3868 |
+| ngspice CPU of the transistor lane (s) | 2202 | 2018 | 2923 |
 
 The model bench of the same run gives the figures below (model estimates at 1e-12 with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, worst of 16 DQ, pad eyes over 520 random bits a DQ).
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
-| timing margin, pair-wise / off (UI) | 0.240 / 0.280 | 0 / 0.118 | 0.182 / 0.309 |
-| word clocks to train 16 DQ, pair-wise / off | 13,393 / 13,452 | 13,342 / 13,362 | 13,420 / 13,388 |
+| timing margin, pair-wise / off (UI) | 0.236 / 0.278 | 0 / 0.124 | 0.177 / 0.304 |
+| word clocks to train 16 DQ, pair-wise / off | 13,436 / 13,452 | 13,342 / 13,362 | 13,420 / 13,388 |
 | worst pad eye, pair-wise / off (mV) | 220.8 / 369.9 | 164.7 / 278.7 | 277.9 / 418.0 |
 
-The block benches of the same run give the figures below for the rows that changed in this work.
+The block benches of the same run give the figures below for the rows that are open or changed recently.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | driver pad rise / fall (ps) | 170.9 / 153.5 | 213.8 / 207.0 | 130.1 / 87.1 | 150 to 250 |
 | driver duty error (ps) | +13.7 | +15.6 | +7.0 | -20 to +20 |
 | pull-up fully on after the data edge (ps) | 439.4 | 551.4 | 326.8 | at most 450 |
-| driver far-end rise / fall (ps), no row | 692 / 706 | 737 / 772 | 692 / 702 | |
-| deskew range / largest step (ps) | 1581 / 13.8 | 2312 / 20.1 | 1004 / 9.7 | at least 640 at ff / at most 30 at ss |
-| deskew load error spread (ps) | 0.145 | 0.117 | 0.078 | at most 1 |
+| deskew range / largest step (ps), 30 of 128 codes run, the others composed | 1581 / 13.6 | 2312 / 20.1 | 1004 / 9.7 | at least 640 at ff / at most 30 at ss |
+| deskew load error spread (ps) | 0.143 | 0.112 | 0.079 | at most 1 |
 | termination at 1.26 V (ohm) | 60.0 | 71.0 | 50.5 | 57 to 63 at tt |
 | channel loss at 800 MHz (dB) / modal spread (ps) | 6.2 / 57.19 | | | 6.0 to 6.5 / 66 to 72 |
 
@@ -126,22 +126,23 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 7. Run time
 
-The whole CI run is set by the transistor lane and by the block benches that run beside it. In the clean-clone run of commit c5cbb10 (8 cores, empty HOME) the whole of .ci/run had not finished after 108 minutes, when this README was written, because the txclk bench, the last that signoff started, had then run 32 CPU minutes a corner and was still running, and the benches used more than 690 CPU minutes in all, far above the 150 aimed at, so CI would not finish within 120 minutes on a two-core machine (listed in signoff/pending as lane_cost and block_bench_cost). The table below gives the CPU minutes of each bench over its three corners in that run, sampled from the simulator processes every 15 s. The slicer's first 20 mismatch samples, the channel bench and the first minutes of the lane's block runs started before the sampling, and their figures are estimated from the samples that were caught.
+The whole CI run is set by the transistor lane. The clean-clone run of commit ef4e07c (8 cores, empty HOME) took about 62 minutes of wall time, 3,488 s of them in signoff and 88 s in the unit tests, while other simulations outside CI shared the machine. Its benches took about 245 CPU minutes in all against about 150 aimed at, down from more than 690 in the run of c5cbb10, so CI still needs more than two cores to finish within 120 minutes (listed in signoff/pending as lane_cost and block_bench_cost). The table below gives the CPU minutes of each bench over its corners in that run, sampled every 5 s from the processes that ran in each bench's folders. Processes shorter than 5 s are missed, and the Python of the command benches (training, margins) is counted under other.
 
 | Bench | CPU minutes, all corners | Note |
 |---|---|---|
-| lane | 210 | 58 to 64 CPU minutes of transistor lane a corner (printed cpu_s 3680, 3468 and 3868 s at tt, ss and ff), plus about 9 of block runs and training |
-| slicer | about 105 | 30 mismatch samples of about 3.5 minutes on the loaded machine |
-| deskew | 114 | 128 codes on the kit stand-in, then the lane's load at eight codes |
-| des2to8 | about 60 | |
-| model | 36 | block runs (8.6 to 8.8 CPU minutes a corner), training pair-wise and off, margins |
-| txclk | more than 95 | still running at 32 CPU minutes a corner when this README was written; the plan gives it 2 |
-| vrefdac | 22 | all 128 codes in a DC sweep |
-| dfe | 21 | |
-| logic | 6 | ten cases and the reset test, cocotb on Icarus |
-| driver, ckrx, channel | about 8 | |
+| lane | 134 | 41.7, 38.3 and 53.9 at tt, ss and ff, of which the transistor lane 36.7, 33.6 and 48.7 and the block runs 3.5 to 4.2 |
+| deskew | 25.6 | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code) |
+| txclk | 19.6 | four resets a corner (make txclk-sweep runs all sixteen) |
+| model | 17.5 | block runs, training pair-wise and off, margins |
+| des2to8 | 11.0 | one transient a code over the eight reset instants |
+| vrefdac | 8.1 | every code in one DC sweep with gmin stepping |
+| slicer | 8.1 | the corner runs and 30 mismatch samples, about 0.3 each |
+| other | 5.9 | Python of the command benches |
+| logic | 4.6 | ten cases and the reset test, cocotb on Icarus |
+| dfe | 4.1 | |
+| ckrx, driver, channel | 5.7 | |
 
-Over the first 25 ns at tt the lane took 256 CPU seconds with KLU and kit buffers only where the logic meets a transistor block, against 725 with the earlier deck, but a whole lane still costs about an hour (see the lane notes, section 13). Device evaluation is now about 70% of its time, so only fewer transistors or fewer time points can close the gap to the 12 CPU minutes aimed at. signoff starts the benches in the order in which the rows first name them, and in that run the txclk bench started only after the lanes, 76 minutes into the run, so its rows now come first among the project's own rows (commit d681fd8, which changes no row or limit).
+The cost of each bench before and after its cut, with the figures it printed before and after, is given in its failure notes. At its 10 ps step the lane costs about 8.3 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
 
 ## 8. Open items
 
