@@ -245,9 +245,13 @@ which is finished before it is drawn, and wait for that work.
      - The lane took 35 to 50 CPU minutes a corner, which puts CI over 120 minutes on a
        two-core machine.
      - serious
-     - KLU and kit buffers only where the logic meets a transistor block.
-     - The CPU minutes in the README. The lane still stands above the 12 CPU minutes
-       a corner aimed at, listed in signoff/pending.
+     - KLU, kit buffers only where the logic meets a transistor block, bench sources
+       without breakpoints, and shorter block benches (slicer, dfe, txclk, deskew,
+       des2to8, vrefdac and the block runs).
+     - The CPU minutes of each bench in the README (about 245 in all in the
+       clean-clone run of ef4e07c, against more than 690). The lane still stands at
+       34 to 49 CPU minutes a corner against the 12 aimed at, listed in
+       signoff/pending.
    * - RV-11
      - The driver bench measured into an ideal lossless line.
      - moderate
@@ -293,13 +297,15 @@ which is finished before it is drawn, and wait for that work.
    * - RV-18
      - The model and lane benches repeat block simulations.
      - moderate
-     - The model's block measurements are short runs of their own (stelpa/blocks.py).
-     - The CPU minutes of the model bench in the README.
+     - The model's block measurements are short runs of their own (stelpa/blocks.py),
+       3.3 to 4.2 CPU minutes a corner with the deskew table composed from six codes.
+     - The CPU minutes of the model and lane benches in the README.
    * - RV-19
      - The deskew range was judged on stand-in loads.
      - moderate
-     - The 128-code sweep runs on the kit stand-in, and a second run with the lane's
-       slicer and deserializer load at eight codes corrects it and bounds the error.
+     - The code sweep runs on the kit stand-in (30 codes run, the others composed,
+       every code in make deskew-sweep), and a second run with the lane's slicer and
+       deserializer load at eight codes corrects it and bounds the error.
      - deskew bench at every corner (load_error_spread_ps row, at most 1 ps).
    * - RV-20
      - The deserializer row named deskew codes that its bench did not use.
