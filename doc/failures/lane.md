@@ -172,3 +172,14 @@ The 260 ns of the tt lane of section 17 divide as follows, from its waveforms (s
 
 From the operating point, the power-on reset can end at 1 ns, which moved the first word-clock edge from 8.37 to 5.87 ns, and the last word can be read without waiting for the following edge. Together these end the run at 251.9 ns instead of 259.9 ns, about 66 CPU s at 8.3 CPU s a ns. The FIFO reset does not bound the run, since the first compared bytes reach the FIFO at about 43 ns, long after its release at 20 ns. Nothing else in the 260 ns can go without the gearboxes changing, and 16 words are the least that give 254 bits.
 An earlier release moves the victim's bits by 2.5 ns against the neighbours' bench sources, whose bits start at fixed times, so the victim meets other neighbour bits: from 35 to 57 ns the receive pad, shifted back by 2.5 ns, differed by up to 198 mV from the run with the release at 3 ns, while cke moved by 1.6 ps at most. The neighbours' sources must move with the release before this saving can be taken without a change of crosstalk pattern.
+
+## 22. Ideal victim source after the driver repair (diagnostic)
+
+The lane was run once at tt and once at ss with --ideal-victim, a 40 ohm source with the neighbours' edge in place of the victim's mux and driver, outside sign-off, on the repaired driver's cells of commit ef4e07c and the codes that the clean-clone run of that commit trained at each corner (schematic, from the operating point, 210 ns, the pad eye folded over the same fixed window of 256 bits). The table below sets its receive-pad eyes beside those of the transistor lane in that clean-clone run and the ideal-source runs of section 16.
+
+| Corner | Ideal victim source, ef4e07c (mV, UI) | Transistor lane, ef4e07c (mV, UI) | Ideal sources, pads only, before the repair (mV, UI) |
+|---|---|---|---|
+| tt | 346.5, 0.656 | 307.8, 0.531 | 344.4, 0.59 |
+| ss | 343.7, 0.625 | 162.5, 0.453 | 300.0, 0.55 |
+
+At tt the repaired driver now leaves 89% of the ideal source's eye, against 16% before the repair (56.4 mV, section 16). At ss it leaves 47%, so at the slow corner the driver still closes half of what the channel, pads and termination allow, which agrees with its pull-up turning on 551 ps after the data edge there (driver notes; driver_pu_on in signoff/pending). The ideal source starts its bits on a launch grid of its own, so the receive clock trained for the transistor driver sits at another phase of its eye: the ss run compared 176 bits with no error, and the tt run lost its lock (83 errors in 176 bits). Those two figures say nothing of the receiver. Each run took about 30 CPU minutes (ngspice 1904 s at tt and 1790 s at ss).
