@@ -175,7 +175,7 @@ An earlier release moves the victim's bits by 2.5 ns against the neighbours' ben
 
 ## 22. Ideal victim source after the driver repair (diagnostic)
 
-The lane was run once at tt and once at ss with --ideal-victim, a 40 ohm source with the neighbours' edge in place of the victim's mux and driver, outside sign-off, on the repaired driver's cells of commit ef4e07c and the codes that the clean-clone run of that commit trained at each corner (schematic, from the operating point, 210 ns, the pad eye folded over the same fixed window of 256 bits). The table below sets its receive-pad eyes beside those of the transistor lane in that clean-clone run and the ideal-source runs of section 16.
+The lane was run once at tt and once at ss with --ideal-victim, a 40 ohm source with the neighbours' edge in place of the victim's mux and driver, outside sign-off, on the repaired driver's cells of commit ef4e07c and the codes that the clean-clone run of that commit trained at each corner (schematic, from the operating point, 210 ns, the pad eye folded over a fixed window of 256 bits, while the transistor lane folds its own compared bits). The table below sets its receive-pad eyes beside those of the transistor lane in that clean-clone run and the ideal-source runs of section 16.
 
 | Corner | Ideal victim source, ef4e07c (mV, UI) | Transistor lane, ef4e07c (mV, UI) | Ideal sources, pads only, before the repair (mV, UI) |
 |---|---|---|---|
