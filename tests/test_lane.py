@@ -291,14 +291,18 @@ def test_ideal_source_folds_its_own_window():
     assert figures["eye_height_mv"] == pytest.approx(600, abs=1)
 
 
-def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
+def tt_deck(tmp_path):
     timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
               "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
     settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
     bits, words = sent()
     neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
-    deck = lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
+    return lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
                           words, neighbours, "", ("dq", "ck"))
+
+
+def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
+    deck = tt_deck(tmp_path)
     option = [line for line in deck.splitlines() if line.startswith(".option")]
     assert option and "klu" in option[0].split()
     # 16 words after the latest lock at slip 17 end with the word-clock edge at 258.37 ns, from the operating point
@@ -309,13 +313,7 @@ def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
 
 
 def test_bench_sources_set_no_breakpoints(tmp_path):
-    timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
-              "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
-    settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
-    bits, words = sent()
-    neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
-    deck = lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
-                          words, neighbours, "", ("dq", "ck"))
+    deck = tt_deck(tmp_path)
     for name in ("ck0", "ck0b", "ck90", "ck90b", "mate", "late"):
         assert f"bsrc_{name} src_{name} 0 v=pwl(time," in deck
         assert f"vsrc_{name} " not in deck
