@@ -201,7 +201,9 @@ which is finished before it is drawn, and wait for that work.
      - Driver repaired (RV-1, RV-13), and the lane run with ideal sources to separate
        the driver from the channel.
      - The lane script's --pads-only and --ideal-victim diagnostic runs, outside CI,
-       recorded in the lane notes (section 16), and the lane's pad eye at every corner.
+       recorded in the lane notes (sections 16 and 22: after the repair the ideal
+       victim source opens 346.5 and 343.7 mV at tt and ss against 307.8 and
+       162.5 mV on transistors), and the lane's pad eye at every corner.
    * - RV-4
      - The lag search spanned 0 to 143 bits, so a free-running PRBS7 stream locked with
        no error.
