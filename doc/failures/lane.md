@@ -183,3 +183,7 @@ The lane was run once at tt and once at ss with --ideal-victim, a 40 ohm source 
 | ss | 343.7, 0.625 | 162.5, 0.453 | 300.0, 0.55 |
 
 At tt the repaired driver now leaves 89% of the ideal source's eye, against 16% before the repair (56.4 mV, section 16). At ss it leaves 47%, so at the slow corner the driver still closes half of what the channel, pads and termination allow, which agrees with its pull-up turning on 551 ps after the data edge there (driver notes; driver_pu_on in signoff/pending). The ideal source starts its bits on a launch grid of its own, so the receive clock trained for the transistor driver sits at another phase of its eye: the ss run compared 176 bits with no error, and the tt run lost its lock (83 errors in 176 bits). Those two figures say nothing of the receiver. Each run took about 30 CPU minutes (ngspice 1904 s at tt and 1790 s at ss).
+
+## 23. Word framing after the operating-point start
+
+In the clean-clone run of commit ef4e07c (schematic), the first with the lane started from its operating point, the words came back 5 words and 11 bits late at tt (slip 17), 7 words and 3 bits at ss (slip 16) and 6 words and 13 bits at ff (slip 18). Against what the slip trained on the model gives, that is 6 bits early at tt and 19 and 11 bits late at ss and ff, where the power-up start of section 17 gave 12 and 1 bits late at tt and ss. The word-delay row therefore missed at tt and ss (-1 and +1 word), and the ss run, whose length is set from the trained slip, compared 240 bits instead of 254. Every corner still locked with 0 errors. The cause is that the model's RX framing comes from a block run with fixed clock and reset timing, which does not follow where the transistor deserializer's divider starts behind the lane's own clock receiver and deskew line. The fix, not made yet, is a framing block run with the lane's clock path and reset release, or a run length that does not rest on the trained slip. Both rows stand in signoff/pending. The same run left the reference 5.88 mV from its final value at ff, against 0.53 and 0.24 mV at tt and ss, for a cause not found yet.
