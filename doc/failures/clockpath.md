@@ -69,7 +69,7 @@ Cause. The deskew bench took 23.4 CPU minutes at tt on the shared machine at a l
 The time step was varied on code 64 at tt (kit stand-in, deck alone), and the results are given in the table below. The error is that of the fourth cke rise against a run with a 2 ps limit (2937.1 ps), and the spread is that of the second to fourth rises of the burst, which the settled line should repeat.
 
 | Step control | Time points | Analysis (CPU s) | cke error (ps) | Spread of rises (ps) |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 2 ps limit | 3,595 | 30.1 | reference | 0.01 |
 | 10 ps limit, as run by the bench | 757 | 5.4 | +8.1 | 0.47 |
 | 20 ps limit | 403 | 2.8 | +29.5 | 2.6 |
@@ -100,7 +100,7 @@ The model's short table (delay_table) runs codes 0, 7, 8, 15, 64 and 112 in one 
 The time points and CPU of each bench run are given in the table below. Every run is of the schematic on the shared machine at a load average of 5 to 8, so the CPU minutes vary by about a third between runs of the same work (9.7 CPU minutes for the tt run below at a load average of 8), and the time points measure the work itself.
 
 | Run | Sweep time points | Jump time points | Lane-load time points | CPU minutes |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | deskew bench at tt, before the change | 97,492 | 8,641 | 7,440 | 23.4 |
 | deskew bench at tt | 22,384 | 6,466 | 4,517 | 7.4 |
 | deskew bench at ss | 25,280 | 6,466 | 5,429 | 9.1 |
@@ -109,7 +109,7 @@ The time points and CPU of each bench run are given in the table below. Every ru
 The figures of the bench before and after the change are compared in the table below (schematic, deskew bench). The simulated codes repeat the full sweep within 0.02 ps, and the composed codes lie within 0.36 ps on cke and 0.54 ps on cko of it at tt, which moves step_ps and phase_mismatch_ps, whose worst codes are composed.
 
 | Figure | tt before | tt after | ss after | ff after |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | range_ps | 1581 | 1581 | 2312 | 1004 |
 | step_ps | 13.8 | 13.63 | 20.07 | 9.674 |
 | nonmonotonic_steps | 0 | 0 | 0 | 0 |
@@ -130,18 +130,18 @@ The ss and ff runs were made before the short table moved to its final codes, an
 
 ## 16. Composed table against the full sweep
 
-`make deskew-sweep` runs the deskew bench with every code simulated, one corner at a time, and adds the largest differences between the composed table and the full one to its figures. The results are given in the table below (schematic, kit stand-in with the lane's load offset added). The tt column comes from the deskew bench at tt before the change of section 15, which ran the same full sweep, and the ff column from the command of `make deskew-sweep` at ff (15.4 CPU minutes at a load average of about 5). The sweep was not run at ss.
+`make deskew-sweep` runs the deskew bench with every code simulated, one corner at a time, and adds the largest differences between the composed table and the full one to its figures. The results are given in the table below (schematic, kit stand-in with the lane's load offset added). The tt column comes from the deskew bench at tt before the change of section 15, which ran the same full sweep, the ss column from `make deskew-sweep` at ss on commit d9fb63d (about 25 minutes of wall time while other simulations shared the machine), and the ff column from the same command at ff (15.4 CPU minutes at a load average of about 5).
 
-| Figure | tt | ff |
-|---|---|---|
-| largest difference, cke (ps) | 0.36 | 1.28 |
-| largest difference, cko (ps) | 0.54 | 1.39 |
-| largest step difference, cke (ps) | 0.41 | 0.71 |
-| largest step difference, cko (ps) | 0.57 | 1.17 |
-| range_ps, full table | 1581 | 1004 |
-| step_ps, full table | 13.8 | 9.674 |
-| nonmonotonic_steps, full table | 0 | 0 |
-| phase_mismatch_ps, full table | 1.737 | 1.822 |
-| smallest step, full and composed (ps) | 5.34 | 0.77 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| largest difference, cke (ps) | 0.36 | 1.04 | 1.28 |
+| largest difference, cko (ps) | 0.54 | 1.35 | 1.39 |
+| largest step difference, cke (ps) | 0.41 | 0.72 | 0.71 |
+| largest step difference, cko (ps) | 0.57 | 1.14 | 1.17 |
+| range_ps, full table | 1581 | 2312 | 1004 |
+| step_ps, full table | 13.8 | 20.12 | 9.674 |
+| nonmonotonic_steps, full table | 0 | 0 | 0 |
+| phase_mismatch_ps, full table | 1.737 | 2.052 | 1.822 |
+| smallest step, full table (ps) | 5.34 | 3.78 | 0.77 |
 
-The largest differences at ff lie inside the coarse elements (codes 50, 51, 100 and 101), while every carry, where the smallest steps are, is simulated in both tables. The composed table gave step_ps within 0.2 ps and phase_mismatch_ps up to 0.33 ps below the full one, against margins of about 10 ps and 8 ps to their limits at the corners run.
+The largest differences at ff lie inside the coarse elements (codes 50, 51, 100 and 101), while every carry, where the smallest steps are, is simulated in both tables. The composed table gave step_ps within 0.2 ps and phase_mismatch_ps up to 0.33 ps below the full one, against margins of about 10 ps and 8 ps to their limits at the corners run. At ss the composed table lies within 1.35 ps of the full sweep, as at ff.
