@@ -71,6 +71,18 @@ def matched(tag, drives):
     return lines
 
 
+def pair(tag, drives):
+    """Board pair alone between 50 ohm ports."""
+    names = ("a", "v")
+    lines = [f"xpr_{tag} {' '.join(f'{tag}_n{x}' for x in names)} "
+             f"{' '.join(f'{tag}_f{x}' for x in names)} 0 {channel.PAIR_SUBCKT}"]
+    for x in names:
+        lines.append(f"v_{tag}_{x} {tag}_s{x} 0 {drives[x]}")
+        lines.append(f"r_{tag}_s{x} {tag}_s{x} {tag}_n{x} {PORT_OHM}")
+        lines.append(f"r_{tag}_l{x} {tag}_f{x} 0 {PORT_OHM}")
+    return lines
+
+
 def terminated(tag, drives, quiet, pad_cap_ff):
     """Channel with 40 ohm drivers, pads at both ends and 60 ohm to vddq."""
     # The pads are plain capacitors of the measured pad_cap_ff. The pad cell
@@ -125,7 +137,7 @@ def ac_deck(header, netlist, model):
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(header, netlist, model, vddq, pad_cap_ff=None):
+def tran_deck(header, netlist, model, vddq, pad_cap_ff=None, pair_model=None):
     """Matched step and pulse runs, or the POD runs when pads are given."""
     lines = [
         "Stelpa channel bench, transient",
@@ -134,6 +146,8 @@ def tran_deck(header, netlist, model, vddq, pad_cap_ff=None):
         f".include {model}",
         "vq vddq 0 {vddq}",
     ]
+    if pair_model is not None:
+        lines.insert(4, f".include {pair_model}")
     if pad_cap_ff is not None:
         glitch = {"a1": pwl(glitch_points(vddq))}
         pulse = {"v": pwl(pulse_points(0.0, vddq, POD_RAMP_S))}
@@ -142,10 +156,14 @@ def tran_deck(header, netlist, model, vddq, pad_cap_ff=None):
         vectors = "v(gl_fv) v(gl_na1) v(pu_fv)"
         table = "pod.txt"
     else:
+        # The modal spread is that of a pair on the 120 mm board alone. The
+        # lane's three lines with their packages are run for comparison.
+        lines += pair("pe", {"v": pwl(step_points(1.0)), "a": pwl(step_points(1.0))})
+        lines += pair("po", {"v": pwl(step_points(1.0)), "a": pwl(step_points(-1.0))})
         lines += matched("ev", {"v": pwl(step_points(1.0)), "a1": pwl(step_points(1.0))})
         lines += matched("od", {"v": pwl(step_points(1.0)), "a1": pwl(step_points(-1.0))})
         lines += matched("fft", {"v": pwl(pulse_points(0.0, 1.0, FAST_RAMP_S))})
-        vectors = "v(ev_fv) v(od_fv) v(fft_fv)"
+        vectors = "v(pe_fv) v(po_fv) v(ev_fv) v(od_fv) v(fft_fv)"
         table = "matched.txt"
     lines += [
         ".control",
@@ -182,6 +200,8 @@ def main():
 
     model = folder / "stelpa_channel.spice"
     channel.write_channel(model)
+    pair_model = folder / "stelpa_board_pair.spice"
+    channel.write_pair(pair_model)
     (folder / "ac.sp").write_text(ac_deck(header, netlist, model))
     run(folder / "ac.sp")
     term_ohm = measure.read_echo(folder / "ac.log", "term_ohm_dc")
@@ -196,14 +216,15 @@ def main():
     fext_db = -channel.insertion_loss_db(freq, channel.s21(fext), NYQUIST_HZ)
     pad_cap = channel.capacitance_ff(freq, -pad_i, pad_v, NYQUIST_HZ)
 
-    (folder / "matched.sp").write_text(tran_deck(header, netlist, model, vddq))
+    (folder / "matched.sp").write_text(tran_deck(header, netlist, model, vddq,
+                                                 pair_model=pair_model))
     (folder / "pod.sp").write_text(tran_deck(header, netlist, model, vddq, pad_cap))
     for deck in ("matched.sp", "pod.sp"):
         run(folder / deck)
 
     # transient
-    time, (even, odd, pulse) = channel.read_table(
-        folder / "matched.txt", ["v(ev_fv)", "v(od_fv)", "v(fft_fv)"])
+    time, (pair_even, pair_odd, even, odd, pulse) = channel.read_table(
+        folder / "matched.txt", ["v(pe_fv)", "v(po_fv)", "v(ev_fv)", "v(od_fv)", "v(fft_fv)"])
     pod_time, (glitch, aggressor, pod_pulse) = channel.read_table(
         folder / "pod.txt", ["v(gl_fv)", "v(gl_na1)", "v(pu_fv)"])
     for run_time in (time, pod_time):
@@ -211,7 +232,8 @@ def main():
             sys.exit(f"transient stopped at {run_time[-1]:.4g} s")
 
     # half of the far-end level that 1 V reaches between 50 ohm ports
-    spread = channel.modal_spread_ps(time, even, odd, 0.25)
+    spread = channel.modal_spread_ps(time, pair_even, pair_odd, 0.25)
+    lane_spread = channel.modal_spread_ps(time, even, odd, 0.25)
     glitch_peak = channel.glitch_mv(pod_time, glitch, START_S)
     low = vddq * DRIVER_OHM / (DRIVER_OHM + TERM_OHM)
     edge = (channel.crossing_time(pod_time, aggressor, vddq - 0.8 * (vddq - low), rising=False)
@@ -227,6 +249,7 @@ def main():
         ("fext_db", fext_db),
         ("pad_cap_ff", pad_cap),
         ("modal_spread_ps", spread),
+        ("lane_spread_ps", lane_spread),
         ("pair_spread_ps", channel.pair_spread_s() * 1e12),
         ("aggressor_edge_ps", edge * 1e12),
         ("glitch_mv", glitch_peak),

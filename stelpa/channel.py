@@ -25,6 +25,10 @@ HEIGHT_M         = 0.35e-3
 EPS_R            = 4.3
 COPPER_OHM_M     = 1.72e-8
 COPPER_THICK_M   = 35e-6
+# The line matrices are solved for zero-thickness strips. Solved with the
+# 35 um copper, the odd mode gains the air between the facing walls and the
+# board pair's even-odd spread rises from 70 to 91 ps.
+SOLVED_THICK_M   = 0.0
 
 LOSS_TARGET_DB   = 6.2
 PACKAGE_LOSS_DB  = 0.5
@@ -44,6 +48,7 @@ PORT_OHM         = 50.0
 
 DQ_SUBCKT        = "stelpa_channel_dq"
 CK_SUBCKT        = "stelpa_channel_ck"
+PAIR_SUBCKT      = "stelpa_board_pair"
 DQ_LINES         = ("a1", "v", "a2")
 CK_LINES         = ("p", "n")
 
@@ -63,15 +68,28 @@ class MeasureError(Exception):
 # Microstrip formulas
 # ----------------------------------------------------------------------------
 
-def microstrip(u, eps_r):
-    """Zero-thickness microstrip (Hammerstad and Jensen): Z0, eps_eff."""
+def _air_impedance(u):
+    f_u = 6 + (2 * math.pi - 6) * math.exp(-((30.666 / u) ** 0.7528))
+    return FREE_SPACE_OHM / (2 * math.pi) * math.log(f_u / u + math.sqrt(1 + (2 / u) ** 2))
+
+
+def microstrip(u, eps_r, t=0.0):
+    """Microstrip Z0 and eps_eff (Hammerstad and Jensen, IEEE MTT-S 1980)."""
+    if t > 0:
+        # equivalent widths of the strip of normalised thickness t
+        stretch = math.tanh(math.sqrt(6.517 * u)) ** 2
+        widen_air = t / math.pi * math.log(1 + 4 * math.e * stretch / t)
+        widen = (1 + 1 / math.cosh(math.sqrt(eps_r - 1))) / 2 * widen_air
+        z_wide, eps_wide = microstrip(u + widen, eps_r)
+        z_air = _air_impedance(u + widen)
+        ratio = _air_impedance(u + widen_air) / z_air
+        return z_wide, eps_wide * ratio**2
+
     a = (1 + math.log((u**4 + (u / 52) ** 2) / (u**4 + 0.432)) / 49
          + math.log(1 + (u / 18.1) ** 3) / 18.7)
     b = 0.564 * ((eps_r - 0.9) / (eps_r + 3)) ** 0.053
     eps_eff = (eps_r + 1) / 2 + (eps_r - 1) / 2 * (1 + 10 / u) ** (-a * b)
-    f_u = 6 + (2 * math.pi - 6) * math.exp(-((30.666 / u) ** 0.7528))
-    z_air = FREE_SPACE_OHM / (2 * math.pi) * math.log(f_u / u + math.sqrt(1 + (2 / u) ** 2))
-    return z_air / math.sqrt(eps_eff), eps_eff
+    return _air_impedance(u) / math.sqrt(eps_eff), eps_eff
 
 
 def coupled_microstrip(u, g, eps_r):
@@ -116,34 +134,60 @@ def coupled_microstrip(u, g, eps_r):
 # ----------------------------------------------------------------------------
 
 VACUUM_F_M       = 8.8541878128e-12
-# At 40 segments a strip every entry of L and C lies within 0.25% of a
-# 320-segment solution, the mutual C two lines away being the worst. The
-# error falls as the square of the count.
+# At 40 segments on the bottom and on the top of a strip and 4 on each wall,
+# every entry of L and C of 35 um strips lies within 0.15% of a solution with
+# four times as many, the mutual C two lines away being the worst.
 FIELD_SEGMENTS   = 40
+WALL_SEGMENTS    = 4
 IMAGE_TOLERANCE  = 1e-12
 
 
-def _segment_bounds(width, segments):
-    # cosine spacing, because the charge density peaks at the strip edges
+def _segment_bounds(length, segments):
+    # cosine spacing, because the charge density peaks at the corners
     angle = np.linspace(0.0, np.pi, segments + 1)
-    return width * (1 - np.cos(angle)) / 2
+    return length * (1 - np.cos(angle)) / 2
+
+
+def _strip_outline(width, thickness, segments, wall_segments):
+    """Segments (x0, y0, x1, y1) of one strip on the slab surface."""
+    across = _segment_bounds(width, segments)
+    if thickness == 0:
+        zero = np.zeros(segments)
+        return np.column_stack([across[:-1], zero, across[1:], zero])
+
+    # The outline runs from the top centre round the left wall, along the
+    # bottom and up the right wall back to the centre. Read backwards it is
+    # its own mirror image, which the symmetric solution relies on.
+    up = _segment_bounds(thickness, wall_segments)
+    half = segments // 2
+    outline = [(across[k], thickness, across[k - 1], thickness) for k in range(half, 0, -1)]
+    outline += [(0.0, up[k], 0.0, up[k - 1]) for k in range(wall_segments, 0, -1)]
+    outline += [(across[k], 0.0, across[k + 1], 0.0) for k in range(segments)]
+    outline += [(width, up[k], width, up[k + 1]) for k in range(wall_segments)]
+    outline += [(across[k], thickness, across[k - 1], thickness)
+                for k in range(segments, half, -1)]
+    return np.array(outline)
 
 
 def _log_integral(u, depth):
     """Integral of ln(u^2 + depth^2) du, zero at u = 0."""
-    if depth == 0:
-        magnitude = np.where(u == 0, 1.0, np.abs(u))
-        return 2 * u * np.log(magnitude) - 2 * u
-    return u * np.log(u * u + depth * depth) - 2 * u + 2 * depth * np.arctan(u / depth)
+    depth = np.broadcast_to(depth, np.shape(u))
+    square = u * u + depth * depth
+    logarithm = np.where(square == 0, 0.0, u * np.log(np.where(square == 0, 1.0, square)))
+    angle = np.where(depth == 0, 0.0, depth * np.arctan(u / np.where(depth == 0, 1.0, depth)))
+    return logarithm - 2 * u + 2 * angle
 
 
 def _image_series(eps_r, height):
-    """Depths and weights of the images of a line charge on a grounded slab."""
+    """Extra depths and weights of the images of a line charge above a slab."""
+    # A charge at height y in air has a first image of weight k at -y and
+    # then images at -(y + 2 m height) from the ground plane below the slab.
+    # The charge itself counts -1, so all weights sum to zero.
     k = (eps_r - 1) / (eps_r + 1)
-    depths = [0.0]
-    weights = [-1.0]
+    depths = [0.0] if k else []
+    weights = [k] if k else []
     for m in itertools.count(1):
-        weight = (1 + k) * (-k) ** (m - 1)
+        weight = (1 - k * k) * (-k) ** (m - 1)
         if abs(weight) < IMAGE_TOLERANCE:
             break
         depths.append(2 * m * height)
@@ -151,30 +195,50 @@ def _image_series(eps_r, height):
     return depths, weights
 
 
-def _potential_matrix(eps_r, lines, width, space, height, segments):
+def _segment_potential(x, y, segments, eps_r, height):
+    """Potential at points (x, y) per unit charge density on each segment."""
+    x = np.asarray(x, dtype=float)[:, None]
+    y = np.asarray(y, dtype=float)[:, None]
+    x0, y0, x1, y1 = (segments[:, i][None, :] for i in range(4))
+    flat = y0 == y1
+    left, right = np.minimum(x0, x1), np.maximum(x0, x1)
+    low, high = np.minimum(y0, y1), np.maximum(y0, y1)
+
+    def along(first, last, depth):
+        return _log_integral(last, depth) - _log_integral(first, depth)
+
+    # direct charge
+    total = -np.where(flat, along(left - x, right - x, y - y0),
+                      along(low - y, high - y, x - x0))
+
+    # images below the slab surface
+    for depth, weight in zip(*_image_series(eps_r, height)):
+        total += weight * np.where(flat, along(left - x, right - x, y + y0 + depth),
+                                   along(y + low + depth, y + high + depth, x - x0))
+    return total / (4 * np.pi * VACUUM_F_M)
+
+
+def _potential_matrix(eps_r, lines, width, space, height, thickness, segments,
+                      wall_segments):
     """Surface potential at each segment centre per unit charge density."""
-    depths, weights = _image_series(eps_r, height)
-    bounds = _segment_bounds(width, segments)
-    centres = (bounds[:-1] + bounds[1:]) / 2
-    scale = 1 / (2 * np.pi * VACUUM_F_M * (1 + eps_r))
+    outline = _strip_outline(width, thickness, segments, wall_segments)
+    centre_x = (outline[:, 0] + outline[:, 2]) / 2
+    centre_y = (outline[:, 1] + outline[:, 3]) / 2
 
     # one block for each strip distance, since all strips are equal
-    blocks = []
-    for distance in range(lines):
-        reach = bounds[None, :] + distance * (width + space) - centres[:, None]
-        block = np.zeros((segments, segments))
-        for depth, weight in zip(depths, weights):
-            primitive = _log_integral(reach, depth)
-            block += weight * (primitive[:, 1:] - primitive[:, :-1])
-        blocks.append(block * scale)
+    pitch = width + space
+    blocks = [_segment_potential(centre_x, centre_y,
+                                 outline + [distance * pitch, 0, distance * pitch, 0],
+                                 eps_r, height)
+              for distance in range(lines)]
 
-    size = lines * segments
-    matrix = np.empty((size, size))
+    count = outline.shape[0]
+    matrix = np.empty((lines * count, lines * count))
     for i in range(lines):
         for j in range(lines):
             block = blocks[j - i] if j >= i else blocks[i - j][::-1, ::-1]
-            matrix[i * segments:(i + 1) * segments, j * segments:(j + 1) * segments] = block
-    return matrix
+            matrix[i * count:(i + 1) * count, j * count:(j + 1) * count] = block
+    return matrix, np.hypot(outline[:, 2] - outline[:, 0], outline[:, 3] - outline[:, 1])
 
 
 def _eliminate(matrix, rhs):
@@ -199,50 +263,56 @@ def _eliminate(matrix, rhs):
 
 
 @functools.lru_cache(maxsize=32)
-def _field_solution(eps_r, lines, width, space, height, segments):
-    potential = _potential_matrix(eps_r, lines, width, space, height, segments)
-    drive = np.kron(np.eye(lines), np.ones((segments, 1)))
+def _field_solution(eps_r, lines, width, space, height, thickness, segments, wall_segments):
+    potential, lengths = _potential_matrix(eps_r, lines, width, space, height, thickness,
+                                           segments, wall_segments)
+    count = lengths.size
+    drive = np.kron(np.eye(lines), np.ones((count, 1)))
 
     # the bus is mirror symmetric, so its even and odd halves are solved apart
-    half = lines * segments // 2
+    half = lines * count // 2
     upper = potential[:half, :half]
     across = potential[:half, half:][:, ::-1]
     even = _eliminate(upper + across, (drive + drive[::-1])[:half] / 2)
     odd = _eliminate(upper - across, (drive - drive[::-1])[:half] / 2)
     density = np.vstack([even + odd, (even - odd)[::-1]])
 
-    lengths = np.tile(np.diff(_segment_bounds(width, segments)), lines)
-    matrix = drive.T @ (density * lengths[:, None])
+    matrix = drive.T @ (density * np.tile(lengths, lines)[:, None])
     matrix = (matrix + matrix.T) / 2
     matrix.flags.writeable = False
     return matrix
 
 
 def maxwell_matrix(eps_r, lines=3, width=WIDTH_M, space=SPACE_M, height=HEIGHT_M,
-                   segments=FIELD_SEGMENTS):
+                   thickness=COPPER_THICK_M, segments=FIELD_SEGMENTS,
+                   wall_segments=WALL_SEGMENTS):
     """Maxwell C (F/m) of equal strips on a grounded slab, air above."""
-    # Method of moments with pulse charges on zero-thickness strips and the
-    # image series of a line charge on the slab surface.
-    numbers = (eps_r, width, space, height)
-    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
+    # Method of moments with pulse charges on the bottom, walls and top of
+    # each strip and the image series of a line charge in air above the slab.
+    numbers = (eps_r, width, space, height, thickness)
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+               for x in numbers):
         raise ValueError(f"geometry {numbers} is not finite")
     if isinstance(lines, bool) or not isinstance(lines, (int, np.integer)) or lines < 1:
         raise ValueError(f"{lines!r} lines")
     if width <= 0 or height <= 0 or (lines > 1 and space <= 0):
         raise ValueError(f"width {width}, space {space} and height {height} must be positive")
+    if thickness < 0:
+        raise ValueError(f"strip thickness {thickness} is negative")
     if eps_r < 1:
         raise ValueError(f"relative permittivity {eps_r} below 1")
-    if not isinstance(segments, int) or segments < 2 or segments % 2:
-        raise ValueError(f"{segments!r} segments, an even count of at least 2 is needed")
+    for count in (segments, wall_segments):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+            raise ValueError(f"{count!r} segments, an even count of at least 2 is needed")
     return np.array(_field_solution(float(eps_r), int(lines), float(width), float(space),
-                                    float(height), segments))
+                                    float(height), float(thickness), segments, wall_segments))
 
 
 def line_matrices(coupled=True, lines=3):
     """Per-metre L (H/m) and Maxwell C (F/m) of coupled lines, or of one."""
     count = lines if coupled else 1
-    c_matrix = maxwell_matrix(EPS_R, count)
-    c_air = maxwell_matrix(1.0, count)
+    c_matrix = maxwell_matrix(EPS_R, count, thickness=SOLVED_THICK_M)
+    c_air = maxwell_matrix(1.0, count, thickness=SOLVED_THICK_M)
     l_matrix = np.linalg.inv(c_air) / LIGHT_SPEED**2
     return l_matrix, c_matrix
 
@@ -466,6 +536,15 @@ def channel_ladders(coupled=True):
     return [ends, _board(coupled, board, 1 if coupled else 0), ends]
 
 
+def board_pair():
+    """The board alone as two coupled lines with the board's loss per line."""
+    board = channel_ladders(True)[1]
+    l_matrix, c_matrix = line_matrices(True, 2)
+    sections = math.ceil(modal_delays(True, 2)[0] / SECTION_DELAY_S)
+    return Ladder(l_matrix * LENGTH_M, c_matrix * LENGTH_M, sections,
+                  board.skin_ohm, board.dc_ohm, board.tan_delta)
+
+
 def wide_ladders(lines):
     """Near package, board and far package of a bus of equal coupled lines."""
     # The loss elements are those calibrated on the three-line channel, so a
@@ -591,6 +670,18 @@ def write_channel(path):
     ck = subckt_text(CK_SUBCKT, ["np", "nn"], ["fp", "fn"], "ref", False)
     pathlib.Path(path).write_text("\n".join(header + dq + [""] + ck) + "\n")
     return [DQ_SUBCKT, CK_SUBCKT]
+
+
+def write_pair(path):
+    """Write the board pair subcircuit to path and return its name."""
+    names = ("a", "v")
+    text = [f"* {pathlib.Path(path).name}  Stelpa board pair, generated",
+            f".subckt {PAIR_SUBCKT} n{names[0]} n{names[1]} f{names[0]} f{names[1]} ref"]
+    text += _ladder_text(board_pair(), names, [f"n{x}" for x in names],
+                         [f"f{x}" for x in names], "b", "ref")
+    text.append(f".ends {PAIR_SUBCKT}")
+    pathlib.Path(path).write_text("\n".join(text) + "\n")
+    return PAIR_SUBCKT
 
 
 # ----------------------------------------------------------------------------

@@ -250,3 +250,71 @@ wrdata out.txt v(fv)
     freq, (far,) = channel.read_table(tmp_path / "out.txt", ["v(fv)"], complex_data=True)
     model = channel.s_parameters(channel.channel_ladders(), 1, freq)["s21"]
     assert np.allclose(channel.s21(far), model, rtol=1e-3, atol=1e-6)
+
+
+def test_board_pair():
+    pair = channel.board_pair()
+    board = channel.channel_ladders()[1]
+    assert pair.lines == 2
+    assert (pair.skin_ohm, pair.dc_ohm, pair.tan_delta) == (board.skin_ohm, board.dc_ohm,
+                                                            board.tan_delta)
+    # lossless modal delays over 120 mm against the pair's own field solution
+    delays = channel.modal_delays(True, 2)
+    assert 66e-12 <= delays[0] - delays[1] <= 80e-12
+    assert delays[0] / pair.sections <= channel.SECTION_DELAY_S
+
+
+def test_board_pair_through_ngspice(tmp_path):
+    assert channel.write_pair(tmp_path / "pair.spice") == "stelpa_board_pair"
+    text = (tmp_path / "pair.spice").read_text()
+    assert ".subckt stelpa_board_pair na nv fa fv ref" in text
+    deck = """board pair
+.include pair.spice
+vs s 0 dc 0 ac 1
+rs s na 50
+rn nv 0 50
+rfa fa 0 50
+rfv fv 0 50
+x1 na nv fa fv 0 stelpa_board_pair
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 5 0 3.2G
+wrdata out.txt v(fa) v(fv)
+.endc
+.end
+"""
+    run_ngspice(tmp_path, deck)
+    freq, (through, far) = channel.read_table(tmp_path / "out.txt", ["v(fa)", "v(fv)"],
+                                              complex_data=True)
+    model = channel.s_parameters([channel.board_pair()], 0, freq)
+    assert np.allclose(channel.s21(through), model["s21"], rtol=1e-3, atol=1e-6)
+    coupled = [channel.transfer(channel.board_pair().chain(f), 0)[1][1] for f in freq]
+    assert np.allclose(channel.s21(far), channel.s21(coupled), rtol=1e-3, atol=1e-6)
+    assert np.max(np.abs(far)) > 0.01
+
+
+def test_pair_spread_at_half_the_far_level(tmp_path):
+    # On a lossless pair the 25% crossings of the even and odd steps between
+    # 50 ohm ports lie the modal delay difference apart.
+    pair = channel.board_pair()
+    lossless = channel.Ladder(pair.l_total, pair.c_total, pair.sections, 0.0, 0.0, 0.0)
+    deck = ["lossless pair", ".subckt lossless na nv fa fv"]
+    deck += channel._ladder_text(lossless, ("a", "v"), ["na", "nv"], ["fa", "fv"], "b", "0")
+    deck += [".ends lossless"]
+    for tag, sign in (("e", 1), ("o", -1)):
+        deck += [f"x{tag} {tag}na {tag}nv {tag}fa {tag}fv lossless",
+                 f"vv{tag} sv{tag} 0 pwl(0 0 0.3n 0 0.367n 1)",
+                 f"va{tag} sa{tag} 0 pwl(0 0 0.3n 0 0.367n {sign})",
+                 f"rsv{tag} sv{tag} {tag}nv 50",
+                 f"rsa{tag} sa{tag} {tag}na 50",
+                 f"rfv{tag} {tag}fv 0 50",
+                 f"rfa{tag} {tag}fa 0 50"]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames",
+             "tran 1p 2n 0 2p", "wrdata out.txt v(efv) v(ofv)", ".endc", ".end"]
+    run_ngspice(tmp_path, "\n".join(deck) + "\n")
+
+    time, (even, odd) = channel.read_table(tmp_path / "out.txt", ["v(efv)", "v(ofv)"])
+    delays = channel.modal_delays(True, 2)
+    spread = channel.modal_spread_ps(time, even, odd, 0.25)
+    assert spread == pytest.approx((delays[0] - delays[1]) * 1e12, abs=2.0)

@@ -25,24 +25,73 @@ def impedance(c_dielectric, c_air):
 # Known answers
 # ----------------------------------------------------------------------------
 
+def modes(thickness, space=channel.SPACE_M):
+    """Even and odd Z0 and eps_eff of a pair from the field solution."""
+    c = channel.maxwell_matrix(channel.EPS_R, 2, space=space, thickness=thickness)
+    c_air = channel.maxwell_matrix(1.0, 2, space=space, thickness=thickness)
+    even = impedance(c[0, 0] + c[0, 1], c_air[0, 0] + c_air[0, 1])
+    odd = impedance(c[0, 0] - c[0, 1], c_air[0, 0] - c_air[0, 1])
+    return even + odd
+
+
 @pytest.mark.parametrize("eps_r", [1.0, channel.EPS_R])
-def test_single_strip_against_hammerstad_jensen(eps_r):
-    c = channel.maxwell_matrix(eps_r, 1)[0, 0]
-    c_air = channel.maxwell_matrix(1.0, 1)[0, 0]
+@pytest.mark.parametrize("thickness", [0.0, channel.COPPER_THICK_M])
+def test_single_strip_against_hammerstad_jensen(eps_r, thickness):
+    c = channel.maxwell_matrix(eps_r, 1, thickness=thickness)[0, 0]
+    c_air = channel.maxwell_matrix(1.0, 1, thickness=thickness)[0, 0]
     z, eps_eff = impedance(c, c_air)
-    z_formula, eps_formula = channel.microstrip(U, eps_r)
-    assert z == pytest.approx(z_formula, rel=0.02)
-    assert eps_eff == pytest.approx(eps_formula, rel=0.02)
+    z_formula, eps_formula = channel.microstrip(U, eps_r, thickness / channel.HEIGHT_M)
+    assert z == pytest.approx(z_formula, rel=0.005)
+    assert eps_eff == pytest.approx(eps_formula, rel=0.005)
+
+
+def test_thickness_known_answers():
+    # 35 um copper on 0.35 mm FR4 at this width (Hammerstad and Jensen)
+    assert channel.microstrip(U, channel.EPS_R) == pytest.approx((51.43, 3.255), rel=1e-3)
+    assert channel.microstrip(U, channel.EPS_R, 0.1) == pytest.approx((49.87, 3.176), rel=1e-3)
+    assert channel.microstrip(U, 1.0, 0.1)[1] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_pair_against_kirschning_jansen():
-    c = channel.maxwell_matrix(channel.EPS_R, 2)
-    c_air = channel.maxwell_matrix(1.0, 2)
-    z_even, eps_even = impedance(c[0, 0] + c[0, 1], c_air[0, 0] + c_air[0, 1])
-    z_odd, eps_odd = impedance(c[0, 0] - c[0, 1], c_air[0, 0] - c_air[0, 1])
     formula = channel.coupled_microstrip(U, G, channel.EPS_R)
-    assert (z_even, eps_even, z_odd, eps_odd) == pytest.approx(formula, rel=0.03)
-    assert z_even > z_odd and eps_even > eps_odd
+    assert modes(0.0) == pytest.approx(formula, rel=0.005)
+    assert formula[0] > formula[2] and formula[1] > formula[3]
+
+
+def test_thick_pair_far_apart_is_the_single_strip():
+    single = channel.microstrip(U, channel.EPS_R, channel.COPPER_THICK_M / channel.HEIGHT_M)
+    z_even, eps_even, z_odd, eps_odd = modes(channel.COPPER_THICK_M, space=20 * channel.HEIGHT_M)
+    for z, eps_eff in ((z_even, eps_even), (z_odd, eps_odd)):
+        assert z == pytest.approx(single[0], rel=0.01)
+        assert eps_eff == pytest.approx(single[1], rel=0.01)
+
+
+def test_thick_pair_gains_its_gap_walls():
+    # The odd mode gains about the parallel-plate capacitance of the facing
+    # walls, 2 eps0 t / s in air, and the even mode almost nothing.
+    thickness = channel.COPPER_THICK_M
+    walls = 2 * channel.VACUUM_F_M * thickness / channel.SPACE_M
+    thin = channel.maxwell_matrix(1.0, 2, thickness=0.0)
+    thick = channel.maxwell_matrix(1.0, 2, thickness=thickness)
+    gain_odd = (thick[0, 0] - thick[0, 1]) - (thin[0, 0] - thin[0, 1])
+    gain_even = (thick[0, 0] + thick[0, 1]) - (thin[0, 0] + thin[0, 1])
+    assert 1.0 < gain_odd / walls < 1.5
+    assert 0 < gain_even < 0.5 * walls
+
+
+def test_thick_pair_figures():
+    # solved with 35 um copper, against the zero-thickness pair
+    z_even, eps_even, z_odd, eps_odd = modes(channel.COPPER_THICK_M)
+    assert (z_even, eps_even, z_odd, eps_odd) == pytest.approx((61.21, 3.436, 32.72, 2.603),
+                                                               rel=2e-3)
+    thin = modes(0.0)
+    assert eps_odd < thin[3] - 0.2 and z_odd < thin[2] - 3
+
+
+def test_thin_strip_approaches_zero_thickness():
+    thin = channel.maxwell_matrix(channel.EPS_R, 3, thickness=0.0)
+    nearly = channel.maxwell_matrix(channel.EPS_R, 3, thickness=1e-9)
+    assert np.allclose(nearly, thin, rtol=2e-3, atol=0)
 
 
 def test_wider_strip_has_more_capacitance():
@@ -86,7 +135,8 @@ def test_lines_of_one_generator():
     assert c_wide[8, 7] == pytest.approx(c_three[1, 0], rel=0.02)
     l_one, c_one = channel.line_matrices(False)
     assert c_one.shape == (1, 1)
-    assert c_one[0, 0] == channel.maxwell_matrix(channel.EPS_R, 1)[0, 0]
+    solved = channel.maxwell_matrix(channel.EPS_R, 1, thickness=channel.SOLVED_THICK_M)
+    assert c_one[0, 0] == solved[0, 0]
 
 
 def test_returned_matrix_is_a_copy():
@@ -99,29 +149,45 @@ def test_returned_matrix_is_a_copy():
 # Discretisation
 # ----------------------------------------------------------------------------
 
-def test_segments_converged():
-    # the count in use against four times as many, every entry of L and C
-    def matrices(segments):
-        c = channel.maxwell_matrix(channel.EPS_R, 3, segments=segments)
-        c_air = channel.maxwell_matrix(1.0, 3, segments=segments)
+@pytest.mark.parametrize("thickness", [0.0, channel.COPPER_THICK_M])
+def test_segments_converged(thickness):
+    # the counts in use against four times as many, every entry of L and C
+    def matrices(factor):
+        counts = {"segments": factor * channel.FIELD_SEGMENTS,
+                  "wall_segments": factor * channel.WALL_SEGMENTS, "thickness": thickness}
+        c = channel.maxwell_matrix(channel.EPS_R, 3, **counts)
+        c_air = channel.maxwell_matrix(1.0, 3, **counts)
         return np.linalg.inv(c_air), c
 
-    coarse = matrices(channel.FIELD_SEGMENTS)
-    fine = matrices(4 * channel.FIELD_SEGMENTS)
+    coarse = matrices(1)
+    fine = matrices(4)
     for a, b in zip(coarse, fine):
         assert np.max(np.abs(a / b - 1)) < 0.003
 
 
 def test_image_series_of_air_is_one_image():
     depths, weights = channel._image_series(1.0, channel.HEIGHT_M)
-    assert depths == [0.0, 2 * channel.HEIGHT_M]
-    assert weights == [-1.0, 1.0]
+    assert depths == [2 * channel.HEIGHT_M]
+    assert weights == [1.0]
 
 
 def test_image_series_sums_to_zero():
-    _, weights = channel._image_series(channel.EPS_R, channel.HEIGHT_M)
-    assert abs(sum(weights)) < 1e-10
+    depths, weights = channel._image_series(channel.EPS_R, channel.HEIGHT_M)
+    k = (channel.EPS_R - 1) / (channel.EPS_R + 1)
+    assert depths[:3] == [0.0, 2 * channel.HEIGHT_M, 4 * channel.HEIGHT_M]
+    assert weights[0] == pytest.approx(k)
     assert weights[2] < 0 < weights[1]
+    assert abs(sum(weights) - 1) < 1e-10
+
+
+def test_outline_is_its_own_mirror():
+    outline = channel._strip_outline(channel.WIDTH_M, channel.COPPER_THICK_M, 8, 4)
+    assert outline.shape == (8 + 8 + 2 * 4, 4)
+    mirrored = outline[::-1] * [-1, 1, -1, 1] + [channel.WIDTH_M, 0, channel.WIDTH_M, 0]
+    assert np.allclose(mirrored[:, [2, 3, 0, 1]], outline, rtol=0, atol=1e-15)
+    lengths = np.hypot(outline[:, 2] - outline[:, 0], outline[:, 3] - outline[:, 1])
+    perimeter = 2 * (channel.WIDTH_M + channel.COPPER_THICK_M)
+    assert np.sum(lengths) == pytest.approx(perimeter, rel=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -143,6 +209,12 @@ def test_image_series_sums_to_zero():
     {"eps_r": "4.3"},
     {"segments": 0},
     {"segments": 41},
+    {"wall_segments": 3},
+    {"wall_segments": 0},
+    {"thickness": -35e-6},
+    {"thickness": float("nan")},
+    {"thickness": "35e-6"},
+    {"thickness": None},
 ])
 def test_garbled_geometry_fails(arguments):
     given = {"eps_r": channel.EPS_R, "lines": 3} | arguments

@@ -62,3 +62,60 @@ The field solution closes the channel bench's modal spread row. The tt run (buil
 | three lines, lossy board and lossy package (bench) | 70.2 | 57.2 |
 
 The row was met only because the pair-wise matrix overstated the spread of the three lines by about 13 ps. In both cases the package's conductor loss takes about 10 ps from the spread at the 25% crossing. The strips are solved at zero thickness, although the 35 um copper is more than a third of the 90 um gap. The row is open until the channel, the package loss or the way the bench measures the spread is revisited.
+
+## 7. Strip thickness in the field solution
+
+The field solution now takes the walls and the top of each strip as further charge segments: 40 cosine-spaced pulse charges on the bottom, 40 on the top and 4 on each wall. All of them lie in air, so the Green's function is that of a line charge in air above the grounded slab, with a first image of weight (eps_r - 1)/(eps_r + 1) below the slab surface and then the image series of the ground plane. At zero thickness it reduces to the solution of section 6, and the generated channel is unchanged apart from its file name. With 35 um copper every entry of L and C lies within 0.15% of a solution with four times as many segments.
+
+The known answers of the thick solution are given in the next table. The formula for the single strip is that of Hammerstad and Jensen with their thickness correction ("Accurate models for microstrip computer-aided design", IEEE MTT-S Symposium 1980).
+
+| Case (35 um copper) | Field solution | Formula | Difference |
+|---|---|---|---|
+| single strip, Z0 | 49.88 ohm | 49.87 ohm | +0.02% |
+| single strip, eps_eff | 3.179 | 3.176 | +0.12% |
+| pair 20 heights apart, even and odd Z0 | 49.97, 49.79 ohm | 49.87 ohm (single strip) | +0.2%, -0.15% |
+| pair 20 heights apart, even and odd eps_eff | 3.187, 3.172 | 3.176 (single strip) | +0.4%, -0.1% |
+
+The pair at the board spacing was held against Jansen's thickness correction ("High-speed computation of single and coupled microstrip parameters including dispersion, high-order modes, loss and finite strip thickness", IEEE MTT-26, 1978) applied to the Kirschning and Jansen formulas, in the form with the single-strip widening, the odd-mode widening t h/(eps_r s) and the thickness term of the filling factors. It does not agree within 1%, as the next table shows.
+
+| Pair, 35 um copper | Zero thickness (field) | Field solution | Jansen's correction | Difference |
+|---|---|---|---|---|
+| even Z0 (ohm) | 62.34 | 61.21 | 63.06 | -2.9% |
+| even eps_eff | 3.485 | 3.436 | 3.466 | -0.9% |
+| odd Z0 (ohm) | 36.21 | 32.72 | 35.58 | -8.1% |
+| odd eps_eff | 2.843 | 2.603 | 2.880 | -9.6% |
+
+The correction lowers the odd-mode filling factor, which raises the odd eps_eff above its zero-thickness value, while the field solution lowers it by 8.4%. The solution's gain was therefore checked against the facing walls instead. The odd mode's air capacitance rises by 8.55 pF/m, 1.24 times the parallel-plate capacitance 2 eps0 t/s (6.89 pF/m) of the walls across the 90 um gap, and the even mode's by 0.74 pF/m. At 5 um copper the correction and the solution agree within 0.8% on the even mode and within 1.9% on the odd mode.
+
+The thickness changes the lane's three lines as listed below (per metre, middle line).
+
+| Entry | Zero thickness | 35 um copper |
+|---|---|---|
+| self L (nH/m) | 283.4 | 260.3 |
+| mutual L, adjacent and two lines away (nH/m) | 88.5, 34.4 | 95.1, 40.5 |
+| self C (pF/m) | 138.1 | 146.1 |
+| mutual C, adjacent and two lines away (pF/m) | 27.50, 0.97 | 31.47, 1.01 |
+| lossless modal delays of the three lines (ps) | 762.5, 694.4, 665.3 | 758.5, 672.2, 631.4 |
+| lossless pair, even less odd delay (ps) | 72.4 | 96.1 |
+
+The channel bench gave the figures below at tt (schematic pads and termination) with the bench of section 8. The zero-thickness run is build/work/channel2/pair_t0 and the 35 um run is build/work/channel2/pair_t35.
+
+| Figure | Zero thickness | 35 um copper |
+|---|---|---|
+| modal spread, board pair (ps) | 70.52 | 91.24 |
+| spread of the lane's three lines with packages (ps) | 57.19 | 73.72 |
+| loss at 800 MHz (dB) | 6.2 | 6.2 |
+| far-end crosstalk at 800 MHz (dB) | -20.9 | -18.55 |
+| glitch peak (mV) | 60.75 | 76.75 |
+| main cursor, first post-cursor (mV) | 740.7, 148.4 | 732.0, 146.7 |
+| pulse against FFT of S21 (%) | 0.053 | 0.050 |
+
+With the copper in the solution the odd mode is faster by the air between the walls, and the spread of the pair rises to 91 ps against the 66 to 72 ps of the specification, which is the value of the zero-thickness formulas for the same width and gap (pair_spread_ps, 71.59 ps). The specification and the plan give the width, the gap, the length and FR4, but no copper thickness, substrate height or permittivity, and the 35 um is the value that the ladder's DC resistance assumes. The lane's channel is therefore still solved at zero thickness (SOLVED_THICK_M), and the row is met only on that assumption. With the 35 um copper the row is missed by 19 ps and the glitch into the victim rises by 16 mV.
+
+## 8. Modal spread against its definition
+
+The specification's figure is the difference in arrival of the even and odd modes of one coupled pair, of the given width and gap, over 120 mm of board. The bench measured something else. It drove two of the lane's three lines, so the terminated third line took part in both excitations, and its far end lay behind the 40 ps package at both ends, whose conductor loss takes about 10 ps from the spread (section 6).
+
+The bench now drives the even and odd steps on a pair of the board alone. The pair is the board's field solution for two lines over 120 mm, with the loss elements of the lane's board per line, and it is written by the channel generator as its own subcircuit for the bench. The ports are 50 ohm, the ramps are 40 ps from 20 to 80%, and the crossing is at 25% of the source step, which is half of the far-end level. On a lossless pair this crossing lies within 2 ps of the modal delay difference (unit test). The spread of the lane's three lines with their packages is still printed (lane_spread_ps) and has no row.
+
+On the zero-thickness channel the bench measures 70.52 ps (run build/work/channel2/pair_t0), against 57.19 ps from the former measurement on the same channel (build/work/channel2/before_tt). Every other figure of the bench is unchanged. The bench took 41.2 CPU s at tt against 28.4 CPU s before, measured with /usr/bin/time.
