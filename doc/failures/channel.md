@@ -114,8 +114,8 @@ With the copper in the solution the odd mode is faster by the air between the wa
 
 ## 8. Modal spread against its definition
 
-The specification's figure is the difference in arrival of the even and odd modes of one coupled pair, of the given width and gap, over 120 mm of board. The bench measured something else. It drove two of the lane's three lines, so the terminated third line took part in both excitations, and its far end lay behind the 40 ps package at both ends, whose conductor loss takes about 10 ps from the spread (section 6).
+The specification's figure is the difference in arrival of the even and odd modes of one coupled pair, of the given width and gap, over 120 mm of board. The bench measured something else. It drove two of the lane's three lines, so the terminated third line took part in both excitations, and both ends of the lines lay behind the 40 ps packages, whose conductor loss takes about 10 ps from the spread (section 6).
 
 The bench now drives the even and odd steps on a pair of the board alone. The pair is the board's field solution for two lines over 120 mm, with the loss elements of the lane's board per line, and it is written by the channel generator as its own subcircuit for the bench. The ports are 50 ohm, the ramps are 40 ps from 20 to 80%, and the crossing is at 25% of the source step, which is half of the far-end level. On a lossless pair this crossing lies within 2 ps of the modal delay difference (unit test). The spread of the lane's three lines with their packages is still printed (lane_spread_ps) and has no row.
 
-On the zero-thickness channel the bench measures 70.52 ps (run build/work/channel2/pair_t0), against 57.19 ps from the former measurement on the same channel (build/work/channel2/before_tt). Every other figure of the bench is unchanged. The bench took 41.2 CPU s at tt against 28.4 CPU s before, measured with /usr/bin/time.
+On the zero-thickness channel the bench measures 70.52 ps (runs build/work/channel2/pair_t0 and final_tt), against 57.19 ps from the former measurement on the same channel (build/work/channel2/before_tt). Every other figure of the bench is unchanged. The bench took 41.2 and 55.4 CPU s in two tt runs on the shared machine, against 28.4 CPU s before, measured with /usr/bin/time.
