@@ -93,6 +93,16 @@ vckb  ckb_src 0 pulse({vdd} 0 {start:.5e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {hig
 rck   ck_src  ck800  {SOURCE_OHM}
 rckb  ckb_src ck800b {SOURCE_OHM}
 
+* bias through the bias cell, as in the lane, from a 50 uA Norton source;
+* its other outputs into diode loads on the bench supplies
+ibias_bench vbuf iin 50u
+rbias_bench vbuf iin 1meg
+xbias iin ickrx itapdac drv_bias itxckp itxckn vdd 0 stelpa_bias
+xload_ickrx ickrx ickrx vbuf vbuf sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_itap itapdac itapdac vbuf vbuf sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_itxckp itxckp itxckp vnbq vnbq sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_itxckn itxckn itxckn vnbq vnbq sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * serializer outputs through kit buffers
 vde   de_src 0 pwl({half_rate_pwl(PATTERN[0::2], de_change, vdd)})
 vdo   do_src 0 pwl({half_rate_pwl(PATTERN[1::2], do_change, vdd)})
@@ -120,7 +130,7 @@ def pattern_deck(settings, workdir):
 .include {workdir / 'channel.spice'}
 {supplies_and_sources(settings)}
 * device under test
-xmux de do ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv
+xmux de do ck800 ck800b pu pdn drv_bias vdd vddq 0 stelpa_mux2pdrv
 xdrv pu pdn pad vddq 0 stelpa_poddrv
 xpad pad vddq 0 stelpa_pad
 

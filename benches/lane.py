@@ -227,10 +227,10 @@ def forwarded_clock_tx():
     return """
 * forwarded clock, the data path with a fixed 1010 pattern
 xtie_ckpat 0 0 vddl vddl pat_hi pat_lo sky130_fd_sc_hd__conb_1
-xmux_ckp pat_hi pat_lo ck800 ck800b pu_ckp pdn_ckp vdd vddq 0 stelpa_mux2pdrv
+xmux_ckp pat_hi pat_lo ck800 ck800b pu_ckp pdn_ckp itxckp vdd vddq 0 stelpa_mux2pdrv
 xdrv_ckp pu_ckp pdn_ckp txckp vddq 0 stelpa_poddrv
 xpad_txckp txckp vddq 0 stelpa_pad
-xmux_ckn pat_lo pat_hi ck800 ck800b pu_ckn pdn_ckn vdd vddq 0 stelpa_mux2pdrv
+xmux_ckn pat_lo pat_hi ck800 ck800b pu_ckn pdn_ckn itxckn vdd vddq 0 stelpa_mux2pdrv
 xdrv_ckn pu_ckn pdn_ckn txckn vddq 0 stelpa_poddrv
 xpad_txckn txckn vddq 0 stelpa_pad
 """
@@ -280,7 +280,13 @@ def presimulate(settings, workdir):
 * one data-like driver: a 1010 run for the launch phase, then 3 ns runs for its edges
 {edge_pattern('dpat', vdd, 1)}
 {edge_pattern('opat', vdd, 0)}
-xmux dpat opat ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv
+* bias cell of the slice, its receive and clock outputs into diode loads on bench supplies
+xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xload_ickrx ickrx ickrx vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_itap itapdac itapdac vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_itxckp itxckp itxckp vddqb vddqb sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_itxckn itxckn itxckn vddqb vddqb sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmux dpat opat ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv
 xdrv pu pdn pad vddq 0 stelpa_poddrv
 xpad pad vddq 0 stelpa_pad
 {line_ladder('pad', 'far', 20)}
@@ -416,8 +422,11 @@ xpad_tx txpad vddq 0 stelpa_pad
         parts.append("* diagnostic: the victim from a 40 ohm source with the neighbours' edge\n")
         parts.append(pwl_bits("victim", bits, ideal_victim_start(timing), edge, high, low, "src_victim"))
         parts.append(f"rsrc_victim src_victim txpad {DRIVER_OHM}\n")
+        parts.append("* the victim predriver's bias output into a diode load as in the mux\n"
+                     "xload_itxdq itxdq itxdq vddqb vddqb sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 "
+                     "pd=40.58 ps=40.58\n")
     else:
-        parts.append("xmux de_tx do_tx ck800 ck800b pu pdn vdd vddq 0 stelpa_mux2pdrv\n"
+        parts.append("xmux de_tx do_tx ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv\n"
                      "xdrv pu pdn txpad vddq 0 stelpa_poddrv\n")
     parts.append(forwarded_clock_tx())
 
@@ -444,7 +453,7 @@ xpad_rxckp rxckp vddq 0 stelpa_pad
 xpad_rxckn rxckn vddq 0 stelpa_pad
 xterm_rxckp rxckp vddq stelpa_term
 xterm_rxckn rxckn vddq stelpa_term
-xbias iin ickrx itapdac vdd 0 stelpa_bias
+xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
 
 * receive clock path
 xckrx rxckp rxckn ickrx rck rckb vdd vddq 0 stelpa_ckrx

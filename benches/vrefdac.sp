@@ -76,7 +76,13 @@ xterm pad vddqterm stelpa_term
 * ----------------------------------------------------------------------------
 
 iref vdd iin 50u
-xbias iin ickrx itapdac vdd 0 stelpa_bias
+xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+* the predriver outputs into the PMOS diode of each stelpa_mux2pdrv, on a
+* supply of their own so that the ladder current reads VDDQ alone
+vvddqtx vddqtx 0 {vddq}
+xloadtxdq  itxdq  itxdq  vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloadtxckp itxckp itxckp vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xloadtxckn itxckn itxckn vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vmckrx ckrxload ickrx 0
 vmtap  taptload itapdac 0
 xloadckrx ckrxload ckrxload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,8 +1,8 @@
 * ============================================================================
-* stelpa_bias.spice  50 uA NMOS sink mirrors for the receiver
+* stelpa_bias.spice  50 uA NMOS sink mirrors for the slice
 * ============================================================================
 
-.subckt stelpa_bias iin ickrx itapdac vdd vss
+.subckt stelpa_bias iin ickrx itapdac itxdq itxckp itxckn vdd vss
 
 * Self-cascode mirrors
 * Every leg is a 40 um bottom device under a 160 um top device with the
@@ -23,9 +23,20 @@ xmckrxc ickrx  iin    nck    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.
 xmtap  ntap   iin    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xmin, 1:1
 xmtapc itapdac iin    ntap   vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xminc, 1:1
 
+* Predriver step legs, one for each stelpa_mux2pdrv
+xmtxd  ntxd   iin    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xmin, 1:1
+xmtxdc itxdq  iin    ntxd   vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xminc, 1:1
+xmtxp  ntxp   iin    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xmin, 1:1
+xmtxpc itxckp iin    ntxp   vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xminc, 1:1
+xmtxn  ntxn   iin    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xmin, 1:1
+xmtxnc itxckn iin    ntxn   vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xminc, 1:1
+
 * Wire loads, 0.1 fF/um
 cw_iin     iin     vss 5f    $ 50 um
 cw_ickrx   ickrx   vss 20f   $ 200 um to the clock receiver
 cw_itapdac itapdac vss 20f   $ 200 um to the tap DAC
+cw_itxdq   itxdq   vss 20f   $ 200 um to each predriver
+cw_itxckp  itxckp  vss 20f
+cw_itxckn  itxckn  vss 20f
 
 .ends stelpa_bias

@@ -18,7 +18,7 @@ xrpu2  pad    npu2   vss    sky130_fd_pr__res_high_po_5p73 l=0.3                
 xrpu3  pad    npu3   vss    sky130_fd_pr__res_high_po_5p73 l=0.3                                          $ as leg 1
 
 * ----------------------------------------------------------------------------
-* Pull-down, legs A, B and D in weights 1, 3 and 3
+* Pull-down, legs A, B and D in weights 1, 2 and 4
 * ----------------------------------------------------------------------------
 * A unit leg is 276 ohm at tt and seven units make 40 ohm. Poly carries
 * nine tenths of each leg, because the NMOS spreads x0.75 to x1.26 over the
@@ -27,15 +27,15 @@ xrpu3  pad    npu3   vss    sky130_fd_pr__res_high_po_5p73 l=0.3                
 * legs B and D are three each so that both edges cross the middle of the
 * swing while leg B switches.
 xmda   npda   gpda   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 35 um, 22 ohm linear
-xmdb   npdb   gpdb   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=21 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three units
-xmdd   npdd   gpdd   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=21 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three units
+xmdb   npdb   gpdb   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units
+xmdd   npdd   gpdd   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=28 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four units
 xrda1  pad    npda   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ 254 ohm, sets the unit leg
 xrdb1  pad    npdb   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
 xrdb2  pad    npdb   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
-xrdb3  pad    npdb   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
 xrdd1  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
 xrdd2  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
 xrdd3  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
+xrdd4  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97                                         $ as unit 1
 
 * ----------------------------------------------------------------------------
 * Leg sequence
@@ -50,39 +50,39 @@ xrdd3  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97               
 * Pull-up gate
 xmnpi  pdb    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 110 fF of NAND input
 xmppi  pdb    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as above
-xmgun1 gpu    lga    ngu    vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2-stack, 600 fF of gate, slower than the leg A release
-xmgun2 ngu    pdb    vss    vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as above
+xmgun1 gpu    lga    ngu    vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 2-stack, 600 fF of gate, pull-up on within 450 ps at ss
+xmgun2 ngu    pdb    vss    vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as above
 xmgup1 gpu    pdb    vddq   vddq   sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ pull-up off within 60 ps of pdn
 xmgup2 gpu    lga    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds the pull-up off
 
 * Leg A
-xmlan1 lga    pdn    nla    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 2-stack, turns on once the pull-up is off
-xmlan2 nla    gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as above
+xmlan1 lga    pdn    nla    vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2-stack, leg A on within 150 ps of the pull-up off at ss
+xmlan2 nla    gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as above
 xmlan3 lga    pu     vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ holds leg A on until the late tap
-xmlap1 nlap   pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 2-stack, sets the leg A release
-xmlap2 nlap   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ as above
-xmlap3 lga    pu     nlap   vddq   sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ as above
+xmlap1 nlap   pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ 3-stack, 60 ps from the late tap to the leg A release at ss
+xmlap2 nlap   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ as above
+xmlap3 lga    pu     nlap   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ as above
 xmnga  gpda   lga    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 75 fF of leg gate, off before gpu falls
 xmpga  gpda   lga    vddq   vddq   sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as above
 
 * Leg B
 xmnb1  lb1    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ leg B turn-on
-xmpb1  lb1    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ weak, holds the leg B release as late as its interlocked turn-on
+xmpb1  lb1    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak, sets the leg B release and with it the duty
 xrb    lb1    lb2    vss    sky130_fd_pr__res_high_po_0p35 l=0.2                                           $ sets the middle tap with the gate load below
-xmngb  gpdb   lb2    vss    vss    sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 225 fF of leg gate
+xmngb  gpdb   lb2    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 fF of leg gate, off 60 ps before the pull-up at ss
 xmngb2 gpdb   gpub   vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ holds leg B off while the pull-up is on
 xmpgb  ngb    lb2    vddq   vddq   sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 2-stack, turns on once the pull-up is off
 xmpgb2 gpdb   gpub   ngb    vddq   sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ as above
-xmnpo  gpub   gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ interlock to leg B
-xmppo  gpub   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmnpo  gpub   gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ interlock to leg B, drives the 72 um PMOS within 40 ps
+xmppo  gpub   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as above
 
 * Leg D
 xmldn1 lgd    pdn    nld    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2-stack, 160 fF of driver input
 xmldn2 nld    pu     vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as above
-xmldp1 lgd    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ first leg off
+xmldp1 lgd    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ first leg off, starts the rising pad early
 xmldp2 lgd    pu     vddq   vddq   sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as above
-xmngd  gpdd   lgd    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 225 fF of leg gate
-xmpgd  gpdd   lgd    vddq   vddq   sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as above
+xmngd  gpdd   lgd    vss    vss    sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 300 fF of leg gate, released quickly
+xmpgd  gpdd   lgd    vddq   vddq   sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ turns leg D on slowly, sets the falling edge
 
 * ----------------------------------------------------------------------------
 * Wire loads, 0.1 fF/um
