@@ -29,7 +29,10 @@ WORD_PERIOD = 16 * UI
 CLOCK_START = 0.5e-9
 CLOCK_EDGE = 80e-12
 POR_RELEASE = 3.0e-9
-FIFO_RESET_RELEASE = 20.0e-9
+# the reference is taken as settled from here
+SETTLED_FROM = 20.0e-9
+# kit buffer and 100 ps ramp between a reset source and the cell's pin
+RESET_PIN_DELAY = 0.13e-9
 COMPARED_WORDS = 16
 STOP_MARGIN = 1.5e-9
 PRESIM_STOP = 30e-9
@@ -88,6 +91,15 @@ def lane_codes(corner):
         return check_codes(table[corner])
     except BenchError as error:
         raise BenchError(f"{path.name} at {corner}: {error}") from error
+
+
+def lane_framing():
+    # The resets follow the framing of a parameter set, given with --params FILE.
+    if "--params" not in sys.argv:
+        raise BenchError("give the block parameters with --params FILE")
+    from stelpa.model import params as parameters
+    from stelpa.train import framing_of
+    return framing_of(parameters.load(sys.argv[sys.argv.index("--params") + 1]))
 
 
 def bits_of(value, width):
@@ -363,7 +375,7 @@ def ideal_victim_start(timing):
 
 
 def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, logic_text,
-              channel_names, ideal_victim=False, stop=None):
+              channel_names, resets, ideal_victim=False, stop=None):
     vdd, vddq = settings["vdd"], settings["vddq"]
     high, low = vddq, 0.0
     edge, starts = neighbour_timing(timing)
@@ -380,8 +392,10 @@ def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, lo
              supplies(settings),
              clock_sources(vdd, stop),
              pulse_low_after("por", vdd, POR_RELEASE),
-             f"vsrc_fiforst src_fiforst 0 pwl(0 {vdd} {FIFO_RESET_RELEASE:.4e} {vdd} "
-             f"{FIFO_RESET_RELEASE + 100e-12:.4e} 0)\n"
+             "* deserializer reset, released on a cke rise of the settled clock\n"
+             + pulse_low_after("desrst", vdd, resets["deserializer"] - RESET_PIN_DELAY),
+             f"vsrc_fiforst src_fiforst 0 pwl(0 {vdd} {resets['fifo']:.4e} {vdd} "
+             f"{resets['fifo'] + 100e-12:.4e} 0)\n"
              f"rsrc_fiforst src_fiforst fiforst {SOURCE_OHM}\n",
              tx_path(vdd)]
 
@@ -463,7 +477,7 @@ xdeskew rck rckb dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 cke cko vdd 0 stelpa_deskew
 xvref vrc0 vrc1 vrc2 vrc3 vrc4 vrc5 vrc6 vref vddq 0 stelpa_vrefdac
 xtapdac tap0 tap1 tap2 tap3 tap4 itapdac itap vdd 0 stelpa_tapdac
 xslicer rxpad vref cke cko itap de_rx do_rx vdd 0 stelpa_slicer_pair
-xdes de_rx do_rx cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
+xdes de_rx do_rx cke cko desrst q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
 """)
     parts.append(code_ties("dsk", codes["deskew"], 7))
     parts.append(code_ties("vrc", codes["vref"], 7))
@@ -675,12 +689,14 @@ def reference_error_mv(time, vref, start, stop):
 # Simulation and figures
 # ----------------------------------------------------------------------------
 
-def run_lane(settings, workdir, codes, ideal_victim=False, stop=None):
+def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None):
     """Run the transistor lane at one corner and return its figures.
 
     settings is what stelpa.bench.corner_settings() returns, workdir the
     folder for the decks, logs and waveforms, and codes a dict with int keys
-    vref, deskew, tap and slip. ideal_victim puts a 40 ohm source with the
+    vref, deskew, tap and slip. framing is the stelpa.train.Framing of
+    the corner's parameter set, which places the deserializer and FIFO
+    resets. ideal_victim puts a 40 ohm source with the
     neighbours' edge in place of the victim's mux and driver, for a
     diagnostic outside sign-off. stop cuts the run short for a test of the
     deck over a window, never in sign-off.
@@ -723,12 +739,25 @@ def run_lane(settings, workdir, codes, ideal_victim=False, stop=None):
     if abs(timing["ckw_period"] - WORD_PERIOD) > 20e-12:
         raise BenchError(f"word clock period {timing['ckw_period']:.4e} s, {WORD_PERIOD:.4e} s expected")
     (workdir / "presim.json").write_text(json.dumps(timing, indent=1))
+    resets = reset_releases(framing, codes["deskew"], timing["ckw_edge"])
+    (workdir / "resets.json").write_text(json.dumps(resets, indent=1))
 
     deck = workdir / "lane.sp"
     deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
-                              logic_text, channel_names, ideal_victim, stop))
+                              logic_text, channel_names, resets, ideal_victim, stop))
     timed_ngspice(deck, workdir / "lane.log")
     return analyse(settings, workdir, codes, ideal_victim)
+
+
+def reset_releases(framing, deskew, ckw_edge):
+    """Deserializer and FIFO reset releases at their pins, from the model's framing."""
+    logic_reset = POR_RELEASE + RESET_PIN_DELAY - ckw_edge
+    try:
+        fifo = framing.fifo_release(deskew, logic_reset)
+    except RuntimeError as error:
+        raise BenchError(f"framing: {error}") from error
+    return {"deserializer": ckw_edge + framing.release(deskew), "fifo": ckw_edge + fifo,
+            "release_edge": framing.release_edge, "q0_class": framing.q0_class}
 
 
 def patterns():
@@ -788,7 +817,7 @@ def report(settings, timing, waves, victim_bits, victim_words, slip, ideal_victi
     compared = {"first_sent_bit": first_bit, "bits_checked": count}
     figures["compared_first_bit"] = first_bit
     figures["compared_bits"] = count
-    vref = float(np.median(waves["v(vref)"][time > FIFO_RESET_RELEASE]))
+    vref = float(np.median(waves["v(vref)"][time > SETTLED_FROM]))
     try:
         eye = measure.pad_eye(time, waves["v(rxpad)"], victim_bits, UI, compared, vref=vref,
                               t_first=t_first, t_last=t_first + 64 * UI)
@@ -867,7 +896,7 @@ def main():
     else:
         # --stop SECONDS ends the run early, for a test of the deck over a window
         stop = float(sys.argv[sys.argv.index("--stop") + 1]) if "--stop" in sys.argv else None
-        figures = run_lane(settings, settings["dir"], codes, ideal_victim, stop)
+        figures = run_lane(settings, settings["dir"], codes, lane_framing(), ideal_victim, stop)
 
     for name in PRINTED:
         if name in figures:

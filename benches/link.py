@@ -147,7 +147,8 @@ def run(mode):
     (workdir / "codes.json").write_text(json.dumps({"all_dq": codes, "lane": lane_codes(codes)}, indent=1) + "\n")
     sys.path.insert(0, str(ROOT / "benches"))
     import lane as lane_bench
-    lane = lane_bench.run_lane(settings, workdir / "lane", lane_codes(codes))
+    from stelpa.train import framing_of
+    lane = lane_bench.run_lane(settings, workdir / "lane", lane_codes(codes), framing_of(params))
     for name in ("bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_delay_words",
                  "word_delay_error_words", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "sample_offset_ps",
                  "neighbour_edge_ps", "reference_error_mv", "cpu_s"):

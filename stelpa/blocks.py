@@ -65,9 +65,12 @@ APERTURE_STEP_V   = 0.1
 # 10 ps moved a code-31 threshold by two search steps (7.8 mV)
 SEARCH_STEP       = 5e-12
 
-# framing at the lane's reset instant, cke rising half a period either side of it
+# transmit framing at the lane's reset instant
 POR_RELEASE       = 3.0e-9
-RX_CLOCK_START    = 1.125e-9
+# receive framing: the deserializer's reset synchroniser samples on cke
+# falling, so the release sits on a cke rise, half a period from either fall
+RX_RELEASE        = 3.0e-9
+RX_CLOCK_START    = 1.71e-9
 RX_DATA_LEAD      = 150e-12
 RX_STEP           = 20e-12
 # four bytes after the first that holds the idle level
@@ -874,7 +877,7 @@ def rx_frame_bits():
 
 
 def rx_frame_deck(settings, workdir):
-    """Deserializer released at the lane's reset instant, PRBS7 on its inputs."""
+    """Deserializer released on a cke rise, PRBS7 on its inputs."""
     vdd = settings["vdd"]
     bits = rx_frame_bits()
     high = CLOCK_PERIOD / 2 - CLOCK_EDGE
@@ -899,7 +902,7 @@ rdo do_src do_in {SOURCE_OHM}
 xde de_in 0 0 vbench vbench de sky130_fd_sc_hd__buf_2
 xdo do_in 0 0 vbench vbench do sky130_fd_sc_hd__buf_2
 
-vpor por_src 0 pwl(0 {vdd} {POR_RELEASE - CLOCK_EDGE / 2:.4e} {vdd} {POR_RELEASE + CLOCK_EDGE / 2:.4e} 0)
+vpor por_src 0 pwl(0 {vdd} {RX_RELEASE - CLOCK_EDGE / 2:.4e} {vdd} {RX_RELEASE + CLOCK_EDGE / 2:.4e} 0)
 rpor por_src por {SOURCE_OHM}
 xdes de do cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
 {loads}
@@ -916,31 +919,38 @@ write {workdir / 'rxframe.raw'} v(cke) v(qck_l) {' '.join(f'v(q{bit}_l)' for bit
 
 
 def rx_frame_figures(waves, vdd):
-    """Decision in q0, counted from the first cke rise after the reset, modulo a byte.
+    """Framing of the deserializer against the cke rise on which its reset ends.
 
     Data bit n changes just after cke rise n // 2 (even n) or the cko rise
     that follows it (odd n), as a slicer decision does, so bit n is the
-    decision of that edge.
+    decision of that edge. Returns the cke rise of every q0 counted from the
+    release rise, modulo a byte (0 to 3), the qck rise that presents a byte
+    after the cke rise of its q0, and the first qck rise after the release.
     """
     time = waves["time"]
     level = vdd / 2
     cke = measure.crossings(time, waves["v(cke)"], level, True)
     qck = measure.crossings(time, waves["v(qck_l)"], level, True)
+    if cke.size == 0:
+        raise BlockError("cke never rose in the receive framing run")
+    release = int(np.argmin(np.abs(cke - RX_RELEASE)))
+    if abs(cke[release] - RX_RELEASE) > 100e-12:
+        raise BlockError("the reset release does not sit on a cke rise")
+    qck = qck[qck > RX_RELEASE]
     # the first byte after the reset still holds the idle level before the pattern
-    qck = qck[qck > POR_RELEASE][1:]
-    if qck.size < 3:
+    if qck.size < 4:
         raise BlockError(f"{qck.size} qck rises after the reset")
-    captured = [[int(np.interp(at, time, waves[f"v(q{bit}_l)"]) > level) for bit in range(8)] for at in qck]
+    captured = [[int(np.interp(at, time, waves[f"v(q{bit}_l)"]) > level) for bit in range(8)] for at in qck[1:]]
     offset, misfits = bit_framing(captured, rx_frame_bits())
     if misfits:
         raise BlockError(f"{misfits} captured bytes fit no framing")
-    first_after = int(np.count_nonzero(cke <= POR_RELEASE))
-    first_edge = cke[first_after]
-    # cke rise carrying q0 of the first byte, and qck of that byte against it
-    q0_edge = cke[offset // 2] if offset // 2 < cke.size else math.nan
-    return {"rx_first_bit": offset - 2 * first_after, "rx_q0_parity": offset % 2,
-            "rx_qck_after_q0_edge": float(qck[0] - q0_edge),
-            "rx_first_cke_after_reset": float(first_edge - POR_RELEASE),
+    if offset % 2:
+        raise BlockError("q0 holds an odd bit, a cko decision")
+    if offset // 2 >= cke.size:
+        raise BlockError("the cke rise of q0 lies outside the run")
+    return {"rx_q0_rise_after_release": (offset // 2 - release) % 4,
+            "rx_qck_after_q0": float(qck[1] - cke[offset // 2]),
+            "rx_first_qck_after_release": float(qck[0] - cke[release]),
             "rx_bytes_checked": len(captured)}
 
 
@@ -1058,11 +1068,11 @@ def measure_blocks(settings, workdir):
             "ckr200_after_word_clock_s": tx["ckr200_after_word"],
         },
         "rx_framing": {
-            "rotation_bits": rx["rx_first_bit"] % 8,
+            "rotation_bits": 2 * rx["rx_q0_rise_after_release"],
             "delay_words": 0,
-            "first_bit_after_reset": rx["rx_first_bit"],
-            "por_release_s": POR_RELEASE,
-            "qck_after_q0_edge_s": rx["rx_qck_after_q0_edge"],
+            "q0_rise_after_release": rx["rx_q0_rise_after_release"],
+            "qck_after_q0_s": rx["rx_qck_after_q0"],
+            "first_qck_after_release_s": rx["rx_first_qck_after_release"],
         },
     }, cpu
 

@@ -79,6 +79,235 @@ def prbs7(seed, count):
 
 
 # ----------------------------------------------------------------------------
+# Receive framing of the lane
+# ----------------------------------------------------------------------------
+
+# Times count from the word-clock rise that takes word 0, and edges in UI
+# from the model's edge 0, the one that samples with bit 0 of that word.
+UI_S               = UI_PS * 1e-12
+BYTE_S             = BYTE_PERIOD_PS * 1e-12
+# Release edges tried. From the operating point the ff lane's clock receiver
+# passed its first edge at about edge 0, so the release waits four cycles more.
+RELEASE_EDGES      = (8, 10, 12, 14)
+# stelpa_logic_tb: first byte-clock rise, ckr200 after the word clock
+TB_CLOCK_START_PS  = 100
+TB_CKR200_S        = 2.5e-9
+# the queue feeds a byte at every fall, so it must hold one then
+TB_QUEUE_MIN_BITS  = 8
+TB_QUEUE_MAX_BITS  = 112
+# the lane's FIFO reset ends this far from its nearest ckr200 and qck rises
+FIFO_RELEASE_MARGIN_S = 1.0e-9
+# The lane's delay at slip 0 from a word sent to its return must be 5 words
+# and 1 to 15 bits, because the logic's checkers wait 7 words for it and the
+# slip adds at most 31 bits.
+LANE_DELAY_BITS    = (81, 95)
+
+
+class Framing:
+    """Deserializer framing of the transistor lane, predicted from block runs.
+
+    The lane releases its deserializer on the cke rise of one model edge, so
+    q0 holds the decision of an edge of one class modulo a byte whatever
+    the deskew code, and its bytes reach the FIFO at qck rises that follow
+    the code's delay. The model's deserializer in stelpa_logic_tb is set to
+    the same class and byte-clock phase, and the lane's FIFO reset is placed
+    so that each byte enters the RX gearbox on the ckr200 rise that the
+    model gives it.
+    """
+
+    def __init__(self, params, latency, clock_s, arrival_s):
+        try:
+            rx = params["rx_framing"]
+            self.q0_rise = int(rx["q0_rise_after_release"])
+            self.qck_after_q0 = float(rx["qck_after_q0_s"])
+            self.first_qck = float(rx["first_qck_after_release_s"])
+            self.launch = float(params["tx_framing"]["launch_s"])
+            self.ckr200 = float(params["tx_framing"]["ckr200_after_word_clock_s"])
+            cke = np.asarray(params["deskew"]["cke_s"], dtype=float)
+            self.path = float(clock_s) + float(params["ckrx"]["delay_s"])
+            self.sample = float(params["slicer"]["sample_s"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise TrainError(f"parameter set lacks the receive framing: {error}") from error
+        if cke.shape != (128,) or not 0 <= self.q0_rise <= 3:
+            raise TrainError("parameter set holds a garbled deskew table or framing")
+        self.latency = int(latency)
+        self.arrival = float(arrival_s)
+
+        # the model's byte clock moves with a straight line through the deskew table
+        codes = np.arange(cke.size)
+        slope, intercept = np.polyfit(codes, cke, 1)
+        self.cke = cke
+        self.step_cps = int(round(slope * 1e14))
+        self.cke_fit = intercept
+
+        # the release that keeps the lane's delay furthest inside its range
+        choices = []
+        for edge in RELEASE_EDGES:
+            slack = self._queue_slack(edge)
+            if slack >= TB_QUEUE_MIN_BITS:
+                self._set_release(edge)
+                delays = [self.lane_delay_bits(code) for code in range(self.cke.size)]
+                inside = min(min(delays) - LANE_DELAY_BITS[0], LANE_DELAY_BITS[1] - max(delays))
+                choices.append((inside, slack, -edge))
+        if not choices:
+            raise TrainError("the model's deserializer queue would run dry at every release edge")
+        self._set_release(-max(choices)[2])
+
+    # lane timing
+    def cke_rise(self, edge, code):
+        return self.launch + edge * UI_S + self.path + self.cke[code]
+
+    def release(self, code):
+        """Deserializer reset release on the cke rise of the release edge."""
+        return self.cke_rise(self.release_edge, code)
+
+    def qck_rise(self, edge, code):
+        """qck rise that presents the byte whose q0 is edge's decision."""
+        return self.cke_rise(edge, code) + self.qck_after_q0
+
+    # model deserializer
+    def _set_release(self, edge):
+        self.release_edge = edge
+        self.q0_class = (edge + 2 * self.q0_rise) % 8
+        self.phase_ps, self.queued, self.clear_ps = self._model_settings(edge)
+
+    def _fit_qck(self, edge, code):
+        return self.launch + edge * UI_S + self.path + self.cke_fit + code * self.step_cps * 1e-14 \
+            + self.qck_after_q0
+
+    def tb_delay_ps(self, code):
+        return (code * self.step_cps) // 100
+
+    def _model_settings(self, release_edge):
+        """Byte-clock phase, queued bits and clear instant of the model's deserializer.
+
+        Byte-clock rises fall at TB_CLOCK_START_PS + phase + code delay,
+        modulo a byte. The queue is cleared on a byte-clock rise after a
+        word-clock fall, and its first byte is taken on the fall after it.
+        """
+        q0_class = (release_edge + 2 * self.q0_rise) % 8
+        target = self._fit_qck(q0_class, 64)
+        phase = int(round(target * 1e12 - TB_CLOCK_START_PS - self.tb_delay_ps(64))) % int(BYTE_PERIOD_PS)
+        # word-clock falls lie on whole bytes, so the clear follows one by this much
+        clear = (TB_CLOCK_START_PS + phase + self.tb_delay_ps(64)) % int(BYTE_PERIOD_PS)
+        if clear < 200:
+            clear += int(BYTE_PERIOD_PS)
+
+        # Counted from the word-clock rise before the clear, the first byte
+        # taken is written at 10 ns + clear, and the first word pushed after
+        # the clear, at 10 ns, starts with the decision of edge 8 - latency
+        # (16 edges a word, so the word count drops out).
+        queued = (self._fit_qck(8 - self.latency, 64) - 10e-9 - clear * 1e-12) / UI_S
+        whole = int(round(queued))
+        if abs(queued - whole) > 0.05 or (8 - self.latency - whole - q0_class) % 8:
+            raise TrainError(f"model deserializer framing off the byte grid ({queued:.3f} bits)")
+        return phase, whole, clear
+
+    def _queue_slack(self, release_edge):
+        """Fewest bits the model's queue holds before a byte is taken, over every code."""
+        _, queued, clear = self._model_settings(release_edge)
+        fewest = None
+        for code in (0, 127):
+            shift = self.tb_delay_ps(code) - self.tb_delay_ps(64)
+            for taken in range(8):
+                # byte falls after the clear, against word-clock pushes every 10 ns
+                fall = clear + 2500 + shift + taken * BYTE_PERIOD_PS
+                pushes = sum(1 for word in range(8) if 10000 + 10000 * word < fall)
+                held = queued + 16 * pushes - 8 * taken
+                if held > TB_QUEUE_MAX_BITS:
+                    return -1
+                fewest = held if fewest is None else min(fewest, held)
+        return fewest
+
+    def model_settings(self):
+        """clock_phase_ps, code_step_cps, queued_bits and the clear instant for stelpa_logic_tb."""
+        return {"clock_phase_ps": self.phase_ps, "code_step_cps": self.step_cps,
+                "queued_bits": self.queued, "clear_after_fall_ps": self.clear_ps}
+
+    def lane_delay_bits(self, code, word=40):
+        """Bits from a word sent to its return at slip 0, in the lane and the model.
+
+        Bits 0 to 7 of the word returned on word-clock rise n are the byte
+        read on the ckr200 rise 22.5 ns before it, which was written in the
+        5 ns from 35 ns before it. The decision of an edge is that of the bit
+        whose eye holds the edge's sampling instant.
+        """
+        start = word * 10e-9 - 35e-9
+        guess = int((start - self.qck_rise(0, code)) / BYTE_S)
+        edges = self.q0_class + 8 * np.arange(guess - 2, guess + 3)
+        written = np.array([self.tb_write(edge, code) for edge in edges])
+        low = edges[(written >= start) & (written < start + BYTE_S)]
+        if low.size != 1:
+            raise TrainError("no byte of the model's deserializer fits the word")
+        offset = math.floor((self.path + self.sample + self.cke[code] - self.arrival) / UI_S)
+        return 16 * word - int(low[0]) - offset
+
+    # FIFO of the lane
+    def tb_write(self, edge, code):
+        """Instant at which the model writes the byte whose q0 is edge into its FIFO."""
+        nominal = self._fit_qck(edge, 64)
+        rise = (TB_CLOCK_START_PS + self.phase_ps + self.tb_delay_ps(64)) * 1e-12
+        offset = (rise - nominal) % BYTE_S
+        if offset > BYTE_S / 2:
+            offset -= BYTE_S
+        return nominal + offset + (self.tb_delay_ps(code) - self.tb_delay_ps(64)) * 1e-12
+
+    def fifo_release(self, code, logic_reset):
+        """End of the lane's FIFO reset, so that every byte is read as in the model.
+
+        The model's FIFO reset ends on a word-clock rise, so a byte written in
+        the 5 ns after such a rise is read on the ckr200 rise 12.5 ns after
+        it. The lane's pointers start from qck rise 3 after the release and
+        from the first ckr200 rise after the FIFO reset, which must end
+        after the read side's own reset and before qck rise 3.
+        """
+        edge = self.q0_class + 8 * 40
+        written = self.tb_write(edge, code)
+        grid = written / BYTE_S
+        if abs(grid - round(grid)) < 1e-3:
+            raise TrainError("the model's byte clock meets its FIFO reset")
+        read = math.floor(grid) * BYTE_S + TB_CKR200_S + 10e-9
+        read = read - TB_CKR200_S + self.ckr200
+
+        first_qck = self.release(code) + self.first_qck
+        rise = round((self.qck_rise(edge, code) - first_qck) / BYTE_S) + 1
+        if abs(self.qck_rise(edge, code) - first_qck - (rise - 1) * BYTE_S) > 0.2e-9:
+            raise TrainError("qck rises of the lane off the byte grid")
+        # the read side releases two ckr200 rises after the power-on reset
+        ckr200 = self.ckr200 + BYTE_S * np.arange(-4, 20)
+        read_ready = ckr200[ckr200 > logic_reset][1]
+        latest = first_qck + 2 * BYTE_S - FIFO_RELEASE_MARGIN_S
+        # the first ckr200 rise after the release lies rise - 1 bytes before the read, modulo 4
+        first = read - (rise - 1) * BYTE_S
+        while first - BYTE_S / 2 > latest:
+            first -= 4 * BYTE_S
+        while first - BYTE_S / 2 < read_ready + FIFO_RELEASE_MARGIN_S:
+            first += 4 * BYTE_S
+        if first - BYTE_S / 2 > latest:
+            raise TrainError("no FIFO reset release fits between the resets")
+        return first - BYTE_S / 2
+
+
+def framing_of(params):
+    """Framing of a parameter set, with the latency and clock crossing of its model."""
+    from stelpa.model.link import Link
+    link = Link(params)
+    return Framing(params, link.latency, link.clock_s, pad_arrival_s(params))
+
+
+def pad_arrival_s(params):
+    """Launching ck800 edge to the 50% crossing of a lone rising edge at the far pad."""
+    from stelpa.model import bus
+    from stelpa.model.link import source_ohm
+    network = bus.bus_network(0, source_ohm(params), params["term_ohm"], params["pad_f"])
+    response = bus.step_responses(network, params["driver"]["rise"])[0, 0]
+    crossed = np.nonzero(response >= 0.5 * response[-1])[0]
+    if crossed.size == 0 or response[-1] <= 0:
+        raise TrainError("the far pad never reaches half its swing")
+    return float(crossed[0] * bus.STEP_S)
+
+
+# ----------------------------------------------------------------------------
 # Channels seen by the logic
 # ----------------------------------------------------------------------------
 
@@ -302,9 +531,14 @@ class Slice:
 
     # Reset -------------------------------------------------------------------
 
-    async def reset(self, clock_phase_ps=None, code_step_ps=None, queued_bits=None):
-        """Power-on reset with the deserializer clocks placed as given or at random."""
+    async def reset(self, clock_phase_ps=None, code_step_ps=None, queued_bits=None, clear_after_fall_ps=None):
+        """Power-on reset with the deserializer clocks placed as given or at random.
+
+        With clear_after_fall_ps the queues are cleared that long after a
+        word-clock fall, away from the word pushed on that fall, else on it.
+        """
         import cocotb
+        from cocotb.triggers import Timer
         dut = self.dut
         phases = clock_phase_ps if clock_phase_ps is not None else self.rng.uniform(0, BYTE_PERIOD_PS, DQ_COUNT)
         steps = code_step_ps if code_step_ps is not None else [10.0] * DQ_COUNT
@@ -320,6 +554,8 @@ class Slice:
         if self.loop is None:
             self.loop = cocotb.start_soon(self._word_loop())
         await self.words_later(3)
+        if clear_after_fall_ps is not None:
+            await Timer(int(clear_after_fall_ps), unit="ps")
         dut.clear_queues.value = 1
         await self.words_later(1)
         dut.clear_queues.value = 0
@@ -476,8 +712,13 @@ async def train_logic(dut):
     params = load(settings["params"])
     channel = ModelChannel(params, settings["stagger"], settings["seed"])
     bench = Slice(dut, channel, seed=settings["seed"])
-    step = np.diff(np.asarray(params["deskew"]["cke_s"])).mean() * 1e12
-    await bench.reset(code_step_ps=[step] * DQ_COUNT)
+
+    # every DQ framed as the lane's deserializer is
+    framing = Framing(params, channel.link.latency, channel.link.clock_s, pad_arrival_s(params)).model_settings()
+    await bench.reset(clock_phase_ps=[framing["clock_phase_ps"]] * DQ_COUNT,
+                      code_step_ps=[framing["code_step_cps"] / 100] * DQ_COUNT,
+                      queued_bits=[framing["queued_bits"]] * DQ_COUNT,
+                      clear_after_fall_ps=framing["clear_after_fall_ps"])
     result = await bench.train(tap=settings["tap"], timeout_words=settings["timeout_words"],
                                stagger=settings["stagger"])
     result["walk_faults"] = bench.walk_faults

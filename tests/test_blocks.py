@@ -165,6 +165,45 @@ def test_bit_framing_garbled_fails():
         blocks.bit_framing([[1] * 8], sent)
 
 
+def rx_waves(q0_rise, first_qck, clock_shift=0.0, odd=False):
+    """Receive framing run: cke rising on the release, bytes at qck rises whose
+    q0 is the decision of cke rise q0_rise after it, modulo a byte."""
+    time = np.arange(0.0, blocks.RX_STOP, 5e-12)
+    first = blocks.RX_CLOCK_START + blocks.CLOCK_EDGE / 2 + clock_shift
+    period = blocks.CLOCK_PERIOD
+    waves = {"time": time, "v(cke)": np.where((np.mod(time - first, period) < period / 2) & (time >= first), 1.8, 0.0)}
+    release = int(round((blocks.RX_RELEASE - first) / period))
+    bits = blocks.rx_frame_bits()
+    qck = blocks.RX_RELEASE + first_qck + 5e-9 * np.arange(5)
+    waves["v(qck_l)"] = np.zeros_like(time)
+    levels = np.zeros((8, time.size))
+    for index, at in enumerate(qck):
+        waves["v(qck_l)"][(time >= at) & (time < at + 2.5e-9)] = 1.8
+        offset = 2 * (release + q0_rise + 4 * index) + int(odd)
+        inside = (time >= at - 2.5e-9) & (time < at + 2.5e-9)
+        for bit in range(8):
+            levels[bit, inside] = 1.8 * bits[(offset + bit) % len(bits)]
+    for bit in range(8):
+        waves[f"v(q{bit}_l)"] = levels[bit]
+    return waves
+
+
+@pytest.mark.parametrize("q0_rise", [0, 1, 2, 3])
+def test_rx_framing_counts_q0_from_the_release_rise(q0_rise):
+    figures = blocks.rx_frame_figures(rx_waves(q0_rise, 7.6e-9), 1.8)
+    assert figures["rx_q0_rise_after_release"] == q0_rise
+    assert figures["rx_first_qck_after_release"] == pytest.approx(7.6e-9, abs=10e-12)
+    # qck of the second byte against the cke rise of its q0
+    assert figures["rx_qck_after_q0"] == pytest.approx(7.6e-9 + 5e-9 - (q0_rise + 4) * 1.25e-9, abs=10e-12)
+
+
+def test_rx_framing_on_an_odd_decision_or_off_the_rise_fails():
+    with pytest.raises(BlockError, match="odd"):
+        blocks.rx_frame_figures(rx_waves(1, 7.6e-9, odd=True), 1.8)
+    with pytest.raises(BlockError, match="rise"):
+        blocks.rx_frame_figures(rx_waves(1, 7.6e-9, clock_shift=0.6e-9), 1.8)
+
+
 def square(time, first_rise, period, high, vdd=1.8):
     phase = np.mod(time - first_rise, period)
     wave = np.where((phase < high) & (time >= first_rise), vdd, 0.0)

@@ -297,8 +297,9 @@ def tt_deck(tmp_path):
     settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
     bits, words = sent()
     neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
+    resets = {"deserializer": 20.3e-9, "fifo": 33.4e-9}
     return lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
-                          words, neighbours, "", ("dq", "ck"))
+                          words, neighbours, "", ("dq", "ck"), resets)
 
 
 def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
@@ -310,6 +311,36 @@ def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
     assert " uic" not in deck and not re.search(r"^\.ic ", deck, re.M)
     assert re.search(r"^\.nodeset .*v\(vref\)=1\.14545", deck, re.M) and "v(xvref.tap127)=1.62149" in deck
     assert "v(xvref.csel3)=1.80000" in deck and "v(xvref.cselb3)=0.00000" in deck
+
+
+def test_deserializer_and_fifo_resets_come_from_the_framing(tmp_path):
+    deck = tt_deck(tmp_path)
+    assert re.search(r"^xdes de_rx do_rx cke cko desrst q0 ", deck, re.M)
+    assert re.search(rf"^vsrc_desrst src_desrst 0 pwl\(0 1\.8 {20.3e-9 - lane.RESET_PIN_DELAY:.4e} 1\.8 ", deck, re.M)
+    assert re.search(r"^xbuf_desrst desrst_in 0 0 vddl vddl desrst sky130_fd_sc_hd__buf_2$", deck, re.M)
+    assert re.search(r"^vsrc_fiforst src_fiforst 0 pwl\(0 1\.8 3\.3400e-08 1\.8 3\.3500e-08 0\)$", deck, re.M)
+    # the transmit clocks and the logic keep the power-on reset
+    assert re.search(r"^xtxclk ck0 ck0b ck90 ck90b sel90 por ", deck, re.M)
+
+
+class FixedFraming:
+    release_edge, q0_class = 4, 0
+
+    def release(self, deskew):
+        return 11.0e-9 + deskew * 1e-11
+
+    def fifo_release(self, deskew, logic_reset):
+        if deskew > 100:
+            raise train.TrainError("no FIFO reset release fits between the resets")
+        return logic_reset + 12e-9
+
+
+def test_reset_releases_are_placed_from_the_word_clock_edge():
+    resets = lane.reset_releases(FixedFraming(), 30, 8.37e-9)
+    assert resets["deserializer"] == pytest.approx(8.37e-9 + 11.3e-9)
+    assert resets["fifo"] == pytest.approx(lane.POR_RELEASE + lane.RESET_PIN_DELAY + 12e-9)
+    with pytest.raises(lane.BenchError):
+        lane.reset_releases(FixedFraming(), 120, 8.37e-9)
 
 
 def test_bench_sources_set_no_breakpoints(tmp_path):
@@ -369,3 +400,137 @@ def test_a_logic_path_with_capitals_fails(vvp, libvvp):
         lane.cosim.subcircuit(Path(vvp), Path(libvvp))
     text = lane.cosim.subcircuit(Path(vvp.lower()), Path(libvvp.lower()))
     assert f'sim_args=["{vvp.lower()}"]' in text
+
+
+# ----------------------------------------------------------------------------
+# Receive framing shared with the model
+# ----------------------------------------------------------------------------
+
+from stelpa import train  # noqa: E402
+
+LATENCY = 8
+ARRIVAL = 1.25e-9
+
+
+def framing_params(q0_rise=2, qck_after_q0=10.133e-9, launch=8.6565e-9, step=12.4e-12):
+    codes = np.arange(128)
+    first_qck = qck_after_q0 - 5e-9 + (4 - q0_rise) % 4 * 1.25e-9
+    return {"rx_framing": {"q0_rise_after_release": q0_rise, "qck_after_q0_s": qck_after_q0,
+                           "first_qck_after_release_s": first_qck},
+            "tx_framing": {"launch_s": launch, "ckr200_after_word_clock_s": 2.541e-9},
+            "deskew": {"cke_s": list(2.1518e-9 + step * codes)},
+            "ckrx": {"delay_s": 212.2e-12}, "slicer": {"sample_s": 15e-12}}
+
+
+def model_writes(framing, code, count=24):
+    """(write instant, q0 edge) of the bytes that stelpa_logic_tb's deserializer
+    takes after its clear, worked out pop by pop as its Verilog does."""
+    settings = framing.model_settings()
+    phase = settings["clock_phase_ps"] + framing.tb_delay_ps(64)
+    clear = 30000 + settings["clear_after_fall_ps"]
+    # words pushed on word-clock falls from 20 ns, 16 decisions each from edge 8 - latency
+    first_push = next(n for n in range(100) if 20000 + 10000 * n > clear)
+    first_edge = 16 * first_push + 8 - LATENCY
+    falls = [2600 + phase + 5000 * j for j in range(1, 200)]
+    falls = [fall for fall in falls if fall > clear][:count]
+    shift = framing.tb_delay_ps(code) - framing.tb_delay_ps(64)
+    # queue position 8 p holds the pushed decision 8 p - queued
+    return [((fall + 2500 + shift - 5000) * 1e-12, first_edge + 8 * taken - settings["queued_bits"])
+            for taken, fall in enumerate(falls)]
+
+
+@pytest.mark.parametrize("q0_rise", [0, 1, 2, 3])
+@pytest.mark.parametrize("code", [0, 64, 127])
+def test_model_deserializer_writes_each_byte_when_the_lane_does(q0_rise, code):
+    framing = train.Framing(framing_params(q0_rise), LATENCY, 4.9e-12, ARRIVAL)
+    writes = model_writes(framing, code)
+    assert writes
+    for instant, edge in writes:
+        assert (edge - framing.q0_class) % 8 == 0
+        assert instant == pytest.approx(framing.qck_rise(edge, code), abs=2e-12)
+    assert framing.q0_class == (framing.release_edge + 2 * q0_rise) % 8
+
+
+def test_model_framing_follows_the_launch():
+    early = train.Framing(framing_params(launch=8.6565e-9), LATENCY, 4.9e-12, ARRIVAL)
+    late = train.Framing(framing_params(launch=8.6565e-9 + 625e-12), LATENCY, 4.9e-12, ARRIVAL)
+    # a bit later at the pads, so the same edge's byte is written a UI later in both
+    assert late.qck_rise(40, 64) - early.qck_rise(40, 64) == pytest.approx(625e-12)
+    edge = 8 * 10 + early.q0_class
+    assert late.tb_write(edge, 64) - early.tb_write(edge, 64) == pytest.approx(625e-12, abs=2e-12) \
+        or late.q0_class != early.q0_class
+
+
+def test_model_queue_never_runs_dry():
+    framing = train.Framing(framing_params(), LATENCY, 4.9e-12, ARRIVAL)
+    assert framing._queue_slack(framing.release_edge) >= train.TB_QUEUE_MIN_BITS
+    for code in (0, 127):
+        writes = model_writes(framing, code)
+        held = [edge for _, edge in writes]
+        assert held == sorted(held)
+
+
+@pytest.mark.parametrize("missing", ["q0_rise_after_release", "qck_after_q0_s", "first_qck_after_release_s"])
+def test_framing_without_the_receive_block_fails(missing):
+    params = framing_params()
+    del params["rx_framing"][missing]
+    with pytest.raises(train.TrainError):
+        train.Framing(params, LATENCY, 4.9e-12, ARRIVAL)
+
+
+def lane_read(framing, code, edge, fifo, logic_reset):
+    """ckr200 rise that reads the byte of edge into the lane's RX gearbox, as
+    stelpa_rx_gearbox does with its FIFO reset ending at fifo."""
+    first_qck = framing.release(code) + framing.first_qck
+    rise = int(round((framing.qck_rise(edge, code) - first_qck) / 5e-9)) + 1
+    ckr200 = framing.ckr200 + 5e-9 * np.arange(-4, 200)
+    # write pointers from qck rise 5 on, once the write reset has passed two qck rises
+    assert fifo < first_qck + 2 * 5e-9 and fifo > ckr200[ckr200 > logic_reset][1]
+    entry = (rise - 3) % 4
+    first = int(np.argmax(ckr200 > fifo))
+    reads = [ckr200[first + 2 + entry + 4 * turn] for turn in range(25)]
+    return next(read for read in reads if read > framing.qck_rise(edge, code))
+
+
+def model_read(framing, code, edge):
+    """ckr200 rise that reads the byte of edge in stelpa_logic_tb, its FIFO reset
+    ending on a word-clock rise: the byte of byte-clock rise m after it goes to
+    entry m, read on ckr200 rise m + 2 after it."""
+    release = 200e-9
+    written = framing.tb_write(edge, code)
+    rises = written + 5e-9 * np.arange(-120, 120)
+    first_rise = rises[rises > release][0]
+    first_read = release + 2.5e-9
+    index = int(round((written - first_rise) / 5e-9))
+    assert index >= 2
+    return first_read + 10e-9 + 5e-9 * index
+
+
+@pytest.mark.parametrize("code", [0, 30, 64, 100, 127])
+@pytest.mark.parametrize("launch_shift", [0.0, 0.3e-9, 1.1e-9, 2.9e-9])
+def test_lane_fifo_reads_each_byte_on_the_model_edge(code, launch_shift):
+    framing = train.Framing(framing_params(launch=8.6565e-9 + launch_shift), LATENCY, 4.9e-12, ARRIVAL)
+    logic_reset = 3.13e-9 - 8.37e-9
+    fifo = framing.fifo_release(code, logic_reset)
+    for edge in (framing.q0_class + 8 * turn for turn in range(60, 64)):
+        lane_edge = lane_read(framing, code, edge, fifo, logic_reset)
+        model_edge = model_read(framing, code, edge) - train.TB_CKR200_S + framing.ckr200
+        assert lane_edge == pytest.approx(model_edge, abs=1e-12)
+        assert 5e-9 < lane_edge - framing.qck_rise(edge, code) < 15e-9
+
+
+def test_pad_arrival_is_the_clock_crossing_in_whole_clock_periods():
+    from stelpa.model import params as parameters
+    from stelpa.model.link import clock_crossing_s
+    development = parameters.development_set()
+    arrival = train.pad_arrival_s(development)
+    periods = (arrival - clock_crossing_s(development)) / (2 * train.UI_S)
+    # a lone edge after a long run crosses some 80 ps after the toggling pair
+    assert 0.3e-9 < arrival < 5e-9
+    assert periods == pytest.approx(round(periods), abs=0.1)
+
+
+def test_framing_of_a_set_without_the_receive_block_fails():
+    from stelpa.model import params as parameters
+    with pytest.raises(train.TrainError):
+        train.framing_of(parameters.development_set())

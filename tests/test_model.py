@@ -69,6 +69,34 @@ def test_garbled_entry_fails(development, change):
         params.validate(broken)
 
 
+RX_FRAMING = {"q0_rise_after_release": 2, "qck_after_q0_s": 10.13e-9, "first_qck_after_release_s": 7.63e-9}
+
+
+def test_receive_framing_of_the_block_run_validates(development):
+    framed = copy.deepcopy(development)
+    framed["rx_framing"].update(RX_FRAMING)
+    params.validate(framed)
+
+
+@pytest.mark.parametrize("key, value", [("q0_rise_after_release", 4), ("q0_rise_after_release", 2.0),
+                                        ("qck_after_q0_s", -1e-9), ("first_qck_after_release_s", "7.6e-9")])
+def test_garbled_receive_framing_fails(development, key, value):
+    framed = copy.deepcopy(development)
+    framed["rx_framing"].update(RX_FRAMING)
+    framed["rx_framing"][key] = value
+    with pytest.raises(params.ParamsError):
+        params.validate(framed)
+
+
+@pytest.mark.parametrize("key", ["qck_after_q0_s", "first_qck_after_release_s"])
+def test_receive_framing_missing_a_time_fails(development, key):
+    framed = copy.deepcopy(development)
+    framed["rx_framing"].update(RX_FRAMING)
+    del framed["rx_framing"][key]
+    with pytest.raises(params.ParamsError, match="missing"):
+        params.validate(framed)
+
+
 def test_unreadable_file_fails(tmp_path):
     path = tmp_path / "set.json"
     path.write_text('{"corner": "tt", ')

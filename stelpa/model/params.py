@@ -119,6 +119,11 @@ def validate(params):
       tx_framing.first_bit        word bit that leaves first
       tx_framing.launch_s         ck800 edge of bit 0 after the word-clock edge
       rx_framing.rotation_bits, .delay_words   deserializer and RX gearbox
+      rx_framing.q0_rise_after_release   optional, cke rise of q0 counted
+                                  from the rise that ends the reset, modulo 4
+      rx_framing.qck_after_q0_s, .first_qck_after_release_s   qck rise that
+                                  presents a byte after its q0 rise, first
+                                  qck rise after the release rise
     """
     if not isinstance(params, dict):
         raise ParamsError("parameter set is not a mapping")
@@ -156,6 +161,10 @@ def validate(params):
     _number(params, "tx_framing.launch_s", -20e-9, 20e-9)
     _integer(params, "rx_framing.rotation_bits", 0, 15)
     _integer(params, "rx_framing.delay_words", 0, 31)
+    if "q0_rise_after_release" in params["rx_framing"]:
+        _integer(params, "rx_framing.q0_rise_after_release", 0, 3)
+        _number(params, "rx_framing.qck_after_q0_s", 0.0, 20e-9)
+        _number(params, "rx_framing.first_qck_after_release_s", 0.0, 20e-9)
     return params
 
 

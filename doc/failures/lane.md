@@ -187,3 +187,22 @@ At tt the repaired driver now leaves 89% of the ideal source's eye, against 16% 
 ## 23. Word framing after the operating-point start
 
 In the clean-clone run of commit ef4e07c (schematic), the first with the lane started from its operating point, the words came back 5 words and 11 bits late at tt (slip 17), 7 words and 3 bits at ss (slip 16) and 6 words and 13 bits at ff (slip 18). Against what the slip trained on the model gives, that is 6 bits early at tt and 19 and 11 bits late at ss and ff, where the power-up start of section 17 gave 12 and 1 bits late at tt and ss. The word-delay row therefore missed at tt and ss (-1 and +1 word), and the ss run, whose length is set from the trained slip, compared 240 bits instead of 254. Every corner still locked with 0 errors. The cause is that the model's RX framing comes from a block run with fixed clock and reset timing, which does not follow where the transistor deserializer's divider starts behind the lane's own clock receiver and deskew line. The fix, not made yet, is a framing block run with the lane's clock path and reset release, or a run length that does not rest on the trained slip. Both rows stand in signoff/pending. The same run left the reference 5.88 mV from its final value at ff, against 0.53 and 0.24 mV at tt and ss, for a cause not found yet.
+
+## 24. Deserializer started by the clock receiver's wake-up
+
+Cause. Short copies of the lane deck of the clean-clone run of commit ef4e07c were run from the operating point at tt (40 ns, codes Vref 56, deskew 30, tap 31), ss (30 ns, deskew 79) and ff (30 ns, deskew 39), saving the clock path and the deserializer's synchroniser and divider (schematic). The table below gives the instants, in ns from the start of the run.
+
+| Instant (ns) | tt | ss | ff |
+|---|---|---|---|
+| por released at the deserializer | 3.18 | 3.21 | 3.15 |
+| forwarded clock's first rising crossing at the receive pads | 7.13 | 7.32 | 6.96 |
+| first rck rise that follows a pad rise | 8.50 | 8.73 | 18.30 |
+| first regular cke rise | 11.01 | 15.31 | 20.27 |
+| synchroniser output sync1 and divider release run | 10.76, 11.99 | 15.34, 16.60 | 19.96, 21.20 |
+| first qck rise | 17.29 | 22.02 | 26.43 |
+
+The power-on reset ends at the deserializer before the forwarded clock exists, because stelpa_txclk only starts ck800 after it. From the operating point rck and cke sit at a level that the static pads do not set (cke rose at 3.52 ns at tt and toggled five times in the first 1.6 ns at ff), so the synchroniser sees no usable cke fall until the clock path has woken up. The receiver missed the first pad rise at tt and ss and passed nothing for about 11 ns at ff, and at ss the deskew line swallowed two more cycles and came out with periods of 1389, 1294, 1273 and 1263 ps before it settled. The divider therefore started on whichever cke edge first came through, 2, 4 and about 9 cycles after the first forwarded edge at tt, ss and ff, which no block run can predict. On the model side the framing was not used at all. The logic bench's deserializer queue started with 16 to 23 bits and its byte clock at a phase, both drawn at random for each DQ, and the parameters rotation_bits and first_bit_after_reset of the receive-framing block run were read by nothing. The trained slip thus fitted an arbitrary framing, and the lane's words came back 6 bits early at tt and 19 and 11 bits late at ss and ff against it (section 23). The receive-framing block run itself released the reset 40 ps before the cke fall on which the synchroniser samples.
+
+Fix. The deserializer now has its own reset in the lane, released on the cke rise of one model edge, half a clock period from the falls on either side, once the clock path has settled. The edge is one of 8, 10, 12 or 14, counted in UI from the model edge that samples with bit 0 of the first word, so that q0 always holds the decision of an edge of one class modulo a byte, whatever the deskew code. The receive-framing block run now releases the deserializer on a bench cke rise and gives the cke rise of q0 counted from the release (2 at tt and ss), the qck rise that presents a byte after its q0 rise (10.13 ns at tt, 10.36 ns at ss) and the first qck rise after the release (7.63 and 7.86 ns). From these, the launch of the transmit framing, the clock crossing, the receiver delay and the deskew table, the training now sets the model's deserializer in the logic bench to the lane's framing: the queue holds the bits that put the same edge class into q0, and the byte clock rises where the lane's qck would, moving with a straight line through the deskew table (within 9 ps of it). The queue is cleared on a byte-clock rise, away from the word pushed on the word-clock fall. The lane's FIFO reset is placed between the read side's own reset and qck rise 3, in the ckr200 cycle that makes the lane read every byte on the ckr200 rise on which the model reads it, with at least 1.25 ns from any qck or ckr200 rise. Among the four release edges, the one taken keeps the lane's delay at slip 0, worked out for every deskew code, furthest inside 81 to 95 bits while the model's queue always holds a byte. At 81 the logic's slip reaches its largest code, 31, because its checkers wait 7 words for the returned word.
+
+The FIFO writes from qck rise 5 after the release, at about 52 ns at tt. Since the logic's checkers wait 7 words for a returned word, the trained slip always puts the returned words 7 words after those sent, so the first compared word is written into the FIFO after about 63 ns and the comparison and the run length stay as they were. At tt the training on the model now gives every DQ slip 30 or 31 and at ss 23 to 31, each the value that the predicted lane delay gives for its deskew code, where the random framing gave 3 to 19.
