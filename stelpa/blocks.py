@@ -40,6 +40,16 @@ DRIVER_TAIL       = 0.2e-9
 RESPONSE_SPAN     = 8e-9
 RESPONSE_STEP     = 5e-12
 SOURCE_SPAN       = 3e-9
+# then short runs of 1 to AFTER_BITS bits between runs of AFTER_GAP_BITS,
+# which count as long, on even (ck800 rising) and odd bits, and alternating
+# bits, as (level, bits). The odd long-run edges come first.
+AFTER_BITS        = 2
+AFTER_GAP_BITS    = AFTER_BITS + 1
+AFTER_RUNS        = [(1, 4), (0, 3),
+                     (1, 1), (0, 3), (1, 2), (0, 3), (1, 1), (0, 3), (1, 2), (0, 3),
+                     (1, 3), (0, 1), (1, 3), (0, 2), (1, 3), (0, 1), (1, 3), (0, 2), (1, 3),
+                     (0, 1), (1, 1), (0, 1), (1, 1), (0, 3)]
+TOGGLE_BITS       = 4
 # 10 ps put the source edge 1.5% of the swing and a break 1.5 ps off a 2.5 ps run
 DRIVER_STEP       = 5e-12
 
@@ -245,12 +255,23 @@ def run_deck(workdir, name, text):
 # Driver into the channel, pad and termination
 # ----------------------------------------------------------------------------
 
+def after_start():
+    """First bit of the short runs, once the long fall's response is over."""
+    return LEAD_BITS + RUN_BITS + math.ceil(RESPONSE_SPAN / UI)
+
+
+def after_pattern():
+    """Short runs of each level and parity between long runs, then alternating bits."""
+    return [level for level, count in AFTER_RUNS for _ in range(count)]
+
+
 def driver_bits():
-    return [0] * LEAD_BITS + [1] * RUN_BITS + [0] * RUN_BITS
+    return ([0] * LEAD_BITS + [1] * RUN_BITS + [0] * (after_start() - LEAD_BITS - RUN_BITS)
+            + after_pattern())
 
 
 def driver_stop():
-    return DRIVER_FIRST_EDGE + (LEAD_BITS + RUN_BITS) * UI + RESPONSE_SPAN + DRIVER_TAIL
+    return DRIVER_FIRST_EDGE + len(driver_bits()) * UI + DRIVER_TAIL
 
 
 def driver_legs(netlist, cell="stelpa_poddrv"):
@@ -433,7 +454,106 @@ def driver_figures(waves, vdd):
         figures[f"{name}_current"] = step_response(time, waves["i(vout)"], edge, SOURCE_SPAN, RESPONSE_STEP)
     figures["break_rise"] = break_interval(time, waves["ipd"], waves["ipu"], rise_edge)
     figures["break_fall"] = break_interval(time, waves["ipu"], waves["ipd"], fall_edge)
+
+    # short runs from the ck800 edge of their first bit, and the launch in
+    # alternating bits from the rises on even bits, as the lane aligns its
+    # neighbours to them
+    after_edge = rise_edge + (after_start() - LEAD_BITS) * UI
+    span = len(after_pattern()) * UI
+    figures["after_pad"] = step_response(time, waves["v(pad)"], after_edge, span, RESPONSE_STEP)
+    figures["after_current"] = step_response(time, waves["i(vout)"], after_edge, span, RESPONSE_STEP)
+    bits = driver_bits()
+    toggle_start = len(bits) - AFTER_GAP_BITS - TOGGLE_BITS
+    rises = [m for m in range(toggle_start + 1, len(bits)) if bits[m] == 1 and bits[m - 1] == 0 and m % 2 == 0]
+    if not rises:
+        raise BlockError("the alternating bits hold no rise on an even bit")
+    pad_rises = measure.crossings(time, waves["v(pad)"], mid, True)
+    launches = [edge_after(pad_rises, rise_edge + (m - LEAD_BITS) * UI) - (rise_edge + (m - LEAD_BITS) * UI)
+                for m in rises]
+    if max(launches) > 2 * UI:
+        raise BlockError("the driver pad does not follow the alternating bits")
+    figures["launch_toggle"] = float(np.median(launches))
     return figures
+
+
+def _pinned(change, start, end):
+    """change moved linearly so that it runs exactly from start to end."""
+    first, last = float(np.mean(change[:3])), float(np.mean(change[-20:]))
+    if abs(last - first) < 0.5:
+        raise BlockError(f"an edge of the short runs moves the source by {abs(last - first):.2f} only")
+    return start + (change - first) * (end - start) / (last - first)
+
+
+def after_bit_edges(pad, current, ohm, vddq, ends, rise, fall):
+    """Source edges of odd bits and after short runs, as a fraction of VDDQ.
+
+    pad and current are sampled every RESPONSE_STEP from the ck800 edge of
+    the first bit of after_pattern(), and ends is the rescale of the long
+    rise. rise and fall are the long-run edges of even bits on the same
+    grid from their own ck800 edge. An edge between two long runs on an odd
+    bit gives the odd long-run edge. A short run follows a long run, so the
+    source is that long-run edge, from the level it left, plus the edge that
+    ends the run. Returns {"after_bits": even edges after 1 to AFTER_BITS
+    bits, "odd_bits": the odd long-run rise and fall and their after_bits}.
+    """
+    pad = np.asarray(pad, dtype=float)
+    current = np.asarray(current, dtype=float)
+    bits = after_pattern()
+    per_ui = int(round(UI / RESPONSE_STEP))
+    width = AFTER_GAP_BITS * per_ui
+    if pad.shape != current.shape or pad.ndim != 1 or pad.size < len(bits) * per_ui:
+        raise BlockError("the short runs need pad voltage and driver current over the whole pattern")
+    if not (ohm > 0 and vddq > 0) or not abs(ends["end"] - ends["start"]) >= 0.5:
+        raise BlockError("source resistance, VDDQ or the long rise's levels are unusable")
+    level = ((pad + ohm * current) / vddq - ends["start"]) / (ends["end"] - ends["start"])
+    grid = np.arange(width + 1) * RESPONSE_STEP
+
+    # runs as [level, first bit, length]; the pattern follows a long low run
+    # and its bit parity is that of the whole driver pattern
+    runs = [[0, -AFTER_GAP_BITS, AFTER_GAP_BITS]]
+    for index, bit in enumerate(bits):
+        if bit == runs[-1][0]:
+            runs[-1][2] += 1
+        else:
+            runs.append([bit, index, 1])
+    parity = after_start() % 2
+
+    # long-run edges of odd bits, from the settled level before them
+    long_edges = {(True, 0): np.asarray(rise, dtype=float), (False, 0): np.asarray(fall, dtype=float)}
+    for before, (bit, start, run) in zip(runs, runs[1:]):
+        key = (bit == 1, (start + parity) % 2)
+        if key in long_edges or min(before[2], run) < AFTER_GAP_BITS:
+            continue
+        offset = np.arange(start * per_ui, start * per_ui + width + 1)
+        long_edges[key] = _pinned(level[offset] - level[start * per_ui], *((0.0, 1.0) if bit else (1.0, 0.0)))
+    if len(long_edges) < 4:
+        raise BlockError("the pattern gives no long-run rise or fall on an odd bit")
+
+    # edges that end a short run, of either parity
+    found = {}
+    for before, (bit, start, run), after in zip(runs, runs[1:], runs[2:]):
+        if run > AFTER_BITS or before[2] < AFTER_GAP_BITS or after[2] < AFTER_GAP_BITS:
+            continue
+        into = long_edges[(bit == 1, (start + parity) % 2)]
+        out = start + run
+        offset = np.arange(out * per_ui, out * per_ui + width + 1)
+        since = (offset - start * per_ui) * RESPONSE_STEP
+        held = np.interp(since, RESPONSE_STEP * np.arange(into.size), into)
+        change = level[offset] - (level[start * per_ui] + held - into[0])
+        shaped = _pinned(change, 1.0, 0.0) if bit else _pinned(change, 0.0, 1.0)
+        found[("fall" if bit else "rise", (out + parity) % 2, run)] = {"time_s": grid.tolist(),
+                                                                        "level": shaped.tolist()}
+    wanted = [(name, odd, run) for name in ("rise", "fall") for odd in (0, 1) for run in range(1, AFTER_BITS + 1)]
+    if sorted(found) != sorted(wanted):
+        raise BlockError(f"the pattern does not give every edge after 1 to {AFTER_BITS} bits on both parities")
+
+    def classes(odd):
+        return {name: [found[(name, odd, run)] for run in range(1, AFTER_BITS + 1)] for name in ("rise", "fall")}
+
+    return {"after_bits": classes(0),
+            "odd_bits": {"rise": {"time_s": grid.tolist(), "level": long_edges[(True, 1)].tolist()},
+                         "fall": {"time_s": grid.tolist(), "level": long_edges[(False, 1)].tolist()},
+                         "after_bits": classes(1)}}
 
 
 # ----------------------------------------------------------------------------
@@ -1026,6 +1146,7 @@ def measure_blocks(settings, workdir):
     grid = [float(value) for value in RESPONSE_STEP * np.arange(driver["rise_pad"].size)]
     rise, rise_ends = source_waveform(driver["rise_pad"], driver["rise_current"], ohm, vddq, 0.0, 1.0)
     fall, fall_ends = source_waveform(driver["fall_pad"], driver["fall_current"], ohm, vddq, 1.0, 0.0)
+    after = after_bit_edges(driver["after_pad"], driver["after_current"], ohm, vddq, rise_ends, rise, fall)
 
     return {
         "generated_by": f"stelpa/blocks.py block runs at corner {settings['corner']} (make model-params)",
@@ -1044,6 +1165,9 @@ def measure_blocks(settings, workdir):
             "rescale": {"rise": rise_ends, "fall": fall_ends},
             "launch_rise_s": driver["launch_rise"],
             "launch_fall_s": driver["launch_fall"],
+            "launch_toggle_s": driver["launch_toggle"],
+            "after_bits": after["after_bits"],
+            "odd_bits": after["odd_bits"],
             "far_pad": {"time_step_s": RESPONSE_STEP, "rise_v": driver["rise_far"].tolist(),
                         "fall_v": driver["fall_far"].tolist()},
         },

@@ -309,12 +309,55 @@ def test_driver_legs_missing_fails():
 # Driver pattern and run length
 # ----------------------------------------------------------------------------
 
+def runs_of(bits):
+    runs = [[bits[0], 1]]
+    for bit in bits[1:]:
+        if bit == runs[-1][0]:
+            runs[-1][1] += 1
+        else:
+            runs.append([bit, 1])
+    return runs
+
+
 def test_driver_pattern_edges():
     bits = blocks.driver_bits()
-    assert len(bits) % 2 == 0
     assert bits.index(1) == blocks.LEAD_BITS
     assert bits.index(0, blocks.LEAD_BITS) == blocks.LEAD_BITS + blocks.RUN_BITS
-    assert sum(bits) == blocks.RUN_BITS
+    # the long fall's far-pad response is over before the short runs start
+    start = blocks.after_start()
+    assert set(bits[blocks.LEAD_BITS + blocks.RUN_BITS:start]) == {0}
+    assert (start - blocks.LEAD_BITS - blocks.RUN_BITS) * blocks.UI >= blocks.RESPONSE_SPAN
+    assert bits[start:] == blocks.after_pattern()
+    assert blocks.AFTER_GAP_BITS > blocks.AFTER_BITS
+
+    # long-run edges on odd bits, and an edge after each short run on either parity
+    runs, index = [], 0
+    for level, length in runs_of(bits):
+        runs.append((level, index, length))
+        index += length
+    gap = blocks.AFTER_GAP_BITS
+    long_odd = {level for (_, _, before), (level, first, length) in zip(runs, runs[1:])
+                if first % 2 == 1 and min(before, length) >= gap}
+    short = {(1 - level, (first + length) % 2, length)
+             for (_, _, before), (level, first, length), (_, _, after) in zip(runs, runs[1:], runs[2:])
+             if length <= blocks.AFTER_BITS and min(before, after) >= gap}
+    assert long_odd == {0, 1}
+    assert short == {(level, odd, n) for level in (0, 1) for odd in (0, 1) for n in range(1, blocks.AFTER_BITS + 1)}
+
+    # alternating bits at the end, with rises on even bits
+    toggle = bits[-gap - blocks.TOGGLE_BITS:-gap]
+    assert [length for _, length in runs_of(toggle)] == [1] * blocks.TOGGLE_BITS
+    assert any(bits[m] == 1 and m % 2 == 0 for m in range(len(bits) - gap - blocks.TOGGLE_BITS, len(bits) - gap))
+
+
+def bit_levels(time, bits, first, launch, ramp_s=100e-12):
+    """0 to 1 level that follows the bits launch after their ck800 edges."""
+    level = np.full(time.shape, float(bits[0]))
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            step = np.clip((time - first - index * blocks.UI - launch) / ramp_s + 0.5, 0, 1)
+            level += step if bits[index] else -step
+    return level
 
 
 def driver_waves(stop, launch=450e-12):
@@ -323,9 +366,7 @@ def driver_waves(stop, launch=450e-12):
     vdd, first = 1.8, blocks.DRIVER_FIRST_EDGE
     rise = first + blocks.LEAD_BITS * blocks.UI
     fall = rise + blocks.RUN_BITS * blocks.UI
-    up = np.clip((time - rise - launch) / 100e-12 + 0.5, 0, 1)
-    down = np.clip((time - fall - launch) / 100e-12 + 0.5, 0, 1)
-    pad = 0.7 + 1.1 * (up - down)
+    pad = 0.7 + 1.1 * bit_levels(time, blocks.driver_bits(), first, launch)
     pulldown = 0.02 * (1 - np.clip((time - rise - 300e-12) / 50e-12, 0, 1)
                        + np.clip((time - fall - 420e-12) / 50e-12, 0, 1))
     pullup = 0.02 * (np.clip((time - rise - 380e-12) / 50e-12, 0, 1)
@@ -340,15 +381,112 @@ def test_driver_figures_launch_and_break():
     assert figures["fall_edge"] - figures["rise_edge"] == pytest.approx(blocks.RUN_BITS * blocks.UI, abs=2e-12)
     assert figures["launch_rise"] == pytest.approx(450e-12, abs=2e-12)
     assert figures["launch_fall"] == pytest.approx(450e-12, abs=2e-12)
+    assert figures["launch_toggle"] == pytest.approx(450e-12, abs=2e-12)
     # releasing leg 10% down at 305 and 355 ps, engaging leg 10% up at 385 and 425 ps
     assert figures["break_rise"] == pytest.approx(80e-12, abs=2e-12)
     assert figures["break_fall"] == pytest.approx(70e-12, abs=2e-12)
     assert figures["fall_far"][0] == pytest.approx(1.7) and figures["fall_far"][-1] == pytest.approx(0.6)
+    assert figures["after_pad"].size == len(blocks.after_pattern()) * 125 + 1
 
 
 def test_driver_run_too_short_fails():
     with pytest.raises(BlockError):
         blocks.driver_figures(driver_waves(blocks.driver_stop() - blocks.DRIVER_TAIL - 1e-9), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Driver edges after short runs
+# ----------------------------------------------------------------------------
+
+STEP = blocks.RESPONSE_STEP
+SOURCE_GRID = np.arange(int(round(blocks.SOURCE_SPAN / STEP)) + 1) * STEP
+
+
+def edge_table(delay, span, rising):
+    level = np.clip((SOURCE_GRID - delay) / span, 0, 1)
+    return level if rising else 1 - level
+
+
+# slow enough that an edge is still moving when the next bit's edge starts
+LONG_RISE = edge_table(300e-12, 600e-12, True)
+LONG_FALL = edge_table(280e-12, 500e-12, False)
+
+
+def after_source(tables):
+    """Source level over after_pattern() from one table per (rising, odd, run before the edge)."""
+    bits = blocks.after_pattern()
+    parity = blocks.after_start() % 2
+    time = np.arange(len(bits) * 125 + 1) * STEP
+    level = np.zeros(time.size)
+    previous, run = 0, blocks.AFTER_GAP_BITS
+    for index, bit in enumerate(bits):
+        if bit != previous:
+            odd = (index + parity) % 2
+            table = tables.get((bit == 1, odd, run), tables.get((bit == 1, odd, 0), LONG_RISE if bit else LONG_FALL))
+            since = time - index * blocks.UI
+            level += np.where(since >= 0, np.interp(since, SOURCE_GRID, table) - table[0], 0.0)
+            run = 1
+        else:
+            run += 1
+        previous = bit
+    return level
+
+
+def found_edges(tables, vddq=1.8, ohm=40.0, current_a=0.0):
+    source = after_source(tables)
+    pad = vddq * source - ohm * current_a
+    return blocks.after_bit_edges(pad, np.full_like(pad, current_a), ohm, vddq, {"start": 0.0, "end": 1.0},
+                                  LONG_RISE, LONG_FALL)
+
+
+def levels(edge):
+    return np.asarray(edge["level"])
+
+
+def test_after_bit_edges_of_a_linear_driver_are_the_long_edges():
+    edges = found_edges({})
+    width = levels(edges["odd_bits"]["rise"]).size
+    assert levels(edges["odd_bits"]["rise"]) == pytest.approx(LONG_RISE[:width], abs=1e-9)
+    assert levels(edges["odd_bits"]["fall"]) == pytest.approx(LONG_FALL[:width], abs=1e-9)
+    for group in (edges["after_bits"], edges["odd_bits"]["after_bits"]):
+        for n in range(blocks.AFTER_BITS):
+            assert levels(group["rise"][n]) == pytest.approx(LONG_RISE[:width], abs=1e-9)
+            assert levels(group["fall"][n]) == pytest.approx(LONG_FALL[:width], abs=1e-9)
+
+
+@pytest.mark.parametrize("rising, odd", [(True, 0), (True, 1), (False, 0), (False, 1)])
+def test_after_bit_edges_find_a_late_edge_after_one_bit(rising, odd):
+    # odd bits 40 ps early; the edge after one bit of the other level 60 ps late
+    early = {(True, 1, 0): edge_table(260e-12, 600e-12, True), (False, 1, 0): edge_table(240e-12, 500e-12, False)}
+    late = edge_table(360e-12 - 40e-12 * odd, 600e-12, True) if rising else \
+        edge_table(340e-12 - 40e-12 * odd, 500e-12, False)
+    # a 1.6 V source behind 40 ohm, read at the pad with 5 mA of driver current
+    edges = found_edges({**early, (rising, odd, 1): late}, vddq=1.6, current_a=5e-3)
+    width = levels(edges["after_bits"]["rise"][0]).size
+    name = "rise" if rising else "fall"
+    groups = {0: edges["after_bits"], 1: edges["odd_bits"]["after_bits"]}
+    assert levels(groups[odd][name][0]) == pytest.approx(late[:width], abs=1e-9)
+    assert levels(edges["odd_bits"]["rise"]) == pytest.approx(early[(True, 1, 0)][:width], abs=1e-9)
+    assert levels(edges["odd_bits"]["fall"]) == pytest.approx(early[(False, 1, 0)][:width], abs=1e-9)
+    for parity, group in groups.items():
+        for other in ("rise", "fall"):
+            expected = early.get((other == "rise", parity, 0), LONG_RISE if other == "rise" else LONG_FALL)
+            for n in range(blocks.AFTER_BITS):
+                if (other, parity, n) == (name, odd, 0):
+                    continue
+                assert levels(group[other][n]) == pytest.approx(expected[:width], abs=1e-9)
+
+
+def test_after_bit_edges_garbled_fail():
+    pad = 1.8 * after_source({})
+    ends = {"start": 0.0, "end": 1.0}
+    with pytest.raises(BlockError):
+        blocks.after_bit_edges(pad[:1000], np.zeros(1000), 40.0, 1.8, ends, LONG_RISE, LONG_FALL)
+    with pytest.raises(BlockError):
+        blocks.after_bit_edges(np.full_like(pad, 0.9), np.zeros_like(pad), 40.0, 1.8, ends, LONG_RISE, LONG_FALL)
+    with pytest.raises(BlockError):
+        blocks.after_bit_edges(pad, np.zeros_like(pad), 40.0, 1.8, {"start": 0.0, "end": 0.1},
+                               LONG_RISE, LONG_FALL)
 
 
 # ----------------------------------------------------------------------------

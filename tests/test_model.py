@@ -61,6 +61,12 @@ def test_missing_entry_fails(development, path):
     lambda p: p["driver"]["fall"]["time_s"].reverse(),
     lambda p: p["tx_framing"].__setitem__("first_bit", 1.5),
     lambda p: p.__setitem__("generated_by", ""),
+    lambda p: p["driver"].__setitem__("after_bits", {"rise": [p["driver"]["rise"]], "fall": []}),
+    lambda p: p["driver"].__setitem__("after_bits", {"rise": [p["driver"]["fall"]], "fall": [p["driver"]["fall"]]}),
+    lambda p: p["driver"].__setitem__("after_bits", {"rise": [p["driver"]["rise"]] * 5,
+                                                     "fall": [p["driver"]["fall"]] * 5}),
+    lambda p: p["driver"].__setitem__("after_bits", [p["driver"]["rise"], p["driver"]["fall"]]),
+    lambda p: p["driver"].__setitem__("launch_toggle_s", -1e-12),
 ])
 def test_garbled_entry_fails(development, change):
     broken = copy.deepcopy(development)
@@ -104,6 +110,21 @@ def test_unreadable_file_fails(tmp_path):
         params.load(path)
     with pytest.raises(params.ParamsError):
         params.load(tmp_path / "absent.json")
+
+
+def test_edges_after_short_runs_validate(development):
+    given = copy.deepcopy(development)
+    driver = given["driver"]
+    driver["after_bits"] = {"rise": [driver["rise"]] * 2, "fall": [driver["fall"]] * 2}
+    driver["odd_bits"] = {"rise": driver["rise"], "fall": driver["fall"], "after_bits": driver["after_bits"]}
+    assert params.validate(given) is given
+    for change in (lambda odd: odd.pop("after_bits"), lambda odd: odd.pop("fall"),
+                   lambda odd: odd["after_bits"].__setitem__("rise", [driver["rise"]]),
+                   lambda odd: odd.__setitem__("rise", driver["fall"])):
+        broken = copy.deepcopy(given)
+        change(broken["driver"]["odd_bits"])
+        with pytest.raises(params.ParamsError):
+            params.validate(broken)
 
 
 # ----------------------------------------------------------------------------
@@ -420,6 +441,76 @@ def test_statistical_eye_agrees_with_counted_errors_on_both_slopes(development):
 
 
 # ----------------------------------------------------------------------------
+# Driver edges after short runs
+# ----------------------------------------------------------------------------
+
+def late_edge(edge, delay_s):
+    return {"time_s": [0.0] + [t + delay_s for t in edge["time_s"]], "level": edge["level"][:1] + edge["level"]}
+
+
+@pytest.fixture(scope="module")
+def lane_network(development):
+    return bus.bus_network(3, 40.0, development["term_ohm"], development["pad_f"])
+
+
+def short_run_waveform(network, development, driver, bits, after_bits, phase=0):
+    edges = link.Edges(network, dict(development, driver=dict(development["driver"], **driver)))
+    lines = np.zeros((3, len(bits)), dtype=np.uint8)
+    lines[1] = bits
+    times = np.arange(20 * link.UI_S, (len(bits) - 2) * link.UI_S, 5 * PS)
+    return edges.voltages(lines, [0.0, 0.0, 0.0], np.ones(times.size, dtype=np.int64), times,
+                          after_bits=after_bits, phase=[0, phase, 0])
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_odd_bits_take_their_own_edges(development, lane_network, phase):
+    # odd bits rise 50 ps late; one rise on bit 41, odd when the line's phase is 0
+    driver = development["driver"]
+    odd = {"odd_bits": {"rise": late_edge(driver["rise"], 50 * PS), "fall": driver["fall"]}}
+    bits = [0] * 41 + [1] * 24
+    patterned = short_run_waveform(lane_network, development, odd, bits, True, phase)
+    late = short_run_waveform(lane_network, development, {"rise": late_edge(driver["rise"], 50 * PS)}, bits, False)
+    plain = short_run_waveform(lane_network, development, {}, bits, False)
+    assert np.allclose(patterned, late if phase == 0 else plain, atol=1e-12)
+    assert np.max(np.abs(late - plain)) > 0.05
+
+
+def test_linear_driver_gives_the_long_edge_waveform_exactly(development, lane_network):
+    driver = development["driver"]
+    linear = {"after_bits": {"rise": [driver["rise"]] * 2, "fall": [driver["fall"]] * 2}}
+    bits = measure.prbs(7, 60)
+    old = short_run_waveform(lane_network, development, {}, bits, False)
+    new = short_run_waveform(lane_network, development, linear, bits, True)
+    assert np.array_equal(old, new)
+    assert np.array_equal(old, short_run_waveform(lane_network, development, {}, bits, True))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_after_one_bit_is_taken_for_a_lone_bit_only(development, lane_network, rising):
+    # The edge that ends a one-bit run is 80 ps late, every other edge is
+    # the long-run edge. A line of 1 starts with a rise at bit 0, which the
+    # late set shifts as well, so its tail 20 bits on is allowed for.
+    driver = development["driver"]
+    name = "rise" if rising else "fall"
+    late = late_edge(driver[name], 80 * PS)
+    after = {"rise": [driver["rise"]] * 2, "fall": [driver["fall"]] * 2}
+    after[name] = [late, driver[name]]
+    # a rise after one 0 between long runs of 1, or a fall after one 1 between runs of 0
+    lone = [rising] * 40 + [1 - rising] + [rising] * 24
+    pair = [rising] * 40 + [1 - rising] * 2 + [rising] * 23
+
+    shifted = short_run_waveform(lane_network, development, {name: late}, lone, False)
+    patterned = short_run_waveform(lane_network, development, {"after_bits": after}, lone, True)
+    assert np.allclose(patterned, shifted, atol=link.TAIL_V)
+    plain = short_run_waveform(lane_network, development, {}, lone, False)
+    assert np.max(np.abs(patterned - plain)) > 0.05
+
+    # after two bits the long-run edge is taken
+    patterned = short_run_waveform(lane_network, development, {"after_bits": after}, pair, True)
+    assert np.allclose(patterned, short_run_waveform(lane_network, development, {}, pair, False), atol=link.TAIL_V)
+
+
+# ----------------------------------------------------------------------------
 # Lane comparison
 # ----------------------------------------------------------------------------
 
@@ -430,6 +521,26 @@ def test_eye_error_known_answer_and_closed_eye():
     for model, transistor in ((0.1, -0.05), (0.1, 0.0), (0.1, None), (float("nan"), 0.1)):
         with pytest.raises(measure.MeasureError):
             lane.eye_error_pct(model, transistor)
+
+
+def test_victim_is_placed_on_the_neighbours_grid(development):
+    # the neighbours cross mid-swing at 0.1 ns + 150 ps + m UI, the model's pad 337.5 ps after ck800
+    launch = development["driver"]["launch_toggle_s"]
+    grid = 0.1e-9 + 150 * PS
+    for start, bit in ((grid + 3 * link.UI_S, 3), (grid + 3.4 * link.UI_S, 3), (grid + 3.6 * link.UI_S, 4),
+                       (grid - 0.4 * link.UI_S, 0), (grid - 0.6 * link.UI_S, -1)):
+        placed, odd = lane.victim_launch(development, start, 0.1e-9, 300 * PS)
+        assert placed == pytest.approx(grid + bit * link.UI_S - launch, abs=1e-15)
+        assert odd == bit % 2
+
+
+def test_lane_waveform_without_the_toggle_launch_fails(development):
+    broken = copy.deepcopy(development)
+    del broken["driver"]["launch_toggle_s"]
+    victim = measure.prbs(7, 40)
+    with pytest.raises(lane.LaneError, match="alternating"):
+        lane.lane_pad_waveform(broken, np.linspace(5e-9, 10e-9, 11), victim, 1e-9, victim, victim,
+                               1e-9, 300e-12)
 
 
 def test_lane_waveform_needs_its_bits(development):

@@ -35,15 +35,41 @@ def _bits(bits, count, name):
     return array[:count].astype(np.uint8)
 
 
+def toggle_launch(params):
+    """ck800 edge to the driver pad's mid-swing rise on an even bit in alternating bits (s)."""
+    try:
+        return float(params["driver"]["launch_toggle_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LaneError("the parameter set has no driver launch in alternating bits, "
+                        "so the victim cannot be placed") from error
+
+
+def victim_launch(params, victim_start_s, neighbour_start_s, neighbour_edge_s):
+    """ck800 edge of victim bit 0 in the model (s), and 1 if bit 0 is odd.
+
+    The lane starts its neighbours so that their ramps cross mid-swing where
+    the driver's pad rises on even bits (ck800 rising) in alternating bits,
+    so the model's driver is placed with that crossing on the same grid.
+    victim_start_s, the start of bit 0 at the transmit pad from the lane's
+    fold there, picks the bit, and the bits an even number of UI from the
+    crossing are even.
+    """
+    crossing = neighbour_start_s + neighbour_edge_s / 2
+    offset = round((victim_start_s - crossing) / UI_S)
+    return crossing + offset * UI_S - toggle_launch(params), offset % 2
+
+
 def lane_pad_waveform(params, times, victim_bits, victim_start_s, mate_bits, late_bits,
                       neighbour_start_s, neighbour_edge_s):
     """Victim far-pad voltage of the lane's configuration at times (s).
 
-    Victim bit m leaves the model driver on the ck800 edge at
-    victim_start_s + m UI. The pair mate's bit m ramps linearly over
-    neighbour_edge_s from neighbour_start_s + m UI, and the other neighbour
-    half a UI later, each from 40 ohm behind a 200 fF near pad, with the
-    corner's pad and termination at the far end. Every line holds its first bit before it starts.
+    Victim bit 0 starts at victim_start_s at the transmit pad, and the model
+    driver is launched as victim_launch() gives. The pair mate's bit m ramps
+    linearly over neighbour_edge_s from neighbour_start_s + m UI, and the
+    other neighbour half a UI later, each from 40 ohm behind a 200 fF near
+    pad, with the corner's pad and termination at the far end. Every line
+    holds its first bit before it starts. The driver's edges of odd bits
+    and after one or a few equal bits are taken where the set gives them.
     """
     parameters.validate(params)
     times = np.asarray(times, dtype=float)
@@ -55,6 +81,7 @@ def lane_pad_waveform(params, times, victim_bits, victim_start_s, mate_bits, lat
     count = victim.size
     mate = _bits(mate_bits, count, "pair-mate bits")
     late = _bits(late_bits, count, "late-neighbour bits")
+    victim_ck800_s, victim_parity = victim_launch(params, victim_start_s, neighbour_start_s, neighbour_edge_s)
 
     # the neighbours' far ends carry the pad cell and the termination, as the victim's
     sources = np.array([BENCH_OHM, source_ohm(params), BENCH_OHM])
@@ -63,24 +90,29 @@ def lane_pad_waveform(params, times, victim_bits, victim_start_s, mate_bits, lat
     far = np.full(3, params["pad_f"])
     network = bus.bus_network(3, sources, terms, near, far)
 
-    # the driver's edges on the victim, the bench ramps on the neighbours
+    # the driver's edges on the victim, the bench ramps in every class on the neighbours
     driver = Edges(network, params)
     bench = Edges(network, dict(params, driver=dict(params["driver"],
                                                      rise=ramp_edge(neighbour_edge_s, True),
                                                      fall=ramp_edge(neighbour_edge_s, False))))
-    rise, fall = bench.rise.copy(), bench.fall.copy()
-    rise[:, VICTIM] = driver.rise[:, VICTIM]
-    fall[:, VICTIM] = driver.fall[:, VICTIM]
-    reach = np.maximum(driver.reach, bench.reach)
+    driver_rise, driver_fall, classes, driver_reach = driver.after_bits()
+    tables = driver_rise.shape[0]
+    rise = np.repeat(bench.rise[None], tables, axis=0)
+    fall = np.repeat(bench.fall[None], tables, axis=0)
+    rise[:, :, VICTIM] = driver_rise[:, :, VICTIM]
+    fall[:, :, VICTIM] = driver_fall[:, :, VICTIM]
+    reach = np.maximum(driver_reach, bench.reach)
 
     lines = np.stack([mate, victim, late])
     held = np.concatenate([np.repeat(lines[:, :1], LEAD_BITS, axis=1), lines], axis=1)
-    launch = np.array([neighbour_start_s, victim_start_s, neighbour_start_s + UI_S / 2])
+    launch = np.array([neighbour_start_s, victim_ck800_s, neighbour_start_s + UI_S / 2])
     last = times.max() - launch.min()
     if last >= count * UI_S:
         raise LaneError("times reach beyond the last bit")
-    return pad_voltages(np.ascontiguousarray(held), -LEAD_BITS, np.ascontiguousarray(rise),
-                        np.ascontiguousarray(fall), reach, driver.settled, driver.base, launch,
+    # victim bit m is odd when m + its phase is; the held bits count from -LEAD_BITS
+    phase = np.array([0, victim_parity, 0], dtype=np.int64)
+    return pad_voltages(np.ascontiguousarray(held), -LEAD_BITS, rise, fall, reach,
+                        driver.settled, driver.base, launch, phase, classes,
                         np.full(times.size, VICTIM, dtype=np.int64), times)
 
 

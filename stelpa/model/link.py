@@ -29,22 +29,36 @@ class LinkError(ValueError):
 # ----------------------------------------------------------------------------
 
 @numba.njit
-def pad_voltages(bits, start, rise, fall, reach, settled, base, launch, victims, times):
+def pad_voltages(bits, start, rise, fall, reach, settled, base, launch, phase, classes, victims, times):
     """Far-pad voltage of each victim line at each time.
 
     bits (lines, columns) holds bit index start onwards; earlier bits are 0.
-    Bit m of line j is launched at m * UI + launch[j]. rise and fall are the
-    responses to one edge less their settled value, so only edges within
-    reach samples count and older bits enter through settled alone.
+    Bit m of line j is launched at m * UI + launch[j]. rise and fall (table,
+    victim, line, sample) are the responses to one edge less their settled
+    value, so only edges within reach samples count and older bits enter
+    through settled alone. Table class, 0 to classes - 1, takes the edge
+    after exactly class equal bits, and class 0 after a longer run. Where
+    the tables hold two sets of classes, the second is that of the odd
+    bits, bit m of line j being odd when m + phase[j] is.
     """
     lines, columns = bits.shape
+    parities = rise.shape[0] // classes
     per_ui = bus.STEPS_PER_UI
     changes = np.zeros((lines, columns), dtype=np.int8)
+    kinds = np.zeros((lines, columns), dtype=np.int64)
     for line in range(lines):
         previous = 0
+        run = classes
         for column in range(columns):
-            changes[line, column] = np.int8(bits[line, column]) - previous
-            previous = np.int8(bits[line, column])
+            bit = np.int8(bits[line, column])
+            changes[line, column] = bit - previous
+            if bit != previous:
+                odd = (start + column + phase[line]) % 2 if parities == 2 else 0
+                kinds[line, column] = odd * classes + (run if run < classes else 0)
+                run = 1
+            else:
+                run += 1
+            previous = bit
 
     result = np.empty(times.size)
     for n in range(times.size):
@@ -62,14 +76,14 @@ def pad_voltages(bits, start, rise, fall, reach, settled, base, launch, victims,
             if column >= 0:
                 value += settled[victim, line] * bits[line, column]
             length = reach[victim, line] - 1
-            rise_row = rise[victim, line]
-            fall_row = fall[victim, line]
             while index < length and column >= 0:
                 change = changes[line, column]
                 if change > 0:
-                    value += rise_row[index] + fraction * (rise_row[index + 1] - rise_row[index])
+                    row = rise[kinds[line, column], victim, line]
+                    value += row[index] + fraction * (row[index + 1] - row[index])
                 elif change < 0:
-                    value += fall_row[index] + fraction * (fall_row[index + 1] - fall_row[index])
+                    row = fall[kinds[line, column], victim, line]
+                    value += row[index] + fraction * (row[index + 1] - row[index])
                 index += per_ui
                 column -= 1
         result[n] = value
@@ -229,22 +243,62 @@ def build_row(rise, fall, pad, reach, delay, parity, launch, victim):
 
 
 class Edges:
-    """Settled-difference edge tables of a set of lines into their far pads."""
+    """Settled-difference edge tables of a set of lines into their far pads.
+
+    rise and fall hold the long-run edges of even bits, which every use of
+    the tables takes. Where the parameter set gives the driver's edges of
+    odd bits and after one or a few equal bits, voltages(after_bits=True)
+    takes those as well.
+    """
 
     def __init__(self, network, params):
-        vddq = params["vddq"]
-        rise = vddq * bus.step_responses(network, params["driver"]["rise"])
-        fall = -vddq * bus.step_responses(network, params["driver"]["fall"])
+        self.network = network
+        self.vddq = params["vddq"]
+        self.driver = params["driver"]
+        rise = self.vddq * bus.step_responses(network, self.driver["rise"])
+        fall = -self.vddq * bus.step_responses(network, self.driver["fall"])
         self.settled = np.ascontiguousarray(rise[:, :, -1])
-        self.base = vddq - self.settled.sum(axis=1)
+        self.base = self.vddq - self.settled.sum(axis=1)
         self.padded = None
+        self.patterned = None
         self.rise = np.ascontiguousarray(rise - self.settled[:, :, None])
         self.fall = np.ascontiguousarray(fall + self.settled[:, :, None])
+        self.reach = self._reach(self.rise, self.fall)
 
+    @staticmethod
+    def _reach(rise, fall):
         # drop tails that never reach TAIL_V
-        live = (np.abs(self.rise) > TAIL_V) | (np.abs(self.fall) > TAIL_V)
+        live = (np.abs(rise) > TAIL_V) | (np.abs(fall) > TAIL_V)
+        if live.ndim == 4:
+            live = live.any(axis=0)
         last = live.shape[2] - 1 - np.argmax(live[:, :, ::-1], axis=2)
-        self.reach = np.where(live.any(axis=2), np.minimum(last + 2, live.shape[2]), 0).astype(np.int64)
+        return np.where(live.any(axis=2), np.minimum(last + 2, live.shape[2]), 0).astype(np.int64)
+
+    def after_bits(self):
+        """Edge tables (table, victim, line, sample), their class count and reach.
+
+        Table class is the edge after exactly class equal bits, class 0 the
+        long-run edge, and where the set gives the odd bits' edges the
+        tables classes onwards are theirs. A set without either gives the
+        long-run edges alone.
+        """
+        if self.patterned is None:
+            empty = {"rise": [], "fall": []}
+            even = dict(self.driver, after_bits=self.driver.get("after_bits", empty))
+            groups = [even]
+            if "odd_bits" in self.driver:
+                groups.append(dict(self.driver["odd_bits"],
+                                   after_bits=self.driver["odd_bits"].get("after_bits", empty)))
+            rise, fall = [], []
+            # every table ends on the long-run edge's level, so one settled value serves
+            for group in groups:
+                for edge in [group["rise"]] + group["after_bits"]["rise"]:
+                    rise.append(self.vddq * bus.step_responses(self.network, edge) - self.settled[:, :, None])
+                for edge in [group["fall"]] + group["after_bits"]["fall"]:
+                    fall.append(-self.vddq * bus.step_responses(self.network, edge) + self.settled[:, :, None])
+            rise, fall = np.ascontiguousarray(np.stack(rise)), np.ascontiguousarray(np.stack(fall))
+            self.patterned = rise, fall, len(rise) // len(groups), self._reach(rise, fall)
+        return self.patterned
 
     def _padded(self):
         if self.padded is None:
@@ -280,10 +334,17 @@ class Edges:
                             np.ascontiguousarray(delays, dtype=float),
                             np.asarray(launch, dtype=float))
 
-    def voltages(self, bits, launch, victims, times, start=0):
+    def voltages(self, bits, launch, victims, times, start=0, after_bits=False, phase=None):
+        """Far-pad voltages; after_bits takes the driver's edges of odd bits and after
+        short runs, where bit m of line j is odd when m + phase[j] is."""
         bits = np.ascontiguousarray(bits, dtype=np.uint8)
-        return pad_voltages(bits, int(start), self.rise, self.fall, self.reach, self.settled,
-                            self.base, np.asarray(launch, dtype=float),
+        if after_bits:
+            rise, fall, classes, reach = self.after_bits()
+        else:
+            rise, fall, classes, reach = self.rise[None], self.fall[None], 1, self.reach
+        phase = np.zeros(bits.shape[0], dtype=np.int64) if phase is None else np.asarray(phase, dtype=np.int64)
+        return pad_voltages(bits, int(start), rise, fall, reach, self.settled,
+                            self.base, np.asarray(launch, dtype=float), phase, classes,
                             np.asarray(victims, dtype=np.int64), np.asarray(times, dtype=float))
 
 

@@ -12,6 +12,7 @@ UI_S        = 625e-12
 VREF_CODES  = 128
 DESKEW_CODES = 128
 TAP_CODES   = 32
+AFTER_BITS  = 4
 
 
 class ParamsError(ValueError):
@@ -96,6 +97,36 @@ def _edge(params, path, start, end):
         raise ParamsError(f"{path} must run from {start} to {end} of VDDQ")
 
 
+def _after_bits(params, path, count=None):
+    given = _entry(params, path)
+    if not isinstance(given, dict) or not isinstance(given.get("rise"), list) or not isinstance(given.get("fall"), list):
+        raise ParamsError(f"{path} needs rise and fall lists")
+    found = len(given["rise"])
+    if not 1 <= found <= AFTER_BITS or len(given["fall"]) != found or (count is not None and found != count):
+        raise ParamsError(f"{path} needs 1 to {AFTER_BITS} rising and as many falling edges, "
+                          f"as many as the even bits have")
+    # named by the run of equal bits before each edge
+    named = {"edges": {"rise": {str(n + 1): edge for n, edge in enumerate(given["rise"])},
+                       "fall": {str(n + 1): edge for n, edge in enumerate(given["fall"])}}}
+    for n in range(1, found + 1):
+        for name, start, end in (("rise", 0.0, 1.0), ("fall", 1.0, 0.0)):
+            try:
+                _edge(named, f"edges.{name}.{n}", start, end)
+            except ParamsError as error:
+                raise ParamsError(f"{path}: {error}") from error
+    return found
+
+
+def _odd_bits(params, count):
+    odd = _entry(params, "driver.odd_bits")
+    if not isinstance(odd, dict):
+        raise ParamsError("driver.odd_bits must hold rise, fall and after_bits")
+    _edge(params, "driver.odd_bits.rise", 0.0, 1.0)
+    _edge(params, "driver.odd_bits.fall", 1.0, 0.0)
+    if count or "after_bits" in odd:
+        _after_bits(params, "driver.odd_bits.after_bits", count)
+
+
 def validate(params):
     """Raise ParamsError on any missing, garbled or out-of-range entry.
 
@@ -107,6 +138,14 @@ def validate(params):
                                   the fall contains the break interval
       driver.pullup_ohm, .pulldown_ohm, .break_s   as measured; the model's
                                   source resistance is their mean
+      driver.after_bits.rise[n-1], .fall[n-1]   optional source edges after
+                                  exactly n equal bits, n from 1 up
+      driver.odd_bits             optional rise, fall and after_bits of the
+                                  bits launched on ck800 falling; the edges
+                                  above are those of the even bits
+      driver.launch_toggle_s      optional, ck800 edge to the driver pad's
+                                  mid-swing rise on an even bit in
+                                  alternating bits
       term_ohm, pad_f             far-end termination to VDDQ, pad at each end
       slicer.sample_s             sampling instant after the 50% crossing of
                                   cke (even) or cko (odd)
@@ -144,6 +183,11 @@ def validate(params):
     _number(params, "driver.break_s", 0.0, UI_S)
     _edge(params, "driver.rise", 0.0, 1.0)
     _edge(params, "driver.fall", 1.0, 0.0)
+    count = _after_bits(params, "driver.after_bits") if "after_bits" in params["driver"] else 0
+    if "odd_bits" in params["driver"]:
+        _odd_bits(params, count)
+    if "launch_toggle_s" in params["driver"]:
+        _number(params, "driver.launch_toggle_s", 0.0, 2 * UI_S)
     _number(params, "term_ohm", 20.0, 200.0)
     _number(params, "pad_f", 10e-15, 2e-12)
 
@@ -192,7 +236,7 @@ def development_set(corner="tt", edge_s=225e-12, vddq=1.8):
         "vddq": vddq,
         "temp_c": 27.0,
         "driver": {"pullup_ohm": 40.0, "pulldown_ohm": 40.0, "break_s": 0.0,
-                   "rise": rise, "fall": fall},
+                   "rise": rise, "fall": fall, "launch_toggle_s": launch + ramp / 2},
         "term_ohm": 60.0,
         "pad_f": 210e-15,
         "slicer": {"sample_s": 60e-12,

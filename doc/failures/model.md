@@ -111,3 +111,36 @@ The largest change of each table is given below, absolute and against the table'
 | tap current | 32 | 0 | 0 |
 | Vref table | 128 | 0 | 0 |
 | deskew cke, cko | 128 | 0.85, 0.89 ps | 5.4e-4, 5.7e-4 |
+
+## 7. Driver of the lane comparison at ss
+
+Cause. The model's pad eye on the lane's bits was 234.8 mV against the transistor lane's 162.5 mV at ss (44.47%) and 366.1 against 307.8 mV at tt (18.94%, clean-clone run of ef4e07c, schematic). Two faults were found, both in the comparison with the lane and in the driver's representation.
+
+The first is the victim's timing. The lane hands the model the start of victim bit 0 at the transmit pad, which it takes from the best phase of a fold of the transmit pad, and the model launched its driver's ck800 edge there. The driver's edge then reached the pad about 0.7 UI (tt) and 0.9 UI (ss) after the lane's own, so the crosstalk of both neighbours fell on other parts of the bit. The fold's start is itself loose. In the lane runs with an ideal 40 ohm victim source (lane notes, section 22) it lay 234 ps after the source's start at ss and 39 ps before it at tt. Placed at its true start, the model's pad eye is 343.7 mV against 343.7 mV at ss and 347.2 against 346.5 mV at tt, within 1.3 mV rms of the transistor pad over the compared bits, so the channel, pads, termination and neighbours of the model hold.
+
+The second is the driver itself. The block run gave one rising and one falling source edge, both on bits launched by ck800 rising (even bits), after long runs. At ss the source of the bits launched by ck800 falling (odd bits) reaches half swing 33 ps earlier on a rise and 26 ps later on a fall, and an edge after one or two equal bits comes 12 to 34 ps earlier than after a long run. A lone 1 after a long run of 0 is therefore shorter than the sum of the long-run rise and fall (driver notes, sections 7 and 17).
+
+Fix. The model's driver is now given by edges for each case that the block run measures:
+
+- The driver run continues after the long fall's response with runs of one and two bits of each level between runs of three, ending on even and on odd bits, then four alternating bits. The source edges of odd bits and the edges after one and two equal bits are taken from it by superposition on the long-run edges (driver.odd_bits and driver.after_bits).
+- In the lane comparison each victim edge takes the table of its parity and of the run before it, a run of three or more taking the long-run edge. For a linear driver the result is exactly that of the long-run edges.
+- The lane starts its neighbours so that they cross mid-swing where the driver's pad rises on even bits in alternating bits. The block run measures that crossing after the ck800 edge (driver.launch_toggle_s, 528.8 ps at ss and 425.7 ps at tt), and the model places its driver on the neighbours' grid with it. The fold's start only picks the bit.
+
+The table below gives the model's pad eye on the transmit and receive bits of two lane runs. The ss run is the lane bench at ss on d9fb63d (schematic), whose transistor eye and committed model eye equal those of the clean-clone run. The tt run is an earlier tt lane run from a power-up start on the same driver cells. The driver tables come from the block run with the new pattern on the same netlists, and the rms difference is that of the pad voltage over the compared bits.
+
+| Model | ss eye (mV) | ss error | ss rms (mV) | tt eye (mV) | tt error | tt rms (mV) |
+|---|---|---|---|---|---|---|
+| transistor lane | 162.5 | | | 307.8 | | |
+| committed model | 234.8 | 44.47% | | 364.3 | 18.35% | |
+| placed on the neighbours' grid | 269.9 | 66.10% | 25.4 | 344.6 | 11.97% | 22.7 |
+| and odd-bit edges | 263.8 | 62.37% | 22.6 | 328.0 | 6.57% | 19.1 |
+| and edges after short runs, without odd-bit edges | 190.8 | 17.41% | 41.9 | 346.7 | 12.63% | 23.0 |
+| and edges after short runs with odd-bit edges | 194.6 | 19.76% | 38.9 | 328.5 | 6.74% | 17.0 |
+
+At ss the eye is set by a lone 1 after four 0 and a lone 0 after three 1. The lone 1 lies at 1.280 V on the transistor pad, 1.328 V in the committed model and 1.288 V now, and the lone 0 at 1.118, 1.094 and 1.094 V. The short-run edges therefore bring the lone 1 to within 8 mV, and the model's eye is still 32 mV open at ss because its lone 0 is 24 mV low.
+
+The edges after short runs are measured after a long run only. Where short runs follow each other they overstate the change, so at ss the source of the four alternating bits differs from its superposition by up to 0.25 of VDDQ against 0.20 with the odd-bit edges alone, and the rms difference of the pad voltage grows from 22.6 to 38.9 mV. Two 1 between 0 and 1 (0101 and 1101 before the sampled bit) sit 40 to 50 mV below the transistor pad, though not low enough to set the eye. The driver's high impedance during the break interval, which a source behind one resistance cannot show, may cause what remains, and has not been checked. The ff corner was not run.
+
+The timing margin, the training and the model bench's bus eye still take the long-run edges of even bits. Only the lane comparison takes the new tables, so the agreement at ss says nothing yet about the margin's driver.
+
+Cost. The driver run is longer by 53 bits (33 ns). Run back to back on the ss netlist it took 16.3 and 20.1 CPU s before and 43.3 and 41.9 CPU s after, about 25 CPU s more for each corner's block runs.
