@@ -22,10 +22,12 @@ xrpu3  pad    npu3   vss    sky130_fd_pr__res_high_po_5p73 l=0.3                
 * ----------------------------------------------------------------------------
 * A unit leg is 276 ohm at tt and seven units make 40 ohm. Poly carries
 * nine tenths of each leg, because the NMOS spreads x0.75 to x1.26 over the
-* corners and the head-heavy poly only x0.86 to x1.16. Leg A is one unit so
-* that the pad passes 80% of a falling edge as soon as it turns on, and
-* legs B and D are three each so that both edges cross the middle of the
-* swing while leg B switches.
+* corners and the head-heavy poly only x0.86 to x1.16. Leg D carries four
+* of the seven units, so legs A and B alone hold a falling pad above its
+* 20% level even at ff, where the termination is 50 ohm. Both edges then
+* span the whole leg sequence at every corner: a falling pad ends on the
+* leg D turn-on and a rising pad starts on the leg D release and ends on
+* the pull-up.
 xmda   npda   gpda   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 35 um, 22 ohm linear
 xmdb   npdb   gpdb   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units
 xmdd   npdd   gpdd   vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=28 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four units
@@ -41,35 +43,39 @@ xrdd4  pad    npdd   vss    sky130_fd_pr__res_high_po_2p85 l=0.97               
 * Leg sequence
 * ----------------------------------------------------------------------------
 * pdn and pu are the early and late taps from the predriver, and both are
-* high while the pull-down is asked for. Leg A is on while either is high
-* and leg D only while both are, so A is first on and last off. Leg B
-* follows pdn through about half the tap spacing, and both pad edges cross
-* their middle on it. The pull-up is the last to turn on and the first to
-* let go, and legs A and B turn on only once its gate is high.
+* high while the pull-down is asked for. Leg D is on only while both are,
+* and leg A while pu is, or while pdn is once the pull-up is off, so A is
+* the last leg off. Leg B follows pdn through its own delay. The pull-up is
+* the last to turn on and the first to let go, and legs A and B turn on
+* only once its gate is high.
 
 * Pull-up gate
-xmnpi  pdb    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 110 fF of NAND input
+* The NAND waits for the leg A gate only. Leg B lets go on its own delay,
+* 60 ps ahead of the pull-up gate at ss, but at ff with 105 C and 1.71 V
+* its gate is still at 0.6 V as the pull-up starts to conduct, so a wider
+* NAND or a slower leg B release shows up first as crowbar current there.
+xmnpi  pdb    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fan-out 5 into the pull-up gate NAND
 xmppi  pdb    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as above
-xmgun1 gpu    lga    ngu    vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 2-stack, 600 fF of gate, pull-up on within 450 ps at ss
+xmgun1 gpu    lga    ngu    vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 2-stack onto 530 um of gate, pull-up on within 450 ps at ss
 xmgun2 ngu    pdb    vss    vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ as above
-xmgup1 gpu    pdb    vddq   vddq   sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ pull-up off within 60 ps of pdn
-xmgup2 gpu    lga    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds the pull-up off
+xmgup1 gpu    pdb    vddq   vddq   sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ pull-up off within 75 ps of pdb, before any leg turns on
+xmgup2 gpu    lga    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ holds the pull-up off while leg A is on
 
 * Leg A
 xmlan1 lga    pdn    nla    vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2-stack, leg A on within 150 ps of the pull-up off at ss
 xmlan2 nla    gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as above
 xmlan3 lga    pu     vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ holds leg A on until the late tap
-xmlap1 nlap   pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ 3-stack, 60 ps from the late tap to the leg A release at ss
+xmlap1 nlap   pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ 2-stack, lga rises 50 ps after the late tap at ss
 xmlap2 nlap   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ as above
 xmlap3 lga    pu     nlap   vddq   sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ as above
-xmnga  gpda   lga    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 75 fF of leg gate, off before gpu falls
+xmnga  gpda   lga    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ drives the 35 um leg A gate, off before gpu falls
 xmpga  gpda   lga    vddq   vddq   sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as above
 
 * Leg B
 xmnb1  lb1    pdn    vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ leg B turn-on
-xmpb1  lb1    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak, sets the leg B release and with it the duty
-xrb    lb1    lb2    vss    sky130_fd_pr__res_high_po_0p35 l=0.2                                           $ sets the middle tap with the gate load below
-xmngb  gpdb   lb2    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 fF of leg gate, off 60 ps before the pull-up at ss
+xmpb1  lb1    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak, delays the leg B release
+xrb    lb1    lb2    vss    sky130_fd_pr__res_high_po_0p35 l=0.2                                           $ delays lb2 with the gate load below
+xmngb  gpdb   lb2    vss    vss    sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ drives the 70 um leg B gate, off 60 ps before the pull-up gate at ss
 xmngb2 gpdb   gpub   vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ holds leg B off while the pull-up is on
 xmpgb  ngb    lb2    vddq   vddq   sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 2-stack, turns on once the pull-up is off
 xmpgb2 gpdb   gpub   ngb    vddq   sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ as above
@@ -77,11 +83,11 @@ xmnpo  gpub   gpu    vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 a
 xmppo  gpub   gpu    vddq   vddq   sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as above
 
 * Leg D
-xmldn1 lgd    pdn    nld    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2-stack, 160 fF of driver input
+xmldn1 lgd    pdn    nld    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2-stack, fan-out 3 into the leg D gate driver
 xmldn2 nld    pu     vss    vss    sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as above
 xmldp1 lgd    pdn    vddq   vddq   sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ first leg off, starts the rising pad early
-xmldp2 lgd    pu     vddq   vddq   sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as above
-xmngd  gpdd   lgd    vss    vss    sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 300 fF of leg gate, released quickly
+xmldp2 lgd    pu     vddq   vddq   sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ late tap side
+xmngd  gpdd   lgd    vss    vss    sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ drives the 140 um leg D gate, released quickly
 xmpgd  gpdd   lgd    vddq   vddq   sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ turns leg D on slowly, sets the falling edge
 
 * ----------------------------------------------------------------------------

@@ -40,11 +40,11 @@ Cause. With stelpa_pad on the pad, ngspice stopped with a time step too small as
 
 Fix. The pad cell now uses the ESD diode variants, and the bench loads both ends of the line with stelpa_pad again. The figures move by less than 1 ps against the 200 fF capacitors. The lossless line still needs rel=10.
 
-## 7. Rising edge and 1010 pattern at the slow corner (open)
+## 7. Rising edge and 1010 pattern at the slow corner
 
 Cause. At ss the termination is about 74 ohm, above the 62.5 ohm at which the released pad still reaches 80% of its swing from the incident wave (the incident step is Z0/Rt of the swing, 68% at ss). The last part of the rise therefore needs the pull-up, and the interlock holds the pull-up until every pull-down leg is off. At ss the pull-up gate falls about 140 ps after the leg A gate and 340 ps after the pad has passed 20%. At ff the released pad passes 80% before the pull-up turns on, so the two corners are limited by different paths. With the ff rising edge at 150 ps, the release alone takes about 250 ps at ss before the interlock and the pull-up add their share. The rising edge is 389 ps at ss, and in the 1010 pattern the pad high time is 157 ps short.
 
-Fix. None. A segmented pull-up interleaved with the pull-down legs would cross the pad linearly and independently of the termination, but a pull-up leg would conduct together with a pull-down leg that is still on, and the crowbar limit of 100 uA allows no such overlap. A termination with a smaller corner spread would close most of the gap (see section 9 for the spread of the kit poly).
+Fix. None at first. A segmented pull-up interleaved with the pull-down legs would cross the pad linearly and independently of the termination, but a pull-up leg would conduct together with a pull-down leg that is still on, and the crowbar limit of 100 uA allows no such overlap. A termination with a smaller corner spread would close most of the gap (see section 9 for the spread of the kit poly). The two-tap predriver of section 12 and the repair of section 19 closed this section. The rising edge at ss is now 204.9 ps and the duty error +13.2 ps (driver bench on commit e6927b8, schematic).
 
 ## 8. Faster pull-up interlock
 
@@ -68,7 +68,7 @@ Fix. Each step now discharges its RC node through 530 ohm and charges it through
 
 Cause. In the 1010 pattern the pad rises only to about the incident-wave level before it falls again, so the 50% crossing sits on a flat part of the waveform. Widening the mux NMOS that pulls pdn low from 2 to 4 um moved the tt duty error from -33 to +62 ps, and narrowing the pu pull-up PMOS from 24 to 10 um moved it to +150 ps.
 
-Fix. The pdn NMOS is 2.5 um, which gives +5 ps at tt. The corner spread of the duty error (-157 ps at ss, +54 ps at ff) is unchanged by this trim and remains open together with section 7.
+Fix. The pdn NMOS is 2.5 um, which gives +5 ps at tt. The corner spread of the duty error (-157 ps at ss, +54 ps at ff) was unchanged by this trim and stayed open together with section 7, until section 19 brought it to +11.4 to +13.7 ps at the three corners.
 
 ## 12. Pull-up behind the whole release chain
 
@@ -102,7 +102,7 @@ Fix tried. A MIM capacitor switched by ck800 into a diode set a bias current of 
 
 Fix kept. The step is poly into gate capacitance (2.7 kohm into 17 fF), with no clock, filter or keeper. Its pdn to pu delay spreads x1.47 from ff to ss on the scratch bench of the mux (schematic). The lane's bias current (stelpa_bias) on a new port remains the way to a step that holds over the corners.
 
-## 17. Fast edges at ff and a late pull-up at ss (open)
+## 17. Fast edges at ff and a late pull-up at ss
 
 Cause. At ff the termination is 50 ohm, the line's incident wave takes a released pad to about 0.99 VDDQ, and a rising pad passes 80% as soon as legs D and B have let go. At ss the termination is 71 ohm, the incident wave reaches about 0.82 VDDQ, and the pad passes 80% only once the pull-up conducts, one step and two gates later. The rising edge thus spans about half the leg sequence at ff and all of it at ss, which with a step spreading x1.47 gives a ratio near 1.6 between the two corners. The falling edge at ff ends when legs A and B are on (a pad at 0.54 VDDQ against the 20% level of 0.52 VDDQ), before leg D. The pull-up at ss waits for the late tap (244 ps after pdn), leg A and the pull-up gate.
 
@@ -116,7 +116,7 @@ The figures of the driver bench at the three corners of the rows (schematic, run
 | first cut, tt | 250.5 | 195.9 | -45.9 | never on in the 1010 run | 0.005 | 11.75 |
 | first cut, ss | 416.2 | 246.4 | -118.5 | never on in the 1010 run | 0.14 | 9.44 |
 
-Fix. None yet. A shorter step would bring the pull-up on within 450 ps at ss but shorten the ff edges further. A step starved from the lane's bias current (a new port on stelpa_poddrv and on the forwarded-clock drivers) would hold the step over the corners, though not the ratio that the termination sets, and a lighter leg B would make the falling edge at ff wait for leg D at the cost of a later rising crossing at ss.
+Fix. A shorter step would have brought the pull-up on within 450 ps at ss but shortened the ff edges further. The repair of section 19 takes the other two ways named here. The step is starved from the lane's bias current on a new port of stelpa_mux2pdrv, and leg B is lighter (two units), so both ff edges wait for leg D or the pull-up. The ff edges are now 157.5 and 162.9 ps and the pull-up turns on 433.0 ps after the data edge at ss (section 19), which closes this section.
 
 ## 18. Crossed corners
 
@@ -129,4 +129,55 @@ The predriver takes sel from the VDD domain straight into VDDQ inverters, with n
 | ss, -20 C, 1.71 V | 232.5 | 202.7 | +67.5 | 528.0 | 0.0007 |
 | ff, 105 C, 1.71 V | 152.1 | 144.2 | +2.8 | 442.4 | 13.4 |
 
-No stage stops switching and the crowbar figure stays small, so the missing level shifter costs no function. At VDD 1.71 V and VDDQ 1.89 V the PMOS of the predriver sees 0.18 V of off-drive, and the energy of 12.9 pJ/bit against 11.6 pJ/bit at tt follows VDDQ squared. The duty error moves with the supplies and with temperature, by +39 ps with VDDQ below VDD and +67 ps at ss and -20 C. Its cause has not been traced. The rising crossing follows the release of leg B through a weak PMOS, and the falling one follows the pull-up gate through the leg B interlock, so the two paths differ in gate count and device type and need not track. These runs are not rows, and the duty error at the crossed corners stays open.
+No stage stops switching and the crowbar figure stays small, so the missing level shifter costs no function. At VDD 1.71 V and VDDQ 1.89 V the PMOS of the predriver sees 0.18 V of off-drive, and the energy of 12.9 pJ/bit against 11.6 pJ/bit at tt follows VDDQ squared. The duty error moves with the supplies and with temperature, by +39 ps with VDDQ below VDD and +67 ps at ss and -20 C. Its cause has not been traced. The rising crossing follows the release of leg B through a weak PMOS, and the falling one follows the pull-up gate through the leg B interlock, so the two paths differ in gate count and device type and need not track. These runs are not rows, and the duty error at the crossed corners stays open. Section 20 repeats them on the repaired cells.
+
+## 19. Bias-starved step and leg weights 1, 2 and 4
+
+Cause. Three gaps of section 17 remained with the cells of that section. The step of poly into gate capacitance moved x1.47 from ff to ss together with the rest of the chain. With legs weighted 1, 3 and 3, legs A and B made four units, which at ff pulled a falling pad past its 20% level before leg D turned on, and a rising pad passed 80% as soon as legs D and B had let go, before the pull-up conducted. At ss the pull-up gate fell only after the late tap, the leg A logic and a 40 um NAND stack driving 530 um of gate.
+
+Fix. The step node, 17 fF of gate and the 18 um restoring inverter, is discharged by a x3.3 mirror and charged by a x2 mirror of the lane's 50 uA bias. stelpa_mux2pdrv has a new port ibias, and stelpa_bias has three new outputs (itxdq for the data driver, itxckp and itxckn for the forwarded-clock drivers), which every bench that holds either cell now feeds. This is the fix that the design review gives for RV-14. The pull-down legs are weighted 1, 2 and 4. Legs A and B then hold a falling pad above its 20% level until leg D turns on (at 33% of the swing at ff), and a rising pad passes 80% only as the pull-up gate falls, so both edges span the whole leg sequence at every corner and the termination no longer picks the path. The pull-up gate NAND is 80 um, the leg A logic 40 um (NMOS) and 100 um (PMOS), the leg B interlock inverter 16 um, and the NMOS of the leg B and leg D gate drivers twice as wide. The AOI22 PMOS of the mux are 24 um, six times its NMOS.
+
+The driver bench on commit e6927b8 (schematic, one run per corner, the bias through stelpa_bias) gives the figures below. Every driver row is met at the three corners.
+
+| Corner | Rising edge (ps) | Falling edge (ps) | Duty error (ps) | Pull-up on (ps) | Crowbar (uA) | Pull-up / pull-down (ohm) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| tt | 184.58 | 191.63 | +13.73 | 371.39 | 2.30 | 40.80 / 39.44 | 11.97 |
+| ss | 204.85 | 222.72 | +13.19 | 433.04 | 48.42 | 47.10 / 46.67 | 9.79 |
+| ff | 157.53 | 162.87 | +11.45 | 299.03 | 2.01 | 34.26 / 33.13 | 14.82 |
+
+The timing inside the cells was read from copies of the same runs' decks that save the internal nodes (same cells and corners), and from the bench runs' own sel waveform. It is given below. The mux's sel is timed at VDD/2, and the driver's share is the bench's duty error less that of sel.
+
+| Corner | pdn to pu, rising data (ps) | pdn to pu, falling data (ps) | sel high time less 625 ps | Driver's share of the duty error (ps) | Falling pad when leg D starts (% of swing) |
+|---|---|---|---|---|---|
+| tt | 186 | 299 | -49.0 | +62.7 | 40 |
+| ss | 190 | 335 | -72.6 | +85.8 | 47 |
+| ff | 168 | 252 | -36.1 | +47.6 | 33 |
+
+The rising step thus spreads x1.13 from ff to ss and the falling one x1.33. The mux now shortens every 1 by about as much as the driver lengthens it, so the duty row is met at the three corners only while VDD and VDDQ track (section 20). The step's switch kicks the mirror gate up by about 60 mV, so the step current over the ramp (about 260 uA at tt) is well above its 165 uA copy, and the step follows the bias cell's own copy error. With an ideal 50 uA sink on ibias instead of stelpa_bias the falling edge at tt was 183.2 ps against 191.6 ps, and the ss edges moved by at most 8 ps (runs made while designing, schematic). The repair costs 3% more energy at tt (11.58 pJ/bit before) and raises the crowbar figure at ss from 1.64 to 48.42 uA, within its 100 uA row (section 20). The txclk and vrefdac benches, which now feed the bias cell's new outputs, still run and meet every row at tt on the same commit (schematic). The txclk bench gives a duty error of -3.6 ps, a serializer margin of 248.3 ps and 0 errors in 48 bits, and the vrefdac bench a step of 4.97 mV and bias currents of 48.66 uA.
+
+## 20. Crowbar and duty at the crossed corners
+
+The driver bench was run at the six crossings of the "Crossed corners" document on commit e6927b8 (make crossed, schematic, runs under build/work/crossed/runs/driver). The edges and the resistance hold at every crossing. The misses are listed below.
+
+| Row | Crossing, figure |
+|---|---|
+| driver_crowbar (at most 100 uA) | ff_hot_low 232.5 uA |
+| driver_duty (within 20 ps) | ss_cold +51.5 ps, tt_vddq_low +45.8 ps, ss_rc_low +22.7 ps |
+| driver_pu_on (at most 450 ps) | ss_cold 450.11 ps |
+
+Cause. The pull-up gate NAND waits for the leg A gate and pdb, but not for leg B, which lets go on its own delay through the weak 8 um PMOS, the poly resistor and the NOR. Its gate falls slowly, because the NOR's PMOS stack still conducts while lb2 ramps. At ff with 105 C and 1.71 V the leg B gate is still at 0.6 V when the pull-up gate has fallen to 1.23 V, and leg B carries 252 uA together with the pull-up (a copy of the crossing's deck with the internal nodes saved). The 80 um NAND of section 19 lets the pull-up gate fall sooner, and the same overlap gives the 48.42 uA at ss. With the cells of section 18 the figure at this crossing was 13.4 uA.
+
+The duty misses come from the split between the supplies. The mux's offset of section 19 lives in VDD, while the driver's share lives in VDDQ, where a falling pad crosses its middle through four stages (pdb, gpu, gpub and gpdb through the leg B PMOS stack) and a rising pad through two (lb1 through the weak PMOS and poly, then gpdb through its NMOS). Wherever VDDQ is 1.71 V on a tt or ss transistor the driver's share grows, and the mux's offset does not follow it, as the split below shows (same runs, measured as in section 19).
+
+| Crossing | VDD (V) | VDDQ (V) | sel high time less 625 ps | Driver's share (ps) | Duty error (ps) |
+|---|---|---|---|---|---|
+| ss_cold | 1.71 | 1.71 | -55.7 | +107.2 | +51.5 |
+| tt_vddq_low | 1.89 | 1.71 | -46.1 | +91.9 | +45.8 |
+| ss_rc_low | 1.71 | 1.71 | -72.6 | +95.3 | +22.7 |
+| ff_hot_low | 1.71 | 1.71 | -53.3 | +65.3 | +12.0 |
+| tt_vdd_low | 1.71 | 1.89 | -52.2 | +35.5 | -16.7 |
+| ff_rc_high | 1.89 | 1.89 | -36.1 | +46.3 | +10.2 |
+
+The pull-up at ss with -20 C waits for the same VDDQ chain and misses by 0.11 ps.
+
+Fix. None yet, because the device sizes are held while the lane runs use them. The proposed fix is to add the leg B gate to the pull-up gate NAND, so that the pull-up waits for both legs, checked against the pull-up turn-on at ss (433.0 ps, 17 ps of margin). The duty correction should move from the mux into the VDDQ domain, for example by giving both pad edges the same number and kind of VDDQ stages, so that it tracks VDDQ instead of VDD.
