@@ -187,8 +187,10 @@ which is finished before it is drawn, and wait for that work.
        and leg D only while both are, both pad edges cross their middle on leg B, and
        the pull-up is last on and first off.
      - driver bench at every corner on the project's channel (driver_pu_on,
-       driver_edge_rise, driver_duty) and the lane's ss pad eye. The ss turn-on is
-       still above 450 ps and stands in signoff/pending.
+       driver_edge_rise, driver_duty) and the lane's ss pad eye. On commit e6927b8
+       the pull-up is on 371, 433 and 299 ps after the data edge at tt, ss and ff
+       (schematic, driver notes, section 19). At ss with -20 C it takes 450.1 ps,
+       listed with the crossed corners in signoff/pending.
    * - RV-2
      - Generic poly gave the termination 74.6 ohm at ss against 60.0 at tt.
      - moderate
@@ -274,10 +276,13 @@ which is finished before it is drawn, and wait for that work.
    * - RV-14
      - A 150 to 250 ps edge window against a 2.4 corner ratio of the first cut.
      - serious
-     - Delay steps of poly into gate capacitance (x1.47 over the corners). The ff
-       edges still fall below 150 ps, and a bias-starved step needs a new port.
-     - driver bench at every corner and the crossed corners. The ff edges stand in
-       signoff/pending with their attempts.
+     - The predriver's delay step is a node charged and discharged by mirrors of
+       the 50 uA bias (new bias port on stelpa_mux2pdrv), so it moves x1.13 to
+       x1.33 over the corners instead of with the kit MOS.
+     - driver bench at every corner (edges 157.5 to 222.7 ps at tt, ss and ff on
+       commit e6927b8, schematic, driver notes, section 19) and make crossed
+       (driver notes, section 20). The duty misses where VDDQ is low and the
+       crowbar at ff with 105 C and 1.71 V stand in signoff/pending.
    * - RV-15
      - A single-edge linear source cannot agree with the transistor eye, and a
        percentage of a small or negative eye means nothing.

@@ -13,7 +13,7 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
  word[15:0] @100M <- RX gearbox 8:16, FIFO, slip (RTL) <- [stelpa_des2to8] <- [stelpa_slicer_pair] <- [stelpa_pad] + [stelpa_term]
                                                        ^ [stelpa_tapdac]       ^ vref [stelpa_vrefdac]
  forwarded clock: 2 x [stelpa_mux2pdrv] 1010 -> 2 x [stelpa_poddrv] -> pads -> line pair -> [stelpa_ckrx] -> [stelpa_deskew]
- bias: bench 50 uA -> [stelpa_bias] -> clock receiver and tap DAC
+ bias: bench 50 uA -> [stelpa_bias] -> clock receiver, tap DAC and the three predriver delay steps
  training: PRBS7 generators and checkers, registers, sequencer (RTL, 16 DQ) <-> link model of 16 DQ (Python)
 ```
 
@@ -67,7 +67,7 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 |---|---|---|
 | stelpa_txclk | ck0 ck0b ck90 ck90b sel90 por ck800 ck800b ck400 ck200 ckw ckr200 vdd vss | glitch-free clk0/clk90 select, /2 and /4 released from a fixed count of the free clk0 divider, free /8 word clock (ckw) and free /4 RX gearbox clock (ckr200) |
 | stelpa_ser8to2 | d0..d7 ck800 ck800b ck400 ck200 de do vdd vss | two 4:1 trees of 2:1 mux-latches, loaded on ck200 falling, d0 first |
-| stelpa_mux2pdrv | de do ck800 ck800b pu pdn vdd vddq vss | half-rate 2:1 mux and predriver with an early tap (pdn) and a late tap (pu), both the inverse of the data |
+| stelpa_mux2pdrv | de do ck800 ck800b pu pdn ibias vdd vddq vss | half-rate 2:1 mux and predriver with an early tap (pdn) and a late tap (pu), both the inverse of the data; the delay step between them is set by mirrors of the 50 uA bias sunk at ibias |
 | stelpa_poddrv | pu pdn pad vddq vss | 40 ohm POD driver: leg A on while either tap is high, leg D only while both are, both pad edges on leg B, the pull-up last on and first off (break-before-make) |
 | stelpa_pad | pad vddq vss | pad with the kit's ESD diodes, 210 fF at 1.26 V |
 | stelpa_term | pad vddq | 60 ohm res_high_po to VDDQ (71.0 ohm at ss, 50.5 at ff) |
@@ -77,7 +77,7 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 | stelpa_slicer_pair | din vref cke cko itap de do vdd vss | even and odd StrongARM slicers with a current-injected tap and SR latches |
 | stelpa_tapdac | t0..t4 ibias itap vdd vss | 5-bit tap current DAC |
 | stelpa_des2to8 | de do cke cko por q0..q7 qck vdd vss | 1:4 per phase on its own /4, no retiming |
-| stelpa_bias | iin ickrx itapdac vdd vss | 50 uA mirrors for the clock receiver and the tap DAC |
+| stelpa_bias | iin ickrx itapdac itxdq itxckp itxckn vdd vss | 50 uA mirrors for the clock receiver, the tap DAC and the predrivers of the DQ and of both forwarded-clock legs |
 
 ## 4. Logic
 
