@@ -483,11 +483,13 @@ xdes de_rx do_rx cke cko desrst q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     parts.append(code_ties("vrc", codes["vref"], 7))
     parts.append(code_ties("tap", codes["tap"], 5))
 
-    # reference DAC guessed at its DC levels for the operating point
+    # The reference DAC is held at its DC levels through the operating point
+    # and let go at t=0. As nodesets, which lapse once gmin stepping starts,
+    # they left every string tap at 0.93 V at ff, where code 53 gives 1.317 V.
     levels = string_levels(codes["vref"], vddq)
-    guesses = [f"v({node})={level:.5f}" for node, level in levels.items()]
-    parts.append("\n".join(".nodeset " + " ".join(guesses[start:start + 6])
-                            for start in range(0, len(guesses), 6)) + "\n")
+    held = [f"v({node})={level:.5f}" for node, level in levels.items()]
+    parts.append("\n".join(".ic " + " ".join(held[start:start + 6])
+                            for start in range(0, len(held), 6)) + "\n")
 
     parts.append(".save " + " ".join(SAVED))
     # The d_cosim instance makes ngspice cut TRTOL from 7 to 1, which made

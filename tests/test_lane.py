@@ -308,9 +308,20 @@ def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
     assert option and "klu" in option[0].split()
     # 16 words after the latest lock at slip 17 end with the word-clock edge at 258.37 ns, from the operating point
     assert re.search(r"^\.tran 1\.0e-11 2\.5987e-07 0 1\.0e-11$", deck, re.M)
-    assert " uic" not in deck and not re.search(r"^\.ic ", deck, re.M)
-    assert re.search(r"^\.nodeset .*v\(vref\)=1\.14545", deck, re.M) and "v(xvref.tap127)=1.62149" in deck
-    assert "v(xvref.csel3)=1.80000" in deck and "v(xvref.cselb3)=0.00000" in deck
+    assert " uic" not in deck
+
+
+def test_reference_dac_held_for_the_operating_point(tmp_path):
+    deck = tt_deck(tmp_path)
+    held = " ".join(re.findall(r"^\.ic (.*)$", deck, re.M)).split()
+    # string, group buses, vref, code bits and decoder outputs at code 31
+    assert "v(vref)=1.14545" in held and "v(xvref.tap127)=1.62149" in held
+    assert "v(xvref.grp3)=1.14545" in held and "v(xvref.grp4)=1.18512" in held
+    assert "v(xvref.csel3)=1.80000" in held and "v(xvref.cselb3)=0.00000" in held
+    assert "v(xvref.fsel7)=1.80000" in held and "v(vrc5)=0.00000" in held
+    assert "v(xvref.c0b)=0.00000" in held and "v(xvref.c5b)=1.80000" in held
+    assert len(held) == len(lane.string_levels(31, 1.8))
+    assert not re.search(r"^\.nodeset ", deck, re.M)
 
 
 def test_deserializer_and_fifo_resets_come_from_the_framing(tmp_path):
