@@ -181,3 +181,17 @@ The duty misses come from the split between the supplies. The mux's offset of se
 The pull-up at ss with -20 C waits for the same VDDQ chain and misses by 0.11 ps.
 
 Fix. None yet, because the device sizes are held while the lane runs use them. The proposed fix is to add the leg B gate to the pull-up gate NAND, so that the pull-up waits for both legs, checked against the pull-up turn-on at ss (433.0 ps, 17 ps of margin). The duty correction should move from the mux into the VDDQ domain, for example by giving both pad edges the same number and kind of VDDQ stages, so that it tracks VDDQ instead of VDD.
+
+## 21. Planted fault: pull-up gate on the early tap
+
+The fault pullup_interlock_early is a patch applied to a copy of the project. It wires the leg A input of the pull-up gate NAND (xmgun1) and the small hold-off PMOS (xmgup2) to pdb, so the NAND sees pdb on both inputs and the pull-up follows the early tap alone. The pull-up then turns on shortly after pdn falls, while leg A is still held on by the late tap. This is the same kind of slip as the interlock of section 5, made on the present cell, and it is caught by the driver_crowbar row.
+
+The crowbar figures below come from the driver bench on a copy of commit be4dbfa, with and without the patch (schematic).
+
+| Corner | Without the fault (uA) | With the fault (uA) | Limit (uA) |
+|---|---|---|---|
+| tt | 2.30 | 12284 | 100 |
+| ss | 48.42 | 8388 | 100 |
+| ff | 2.01 | 14928 | 100 |
+
+The fault also fails the rising edge (126.1, 138.8 and 89.3 ps at tt, ss and ff against at least 150) and the duty row (+49.0, +52.7 and +39.3 ps), because the pull-up now pulls the pad up during the release. The patched bench costs 30, 33 and 38 CPU s at tt, ss and ff (signoff sim with one core a corner), about 1.7 CPU minutes for the three corners. The faults check reruns the row alone on the patched copy, where it gave the same three values (8388 to 14928 uA, working tree on top of be4dbfa). Its clean reference run of the whole specification was not run to the end, so the check itself has no verdict yet.

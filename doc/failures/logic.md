@@ -41,3 +41,19 @@ Written as a chain of sixteen continuous assignments on one vector, each generat
 In the first DESKEW-write case (Icarus, RTL, hand-placed eyes, core words running) every DQ took about 4,900 bit errors in 64 words. While the slip search of the written DQ ran, the sequencer was busy and the transmit mux sent PRBS on all 16 DQ, so the other DQ carried no core words although their data valid stayed high. The written DQ also took 67 errors, because its data valid rose as soon as its slip was found, while the PRBS words of the search were still on their way back.
 
 PRBS is now selected for each DQ on its own: every DQ during a training or a stagger change, and only the searched DQ during a slip search. Data valid rises only once the words that return at the common word delay were sent as core words.
+
+## 8. Planted fault: window ending on the last code taken as complete
+
+The fault window_last_code is a patch applied to a copy of the project. In stelpa_train_window it drops the test on the last code from closing_complete, so a passing run that ends on the last code is counted as a complete window and may be centred. Only a run that starts on the first code is still kept out. The logic bench catches it through the logic_bench row (logic.failures).
+
+The case results below come from the logic bench on a copy of commit be4dbfa, with and without the patch (Icarus, RTL).
+
+| Case | Without the fault | With the fault |
+|---|---|---|
+| closed_eye | passed | failed, mask 0x0200 against 0x1200 (DQ 12 not masked) |
+| deskew_range_ends | passed | failed, DQ 1 centred at 103 against 25, DQ 12 not masked |
+| fifo_code_walks | passed | failed, mask 0x0200 after both walks |
+| stagger_change | passed | failed, mask and data valid (0xfdff against 0xedff) after both changes |
+| other six cases | passed | passed |
+
+logic.failures is 0 without the fault and 4 with it. logic.cases stays at 10 and logic.reset_unknown_outputs at 0. The bench costs 158 CPU s with the fault and 153 CPU s without it, simulators included. The faults check reruns the row alone on the patched copy, where it gave 4 cases (working tree on top of be4dbfa). Its clean reference run of the whole specification was not run to the end, so the check itself has no verdict yet.
