@@ -206,3 +206,28 @@ The power-on reset ends at the deserializer before the forwarded clock exists, b
 Fix. The deserializer now has its own reset in the lane, released on the cke rise of one model edge, half a clock period from the falls on either side, once the clock path has settled. The edge is one of 8, 10, 12 or 14, counted in UI from the model edge that samples with bit 0 of the first word, so that q0 always holds the decision of an edge of one class modulo a byte, whatever the deskew code. The receive-framing block run now releases the deserializer on a bench cke rise and gives the cke rise of q0 counted from the release (2 at tt and ss), the qck rise that presents a byte after its q0 rise (10.13 ns at tt, 10.36 ns at ss) and the first qck rise after the release (7.63 and 7.86 ns). From these, the launch of the transmit framing, the clock crossing, the receiver delay and the deskew table, the training now sets the model's deserializer in the logic bench to the lane's framing: the queue holds the bits that put the same edge class into q0, and the byte clock rises where the lane's qck would, moving with a straight line through the deskew table (within 9 ps of it). The queue is cleared on a byte-clock rise, away from the word pushed on the word-clock fall. The lane's FIFO reset is placed between the read side's own reset and qck rise 3, in the ckr200 cycle that makes the lane read every byte on the ckr200 rise on which the model reads it, with at least 1.25 ns from any qck or ckr200 rise. Among the four release edges, the one taken keeps the lane's delay at slip 0, worked out for every deskew code, furthest inside 81 to 95 bits while the model's queue always holds a byte. At 81 the logic's slip reaches its largest code, 31, because its checkers wait 7 words for the returned word.
 
 The FIFO writes from qck rise 5 after the release, at about 52 ns at tt. Since the logic's checkers wait 7 words for a returned word, the trained slip always puts the returned words 7 words after those sent, so the first compared word is written into the FIFO after about 63 ns and the comparison and the run length stay as they were. At tt the training on the model now gives every DQ slip 30 or 31 and at ss 23 to 31, each the value that the predicted lane delay gives for its deskew code, where the random framing gave 3 to 19.
+
+## 25. Lane on the repaired driver with the new framing
+
+The lane bench was run at tt, ss and ff on commit 94341d4 (schematic, from the operating point with the reference DAC held, section 24 framing, 270 ns a corner), one corner a core. The codes are those that the logic trained on the model for DQ 5: Vref, deskew and slip 53, 30 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap 31. The framing released the deserializer on edge 12 at tt, 14 at ss and 10 at ff, and predicted a delay at slip 0 of 86, 82 and 87 bits, so every trained slip aims at 112 bits. The table below gives the bench's figures.
+
+| Lane figure | tt | ss | ff |
+|---|---|---|---|
+| bits compared / bit errors | 272 / 5 | 272 / 7 | 272 / 6 |
+| word lock / word delay (words) / rotation (bits) | 1 / 7 / 0 | 1 / 7 / 0 | 1 / 6 / 2 |
+| word delay less the trained slip, against 5 words | 0 | 0 | -1 |
+| receive-pad eye (mV, UI) | 294.3, 0.516 | 240.4, 0.516 | 362.7, 0.547 |
+| model's pad eye on the same bits (mV) and its error | 305.5, 3.82% | 224.9, 6.45% | 379.2, 4.55% |
+| energy (pJ/bit) | 49.89 | 43.12 | 59.52 |
+| clock edge from the pad eye's centre (ps) | -47.1 | -84.3 | -15.3 |
+| largest departure of the reference over the compared words (mV) | 0.71 | 0.31 | 0.18 |
+| neighbour pad edge (ps) | 191.9 | 204.1 | 168.2 |
+| ngspice CPU, pre-simulation and lane (s) | 1711 | 1626 | 1962 |
+| Newton iterations of the lane | 126,573 | 119,901 | 144,716 |
+| wall time of the whole bench (min) | 31.6 | 30.2 | 36.0 |
+
+The rows met at every corner are word lock, bits compared, model agreement and the settled reference. The pad eye at ss (240.4 mV, 0.516 UI) is 70% of the 343.7 mV that the ideal 40 ohm source leaves there (section 22), against 47% before, and 85% of it at tt. The energy of 59.52 pJ/bit at ff lies above 55, though its row is judged at tt only. Its cause has not been traced.
+
+Cause. Every bit error lies in the first compared word, where the first 10 (tt), 14 (ss) and 9 (ff) returned bits are 0 while the sent bits are 1 and 0. The 256 bits of the following 16 words hold no error at any corner. The deserializer's bytes enter the FIFO only from qck rise 5 after its release (section 24), so the bits decided before that byte are never written, and the release edge chosen by the framing lies 10 to 14 bits too late for the first compared bit. The lane saves neither qck nor the FIFO pointers, so this was not checked on the waveforms. At ff the forwarded clock reaches the receive pads at 8.4 ns, but cke only toggles regularly from 36.6 ns, and the deserializer's reset ended at 26.6 ns, 10 ns before any cke edge. Its framing is then not the one the model predicts, and the words came back 14 bits early (6 words and 2 bits against the slip's 7 words). The same late cke is seen in two 25 ns copies of the ff deck, with the reference DAC held and with it only guessed, so the clock receiver's late wake-up does not come from the reference's start.
+
+Fix, not made yet. The deserializer's release must wait for a running cke, which at ff needs either a later release edge or a clock receiver that wakes earlier, and the first compared word must follow the FIFO's first written byte, either by an earlier release or by starting the comparison from the first word that the framing shows to be written. The lane bench's comparison, its run length and the reset placement are unchanged, so the rows prbs_typical and prbs_every_corner miss, and lane_word_delay misses at ff.

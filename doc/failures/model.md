@@ -144,3 +144,17 @@ The edges after short runs are measured after a long run only. Where short runs 
 The timing margin, the training and the model bench's bus eye still take the long-run edges of even bits. Only the lane comparison takes the new tables, so the agreement at ss says nothing yet about the margin's driver.
 
 Cost. The driver run is longer by 53 bits (33 ns). Run back to back on the ss netlist it took 16.3 and 20.1 CPU s before and 43.3 and 41.9 CPU s after, about 25 CPU s more for each corner's block runs.
+
+## 8. Lane agreement on the repaired driver
+
+The lane bench at tt, ss and ff on commit 94341d4 (schematic, lane notes, section 25) took its parameters from block runs of the repaired driver with the driver edges of section 7. Its launch in alternating bits came to 446.2 ps at tt, 556.0 ps at ss and 341.2 ps at ff. The table below gives the model's pad eye on the lane's compared bits against the transistor lane's.
+
+| Corner | Transistor eye (mV) | Model eye (mV) | Error | Error in the clean-clone run of ef4e07c |
+|---|---|---|---|---|
+| tt | 294.3 | 305.5 | 3.82% | 18.94% |
+| ss | 240.4 | 224.9 | 6.45% | 44.47% |
+| ff | 362.7 | 379.2 | 4.55% | 8.89% |
+
+The model now lies within 20% at every corner. At ss it is 15.5 mV low, where it was high before, which fits the lone 0 that section 7 found 24 mV low in the model. The timing margin, the training and the model bench's bus eye still take the long-run edges of even bits, so this agreement covers the lane comparison only.
+
+The unit test that holds the model against ngspice with ideal sources now measures the launch of its ideal 40 ohm source in alternating bits with quiet neighbours, 197.9 ps for a 375 ps ramp, and launches the victim of its deck from the neighbours' grid with it, as the model does. The comparison stays within 1 mV.
