@@ -228,6 +228,6 @@ The lane bench was run at tt, ss and ff on commit 94341d4 (schematic, from the o
 
 The rows met at every corner are word lock, bits compared, model agreement and the settled reference. The pad eye at ss (240.4 mV, 0.516 UI) is 70% of the 343.7 mV that the ideal 40 ohm source leaves there (section 22), against 47% before, and 85% of it at tt. The energy of 59.52 pJ/bit at ff lies above 55, though its row is judged at tt only. Its cause has not been traced.
 
-Cause. Every bit error lies in the first compared word, where the first 10 (tt), 14 (ss) and 9 (ff) returned bits are 0 while the sent bits are 1 and 0. The 256 bits of the following 16 words hold no error at any corner. The deserializer's bytes enter the FIFO only from qck rise 5 after its release (section 24), so the bits decided before that byte are never written, and the release edge chosen by the framing lies 10 to 14 bits too late for the first compared bit. The lane saves neither qck nor the FIFO pointers, so this was not checked on the waveforms. At ff the forwarded clock reaches the receive pads at 8.4 ns, but cke only toggles regularly from 36.6 ns, and the deserializer's reset ended at 26.6 ns, 10 ns before any cke edge. Its framing is then not the one the model predicts, and the words came back 14 bits early (6 words and 2 bits against the slip's 7 words). The same late cke is seen in two 25 ns copies of the ff deck, with the reference DAC held and with it only guessed, so the clock receiver's late wake-up does not come from the reference's start.
+Cause. Every bit error lies in the first compared word, where the first 10 (tt), 14 (ss) and 9 (ff) returned bits are 0 while the sent bits are 1 and 0. The 256 bits of the following 16 words hold no error at any corner. The deserializer's bytes enter the FIFO only from qck rise 5 after its release (section 24), so the bits decided before that byte are never written, and the release edge chosen by the framing lies 10 to 14 bits too late for the first compared bit. The lane saves neither qck nor the FIFO pointers, so this was not checked on the waveforms. At ff the forwarded clock reaches the receive pads at 8.4 ns, but cke only toggles regularly from 36.6 ns, and the deserializer's reset ended at 26.6 ns, 10 ns before any cke edge. Its framing is then not the one the model predicts, and the words came back 14 bits early (6 words and 2 bits against the slip's 7 words). The late cke comes from the bias cell. At ff the operating point leaves its input (iin) at 0 V, and iin then charges slowly, to 0.35 V at 10 ns, 0.52 V at 20 ns and 0.66 V at 36 ns against its final 0.70 V, and the clock receiver's bias follows it. At tt and ss iin starts at its final level (0.69 and 0.67 V). Two 25 ns copies of the ff deck, one with the reference DAC held and one with its levels only guessed, gave the same cke, so the wake-up does not depend on the reference's start.
 
-Fix, not made yet. The deserializer's release must wait for a running cke, which at ff needs either a later release edge or a clock receiver that wakes earlier, and the first compared word must follow the FIFO's first written byte, either by an earlier release or by starting the comparison from the first word that the framing shows to be written. The lane bench's comparison, its run length and the reset placement are unchanged, so the rows prbs_typical and prbs_every_corner miss, and lane_word_delay misses at ff.
+Fix, not made yet. The deserializer's release must wait for a running cke, which at ff needs the bias cell's input held at its DC level through the operating point, as the reference DAC now is, or a later release edge, and the first compared word must follow the FIFO's first written byte, either by an earlier release or by starting the comparison from the first word that the framing shows to be written. The lane bench's comparison, its run length and the reset placement are unchanged, so the rows prbs_typical and prbs_every_corner miss, and lane_word_delay misses at ff.
