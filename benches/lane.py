@@ -34,6 +34,8 @@ SETTLED_FROM = 20.0e-9
 # kit buffer and 100 ps ramp between a reset source and the cell's pin
 RESET_PIN_DELAY = 0.13e-9
 COMPARED_WORDS = 16
+# words the comparison may skip for the FIFO's first write, each added to the run
+MAX_SKIPPED_WORDS = 1
 STOP_MARGIN = 1.5e-9
 PRESIM_STOP = 30e-9
 PATTERN_START = 15e-9
@@ -70,6 +72,9 @@ STRING_STEPS = STRING_TAP0 + 127 + STRING_HIGH_GROUPS * STRING_HIGH_STEPS
 # framing of the line (0 to 15 bits).
 WORD_DELAY = 5
 DELAY_SEARCH = (WORD_DELAY - 1, WORD_DELAY + 1)
+
+# bias cell nodes held through the operating point
+BIAS_HELD = ("iin", "xbias.nin")
 
 KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"]
 
@@ -179,6 +184,35 @@ def clock_sources(vdd, stop=None):
         lines.append(f"rsrc_{name} src_{name} {name} {SOURCE_OHM}")
         lines.append(f"rsrc_{name}b src_{name}b {name}b {SOURCE_OHM}")
     return "\n".join(lines) + "\n"
+
+
+def bias_levels(settings, workdir):
+    """DC levels of the bias cell's input and its cascode node, from the cell alone."""
+    deck = f"""* bias cell operating point
+.include {settings['header']}
+.include {settings['netlist']}
+{supplies(settings)}
+xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+vout_ickrx   vdd ickrx   0
+vout_itapdac vdd itapdac 0
+vout_itxdq   vdd itxdq   0
+vout_itxckp  vdd itxckp  0
+vout_itxckn  vdd itxckn  0
+.control
+set filetype=binary
+op
+write {workdir / 'bias.raw'} {' '.join(f'v({node})' for node in BIAS_HELD)}
+.endc
+.end
+"""
+    path = workdir / "bias.sp"
+    path.write_text(deck)
+    run_ngspice(path, workdir / "bias.log")
+    waves = read_raw(workdir / "bias.raw")
+    levels = {node: float(waves[f"v({node})"][0]) for node in BIAS_HELD}
+    if not 0.3 < levels["iin"] < settings["vdd"] - 0.3:
+        raise BenchError(f"bias cell input at {levels['iin']:.3f} V in its operating point")
+    return levels
 
 
 def pwl_source(name, node, points):
@@ -375,12 +409,14 @@ def ideal_victim_start(timing):
 
 
 def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, logic_text,
-              channel_names, resets, ideal_victim=False, stop=None):
+              channel_names, resets, bias, ideal_victim=False, stop=None):
     vdd, vddq = settings["vdd"], settings["vddq"]
     high, low = vddq, 0.0
     edge, starts = neighbour_timing(timing)
-    if stop is None:
-        stop = IDEAL_STOP_TIME if ideal_victim else stop_time(codes["slip"], timing["ckw_edge"])
+    if stop is None and ideal_victim:
+        stop = IDEAL_STOP_TIME
+    elif stop is None:
+        stop = stop_time(codes["slip"], timing["ckw_edge"], resets["first_written_bit"])
     dq_channel, ck_channel = channel_names
 
     parts = [f"* Stelpa transistor lane at {settings['corner']}",
@@ -490,6 +526,11 @@ xdes de_rx do_rx cke cko desrst q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
     held = [f"v({node})={level:.5f}" for node, level in levels.items()]
     parts.append("\n".join(".ic " + " ".join(held[start:start + 6])
                             for start in range(0, len(held), 6)) + "\n")
+
+    # The bias cell's input is held too. At ff the operating point left it at
+    # 0 V, and it took some 30 ns to charge, so cke only ran regularly after
+    # the deserializer's release.
+    parts.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in bias.items()) + "\n")
 
     parts.append(".save " + " ".join(SAVED))
     # The d_cosim instance makes ngspice cut TRTOL from 7 to 1, which made
@@ -624,33 +665,49 @@ def cpu_seconds(log):
 # Comparison
 # ----------------------------------------------------------------------------
 
-def compare_received(victim_words, received, slip):
+def compare_received(victim_words, received, slip, first_written=0):
     """Lock the returned words onto those sent, lag searched around WORD_DELAY
     words and slip bits.
 
     The TX gearbox drops the first TX_FILL_WORDS words, so the comparison
     starts after them, and the delay and first bit are counted from the first
-    word sent. The search spans 48 bits, well short of a PRBS7 period.
-    delay_error is the delay in whole words with the slip's bits taken out,
-    less WORD_DELAY.
+    word sent. It starts later still at the first whole word from
+    first_written, the first sent bit that the lane's FIFO holds, because
+    the bits before it come back as the 0 of registers never written. The
+    search spans 48 bits, well short of a PRBS7 period. delay_error is the
+    delay in whole words with the slip's bits taken out, less WORD_DELAY.
     """
     if not isinstance(slip, int) or isinstance(slip, bool) or not 0 <= slip < 32:
         raise BenchError(f"slip code {slip!r} is not 0 to 31")
+    skipped = skipped_words(first_written)
+    start = TX_FILL_WORDS + skipped
     first = (DELAY_SEARCH[0] + TX_FILL_WORDS) * 16 + slip
     last = (DELAY_SEARCH[1] + TX_FILL_WORDS) * 16 + 15 + slip
-    result = measure.compare_words(victim_words[TX_FILL_WORDS:], received, (first, last))
-    result["first_sent_bit"] += TX_FILL_WORDS * 16
+    # dropping as many words from both streams keeps every lag
+    result = measure.compare_words(victim_words[start:], received[skipped:], (first, last))
+    result["first_sent_bit"] += start * 16
     result["delay"] -= TX_FILL_WORDS
     result["delay_error"] = (result["delay"] * 16 + result["rotation"] - slip) // 16 - WORD_DELAY
     return result
 
 
-def stop_time(slip, ckw_edge):
+def skipped_words(first_written):
+    """Sent words after the fill that start before the first written bit."""
+    if not isinstance(first_written, int) or isinstance(first_written, bool) or first_written < 0:
+        raise BenchError(f"first written bit {first_written!r} is not a count of bits")
+    skipped = max(0, -(-first_written // 16) - TX_FILL_WORDS)
+    if skipped > MAX_SKIPPED_WORDS:
+        raise BenchError(f"the FIFO's first written bit {first_written} leaves {skipped} words "
+                         f"unwritten, at most {MAX_SKIPPED_WORDS} fits the run")
+    return skipped
+
+
+def stop_time(slip, ckw_edge, first_written=0):
     """End of the run: COMPARED_WORDS whole words past the latest first word
     that a lock within the gearbox delay can have, and the word-clock edge
     that reads the last of them."""
     last_lag = (TX_FILL_WORDS + WORD_DELAY) * 16 + 15 + slip
-    first_word = -(-last_lag // 16)
+    first_word = -(-last_lag // 16) + skipped_words(first_written)
     return ckw_edge + (first_word + COMPARED_WORDS) * WORD_PERIOD + STOP_MARGIN
 
 
@@ -745,21 +802,25 @@ def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None):
     (workdir / "resets.json").write_text(json.dumps(resets, indent=1))
 
     deck = workdir / "lane.sp"
+    bias = bias_levels(settings, workdir)
     deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
-                              logic_text, channel_names, resets, ideal_victim, stop))
+                              logic_text, channel_names, resets, bias, ideal_victim, stop))
     timed_ngspice(deck, workdir / "lane.log")
     return analyse(settings, workdir, codes, ideal_victim)
 
 
 def reset_releases(framing, deskew, ckw_edge):
-    """Deserializer and FIFO reset releases at their pins, from the model's framing."""
+    """Deserializer and FIFO reset releases at their pins and the FIFO's first
+    written bit, from the model's framing."""
     logic_reset = POR_RELEASE + RESET_PIN_DELAY - ckw_edge
     try:
         fifo = framing.fifo_release(deskew, logic_reset)
+        first_written = framing.first_written_bit(deskew)
     except RuntimeError as error:
         raise BenchError(f"framing: {error}") from error
     return {"deserializer": ckw_edge + framing.release(deskew), "fifo": ckw_edge + fifo,
-            "release_edge": framing.release_edge, "q0_class": framing.q0_class}
+            "release_edge": framing.release_edge, "q0_class": framing.q0_class,
+            "first_written_bit": int(first_written)}
 
 
 def patterns():
@@ -774,10 +835,14 @@ def analyse(settings, workdir, codes, ideal_victim=False):
     settings = dict(settings, dir=workdir)
     victim_bits, victim_words, neighbour_bits = patterns()
     timing = json.loads((workdir / "presim.json").read_text())
+    resets = json.loads((workdir / "resets.json").read_text())
+    if "first_written_bit" not in resets:
+        raise BenchError("resets.json gives no first written bit")
     cpu = cpu_seconds(workdir / "presim.log") + cpu_seconds(workdir / "lane.log")
 
     waves = read_raw(workdir / "lane.raw")
-    figures = report(settings, timing, waves, victim_bits, victim_words, codes["slip"], ideal_victim)
+    figures = report(settings, timing, waves, victim_bits, victim_words, codes["slip"],
+                     resets["first_written_bit"], ideal_victim)
     figures["cpu_s"] = cpu
     figures["neighbour_bits"] = neighbour_bits
     edge, starts = neighbour_timing(timing)
@@ -787,14 +852,14 @@ def analyse(settings, workdir, codes, ideal_victim=False):
     return figures
 
 
-def report(settings, timing, waves, victim_bits, victim_words, slip, ideal_victim=False):
+def report(settings, timing, waves, victim_bits, victim_words, slip, first_written, ideal_victim=False):
     vdd = settings["vdd"]
     time = waves["time"]
     figures = {"missing": []}
     missing = figures["missing"]
 
     ckw_edges, received = received_words(time, waves, vdd)
-    result = compare_received(victim_words, received, slip)
+    result = compare_received(victim_words, received, slip, first_written)
     # an unlocked run still gives its figures, with the errors of its best lag
     figures.update({
         "bits_checked": result["bits_checked"],

@@ -97,6 +97,10 @@ TB_QUEUE_MIN_BITS  = 8
 TB_QUEUE_MAX_BITS  = 112
 # the lane's FIFO reset ends this far from its nearest ckr200 and qck rises
 FIFO_RELEASE_MARGIN_S = 1.0e-9
+# The lane's FIFO write side leaves its own reset on qck rise 2 after the
+# deserializer's release and the synchronised FIFO reset on rise 4, so it
+# writes its first byte on rise 5 wherever the FIFO reset ends.
+FIFO_FIRST_WRITE_RISE = 5
 # The lane's delay at slip 0 from a word sent to its return must be 5 words
 # and 1 to 15 bits, because the logic's checkers wait 7 words for it and the
 # slip adds at most 31 bits.
@@ -239,8 +243,24 @@ class Framing:
         low = edges[(written >= start) & (written < start + BYTE_S)]
         if low.size != 1:
             raise TrainError("no byte of the model's deserializer fits the word")
-        offset = math.floor((self.path + self.sample + self.cke[code] - self.arrival) / UI_S)
-        return 16 * word - int(low[0]) - offset
+        return 16 * word - int(low[0]) - self.decision_offset(code)
+
+    def decision_offset(self, code):
+        """Sent bit less the edge that decides it."""
+        return math.floor((self.path + self.sample + self.cke[code] - self.arrival) / UI_S)
+
+    def first_written_bit(self, code):
+        """First sent bit that the lane's FIFO holds, counted from bit 0 of the first word.
+
+        Every earlier bit reaches the returned words as the 0 of an entry
+        or history register that was never written.
+        """
+        written = self.release(code) + self.first_qck + (FIFO_FIRST_WRITE_RISE - 1) * BYTE_S
+        edges = (written - self.qck_after_q0 - self.cke_rise(0, code)) / UI_S
+        edge = int(round(edges))
+        if abs(edges - edge) > 0.2 or (edge - self.q0_class) % 8:
+            raise TrainError(f"the lane's first written byte lies off the byte grid ({edges:.3f} edges)")
+        return edge + self.decision_offset(code)
 
     # FIFO of the lane
     def tb_write(self, edge, code):

@@ -23,13 +23,19 @@ from stelpa import measure  # noqa: E402
 # Word comparison
 # ----------------------------------------------------------------------------
 
+# first sent bit in the lane's FIFO, as the framing gives it at tt
+FIRST_WRITTEN = 42
+
+
 def sent():
     bits = measure.prbs(7, lane.WORD_COUNT * 16)
     return bits, measure.bits_to_words(bits)
 
 
-def returned(bits, lag, filler=0, count=lane.WORD_COUNT):
-    """count words at word_out, lag bits after the first word sent."""
+def returned(bits, lag, filler=0, count=lane.WORD_COUNT, unwritten=0):
+    """count words at word_out, lag bits after the first word sent, with the
+    sent bits before unwritten lost as the lane's FIFO loses them."""
+    bits = np.where(np.arange(bits.size) < unwritten, 0, bits).astype(np.uint8)
     stream = np.concatenate([np.full(lag, filler, dtype=np.uint8), bits])
     return list(measure.bits_to_words(stream[:count * 16]))
 
@@ -52,34 +58,38 @@ def test_a_slip_of_16_or_more_adds_a_word_by_itself():
     assert (result["delay"], result["rotation"], result["delay_error"]) == (lane.WORD_DELAY + 1, 12, 0)
 
 
+@pytest.mark.parametrize("first_written", [0, FIRST_WRITTEN])
 @pytest.mark.parametrize("slip", [0, 17])
-def test_free_running_prbs7_never_shows_the_gearbox_delay_unless_it_is_the_data(slip):
+def test_free_running_prbs7_never_shows_the_gearbox_delay_unless_it_is_the_data(slip, first_written):
     bits, words = sent()
     true_lags = set(range(lane.WORD_DELAY * 16 + slip, lane.WORD_DELAY * 16 + slip + 16))
     passes = []
     long_run = measure.prbs(7, 3 * 127 + lane.WORD_COUNT * 16)
     for phase in range(127):
         stream = long_run[phase:phase + lane.WORD_COUNT * 16]
-        result = lane.compare_received(words, list(measure.bits_to_words(stream)), slip)
+        result = lane.compare_received(words, list(measure.bits_to_words(stream)), slip, first_written)
         if result["locked"] and result["delay_error"] == 0 and result["bit_errors"] == 0:
             passes.append(result["delay"] * 16 + result["rotation"])
     # a phase that passes is the sent stream at a lag of the gearbox delay
     assert set(passes) <= true_lags and len(passes) == 16
 
 
+@pytest.mark.parametrize("first_written", [0, FIRST_WRITTEN])
 @pytest.mark.parametrize("level", [0, 0xFFFF])
 @pytest.mark.parametrize("slip", [0, 17])
-def test_a_stuck_output_fails(level, slip):
+def test_a_stuck_output_fails(level, slip, first_written):
     _, words = sent()
-    result = lane.compare_received(words, [level] * lane.WORD_COUNT, slip)
+    result = lane.compare_received(words, [level] * lane.WORD_COUNT, slip, first_written)
     assert not result["locked"]
 
 
+@pytest.mark.parametrize("first_written", [0, FIRST_WRITTEN])
 @pytest.mark.parametrize("words_late", [-1, 1])
 @pytest.mark.parametrize("slip", [0, 17])
-def test_a_stream_rotated_by_a_word_fails_the_delay(words_late, slip):
+def test_a_stream_rotated_by_a_word_fails_the_delay(words_late, slip, first_written):
     bits, words = sent()
-    result = lane.compare_received(words, returned(bits, (lane.WORD_DELAY + words_late) * 16 + 4 + slip), slip)
+    lag = (lane.WORD_DELAY + words_late) * 16 + 4 + slip
+    result = lane.compare_received(words, returned(bits, lag, unwritten=first_written), slip, first_written)
     assert result["locked"]
     assert result["delay_error"] == words_late
 
@@ -104,17 +114,50 @@ def test_a_garbled_slip_fails(slip):
         lane.compare_received(words, returned(bits, lane.WORD_DELAY * 16), slip)
 
 
+@pytest.mark.parametrize("first_written", [0, 32, 33, FIRST_WRITTEN, 48])
 @pytest.mark.parametrize("slip", [0, 15, 16, 17, 31])
-def test_the_run_returns_sixteen_words_at_the_latest_framing(slip):
+def test_the_run_returns_sixteen_words_at_the_latest_framing(slip, first_written):
     bits, words = sent()
     ckw_edge = 8.37e-9
     lag = lane.WORD_DELAY * 16 + 15 + slip
     # words at word_out until the last word-clock edge before the stop, as received_words reads them
     edges = ckw_edge + np.arange(40) * lane.WORD_PERIOD
-    count = np.count_nonzero(edges < lane.stop_time(slip, ckw_edge)) - 1
-    result = lane.compare_received(words, returned(bits, lag, count=count), slip)
-    assert result["locked"] and result["bits_checked"] >= 256
+    count = np.count_nonzero(edges < lane.stop_time(slip, ckw_edge, first_written)) - 1
+    result = lane.compare_received(words, returned(bits, lag, count=count, unwritten=first_written), slip,
+                                   first_written)
+    assert result["locked"] and result["bit_errors"] == 0 and result["bits_checked"] >= 256
     assert lane.stop_time(slip, ckw_edge) < lane.stop_time(slip, ckw_edge + 1e-9)
+
+
+@pytest.mark.parametrize("first_written, skipped", [(0, 0), (32, 0), (33, 1), (FIRST_WRITTEN, 1), (48, 1)])
+def test_a_skipped_word_lengthens_the_run_by_one_word(first_written, skipped):
+    assert lane.stop_time(17, 8.37e-9, first_written) - lane.stop_time(17, 8.37e-9) == \
+        pytest.approx(skipped * lane.WORD_PERIOD)
+
+
+@pytest.mark.parametrize("slip", [0, 17, 31])
+@pytest.mark.parametrize("rotation", [0, 9, 15])
+def test_the_comparison_starts_at_the_first_written_word(slip, rotation):
+    bits, words = sent()
+    lag = lane.WORD_DELAY * 16 + rotation + slip
+    stream = returned(bits, lag, count=lane.WORD_COUNT + 2, unwritten=FIRST_WRITTEN)
+    result = lane.compare_received(words, stream, slip, FIRST_WRITTEN)
+    assert result["locked"] and result["bit_errors"] == 0 and result["delay_error"] == 0
+    assert (result["delay"], result["rotation"]) == (lag // 16, lag % 16)
+    assert 48 <= result["first_sent_bit"] < 64
+    # from the fill on, every 1 among the unwritten bits comes back as an error
+    early = lane.compare_received(words, stream, slip)
+    lost = bits[early["first_sent_bit"]:max(early["first_sent_bit"], FIRST_WRITTEN)]
+    assert early["bit_errors"] == np.count_nonzero(lost)
+
+
+@pytest.mark.parametrize("first_written", [-1, 3.0, None, True, 49, 80])
+def test_a_garbled_or_too_late_first_written_bit_fails(first_written):
+    bits, words = sent()
+    with pytest.raises(lane.BenchError):
+        lane.compare_received(words, returned(bits, lane.WORD_DELAY * 16), 0, first_written)
+    with pytest.raises(lane.BenchError):
+        lane.stop_time(0, 8.37e-9, first_written)
 
 
 # ----------------------------------------------------------------------------
@@ -200,10 +243,11 @@ def bit_wave(time, bits, start, low, high):
 
 
 def synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + ROTATION + SLIP):
-    time = np.arange(0.0, lane.stop_time(SLIP, CKW_EDGE), STEP)
+    time = np.arange(0.0, lane.stop_time(SLIP, CKW_EDGE, FIRST_WRITTEN), STEP)
     bits, _ = sent()
     waves = {"time": time, "v(ckw)": square(time, CKW_EDGE, lane.WORD_PERIOD)}
-    stream = np.concatenate([np.zeros(lag_bits, dtype=np.uint8), bits])
+    written = np.where(np.arange(bits.size) < FIRST_WRITTEN, 0, bits).astype(np.uint8)
+    stream = np.concatenate([np.zeros(lag_bits, dtype=np.uint8), written])
     words = measure.bits_to_words(stream[:(lane.WORD_COUNT + 2) * 16])
     slot = np.clip(np.floor((time - CKW_EDGE) / lane.WORD_PERIOD).astype(int), 0, words.size - 1)
     for bit in range(16):
@@ -227,7 +271,7 @@ def synthetic_report(waves):
     timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
               "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
     bits, words = sent()
-    return lane.report(settings, timing, waves, bits, words, SLIP)
+    return lane.report(settings, timing, waves, bits, words, SLIP, FIRST_WRITTEN)
 
 
 def test_report_of_a_clean_lane():
@@ -286,7 +330,7 @@ def test_ideal_source_folds_its_own_window():
     waves["v(rxpad)"] = bit_wave(waves["time"], sent_from, start - lane.TX_FILL_WORDS * 16 * lane.UI
                                  + 3 * lane.UI, 0.9, 1.5)
     figures = lane.report({"corner": "tt", "vdd": 1.8, "vddq": 1.8}, timing, waves, bits, words, SLIP,
-                          ideal_victim=True)
+                          FIRST_WRITTEN, ideal_victim=True)
     assert (figures["compared_first_bit"], figures["compared_bits"]) == (lane.IDEAL_FIRST_BIT, 256)
     assert figures["eye_height_mv"] == pytest.approx(600, abs=1)
 
@@ -297,17 +341,19 @@ def tt_deck(tmp_path):
     settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
     bits, words = sent()
     neighbours = (measure.prbs(9, bits.size + 64), measure.prbs(11, bits.size + 64))
-    resets = {"deserializer": 20.3e-9, "fifo": 33.4e-9}
+    resets = {"deserializer": 20.3e-9, "fifo": 33.4e-9, "first_written_bit": FIRST_WRITTEN}
+    bias = {"iin": 0.69094, "xbias.nin": 0.07976}
     return lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
-                          words, neighbours, "", ("dq", "ck"), resets)
+                          words, neighbours, "", ("dq", "ck"), resets, bias)
 
 
 def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
     deck = tt_deck(tmp_path)
     option = [line for line in deck.splitlines() if line.startswith(".option")]
     assert option and "klu" in option[0].split()
-    # 16 words after the latest lock at slip 17 end with the word-clock edge at 258.37 ns, from the operating point
-    assert re.search(r"^\.tran 1\.0e-11 2\.5987e-07 0 1\.0e-11$", deck, re.M)
+    # 16 words after the latest lock at slip 17, less the unwritten word, end with the word-clock
+    # edge at 268.37 ns, from the operating point
+    assert re.search(r"^\.tran 1\.0e-11 2\.6987e-07 0 1\.0e-11$", deck, re.M)
     assert " uic" not in deck
 
 
@@ -320,8 +366,14 @@ def test_reference_dac_held_for_the_operating_point(tmp_path):
     assert "v(xvref.csel3)=1.80000" in held and "v(xvref.cselb3)=0.00000" in held
     assert "v(xvref.fsel7)=1.80000" in held and "v(vrc5)=0.00000" in held
     assert "v(xvref.c0b)=0.00000" in held and "v(xvref.c5b)=1.80000" in held
-    assert len(held) == len(lane.string_levels(31, 1.8))
+    assert len(held) == len(lane.string_levels(31, 1.8)) + len(lane.BIAS_HELD)
     assert not re.search(r"^\.nodeset ", deck, re.M)
+
+
+def test_bias_cell_held_for_the_operating_point(tmp_path):
+    deck = tt_deck(tmp_path)
+    held = " ".join(re.findall(r"^\.ic (.*)$", deck, re.M)).split()
+    assert "v(iin)=0.69094" in held and "v(xbias.nin)=0.07976" in held
 
 
 def test_deserializer_and_fifo_resets_come_from_the_framing(tmp_path):
@@ -340,6 +392,11 @@ class FixedFraming:
     def release(self, deskew):
         return 11.0e-9 + deskew * 1e-11
 
+    def first_written_bit(self, deskew):
+        if deskew > 110:
+            raise train.TrainError("the lane's first written byte lies off the byte grid")
+        return 34
+
     def fifo_release(self, deskew, logic_reset):
         if deskew > 100:
             raise train.TrainError("no FIFO reset release fits between the resets")
@@ -350,8 +407,10 @@ def test_reset_releases_are_placed_from_the_word_clock_edge():
     resets = lane.reset_releases(FixedFraming(), 30, 8.37e-9)
     assert resets["deserializer"] == pytest.approx(8.37e-9 + 11.3e-9)
     assert resets["fifo"] == pytest.approx(lane.POR_RELEASE + lane.RESET_PIN_DELAY + 12e-9)
-    with pytest.raises(lane.BenchError):
-        lane.reset_releases(FixedFraming(), 120, 8.37e-9)
+    assert resets["first_written_bit"] == 34
+    for deskew in (105, 120):
+        with pytest.raises(lane.BenchError):
+            lane.reset_releases(FixedFraming(), deskew, 8.37e-9)
 
 
 def test_bench_sources_set_no_breakpoints(tmp_path):
@@ -528,6 +587,30 @@ def test_lane_fifo_reads_each_byte_on_the_model_edge(code, launch_shift):
         model_edge = model_read(framing, code, edge) - train.TB_CKR200_S + framing.ckr200
         assert lane_edge == pytest.approx(model_edge, abs=1e-12)
         assert 5e-9 < lane_edge - framing.qck_rise(edge, code) < 15e-9
+
+
+@pytest.mark.parametrize("q0_rise, after_release", [(0, 24), (2, 28)])
+@pytest.mark.parametrize("code", [0, 64, 127])
+def test_first_written_bit_is_the_byte_of_qck_rise_5(q0_rise, after_release, code):
+    framing = train.Framing(framing_params(q0_rise), LATENCY, 4.9e-12, ARRIVAL)
+    edge = framing.first_written_bit(code) - framing.decision_offset(code)
+    assert edge == framing.release_edge + after_release
+    # the same byte that lane_read places on qck rise 5
+    first_qck = framing.release(code) + framing.first_qck
+    assert framing.qck_rise(edge, code) - first_qck == pytest.approx(4 * 5e-9, abs=1e-12)
+
+
+def test_decision_offset_known_answer():
+    framing = train.Framing(framing_params(), LATENCY, 4.9e-12, ARRIVAL)
+    # 217.1 ps of clock path, 15 ps to the sample and the code's cke, less 1.25 ns of flight
+    assert (framing.decision_offset(0), framing.decision_offset(64), framing.decision_offset(127)) == (1, 3, 4)
+
+
+def test_first_written_bit_off_the_byte_grid_fails():
+    framing = train.Framing(framing_params(), LATENCY, 4.9e-12, ARRIVAL)
+    framing.first_qck += 0.3 * train.UI_S
+    with pytest.raises(train.TrainError):
+        framing.first_written_bit(64)
 
 
 def test_pad_arrival_is_the_clock_crossing_in_whole_clock_periods():

@@ -231,3 +231,29 @@ The rows met at every corner are word lock, bits compared, model agreement and t
 Cause. Every bit error lies in the first compared word, where the first 10 (tt), 14 (ss) and 9 (ff) returned bits are 0 while the sent bits are 1 and 0. The 256 bits of the following 16 words hold no error at any corner. The deserializer's bytes enter the FIFO only from qck rise 5 after its release (section 24), so the bits decided before that byte are never written, and the release edge chosen by the framing lies 10 to 14 bits too late for the first compared bit. The lane saves neither qck nor the FIFO pointers, so this was not checked on the waveforms. At ff the forwarded clock reaches the receive pads at 8.4 ns, but cke only toggles regularly from 36.6 ns, and the deserializer's reset ended at 26.6 ns, 10 ns before any cke edge. Its framing is then not the one the model predicts, and the words came back 14 bits early (6 words and 2 bits against the slip's 7 words). The late cke comes from the bias cell. At ff the operating point leaves its input (iin) at 0 V, and iin then charges slowly, to 0.35 V at 10 ns, 0.52 V at 20 ns and 0.66 V at 36 ns against its final 0.70 V, and the clock receiver's bias follows it. At tt and ss iin starts at its final level (0.69 and 0.67 V). Two 25 ns copies of the ff deck, one with the reference DAC held and one with its levels only guessed, gave the same cke, so the wake-up does not depend on the reference's start.
 
 Fix, not made yet. The deserializer's release must wait for a running cke, which at ff needs the bias cell's input held at its DC level through the operating point, as the reference DAC now is, or a later release edge, and the first compared word must follow the FIFO's first written byte, either by an earlier release or by starting the comparison from the first word that the framing shows to be written. The lane bench's comparison, its run length and the reset placement are unchanged, so the rows prbs_typical and prbs_every_corner miss, and lane_word_delay misses at ff.
+
+## 26. First compared word and the bias start at ff
+
+Cause. The RX gearbox's write side leaves its own reset on the second qck rise after the deserializer's release, and the FIFO reset, synchronised behind it, ends on the fourth, so the first byte enters the FIFO on qck rise 5 wherever the FIFO reset ends. Every entry and history register is cleared by the reset, so a bit decided before that byte returns as 0. For the codes of section 25 the byte of qck rise 5 starts with sent bit 42 at tt, 46 at ss and 41 at ff, counted from bit 0 of the first word sent, while the comparison began with bit 32, the first bit after the two fill words. The release edge and the FIFO reset are placed as the model predicts, and the word delay was met at tt and ss, so the framing is right and the comparison started too early. The errors of section 25 at tt (sent bits 34, 36, 37, 40 and 41) are exactly the ones among bits 32 to 41.
+
+At ff a second fault moved the framing. The lane's operating point left the bias cell's input iin at 0 V, and cke only ran regularly from 36.6 ns, after the deserializer's release at 26.6 ns (section 25). The pre-simulation of the clock path starts iin at 0.697 V at ff, so only the lane's operating point was false.
+
+Fix. The framing now gives the first sent bit that the FIFO holds, from the release edge, the receive-framing block run and the offset between an edge and the bit it decides. The comparison skips every word after the fill that starts before that bit and the run grows by as many words, so 16 words are still compared at the latest lock. At most one word may be skipped, and the bench fails if the framing needs more. With the codes of section 25 one word is skipped at every corner, the first compared bit lies between 48 and 63, and the run is 10 ns longer. The skip is computed before the run and never from the lane's output, and a free-running PRBS7 stream, a stuck output and a stream rotated by a word still fail the lock or the word delay. For the bias, an operating point of the bias cell alone on the lane's supplies and bias source gives iin and its cascode node nin (0.691 and 0.080 V at tt, 0.672 and 0.095 V at ss, 0.697 and 0.071 V at ff), and the lane holds both with .ic through its operating point, as it holds the reference DAC.
+
+Short copies of the lane were run to 141 ns at tt, ss and ff on the working tree on top of commit b94823e (schematic, the cells of the runs of section 25 on commit 94341d4, codes of section 25), saving qck, the deserializer's outputs and the bias nodes. The bytes on the deserializer's outputs at each qck rise were read 1 ns after it, since the outputs change about 2.4 ns after a rise. The table below gives what the runs showed, with the comparison counted at the lock's lag over the three compared words that 141 ns holds.
+
+| Short run figure | tt | ss | ff |
+|---|---|---|---|
+| iin at 0 ns and at 141 ns (V) | 0.691, 0.692 | 0.672, 0.674 | 0.697, 0.698 |
+| first forwarded clock rise at the receive pads (ns) | 7.18 | 7.37 | 6.99 |
+| first regular cke rise (ns) | 11.06 | 13.61 | 10.32 |
+| deserializer release at its pin (ns) | 27.30 | 29.93 | 26.56 |
+| first qck rise after it, run and framing (ns) | 34.81, 34.93 | 37.63, 37.80 | 33.94, 34.04 |
+| sent bits on the outputs at qck rise 5 | 42 to 49 | 46 to 53 | 41 to 48 |
+| first sent bit from the framing | 42 | 46 | 41 |
+| returned bits in error from bit 32 | 34, 36, 37, 40, 41 | 34, 36, 37, 40, 41, 42, 44 | 34, 36, 37, 40 |
+| word delay / rotation / less the trained slip (words, bits, words) | 7 / 0 / 0 | 7 / 0 / 0 | 7 / 0 / 0 |
+| first compared bit and errors from it | 48, 0 of 48 | 48, 0 of 48 | 48, 0 of 48 |
+| ngspice CPU of the lane, operating point included (s) | 743 | 737 | 834 |
+
+The byte of qck rise 4 was on the outputs with the sent bits at every corner but came back as 0, and every wrong bit lies below the first written bit, so the FIFO's first write on rise 5 is seen on the waveforms, though its pointers are not saved. At ff cke now runs regularly 3.3 ns after the first forwarded edge, as at tt and ss, and the word delay is met. iin rose to 0.724 V at 5 ns after the hold was let go and was back within 3 mV of its level by 20 ns. The full lane at the three corners, with its bit count, errors, eye, energy and reference figures over 272 bits, has not been run on this fix, so the rows prbs_typical, prbs_every_corner and lane_word_delay stay open until it is.
