@@ -205,7 +205,9 @@ which is finished before it is drawn, and wait for that work.
      - The lane script's --pads-only and --ideal-victim diagnostic runs, outside CI,
        recorded in the lane notes (sections 16 and 22: after the repair the ideal
        victim source opens 346.5 and 343.7 mV at tt and ss against 307.8 and
-       162.5 mV on transistors), and the lane's pad eye at every corner.
+       162.5 mV on transistors), and the lane's pad eye at every corner (294.4
+       and 239.9 mV at tt and ss on the driver of e6927b8, clean-clone run of
+       083337b, schematic).
    * - RV-4
      - The lag search spanned 0 to 143 bits, so a free-running PRBS7 stream locked with
        no error.
@@ -252,10 +254,10 @@ which is finished before it is drawn, and wait for that work.
      - KLU, kit buffers only where the logic meets a transistor block, bench sources
        without breakpoints, and shorter block benches (slicer, dfe, txclk, deskew,
        des2to8, vrefdac and the block runs).
-     - The CPU minutes of each bench in the README (about 245 in all in the
-       clean-clone run of ef4e07c, against more than 690). The lane still stands at
-       34 to 49 CPU minutes a corner against the 12 aimed at, listed in
-       signoff/pending.
+     - The CPU minutes of each bench in the README (99.8 in all, sampled every
+       second, in the clean-clone run of 083337b, whose CI took 1,449 s on 8
+       cores). The lane bench still stands at 19 to 23 CPU minutes a corner
+       against the 12 aimed at, listed in signoff/pending.
    * - RV-11
      - The driver bench measured into an ideal lossless line.
      - moderate

@@ -20,43 +20,42 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
 ## 2. Results
 
 <!-- results -->
-The figures below come from the clean-clone run of .ci/run on commit ef4e07c with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF FAIL only on three lane rows that the pending list did not yet hold (prbs_bits at ss, lane_word_delay at tt and ss, lane_reference_settled at ff); they are listed now with these figures, and every other failing row was already on the list.
+The figures below come from the clean-clone run of .ci/run on commit 083337b with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF OPEN: the rows that fail (timing_margin and the six flow rows) are on the pending list with their reasons.
 
-The lane's own figures at each corner are below (schematic, started from its operating point, 260 to 270 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 56, 30 and 17 at tt, 55, 79 and 16 at ss, 53, 39 and 18 at ff, tap 31). 240 to 272 bits a corner show that the lane carries data; they prove no error rate.
+The lane's own figures at each corner are below (schematic, started from its operating point with the reference DAC and the bias cell held at their DC levels, 280 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 53, 30 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap 31). 272 bits a corner show that the lane carries data; they prove no error rate.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
-| bits compared / bit errors | 272 / 0 | 240 / 0 | 272 / 0 |
-| word lock / word delay (words) / rotation (bits) | 1 / 5 / 11 | 1 / 7 / 3 | 1 / 6 / 13 |
-| word delay less the trained slip, against 5 words | -1 | +1 | 0 |
-| receive-pad eye before the DFE (mV, UI at Vref) | 307.8, 0.531 | 162.5, 0.453 | 401.8, 0.594 |
-| model's pad eye on the same bits (mV) and its error | 366.1, 18.9% | 234.8, 44.5% | 366.1, 8.9% |
-| energy (pJ/bit) | 46.21 | 39.60 | 55.96 |
-| clock edge from the pad eye's centre (ps) | -69.2 | -81.1 | -30.4 |
-| largest departure of the reference over the compared words (mV) | 0.53 | 0.24 | 5.88 |
-| neighbour pad edge, mean of rise and fall (ps) | 170.0 | 214.5 | 124.6 |
-| ngspice CPU of the transistor lane (s) | 2202 | 2018 | 2923 |
+| bits compared / bit errors | 272 / 0 | 272 / 0 | 272 / 0 |
+| word lock / word delay (words) / rotation (bits) | 1 / 7 / 0 | 1 / 7 / 0 | 1 / 7 / 0 |
+| word delay less the trained slip, against 5 words | 0 | 0 | 0 |
+| receive-pad eye before the DFE (mV, UI at Vref) | 294.4, 0.516 | 239.9, 0.516 | 363.9, 0.547 |
+| model's pad eye on the same bits (mV) and its error | 305.5, 3.77% | 224.9, 6.25% | 379.3, 4.23% |
+| energy (pJ/bit) | 49.79 | 43.03 | 59.62 |
+| clock edge from the pad eye's centre (ps) | -47.1 | -84.3 | -15.5 |
+| largest departure of the reference over the compared words (mV) | 0.29 | 0.26 | 0.29 |
+| neighbour pad edge, mean of rise and fall (ps) | 191.9 | 204.1 | 168.2 |
+| ngspice CPU of the transistor lane (s) | 1111 | 1066 | 1266 |
 
-The model bench of the same run gives the figures below (model estimates at 1e-12 with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, worst of 16 DQ, pad eyes over 520 random bits a DQ).
+The model bench of the same run gives the figures below (model estimates at 1e-12 with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, worst of 16 DQ). The ss margin is set by the tap: code 31 gives 134.8 mV at ss against a first post-cursor of about 85 mV (link notes, section 4).
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
-| timing margin, pair-wise / off (UI) | 0.236 / 0.278 | 0 / 0.124 | 0.177 / 0.304 |
-| word clocks to train 16 DQ, pair-wise / off | 13,436 / 13,452 | 13,342 / 13,362 | 13,420 / 13,388 |
-| worst pad eye, pair-wise / off (mV) | 220.8 / 369.9 | 164.7 / 278.7 | 277.9 / 418.0 |
+| timing margin, pair-wise / off (UI) | 0.213 / 0.295 | 0 / 0.119 | 0.225 / 0.299 |
+| word clocks to train 16 DQ, pair-wise / off | 13,780 / 13,795 | 13,986 / 14,002 | 13,677 / 13,645 |
 
-The block benches of the same run give the figures below for the rows that are open or changed recently.
+The block benches of the same run give the figures below for the rows that were open before or changed recently.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| driver pad rise / fall (ps) | 170.9 / 153.5 | 213.8 / 207.0 | 130.1 / 87.1 | 150 to 250 |
-| driver duty error (ps) | +13.7 | +15.6 | +7.0 | -20 to +20 |
-| pull-up fully on after the data edge (ps) | 439.4 | 551.4 | 326.8 | at most 450 |
+| driver pad rise / fall (ps) | 184.6 / 191.6 | 204.9 / 222.7 | 157.5 / 162.9 | 150 to 250 |
+| driver duty error (ps) | +13.7 | +13.2 | +11.4 | -20 to +20 |
+| pull-up fully on after the data edge (ps) | 371.4 | 433.0 | 299.0 | at most 450 |
+| driver crowbar (uA) | 2.30 | 48.42 | 2.01 | at most 100 |
 | deskew range / largest step (ps), 30 of 128 codes run, the others composed | 1581 / 13.6 | 2312 / 20.1 | 1004 / 9.7 | at least 640 at ff / at most 30 at ss |
 | deskew load error spread (ps) | 0.143 | 0.112 | 0.079 | at most 1 |
 | termination at 1.26 V (ohm) | 60.0 | 71.0 | 50.5 | 57 to 63 at tt |
-| channel loss at 800 MHz (dB) / modal spread (ps) | 6.2 / 57.19 | | | 6.0 to 6.5 / 66 to 72 |
-
+| channel loss at 800 MHz (dB) / modal spread on the board pair (ps) | 6.2 / 70.52 | | | 6.0 to 6.5 / 66 to 72 |
 <!-- end of results -->
 
 ## 3. Cells
@@ -126,23 +125,23 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 7. Run time
 
-The whole CI run is set by the transistor lane. The clean-clone run of commit ef4e07c (8 cores, empty HOME) took about 62 minutes of wall time, 3,488 s of them in signoff and 88 s in the unit tests, while other simulations outside CI shared the machine. Its benches took about 245 CPU minutes in all against about 150 aimed at, down from more than 690 in the run of c5cbb10, so CI still needs more than two cores to finish within 120 minutes (listed in signoff/pending as lane_cost and block_bench_cost). The table below gives the CPU minutes of each bench over its corners in that run, sampled every 5 s from the processes that ran in each bench's folders. Processes shorter than 5 s are missed, and the Python of the command benches (training, margins) is counted under other.
+The whole CI run is set by the transistor lane. The clean-clone run of commit 083337b (8 cores, empty HOME, nothing else running on the machine) took 1,449 s of wall time, 1,391 s of them in the specification check and 54 s in the unit tests. All its processes together took 101.2 CPU minutes (user and system time of every child of .ci/run), so on two cores that stay busy it would need about 51 minutes, and never less than the longest lane corner (about 23 minutes), within the 120 minutes allowed. The table below gives the CPU minutes of each bench over its corners in that run, sampled every second from the processes that ran in each bench's folder, 99.8 minutes in all. Processes shorter than a second are missed, and processes that ran from the project's root (pytest, the sign-off command and the command benches' own Python) are counted under other.
 
 | Bench | CPU minutes, all corners | Note |
 |---|---|---|
-| lane | 134 | 41.7, 38.3 and 53.9 at tt, ss and ff, of which the transistor lane 36.7, 33.6 and 48.7 and the block runs 3.5 to 4.2 |
-| deskew | 25.6 | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code) |
-| txclk | 19.6 | four resets a corner (make txclk-sweep runs all sixteen) |
-| model | 17.5 | block runs, training pair-wise and off, margins |
-| des2to8 | 11.0 | one transient a code over the eight reset instants |
-| vrefdac | 8.1 | every code in one DC sweep with gmin stepping |
-| slicer | 8.1 | the corner runs and 30 mismatch samples, about 0.3 each |
-| other | 5.9 | Python of the command benches |
-| logic | 4.6 | ten cases and the reset test, cocotb on Icarus |
-| dfe | 4.1 | |
-| ckrx, driver, channel | 5.7 | |
+| lane | 62.1 | 20.1, 19.3 and 22.7 at tt, ss and ff, of which the transistor lane's ngspice 18.5, 17.8 and 21.1 |
+| deskew | 7.3 | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code) |
+| txclk | 7.1 | four resets a corner (make txclk-sweep runs all sixteen) |
+| model | 5.9 | block runs, training pair-wise and off, margins |
+| des2to8 | 3.5 | one transient a code over the eight reset instants |
+| slicer | 3.4 | the corner runs and 30 mismatch samples |
+| vrefdac | 2.4 | every code in one DC sweep with gmin stepping |
+| dfe | 1.7 | |
+| logic | 1.4 | ten cases and the reset test, cocotb on Icarus |
+| ckrx, driver, channel | 2.3 | |
+| other | 2.7 | processes in the project's root |
 
-The cost of each bench before and after its cut, with the figures it printed before and after, is given in its failure notes. At its 10 ps step the lane costs about 8.3 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
+The earlier clean-clone run of ef4e07c was sampled every 5 s while other simulations shared the machine, and gave about 245 CPU minutes. How much of the difference comes from that load and how much from the changes since (the repaired driver, the framing and the operating-point start of the lane) has not been separated. The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
 
 ## 8. Open items
 
