@@ -257,3 +257,5 @@ Short copies of the lane were run to 141 ns at tt, ss and ff on the working tree
 | ngspice CPU of the lane, operating point included (s) | 743 | 737 | 834 |
 
 The byte of qck rise 4 was on the outputs with the sent bits at every corner but came back as 0, and every wrong bit lies below the first written bit, so the FIFO's first write on rise 5 is seen on the waveforms, though its pointers are not saved. At ff cke now runs regularly 3.3 ns after the first forwarded edge, as at tt and ss, and the word delay is met. iin rose to 0.724 V at 5 ns after the hold was let go and was back within 3 mV of its level by 20 ns. Applied to the waveforms of the 270 ns runs of section 25 at tt and ss (commit 94341d4), which are a word shorter than the runs now are, the new start compares 256 bits from bit 48 with 0 errors, word lock and the word delay met, and the pad eye unchanged at 294.3 and 240.4 mV. The full lane at the three corners, with its bit count, errors, eye, energy and reference figures over 272 bits, has not been run on this fix, so the rows prbs_typical, prbs_every_corner and lane_word_delay stay open until it is.
+
+The full lane runs of the clean-clone run of 083337b (schematic, 280 ns a corner) then compared 272 bits from bit 48 at tt, ss and ff with no bit error. The words locked with a delay of 7 words and no rotation at every corner, so the delay less the trained slip is 0 at ff as well, and the reference stayed within 0.29, 0.26 and 0.29 mV of its final value. The pad eyes were 294.4, 239.9 and 363.9 mV, and the model's eye on the same bits was 3.77, 6.25 and 4.23% off.
