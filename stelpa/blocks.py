@@ -96,6 +96,17 @@ TX_STEP           = 15e-12
 
 SOLVER_OPTIONS    = ".options klu"
 
+# predriver bias through the bias cell, its other outputs into diode loads
+PREDRIVER_BIAS = """* bias through the bias cell, as in the lane, its other outputs into diode loads
+ibias_bench vbench iin 50u
+rbias_bench vbench iin 1meg
+xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xload_ickrx ickrx ickrx vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_itap itapdac itapdac vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_itxckp itxckp itxckp vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_itxckn itxckn itxckn vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+"""
+
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4",
              "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__conb_1"]
 
@@ -331,15 +342,7 @@ xbufo do_src 0 0 vbench vbench do sky130_fd_sc_hd__buf_2
 cw_de de 0 10f
 cw_do do 0 10f
 
-* bias through the bias cell, as in the lane, its other outputs into diode loads
-ibias_bench vbench iin 50u
-rbias_bench vbench iin 1meg
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
-xload_ickrx ickrx ickrx vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itap itapdac itapdac vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itxckp itxckp itxckp vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_itxckn itxckn itxckn vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmux de do ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv
+{PREDRIVER_BIAS}xmux de do ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv
 xdrv pu pdn pad_drv vddq 0 stelpa_poddrv
 vout pad_drv pad 0
 xpad pad vddq 0 stelpa_pad
@@ -905,15 +908,7 @@ xtie_sel90 0 0 vbench vbench tie_sel90_hi sel90 sky130_fd_sc_hd__conb_1
 xtxclk ck0 ck0b ck90 ck90b sel90 por ck800 ck800b ck400 ck200 ckw ckr200 vdd 0 stelpa_txclk
 {chr(10).join(ties)}
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck800 ck800b ck400 ck200 de do vdd 0 stelpa_ser8to2
-* bias through the bias cell, as in the lane, its other outputs into diode loads
-ibias_bench vbench iin 50u
-rbias_bench vbench iin 1meg
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
-xload_ickrx ickrx ickrx vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itap itapdac itapdac vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itxckp itxckp itxckp vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_itxckn itxckn itxckn vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmux de do ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv
+{PREDRIVER_BIAS}xmux de do ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv
 cpu_load pu 0 600f
 cpdn_load pdn 0 300f
 xload_ckw ckw 0 0 vbench vbench ckw_out sky130_fd_sc_hd__buf_1
