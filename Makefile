@@ -7,7 +7,7 @@ CONFIG  := signoff/stelpa.toml
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params deskew-sweep txclk-sweep clean
+.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params deskew-sweep txclk-sweep area clean
 
 all: rtl
 
@@ -123,6 +123,14 @@ txclk-sweep: tools $(DEPS)
 	@for corner in $(or $(TXCLK_CORNERS),tt ss ff); do \
 	  signoff sim build/txclk-sweep/stelpa.toml txclk --corner $$corner -j 1 --out build/txclk-sweep/$$corner || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Area report, outside CI
+# ----------------------------------------------------------------------------
+
+# Device area of the cells and synthesised cell area of the logic.
+area: tools
+	$(PYTHON) tools/area.py --out doc/area.md
 
 clean:
 	rm -rf build
