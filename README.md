@@ -121,7 +121,7 @@ The test command is:
 make check
 ```
 
-It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make deskew-sweep` and `make txclk-sweep` run the full deskew code sweep and the full 16-reset txclk release sweep that CI shortens, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
+It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make deskew-sweep` and `make txclk-sweep` run the full deskew code sweep and the full 16-reset txclk release sweep that CI shortens, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), `make area` writes the device and estimated wiring area of every cell and the logic's synthesised area into doc/area.md, and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
 
 ## 7. Run time
 
