@@ -84,8 +84,9 @@ KIT_CELLS = ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_
 # ----------------------------------------------------------------------------
 
 def lane_codes(corner):
-    # Run on its own, the lane takes its codes from --codes FILE. Sign-off runs
-    # it through benches/link.py on the codes that the logic trains on the model.
+    # Run on its own, the lane takes its codes from --codes FILE, or with
+    # --stagger-off trains them itself. Sign-off runs it through benches/link.py
+    # on the codes that the logic trains on the model.
     if "--codes" not in sys.argv:
         raise BenchError("give the codes with --codes FILE")
     path = Path(sys.argv[sys.argv.index("--codes") + 1])
@@ -96,6 +97,24 @@ def lane_codes(corner):
         return check_codes(table[corner])
     except BenchError as error:
         raise BenchError(f"{path.name} at {corner}: {error}") from error
+
+
+def stagger_off_codes(workdir):
+    """DQ 5's codes that the logic trains on the model with staggering off, on
+    the parameter set of --params, kept in the run folder for --analyse."""
+    path = Path(workdir) / "codes_off.json"
+    if "--analyse" in sys.argv:
+        if not path.is_file():
+            raise BenchError(f"{path.name} is missing, so the run has no codes")
+        return check_codes(json.loads(path.read_text()))
+    if "--params" not in sys.argv:
+        raise BenchError("give the block parameters with --params FILE")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link
+    codes, _ = link.trained_codes(sys.argv[sys.argv.index("--params") + 1], Path(workdir) / "train_off", "off")
+    codes = check_codes(link.lane_codes(codes))
+    path.write_text(json.dumps(codes, indent=1) + "\n")
+    return codes
 
 
 def lane_framing():
@@ -394,11 +413,12 @@ write {workdir / 'presim.raw'} v(ckw) v(pad) v(ck0) v(ck200)
 # The whole lane
 # ----------------------------------------------------------------------------
 
-def neighbour_timing(timing):
-    """0-100% ramp of the bench sources and the start of bit 0 of each neighbour."""
+def neighbour_timing(timing, stagger_off=False):
+    """0-100% ramp of the bench sources and the start of bit 0 of each neighbour,
+    the late one half a UI behind the pair under pair-wise staggering."""
     edge = 0.5 * (timing["edge_rise"] + timing["edge_fall"]) / 0.6
     launch = timing["pad_rise_phase"] - edge / 2
-    return edge, (launch, launch + UI / 2)
+    return edge, (launch, launch if stagger_off else launch + UI / 2)
 
 
 def ideal_victim_start(timing):
@@ -409,10 +429,10 @@ def ideal_victim_start(timing):
 
 
 def lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits, logic_text,
-              channel_names, resets, bias, ideal_victim=False, stop=None):
+              channel_names, resets, bias, ideal_victim=False, stop=None, stagger_off=False):
     vdd, vddq = settings["vdd"], settings["vddq"]
     high, low = vddq, 0.0
-    edge, starts = neighbour_timing(timing)
+    edge, starts = neighbour_timing(timing, stagger_off)
     if stop is None and ideal_victim:
         stop = IDEAL_STOP_TIME
     elif stop is None:
@@ -480,9 +500,10 @@ xpad_tx txpad vddq 0 stelpa_pad
                      "xdrv pu pdn txpad vddq 0 stelpa_poddrv\n")
     parts.append(forwarded_clock_tx())
 
-    # Neighbours: pair mate in phase, the other half a UI late. Their far
-    # ends carry the victim's pad and termination, on the bench supply so
-    # that the slice's energy leaves them out.
+    # Neighbours: pair mate in phase, the other half a UI late, or in phase
+    # too with staggering off. Their far ends carry the victim's pad and
+    # termination, on the bench supply so that the slice's energy leaves
+    # them out.
     parts.append("* bench neighbours, 40 ohm with the driver's edge\n")
     for name, bits, start in zip(("mate", "late"), neighbour_bits, starts):
         parts.append(pwl_bits(name, bits, start, edge, high, low, f"src_{name}"))
@@ -748,7 +769,7 @@ def reference_error_mv(time, vref, start, stop):
 # Simulation and figures
 # ----------------------------------------------------------------------------
 
-def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None):
+def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None, stagger_off=False):
     """Run the transistor lane at one corner and return its figures.
 
     settings is what stelpa.bench.corner_settings() returns, workdir the
@@ -758,7 +779,8 @@ def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None):
     resets. ideal_victim puts a 40 ohm source with the
     neighbours' edge in place of the victim's mux and driver, for a
     diagnostic outside sign-off. stop cuts the run short for a test of the
-    deck over a window, never in sign-off.
+    deck over a window, never in sign-off. stagger_off launches the late
+    neighbour in phase with the victim and its mate, also a diagnostic.
 
     Figures (a figure that could not be measured is left out and named in
     "missing"):
@@ -804,9 +826,9 @@ def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None):
     deck = workdir / "lane.sp"
     bias = bias_levels(settings, workdir)
     deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
-                              logic_text, channel_names, resets, bias, ideal_victim, stop))
+                              logic_text, channel_names, resets, bias, ideal_victim, stop, stagger_off))
     timed_ngspice(deck, workdir / "lane.log")
-    return analyse(settings, workdir, codes, ideal_victim)
+    return analyse(settings, workdir, codes, ideal_victim, stagger_off)
 
 
 def reset_releases(framing, deskew, ckw_edge):
@@ -829,7 +851,7 @@ def patterns():
     return victim_bits, measure.bits_to_words(victim_bits), neighbour_bits
 
 
-def analyse(settings, workdir, codes, ideal_victim=False):
+def analyse(settings, workdir, codes, ideal_victim=False, stagger_off=False):
     """Figures of a finished run in workdir, as run_lane returns them."""
     workdir = Path(workdir)
     settings = dict(settings, dir=workdir)
@@ -845,7 +867,7 @@ def analyse(settings, workdir, codes, ideal_victim=False):
                      resets["first_written_bit"], ideal_victim)
     figures["cpu_s"] = cpu
     figures["neighbour_bits"] = neighbour_bits
-    edge, starts = neighbour_timing(timing)
+    edge, starts = neighbour_timing(timing, stagger_off)
     figures["neighbour_start_s"] = starts
     figures["neighbour_edge_s"] = edge
     figures["victim_bits"] = victim_bits
@@ -948,12 +970,16 @@ FORMATS = {"neighbour_edge_ps": ".1f", "reference_error_mv": ".2f", "eye_height_
 
 def main():
     settings = corner_settings()
-    codes = lane_codes(settings["corner"])
-    # --ideal-victim is a diagnostic of the channel and the receiver, never a sign-off run
+    # --ideal-victim and --stagger-off are diagnostics, never sign-off runs
     ideal_victim = "--ideal-victim" in sys.argv
+    stagger_off = "--stagger-off" in sys.argv
+    if stagger_off:
+        codes = stagger_off_codes(settings["dir"])
+    else:
+        codes = lane_codes(settings["corner"])
     if "--analyse" in sys.argv:
         # the waveforms of an earlier run in the same folder
-        figures = analyse(settings, settings["dir"], codes, ideal_victim)
+        figures = analyse(settings, settings["dir"], codes, ideal_victim, stagger_off)
     elif "--pads-only" in sys.argv:
         # diagnostic: ideal sources on the channel, no blocks beyond the pads
         figures = run_pads(settings, settings["dir"])
@@ -963,13 +989,13 @@ def main():
     else:
         # --stop SECONDS ends the run early, for a test of the deck over a window
         stop = float(sys.argv[sys.argv.index("--stop") + 1]) if "--stop" in sys.argv else None
-        figures = run_lane(settings, settings["dir"], codes, lane_framing(), ideal_victim, stop)
+        figures = run_lane(settings, settings["dir"], codes, lane_framing(), ideal_victim, stop, stagger_off)
 
     for name in PRINTED:
         if name in figures:
             print(f"{name} = {figures[name]:{FORMATS.get(name, '')}}")
     summary = {name: figures[name] for name in PRINTED if name in figures}
-    summary.update(corner=settings["corner"], codes=codes, ideal_victim=ideal_victim,
+    summary.update(corner=settings["corner"], codes=codes, ideal_victim=ideal_victim, stagger_off=stagger_off,
                    bit_arrival_s=figures.get("bit_arrival_s"), vref_v=figures.get("vref_v"))
     (settings["dir"] / "lane_eye.json").write_text(json.dumps(summary, indent=1))
     for text in figures["missing"]:

@@ -335,7 +335,7 @@ def test_ideal_source_folds_its_own_window():
     assert figures["eye_height_mv"] == pytest.approx(600, abs=1)
 
 
-def tt_deck(tmp_path):
+def tt_deck(tmp_path, stagger_off=False):
     timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
               "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
     settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
@@ -344,7 +344,20 @@ def tt_deck(tmp_path):
     resets = {"deserializer": 20.3e-9, "fifo": 33.4e-9, "first_written_bit": FIRST_WRITTEN}
     bias = {"iin": 0.69094, "xbias.nin": 0.07976}
     return lane.lane_deck(settings, tmp_path, {"vref": 31, "deskew": 37, "tap": 31, "slip": 17}, timing,
-                          words, neighbours, "", ("dq", "ck"), resets, bias)
+                          words, neighbours, "", ("dq", "ck"), resets, bias, stagger_off=stagger_off)
+
+
+def source_points(deck, name):
+    """Time and level points of a bench B source, with the deck's lines before
+    and after it."""
+    lines = deck.splitlines()
+    first = lines.index(f"bsrc_{name} src_{name} 0 v=pwl(time,")
+    last = first + 1
+    while lines[last].startswith("+ "):
+        last += 1
+    body = "".join(line[2:] for line in lines[first + 1:last]).rstrip(")")
+    points = np.array([float(value) for value in body.split(",")]).reshape(-1, 2)
+    return points, lines[:first] + lines[last:]
 
 
 def test_lane_deck_selects_klu_and_the_10_ps_step(tmp_path):
@@ -419,6 +432,40 @@ def test_bench_sources_set_no_breakpoints(tmp_path):
         assert f"bsrc_{name} src_{name} 0 v=pwl(time," in deck
         assert f"vsrc_{name} " not in deck
     assert " pulse(" not in deck
+
+
+def test_staggering_off_moves_only_the_late_neighbour_half_a_ui_earlier(tmp_path):
+    pairwise, off = tt_deck(tmp_path), tt_deck(tmp_path, stagger_off=True)
+    late, rest = source_points(pairwise, "late")
+    late_off, rest_off = source_points(off, "late")
+    assert rest_off == rest
+    mate, _ = source_points(pairwise, "mate")
+    assert np.array_equal(source_points(off, "mate")[0], mate)
+
+    # The level before the first edge stays at 0 s and every edge moves by
+    # half a UI, within the deck's six digits (1 ps at 100 ns).
+    assert late_off.shape == late.shape and np.array_equal(late_off[:, 1], late[:, 1])
+    assert late_off[0, 0] == late[0, 0] == 0
+    assert late[1:, 0] - late_off[1:, 0] == pytest.approx(np.full(len(late) - 1, lane.UI / 2), abs=1.01e-12)
+
+
+def test_staggering_off_puts_both_neighbours_in_phase():
+    timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "pad_rise_phase": 100e-12}
+    edge, (mate, late) = lane.neighbour_timing(timing)
+    edge_off, (mate_off, late_off) = lane.neighbour_timing(timing, stagger_off=True)
+    assert edge == edge_off == pytest.approx(220e-12 / 0.6)
+    assert late - mate == pytest.approx(312.5e-12) and mate_off == late_off == mate
+
+
+@pytest.mark.parametrize("argv", [["lane.py", "--stagger-off"], ["lane.py", "--stagger-off", "--analyse"]])
+def test_staggering_off_without_its_codes_fails(tmp_path, monkeypatch, argv):
+    monkeypatch.setattr(sys, "argv", argv)
+    with pytest.raises(lane.BenchError):
+        lane.stagger_off_codes(tmp_path)
+    if "--analyse" in argv:
+        (tmp_path / "codes_off.json").write_text('{"vref": 53, "deskew": 30, "tap": 31}')
+        with pytest.raises(lane.BenchError):
+            lane.stagger_off_codes(tmp_path)
 
 
 def test_clock_source_has_the_pulse_waveform():

@@ -259,3 +259,21 @@ Short copies of the lane were run to 141 ns at tt, ss and ff on the working tree
 The byte of qck rise 4 was on the outputs with the sent bits at every corner but came back as 0, and every wrong bit lies below the first written bit, so the FIFO's first write on rise 5 is seen on the waveforms, though its pointers are not saved. At ff cke now runs regularly 3.3 ns after the first forwarded edge, as at tt and ss, and the word delay is met. iin rose to 0.724 V at 5 ns after the hold was let go and was back within 3 mV of its level by 20 ns. Applied to the waveforms of the 270 ns runs of section 25 at tt and ss (commit 94341d4), which are a word shorter than the runs now are, the new start compares 256 bits from bit 48 with 0 errors, word lock and the word delay met, and the pad eye unchanged at 294.3 and 240.4 mV. The full lane at the three corners, with its bit count, errors, eye, energy and reference figures over 272 bits, has not been run on this fix, so the rows prbs_typical, prbs_every_corner and lane_word_delay stay open until it is.
 
 The full lane runs of the clean-clone run of 083337b (schematic, 280 ns a corner) then compared 272 bits from bit 48 at tt, ss and ff with no bit error. The words locked with a delay of 7 words and no rotation at every corner, so the delay less the trained slip is 0 at ff as well, and the reference stayed within 0.29, 0.26 and 0.29 mV of its final value. The pad eyes were 294.4, 239.9 and 363.9 mV, and the model's eye on the same bits was 3.77, 6.25 and 4.23% off.
+
+## 27. Staggering off at tt (diagnostic)
+
+The lane script takes a third diagnostic option that sign-off never uses. With --stagger-off the neighbour that pair-wise staggering launches half a UI late starts its bits with the victim and its pair mate, as every DQ does on clk0 with staggering off. The deck is otherwise unchanged, and without the option it is exactly the deck of the lane bench. The codes are those that the logic trains on the model with staggering off, on the parameter set given with --params, for DQ 5.
+
+The lane was run once at tt as python3 benches/lane.py --stagger-off --params FILE, in the environment that signoff gives a command bench at the corner, on the working tree on top of 1959f8f (schematic, from the operating point, 280 ns), on the header, netlist and tt parameter set of the lane bench's own block runs on the same tree, which is identical to the parameter set of the clean-clone run of 083337b. The training with staggering off gave Vref 51, deskew 30, slip 26 and tap 31, against 53, 30, 26 and 31 pair-wise. The table below sets it beside the lane bench of the clean-clone run of 083337b.
+
+| Lane figure at tt | Pair-wise, clean-clone run of 083337b | Staggering off, working tree on top of 1959f8f |
+|---|---|---|
+| bits compared / bit errors | 272 / 0 | 272 / 0 |
+| word lock / word delay (words) / rotation (bits) | 1 / 7 / 0 | 1 / 7 / 0 |
+| receive-pad eye (mV, UI) | 294.4, 0.516 | 348.2, 0.469 |
+| energy (pJ/bit) | 49.79 | 49.78 |
+| clock edge from the pad eye's centre (ps) | -47.1 | -22.9 |
+| largest departure of the reference over the compared words (mV) | 0.29 | 0.49 |
+| ngspice CPU, pre-simulation and lane (s) | 1111 | 1197 |
+
+Both runs compared 272 bits from sent bit 48 with no error. Staggering off raises the pad eye by 53.8 mV and narrows it by 0.047 UI, as in the model, where the worst of 16 DQ loses 139.5 mV to pair-wise staggering at tt (model bench on 6f34d1e). The model's pad eye on the lane's bits was not computed for this run, because the model's lane waveform always places the second neighbour half a UI after the mate. The run took about 21 minutes of wall time on one core (ngspice 1174 s for the lane, 131,128 Newton iterations).
