@@ -194,4 +194,4 @@ The crowbar figures below come from the driver bench on a copy of commit be4dbfa
 | ss | 48.42 | 8388 | 100 |
 | ff | 2.01 | 14928 | 100 |
 
-The fault also fails the rising edge (126.1, 138.8 and 89.3 ps at tt, ss and ff against at least 150) and the duty row (+49.0, +52.7 and +39.3 ps), because the pull-up now pulls the pad up during the release. The patched bench costs 30, 33 and 38 CPU s at tt, ss and ff (signoff sim with one core a corner), about 1.7 CPU minutes for the three corners. The faults check reruns the row alone on the patched copy, where it gave the same three values (8388 to 14928 uA, working tree on top of be4dbfa). Its clean reference, a run of the whole specification with one job (lane included, about 245 CPU minutes), was not run to the end, so the check itself has no verdict yet. The [[fault]] entry is therefore not in the sign-off configuration yet, because CI could not carry a second whole run, and whether a whole run starts one too has not been measured.
+The fault also fails the rising edge (126.1, 138.8 and 89.3 ps at tt, ss and ff against at least 150) and the duty row (+49.0, +52.7 and +39.3 ps), because the pull-up now pulls the pad up during the release. The patched bench costs 30, 33 and 38 CPU s at tt, ss and ff (signoff sim with one core a corner), about 1.7 CPU minutes for the three corners. The faults check reruns the row alone on the patched copy, where it gave the same three values (8388 to 14928 uA, working tree on top of be4dbfa). Run alone (signoff run --only faults), the check also starts a clean reference run of the whole specification with one job. In the whole clean-clone run of ce94890 it started no such reference run, and it passed both faults in 92 s of wall time.

@@ -56,4 +56,4 @@ The case results below come from the logic bench on a copy of commit be4dbfa, wi
 | stagger_change | passed | failed, mask and data valid (0xfdff against 0xedff) after both changes |
 | other six cases | passed | passed |
 
-logic.failures is 0 without the fault and 4 with it. logic.cases stays at 10 and logic.reset_unknown_outputs at 0. The bench costs 158 CPU s with the fault and 153 CPU s without it, simulators included. The faults check reruns the row alone on the patched copy, where it gave 4 cases (working tree on top of be4dbfa). Its clean reference, a run of the whole specification with one job (lane included, about 245 CPU minutes), was not run to the end, so the check itself has no verdict yet. The [[fault]] entry is therefore not in the sign-off configuration yet, because CI could not carry a second whole run, and whether a whole run starts one too has not been measured.
+logic.failures is 0 without the fault and 4 with it. logic.cases stays at 10 and logic.reset_unknown_outputs at 0. The bench costs 158 CPU s with the fault and 153 CPU s without it, simulators included. The faults check reruns the row alone on the patched copy, where it gave 4 cases (working tree on top of be4dbfa). Run alone (signoff run --only faults), the check also starts a clean reference run of the whole specification with one job. In the whole clean-clone run of ce94890 it started no such reference run, and it passed both faults in 92 s of wall time.
