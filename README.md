@@ -141,7 +141,7 @@ The whole CI run is set by the transistor lane. The clean-clone run of commit 08
 | ckrx, driver, channel | 2.3 | |
 | other | 2.7 | processes in the project's root |
 
-The clean-clone run of ce94890, which adds the two faults of tests/faults (each reruns its row on a patched copy), ended SIGNOFF OPEN in 1,822 s with 114.4 CPU minutes while a lane run outside CI shared the machine, and its faults check took 92 s. The earlier clean-clone run of ef4e07c was sampled every 5 s while other simulations shared the machine, and gave about 245 CPU minutes. How much of the difference comes from that load and how much from the changes since (the repaired driver, the framing and the operating-point start of the lane) has not been separated. The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
+The clean-clone run of 7389511, which adds the two faults of tests/faults (each reruns its row on a patched copy), ended SIGNOFF OPEN in 1,652 s with 110.6 CPU minutes in all, and its faults check took 88 s. The earlier clean-clone run of ef4e07c was sampled every 5 s while other simulations shared the machine, and gave about 245 CPU minutes. How much of the difference comes from that load and how much from the changes since (the repaired driver, the framing and the operating-point start of the lane) has not been separated. The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
 
 ## 8. Open items
 
