@@ -307,7 +307,8 @@ which is finished before it is drawn, and wait for that work.
      - The model and lane benches repeat block simulations.
      - moderate
      - The model's block measurements are short runs of their own (stelpa/blocks.py),
-       3.3 to 4.2 CPU minutes a corner with the deskew table composed from six codes.
+       131, 124 and 137 CPU s at tt, ss and ff with the deskew table composed
+       from six codes (lane bench on 94341d4, schematic).
      - The CPU minutes of the model and lane benches in the README.
    * - RV-19
      - The deskew range was judged on stand-in loads.
