@@ -29,6 +29,17 @@ class TrainError(RuntimeError):
     pass
 
 
+def check_root(expected):
+    """Fail unless this package is the one of the tree that started the run.
+
+    The simulator's Python takes its path from the calling process, so a
+    second tree on that path could otherwise train the logic on its model.
+    """
+    expected = Path(expected).resolve()
+    if ROOT != expected:
+        raise TrainError(f"the simulator imported stelpa from {ROOT}, not from {expected}")
+
+
 # ----------------------------------------------------------------------------
 # Package constants
 # ----------------------------------------------------------------------------
@@ -729,6 +740,7 @@ def _cocotb_test(function):
 async def train_logic(dut):
     from stelpa.model.params import load
     settings = json.loads(os.environ["STELPA_TRAIN"])
+    check_root(settings["root"])
     params = load(settings["params"])
     channel = ModelChannel(params, settings["stagger"], settings["seed"])
     bench = Slice(dut, channel, seed=settings["seed"])
@@ -772,8 +784,9 @@ def run_cocotb(runner, workdir, test_module, testcase=None, extra_env=None):
 
     # The runner hands this process's sys.path to the simulator's Python
     for folder in (str(ROOT / "tests/logic"), str(ROOT)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
+        while folder in sys.path:
+            sys.path.remove(folder)
+        sys.path.insert(0, folder)
     results = workdir / "results.xml"
     if results.exists():
         results.unlink()
@@ -805,7 +818,7 @@ def train(params_path, workdir, stagger="pairwise", seed=1, timeout_words=None, 
     result_path = workdir / "train.json"
     if result_path.exists():
         result_path.unlink()
-    settings = {"params": str(params_path), "stagger": stagger, "seed": int(seed), "tap": int(tap),
+    settings = {"root": str(ROOT), "params": str(params_path), "stagger": stagger, "seed": int(seed), "tap": int(tap),
                 "timeout_words": timeout_words, "result": str(result_path)}
     runner = build(workdir)
     results = run_cocotb(runner, workdir, "stelpa.train", "train_logic",

@@ -205,6 +205,31 @@ def test_train_refuses_missing_parameters(tmp_path):
         train.train(params, tmp_path / "run", stagger="both")
 
 
+def test_train_refuses_another_tree(tmp_path):
+    train.check_root(ROOT)
+    train.check_root(ROOT / "stelpa" / "..")
+    with pytest.raises(train.TrainError):
+        train.check_root(tmp_path)
+    with pytest.raises(train.TrainError):
+        train.check_root(ROOT / "stelpa")
+
+
+def test_cocotb_path_puts_this_tree_first(monkeypatch, tmp_path):
+    other = str(tmp_path / "other_tree")
+    monkeypatch.setattr(sys, "path", [other, str(ROOT), "/usr/lib/python3"])
+
+    class Runner:
+        def test(self, **arguments):
+            self.path = list(sys.path)
+            Path(arguments["results_xml"]).write_text("<testsuites/>")
+
+    runner = Runner()
+    train.run_cocotb(runner, tmp_path, "stelpa.train")
+    assert runner.path[:2] == [str(ROOT), str(ROOT / "tests/logic")]
+    assert runner.path.count(str(ROOT)) == 1
+    assert other in runner.path
+
+
 # ----------------------------------------------------------------------------
 # PRBS RTL against the Python sequence
 # ----------------------------------------------------------------------------

@@ -57,3 +57,9 @@ The case results below come from the logic bench on a copy of commit be4dbfa, wi
 | other six cases | passed | passed |
 
 logic.failures is 0 without the fault and 4 with it. logic.cases stays at 10 and logic.reset_unknown_outputs at 0. The bench costs 158 CPU s with the fault and 153 CPU s without it, simulators included. The faults check reruns the row alone on the patched copy, where it gave 4 cases (working tree on top of be4dbfa). Run alone (signoff run --only faults), the check also starts a clean reference run of the whole specification with one job. In the whole clean-clone run of ce94890 it started no such reference run, and it passed both faults in 92 s of wall time.
+
+## 9. Training run from another tree
+
+Cause. A model bench run from an exported copy of the tree was once seen to train the logic with the stelpa package of the working tree. The cocotb runner hands the calling process's Python path to the simulator, and the training added its own tree to that path only where the tree was missing, so a second tree already placed ahead of it on the path would win inside the simulator. The run that showed it was not kept, and the path of that run could not be rebuilt.
+
+Fix. The training now moves its own tree and the logic bench's folder to the front of the path before it starts the simulator, and the training test inside the simulator fails at once when the stelpa package that it imported is not the one of the tree that started it. Unit tests check both. The training was run once from an exported copy of the working tree on top of 122e722 with the working tree on PYTHONPATH and as the current folder, on the tt parameters of make model-params. It imported and trained with the copy's package, and gave done 1 with the same Vref codes as a run from the working tree.
