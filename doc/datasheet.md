@@ -150,7 +150,7 @@ The timing budget of the Stelpa architecture (section 5) is set against the meas
 |---|---|---|---|---|---|---|
 | driver duty error of a 1010 run, serializer jitter | 30 | +13.7 | +13.2 | +11.5 | driver, e6927b8 | duty met, jitter not measured |
 | ISI at the pad | 100 | not measured | not measured | not measured | | not measured |
-| pair mate's jitter, even-odd modal spread over 120 mm | 70 | 70.52 | no corner | no corner | channel bench at tt, board pair, strips of zero thickness (channel notes, section 8) | met (row 66 to 72) |
+| pair mate's jitter, even-odd modal spread over 120 mm | 70 | 70.52 | no corner | no corner | channel bench at tt, board pair, strips of zero thickness as the specification's spread implies (channel notes, sections 8 and 9; 91.24 ps with 35 um copper, no row) | met (row 66 to 72) |
 | reflections | 20 | not measured | not measured | not measured | | not measured |
 | receive-pad eye width of the transistor lane | 405, row 281 | 322 (0.516 UI) | 322 (0.516 UI) | 342 (0.547 UI) | lane, 083337b | row met, 83 ps short of the plan at ss |
 | worst pad eye of 16 DQ, width, pair-wise | 405 | 371 | 313 | 381 | model, 6f34d1e, model estimate | missed |
