@@ -54,6 +54,11 @@ cw_cko cko 0 30f
 * Cases
 * ----------------------------------------------------------------------------
 
+* Every case is measured on the 17th input rise, 20 ns after the clock
+* starts. The receiver's AC coupling settles with a time constant of about
+* 2.5 ns at ss, and on the 9th rise the duty was still 5 ps from its final
+* value there.
+
 .control
 set num_threads=1
 
@@ -61,18 +66,18 @@ set num_threads=1
 alterparam cm=1.2
 alterparam swing=0.3
 reset
-tran 10p 14n
+tran 10p 24n
 let half_vdd = v(half)[0]
 let vdiff = v(ckp) - v(ckn)
 let tx = -1
 let trise = -1
 let tfall = -1
-meas tran tx when vdiff=0 rise=9
+meas tran tx when vdiff=0 rise=17
 meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
 meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
-meas tran diffmax max vdiff from=11n to=13.5n
-meas tran diffmin min vdiff from=11n to=13.5n
-meas tran idd avg i(vdd) from=11n to=13.5n
+meas tran diffmax max vdiff from=21n to=23.5n
+meas tran diffmin min vdiff from=21n to=23.5n
+meas tran idd avg i(vdd) from=21n to=23.5n
 let delay = (trise - tx) * 1e12
 let duty = (tfall - trise) * 1e12 - 625
 let pp = (diffmax - diffmin) * 1e3
@@ -90,18 +95,18 @@ end
 alterparam cm=1.0
 alterparam swing=0.15
 reset
-tran 10p 14n
+tran 10p 24n
 let half_vdd = v(half)[0]
 let vdiff = v(ckp) - v(ckn)
 let tx = -1
 let trise = -1
 let tfall = -1
-meas tran tx when vdiff=0 rise=9
+meas tran tx when vdiff=0 rise=17
 meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
 meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
-meas tran diffmax max vdiff from=11n to=13.5n
-meas tran diffmin min vdiff from=11n to=13.5n
-meas tran idd avg i(vdd) from=11n to=13.5n
+meas tran diffmax max vdiff from=21n to=23.5n
+meas tran diffmin min vdiff from=21n to=23.5n
+meas tran idd avg i(vdd) from=21n to=23.5n
 let delay = (trise - tx) * 1e12
 let duty = (tfall - trise) * 1e12 - 625
 let pp = (diffmax - diffmin) * 1e3
@@ -118,18 +123,18 @@ end
 alterparam cm=1.5
 alterparam swing=0.15
 reset
-tran 10p 14n
+tran 10p 24n
 let half_vdd = v(half)[0]
 let vdiff = v(ckp) - v(ckn)
 let tx = -1
 let trise = -1
 let tfall = -1
-meas tran tx when vdiff=0 rise=9
+meas tran tx when vdiff=0 rise=17
 meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
 meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
-meas tran diffmax max vdiff from=11n to=13.5n
-meas tran diffmin min vdiff from=11n to=13.5n
-meas tran idd avg i(vdd) from=11n to=13.5n
+meas tran diffmax max vdiff from=21n to=23.5n
+meas tran diffmin min vdiff from=21n to=23.5n
+meas tran idd avg i(vdd) from=21n to=23.5n
 let delay = (trise - tx) * 1e12
 let duty = (tfall - trise) * 1e12 - 625
 let pp = (diffmax - diffmin) * 1e3
@@ -146,18 +151,18 @@ end
 alterparam cm=1.35
 alterparam swing=0.45
 reset
-tran 10p 14n
+tran 10p 24n
 let half_vdd = v(half)[0]
 let vdiff = v(ckp) - v(ckn)
 let tx = -1
 let trise = -1
 let tfall = -1
-meas tran tx when vdiff=0 rise=9
+meas tran tx when vdiff=0 rise=17
 meas tran trise when v(rck)=$&half_vdd rise=1 td=$&tx
 meas tran tfall when v(rck)=$&half_vdd fall=1 td=$&trise
-meas tran diffmax max vdiff from=11n to=13.5n
-meas tran diffmin min vdiff from=11n to=13.5n
-meas tran idd avg i(vdd) from=11n to=13.5n
+meas tran diffmax max vdiff from=21n to=23.5n
+meas tran diffmin min vdiff from=21n to=23.5n
+meas tran idd avg i(vdd) from=21n to=23.5n
 let delay = (trise - tx) * 1e12
 let duty = (tfall - trise) * 1e12 - 625
 let pp = (diffmax - diffmin) * 1e3

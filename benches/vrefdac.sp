@@ -83,10 +83,11 @@ vvddqtx vddqtx 0 {vddq}
 xloadtxdq  itxdq  itxdq  vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadtxckp itxckp itxckp vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadtxckn itxckn itxckn vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the clock receiver and tap DAC outputs into copies of their own diodes
 vmckrx ckrxload ickrx 0
 vmtap  taptload itapdac 0
-xloadckrx ckrxload ckrxload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadtap  taptload taptload vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadckrx ckrxload ckrxload vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadtap  taptload taptload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The slicer tap input is fed from the bias tap output in the lane. Here it
 * takes its own 50 uA so that its mirror is biased as in use.

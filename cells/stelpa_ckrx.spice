@@ -19,8 +19,11 @@
 * Bias
 * ----------------------------------------------------------------------------
 
-Xbiasd       ibias      ibias      vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 50 uA diode, L 0.5 for matching
-Xbiasm       nbias      ibias      vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 1:1 copy into the NMOS diode
+* The PMOS diode is wide so that it drops little of VDD. At W 2 it left the
+* bias cell's output at 0.10 V at ss, -20 C and 1.71 V, below the 0.15 V
+* that its self-cascode mirror needs.
+Xbiasd       ibias      ibias      vdd        vdd        sky130_fd_pr__pfet_01v8        w=8     l=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 50 uA diode, L 0.5 for matching
+Xbiasm       nbias      ibias      vdd        vdd        sky130_fd_pr__pfet_01v8        w=8     l=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 1:1 copy into the NMOS diode
 Xbiasn       nbias      nbias      vss        vss        sky130_fd_pr__nfet_01v8        w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58        $ 50 uA diode for the tails
 
 * ----------------------------------------------------------------------------
@@ -47,8 +50,9 @@ Xload2n      vdd        amp2n      vss                   sky130_fd_pr__res_high_
 
 * The converter inputs are AC coupled and held at the trip point of a
 * replica inverter, so neither the amplifier's common mode nor the corner
-* moves the switching threshold. The output duty settles about 8 ns after
-* the clock starts.
+* moves the switching threshold. The coupling settles with a time constant
+* of about 2.5 ns at ss, so delay and duty need about 20 ns after the clock
+* starts to come within 0.2 ps of their final values.
 Xtrip_n      trip       trip       vss        vss        sky130_fd_pr__nfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26        $ replica of the converter inverter
 Xtrip_p      trip       trip       vdd        vdd        sky130_fd_pr__pfet_01v8        w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58        $ replica of the converter inverter
 Xctrip       trip       vss                              sky130_fd_pr__cap_mim_m3_1     w=10    l=10                                                 $ 200 fF keeps the kick from both inputs off the reference

@@ -58,8 +58,12 @@ CKRX_CM           = 1.2
 CKRX_SWING        = 0.3
 CKRX_EDGE         = 150e-12
 CKRX_START        = 0.2e-9
-# the receiver delay still grows by 1 to 2 ps a cycle at cycle 8, so no fewer
-CKRX_CYCLES       = 8
+# The converter's AC coupling settles with a time constant of about 2.5 ns at
+# ss, so the first 16 cycles are left out and the 4 after them are measured.
+CKRX_WARMUP       = 16
+CKRX_CYCLES       = 4
+# spread of the delay over the measured edges that counts as settled
+CKRX_SETTLED      = 1e-12
 CKRX_STEP         = 10e-12
 
 # slicer: threshold searches and the sampling instant
@@ -792,7 +796,7 @@ def tap_table(currents, thresholds):
 # ----------------------------------------------------------------------------
 
 def clock_path_stop():
-    return CKRX_START + (CKRX_CYCLES + 0.5) * CLOCK_PERIOD
+    return CKRX_START + (CKRX_WARMUP + CKRX_CYCLES + 0.5) * CLOCK_PERIOD
 
 
 def clock_path_deck(settings, workdir):
@@ -848,21 +852,25 @@ write {workdir / 'clockpath.raw'} vdiff v(rck)
 
 
 def clock_path_figures(waves, vdd):
-    """Receiver delay from the pad crossing and rck duty error, cycles 3 on."""
+    """Receiver delay from the pad crossing and rck duty error on the edges after the warm-up."""
     time = waves["time"]
     period = CLOCK_PERIOD
     inputs = measure.crossings(time, waves["vdiff"], 0.0, True)
     rck_rises = measure.crossings(time, waves["v(rck)"], vdd / 2, True)
     rck_falls = measure.crossings(time, waves["v(rck)"], vdd / 2, False)
-    if inputs.size < CKRX_CYCLES - 1:
+    inputs = inputs[inputs > CKRX_START]
+    if inputs.size < CKRX_WARMUP + CKRX_CYCLES:
         raise BlockError(f"{inputs.size} clock input edges in the receiver run")
-    settled = inputs[2:-1]
+    settled = inputs[CKRX_WARMUP:CKRX_WARMUP + CKRX_CYCLES]
     rck_after = np.array([edge_after(rck_rises, at) for at in settled])
-    delay = float(np.median(rck_after - settled))
-    if not 0 < delay < period:
-        raise BlockError(f"receiver delay {delay * 1e12:.1f} ps outside one period")
+    delays = rck_after - settled
+    if np.any(delays <= 0) or np.any(delays >= period):
+        raise BlockError(f"receiver delay {delays.max() * 1e12:.1f} ps outside one period")
+    if np.ptp(delays) > CKRX_SETTLED:
+        raise BlockError(f"receiver delay not settled, {np.ptp(delays) * 1e12:.2f} ps over the measured edges")
     highs = np.array([edge_after(rck_falls, at) - at for at in rck_after])
-    return {"ckrx_delay": delay, "ckrx_duty_error": float(np.median(highs)) - period / 2}
+    return {"ckrx_delay": float(np.median(delays)), "ckrx_duty_error": float(np.median(highs)) - period / 2,
+            "ckrx_delay_spread": float(np.ptp(delays))}
 
 
 def deskew_table(settings, workdir):

@@ -210,15 +210,59 @@ def square(time, first_rise, period, high, vdd=1.8):
     return wave
 
 
+def pulses(time, rises, highs, edge=20e-12, vdd=1.8):
+    """Pulses with linear edges centred on rises and rises + highs, so crossings interpolate exactly."""
+    points = [(0.0, 0.0)]
+    for rise, high in zip(rises, highs):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                   (rise + high - edge / 2, vdd), (rise + high + edge / 2, 0.0)]
+    at, level = zip(*points)
+    return np.interp(time, at, level)
+
+
+def drifting_clock(time, delays, highs):
+    """Input crossings every period from CKRX_START and rck pulses at the given delays and high times."""
+    period = blocks.CLOCK_PERIOD
+    inputs = blocks.CKRX_START + 75e-12 + period * np.arange(len(delays))
+    vdiff = pulses(time, inputs, [period / 2] * len(delays)) - 0.9
+    rck = pulses(time, inputs + np.asarray(delays), highs)
+    return {"time": time, "vdiff": vdiff, "v(rck)": rck}
+
+
 def test_clock_path_delay_and_duty():
     time = np.arange(0, blocks.clock_path_stop(), 1e-12)
-    period = blocks.CLOCK_PERIOD
-    start = blocks.CKRX_START + 75e-12
-    vdiff = square(time, start, period, period / 2) - 0.9
-    rck = square(time, start + 200e-12, period, period / 2 + 10e-12)
-    figures = blocks.clock_path_figures({"time": time, "vdiff": vdiff, "v(rck)": rck}, 1.8)
-    assert figures["ckrx_delay"] == pytest.approx(200e-12, abs=2e-12)
-    assert figures["ckrx_duty_error"] == pytest.approx(10e-12, abs=2e-12)
+    count = blocks.CKRX_WARMUP + blocks.CKRX_CYCLES + 1
+    waves = drifting_clock(time, [200e-12] * count, [blocks.UI + 10e-12] * count)
+    figures = blocks.clock_path_figures(waves, 1.8)
+    assert figures["ckrx_delay"] == pytest.approx(200e-12, abs=0.5e-12)
+    assert figures["ckrx_duty_error"] == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_clock_path_leaves_out_the_warm_up():
+    time = np.arange(0, blocks.clock_path_stop(), 1e-12)
+    count = blocks.CKRX_WARMUP + blocks.CKRX_CYCLES + 1
+    # a start-up that decays as the coupling does, 40 ps short and 80 ps long at the first edge
+    decay = 0.6 ** np.arange(count) * (np.arange(count) < blocks.CKRX_WARMUP)
+    delays = 275e-12 - 40e-12 * decay
+    highs = blocks.UI - 5e-12 + 80e-12 * decay
+    figures = blocks.clock_path_figures(drifting_clock(time, delays, highs), 1.8)
+    assert figures["ckrx_delay"] == pytest.approx(275e-12, abs=0.5e-12)
+    assert figures["ckrx_duty_error"] == pytest.approx(-5e-12, abs=0.5e-12)
+    assert figures["ckrx_delay_spread"] < 0.5e-12
+
+
+def test_clock_path_still_drifting_fails():
+    time = np.arange(0, blocks.clock_path_stop(), 1e-12)
+    count = blocks.CKRX_WARMUP + blocks.CKRX_CYCLES + 1
+    delays = 200e-12 + 1e-12 * np.arange(count)
+    with pytest.raises(BlockError, match="not settled"):
+        blocks.clock_path_figures(drifting_clock(time, delays, [blocks.UI] * count), 1.8)
+
+
+def test_clock_path_too_short_fails():
+    time = np.arange(0, blocks.CKRX_START + 8.5 * blocks.CLOCK_PERIOD, 1e-12)
+    with pytest.raises(BlockError, match="edges"):
+        blocks.clock_path_figures(drifting_clock(time, [200e-12] * 9, [blocks.UI] * 9), 1.8)
 
 
 def test_clock_path_without_output_fails():
