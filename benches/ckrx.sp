@@ -56,7 +56,7 @@ cw_cko cko 0 30f
 
 * Every case is measured on the 17th input rise, 20 ns after the clock
 * starts. The receiver's AC coupling settles with a time constant of about
-* 2.5 ns at ss, and on the 9th rise the duty was still 5 ps from its final
+* 2.5 ns at ss, and on the 9th rise the duty was still 4.6 ps from its final
 * value there.
 
 .control

@@ -278,7 +278,7 @@ The pull-up turns on at the end of the same VDDQ chain, 433.0 ps after the data 
 
 At ss_cold both bias outputs give 44.75 uA against the row's 45 to 55 uA (vrefdac bench, schematic, commit e0e7995). Each output of stelpa_bias drives a PMOS diode of W 4 um and L 1 um to VDD on the bench. At ss and -20 C with VDD at 1.71 V that diode needs about 1.62 V, so the mirror output sits at 93 mV, below the 0.15 V from which the self-cascode copies within 5%. An operating point of the cell and its bench loads with the run's own models gave 93 mV and 44.75 uA at -20 C, 156 mV and 47.5 uA at 105 C, and 340 mV and 49.1 uA with the diode widened to 16 um. The clock receiver's own bias diode (W 2 um, L 0.5 um) has the same aspect ratio as the bench load, so the receiver will see the same error in the lane. The tap DAC's diode is 25 um wide and is less affected.
 
-The proposed fix, not tried here, is to widen the clock receiver's bias diode and its 1:1 copy to about four times their aspect ratio, and to make the bench loads stand for the receiver's and the tap DAC's own diodes. The termination's spread at the crossings follows the kit's resistor corners (67.0 ohm at ss_cold, 53.5 ohm at ff_hot_low and 53.4 ohm at ss_rc_low) and has no row outside tt.
+The clock receiver's bias diode and its 1:1 copy are now four times as wide (W 8 um, L 0.5 um, clock-path notes, section 19), which leaves the receiver's bias output at 0.37 V at ss_cold in an operating point of the bias cell with the receiver. The vrefdac bench now loads the receiver's output with a copy of that diode and the tap DAC's output with a copy of the tap DAC's own diode. At ss_cold it then gives 49.22 uA to the receiver and 49.64 uA to the tap DAC (vrefdac bench, schematic, crossed-corner run of commit 967dda6), and at tt, ss and ff 49.70 to 49.77 uA and 50.07 to 50.15 uA. The tables of section 2 hold the run before the change until they are generated again. On the same commit the ckrx bench, which now measures the receiver once its coupling has settled, gives a duty error of -13.09 ps at ss_cold against -5.19 ps on the 9th rise before (clock-path notes, section 18). The termination's spread at the crossings follows the kit's resistor corners (67.0 ohm at ss_cold, 53.5 ohm at ff_hot_low and 53.4 ohm at ss_rc_low) and has no row outside tt.
 
 ### 4.3 Deskew line
 

@@ -145,3 +145,66 @@ The ss and ff runs were made before the short table moved to its final codes, an
 | smallest step, full table (ps) | 5.34 | 3.78 | 0.77 |
 
 The largest differences at ff lie inside the coarse elements (codes 50, 51, 100 and 101), while every carry, where the smallest steps are, is simulated in both tables. The composed table gave step_ps within 0.2 ps and phase_mismatch_ps up to 0.33 ps below the full one, against margins of about 10 ps and 8 ps to their limits at the corners run. At ss the composed table lies within 1.35 ps of the full sweep, as at ff.
+
+## 18. Block run measured during the coupling's start-up
+
+Cause. The model's clock path run started its clock from an operating point with the pair held apart, ran 8.5 cycles and took the median of rck's delay and high time from the third input edge on. At that operating point the amplifier sits fully to one side, so each coupling capacitor of the converter holds the charge of that state. When the clock starts, each converter input begins away from its running average and returns to it through 15 kohm with a time constant of about 2.5 ns at ss. The run therefore measured the start-up. The ckrx bench takes its single edge on the 9th input rise, 10.3 ns after the start, and was closer to the end of it. The two decks agree edge by edge: on the 9th edge the block deck gave 0.57 ps of duty error at ss, against 0.6 ps from the ckrx bench.
+
+The table below follows the receiver's delay and duty error over a 40 ns run of the block deck (schematic, the model bench's clock path deck of 122e722 run to 40 ns).
+
+| Input edge | Delay at ss (ps) | Duty error at ss (ps) | Delay at tt (ps) | Duty error at tt (ps) |
+|---|---|---|---|---|
+| 3 | 237.1 | 79.2 | 195.4 | 43.8 |
+| 5 | 258.4 | 27.4 | 210.6 | 12.4 |
+| 8 | 270.4 | 3.4 | 216.5 | 1.4 |
+| 9 | 271.9 | 0.6 | 217.0 | 0.4 |
+| 17 | 274.4 | -4.0 | 217.6 | -0.6 |
+| 32 | 274.4 | -4.1 | 217.6 | -0.6 |
+| median of edges 3 to 8, as the model used | 261.3 | 21.5 | 212.2 | 9.4 |
+
+The lane runs its forwarded clock without a break, and training and the eye are taken hundreds of nanoseconds after it starts, so the settled edges stand for the lane. Neither deck measured them, and at ss the ckrx bench's duty figure lay 4.6 ps from the settled value of the block deck. Once settled, the two decks agree although the block deck adds the pads and the bias cell (table below).
+
+Starting the block deck from both pins at the common mode, with the first edge a half step, was tried as well. The amplifier's balanced outputs are not the average of its switching outputs, so at ss the third edge still came out 6.6 ps late and its high time 11.7 ps short against the settled edges (281.0 ps and -15.8 ps).
+
+Fix. The clock path run now lets the clock run for 16 cycles (20 ns, eight time constants at ss), measures the next four edges, and fails if their delays spread by more than 1 ps. The ckrx bench takes every case on the 17th input rise. The clock path deck then costs about 10 CPU s a corner against 5 s before.
+
+The settled figures of both decks are given in the table below (schematic, model bench block runs and ckrx bench of 967dda6, with the bias change of section 19).
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| block run delay, input edge 3 (ps) | 231.7 | 192.7 | 152.9 |
+| block run delay, median of input edges 17 to 20 (ps) | 265.73 | 214.45 | 163.66 |
+| block run delay spread over edges 17 to 20 (ps) | 0.04 | 0.004 | below 0.001 |
+| block run duty error (ps) | -4.07 | -0.54 | 3.66 |
+| ckrx bench delay_ps | 266.65 | 215.29 | 164.63 |
+| ckrx bench duty_err_ps | -4.1 | -0.55 | 3.32 |
+
+The model's timing margin with these figures is given in the model notes, section 9.
+
+At ss with -20 C and 1.71 V the settled duty error is larger. The ckrx bench gives -13.09 ps on the 17th rise (crossed-corner run of 967dda6, schematic), where the 9th rise had given -5.19 ps (crossed corners, section 2.2), and a 50 ns run of the same deck gives -13.23 ps from the 25th rise on. That is within the row's 15 ps but leaves little margin, and the cause of the larger error in the cold corner has not been looked at.
+
+## 19. Bias diode too narrow for ss at -20 C
+
+Cause. At ss, -20 C and 1.71 V the receiver's PMOS bias diode (W 2 um, L 0.5 um) drops about 1.61 V, so it left the bias cell's ickrx output at 0.10 V, below the 0.15 V that the cell's self-cascode mirror needs to copy within 5%. The 1:1 PMOS copy into the NMOS diode ran short of headroom as well. The vrefdac bench loaded the output with a W 4 um, L 1 um diode of the same aspect ratio and showed 44.75 uA against the bias_ckrx row's 45 uA (crossed corners, section 4.2).
+
+Fix. The diode and its 1:1 copy are W 8 um at the same length, which leaves the output at 0.37 V there. Both grow together, so the current that reaches the tails is unchanged in design. The vrefdac bench now loads the receiver's output with a copy of this diode and the tap DAC's output with a copy of the tap DAC's own diode (25 units of W 1 um, L 0.5 um) instead of the common W 4, L 1 diode.
+
+Operating points of the bias cell and the receiver, with the clock inputs held at 1.2 V, are given in the table below (schematic, operating points of the cells of 122e722 and 967dda6 with the kit models of each corner).
+
+| Corner | Diode | ickrx (V) | NMOS diode (uA) | First tail (uA) | Second tail (uA) |
+|---|---|---|---|---|---|
+| ss, -20 C, 1.71 V | W 2 | 0.102 | 42.6 | 154.3 | 161.3 |
+| ss, -20 C, 1.71 V | W 8 | 0.367 | 46.4 | 167.1 | 174.9 |
+| ss, 105 C, 1.71 V | W 2 | 0.187 | 43.5 | 153.6 | 163.3 |
+| ss, 105 C, 1.71 V | W 8 | 0.529 | 47.1 | 164.0 | 175.4 |
+| tt, 25 C, 1.8 V | W 2 | 0.236 | 45.9 | 168.8 | 177.0 |
+| tt, 25 C, 1.8 V | W 8 | 0.532 | 47.6 | 174.7 | 183.2 |
+
+The receiver's NMOS diode still takes 4 to 7% less than the bias cell delivers, because the PMOS copy's drain sits at the NMOS diode's 1.1 V, and the tails draw 3.5 to 3.9 times the diode's current instead of 4. Both come from the receiver's own mirror and tails, which were not changed. The larger tail currents shorten the receiver's settled delay by 8.6 ps at ss and 3.1 ps at tt, and move its duty error by less than 0.1 ps (block deck of section 18 before and after).
+
+The bias figures of the vrefdac bench are given in the table below (schematic, 967dda6, the ss_cold figures from its crossed-corner run).
+
+| Figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| bias_ckrx_ua | 49.70 | 49.77 | 49.75 | 49.22 |
+| bias_tap_ua | 50.07 | 50.11 | 50.15 | 49.64 |

@@ -73,7 +73,7 @@ The changes below were tried and left out, because they moved a figure by more t
 | clock receiver over 6 cycles in place of 8 | delay 4.4 ps shorter |
 | transmit framing step 20 ps | ck200 2.5 ps off the reference |
 
-The clock receiver's delay has not settled at the end of its run. It grows from 195 ps at the third input edge to 217 ps at the ninth, and the median of the settled edges gives 212 ps, so the figure depends on the run's length.
+The clock receiver's delay has not settled at the end of its run. It grows from 195 ps at the third input edge to 217 ps at the ninth, and the median of the settled edges gives 212 ps, so the figure depends on the run's length. Section 9 gives the cause and the fix.
 
 The parameters of the runs at tt before and after the change are given in the table below (model bench with STELPA_BLOCKS_ONLY, schematic). The run before gave exactly the parameter set kept with the tests for tt. At ss every parameter of the run after equals that of the set kept for ss within 5e-5 of its value or its table's span, except ck200 after the word clock (+1.4 ps) and the deskew table.
 
@@ -158,3 +158,20 @@ The lane bench at tt, ss and ff on commit 94341d4 (schematic, lane notes, sectio
 The model now lies within 20% at every corner. At ss it is 15.5 mV low, where it was high before, which fits the lone 0 that section 7 found 24 mV low in the model. The timing margin, the training and the model bench's bus eye still take the long-run edges of even bits, so this agreement covers the lane comparison only.
 
 The unit test that holds the model against ngspice with ideal sources now measures the launch of its ideal 40 ohm source in alternating bits with quiet neighbours, 197.9 ps for a 375 ps ramp, and launches the victim of its deck from the neighbours' grid with it, as the model does. The comparison stays within 1 mV.
+
+## 9. Clock receiver figures taken during its start-up
+
+Cause. The clock path run gave the model the receiver's delay and duty error as medians from the third to the eighth input edge, while the converter's AC coupling was still settling from the operating point (clock-path notes, section 18). At ss that put a duty error of 21.5 ps on the odd slicer's clock, where the settled receiver gives about -4 ps.
+
+Fix. The clock path run measures four edges after 16 cycles of warm-up and fails if their delays spread by more than 1 ps. The receiver's bias diode was widened at the same time (clock-path notes, section 19), which shortens its delay. The figures before and after are given in the table below (schematic, model bench, before on 122e722 and after on 967dda6, pair-wise staggering unless named).
+
+| Figure | ss before | ss after | tt before | tt after |
+|---|---|---|---|---|
+| clock receiver delay (ps) | 261.3 | 265.7 | 212.2 | 214.4 |
+| clock receiver duty error (ps) | 21.5 | -4.1 | 9.4 | -0.5 |
+| spread of the measured delays (ps) | 33.3 over edges 3 to 8 | 0.04 | 21.2 over edges 3 to 8 | 0.004 |
+| timing_margin_ui | 0 | 0 | 0.2126 | 0.2442 |
+| worst_margin_dq | 1 | 1 | 7 | 11 |
+| timing_margin_off_ui | 0.1192 | 0.1516 | 0.2947 | 0.3035 |
+
+At ss the pair-wise margin stays at 0, because the tap is too large there (link notes, section 4). At ff the run after gives 3.66 ps of duty error and 163.7 ps of delay.
