@@ -31,15 +31,20 @@ SETTLE_PS  = 1.0
 # Figures
 # ----------------------------------------------------------------------------
 
-def settle_spread(runs):
-    """Largest move between the measured rise and the last rise of the longer end-code bursts."""
+def settle_spread(runs, ends):
+    """Largest move of the last rise of an end code's short burst against the last rise of its long burst.
+
+    Both are last rises, so the clock stops behind each in the same way and
+    only the cycles from rest differ. A rise in the middle of the long burst
+    has further edges behind it in the line and is not compared.
+    """
     spread = 0.0
     for code in (0, deskew_measure.CODES - 1):
-        even, odd = runs[code]
-        if even.size <= deskew_sim.RISES:
-            raise BenchError(f"code {code}: the end-code burst is too short to show settling")
-        spread = max(spread, abs(even[-1] - deskew_sim.measured_even(runs[code])),
-                     abs(odd[-1] - deskew_sim.measured_odd(runs[code])))
+        (even, odd), (long_even, long_odd) = runs[code], ends[code]
+        if even.size != deskew_sim.RISES or long_even.size <= deskew_sim.RISES:
+            raise BenchError(f"code {code}: bursts of {even.size} and {long_even.size} rises cannot show settling")
+        spread = max(spread, abs(long_even[-1] - deskew_sim.measured_even(runs[code])),
+                     abs(long_odd[-1] - deskew_sim.measured_odd(runs[code])))
     return spread
 
 
@@ -118,8 +123,8 @@ def main():
     codes = range(deskew_measure.CODES) if full else deskew_measure.composition_codes()
 
     # composition codes, end codes and code jumps on kit inverters of the lane's charge
-    kit, waves = deskew_sim.run(settings, workdir / "kit", codes, True, "kit")
-    settle = settle_spread(kit)
+    kit, ends, waves = deskew_sim.run(settings, workdir / "kit", codes, True, "kit")
+    settle = settle_spread(kit, ends)
     if settle * 1e12 > SETTLE_PS:
         raise BenchError(f"the measured rise differs by {settle * 1e12:.2f} ps from the last of a long burst")
     kit_even = deskew_measure.composed_table({code: deskew_sim.measured_even(kit[code]) for code in kit})

@@ -188,6 +188,10 @@ def raw_path(workdir, code):
     return Path(workdir) / f"pulse{code:03d}.raw"
 
 
+def long_raw_path(workdir, code):
+    return Path(workdir) / f"long{code:03d}.raw"
+
+
 def clock_lines(vdd, rises):
     return [f"alter @vcki[pwl] = {vector(pulse_points(vdd, False, rises))}",
             f"alter @vckib[pwl] = {vector(pulse_points(vdd, True, rises))}"]
@@ -196,8 +200,9 @@ def clock_lines(vdd, rises):
 def sweep_control(vdd, workdir, codes):
     """A short clock burst through the idle cell at each code, each from its own operating point.
 
-    The two end codes run first, with a longer burst, and set the stop of
-    every other code.
+    The two end codes run first with a longer burst, which sets the stop of
+    every code and shows whether the short burst has settled, and then
+    with the short burst like every other code.
     """
     return _bounded_control(vdd, workdir, set(codes) | {0, deskew_measure.CODES - 1}, END_RISES)
 
@@ -218,10 +223,13 @@ def _bounded_control(vdd, workdir, codes, end_rises):
     The lowest code runs first, with end_rises rises, to a fixed span after
     its burst. Its delay, taken in ngspice, bounds that of the highest code
     by LAST_RATIO, which runs next with end_rises rises. The two delays set
-    the stop of every other code by linear interpolation.
+    the stop of every other code by linear interpolation. With end_rises
+    other than RISES, the two end runs go to long_raw_path and both end
+    codes run again with RISES rises.
     """
     codes = sorted(codes)
     first, last = codes[0], codes[-1]
+    longer = end_rises != RISES
     level = vdd / 2
     written = " ".join(f"v({node})" for node in NODES)
     blocks = []
@@ -240,13 +248,13 @@ def _bounded_control(vdd, workdir, codes, end_rises):
             lines.append(f"set {name}_{line} = \"$&{name}_{line}\"")
         lines.append(f"let {name} = ${name}_e\nif ${name}_o > ${name}_e\n  let {name} = ${name}_o\nend")
         lines.append(f"set {name} = \"$&{name}\"")
-        lines.append(f"write {raw_path(workdir, code)} {written}")
+        lines.append(f"write {(long_raw_path if longer else raw_path)(workdir, code)} {written}")
         lines.append("destroy all")
         blocks.append("\n".join(lines))
 
-    # every other code
+    # every other code, and the end codes again after a longer burst
     blocks.append("\n".join(clock_lines(vdd, RISES)))
-    for code in codes[1:-1]:
+    for code in codes if longer else codes[1:-1]:
         lines = code_lines(vdd, code)
         lines.append(f"let stop = {burst_stop(0.0):.4e} + {STOP_FACTOR}"
                      f" * ($first + {(code - first) / (last - first):.6f} * ($last - $first))")
@@ -306,7 +314,8 @@ def run(settings, workdir, codes, with_jumps, load):
     """One ngspice run: the burst sweep over codes and the end codes, then the code jumps if asked.
 
     Returns {code: (cke delays, cko delays)} with the delay of every rise of
-    each burst in s, and the waveforms of the jump run (None without it).
+    each burst of RISES in s, the same for the END_RISES bursts of the two
+    end codes, and the waveforms of the jump run (None without it).
     """
     workdir = _prepare(workdir)
     codes = _checked_codes(set(codes) | {0, deskew_measure.CODES - 1})
@@ -317,7 +326,9 @@ def run(settings, workdir, codes, with_jumps, load):
     path = workdir / "deskew.sp"
     path.write_text(deck(settings, workdir, control, load))
     run_ngspice(path, workdir / "deskew.log")
-    return _burst_delays(workdir, codes, vdd), _waves(workdir / "jumps.raw") if with_jumps else None
+    ends = _burst_delays(workdir, (codes[0], codes[-1]), vdd, long_raw_path)
+    return (_burst_delays(workdir, codes, vdd), ends,
+            _waves(workdir / "jumps.raw") if with_jumps else None)
 
 
 def _checked_codes(codes):
@@ -327,10 +338,10 @@ def _checked_codes(codes):
     return codes
 
 
-def _burst_delays(workdir, codes, vdd):
+def _burst_delays(workdir, codes, vdd, path=raw_path):
     delays = {}
     for code in codes:
-        waves = _waves(raw_path(workdir, code))
+        waves = _waves(path(workdir, code))
         try:
             delays[code] = deskew_measure.burst_delays(waves["time"], waves["v(cki)"], waves["v(ckib)"],
                                                        waves["v(cke)"], waves["v(cko)"], vdd / 2)

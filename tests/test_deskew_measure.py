@@ -316,7 +316,22 @@ def test_sweep_control_runs_every_code_once(tmp_path):
     text = deskew_sim.sweep_control(VDD, tmp_path, list(range(dm.CODES)))
     for code in range(dm.CODES):
         assert text.count(f"pulse{code:03d}.raw") == 1
-    assert text.index("pulse127.raw") < text.index("pulse001.raw")
+    assert text.index("long127.raw") < text.index("pulse001.raw")
+
+
+def test_sweep_control_runs_the_end_codes_long_and_short(tmp_path):
+    text = deskew_sim.sweep_control(VDD, tmp_path, [0, 7, 127])
+    assert text.count("long000.raw") == 1 and text.count("long127.raw") == 1
+    assert text.count("\ntran ") == 5
+    blocks = text.split("\n\n")
+    assert "long000.raw" in blocks[0] and "long127.raw" in blocks[1]
+    assert all("pulse" not in block for block in blocks[:2])
+    # the short end-code bursts stop at the delays measured on the long ones
+    short = [block for block in blocks if "pulse127.raw" in block][0]
+    assert f"{deskew_sim.STOP_FACTOR} * ($first + 1.000000 * ($last - $first))" in short
+    long_points = deskew_sim.pulse_points(VDD, False, deskew_sim.END_RISES)
+    assert deskew_sim.vector(long_points) in blocks[0]
+    assert deskew_sim.vector(deskew_sim.pulse_points(VDD, False)) in blocks[2]
 
 
 def test_table_control_runs_the_ends_first_and_every_code_once(tmp_path):
@@ -353,13 +368,36 @@ def test_jump_cycles_and_instants():
 # Bench
 # ----------------------------------------------------------------------------
 
-def kit_bursts(codes):
+def kit_bursts(codes, rises=deskew_sim.RISES):
     runs = {}
     for code in codes:
-        rises = deskew_sim.END_RISES if code in (0, dm.CODES - 1) else deskew_sim.RISES
         delay = additive(code)
         runs[code] = (np.full(rises, delay), np.full(rises - 1, delay - 1e-12))
     return runs
+
+
+def test_settle_spread_compares_last_rises():
+    runs = kit_bursts((0, 127))
+    ends = kit_bursts((0, 127), deskew_sim.END_RISES)
+    # rises in the middle of the long burst are not compared
+    ends[127][0][deskew_sim.RISES - 1] += 1.5e-12
+    assert bench.settle_spread(runs, ends) == pytest.approx(0.0, abs=1e-18)
+    ends[127][0][-1] += 0.8e-12
+    assert bench.settle_spread(runs, ends) == pytest.approx(0.8e-12)
+    ends[0][1][-1] -= 1.2e-12
+    assert bench.settle_spread(runs, ends) == pytest.approx(1.2e-12)
+
+
+def test_settle_spread_fails_on_swapped_or_short_bursts():
+    runs = kit_bursts((0, 127))
+    ends = kit_bursts((0, 127), deskew_sim.END_RISES)
+    with pytest.raises(BenchError):
+        bench.settle_spread(ends, runs)
+    with pytest.raises(BenchError):
+        bench.settle_spread(runs, kit_bursts((0, 127)))
+    del ends[127]
+    with pytest.raises(KeyError):
+        bench.settle_spread(runs, ends)
 
 
 def test_lane_offsets_known_answer(monkeypatch, tmp_path):
@@ -377,7 +415,7 @@ def test_lane_offsets_known_answer(monkeypatch, tmp_path):
     assert odd == pytest.approx(-0.3e-12)
     assert spread == pytest.approx(127e-15)
     assert seen["load"] == "lane" and seen["leading"] == bench.LANE_RISE
-    assert seen["rises"][0] == deskew_sim.END_RISES and seen["rises"][64] == deskew_sim.RISES
+    assert seen["rises"][0] == deskew_sim.RISES and seen["rises"][127] == deskew_sim.RISES
     assert seen["stops"][127] > seen["stops"][0]
 
 
