@@ -282,9 +282,23 @@ The clock receiver's bias diode and its 1:1 copy are now four times as wide (W 8
 
 ### 4.3 Deskew line
 
-At ss_cold the deskew bench counts 14 codes whose delay falls below that of the code before (deskew bench, schematic, commit e0e7995), while range, step and the other rows hold. The bench simulates 30 of the 128 codes and composes the others from the first coarse element and the carries (clock-path notes, section 15), and that composition has been held against a full sweep only at tt and ff, within 1.4 ps. At ss_cold the largest step is 25 ps, so a composition error of a few picoseconds inside a coarse element would be enough to reverse 14 small fine steps. Whether the line itself or the composition falls there is not settled until the full sweep (make deskew-sweep) runs at ss_cold, which is open.
+On commit e0e7995 the deskew bench counted 14 falling steps at ss_cold and stopped on its own settling check at ff_rc_high (deskew bench, schematic). The full sweep at ss_cold, with every code simulated (working tree on top of 122e722, schematic), counts the same 14 falling steps, and the composed table lies within 1.12 ps of it, so the line itself falls there. Every carry from code 16k - 1 to 16k fell by 3.6 to 5.1 ps, because at -20 C a unit of the c0 to c2 stage weighs 24.2 ps against 21.4 ps for a coarse unit. At ff_rc_high the check compared a rise in the middle of the long end-code burst with its last rise, which the stopping clock moves by 1.16 ps in a line that had settled after its first rise (clock-path notes, section 17).
 
-At ff_rc_high the deskew bench stopped with an error of its own: a rise of a shortened burst differed by 1.16 ps from the last rise of a long burst, beyond the tolerance under which the bench accepts the shortened runs. No row is measured there. The check works as meant, and the shortened bursts need one more cycle at that crossing, or the tolerance a reason, before the figures can be read.
+On commit 4cefe71 the unit capacitors of the c0 to c2 stage are trimmed from 1.5 to 1.45 um, and the check compares the last rise of a four-rise burst with the last rise of a six-rise burst. The bench then meets every row at every crossing, as the table below shows (tools/crossed.py run on 4cefe71, schematic). The smallest step is read from the bench's table and has no row.
+
+| Figure | ss_cold | ff_hot_low | tt_vdd_low | tt_vddq_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| range_ps | 2731 | 1116 | 1756 | 1432 | 1479 | 1619 |
+| step_ps | 23.44 | 9.197 | 14.47 | 12.36 | 15.66 | 14.24 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 | 0 |
+| smallest step (ps) | 4.57 | 6.51 | 10.49 | 10.69 | 10.69 | 7.81 |
+| phase_mismatch_ps | 2.136 | 1.939 | 1.741 | 2.194 | 1.682 | 4.37 |
+| settle_spread_ps | 0.0301 | 0.0006 | 0.0043 | 0.0009 | 0.019 | 0.0009 |
+| lost_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| load_error_spread_ps | 0.149 | 0.0693 | 0.138 | 0.0753 | 0.0763 | 0.0662 |
+| CPU minutes | 3.3 | 2.6 | 2.6 | 3.3 | 2.7 | 2.5 |
+
+At ss_cold the full sweep on the trimmed cell has no falling step, its smallest step is 4.57 ps and the composed table lies within 1.08 ps of it. The deskew figures of section 2.3 and the runs of section 3 are still those of e0e7995.
 
 ### 4.4 Figures outside their rows
 

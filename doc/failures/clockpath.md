@@ -146,6 +146,52 @@ The ss and ff runs were made before the short table moved to its final codes, an
 
 The largest differences at ff lie inside the coarse elements (codes 50, 51, 100 and 101), while every carry, where the smallest steps are, is simulated in both tables. The composed table gave step_ps within 0.2 ps and phase_mismatch_ps up to 0.33 ps below the full one, against margins of about 10 ps and 8 ps to their limits at the corners run. At ss the composed table lies within 1.35 ps of the full sweep, as at ff.
 
+## 17. Falling carries at ss with -20 C, and the settling check on a middle rise
+
+Cause. At the crossed corner ss_cold (ss, VDD and VDDQ 1.71 V, -20 C, resistors and capacitors high) the deskew bench counted 14 falling steps. The full sweep there (deskew bench with every code simulated, working tree on top of 122e722, schematic) counts the same 14, and the composed table lies within 0.92 ps on cke and 1.12 ps on cko of it (steps within 0.67 and 0.96 ps), so the falls are in the cell and not in the composition. Every carry from code 16k - 1 to 16k falls, by 3.6 to 4.9 ps on cke and by 4.0 to 5.1 ps on cko, and the steps from code 16k + 7 to 16k + 8 are 7.1 to 7.8 ps against about 24 ps for one fine unit. A unit of the c0 to c2 stage weighs 24.2 ps there, one of c3 22.1 ps and one of a coarse element 21.4 ps, so the 15 fine units outweigh the 16 units of an element. At ss with 105 C the units of both fine stages weigh about 17 ps and the carries rise by 3.3 ps or more (table below), so the excess of the c0 to c2 stage grows as the line gets colder. That stage is the only loaded stage whose units all see one edge direction, because the coarse elements and c3 are split over two neighbouring stages (section 6), which most likely explains why it follows temperature differently.
+
+At the crossed corner ff_rc_high (ff, 1.89 V, -20 C, resistors and capacitors high) the bench stopped on its settling check, because the fourth cke rise of the six-rise burst at code 127 lay 1.16 ps from the last one. The rises of that burst read 3325.49, 3319.33, 3319.33, 3319.37, 3319.92 and 3320.53 ps (schematic, kit stand-in, the bench's own deck). The line has settled after its first rise, and the last two rises move because the clock stops behind them. An edge at code 127 stays in the line for 2.7 periods there, and on a running clock the edges that follow it are in the line with it. The check compared a rise in the middle of the long burst with its last rise, which differ by that stop even in a settled line. The table also took the end codes from that middle rise, while every other code is taken at the last rise of a four-rise burst.
+
+Fix. The unit capacitors of the c0 to c2 stage and of its dummy are trimmed from 1.5 to 1.45 um on both lines, and the coarse units and c3 are unchanged. The trim was chosen from short runs of codes 0, 1, 7, 8, 15, 16, 111 and 112 in the bench's four-rise bursts on the kit stand-in (schematic), whose ss_cold figures at 1.5 um repeat the full sweep within 0.01 ps. The smaller of the cke and cko steps is given in the table below, with the worse of the carries from code 15 to 16 and from 111 to 112.
+
+| Corner | 7 to 8, 1.5 um (ps) | Carry, 1.5 um (ps) | 7 to 8, 1.45 um (ps) | Carry, 1.45 um (ps) |
+|---|---|---|---|---|
+| ss_cold | 7.38 | -5.05 | 17.03 | 4.57 |
+| ss | 16.85 | 3.29 | 24.03 | 10.17 |
+| tt | 6.85 | 5.39 | 12.68 | 11.03 |
+| ff | 1.69 | 0.77 | 5.48 | 5.03 |
+| ff_hot_low | 1.69 | 1.89 | 6.51 | 6.65 |
+| ff_rc_high | not run | not run | 8.68 | 7.86 |
+
+A side of 1.44 um gave carries of at least 6.44 ps at ss_cold, but it moves the step from code 7 to 8 at ss, already the largest step of that table at 1.45 um, closer to the 30 ps row.
+
+Both end codes now run a four-rise burst like every other code, after the six-rise burst that sets the stops, and the table takes them from it. The settling check compares the last rise of the four-rise burst with the last rise of the six-rise burst. The clock then stops behind both in the same way, so only the cycles from rest differ, and the 1 ps limit is unchanged. The last rises are given in the table below (schematic, kit stand-in, bursts from rest on the old cell).
+
+| Burst | ff_rc_high, code 127, cke (ps) | ff_rc_high, code 0, cko (ps) | ss_cold, code 127, cke (ps) | ss_cold, code 127, cko (ps) |
+|---|---|---|---|---|
+| four rises | 3320.53 | 1693.37 | 5488.77 | 5487.37 |
+| six rises | 3320.53 | 1693.37 | 5488.78 | 5487.40 |
+| eight rises | 3320.53 | 1693.37 | 5488.78 | 5487.41 |
+
+Every code of the table is thus taken on a last rise, which lies up to 1.2 ps from a rise with the clock running on (code 127 at ff_rc_high, cke). The two extra bursts add about 5% to the simulated time of the kit-load run (an estimate from the burst lengths).
+
+The deskew bench with both changes gives the figures in the table below (schematic, working tree on top of 122e722, whose deskew files are those of 4cefe71). The ss_cold column is the full sweep and the others are the bench as CI runs it. The CPU minutes are those of the signoff command with one ngspice thread at a load average of about 5.
+
+| Figure | tt | ss | ff | ss_cold, full sweep | ff_rc_high |
+|---|---|---|---|---|---|
+| range_ps | 1575 | 2306 | 999.2 | 2731 | 1619 |
+| step_ps | 12.88 | 24.27 | 8.694 | 23.8 | 14.24 |
+| nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 |
+| smallest step (ps) | 11.03 | 10.17 | 5.03 | 4.57 | 7.81 |
+| phase_mismatch_ps | 1.583 | 1.903 | 2.041 | 1.918 | 4.37 |
+| settle_spread_ps | 0.0002 | 0.511 | 0.0002 | 0.0301 | 0.0009 |
+| load_error_spread_ps | 0.153 | 0.0965 | 0.0841 | 0.149 | 0.0662 |
+| model_table_error_ps | 1.4 | 2.86 | 1.84 | 1.29 | 1.89 |
+| largest difference from the full sweep, cke and cko (ps) | not run | not run | not run | 1.03 and 1.08 | not run |
+| CPU minutes | 2.6 | 3.0 | 2.8 | 8.1 | 2.8 |
+
+The bench of 122e722 took 2.7 CPU minutes at tt in the same conditions (range_ps 1581, step_ps 13.63). The step of 24.27 ps at ss is the step from code 7 to 8, which the trim raised from 17 ps.
+
 ## 18. Block run measured during the coupling's start-up
 
 Cause. The model's clock path run started its clock from an operating point with the pair held apart, ran 8.5 cycles and took the median of rck's delay and high time from the third input edge on. At that operating point the amplifier sits fully to one side, so each coupling capacitor of the converter holds the charge of that state. When the clock starts, each converter input begins away from its running average and returns to it through 15 kohm with a time constant of about 2.5 ns at ss. The run therefore measured the start-up. The ckrx bench takes its single edge on the 9th input rise, 10.3 ns after the start, and was closer to the end of it. The two decks agree edge by edge: on the 9th edge the block deck gave 0.57 ps of duty error at ss, against 0.6 ps from the ckrx bench.
