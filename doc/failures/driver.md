@@ -195,3 +195,51 @@ The crowbar figures below come from the driver bench on a copy of commit be4dbfa
 | ff | 2.01 | 14928 | 100 |
 
 The fault also fails the rising edge (126.1, 138.8 and 89.3 ps at tt, ss and ff against at least 150) and the duty row (+49.0, +52.7 and +39.3 ps), because the pull-up now pulls the pad up during the release. The patched bench costs 30, 33 and 38 CPU s at tt, ss and ff (signoff sim with one core a corner), about 1.7 CPU minutes for the three corners. The faults check reruns the row alone on the patched copy, where it gave the same three values (8388 to 14928 uA, working tree on top of be4dbfa). Run alone (signoff run --only faults), the check also starts a clean reference run of the whole specification with one job. In the whole clean-clone run of ce94890 it started no such reference run, and it passed both faults in 92 s of wall time.
+
+## 22. Legs A and B on one command
+
+Cause. Legs A and B together hold the pad at about 0.65 VDDQ (1.17 V at tt, against a middle of 1.26 V), so a rising pad crosses its middle as leg B lets go and a falling pad as legs A and B turn on. In the cells of section 19 leg B let go on its own delay (the weak PMOS, the poly resistor and the NOR) and turned on through four VDDQ stages (pdb, gpu, gpub, then gpdb through a PMOS stack). The first delay barely follows VDDQ or temperature, and the second does, so the driver's share of the duty error ran from +35.5 to +107.2 ps over the crossings (section 20). The same split decided the crowbar current. Copies of the driver bench deck with the internal nodes saved (cells of e6927b8, schematic) show that at ss with -20 C the leg B gate fell 292 ps after the data edge at sel and the leg A gate 346 ps after it, and the rising pad crossed its middle at 306 ps, while at ff with 105 C and 1.71 V leg B let go after the pull-up gate had started to fall.
+
+Fix. The leg B gate driver now takes lga, the command of leg A, through an inverter of twice leg A's size, so both legs let go on the late tap and turn on once the pull-up is off, and the pull-up gate, which waits for lga, waits for both. The leg B delay (lb1, the poly resistor, the NOR and the gpub inverter) is removed. Both pad edges then cross the middle on the same stage, lga through the leg gate drivers. The falling-edge path before it is faster, so the mux no longer needs to shorten every 1, and its offset no longer has to follow VDDQ from the VDD side. The device changes are listed below.
+
+| Device | Section 19 | Now | Purpose |
+|---|---|---|---|
+| AOI22 PMOS (xmpa1 to xmpb2) | 24 um | 12 um | sel high time within -15.2 to +2.5 ps of a UI |
+| pdn inverter (xmnd, xmpd) | 20 / 40 um | 23 / 33 um | weak PMOS centres the pad high time, NMOS releases leg D early |
+| rising step mirror (xmns) | x3.3 | x4.05 | pull-up on within 450 ps at ss with -20 C |
+| falling step mirror (xmps) | x2 | x2.2 | falling edge within 250 ps |
+| pdb inverter NMOS (xmnpi) | 16 um | 40 um | pull-up off sooner on a falling pad |
+| pull-up off PMOS (xmgup1) | 160 um | 200 um | as above |
+| legs A and B enable stack (xmlan1, xmlan2) | 40 um | 80 um | legs on within 100 ps of the pull-up off at ss |
+| lga holder (xmlap2) | 100 um | 10 um | holds lga only, takes 90 um of gate off gpu |
+| leg A gate driver (xmnga, xmpga) | 24 / 24 um | 30 / 36 um | release ahead of the pull-up, faster turn-on |
+| leg B gate driver (xmngb, xmpgb) | NOR on lb2 and gpub | inverter on lga, 60 / 72 um | as above |
+
+The planted fault of section 21 was moved to the new gate. It wires the NAND's lga input and the hold-off PMOS to pdb, and gave a crowbar current of 12,380 uA at tt and 7,314 uA at ss in copies of the bench deck (schematic).
+
+The driver bench gives the figures below on the cells of commit 3eae6b2 (schematic, one run per corner). The locked corners were run with `signoff sim` on the working tree holding those cells, and the crossings with `tools/crossed.py run --bench driver` on a clean copy of 3eae6b2 (records under build/work/crossed/runs/driver). Every driver row is met at all nine corners.
+
+| Corner | Rising edge (ps) | Falling edge (ps) | Duty error (ps) | Pull-up on (ps) | Crowbar (uA) | Pull-up / pull-down (ohm) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| tt | 185.87 | 198.20 | -5.26 | 365.60 | 2.43 | 40.80 / 39.44 | 11.98 |
+| ss | 212.72 | 233.03 | +11.97 | 436.22 | 9.94 | 47.10 / 46.67 | 9.72 |
+| ff | 153.89 | 163.66 | -17.22 | 287.43 | 2.18 | 34.26 / 33.13 | 14.91 |
+| ss_cold | 248.07 | 242.89 | -2.77 | 448.39 | 0.03 | 46.71 / 43.77 | 9.93 |
+| ff_hot_low | 159.13 | 187.06 | +4.85 | 360.44 | 71.50 | 36.03 / 36.82 | 11.59 |
+| tt_vdd_low | 169.31 | 189.61 | -14.00 | 356.17 | 3.72 | 39.31 / 39.32 | 13.32 |
+| tt_vddq_low | 207.37 | 208.94 | +3.93 | 383.49 | 1.67 | 41.68 / 39.58 | 10.70 |
+| ss_rc_low | 198.86 | 210.33 | +5.28 | 436.54 | 8.70 | 38.23 / 36.53 | 11.52 |
+| ff_rc_high | 158.22 | 172.05 | -13.06 | 287.24 | 0.84 | 42.55 / 42.85 | 12.48 |
+
+The energy at tt is 0.1% above that of section 19. The margins are small at three places: the rising edge at ss with -20 C (1.9 ps below 250), the pull-up turn-on there (1.6 ps below 450) and the duty error at ff (2.8 ps inside -20). The rising step sets both of the first two in opposite directions, and a rising edge above 150 ps at ff leaves the step no more room. These are schematic figures, and the wiring of the layout will move them.
+
+The design went through the attempts below, each run in copies of the bench deck at the corners named (schematic).
+
+| Attempt | Result |
+|---|---|
+| Leg B on lga, cells of section 19 otherwise | driver's share +28 ps at ss with -20 C, but pull-up on 474 ps and rising edge 280 ps there, crowbar 96.5 uA at ff_hot_low, duty -27.7 to +14.5 ps over the nine corners |
+| As above with a wider lga stack and a 120 um NAND | crowbar 313 uA at ff_hot_low |
+| Rising step mirror x4.4 | rising edge 123 ps at ff |
+| Third NAND input from an inverter on the leg B gate | crowbar 4.2 uA at ff_hot_low, pull-up on 528 ps at ss with -20 C |
+| Mux PMOS 8 um | sel high time +40 ps at ss with -20 C, duty spread 42 ps |
+| Mux PMOS 12 um with the pdn PMOS at 40 um | duty -42.1 to -20.4 ps, which the weaker pdn PMOS centres |
