@@ -187,10 +187,10 @@ The deskew bench with both changes gives the figures in the table below (schemat
 | settle_spread_ps | 0.0002 | 0.511 | 0.0002 | 0.0301 | 0.0009 |
 | load_error_spread_ps | 0.153 | 0.0965 | 0.0841 | 0.149 | 0.0662 |
 | model_table_error_ps | 1.4 | 2.86 | 1.84 | 1.29 | 1.89 |
-| largest difference from the full sweep, cke and cko (ps) | not run | not run | not run | 1.03 and 1.08 | not run |
+| largest difference from the full sweep, cke and cko (ps) | not run | not run | not run | 1.03 and 1.08 | 1.61 and 1.36 |
 | CPU minutes | 2.6 | 3.0 | 2.8 | 8.1 | 2.8 |
 
-The bench of 122e722 took 2.7 CPU minutes at tt in the same conditions (range_ps 1581, step_ps 13.63). The step of 24.27 ps at ss is the step from code 7 to 8, which the trim raised from 17 ps.
+The bench of 122e722 took 2.7 CPU minutes at tt in the same conditions (range_ps 1581, step_ps 13.63). The full sweep at ff_rc_high (7.1 CPU minutes) has no falling step either and a smallest step of 7.81 ps, and there its phase_mismatch_ps is 2.913 against 4.37 for the composed table. The step of 24.27 ps at ss is the step from code 7 to 8, which the trim raised from 17 ps. The des2to8 bench, which runs the trimmed cell at codes 0 and 127, still meets every row at tt, ss and ff with no capture error (setup margins of 2566, 2592 and 2538 ps, same working tree). The lane and model benches were not run on the trimmed cell.
 
 ## 18. Block run measured during the coupling's start-up
 
