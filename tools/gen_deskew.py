@@ -40,7 +40,9 @@ for k in range(1, 8):
 LOADS[15] = [("fine0", 1), ("fine1", 2), ("fine2", 4), ("vss", 1)]
 LOADS[16] = [("fine3", 4), ("vss", 4)]
 LOADS[17] = [("fine3", 4), ("vss", 4)]
-FINE_CAP = {}
+# The c0 to c2 stage is trimmed, because at -20 C its units weigh more than
+# a coarse unit and a carry from 16k-1 to 16k would fall.
+FINE_CAP = {15: 1.45}
 STAGES = len(LOADS)
 
 out = []
@@ -79,7 +81,7 @@ for line, src, dst in (("e", "cki", "cke"), ("o", "ckib", "cko")):
             bottom = f"{line}{s}_plate" + (f"{u}" if len(LOADS[s]) > 1 else "")
             mult = f" m={n}" if n > 1 else ""
             size = FINE_CAP.get(s, P["cap"])
-            note = f"{n} unit loads of 127" if s not in FINE_CAP else f"{n} of 127, sized to match a coarse unit at ss"
+            note = f"{n} unit loads of 127" if s not in FINE_CAP else f"{n} of 127, trimmed so every carry rises at -20 C"
             lines.append(f"X{line + 'cap' + str(s) + (f'_{u}' if len(LOADS[s]) > 1 else ''):<14} {line + str(s) + '_load':<10} {bottom:<10} {'':<10} {'':<4} sky130_fd_pr__cap_mim_m3_1 w={size} l={size}{mult} $ {note}")
             note = "unit switch, R x C 14 ps" if ctl != "vss" else "dummy, the stage sees 8 units like the others"
             mos(f"{line}sw{s}" + (f"_{u}" if len(LOADS[s]) > 1 else ""), bottom, ctl, "vss", "n", P["wsw"], 0.15, note, m=n)
