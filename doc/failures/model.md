@@ -175,3 +175,5 @@ Fix. The clock path run measures four edges after 16 cycles of warm-up and fails
 | timing_margin_off_ui | 0.1192 | 0.1516 | 0.2947 | 0.3035 |
 
 At ss the pair-wise margin stays at 0, because the tap is too large there (link notes, section 4). At ff the run after gives 3.66 ps of duty error and 163.7 ps of delay.
+
+The lane bench at ss on 967dda6 (schematic, trained on the model at tap code 31) checked 272 bits without an error, opened the pad eye 239.3 mV and 0.516 UI, and the model's pad eye lay 6.01% from it. Its cke edges lie 75.6 ps before the centre of the transistor pad eye (sample_offset_ps, which leaves out the slicer's own sampling instant).
