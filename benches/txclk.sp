@@ -27,30 +27,33 @@ rck90b  ck90b_src ck90b  50
 * Power-on reset through a kit buffer
 * ----------------------------------------------------------------------------
 * Four resets, two with each select. Each is released 2 ns after it starts
-* plus 2/8 or 6/8 of a clock period, and the first and the third are held
-* 3.75 ns longer, so that the select synchroniser has flushed before the
-* release. At 2/8 the por net falls about 40 ps before a clk0 rising
-* crossing at the pins at tt. This is just past the point at which the free
-* divider starts one period later, which the 16-reset sweep of
-* txclk_sweep.sp places between 1/8 and 2/8 at tt and ff and between 0 and
-* 1/8 at ss. 6/8 is half a period away.
+* plus 2/8 or 6/8 of a clock period. The first is held 3.75 ns longer and the
+* third 1.25 ns longer, so that the select synchroniser has seen more than
+* three clk0 periods of the select before the release. At 2/8 the por
+* net falls about 40 ps before a clk0 rising crossing at the pins at tt.
+* This is just past the point at which the free divider starts one period
+* later, which the 16-reset sweep of txclk_sweep.sp places between 1/8 and
+* 2/8 at tt and ff and between 0 and 1/8 at ss. 6/8 is half a period away.
+* The second and third resets start about 0.7 ns after the first ck200
+* rising edge of the release before them at ss, and the post script fails
+* if that edge comes after the next reset or select change.
 vpor    por_src 0 pwl(
 + 0 {vdd}  6.062n {vdd}  6.146n 0
-+ 17.500n 0  17.583n {vdd}  20.438n {vdd}  20.521n 0
-+ 31.250n 0  31.333n {vdd}  37.938n {vdd}  38.021n 0
-+ 48.750n 0  48.833n {vdd}  51.062n {vdd}  51.146n 0 )
++ 16.250n 0  16.333n {vdd}  19.188n {vdd}  19.271n 0
++ 28.750n 0  28.833n {vdd}  32.938n {vdd}  33.021n 0
++ 43.750n 0  43.833n {vdd}  46.062n {vdd}  46.146n 0 )
 xporbuf por_src 0 0 vdd vdd por         sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Stagger select through 50 ohm
 * ----------------------------------------------------------------------------
 * clk90 is selected from the third reset on. The select then falls 50 ps
-* after the clk0 rising crossing at 62.5 ns and rises 900 ps after the one
-* at 102.5 ns.
+* after the clk0 rising crossing at 57.5 ns and rises 900 ps after the one
+* at 97.5 ns.
 vsel    sel_src 0 pwl(
-+ 0 0  31.350n 0  31.433n {vdd}
-+ 62.5083n {vdd}  62.5917n 0
-+ 103.3583n 0  103.4417n {vdd} )
++ 0 0  28.850n 0  28.933n {vdd}
++ 57.5083n {vdd}  57.5917n 0
++ 98.3583n 0  98.4417n {vdd} )
 rsel    sel_src sel90  50
 
 * ----------------------------------------------------------------------------
@@ -60,35 +63,35 @@ rsel    sel_src sel90  50
 * edges on which ck200 rises once the stagger changes start, and reach the
 * serializer 0.4 to 0.9 ns after ck200 rises, as from the gearbox.
 vd0     d0_src 0 pwl(0 0
-+ 71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0  81.2n 0  81.2833n {vdd}  86.2n {vdd}  86.2833n 0
-+ 101.2n 0  101.2833n {vdd}  121.2n {vdd}  121.2833n 0  131.2n 0  131.2833n {vdd}  136.2n {vdd}  136.2833n 0
-+ 151.2n 0  151.2833n {vdd} )
++ 66.2n 0  66.2833n {vdd}  71.2n {vdd}  71.2833n 0  76.2n 0  76.2833n {vdd}  81.2n {vdd}  81.2833n 0
++ 96.2n 0  96.2833n {vdd}  116.2n {vdd}  116.2833n 0  126.2n 0  126.2833n {vdd}  131.2n {vdd}  131.2833n 0
++ 146.2n 0  146.2833n {vdd} )
 vd1     d1_src 0 pwl(0 0
-+ 71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0  81.2n 0  81.2833n {vdd}  91.2n {vdd}  91.2833n 0
-+ 101.2n 0  101.2833n {vdd}  116.2n {vdd}  116.2833n 0  121.2n 0  121.2833n {vdd}  126.2n {vdd}  126.2833n 0
-+ 131.2n 0  131.2833n {vdd}  136.2n {vdd}  136.2833n 0  146.2n 0  146.2833n {vdd} )
++ 66.2n 0  66.2833n {vdd}  71.2n {vdd}  71.2833n 0  76.2n 0  76.2833n {vdd}  86.2n {vdd}  86.2833n 0
++ 96.2n 0  96.2833n {vdd}  111.2n {vdd}  111.2833n 0  116.2n 0  116.2833n {vdd}  121.2n {vdd}  121.2833n 0
++ 126.2n 0  126.2833n {vdd}  131.2n {vdd}  131.2833n 0  141.2n 0  141.2833n {vdd} )
 vd2     d2_src 0 pwl(0 0
-+ 66.2n 0  66.2833n {vdd}  91.2n {vdd}  91.2833n 0  96.2n 0  96.2833n {vdd}  101.2n {vdd}  101.2833n 0
-+ 121.2n 0  121.2833n {vdd}  136.2n {vdd}  136.2833n 0  151.2n 0  151.2833n {vdd} )
++ 61.2n 0  61.2833n {vdd}  86.2n {vdd}  86.2833n 0  91.2n 0  91.2833n {vdd}  96.2n {vdd}  96.2833n 0
++ 116.2n 0  116.2833n {vdd}  131.2n {vdd}  131.2833n 0  146.2n 0  146.2833n {vdd} )
 vd3     d3_src 0 pwl(0 0
-+ 71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0  86.2n 0  86.2833n {vdd}  91.2n {vdd}  91.2833n 0
-+ 101.2n 0  101.2833n {vdd}  111.2n {vdd}  111.2833n 0  116.2n 0  116.2833n {vdd}  126.2n {vdd}  126.2833n 0
-+ 131.2n 0  131.2833n {vdd}  136.2n {vdd}  136.2833n 0  141.2n 0  141.2833n {vdd}  151.2n {vdd}  151.2833n 0 )
++ 66.2n 0  66.2833n {vdd}  71.2n {vdd}  71.2833n 0  81.2n 0  81.2833n {vdd}  86.2n {vdd}  86.2833n 0
++ 96.2n 0  96.2833n {vdd}  106.2n {vdd}  106.2833n 0  111.2n 0  111.2833n {vdd}  121.2n {vdd}  121.2833n 0
++ 126.2n 0  126.2833n {vdd}  131.2n {vdd}  131.2833n 0  136.2n 0  136.2833n {vdd}  146.2n {vdd}  146.2833n 0 )
 vd4     d4_src 0 pwl(0 0
-+ 61.2n 0  61.2833n {vdd}  71.2n {vdd}  71.2833n 0  76.2n 0  76.2833n {vdd}  96.2n {vdd}  96.2833n 0
-+ 101.2n 0  101.2833n {vdd}  111.2n {vdd}  111.2833n 0  126.2n 0  126.2833n {vdd}  136.2n {vdd}  136.2833n 0
-+ 141.2n 0  141.2833n {vdd}  146.2n {vdd}  146.2833n 0 )
++ 56.2n 0  56.2833n {vdd}  66.2n {vdd}  66.2833n 0  71.2n 0  71.2833n {vdd}  91.2n {vdd}  91.2833n 0
++ 96.2n 0  96.2833n {vdd}  106.2n {vdd}  106.2833n 0  121.2n 0  121.2833n {vdd}  131.2n {vdd}  131.2833n 0
++ 136.2n 0  136.2833n {vdd}  141.2n {vdd}  141.2833n 0 )
 vd5     d5_src 0 pwl(0 0
-+ 61.2n 0  61.2833n {vdd}  66.2n {vdd}  66.2833n 0  76.2n 0  76.2833n {vdd}  81.2n {vdd}  81.2833n 0
-+ 86.2n 0  86.2833n {vdd}  101.2n {vdd}  101.2833n 0  106.2n 0  106.2833n {vdd}  121.2n {vdd}  121.2833n 0
-+ 131.2n 0  131.2833n {vdd}  141.2n {vdd}  141.2833n 0  151.2n 0  151.2833n {vdd} )
-vd6     d6_src 0 pwl(0 0
 + 56.2n 0  56.2833n {vdd}  61.2n {vdd}  61.2833n 0  71.2n 0  71.2833n {vdd}  76.2n {vdd}  76.2833n 0
-+ 81.2n 0  81.2833n {vdd}  86.2n {vdd}  86.2833n 0  91.2n 0  91.2833n {vdd}  96.2n {vdd}  96.2833n 0
-+ 101.2n 0  101.2833n {vdd}  136.2n {vdd}  136.2833n 0 )
++ 81.2n 0  81.2833n {vdd}  96.2n {vdd}  96.2833n 0  101.2n 0  101.2833n {vdd}  116.2n {vdd}  116.2833n 0
++ 126.2n 0  126.2833n {vdd}  136.2n {vdd}  136.2833n 0  146.2n 0  146.2833n {vdd} )
+vd6     d6_src 0 pwl(0 0
++ 51.2n 0  51.2833n {vdd}  56.2n {vdd}  56.2833n 0  66.2n 0  66.2833n {vdd}  71.2n {vdd}  71.2833n 0
++ 76.2n 0  76.2833n {vdd}  81.2n {vdd}  81.2833n 0  86.2n 0  86.2833n {vdd}  91.2n {vdd}  91.2833n 0
++ 96.2n 0  96.2833n {vdd}  131.2n {vdd}  131.2833n 0 )
 vd7     d7_src 0 pwl(0 0
-+ 86.2n 0  86.2833n {vdd}  91.2n {vdd}  91.2833n 0  116.2n 0  116.2833n {vdd}  126.2n {vdd}  126.2833n 0
-+ 146.2n 0  146.2833n {vdd}  151.2n {vdd}  151.2833n 0 )
++ 81.2n 0  81.2833n {vdd}  86.2n {vdd}  86.2833n 0  111.2n 0  111.2833n {vdd}  121.2n {vdd}  121.2833n 0
++ 141.2n 0  141.2833n {vdd}  146.2n {vdd}  146.2833n 0 )
 xbd0    d0_src 0 0 vdd vdd d0              sky130_fd_sc_hd__buf_1
 xbd1    d1_src 0 0 vdd vdd d1              sky130_fd_sc_hd__buf_1
 xbd2    d2_src 0 0 vdd vdd d2              sky130_fd_sc_hd__buf_1
@@ -149,16 +152,17 @@ cl_ck200   ck200_rtl  0  20f
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 
 * The step limit is given, because without it ngspice holds every step to
-* the 5 ps print step. At 10 ps every saved edge of the tt run stayed within
-* 1.1 ps of the 5 ps run, while 20 ps moved edges by up to 3.7 ps. KLU cuts
-* factoring and solving by about four times. The run ends about nine periods
-* after the fourth word loaded since the second select change, so that the
-* serializer check still uses that word and compares six words (48 bits)
-* against the 40 bits due.
+* the 5 ps print step. At 17.5 ps every saved edge of the tt run stayed
+* within 2.8 ps of a run at 5 ps and every figure within 1.7 ps. A limit of
+* 10 ps keeps them within 0.7 ps but needs about a quarter more Newton
+* iterations. KLU cuts factoring and solving by about four times. The run
+* ends about 1 ns after the last ck800 edge that the fifth word since the
+* first select change needs at ss, so five words (40 bits) are compared at
+* tt and ss.
 .options klu
 
 .control
-tran 5p 160n 0 10p
+tran 5p 148n 0 17.5p
 write txclk.raw
 .endc
 

@@ -64,15 +64,19 @@ def worst(values):
 # Release phase
 # ----------------------------------------------------------------------------
 
-def release_phases(releases, ck200_rises, ckw_rises):
+def release_phases(releases, ck200_rises, ckw_rises, ends=None):
     """ck200's first rising edge after each release, against the ckw rising
-    edge before it."""
+    edge before it. When ends is given, that edge must come before the
+    matching end, the next reset or select change."""
     phases = []
-    for release in releases:
+    for index, release in enumerate(releases):
         later = ck200_rises[ck200_rises > release]
         if later.size == 0:
             raise MeasureError(f"no ck200 edge after the release at {release * 1e9:.3f} ns")
         first = later[0]
+        if ends is not None and first > ends[index]:
+            raise MeasureError(f"the release at {release * 1e9:.3f} ns reached no ck200 edge "
+                               f"before {ends[index] * 1e9:.3f} ns")
         words = ckw_rises[(ckw_rises > release) & (ckw_rises < first)]
         if words.size == 0:
             raise MeasureError(f"no ckw edge between the release at {release * 1e9:.3f} ns and ck200")
@@ -252,8 +256,13 @@ def bench_figures(wave, vdd, releases_per_select):
     switches = np.sort(np.concatenate(edges["v(sel90)"]))
     groups = release_groups(time, wave["v(sel90)"], releases, level, releases_per_select)
 
+    # end of each release episode, at the next reset or select change
+    events = np.sort(np.concatenate([releases, edges["v(por)"][0], switches, [time[-1]]]))
+    ends = {float(release): events[events > release][0] for release in releases}
+
     # phase after every release
-    phases = {select: release_phases(group, edges["v(ck200)"][0], edges["v(ckw)"][0])
+    phases = {select: release_phases(group, edges["v(ck200)"][0], edges["v(ckw)"][0],
+                                     [ends[float(release)] for release in group])
               for select, group in groups.items()}
 
     # release launch against the selected clock
@@ -263,11 +272,7 @@ def bench_figures(wave, vdd, releases_per_select):
     margins = release_margins(launches, edges["v(ck800)"][0])
 
     # duty while running, one window per release
-    events = np.sort(np.concatenate([releases, edges["v(por)"][0], switches, [time[-1]]]))
-    windows = []
-    for release in releases:
-        stop = events[events > release][0]
-        windows.append((release + 4.5e-9, stop))
+    windows = [(release + 4.5e-9, ends[float(release)]) for release in releases]
     duty = steady_duty(*edges["v(ck800)"], windows)
 
     # runts around each select change made outside reset, which clears the

@@ -89,6 +89,16 @@ def test_release_phase_against_preceding_word_edge():
         tm.release_phases([1.0e-9], np.array([4.0e-9, 9.0e-9]), ckw)
 
 
+def test_release_phase_must_precede_the_next_event():
+    ckw = np.array([5.0e-9, 15.0e-9])
+    ck200 = np.array([8.75e-9, 13.75e-9])
+    assert tm.release_phases([1.0e-9], ck200, ckw, [9.0e-9]) == pytest.approx([3.75e-9])
+
+    # a reset before the first ck200 edge leaves the release unmeasured
+    with pytest.raises(tm.MeasureError):
+        tm.release_phases([1.0e-9], ck200, ckw, [8.5e-9])
+
+
 def test_release_phase_fails_without_edges():
     with pytest.raises(tm.MeasureError):
         tm.release_phases([1.0e-9], np.array([0.5e-9]), np.array([0.2e-9]))
@@ -283,13 +293,14 @@ def por_releases(lines):
     return sum(1 for before, after in zip(levels, levels[1:]) if before and not after)
 
 
-@pytest.mark.parametrize("name, stop, resets", [("txclk.sp", "160n", 4), ("txclk_sweep.sp", "320n", 16)])
-def test_decks_limit_the_step_and_select_klu(name, stop, resets):
+@pytest.mark.parametrize("name, stop, step, resets", [("txclk.sp", "148n", "17.5p", 4),
+                                                      ("txclk_sweep.sp", "320n", "10p", 16)])
+def test_decks_limit_the_step_and_select_klu(name, stop, step, resets):
     deck = deck_lines(name)
     tran = [line.split() for line in deck if line.startswith("tran ")]
     assert len(tran) == 1
     # without a fourth value ngspice holds every step to the 5 ps print step
-    assert tran[0][1:] == ["5p", stop, "0", "10p"]
+    assert tran[0][1:] == ["5p", stop, "0", step]
     options = [line.split() for line in deck if line.startswith(".option")]
     assert any("klu" in line for line in options)
     assert por_releases(deck) == resets

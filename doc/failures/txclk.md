@@ -81,3 +81,51 @@ The table below gives each figure of the full sweep, from the runs of section 7 
 | CPU (min) | 14.7 | 5.7 | 15.0 | 5.7 | 14.6 | 6.8 |
 
 At tt the short run took 341 s of user time for 19,132 time points, against 884 s and 38,224 points. At ff it took 407 s for 19,197 points, so the cost of a time point varied between 18 and 21 ms on the shared machine. The ck200 phases of the short runs agree with those of the full sweep within 0.1 ps, with the first release after power-up again the highest. At ss the short run reads a spread of 0.4 ps against 0.6 ps, because the lowest release of the full sweep at ss, at 1/8, is not among its phases. The bench still costs somewhat more than 5 CPU minutes a corner, because the part after the resets cannot shrink without changing what it checks. Each select change made outside reset stops the clocks until the second strobe after it raises the request again, about 28 ns later, runts are searched for 35 ns after each change, and the words compared must follow a restart.
+
+## 9. Run time of the short run, second round
+
+The short run of section 8 took 2.3, 2.2 and 2.6 CPU minutes at tt, ss and ff in the clean-clone run of commit 083337b, against the 2 minutes that the plan gives the bench. It now lasts 148 ns instead of 160 ns and runs with a maximum step of 17.5 ps instead of 10 ps. It still releases four resets, two with each select at 2/8 and 6/8 of a period, and makes both select changes outside reset, so every row is measured from the same events as before.
+
+Almost every time point sits at the step limit or follows a corner of the clock sources, so the Newton iterations, and with them the CPU time, grow with the simulated time and fall with a longer step. The CPU time of a single run on the shared machine moved by up to a fifth with the load of other runs. The comparisons below therefore come from runs made side by side, and the iteration count, which does not depend on the load, is given with them.
+
+Each reset costs 12.5 to 17.5 ns of the run, and each select change outside reset about 28 ns until the clocks restart. None of them can go, because the phase spread is taken over two releases with each select and the runt row needs both changes outside reset. The run was shortened by the slack around them:
+
+- The second and third resets start 1.25 ns earlier each, 0.74 ns after the first ck200 rising edge of the release before them at ss.
+- The third reset is released 2.5 ns sooner, 4.09 ns after the select change, which is still more than the three clk0 periods of section 2.
+- The run ends 1.1 ns after the last ck800 edge that the fifth word since the first select change needs at ss, one word earlier than before. Five words (40 bits) are compared at tt and ss and six at ff.
+
+The post script now fails when the first ck200 rising edge after a release comes after the next reset or select change, so a slower corner cannot move a phase without notice. The fourth reset and the first select change keep their 1.6 to 1.7 ns of slack at ss, because 0.4 ns would leave too little for the crossed corners. The power-up reset could be released one period sooner only with three clk0 edges before its release, at the limit of section 2, for less than 1% of the run. The restart after a select change is tied to the strobes of the release control, which follow the fourth release. Moving the second change 5 ns later would fit a third word between the changes, but by the strobe times of the present run the request would then drop 6.6 ns after the change, while the mux is still switching over, which is not the case that the runt row measures (an estimate, not simulated).
+
+The table below gives the figures at tt for maximum steps from 5 ps to 17.5 ps, from ngspice runs of one deck written by signoff (schematic, working tree on top of commit 122e722 with the driver cells of that commit, the third reset 2.5 ns longer than in the final deck). The edge column gives the largest shift of any mid-swing crossing of a saved net from the 5 ps run. The phase spread stayed at 0.2 to 0.3 ps and the shortest pulse at 620.5 to 620.7 ps in every run.
+
+| Maximum step | Time points | Largest edge shift (ps) | ck200_phase_ps | ck200_phase90_ps | duty_err_ps | release_margin_ps | ser_margin_ps |
+|---|---|---|---|---|---|---|---|
+| 5 ps | 33,393 | | 3914.7 | 4226.8 | -3.5 | 395.8 | 247.9 |
+| 10 ps | 18,026 | 0.72 | 3915.1 | 4227.3 | -3.6 | 395.8 | 248.3 |
+| 15 ps | 13,421 | 1.99 | 3915.8 | 4228.0 | -3.9 | 395.4 | 249.0 |
+| 17.5 ps | 12,055 | 2.72 | 3916.4 | 4228.5 | -4.0 | 395.1 | 249.4 |
+| 15 ps, clock B sources | 10,354 | 2.79 | 3915.1 | 4227.6 | -3.4 | 395.6 | 249.5 |
+
+The edges come later as the step grows, and the figures, which are differences of edges, move less than the edges. At 17.5 ps every figure stays within 1.7 ps of the 5 ps run, against 0.5 ps at 10 ps. At ff on the final timing 15 ps took 56,717 Newton iterations and 17.5 ps 53,385, and 15 ps, scaled by the iterations, left the bench at about 2.0 CPU minutes at ff, so 17.5 ps was taken. The 16-reset sweep of make txclk-sweep keeps its 10 ps step.
+
+Clock sources without breakpoints, B sources of the same waveform as in the lane bench, took 43,731 iterations at 15 ps at tt, 13% fewer than pulse sources at 17.5 ps (50,368) for the same edge shift, and 52,461 at ff against 57,487 for pulse sources at 15 ps. On the deck of section 8 at 10 ps every such variant (B sources of time as a formula or a table, of a ramp node, and as Norton currents) stopped with a time step too small at 37.938 ns, a corner of the reset source, and with the reset, select and data sources as B sources too it stopped at 136.97 ns, so the pulse sources stay.
+
+The table below gives every figure of the deck of section 8 (before) and of the present deck (after), from signoff runs made side by side two at a time (schematic, working tree on top of commit 037f23d, with the driver cells of commit 3eae6b2). CPU is the user and system time of signoff sim. The time points and iterations come from ngspice runs of the same decks and cells, also side by side.
+
+| Figure | tt, before | tt, after | ss, before | ss, after | ff, before | ff, after |
+|---|---|---|---|---|---|---|
+| ck200_phase_ps | 3903.0 | 3904.7 | 3952.6 | 3953.7 | 3867.4 | 3868.3 |
+| ck200_phase90_ps | 4215.2 | 4216.8 | 4264.7 | 4265.8 | 4179.6 | 4180.5 |
+| ck200_phase_spread_ps | 0.3 | 0.3 | 0.4 | 0.3 | 0.2 | 0.2 |
+| release_phases | 4 | 4 | 4 | 4 | 4 | 4 |
+| duty_err_ps | 0.4 | -0.4 | 3.9 | 3.2 | -1.9 | -1.5 |
+| runt_min_ps | 622.6 | 623.4 | 619.1 | 619.3 | 622.5 | 623.0 |
+| release_margin_ps | 405.0 | 403.9 | 436.8 | 436.5 | 382.0 | 381.4 |
+| ser_margin_ps | 237.3 | 238.3 | 261.2 | 260.5 | 182.7 | 182.9 |
+| ser_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| ser_bits | 48 | 40 | 48 | 40 | 56 | 48 |
+| Time points | 19,202 | 11,905 | 19,132 | 11,779 | 19,308 | 12,122 |
+| Newton iterations | 71,087 | 50,092 | 67,207 | 46,710 | 75,924 | 54,978 |
+| CPU (min) | 2.28 | 1.77 | 2.20 | 1.63 | 3.32 | 2.25 |
+
+Every timing figure moved by at most 1.7 ps. The iterations fell by 30%, 30% and 28% at tt, ss and ff, and the CPU time of the paired runs by 23%, 26% and 32%. The ff pair ran while two lane simulations shared the machine and took 17 to 36% longer per iteration than the tt and ss pairs, so its CPU minutes stand above 2. Scaled by the iterations, the clean-clone run of 083337b would have given about 1.6, 1.5 and 1.9 CPU minutes at tt, ss and ff. ff stays the closest to the plan's 2 minutes, and a loaded machine can still take it over.
