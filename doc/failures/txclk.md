@@ -94,7 +94,7 @@ Each reset costs 12.5 to 17.5 ns of the run, and each select change outside rese
 - The third reset is released 2.5 ns sooner, 4.09 ns after the select change, which is still more than the three clk0 periods of section 2.
 - The run ends 1.1 ns after the last ck800 edge that the fifth word since the first select change needs at ss, one word earlier than before. Five words (40 bits) are compared at tt and ss and six at ff.
 
-The post script now fails when the first ck200 rising edge after a release comes after the next reset or select change, so a slower corner cannot move a phase without notice. The fourth reset and the first select change keep their 1.6 to 1.7 ns of slack at ss, because 0.4 ns would leave too little for the crossed corners. The power-up reset could be released one period sooner only with three clk0 edges before its release, at the limit of section 2, for less than 1% of the run. The restart after a select change is tied to the strobes of the release control, which follow the fourth release. Moving the second change 5 ns later would fit a third word between the changes, but by the strobe times of the present run the request would then drop 6.6 ns after the change, while the mux is still switching over, which is not the case that the runt row measures (an estimate, not simulated).
+The post script now fails when the first ck200 rising edge after a release comes after the next reset or select change, so a slower corner cannot move a phase without notice. The 16-reset sweep of make txclk-sweep passes this check at ss, with a spread of 0.6 ps over its 16 releases (signoff run of the sweep deck, working tree on top of commit 037f23d, schematic; tt and ff not run). The fourth reset and the first select change keep their 1.6 to 1.7 ns of slack at ss, because 0.4 ns would leave too little for the crossed corners. The power-up reset could be released one period sooner only with three clk0 edges before its release, at the limit of section 2, for less than 1% of the run. The restart after a select change is tied to the strobes of the release control, which follow the fourth release. Moving the second change 5 ns later would fit a third word between the changes, but by the strobe times of the present run the request would then drop 6.6 ns after the change, while the mux is still switching over, which is not the case that the runt row measures (an estimate, not simulated).
 
 The table below gives the figures at tt for maximum steps from 5 ps to 17.5 ps, from ngspice runs of one deck written by signoff (schematic, working tree on top of commit 122e722 with the driver cells of that commit, the third reset 2.5 ns longer than in the final deck). The edge column gives the largest shift of any mid-swing crossing of a saved net from the 5 ps run. The phase spread stayed at 0.2 to 0.3 ps and the shortest pulse at 620.5 to 620.7 ps in every run.
 
