@@ -249,19 +249,32 @@ Each run is listed below with its CPU and wall time and its verdict. A run that 
 
 ### 4.1 Driver
 
-The driver's six runs were repeated on commit 3eae6b2 with `tools/crossed.py run --bench driver` (schematic, records under build/work/crossed/runs/driver), after the cells of e6927b8 had missed three rows (driver notes, section 20). Sections 2 and 3 still show the runs on e6927b8 until the report is next generated. Every driver row is now met at every crossing, as the table below shows with the figure of the locked corner of the same process (driver bench on the cells of 3eae6b2, schematic).
+The driver was repaired in e6927b8 (a predriver step starved from the bias, pull-down legs of weights 1, 2 and 4 and a faster pull-up gate, driver notes, section 19), and its six runs were repeated on that commit. Its edges and resistance now hold at every crossing. The misses are listed below with the figure of the locked corner of the same process (driver bench on commit e6927b8, schematic).
 
-| Row | On e6927b8, worst crossing | On 3eae6b2, worst crossing | Locked corner on 3eae6b2 |
-|---|---|---|---|
-| driver_duty (within 20 ps) | ss_cold +51.5 ps | tt_vdd_low -14.0 ps | ff -17.2 ps |
-| driver_pu_on (at most 450 ps) | ss_cold 450.11 ps | ss_cold 448.39 ps | ss 436.22 ps |
-| driver_crowbar (at most 100 uA) | ff_hot_low 232.5 uA | ff_hot_low 71.5 uA | ss 9.9 uA |
-| driver_edge_rise (150 to 250 ps) | ss_cold 244.8 ps | ss_cold 248.07 ps | ff 153.89 ps |
-| driver_edge_fall (150 to 250 ps) | ss_cold 228.2 ps | ss_cold 242.89 ps | ss 233.03 ps |
+| Row | Crossings missed, figure | Locked corner |
+|---|---|---|
+| driver_duty (within 20 ps) | ss_cold +51.5 ps, tt_vddq_low +45.8 ps, ss_rc_low +22.7 ps | ss +13.2 ps, tt +13.7 ps (met) |
+| driver_pu_on (at most 450 ps) | ss_cold 450.11 ps | ss 433.0 ps (met) |
+| driver_crowbar (at most 100 uA) | ff_hot_low 232.5 uA | ff 2.0 uA (met) |
 
-Two changes made this. The leg B gate driver now takes the leg A command lga, so both legs let go on the late tap and turn on once the pull-up is off, and the pull-up gate, which waits for lga, now waits for leg B as well. A rising pad then crosses its middle on lga through the leg gate drivers, and so does a falling pad. The falling edge reaches lga sooner (a stronger pdb fall, a wider pull-up off PMOS and leg enable stack, and less gate on gpu), so the mux no longer shortens every 1 by 36 to 73 ps from the VDD side. Its PMOS were halved, and its sel high time now lies within -15.2 to +2.5 ps of a UI at every corner and crossing. The duty error spans -17.2 to +12.0 ps over the nine corners, against -16.7 to +51.5 ps on e6927b8, and the split supplies give -14.0 ps (VDD 1.71 V, VDDQ 1.89 V) and +3.9 ps (VDD 1.89 V, VDDQ 1.71 V). The driver's share, split from sel as before in copies of the decks that save it, spans -12.8 to +27.2 ps, against +35.5 to +107.2 ps.
+The crowbar current flows through leg B and the pull-up together on rising pad edges, most of them in the 1010 run. The pull-up gate waits for the leg A gate but not for leg B, which lets go on a delay of its own. At ff with 105 C and 1.71 V the leg B gate is still at 0.6 V when the pull-up gate has fallen to 1.23 V, and leg B then carries 252 uA (a copy of the run's deck with the internal nodes saved). The same overlap gives 48.4 uA at the locked ss corner. The proposed fix is to make the pull-up gate wait for the leg B gate as well, checked against the pull-up turn-on at ss, which has 17 ps of margin.
 
-The rising edge at ss with -20 C and the pull-up turn-on there are left with 1.9 and 1.6 ps of margin, and the duty error at ff with 2.8 ps. The rising delay step sets the first two in opposite directions, and the rising edge at ff sets its lower end (driver notes, section 22). No stage stops switching at either split supply, so the missing level shifter (RV-7) still costs no function.
+The duty error was split into the share of the mux and the share of the driver from the saved waveforms of the same runs. The mux output (sel, VDD domain) is timed at VDD/2 over the bench's duty window, and the driver's share is the bench's duty_err_ps less that of sel. The split is given in the table below.
+
+| Crossing | VDD (V) | VDDQ (V) | sel high time less 625 ps | driver share (ps) | duty_err_ps |
+|---|---|---|---|---|---|
+| ss_cold | 1.71 | 1.71 | -55.7 | +107.2 | +51.5 |
+| tt_vddq_low | 1.89 | 1.71 | -46.1 | +91.9 | +45.8 |
+| ss_rc_low | 1.71 | 1.71 | -72.6 | +95.3 | +22.7 |
+| ff_hot_low | 1.71 | 1.71 | -53.3 | +65.3 | +12.0 |
+| tt_vdd_low | 1.71 | 1.89 | -52.2 | +35.5 | -16.7 |
+| ff_rc_high | 1.89 | 1.89 | -36.1 | +46.3 | +10.2 |
+
+The repaired mux shortens every 1 on purpose, by 36 to 73 ps at the locked corners, to take back the driver's share (+47.6 to +85.8 ps there). The mux's share follows VDD and the driver's share follows the speed of the VDDQ domain, where a falling pad edge waits for four stages (pdb, gpu, gpub, then gpdb through the leg B PMOS stack) and a rising one for two (lb1 through the weak PMOS and the poly resistor, then gpdb through its NMOS). Where VDDQ is 1.71 V on a tt or ss transistor the driver's share grows to +92 to +107 ps and the mux does not follow, so every 1 is too long. With VDDQ at 1.89 V and VDD at 1.71 V the two move the other way and the duty error is -16.7 ps, within the row. The proposed fix is to move the correction into the VDDQ domain, by giving both pad edges the same number and kind of VDDQ stages, so that it tracks VDDQ.
+
+The pull-up turns on at the end of the same VDDQ chain, 433.0 ps after the data edge at ss and 450.11 ps at ss with -20 C. No stage stops switching at either split supply, and the crowbar figure there is 9.5 uA or less, so the missing level shifter (RV-7) still costs no function.
+
+The cells of commit 3eae6b2 gave legs A and B one command, so that the pull-up gate waited for both and both pad edges crossed their middle on the same stage, and sped up the falling-edge path so that the mux no longer shortened every 1. They met every driver row at the six crossings and at tt, ss and ff (`tools/crossed.py run --bench driver` on 3eae6b2, records under build/work/crossed/runs/driver, schematic): duty error -17.2 to +12.0 ps, pull-up turn-on at most 448.39 ps (ss_cold), crowbar at most 71.5 uA (ff_hot_low), rising edges 153.89 to 248.07 ps and falling edges 163.66 to 242.89 ps. The lane bench at ss on those cells, however, opened its pad eye only 0.406 UI wide against the 0.45 UI row, so the cells were taken back to those of e6927b8 in commit 0064f65, and the misses above stand (driver notes, sections 22 and 23). The driver's six runs were then repeated on commit 0064f65, whose cells are again those of e6927b8, and gave the figures of the table above again, so the records under build/work/crossed/runs/driver now belong to the committed cells.
 
 ### 4.2 Bias currents
 

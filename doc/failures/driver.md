@@ -196,13 +196,13 @@ The crowbar figures below come from the driver bench on a copy of commit be4dbfa
 
 The fault also fails the rising edge (126.1, 138.8 and 89.3 ps at tt, ss and ff against at least 150) and the duty row (+49.0, +52.7 and +39.3 ps), because the pull-up now pulls the pad up during the release. The patched bench costs 30, 33 and 38 CPU s at tt, ss and ff (signoff sim with one core a corner), about 1.7 CPU minutes for the three corners. The faults check reruns the row alone on the patched copy, where it gave the same three values (8388 to 14928 uA, working tree on top of be4dbfa). Run alone (signoff run --only faults), the check also starts a clean reference run of the whole specification with one job. In the whole clean-clone run of ce94890 it started no such reference run, and it passed both faults in 92 s of wall time.
 
-## 22. Legs A and B on one command
+## 22. Legs A and B on one command (withdrawn)
 
-Cause. Legs A and B together hold the pad at about 0.65 VDDQ (1.17 V at tt, against a middle of 1.26 V), so a rising pad crosses its middle as leg B lets go and a falling pad as legs A and B turn on. In the cells of section 19 leg B let go on its own delay (the weak PMOS, the poly resistor and the NOR) and turned on through four VDDQ stages (pdb, gpu, gpub, then gpdb through a PMOS stack). The first delay barely follows VDDQ or temperature, and the second does, so the driver's share of the duty error ran from +35.5 to +107.2 ps over the crossings (section 20). The same split decided the crowbar current. Copies of the driver bench deck with the internal nodes saved (cells of e6927b8, schematic) show that at ss with -20 C the leg B gate fell 292 ps after the data edge at sel and the leg A gate 346 ps after it, and the rising pad crossed its middle at 306 ps, while at ff with 105 C and 1.71 V leg B let go after the pull-up gate had started to fall.
+Cause. Legs A and B together hold the pad at about 0.65 VDDQ (1.17 V at tt, against a middle of 1.26 V), so a rising pad crosses its middle as leg B lets go and a falling pad as legs A and B turn on. In the cells of section 19 leg B let go on its own delay (the weak PMOS, the poly resistor and the NOR) and turned on through four VDDQ stages (pdb, gpu, gpub, then gpdb through a PMOS stack). The two delays follow VDDQ and temperature differently (from ss to ss with -20 C the rising pad's middle crossing came 19 ps sooner after sel and the falling one 3 ps later), so the driver's share of the duty error ran from +35.5 to +107.2 ps over the crossings (section 20). The same split decided the crowbar current. Copies of the driver bench deck with the internal nodes saved (cells of e6927b8, schematic) show that at ss with -20 C the leg B gate fell 292 ps after the data edge at sel and the leg A gate 346 ps after it, and the rising pad crossed its middle at 306 ps, while at ff with 105 C and 1.71 V leg B let go after the pull-up gate had started to fall.
 
-Fix. The leg B gate driver now takes lga, the command of leg A, through an inverter of twice leg A's size, so both legs let go on the late tap and turn on once the pull-up is off, and the pull-up gate, which waits for lga, waits for both. The leg B delay (lb1, the poly resistor, the NOR and the gpub inverter) is removed. Both pad edges then cross the middle on the same stage, lga through the leg gate drivers. The falling-edge path before it is faster, so the mux no longer needs to shorten every 1, and its offset no longer has to follow VDDQ from the VDD side. The device changes are listed below.
+Attempt. In commit 3eae6b2 the leg B gate driver took lga, the command of leg A, through an inverter of twice leg A's size, so both legs let go on the late tap and turned on once the pull-up was off, and the pull-up gate, which waits for lga, waited for both. The leg B delay (lb1, the poly resistor, the NOR and the gpub inverter) was removed. Both pad edges then crossed the middle on the same stage, lga through the leg gate drivers. The falling-edge path before it was made faster, so the mux no longer needed to shorten every 1 from the VDD side. The device changes are listed below.
 
-| Device | Section 19 | Now | Purpose |
+| Device | Section 19 | 3eae6b2 | Purpose |
 |---|---|---|---|
 | AOI22 PMOS (xmpa1 to xmpb2) | 24 um | 12 um | sel high time within -15.2 to +2.5 ps of a UI |
 | pdn inverter (xmnd, xmpd) | 20 / 40 um | 23 / 33 um | weak PMOS centres the pad high time, NMOS releases leg D early |
@@ -215,9 +215,9 @@ Fix. The leg B gate driver now takes lga, the command of leg A, through an inver
 | leg A gate driver (xmnga, xmpga) | 24 / 24 um | 30 / 36 um | release ahead of the pull-up, faster turn-on |
 | leg B gate driver (xmngb, xmpgb) | NOR on lb2 and gpub | inverter on lga, 60 / 72 um | as above |
 
-The planted fault of section 21 was moved to the new gate. It wires the NAND's lga input and the hold-off PMOS to pdb, and gave a crowbar current of 12,380 uA at tt and 7,314 uA at ss in copies of the bench deck (schematic).
+The planted fault of section 21 was moved to the new gate in the same commit. It wires the NAND's lga input and the hold-off PMOS to pdb, and gave a crowbar current of 12,380 uA at tt and 7,314 uA at ss in copies of the bench deck (schematic).
 
-The driver bench gives the figures below on the cells of commit 3eae6b2 (schematic, one run per corner). The locked corners were run with `signoff sim` on the working tree holding those cells, and the crossings with `tools/crossed.py run --bench driver` on a clean copy of 3eae6b2 (records under build/work/crossed/runs/driver). Every driver row is met at all nine corners.
+The driver bench gave the figures below on the cells of commit 3eae6b2 (schematic, one run per corner). The locked corners were run with `signoff sim` on the working tree holding those cells, and the crossings with `tools/crossed.py run --bench driver` on a clean copy of 3eae6b2 (records under build/work/crossed/runs/driver). Every driver row was met at all nine corners.
 
 | Corner | Rising edge (ps) | Falling edge (ps) | Duty error (ps) | Pull-up on (ps) | Crowbar (uA) | Pull-up / pull-down (ohm) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|
@@ -231,9 +231,11 @@ The driver bench gives the figures below on the cells of commit 3eae6b2 (schemat
 | ss_rc_low | 198.86 | 210.33 | +5.28 | 436.54 | 8.70 | 38.23 / 36.53 | 11.52 |
 | ff_rc_high | 158.22 | 172.05 | -13.06 | 287.24 | 0.84 | 42.55 / 42.85 | 12.48 |
 
-The energy at tt is 0.1% above that of section 19. The margins are small at three places: the rising edge at ss with -20 C (1.9 ps below 250), the pull-up turn-on there (1.6 ps below 450) and the duty error at ff (2.8 ps inside -20). The rising step sets both of the first two in opposite directions, and a rising edge above 150 ps at ff leaves the step no more room. These are schematic figures, and the wiring of the layout will move them.
+The energy at tt was 0.1% above that of section 19. The margins were small at three places: the rising edge at ss with -20 C (1.9 ps below 250), the pull-up turn-on there (1.6 ps below 450) and the duty error at ff (2.8 ps inside -20). The rising step sets both of the first two in opposite directions, and a rising edge above 150 ps at ff leaves the step no more room.
 
-The design went through the attempts below, each run in copies of the bench deck at the corners named (schematic).
+The lane bench at ss on these cells (working tree on top of 3eae6b2, schematic) checked 272 bits without an error but opened the pad eye only 182.8 mV and 0.406 UI, against 240.6 mV and 0.516 UI for the cells of e6927b8 in the same tree, so the pad_eye_width row (at least 0.45 UI at ss) failed. The cells were therefore taken back to those of e6927b8 in commit 0064f65, and the misses of section 20 stand. Section 23 shows that most of the difference comes from where the lane bench places its neighbours, and that the cells of 3eae6b2 open a wider eye than those of e6927b8 under one placement and a narrower one under the other.
+
+The design of 3eae6b2 was reached through the attempts below, each run in copies of the bench deck at the corners named (schematic).
 
 | Attempt | Result |
 |---|---|
@@ -243,3 +245,30 @@ The design went through the attempts below, each run in copies of the bench deck
 | Third NAND input from an inverter on the leg B gate | crowbar 4.2 uA at ff_hot_low, pull-up on 528 ps at ss with -20 C |
 | Mux PMOS 8 um | sel high time +40 ps at ss with -20 C, duty spread 42 ps |
 | Mux PMOS 12 um with the pdn PMOS at 40 um | duty -42.1 to -20.4 ps, which the weaker pdn PMOS centres |
+
+## 23. The driver's share of the eye at ss
+
+The lane at ss opened 239.9 mV at its receive pad with the cells of section 19, against 343.7 mV with an ideal 40 ohm victim source (lane notes, section 22). To rank the causes, the driver bench's deck at ss was copied with the victim's mux and driver replaced by an ideal source behind a resistor, with linear edges, and the eye at the far-end pad was read over the bench pattern at its best sampling phase (quiet neighbours, about 100 bits, schematic). This is not the lane's eye, which has crosstalk and its own pattern, but the same deck holds every source. The figures are given below.
+
+| Victim source at ss | Far-end eye (mV) | Far-end duty error (ps) |
+|---|---|---|
+| ideal, 40 ohm, 150 ps from end to end | 489.1 | +13.6 |
+| ideal, 40 ohm, 350 ps from end to end | 412.7 | +15.6 |
+| ideal, 47 ohm, 350 ps from end to end | 366.4 | +18.7 |
+| driver, cells of e6927b8 | 295.6 | +143.6 |
+| driver, cells of 3eae6b2 | 325.7 | +154.1 |
+
+The driver's edges of 205 and 223 ps (20-80%, 213 and 233 ps with the cells of 3eae6b2) take about 340 to 390 ps from end to end, which costs about 76 mV against a 150 ps edge, and its 47 ohm at ss costs about 46 mV against 40 ohm. The remaining 41 mV (71 mV with the cells of e6927b8) come from the shape of its edges. Both are staircases: a rising pad jumps as leg D lets go on the early tap and finishes only after the late tap, and a falling pad waits at about 0.65 VDDQ until leg D turns on after the falling step. The line integrates them, so in the 1010 run the far end's 1s come out 143.6 ps longer than a UI (154.1 ps with the cells of 3eae6b2), against 15.6 to 18.7 ps for the ideal sources, while the pad's own duty error at its middle is 13.2 ps (12.0 ps). Two diagnostic copies of the 3eae6b2 cells show the cost at ss. A falling step shortened to give a 169 ps falling edge raised the far-end eye to 344.9 mV (far-end duty +99.5 ps), and a leg D release delayed to give a 151 ps rising edge raised it to 358.9 mV (+119.9 ps). Neither can be kept, because the edges at ff are already within 4 and 14 ps of their 150 ps floor (8 and 13 ps with the cells of e6927b8).
+
+The gap at ss therefore lies in how far the edges and the resistance spread over the corners, not in one stage. With the cells of e6927b8 the rising edge spans 157.5 ps at ff and 204.9 ps at ss, the falling edge 162.9 and 222.7 ps, and the resistance 33.1 to 47.1 ohm, which the rows allow. A smaller gap needs edges whose plateaus are shorter at ss than at ff, or a pull-down whose last leg turns on earlier in a falling edge without the edge at ff falling below 150 ps.
+
+The lane bench at ss was then run four times in the same tree, with the other cells of commit d30d1b8 (schematic, 272 bits compared in each run, none in error). The bench launches its two neighbours from the victim's rising pad crossing in its pre-simulation, taken at the middle of the nominal levels (1.197 V at ss). With the cells of e6927b8 the pre-simulation's 1010 pad falls through that level at 803 ps into the clock period and rises back through it at 907 ps on its falling plateau, and the bench takes that crossing, 704 ps after the real rise at 203 ps. Its neighbours are thus launched 79 ps late within the UI. With the cells of 3eae6b2 the plateau stays below the level, and the bench finds the real rise at 109 ps. Two further runs, from copies of the tree whose lane script takes the launch phase from the environment, compare the two driver cells under the same placement. The four runs are given below.
+
+| Victim cells | Neighbour placement | Pad eye (mV, UI) | Model's pad eye (mV), error | Energy (pJ/bit) |
+|---|---|---|---|---|
+| e6927b8 | bench, from the crossing at 907 ps | 240.6, 0.516 | 224.9, 6.5% | 43.06 |
+| e6927b8 | on the real rise, 203 ps | 198.2, 0.422 | 172.4, 13.0% | 43.11 |
+| 3eae6b2 | bench, on the real rise, 109 ps | 182.8, 0.406 | 214.2, 17.2% | 41.33 |
+| 3eae6b2 | 704 ps after the real rise, as in the first row | 264.2, 0.500 | 246.7, 6.6% | 41.28 |
+
+Under the same placement the cells of 3eae6b2 open 23.6 mV more in one case and 15.4 mV less in the other, and their eye is 0.016 UI (one step of the 64-phase scan) narrower in both, in line with their far-end duty error, 10.5 ps larger on the driver bench. The sign-off figure of the cells of e6927b8 at ss rests on neighbours placed from a crossing of the falling plateau. Placed on the real rise, the same cells give 0.422 UI, below the 0.45 UI row. The lane script should take its launch phase from a crossing that a plateau cannot produce, for example the first rise after each fall below the low quarter of the swing, before the driver is held against the ideal source again.
