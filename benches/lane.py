@@ -389,7 +389,9 @@ write {workdir / 'presim.raw'} v(ckw) v(pad) v(ck0) v(ck200)
     nominal_high, nominal_low = vddq, vddq * DRIVER_OHM / (DRIVER_OHM + TERM_OHM)
     mid = (nominal_high + nominal_low) / 2
     clocked = (time > PATTERN_START / 2) & (time < PATTERN_START)
-    pad_rises = measure.crossings(time[clocked], pad[clocked], mid, rising=True)
+    # a rise must hold for half a UI, so that a blip across the middle on a
+    # falling edge's plateau is not taken for one
+    pad_rises = measure.settled_crossings(time[clocked], pad[clocked], mid, UI / 2, rising=True)
     if len(pad_rises) < 2:
         raise BenchError("the pre-simulation pad did not toggle")
     runs = time > PATTERN_START + RUN_TIME / 2

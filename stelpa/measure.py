@@ -157,6 +157,30 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def settled_crossings(t, v, level, dwell, rising=True):
+    """Crossings in one direction after which v stays past level for dwell,
+    having stayed on the other side for dwell before.
+
+    A blip across the level on a plateau (a POD pad whose pull-down legs
+    step in) crosses it twice within the dwell and is left out.
+    """
+    if not dwell > 0:
+        raise MeasureError("dwell must be positive")
+    t, v = _as_wave(t, v)
+    up = crossings(t, v, level, rising=True)
+    down = crossings(t, v, level, rising=False)
+    every = np.sort(np.concatenate([up, down]))
+    wanted = up if rising else down
+    kept = []
+    for time in wanted:
+        position = np.searchsorted(every, time)
+        before = every[position - 1] if position > 0 else t[0]
+        after = every[position + 1] if position + 1 < every.size else t[-1]
+        if time - before >= dwell and after - time >= dwell:
+            kept.append(time)
+    return np.asarray(kept)
+
+
 def edge_time(t, v, low, high, rising=True):
     """Median 20-80% transition time between the levels low and high.
 

@@ -270,6 +270,36 @@ def test_edge_time_of_a_linear_ramp():
     assert measure.crossings(t, v, 0.5, rising=False)[0] == pytest.approx(1.3e-9, abs=1e-12)
 
 
+def test_settled_crossings_leave_out_a_blip_on_a_plateau():
+    # 1010 at 625 ps a bit: rises at 0.2 and 1.45 ns, each fall pausing on a
+    # plateau with a blip across the middle; the first rise is too close to
+    # the start of the wave to count
+    t = np.linspace(0, 2.5e-9, 25001)
+    corners_t = [0, 0.15e-9, 0.25e-9, 0.8e-9, 0.85e-9, 0.88e-9, 0.90e-9, 0.92e-9, 0.95e-9, 1.05e-9,
+                 1.4e-9, 1.5e-9, 2.05e-9, 2.1e-9, 2.13e-9, 2.15e-9, 2.17e-9, 2.2e-9, 2.3e-9, 2.5e-9]
+    corners_v = [0, 0, 1, 1, 0.45, 0.45, 0.55, 0.45, 0.45, 0,
+                 0, 1, 1, 0.45, 0.45, 0.55, 0.45, 0.45, 0, 0]
+    v = np.interp(t, corners_t, corners_v)
+    every_rise = measure.crossings(t, v, 0.5, rising=True)
+    assert every_rise[-1] == pytest.approx(2.14e-9, abs=1e-12)
+    rises = measure.settled_crossings(t, v, 0.5, 312.5e-12, rising=True)
+    assert rises == pytest.approx([1.45e-9], abs=1e-12)
+    falls = measure.settled_crossings(t, v, 0.5, 312.5e-12, rising=False)
+    assert falls.size == 0
+    falls = measure.settled_crossings(t, v, 0.5, 40e-12, rising=False)
+    assert falls * 1e9 == pytest.approx([0.8 + 0.05 / 1.1, 2.05 + 0.05 / 1.1], abs=1e-3)
+
+
+def test_settled_crossings_refuse_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.settled_crossings(t, t, 0.5, 0)
+    with pytest.raises(MeasureError):
+        measure.settled_crossings(t[:1], t[:1], 0.5, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.settled_crossings(t[::-1], t, 0.5, 1e-12)
+
+
 def test_edge_time_ignores_a_dip_after_the_edge():
     # a POD pad rises through 80%, dips back below it and settles: one 200 ps edge
     t = np.linspace(0, 4e-9, 4001)
