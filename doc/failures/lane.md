@@ -277,3 +277,9 @@ The lane was run once at tt as python3 benches/lane.py --stagger-off --params FI
 | ngspice CPU, pre-simulation and lane (s) | 1111 | 1197 |
 
 Both runs compared 272 bits from sent bit 48 with no error. Staggering off raises the pad eye by 53.8 mV and narrows it by 0.047 UI, as in the model, where the worst of 16 DQ loses 139.5 mV to pair-wise staggering at tt (model bench on 6f34d1e). The model's pad eye on the lane's bits was not computed for this run, because the model's lane waveform always places the second neighbour half a UI after the mate. The run took about 21 minutes of wall time on one core (ngspice 1174 s for the lane, 131,128 Newton iterations).
+
+## 28. Neighbours launched from a blip on the victim's plateau
+
+Cause. The lane script launches its two neighbours from the victim's rising pad crossing of the middle of the nominal levels in its pre-simulation, and it took the last such crossing of the 1010 run. At ss the falling pad of the driver of e6927b8 pauses on a plateau near that level and crosses it upwards once more, 704 ps after the real rise, so the neighbours ran 79 ps late within the UI. At tt and ff the plateau stays below the middle and the crossing was the real rise (15.0 and 1075.5 ps into the clock period in the pre-simulations of the lane runs on caa8ae9 and 037f23d, schematic). Placed on the real rise at ss, the neighbours' edges meet the victim's, and the receive-pad eye of the same cells falls from 240.6 mV and 0.516 UI to 198.2 mV and 0.422 UI (driver notes, section 23).
+
+Fix. A rise now counts only where the pad stays above the middle for half a UI after it and stayed below it for half a UI before (settled_crossings, with unit tests on a wave with a blip on each plateau). On the pre-simulations above the new rule gives 203.5 ps at ss, the real rise, and the same phases as before at tt and ff. The row pad_eye_width at ss now misses on the driver of e6927b8 and stands in signoff/pending with its attempts.
