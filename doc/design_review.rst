@@ -205,9 +205,12 @@ which is finished before it is drawn, and wait for that work.
      - The lane script's --pads-only and --ideal-victim diagnostic runs, outside CI,
        recorded in the lane notes (sections 16 and 22: after the repair the ideal
        victim source opens 346.5 and 343.7 mV at tt and ss against 307.8 and
-       162.5 mV on transistors), and the lane's pad eye at every corner (294.4
-       and 239.9 mV at tt and ss on the driver of e6927b8, clean-clone run of
-       083337b, schematic).
+       162.5 mV on transistors), and the lane's pad eye at every corner. With the
+       neighbours launched on the victim's real rise (lane notes, section 28) the
+       driver of e6927b8 opens 198.2 mV and 0.422 UI at ss against the ideal
+       source's 343.7 mV (driver notes, section 23, schematic), so the driver's
+       spread over the corners still costs the ss eye; pad_eye_width at ss stands
+       in signoff/pending with its three attempts.
    * - RV-4
      - The lag search spanned 0 to 143 bits, so a free-running PRBS7 stream locked with
        no error.
@@ -284,7 +287,9 @@ which is finished before it is drawn, and wait for that work.
      - driver bench at every corner (edges 157.5 to 222.7 ps at tt, ss and ff on
        commit e6927b8, schematic, driver notes, section 19) and make crossed
        (driver notes, section 20). The duty misses where VDDQ is low and the
-       crowbar at ff with 105 C and 1.71 V stand in signoff/pending.
+       crowbar at ff with 105 C and 1.71 V stand in signoff/pending. A design
+       that met every driver row at the nine corners narrowed the ss lane's eye
+       and was withdrawn (driver notes, section 22).
    * - RV-15
      - A single-edge linear source cannot agree with the transistor eye, and a
        percentage of a small or negative eye means nothing.
