@@ -20,29 +20,33 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
 ## 2. Results
 
 <!-- results -->
-The figures below come from the clean-clone run of .ci/run on commit 083337b with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF OPEN: the rows that fail (timing_margin and the six flow rows) are on the pending list with their reasons.
+The figures below come from the clean-clone run of .ci/run on commit 337cd6d with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF OPEN: the rows that fail (pad_eye_width at ss, timing_margin at ss and ff, and the six flow rows) are on the pending list with their reasons and attempts.
 
-The lane's own figures at each corner are below (schematic, started from its operating point with the reference DAC and the bias cell held at their DC levels, 280 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 53, 30 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap 31). 272 bits a corner show that the lane carries data; they prove no error rate.
+The lane's own figures at each corner are below (schematic, started from its operating point with the reference DAC and the bias cell held at their DC levels, 280 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 56, 29 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap 31). Its two neighbours launch on the victim pad's settled rise (lane notes, section 28). 272 bits a corner show that the lane carries data; they prove no error rate.
 
 | Lane figure | tt | ss | ff |
 |---|---|---|---|
 | bits compared / bit errors | 272 / 0 | 272 / 0 | 272 / 0 |
 | word lock / word delay (words) / rotation (bits) | 1 / 7 / 0 | 1 / 7 / 0 | 1 / 7 / 0 |
 | word delay less the trained slip, against 5 words | 0 | 0 | 0 |
-| receive-pad eye before the DFE (mV, UI at Vref) | 294.4, 0.516 | 239.9, 0.516 | 363.9, 0.547 |
-| model's pad eye on the same bits (mV) and its error | 305.5, 3.77% | 224.9, 6.25% | 379.3, 4.23% |
-| energy (pJ/bit) | 49.79 | 43.03 | 59.62 |
-| clock edge from the pad eye's centre (ps) | -47.1 | -84.3 | -15.5 |
-| largest departure of the reference over the compared words (mV) | 0.29 | 0.26 | 0.29 |
+| receive-pad eye before the DFE (mV, UI at Vref) | 294.6, 0.500 | 198.7, 0.422 | 364.4, 0.547 |
+| model's pad eye on the same bits (mV) and its error | 305.5, 3.72% | 172.5, 13.22% | 379.3, 4.09% |
+| energy (pJ/bit) | 49.78 | 43.12 | 59.62 |
+| clock edge from the pad eye's centre (ps) | -82.3 | -106.1 | -21.3 |
+| largest departure of the reference over the compared words (mV) | 0.46 | 0.37 | 0.19 |
 | neighbour pad edge, mean of rise and fall (ps) | 191.9 | 204.1 | 168.2 |
-| ngspice CPU of the transistor lane (s) | 1111 | 1066 | 1266 |
+| ngspice CPU of the transistor lane (s) | 1218 | 1174 | 1485 |
+
+The eye width at ss misses the 0.45 UI row. Until this run the neighbours were launched from a blip across the middle of the victim's falling plateau at ss, 79 ps late within the UI, and the same driver then showed 0.516 UI (clean-clone run of 083337b). An ideal 40 ohm victim source opens 343.7 mV at ss, so the driver's spread over the corners sets the ss eye (driver notes, sections 22 and 23).
 
 The model bench of the same run gives the figures below (model estimates at 1e-12 with 5 ps rms jitter, 2 mV rms noise and slicer offsets of +40 and -40 mV, worst of 16 DQ). The ss margin is set by the tap: code 31 gives 134.8 mV at ss against a first post-cursor of about 85 mV (link notes, section 4).
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
-| timing margin, pair-wise / off (UI) | 0.213 / 0.295 | 0 / 0.119 | 0.225 / 0.299 |
-| word clocks to train 16 DQ, pair-wise / off | 13,780 / 13,795 | 13,986 / 14,002 | 13,677 / 13,645 |
+| timing margin, pair-wise / off (UI) | 0.258 / 0.289 | 0 / 0.165 | 0.204 / 0.303 |
+| worst pad eye of 16 DQ over 520 bits, pair-wise / off (mV) | 220.0 / 359.5 | 174.0 / 290.7 | 268.0 / 400.9 |
+| word clocks to train 16 DQ, pair-wise / off | 13,780 / 13,795 | 13,985 / 13,959 | 13,677 / 13,644 |
+| clock receiver's duty error at the lane's levels, settled (ps) | -0.5 | -4.1 | +3.7 |
 
 The block benches of the same run give the figures below for the rows that were open before or changed recently.
 
@@ -52,9 +56,10 @@ The block benches of the same run give the figures below for the rows that were 
 | driver duty error (ps) | +13.7 | +13.2 | +11.4 | -20 to +20 |
 | pull-up fully on after the data edge (ps) | 371.4 | 433.0 | 299.0 | at most 450 |
 | driver crowbar (uA) | 2.30 | 48.42 | 2.01 | at most 100 |
-| deskew range / largest step (ps), 30 of 128 codes run, the others composed | 1581 / 13.6 | 2312 / 20.1 | 1004 / 9.7 | at least 640 at ff / at most 30 at ss |
-| deskew load error spread (ps) | 0.143 | 0.112 | 0.079 | at most 1 |
-| termination at 1.26 V (ohm) | 60.0 | 71.0 | 50.5 | 57 to 63 at tt |
+| clock receiver duty error / delay, 17th input rise (ps) | -0.55 / 215.3 | -4.1 / 266.7 | +3.3 / 164.6 | duty -15 to +15 |
+| deskew range / largest step (ps), 30 of 128 codes run, the others composed | 1575 / 12.9 | 2306 / 24.3 | 999 / 8.7 | at least 640 at ff / at most 30 at ss |
+| deskew load error spread (ps) | 0.153 | 0.097 | 0.084 | at most 1 |
+| txclk ck200 phase spread / duty error (ps) | 0.3 / -4.0 | 0.3 / -0.7 | 0.2 / -4.4 | at most 5 / -10 to +10 |
 | channel loss at 800 MHz (dB) / modal spread on the board pair (ps) | 6.2 / 70.52 | | | 6.0 to 6.5 / 66 to 72 |
 <!-- end of results -->
 
@@ -125,23 +130,26 @@ It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/s
 
 ## 7. Run time
 
-The whole CI run is set by the transistor lane. The clean-clone run of commit 083337b (8 cores, empty HOME, nothing else running on the machine) took 1,449 s of wall time, 1,391 s of them in the specification check and 54 s in the unit tests. All its processes together took 101.2 CPU minutes (user and system time of every child of .ci/run), so on two cores that stay busy it would need about 51 minutes, and never less than the longest lane corner (about 23 minutes), within the 120 minutes allowed. The table below gives the CPU minutes of each bench over its corners in that run, sampled every second from the processes that ran in each bench's folder, 99.8 minutes in all. Processes shorter than a second are missed, and processes that ran from the project's root (pytest, the sign-off command and the command benches' own Python) are counted under other.
+The whole CI run is set by the transistor lane. The clean-clone run of commit 337cd6d (8 cores, empty HOME, with one other lane simulation on the machine for its first 11 minutes) took 1,847 s of wall time, 1,695 s of them in the specification check, 90 s in the faults check and 57 s in the unit tests. All its processes together took 116.7 CPU minutes (user and system time of every child of .ci/run), so on two cores that stay busy it would need about 59 minutes, and never less than the longest lane corner (about 25 minutes), within the 120 minutes allowed. The table below gives the CPU minutes of each bench over its corners in that run, sampled every second from the processes that ran in each bench's folder. The sampler that split the benches started five minutes into the run, so the benches that had ended by then (channel, slicer, dfe at ss, and most of the deskew and model runs) are taken from the clean-clone run of 083337b, marked as such. Processes shorter than a second are missed, and processes that ran from the project's root (pytest, the sign-off command and the command benches' own Python) are counted under other.
 
 | Bench | CPU minutes, all corners | Note |
 |---|---|---|
-| lane | 62.1 | 20.1, 19.3 and 22.7 at tt, ss and ff, of which the transistor lane's ngspice 18.5, 17.8 and 21.1 |
-| deskew | 7.3 | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code) |
-| txclk | 7.1 | four resets a corner (make txclk-sweep runs all sixteen) |
-| model | 5.9 | block runs, training pair-wise and off, margins |
-| des2to8 | 3.5 | one transient a code over the eight reset instants |
-| slicer | 3.4 | the corner runs and 30 mismatch samples |
-| vrefdac | 2.4 | every code in one DC sweep with gmin stepping |
-| dfe | 1.7 | |
-| logic | 1.4 | ten cases and the reset test, cocotb on Icarus |
-| ckrx, driver, channel | 2.3 | |
-| other | 2.7 | processes in the project's root |
+| lane | 63.0 | 19.8, 19.1 and 24.2 at tt, ss and ff, of which the transistor lane's ngspice reports 1218, 1174 and 1485 s |
+| deskew | 7.3 (083337b) | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code) |
+| txclk | 5.6 | 1.9, 1.8 and 1.9 at tt, ss and ff, four resets a corner at a 17.5 ps step (make txclk-sweep runs all sixteen) |
+| model | 5.9 (083337b) | block runs, training pair-wise and off, margins |
+| des2to8 | 4.0 | one transient a code over the eight reset instants |
+| slicer | 3.4 (083337b) | the corner runs and 30 mismatch samples |
+| vrefdac | 2.7 | every code in one DC sweep with gmin stepping |
+| faults | 2.6 | each fault reruns its row on a patched copy |
+| ckrx | 1.8 | |
+| dfe | 1.7 (083337b) | |
+| logic | 1.6 | ten cases and the reset test, cocotb on Icarus |
+| driver | 1.1 | |
+| channel | not sampled | one run at tt, 41 to 55 CPU s in the channel notes, section 8 |
+| other | 2.9 | processes in the project's root |
 
-The clean-clone run of 7389511, which adds the two faults of tests/faults (each reruns its row on a patched copy), ended SIGNOFF OPEN in 1,652 s with 110.6 CPU minutes in all, and its faults check took 88 s. The earlier clean-clone run of ef4e07c was sampled every 5 s while other simulations shared the machine, and gave about 245 CPU minutes. How much of the difference comes from that load and how much from the changes since (the repaired driver, the framing and the operating-point start of the lane) has not been separated. The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
+The first sampler, which ran from the start, counted 109.5 CPU minutes in the specification check, 2.6 in the faults check and 2.9 in the project's root. Every block bench is within the cost that the plan gives it, and the lane stays above the 12 CPU minutes a corner that it aims at (lane_cost in signoff/pending). The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
 
 ## 8. Open items
 
