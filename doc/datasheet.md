@@ -58,11 +58,12 @@ The runs that the tables below quote are listed here. A figure marked as a model
 
 | Run | What was run | Netlist | Where recorded |
 |---|---|---|---|
-| lane, 083337b | lane bench at tt, ss and ff in the clean-clone run of 083337b, repaired driver, from the operating point with the reference DAC and bias held | schematic, model estimate for the model's eye on the lane's bits | README, section 2 |
+| clean clone, 337cd6d | every bench of the clean-clone run of 337cd6d: driver of e6927b8, clock receiver measured once its coupling has settled, trimmed deskew line, lane neighbours launched on the victim's settled rise | schematic, model estimates for the model's figures | README, sections 2 and 7 |
+| lane, 083337b | lane bench at tt, ss and ff in the clean-clone run of 083337b, repaired driver, from the operating point with the reference DAC and bias held, neighbours launched 79 ps late at ss | schematic, model estimate for the model's eye on the lane's bits | README of that commit |
 | clean clone, ef4e07c | every bench of the clean-clone run of ef4e07c, driver before its repair | schematic, model estimates | README, section 2 |
 | driver, e6927b8 | driver bench at tt, ss and ff on the repaired driver | schematic | driver notes, section 19 |
 | model, 6f34d1e | model bench at tt, ss and ff, block runs of the repaired driver | schematic block runs, model estimates | link notes, section 4 |
-| crossed | `make crossed`, driver on e6927b8, other blocks on e0e7995 | schematic | Crossed corners, sections 2 to 4 |
+| crossed | tools/crossed.py run, each bench on a commit whose cells that it instantiates are those of 337cd6d | schematic | Crossed corners, sections 2 to 4 |
 | block notes | the block benches named with each figure, during design | schematic | the failure notes named with each figure |
 
 ## 4. Cell budgets
@@ -71,8 +72,8 @@ The cell budgets of the Stelpa architecture (section 3) are set against the bloc
 
 | Budget item | Plan | tt | ss | ff | Run | Result |
 |---|---|---|---|---|---|---|
-| stelpa_txclk, ck800 duty error (ps) | within 10 | -3.6 | +4.5 | -1.3 | txclk bench on e6927b8 at tt (driver notes, section 19), short runs at ss and ff (TX clocking notes, section 8) | met |
-| stelpa_ser8to2, load on ck200 falling, settling margin (ps) and errors | loads on ck200 falling | 248.3, 0 in 48 bits | 263.4, 0 in 48 | 181.5, 0 in 56 | as above | met |
+| stelpa_txclk, ck800 duty error (ps) | within 10 | -4.0 | -0.7 | -4.4 | clean clone, 337cd6d | met |
+| stelpa_ser8to2, load on ck200 falling, settling margin (ps) and errors | loads on ck200 falling | 249.4, 0 in 40 bits | 245.4, 0 in 40 | 192.4, 0 in 48 | clean clone, 337cd6d | met |
 | stelpa_mux2pdrv, sel high time less 625 ps (ps) | within 20 | -49.0 | -72.6 | -36.1 | driver, e6927b8, internal nodes | missed, set on purpose against the driver's share of +47.6 to +85.8 ps |
 | stelpa_poddrv, pull-up / pull-down (ohm) | 32 to 48 | 40.80 / 39.44 | 47.10 / 46.67 | 34.26 / 33.13 | driver, e6927b8 | met |
 | stelpa_poddrv, pad rise / fall 20 to 80% (ps) | 150 to 250 | 184.6 / 191.6 | 204.9 / 222.7 | 157.5 / 162.9 | driver, e6927b8 | met |
@@ -81,12 +82,12 @@ The cell budgets of the Stelpa architecture (section 3) are set against the bloc
 | stelpa_poddrv, crowbar (uA) | 100 | 2.30 | 48.42 | 2.01 | driver, e6927b8 | met |
 | stelpa_pad, pad and ESD (fF) | 200 at 1.26 V | 210.0 | 242.4 | 179.4 | model, 6f34d1e, block runs | met at tt |
 | stelpa_term, DC resistance at 1.26 V (ohm) | 60 at tt, +17% at ss | 60.0 | 71.0 (+18.3%) | 50.5 | clean clone, ef4e07c | met at tt |
-| stelpa_ckrx, rck duty error at the lane's levels (ps) | within 15 | 9.4 | 21.5 | 6.4 | model, 6f34d1e, block runs | missed at ss |
-| stelpa_ckrx, delay (ps) | measured | 212.2 | 261.3 | 163.6 | model, 6f34d1e, block runs | measured |
-| stelpa_deskew, range (ps) | 1100 at ff, row 640 | 1581 | 2312 | 1004 | clean clone, ef4e07c | row met, 96 ps short of the plan at ff |
-| stelpa_deskew, largest step (ps) | 25 at ss, row 30 | 13.6 | 20.1 | 9.7 | clean clone, ef4e07c | met |
-| stelpa_deskew, falling steps over every code | 0 | 0 | 0 | 0 | deskew bench, full sweep (clock-path notes, section 16) | met |
-| stelpa_deskew, cke against cko (ps) | split between both phases | 1.5 | 2.0 | 1.5 | deskew bench (clock-path notes, section 15) | met (row 10) |
+| stelpa_ckrx, rck duty error at the lane's levels, settled (ps) | within 15 | -0.5 | -4.1 | +3.7 | clean clone, 337cd6d, model's block runs | met |
+| stelpa_ckrx, delay, settled (ps) | measured | 214.4 | 265.7 | 163.7 | clean clone, 337cd6d, model's block runs | measured |
+| stelpa_deskew, range (ps) | 1100 at ff, row 640 | 1575 | 2306 | 999 | clean clone, 337cd6d | row met, 101 ps short of the plan at ff |
+| stelpa_deskew, largest step (ps) | 25 at ss, row 30 | 12.9 | 24.3 | 8.7 | clean clone, 337cd6d | met |
+| stelpa_deskew, falling steps over every code | 0 | 0 | 0 | 0 | clean clone, 337cd6d, composed table; full sweeps of the trimmed line at ss with -20 C and at ff with the passives high (clock-path notes, section 17) | met |
+| stelpa_deskew, cke against cko (ps) | split between both phases | 1.6 | 1.9 | 2.0 | clean clone, 337cd6d | met (row 10) |
 | stelpa_vrefdac, code 0 and code 127 (VDDQ) | 0.55 to 0.90 | 0.5504, 0.9011 | 0.5502, 0.9012 | 0.5505, 0.9011 | model, 6f34d1e, block runs | met |
 | stelpa_vrefdac, largest step (mV) | 5.3 | 4.98 | 4.73 | 5.22 | model, 6f34d1e, block runs | met |
 | stelpa_vrefdac, kickback (mV) | 5 | 1.98 | not run | not run | vrefdac bench at tt (reference DAC notes, section 1) | met at tt, 1.62 to 2.24 at the six crossings |
@@ -99,19 +100,17 @@ The cell budgets of the Stelpa architecture (section 3) are set against the bloc
 | stelpa_bias, output current (uA) | 50 | 48.66 | 47.5 | 48.9 | vrefdac bench on e6927b8 at tt (driver notes, section 19), design runs at ss and ff (reference notes, section 3) | met |
 | DFE loop slack (ps) | 95 at ss | 232.4 | 124.1 | 305.7 | dfe bench (DFE notes, sections 1 and 2) | met, 0 loop errors |
 
-At the locked corners the cells miss four budgets: the mux's duty (on purpose), the clock receiver's duty at ss, the slicer's residual tap at code 0 and the tap DAC's spread over the corners. The tap and the deskew range meet their rows but fall short of the plan's design values at ss and ff. Because the tap at code 31 spreads x2.09 from ff to ss, no single tap code fits every corner (section 5).
+At the locked corners the cells miss three budgets: the mux's duty (on purpose), the slicer's residual tap at code 0 and the tap DAC's spread over the corners. The tap and the deskew range meet their rows but fall short of the plan's design values at ss and ff. Because the tap at code 31 spreads x2.09 from ff to ss, no single tap code fits every corner (section 5).
 
-At the crossed corners the cells miss the budgets listed below. Every other row holds at every crossing, except that the deskew bench measured nothing at ff with the resistors and capacitors high, where it stopped on its own settling check.
+At the crossed corners the driver misses the budgets listed below. Every other row holds at every crossing.
 
 | Crossing | Budget item | Plan | Measured | Run |
 |---|---|---|---|---|
-| ss, -20 C | driver duty error of a 1010 run | within 20 ps | +51.5 ps | crossed, driver on e6927b8 |
-| tt, VDD 1.89 V, VDDQ 1.71 V | driver duty error of a 1010 run | within 20 ps | +45.8 ps | crossed, driver on e6927b8 |
-| ss, resistors and capacitors low | driver duty error of a 1010 run | within 20 ps | +22.7 ps | crossed, driver on e6927b8 |
-| ss, -20 C | pull-up fully on | 450 ps | 450.11 ps | crossed, driver on e6927b8 |
-| ff, 105 C, 1.71 V | crowbar | 100 uA | 232.5 uA | crossed, driver on e6927b8 |
-| ss, -20 C | bias output current | 45 to 55 uA | 44.75 uA | crossed, vrefdac bench on e0e7995 |
-| ss, -20 C | deskew steps that fall | 0 | 14 (30 of 128 codes run, the others composed) | crossed, deskew bench on e0e7995 |
+| ss, -20 C | driver duty error of a 1010 run | within 20 ps | +51.5 ps | crossed, driver on 0064f65 (cells of e6927b8) |
+| tt, VDD 1.89 V, VDDQ 1.71 V | driver duty error of a 1010 run | within 20 ps | +45.8 ps | crossed, driver on 0064f65 (cells of e6927b8) |
+| ss, resistors and capacitors low | driver duty error of a 1010 run | within 20 ps | +22.7 ps | crossed, driver on 0064f65 (cells of e6927b8) |
+| ss, -20 C | pull-up fully on | 450 ps | 450.11 ps | crossed, driver on 0064f65 (cells of e6927b8) |
+| ff, 105 C, 1.71 V | crowbar | 100 uA | 232.5 uA | crossed, driver on 0064f65 (cells of e6927b8) |
 
 ## 5. Voltage budget
 
@@ -125,11 +124,11 @@ The voltage budget of the Stelpa architecture (section 4) is set against the mea
 | pre-cursor, second and third post-cursor (mV) | 34, 64, 37 at tt | not measured | not measured | not measured | | not measured |
 | far-end crosstalk of one neighbour (mV) | +74, -60 as a pulse at tt | 60.75 (peak of a step glitch) | not measured | not measured | channel bench at tt (channel notes, section 7) | not measured as a pulse |
 | driver pad edge, rise / fall (ps) | 225 keeps 147 mV at ss | 184.6 / 191.6 | 204.9 / 222.7 | 157.5 / 162.9 | driver, e6927b8 | met |
-| receive-pad eye of the transistor lane, pair-wise (mV) | 165 at tt, row 120 at ss | 294.4 | 239.9 | 363.9 | lane, 083337b | met |
-| model's pad eye on the lane's bits, error against the lane | row 20% | 305.5, 3.77% | 224.9, 6.25% | 379.3, 4.23% | lane, 083337b, model estimate on the lane's bits | met |
-| PRBS7 bits compared / bit errors | at least 254 / 0 | 272 / 0 | 272 / 0 | 272 / 0 | lane, 083337b | met |
-| worst pad eye of 16 DQ, pair-wise, 520 random bits a DQ (mV) | 165 at tt, row 120 at ss | 220.0 | 174.0 | 268.0 | model, 6f34d1e, model estimate | met |
-| pad eye lost to pair-wise staggering against off (mV) | about 100 | 139.5 | 116.7 | 132.9 | model, 6f34d1e, model estimate | missed |
+| receive-pad eye of the transistor lane, pair-wise (mV) | 165 at tt, row 120 at ss | 294.6 | 198.7 | 364.4 | clean clone, 337cd6d | met |
+| model's pad eye on the lane's bits, error against the lane | row 20% | 305.5, 3.72% | 172.5, 13.22% | 379.3, 4.09% | clean clone, 337cd6d, model estimate on the lane's bits | met |
+| PRBS7 bits compared / bit errors | at least 254 / 0 | 272 / 0 | 272 / 0 | 272 / 0 | clean clone, 337cd6d | met |
+| worst pad eye of 16 DQ, pair-wise, 520 random bits a DQ (mV) | 165 at tt, row 120 at ss | 220.0 | 174.0 | 268.0 | clean clone, 337cd6d, model estimate | met |
+| pad eye lost to pair-wise staggering against off (mV) | about 100 | 139.5 | 116.7 | 132.9 | clean clone, 337cd6d, model estimate | missed |
 | one-tap transmit de-emphasis of -4.5 dB | held back | not built | not built | not built | | not built |
 | slicer offsets, +40 and -40 mV (mV) | 80 | 20.5 | 12.5 | 24.5 | slicer bench (slicer notes, section 8), without mismatch | met |
 | half a Vref step (mV) | 3 | 2.49 | 2.37 | 2.61 | model, 6f34d1e, block runs | met |
@@ -138,7 +137,7 @@ The voltage budget of the Stelpa architecture (section 4) is set against the mea
 | kickback (mV) | 5 | 1.98 | not run | not run | vrefdac bench at tt (reference DAC notes, section 1) | met at tt |
 | tap at code 31 less the tap that centres the eye (mV) | within about 30 | +15.0 | +47.1 | -19.9 | model, 6f34d1e, block runs and model estimate (link notes, section 4) | missed at ss |
 
-The transistor lane ran from its operating point on the codes that the logic trained on the model for DQ 5 (Vref, deskew and slip 53, 30 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap code 31). It compared 272 bits at each corner, from the first word that the FIFO holds by the model's framing (lane notes, section 26), with no bit error. 272 bits prove no error rate. The returned words locked at every corner, their delay less the trained slip was 0 words at each, and the reference stayed within 0.29, 0.26 and 0.29 mV of its final value. In the clean-clone run of ef4e07c, whose driver predates the repair, the same lane opened 307.8, 162.5 and 401.8 mV with no error in 272, 240 and 272 bits, and the model's eye was 18.9, 44.5 and 8.9% off.
+The transistor lane ran from its operating point on the codes that the logic trained on the model for DQ 5 (Vref, deskew and slip 56, 29 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap code 31), with its neighbours launched on the victim pad's settled rise (lane notes, section 28). It compared 272 bits at each corner, from the first word that the FIFO holds by the model's framing (lane notes, section 26), with no bit error. 272 bits prove no error rate. The returned words locked at every corner, their delay less the trained slip was 0 words at each, and the reference stayed within 0.46, 0.37 and 0.19 mV of its final value. With the neighbours launched 79 ps late at ss, the clean-clone run of 083337b had shown 239.9 mV on the same driver. In the clean-clone run of ef4e07c, whose driver predates the repair, the same lane opened 307.8, 162.5 and 401.8 mV with no error in 272, 240 and 272 bits, and the model's eye was 18.9, 44.5 and 8.9% off.
 
 The model's worst pad eye comes from the 16-line bus, in which the second lines away also couple, while the transistor lane has three lines and one late neighbour. The tap row takes the tap DAC at the trained code 31 (101.6, 134.8 and 64.5 mV at tt, ss and ff) against the tap that centres the 1e-12 eye of the 16 DQ at their trained instants (86.6, 87.7 and 84.4 mV). The slicer's 126 mV of the plan is not measured as a sum.
 
@@ -152,21 +151,21 @@ The timing budget of the Stelpa architecture (section 5) is set against the meas
 | ISI at the pad | 100 | not measured | not measured | not measured | | not measured |
 | pair mate's jitter, even-odd modal spread over 120 mm | 70 | 70.52 | no corner | no corner | channel bench at tt, board pair, strips of zero thickness as the specification's spread implies (channel notes, sections 8 and 9; 91.24 ps with 35 um copper, no row) | met (row 66 to 72) |
 | reflections | 20 | not measured | not measured | not measured | | not measured |
-| receive-pad eye width of the transistor lane | 405, row 281 | 322 (0.516 UI) | 322 (0.516 UI) | 342 (0.547 UI) | lane, 083337b | row met, 83 ps short of the plan at ss |
-| worst pad eye of 16 DQ, width, pair-wise | 405 | 371 | 313 | 381 | model, 6f34d1e, model estimate | missed |
+| receive-pad eye width of the transistor lane | 405, row 281 | 313 (0.500 UI) | 264 (0.422 UI) | 342 (0.547 UI) | clean clone, 337cd6d | row missed at ss, 141 ps short of the plan |
+| worst pad eye of 16 DQ, width, pair-wise | 405 | 371 | 313 | 381 | clean clone, 337cd6d, model estimate | missed |
 | eye at the slicer, ISI 60 with the DFE | 445 | not measured | not measured | not measured | | not measured |
-| forwarded-clock duty, cke against cko, half a deskew step | 45 | 9.4 + 1.5 + 6.8 | 21.5 + 2.0 + 10.05 | 6.4 + 1.5 + 4.85 | model, 6f34d1e, block runs, deskew bench (clock-path notes, section 15), clean clone, ef4e07c | met |
+| forwarded-clock duty, cke against cko, half a deskew step | 45 | 0.5 + 1.6 + 6.4 | 4.1 + 1.9 + 12.1 | 3.7 + 2.0 + 4.3 | clean clone, 337cd6d, model's block runs and deskew bench | met |
 | slicer aperture and setup | 30 | not measured | not measured | not measured | | not measured |
 | offsets of +40 and -40 mV through the edge | 32 | not measured | not measured | not measured | the model applies the specification's offsets | not measured |
 | 5 ps rms jitter at 1e-12 | 70 | not measured | not measured | not measured | the model applies the specification's 5 ps rms | not measured |
 | 2 mV rms noise through the edge | 11 | not measured | not measured | not measured | the model applies the specification's 2 mV rms | not measured |
 | opening at 1e-12, worst DQ | 257 | not quoted | 198 (even slicer of DQ 1), odd slicer closed | not quoted | model, 6f34d1e, model estimate (link notes, section 4) | missed |
 | training's centring error, twice | 40 | not quoted | 36 (even), 78 (odd), DQ 1 with offsets at 0 | not quoted | model, 6f34d1e, model estimate (link notes, section 4) | missed |
-| lane's clock edge from the pad eye's centre | within 20 | -47.1 | -84.3 | -15.5 | lane, 083337b | missed at tt and ss |
-| timing margin, pair-wise, worst DQ | 217, row 156 | 132.9 | 0 | 140.3 | model, 6f34d1e, model estimate | missed |
-| timing margin, staggering off, worst DQ | stretch row 156 | 184.2 | 74.5 | 187.1 | model, 6f34d1e, model estimate | missed at ss |
+| lane's clock edge from the pad eye's centre | within 20 | -82.3 | -106.1 | -21.3 | clean clone, 337cd6d | missed |
+| timing margin, pair-wise, worst DQ | 217, row 156 | 161.5 | 0 | 127.6 | clean clone, 337cd6d, model estimate | row met at tt, missed at ss and ff |
+| timing margin, staggering off, worst DQ | stretch row 156 | 180.3 | 103.2 | 189.3 | clean clone, 337cd6d, model estimate | missed at ss |
 
-The timing margins are 0.2126, 0 and 0.2245 UI pair-wise (worst DQ 7, 1 and 6) and 0.2947, 0.1192 and 0.2993 UI with staggering off at tt, ss and ff. At ss the tap at code 31 is about 47 mV too large, so after a 0 the odd slicer errs at every phase, and 13 of the 16 DQ have no margin pair-wise. The odd slicer's centring error of 39 ps holds the clock receiver's duty error, which training cannot remove because both slicers of a DQ share one deskew code. The specification's jitter, noise and offsets are inputs of the model, not figures of the circuit. Jitter and noise take 0.025 to 0.027 UI of the margin of DQ 1 at ss, so they do not set it (link notes, section 4). The logic trains all 16 DQ within 13,677 to 14,002 word clocks on the model at the three corners, pair-wise and off, against the stretch row's 200,000 (model, 6f34d1e).
+The timing margins are 0.2584, 0 and 0.2042 UI pair-wise (worst DQ 7, 1 and 10) and 0.2885, 0.1651 and 0.3029 UI with staggering off at tt, ss and ff (clean clone, 337cd6d). At ss the tap at code 31 is about 47 mV too large, so after a 0 the odd slicer errs at every phase (link notes, section 4, on the parameters of 6f34d1e). The clock receiver's duty error, which training cannot remove because both slicers of a DQ share one deskew code, was 21.5 ps at ss in the block runs of 6f34d1e and is -4.1 ps now that the receiver is measured once its coupling has settled (clock-path notes, section 18). The specification's jitter, noise and offsets are inputs of the model, not figures of the circuit. Jitter and noise take 0.025 to 0.027 UI of the margin of DQ 1 at ss, so they do not set it (link notes, section 4). The logic trains all 16 DQ within 13,644 to 13,985 word clocks on the model at the three corners, pair-wise and off, against the stretch row's 200,000 (clean clone, 337cd6d).
 
 ## 7. Energy budget
 
@@ -178,21 +177,22 @@ The energy budget of the Stelpa architecture (section 6) is set against the meas
 | serializer and dividers | rest of 4.0 | not measured | not measured | not measured | | not measured |
 | forwarded clock, two 60 ohm terminations | 20.3 | not measured | not measured | not measured | | not measured |
 | forwarded clock, two muxes and drivers | 3.0 | not measured | not measured | not measured | | not measured |
-| deskew line at codes 0 and 127 | part of 6.0 | 2.13 to 2.98 | 2.00 to 3.37 | 2.30 to 3.64 | deskew bench (clock-path notes, section 15) | within the plan |
+| deskew line at codes 0 and 127 | part of 6.0 | 2.13 to 2.98 | 2.00 to 3.36 | 2.30 to 3.64 | clean clone, 337cd6d | within the plan |
 | clock receiver and slicer clocks | rest of 6.0 | not measured | not measured | not measured | | not measured |
-| deserializer | part of 2.4 | 0.30 | not measured | not measured | des2to8 bench at tt (deserializer notes, section 6) | within the plan |
+| deserializer | part of 2.4 | 0.30 | 0.27 | 0.33 | clean clone, 337cd6d | within the plan |
 | slicers, tap DAC, Vref DAC, bias | rest of 2.4 | not measured | not measured | not measured | | not measured |
-| total, every supply of the lane | 46, row 55 | 49.79 | 43.03 | 59.62 | lane, 083337b | row met at tt, 3.8 above the plan |
+| total, every supply of the lane | 46, row 55 | 49.78 | 43.12 | 59.62 | clean clone, 337cd6d | row met at tt, 3.8 above the plan |
 
-The driver bench counts its VDD and VDDQ supplies over its own pattern, so its figure holds the mux, the predriver, the driver and the victim's termination. The deskew bench gives 3414 and 4768 uW at tt, 3195 and 5391 uW at ss and 3674 and 5828 uW at ff for codes 0 and 127, and the deserializer 480.2 uW at tt. The lane's figure is the only one that covers the forwarded clock. At ff the lane takes 59.52 pJ/bit, above the 55 of the row, which is judged at tt only, and the cause of that figure has not been traced (lane notes, section 25). The interface cost shared over 16 DQ (about 25 pJ/bit in the plan) and the gearboxes' share from the flow's power report are not measured, because the lane carries one DQ and the flow is not built.
+The driver bench counts its VDD and VDDQ supplies over its own pattern, so its figure holds the mux, the predriver, the driver and the victim's termination. The deskew bench gives 3414 and 4760 uW at tt, 3195 and 5380 uW at ss and 3674 and 5822 uW at ff for codes 0 and 127, and the deserializer 479.6, 434.0 and 534.9 uW. The lane's figure is the only one that covers the forwarded clock. At ff the lane takes 59.62 pJ/bit, above the 55 of the row, which is judged at tt only, and the cause of that figure has not been traced (lane notes, section 25). The interface cost shared over 16 DQ (about 25 pJ/bit in the plan) and the gearboxes' share from the flow's power report are not measured, because the lane carries one DQ and the flow is not built.
 
 ## 8. Open items
 
 Every unmet figure and every part that is not built stands in signoff/pending, with its best figure, its run and its attempts. The budgets missed above belong to these items:
 
 - the timing margin, set at ss by the tap's strength at code 31 and by the pair-wise eye (rows timing_margin and timing_margin_stagger_off_stretch)
-- the misses at the crossed corners (crossed_driver, crossed_bias and crossed_deskew)
+- the receive-pad eye width at ss, set by the driver's spread over the corners (pad_eye_width)
+- the driver's misses at the crossed corners (crossed_driver)
 - the slicer's residual tap at code 0 and the tap DAC's spread over the corners, which belong to the slicer pair's finishing (slicer_residual_tap and slicer_layout)
 - the comparison of pair-wise staggering with staggering off (stagger_comparison) and the area of every block (area_report)
 
-The clock receiver's duty error at ss (21.5 ps in the model's block run against 15 ps) and the items marked as not measured above are open as well.
+The items marked as not measured above are open as well.
