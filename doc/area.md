@@ -11,9 +11,9 @@ The table below gives the device area of every cell in cells/ and an estimate of
 | Cell | Devices | MOS gate | MOS diffusion | Resistors | MIM | Diodes | Device area | Estimate (x3) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | stelpa_bias | 240 | 720.0 | 696.0 | 0.0 | 0.0 | 0.0 | 1,416.0 | 4,248.0 |
-| stelpa_ckrx | 42 | 13.6 | 35.1 | 35.5 | 198.0 | 0.0 | 282.2 | 846.6 |
+| stelpa_ckrx | 42 | 19.6 | 42.0 | 35.5 | 198.0 | 0.0 | 295.2 | 885.5 |
 | stelpa_des2to8 | 396 | 33.4 | 129.0 | 0.0 | 0.0 | 0.0 | 162.4 | 487.1 |
-| stelpa_deskew | 1100 | 107.6 | 385.9 | 0.0 | 612.0 | 0.0 | 1,105.5 | 3,316.5 |
+| stelpa_deskew | 1100 | 107.6 | 385.9 | 0.0 | 609.6 | 0.0 | 1,103.1 | 3,309.4 |
 | stelpa_mux2pdrv | 27 | 104.3 | 230.3 | 0.0 | 0.0 | 0.0 | 334.6 | 1,003.7 |
 | stelpa_pad | 3 | 0.0 | 0.0 | 0.0 | 29.2 | 120.0 | 149.2 | 447.5 |
 | stelpa_poddrv | 160 | 268.9 | 1,039.9 | 180.5 | 0.0 | 0.0 | 1,489.4 | 4,468.3 |
