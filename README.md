@@ -135,7 +135,7 @@ The whole CI run is set by the transistor lane. The clean-clone run of commit 33
 | Bench | CPU minutes, all corners | Note |
 |---|---|---|
 | lane | 63.0 | 19.8, 19.1 and 24.2 at tt, ss and ff, of which the transistor lane's ngspice reports 1218, 1174 and 1485 s |
-| deskew | 7.3 (083337b) | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code) |
+| deskew | 7.3 (083337b) | 30 of 128 codes run, the others composed, then the lane's load at eight codes (make deskew-sweep runs every code); the bench with the longer end-code bursts took 2.6, 3.0 and 2.8 at tt, ss and ff on a loaded machine (clock-path notes, section 17) |
 | txclk | 5.6 | 1.9, 1.8 and 1.9 at tt, ss and ff, four resets a corner at a 17.5 ps step (make txclk-sweep runs all sixteen) |
 | model | 5.9 (083337b) | block runs, training pair-wise and off, margins |
 | des2to8 | 4.0 | one transient a code over the eight reset instants |
