@@ -7,8 +7,10 @@ Stelpa reference DAC, termination and bias testbench
 * Supplies
 * ----------------------------------------------------------------------------
 
+* VDDQ steps by vqstep at 5 ns in the last transient only.
+.param vqstep=0
 vvdd  vdd  0 {vdd}
-vvddq vddq 0 {vddq}
+vvddq vddq 0 pwl(0 {vddq} 5n {vddq} 5.1n {vddq+vqstep})
 
 * ----------------------------------------------------------------------------
 * Solver
@@ -107,6 +109,8 @@ let ladder = 0
 let settle = 0
 let kick = 0
 let startup = 0
+let vqmove = 0
+let vqmove_dc = 0
 let swept = 0
 
 * Every code
@@ -146,6 +150,19 @@ let offset = abs(v(vref) - start_final)
 meas tran start_at_s when offset=0.01 fall=last
 let const.startup = start_at_s * 1e9
 
+* VDDQ step of 50 mV at code 31, slicer clocks stopped
+* The ladder holds vref at a fixed fraction of VDDQ at DC, so the settled
+* move is that fraction of the step. The move 0.9 ns after the step shows
+* how the decoupling divides it before the ladder can.
+alterparam clockstart = 1
+alterparam vqstep = 0.05
+reset
+tran 20p 8n 0 1n
+meas tran vq_before find v(vref) at=4.9n
+meas tran vq_after find v(vref) at=6n
+let const.vqmove = (vq_after - vq_before) * 1000
+let const.vqmove_dc = const.vrefs[31] / const.supply * 50
+
 setplot const
 let steps = vrefs[1,127] - vrefs[0,126]
 let step_max = vecmax(steps) * 1000
@@ -174,6 +191,8 @@ echo bias_tap_ua = $&tap
 echo settle_ns = $&settle
 echo kickback_mv = $&kick
 echo startup_ns = $&startup
+echo vddq_step_move_mv = $&vqmove
+echo vddq_step_move_dc_mv = $&vqmove_dc
 .endc
 
 .end
