@@ -117,13 +117,13 @@ def stagger_off_codes(workdir):
     return codes
 
 
-def lane_framing():
-    # The resets follow the framing of a parameter set, given with --params FILE.
+def lane_params():
+    # The resets follow the framing of a parameter set, given with --params
+    # FILE, and the sampling instant its slicer's sampling delay.
     if "--params" not in sys.argv:
         raise BenchError("give the block parameters with --params FILE")
     from stelpa.model import params as parameters
-    from stelpa.train import framing_of
-    return framing_of(parameters.load(sys.argv[sys.argv.index("--params") + 1]))
+    return parameters.load(sys.argv[sys.argv.index("--params") + 1])
 
 
 def bits_of(value, width):
@@ -586,7 +586,7 @@ write {workdir / 'lane.raw'} {' '.join(SAVED)}
 
 
 # only the saved vectors are kept, because all of them take 13 GB at 240 ns
-SAVED = (["v(rxpad)", "v(vref)", "v(cke)", "v(cko)", "v(ckw)", "v(txpad)", "v(rxckp)", "v(rxckn)",
+SAVED = (["v(rxpad)", "v(vref)", "v(cke)", "v(cko)", "v(ckw)", "v(txpad)", "v(rxckp)", "v(rxckn)", "v(rck)",
           "i(vsupply_vdd)", "i(vsupply_vddq)", "v(iin)"] + [f"v(wout{bit})" for bit in range(16)])
 
 
@@ -698,7 +698,10 @@ def compare_received(victim_words, received, slip, first_written=0):
     first_written, the first sent bit that the lane's FIFO holds, because
     the bits before it come back as the 0 of registers never written. The
     search spans 48 bits, well short of a PRBS7 period. delay_error is the
-    delay in whole words with the slip's bits taken out, less WORD_DELAY.
+    delay in whole words with the slip's bits taken out, less WORD_DELAY,
+    and rotation_error the rotation left by the slip, as rotation_error()
+    gives it. The lag search alone finds a rotated stream as readily as the
+    right one.
     """
     if not isinstance(slip, int) or isinstance(slip, bool) or not 0 <= slip < 32:
         raise BenchError(f"slip code {slip!r} is not 0 to 31")
@@ -711,7 +714,17 @@ def compare_received(victim_words, received, slip, first_written=0):
     result["first_sent_bit"] += start * 16
     result["delay"] -= TX_FILL_WORDS
     result["delay_error"] = (result["delay"] * 16 + result["rotation"] - slip) // 16 - WORD_DELAY
+    result["rotation_error"] = rotation_error(result["rotation"])
     return result
+
+
+def rotation_error(rotation):
+    """Rotation of the returned words left by the trained slip, from -8 (early)
+    to +7 bits (late). The trained slip returns each word whole, so any other
+    value means the slip does not fit the lane's framing."""
+    if not isinstance(rotation, int) or isinstance(rotation, bool) or not 0 <= rotation < 16:
+        raise BenchError(f"rotation {rotation!r} is not 0 to 15 bits")
+    return (rotation + 8) % 16 - 8
 
 
 def skipped_words(first_written):
@@ -771,7 +784,8 @@ def reference_error_mv(time, vref, start, stop):
 # Simulation and figures
 # ----------------------------------------------------------------------------
 
-def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None, stagger_off=False):
+def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None, stagger_off=False,
+             sample_delay=None):
     """Run the transistor lane at one corner and return its figures.
 
     settings is what stelpa.bench.corner_settings() returns, workdir the
@@ -783,14 +797,19 @@ def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None, s
     diagnostic outside sign-off. stop cuts the run short for a test of the
     deck over a window, never in sign-off. stagger_off launches the late
     neighbour in phase with the victim and its mate, also a diagnostic.
+    sample_delay is the even slicer's sampling instant after its cke rise (s)
+    from the corner's block runs, without which sample_offset_ps is missing.
 
     Figures (a figure that could not be measured is left out and named in
     "missing"):
       bits_checked, bit_errors, word_lock (1 or 0), word_rotation_bits,
+      word_rotation_error_bits (the rotation left by the slip, -8 to +7),
       word_delay_words, word_delay_error_words (the delay less the slip's
       bits, against WORD_DELAY), neighbour_edge_ps, reference_error_mv,
-      eye_height_mv, eye_width_ui, energy_pj_per_bit, sample_offset_ps,
-      cpu_s (CPU seconds of ngspice, pre-simulation and lane)
+      eye_height_mv, eye_width_ui, energy_pj_per_bit, clock_offset_ps (cke
+      rise from the pad eye's centre), sample_delay_ps, sample_offset_ps
+      (cke rise plus sample_delay from the centre), cpu_s (CPU seconds of
+      ngspice, pre-simulation and lane)
     Arrays and values for a model run on the same bits:
       victim_bits         every victim bit sent, bit 0 of word 0 first (uint8)
       compared_first_bit  index in victim_bits of the first compared bit
@@ -805,6 +824,9 @@ def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None, s
       victim_start_s      start of bit 0 of victim_bits at the transmit pad, half
                           a UI before the best phase of the same fold there
       sample_times_s      rising edges of cke and cko over the compared bits
+      cke_times_s, rck_times_s, clock_pad_times_s   rising cke, rck and
+                          forwarded-pair crossing at the receive pads there
+      eye_centre_s        eye centre of the first compared bit at the receive pad
       vref_v              median reference over the compared bits
       missing             texts naming the figures that were not measured
     """
@@ -830,7 +852,7 @@ def run_lane(settings, workdir, codes, framing, ideal_victim=False, stop=None, s
     deck.write_text(lane_deck(settings, workdir, codes, timing, victim_words, neighbour_bits,
                               logic_text, channel_names, resets, bias, ideal_victim, stop, stagger_off))
     timed_ngspice(deck, workdir / "lane.log")
-    return analyse(settings, workdir, codes, ideal_victim, stagger_off)
+    return analyse(settings, workdir, codes, ideal_victim, stagger_off, sample_delay)
 
 
 def reset_releases(framing, deskew, ckw_edge):
@@ -853,7 +875,7 @@ def patterns():
     return victim_bits, measure.bits_to_words(victim_bits), neighbour_bits
 
 
-def analyse(settings, workdir, codes, ideal_victim=False, stagger_off=False):
+def analyse(settings, workdir, codes, ideal_victim=False, stagger_off=False, sample_delay=None):
     """Figures of a finished run in workdir, as run_lane returns them."""
     workdir = Path(workdir)
     settings = dict(settings, dir=workdir)
@@ -866,7 +888,7 @@ def analyse(settings, workdir, codes, ideal_victim=False, stagger_off=False):
 
     waves = read_raw(workdir / "lane.raw")
     figures = report(settings, timing, waves, victim_bits, victim_words, codes["slip"],
-                     resets["first_written_bit"], ideal_victim)
+                     resets["first_written_bit"], ideal_victim, sample_delay)
     figures["cpu_s"] = cpu
     figures["neighbour_bits"] = neighbour_bits
     edge, starts = neighbour_timing(timing, stagger_off)
@@ -876,7 +898,8 @@ def analyse(settings, workdir, codes, ideal_victim=False, stagger_off=False):
     return figures
 
 
-def report(settings, timing, waves, victim_bits, victim_words, slip, first_written, ideal_victim=False):
+def report(settings, timing, waves, victim_bits, victim_words, slip, first_written, ideal_victim=False,
+           sample_delay=None):
     vdd = settings["vdd"]
     time = waves["time"]
     figures = {"missing": []}
@@ -890,6 +913,7 @@ def report(settings, timing, waves, victim_bits, victim_words, slip, first_writt
         "bit_errors": result["bit_errors"],
         "word_lock": int(result["locked"]),
         "word_rotation_bits": result["rotation"],
+        "word_rotation_error_bits": result["rotation_error"],
         "word_delay_words": result["delay"],
         "word_delay_error_words": result["delay_error"],
         "neighbour_edge_ps": 0.5 * (timing["edge_rise"] + timing["edge_fall"]) * 1e12,
@@ -950,24 +974,44 @@ def report(settings, timing, waves, victim_bits, victim_words, slip, first_writt
     except measure.MeasureError as error:
         missing.append(f"energy: {error}")
 
-    # trained sampling instants against the eye centre
+    # Trained sampling instant against the eye centre. The instant is the
+    # cke rise plus the even slicer's own sampling delay, the value that the
+    # block runs measured, so that it means the same as the model's.
     try:
         cke_edges = measure.crossings(time, waves["v(cke)"], vdd / 2, rising=True)
         cko_edges = measure.crossings(time, waves["v(cko)"], vdd / 2, rising=True)
-        figures["sample_offset_ps"] = measure.sample_offset(cke_edges, eye["centre_times"], UI) * 1e12
+        figures["clock_offset_ps"] = measure.sample_offset(cke_edges, eye["centre_times"], UI) * 1e12
         both = np.sort(np.concatenate([cke_edges, cko_edges]))
         figures["sample_times_s"] = both[(both >= start) & (both <= stop)]
+        figures["cke_times_s"] = cke_edges[(cke_edges >= start) & (cke_edges <= stop)]
+        figures["eye_centre_s"] = float(eye["centre_times"][0])
+        if sample_delay is None or not math.isfinite(sample_delay):
+            raise measure.MeasureError("no sampling delay of the slicer was given")
+        figures["sample_delay_ps"] = sample_delay * 1e12
+        figures["sample_offset_ps"] = measure.sample_offset(cke_edges + sample_delay, eye["centre_times"],
+                                                            UI) * 1e12
     except measure.MeasureError as error:
         missing.append(f"sample offset: {error}")
+
+    # the clock path's own instants, for a model that places them
+    try:
+        clock = waves["v(rxckp)"] - waves["v(rxckn)"]
+        pad_edges = measure.crossings(time, clock, 0.0, rising=True)
+        figures["clock_pad_times_s"] = pad_edges[(pad_edges >= start) & (pad_edges <= stop)]
+        rck_edges = measure.crossings(time, waves["v(rck)"], vdd / 2, rising=True)
+        figures["rck_times_s"] = rck_edges[(rck_edges >= start) & (rck_edges <= stop)]
+    except (KeyError, measure.MeasureError) as error:
+        missing.append(f"clock path instants: {error}")
     return figures
 
 
-PRINTED = ["bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_delay_words",
-           "word_delay_error_words",
+PRINTED = ["bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_rotation_error_bits",
+           "word_delay_words", "word_delay_error_words",
            "neighbour_edge_ps", "reference_error_mv", "eye_height_mv", "eye_width_ui",
-           "energy_pj_per_bit", "sample_offset_ps", "cpu_s"]
+           "energy_pj_per_bit", "clock_offset_ps", "sample_delay_ps", "sample_offset_ps", "cpu_s"]
 FORMATS = {"neighbour_edge_ps": ".1f", "reference_error_mv": ".2f", "eye_height_mv": ".1f",
-           "eye_width_ui": ".3f", "energy_pj_per_bit": ".2f", "sample_offset_ps": ".1f", "cpu_s": ".0f"}
+           "eye_width_ui": ".3f", "energy_pj_per_bit": ".2f", "clock_offset_ps": ".1f",
+           "sample_delay_ps": ".1f", "sample_offset_ps": ".1f", "cpu_s": ".0f"}
 
 
 def main():
@@ -981,7 +1025,8 @@ def main():
         codes = lane_codes(settings["corner"])
     if "--analyse" in sys.argv:
         # the waveforms of an earlier run in the same folder
-        figures = analyse(settings, settings["dir"], codes, ideal_victim, stagger_off)
+        figures = analyse(settings, settings["dir"], codes, ideal_victim, stagger_off,
+                          lane_params()["slicer"]["sample_s"])
     elif "--pads-only" in sys.argv:
         # diagnostic: ideal sources on the channel, no blocks beyond the pads
         figures = run_pads(settings, settings["dir"])
@@ -991,7 +1036,10 @@ def main():
     else:
         # --stop SECONDS ends the run early, for a test of the deck over a window
         stop = float(sys.argv[sys.argv.index("--stop") + 1]) if "--stop" in sys.argv else None
-        figures = run_lane(settings, settings["dir"], codes, lane_framing(), ideal_victim, stop, stagger_off)
+        from stelpa.train import framing_of
+        params = lane_params()
+        figures = run_lane(settings, settings["dir"], codes, framing_of(params), ideal_victim, stop, stagger_off,
+                           params["slicer"]["sample_s"])
 
     for name in PRINTED:
         if name in figures:

@@ -106,19 +106,56 @@ def lane_codes(codes):
             "slip": codes["slip"][VICTIM_DQ], "tap": codes["tap"]}
 
 
-def model_agreement(params, lane):
-    """Model pad eye on the lane's own bits, neighbours and phases, against the transistor eye."""
+def model_agreement(params, lane, codes):
+    """Model pad eye on the lane's own bits, neighbours and phases, and the
+    model's trained sampling instant against its centre.
+
+    Returns the model's eye height (V) and eye centre of the first compared
+    bit, the model's sampling offset (s) on the lane's cke grid, and the
+    instants of the model's clock path as clock_instants() gives them.
+    """
     from stelpa.model import lane as model_lane
     count = int(lane["compared_bits"])
     arrival = float(lane["bit_arrival_s"])
     times = arrival - 2 * UI + np.arange((count + 4) * EYE_PHASES) * UI / EYE_PHASES
     result = {"first_sent_bit": int(lane["compared_first_bit"]), "bits_checked": count}
     mate, late = lane["neighbour_bits"]
+    # the width and centre at the model's own reference of the lane's code
+    vref = float(params["vref_v"][codes["vref"]])
     eye, _ = model_lane.model_pad_eye(params, times, np.asarray(lane["victim_bits"]), lane["victim_start_s"],
                                       np.asarray(mate), np.asarray(late), lane["neighbour_start_s"][0],
-                                      lane["neighbour_edge_s"], result=result,
+                                      lane["neighbour_edge_s"], result=result, vref=vref,
                                       t_first=arrival - UI, t_last=arrival + UI)
-    return eye["height"]
+    clock = model_lane.clock_instants(params, codes["deskew"], lane["victim_start_s"],
+                                      lane["neighbour_start_s"][0], lane["neighbour_edge_s"])
+    start, stop = eye["window"]
+    instants = clock["instant_s"] + 2 * UI * np.arange(np.floor((start - clock["instant_s"]) / (2 * UI)),
+                                                       np.ceil((stop - clock["instant_s"]) / (2 * UI)) + 1)
+    offset = measure.sample_offset(instants, eye["centre_times"], UI)
+    return {"height": eye["height"], "width": eye["width"], "centre_s": float(eye["centre_times"][0]),
+            "sample_offset_s": offset, "clock": clock}
+
+
+def offset_error(model_offset_s, lane_offset_s):
+    """Model less lane sampling offset (s), within half a UI."""
+    return float(measure.wrapped(model_offset_s - lane_offset_s, UI))
+
+
+def clock_path_errors(model, lane):
+    """Model less lane (s) of the eye centre and each instant of the clock
+    path, to find the block parameter that is off.
+
+    The clock path's instants are compared on the forwarded clock's period,
+    the eye centre within one UI.
+    """
+    window = (lane["pad_time_s"][0], lane["pad_time_s"][-1])
+    period = 2 * UI
+    found = {"eye_centre_error": float(measure.wrapped(model["centre_s"] - lane["eye_centre_s"], UI))}
+    for name, key in (("clock_pad_error", "clock_pad"), ("rck_error", "rck"), ("cke_error", "cke")):
+        found[name] = -measure.grid_offset(lane[f"{key}_times_s"], model["clock"][f"{key}_s"], period, *window)
+    found["ckrx_delay_error"] = float(measure.wrapped(found["rck_error"] - found["clock_pad_error"], period))
+    found["deskew_delay_error"] = float(measure.wrapped(found["cke_error"] - found["rck_error"], period))
+    return found
 
 
 def run(mode):
@@ -148,12 +185,12 @@ def run(mode):
     sys.path.insert(0, str(ROOT / "benches"))
     import lane as lane_bench
     from stelpa.train import framing_of
-    lane = lane_bench.run_lane(settings, workdir / "lane", lane_codes(codes), framing_of(params))
-    for name in ("bits_checked", "bit_errors", "word_lock", "word_rotation_bits", "word_delay_words",
-                 "word_delay_error_words", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "sample_offset_ps",
-                 "neighbour_edge_ps", "reference_error_mv", "cpu_s"):
+    victim = lane_codes(codes)
+    lane = lane_bench.run_lane(settings, workdir / "lane", victim, framing_of(params),
+                               sample_delay=params["slicer"]["sample_s"])
+    for name in lane_bench.PRINTED:
         if name in lane:
-            print(f"{name} = {lane[name]}")
+            print(f"{name} = {lane[name]:{lane_bench.FORMATS.get(name, '')}}")
     for text in lane.get("missing", []):
         print(f"link: lane figure not measured, {text}", file=sys.stderr)
 
@@ -162,13 +199,29 @@ def run(mode):
         print("link: no transistor pad eye, so no model agreement", file=sys.stderr)
         return 0
     transistor = lane["eye_height_mv"] / 1e3
-    model = model_agreement(params, lane)
-    print(f"model_eye_height_mv = {model * 1e3:.1f}")
+    model = model_agreement(params, lane, victim)
+    print(f"model_eye_height_mv = {model['height'] * 1e3:.1f}")
+    print(f"model_eye_width_ui = {model['width']:.3f}")
+    print(f"model_sample_offset_ps = {model['sample_offset_s'] * 1e12:.1f}")
     if transistor <= 0:
         print(f"link: transistor pad eye closed ({transistor * 1e3:.1f} mV), no model agreement", file=sys.stderr)
         return 0
     from stelpa.model import lane as model_lane
-    print(f"model_eye_error_pct = {model_lane.eye_error_pct(model, transistor):.2f}")
+    print(f"model_eye_error_pct = {model_lane.eye_error_pct(model['height'], transistor):.2f}")
+
+    # A transistor eye without width has no centre to compare.
+    if not lane["eye_width_ui"] > 0 or "sample_offset_ps" not in lane:
+        print("link: no transistor eye centre or sampling offset, so no timing agreement", file=sys.stderr)
+        return 0
+    error = offset_error(model["sample_offset_s"], lane["sample_offset_ps"] * 1e-12)
+    print(f"sample_offset_error_ps = {error * 1e12:.1f}")
+    try:
+        found = clock_path_errors(model, lane)
+    except (KeyError, measure.MeasureError) as error:
+        print(f"link: clock path not compared, {error}", file=sys.stderr)
+        return 0
+    for name, value in found.items():
+        print(f"{name}_ps = {value * 1e12:.1f}")
     return 0
 
 

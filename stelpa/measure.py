@@ -327,17 +327,37 @@ def pad_eye(t, v, bits, ui, result=None, vref=None, t_first=None, t_last=None, p
     }
 
 
-def sample_offset(edges, centre_times, ui):
-    """Median distance of the sampling edges from the nearest eye centre, wrapped to half a UI."""
-    edges = np.asarray(edges, dtype=float)
+def wrapped(value, period):
+    """value folded into [-period/2, period/2)."""
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
+
+def sample_offset(instants, centre_times, ui):
+    """Median distance of the sampling instants from the nearest eye centre, wrapped to half a UI."""
+    instants = np.asarray(instants, dtype=float)
     centres = np.asarray(centre_times, dtype=float)
-    if edges.ndim != 1 or centres.ndim != 1 or centres.size == 0:
-        raise MeasureError("edges and centre times must be 1-D and not empty")
-    inside = edges[(edges >= centres[0] - ui / 2) & (edges <= centres[-1] + ui / 2)]
+    if instants.ndim != 1 or centres.ndim != 1 or centres.size == 0:
+        raise MeasureError("instants and centre times must be 1-D and not empty")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(centres))) or not ui > 0:
+        raise MeasureError("an instant, a centre time or the UI is not a finite number")
+    inside = instants[(instants >= centres[0] - ui / 2) & (instants <= centres[-1] + ui / 2)]
     if inside.size == 0:
-        raise MeasureError("no sampling edge falls on the folded bits")
-    distance = (inside - centres[0] + ui / 2) % ui - ui / 2
-    return float(np.median(distance))
+        raise MeasureError("no sampling instant falls on the folded bits")
+    return float(np.median(wrapped(inside - centres[0], ui)))
+
+
+def grid_offset(times, reference, period, start, stop):
+    """Median distance of the times between start and stop from the grid
+    reference + k * period, wrapped to half a period."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("times must be a finite 1-D array")
+    if not (np.isfinite(reference) and period > 0 and start < stop):
+        raise MeasureError("bad grid or window")
+    inside = times[(times >= start) & (times <= stop)]
+    if inside.size == 0:
+        raise MeasureError("no time falls in the window")
+    return float(np.median(wrapped(inside - reference, period)))
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import numpy as np
 
 from stelpa import measure
 from stelpa.model import bus, params as parameters
-from stelpa.model.link import Edges, pad_voltages, source_ohm
+from stelpa.model.link import Edges, clock_crossing_s, pad_voltages, sample_delay_s, source_ohm
 
 UI_S            = bus.UI_S
 BENCH_OHM       = 40.0
@@ -57,6 +57,26 @@ def victim_launch(params, victim_start_s, neighbour_start_s, neighbour_edge_s):
     crossing = neighbour_start_s + neighbour_edge_s / 2
     offset = round((victim_start_s - crossing) / UI_S)
     return crossing + offset * UI_S - toggle_launch(params), offset % 2
+
+
+def clock_instants(params, deskew, victim_start_s, neighbour_start_s, neighbour_edge_s):
+    """The model's even clock path in the lane's time (s), each instant modulo one clock period.
+
+    The forwarded pair leaves on the ck800 rise of an even victim bit, as the
+    victim's driver is placed by victim_launch(). Returns its crossing at the
+    receive pads, rck rising, cke rising at the deskew code and the even
+    slicer's sampling instant.
+    """
+    if isinstance(deskew, bool) or int(deskew) != deskew or not 0 <= deskew < len(params["deskew"]["cke_s"]):
+        raise LaneError(f"deskew code {deskew!r} is not in the parameter set")
+    deskew = int(deskew)
+    ck800, parity = victim_launch(params, victim_start_s, neighbour_start_s, neighbour_edge_s)
+    rise = ck800 + parity * UI_S
+    clock = clock_crossing_s(params)
+    pad = rise + clock
+    rck = pad + params["ckrx"]["delay_s"]
+    return {"clock_pad_s": pad, "rck_s": rck, "cke_s": rck + params["deskew"]["cke_s"][deskew],
+            "instant_s": rise + float(sample_delay_s(params, clock, 0, deskew))}
 
 
 def lane_pad_waveform(params, times, victim_bits, victim_start_s, mate_bits, late_bits,

@@ -373,6 +373,16 @@ def clock_crossing_s(params):
     return times[k] + fraction * (times[k + 1] - times[k]) - settle * UI_S
 
 
+def sample_delay_s(params, clock_s, parity, deskew):
+    """Launching clk0 edge to the sampling instant of the even (0) or odd (1)
+    slicer at the deskew codes (s), clock_s as clock_crossing_s gives it."""
+    ckrx = params["ckrx"]
+    delay = clock_s + ckrx["delay_s"] + params["slicer"]["sample_s"]
+    if parity == 0:
+        return delay + np.asarray(params["deskew"]["cke_s"])[deskew]
+    return delay + ckrx["duty_s"] + np.asarray(params["deskew"]["cko_s"])[deskew]
+
+
 def launch_offsets(stagger):
     if stagger not in ("pairwise", "off"):
         raise LinkError(f"stagger must be pairwise or off, not {stagger!r}")
@@ -461,11 +471,7 @@ class Link:
     def sample_delay(self, parity, deskew=None):
         """Clock edge at the clk0 launch to the sampling instant, each DQ (s)."""
         deskew = self.deskew_codes if deskew is None else np.asarray(deskew)
-        ckrx = self.params["ckrx"]
-        delay = self.clock_s + ckrx["delay_s"] + self.params["slicer"]["sample_s"]
-        if parity == 0:
-            return delay + self.cke[deskew]
-        return delay + ckrx["duty_s"] + self.cko[deskew]
+        return sample_delay_s(self.params, self.clock_s, parity, deskew)
 
     def sample_times(self, first_edge, count):
         """Noise-free sampling instants (16, count) of edges from first_edge."""
