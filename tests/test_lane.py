@@ -40,16 +40,48 @@ def returned(bits, lag, filler=0, count=lane.WORD_COUNT, unwritten=0):
     return list(measure.bits_to_words(stream[:count * 16]))
 
 
-@pytest.mark.parametrize("rotation, slip", [(0, 0), (10, 0), (15, 0), (10, 17), (1, 16), (13, 31)])
-def test_the_stream_sent_locks_at_the_gearbox_delay(rotation, slip):
+# the line's framing in bits, and the slip that returns whole words on it
+@pytest.mark.parametrize("framing, slip", [(0, 0), (6, 26), (15, 17), (1, 31), (13, 3), (0, 16)])
+def test_the_slip_that_fits_the_framing_returns_whole_words(framing, slip):
     bits, words = sent()
-    lag = lane.WORD_DELAY * 16 + rotation + slip
+    lag = lane.WORD_DELAY * 16 + framing + slip
     result = lane.compare_received(words, returned(bits, lag, count=lane.WORD_COUNT + 2), slip)
     assert result["locked"] and result["bit_errors"] == 0
-    assert (result["delay"], result["rotation"]) == (lag // 16, lag % 16)
-    assert result["delay_error"] == 0
+    assert (result["delay"], result["rotation"]) == (lag // 16, 0)
+    assert result["delay_error"] == 0 and result["rotation_error"] == 0
     assert result["bits_checked"] >= 254
     assert result["first_sent_bit"] >= lane.TX_FILL_WORDS * 16
+
+
+# Slip 26 fits a framing of 6 bits. Any other slip locks with no error at
+# the right word delay, and only the rotation shows it, early below 26 and
+# late above.
+@pytest.mark.parametrize("slip, rotation, error", [(25, 15, -1), (20, 10, -6), (17, 7, 7), (12, 2, 2),
+                                                   (27, 1, 1), (30, 4, 4), (18, 8, -8)])
+def test_a_slip_that_misses_the_framing_fails_the_rotation(slip, rotation, error):
+    bits, words = sent()
+    lag = lane.WORD_DELAY * 16 + 6 + slip
+    result = lane.compare_received(words, returned(bits, lag, count=lane.WORD_COUNT + 2), slip)
+    assert result["locked"] and result["bit_errors"] == 0 and result["delay_error"] == 0
+    assert result["rotation"] == rotation
+    assert result["rotation_error"] == error != 0
+
+
+@pytest.mark.parametrize("bits_early", [1, 3, 8])
+def test_a_stream_rotated_early_or_late_gives_a_signed_rotation(bits_early):
+    bits, words = sent()
+    whole = lane.WORD_DELAY * 16 + 6 + 26
+    early = lane.compare_received(words, returned(bits, whole - bits_early, count=lane.WORD_COUNT + 2), 26)
+    late = lane.compare_received(words, returned(bits, whole + bits_early, count=lane.WORD_COUNT + 2), 26)
+    assert early["locked"] and late["locked"]
+    assert early["rotation_error"] == -bits_early
+    assert late["rotation_error"] == (bits_early if bits_early < 8 else -8)
+
+
+@pytest.mark.parametrize("rotation", [-1, 16, 3.0, None, True])
+def test_a_garbled_rotation_fails(rotation):
+    with pytest.raises(lane.BenchError):
+        lane.rotation_error(rotation)
 
 
 def test_a_slip_of_16_or_more_adds_a_word_by_itself():
@@ -225,10 +257,12 @@ def test_string_levels_of_a_fine_code():
 
 STEP = 10e-12
 CKW_EDGE = 8.37e-9
-ROTATION = 10
+# a line framing of 15 bits, which slip 17 returns as whole words
+FRAMING = 15
 SLIP = 17
 FLIGHT_UI = 20
 CLOCK_LATE = 30e-12
+SAMPLE_DELAY = 120e-12
 
 
 def square(time, first_rise, period, high=1.8):
@@ -242,7 +276,7 @@ def bit_wave(time, bits, start, low, high):
     return np.where(index < 0, high, level)
 
 
-def synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + ROTATION + SLIP):
+def synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + FRAMING + SLIP):
     time = np.arange(0.0, lane.stop_time(SLIP, CKW_EDGE, FIRST_WRITTEN), STEP)
     bits, _ = sent()
     waves = {"time": time, "v(ckw)": square(time, CKW_EDGE, lane.WORD_PERIOD)}
@@ -260,32 +294,43 @@ def synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + ROTATION + SLIP):
     centre = rx_start + lane.UI / 2 + CLOCK_LATE
     waves["v(cke)"] = square(time, centre, 2 * lane.UI)
     waves["v(cko)"] = square(time, centre + lane.UI, 2 * lane.UI)
+    waves["v(rxckp)"] = square(time, centre - 700e-12, 2 * lane.UI, high=0.3) + 1.05
+    waves["v(rxckn)"] = 2.4 - waves["v(rxckp)"]
+    waves["v(rck)"] = square(time, centre - 400e-12, 2 * lane.UI)
     waves["i(vsupply_vdd)"] = np.full(time.size, -10e-3)
     waves["i(vsupply_vddq)"] = np.full(time.size, -20e-3)
     waves["v(iin)"] = np.full(time.size, 0.6)
     return waves, tx_start, rx_start
 
 
-def synthetic_report(waves):
+def synthetic_report(waves, sample_delay=SAMPLE_DELAY):
     settings = {"corner": "tt", "vdd": 1.8, "vddq": 1.8}
     timing = {"edge_rise": 240e-12, "edge_fall": 200e-12, "ckw_edge": CKW_EDGE,
               "ckw_period": lane.WORD_PERIOD, "pad_rise_phase": 100e-12}
     bits, words = sent()
-    return lane.report(settings, timing, waves, bits, words, SLIP, FIRST_WRITTEN)
+    return lane.report(settings, timing, waves, bits, words, SLIP, FIRST_WRITTEN, sample_delay=sample_delay)
 
 
 def test_report_of_a_clean_lane():
     waves, tx_start, rx_start = synthetic_waves()
     figures = synthetic_report(waves)
     assert figures["missing"] == []
-    lag = lane.WORD_DELAY * 16 + ROTATION + SLIP
+    lag = lane.WORD_DELAY * 16 + FRAMING + SLIP
     assert (figures["word_lock"], figures["word_delay_words"], figures["word_rotation_bits"]) == \
-        (1, lag // 16, lag % 16)
-    assert figures["word_delay_error_words"] == 0
+        (1, lag // 16, 0)
+    assert figures["word_delay_error_words"] == 0 and figures["word_rotation_error_bits"] == 0
     assert figures["bit_errors"] == 0 and figures["bits_checked"] == 256
     first = figures["compared_first_bit"]
-    # a sampling edge lies CLOCK_LATE after the centre of the bit it samples
-    assert figures["sample_offset_ps"] == pytest.approx(CLOCK_LATE * 1e12, abs=11)
+    # a cke rise lies CLOCK_LATE after the centre of the bit it samples, the instant SAMPLE_DELAY later
+    assert figures["clock_offset_ps"] == pytest.approx(CLOCK_LATE * 1e12, abs=11)
+    assert figures["sample_offset_ps"] == pytest.approx((CLOCK_LATE + SAMPLE_DELAY) * 1e12, abs=11)
+    assert figures["sample_delay_ps"] == pytest.approx(SAMPLE_DELAY * 1e12)
+    assert figures["eye_centre_s"] == pytest.approx(rx_start + (first + 0.5) * lane.UI, abs=11e-12)
+    for name, late in (("clock_pad_times_s", -700e-12), ("rck_times_s", -400e-12), ("cke_times_s", 0.0)):
+        times = figures[name]
+        assert times.size == pytest.approx(128, abs=1)
+        assert measure.grid_offset(times, rx_start + lane.UI / 2 + CLOCK_LATE + late, 2 * lane.UI,
+                                   times[0], times[-1]) == pytest.approx(0, abs=STEP)
     assert figures["eye_height_mv"] == pytest.approx(600, abs=1)
     assert figures["eye_width_ui"] > 0.9
     assert figures["victim_start_s"] == pytest.approx(tx_start, abs=lane.UI / 2)
@@ -297,8 +342,44 @@ def test_report_of_a_clean_lane():
     assert figures["sample_times_s"].size == pytest.approx(256, abs=2)
 
 
+@pytest.mark.parametrize("bits_late", [-3, -1, 1, 5])
+def test_report_of_a_stream_rotated_early_or_late(bits_late):
+    waves, _, _ = synthetic_waves(lag_bits=lane.WORD_DELAY * 16 + FRAMING + SLIP + bits_late)
+    figures = synthetic_report(waves)
+    assert figures["word_lock"] == 1 and figures["bit_errors"] == 0
+    assert figures["word_rotation_error_bits"] == bits_late
+
+
+def test_report_takes_the_rising_cke_edge():
+    # cke high for 500 ps of its 1250: a falling edge would put the instant 500 ps later
+    waves, _, rx_start = synthetic_waves()
+    centre = rx_start + lane.UI / 2 + CLOCK_LATE
+    phase = np.mod(waves["time"] - centre, 2 * lane.UI)
+    waves["v(cke)"] = np.where((waves["time"] >= centre) & (phase < 500e-12), 1.8, 0.0)
+    figures = synthetic_report(waves)
+    assert figures["sample_offset_ps"] == pytest.approx((CLOCK_LATE + SAMPLE_DELAY) * 1e12, abs=11)
+
+
+def test_report_without_a_sampling_delay_leaves_the_offset_missing():
+    waves, _, _ = synthetic_waves()
+    figures = synthetic_report(waves, sample_delay=None)
+    assert "sample_offset_ps" not in figures
+    assert any(text.startswith("sample offset") for text in figures["missing"])
+    figures = synthetic_report(waves, sample_delay=float("nan"))
+    assert "sample_offset_ps" not in figures
+
+
+def test_report_without_the_clock_path_names_it_missing():
+    waves, _, _ = synthetic_waves()
+    del waves["v(rck)"]
+    figures = synthetic_report(waves)
+    assert "rck_times_s" not in figures
+    assert any(text.startswith("clock path instants") for text in figures["missing"])
+    assert "sample_offset_ps" in figures
+
+
 def test_report_of_a_stream_a_word_late():
-    waves, _, _ = synthetic_waves(lag_bits=(lane.WORD_DELAY + 1) * 16 + ROTATION + SLIP)
+    waves, _, _ = synthetic_waves(lag_bits=(lane.WORD_DELAY + 1) * 16 + FRAMING + SLIP)
     figures = synthetic_report(waves)
     assert figures["word_lock"] == 1 and figures["word_delay_error_words"] == 1
 
@@ -675,3 +756,56 @@ def test_framing_of_a_set_without_the_receive_block_fails():
     from stelpa.model import params as parameters
     with pytest.raises(train.TrainError):
         train.framing_of(parameters.development_set())
+
+
+# ----------------------------------------------------------------------------
+# Timing agreement of model and lane
+# ----------------------------------------------------------------------------
+
+LINK_SPEC = importlib.util.spec_from_file_location("link_bench", ROOT / "benches/link.py")
+link = importlib.util.module_from_spec(LINK_SPEC)
+LINK_SPEC.loader.exec_module(link)
+
+
+@pytest.mark.parametrize("model, lane_offset, expected", [(10e-12, -20e-12, 30e-12), (-20e-12, 10e-12, -30e-12),
+                                                          (300e-12, -300e-12, -25e-12)])
+def test_offset_error_is_model_less_lane(model, lane_offset, expected):
+    assert link.offset_error(model, lane_offset) == pytest.approx(expected, abs=1e-18)
+
+
+def timing_case(pad, rck, cke, centre):
+    """Lane instants on a 1.25 ns grid from 20 ns, and a model that places
+    each of them (and the eye centre) the given time later."""
+    grid = 20e-9 + np.arange(100) * 2 * lane.UI
+    lane_figures = {"pad_time_s": np.array([20e-9, 150e-9]), "eye_centre_s": 20.3e-9,
+                    "clock_pad_times_s": grid + 100e-12, "rck_times_s": grid + 300e-12,
+                    "cke_times_s": grid + 900e-12}
+    base = 20e-9 - 10 * 2 * lane.UI
+    model = {"centre_s": 20.3e-9 + 40 * lane.UI + centre,
+             "clock": {"clock_pad_s": base + 100e-12 + pad, "rck_s": base + 300e-12 + rck,
+                       "cke_s": base + 900e-12 + cke}}
+    return model, lane_figures
+
+
+@pytest.mark.parametrize("pad, rck, cke, centre", [(20e-12, 35e-12, -15e-12, -10e-12),
+                                                    (-15e-12, 35e-12, 20e-12, 10e-12)])
+def test_clock_path_errors_split_the_blocks(pad, rck, cke, centre):
+    model, lane_figures = timing_case(pad, rck, cke, centre)
+    found = link.clock_path_errors(model, lane_figures)
+    assert found["clock_pad_error"] == pytest.approx(pad, abs=1e-16)
+    assert found["rck_error"] == pytest.approx(rck, abs=1e-16)
+    assert found["cke_error"] == pytest.approx(cke, abs=1e-16)
+    assert found["ckrx_delay_error"] == pytest.approx(rck - pad, abs=1e-16)
+    assert found["deskew_delay_error"] == pytest.approx(cke - rck, abs=1e-16)
+    assert found["eye_centre_error"] == pytest.approx(centre, abs=1e-16)
+
+
+def test_clock_path_errors_without_the_lane_instants_fail():
+    model, lane_figures = timing_case(0, 0, 0, 0)
+    del lane_figures["rck_times_s"]
+    with pytest.raises(KeyError):
+        link.clock_path_errors(model, lane_figures)
+    model, lane_figures = timing_case(0, 0, 0, 0)
+    lane_figures["cke_times_s"] = lane_figures["cke_times_s"] + 1e-6
+    with pytest.raises(measure.MeasureError):
+        link.clock_path_errors(model, lane_figures)

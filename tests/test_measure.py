@@ -319,6 +319,70 @@ def test_sample_offset_sign():
         measure.sample_offset([], centres, UI)
 
 
+def test_pad_eye_centre_follows_a_late_arrival():
+    # every edge 100 ps late: the centre moves by 100 ps, not 50 or 200, and not early
+    bits = eye_bits()
+    ones, zeros = levels(bits, {}, {})
+    t, v = synthetic_eye(bits, ones, zeros)
+    eye = measure.pad_eye(t + 100e-12, v, bits[:150], UI, vref=0.7, t_first=0.3e-9, t_last=2.5e-9, phases=125)
+    assert eye["centre_times"][0] == pytest.approx(T0 + 100e-12 + UI / 2, abs=6e-12)
+    assert np.diff(eye["centre_times"]) == pytest.approx(np.full(149, UI))
+
+
+@pytest.mark.parametrize("delay, expected", [(120e-12, 150e-12), (-120e-12, -90e-12), (300e-12, -295e-12)])
+def test_sample_offset_of_an_edge_plus_a_sampling_delay(delay, expected):
+    # edges 30 ps after each centre, instants a sampling delay later, wrapped to half a UI
+    centres = 1e-9 + np.arange(20) * UI
+    edges = centres[::2] + 30e-12
+    assert measure.sample_offset(edges + delay, centres, UI) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("case", ["nan", "2-D", "no centres", "outside"])
+def test_sample_offset_of_garbled_input_fails(case):
+    centres = 1e-9 + np.arange(10) * UI
+    instants = centres[::2] + 30e-12
+    if case == "nan":
+        instants = np.where(np.arange(instants.size) == 2, np.nan, instants)
+    elif case == "2-D":
+        instants = instants[None, :]
+    elif case == "no centres":
+        centres = np.array([])
+    else:
+        instants = instants + 20e-9
+    with pytest.raises(MeasureError):
+        measure.sample_offset(instants, centres, UI)
+
+
+@pytest.mark.parametrize("value, expected", [(700e-12, 75e-12), (-400e-12, 225e-12), (312e-12, 312e-12),
+                                             (-312e-12, -312e-12), (1250e-12, 0.0)])
+def test_wrapped_folds_into_half_a_period(value, expected):
+    assert measure.wrapped(value, UI) == pytest.approx(expected, abs=1e-18)
+
+
+def test_grid_offset_known_answer_both_signs():
+    times = 5e-9 + np.arange(40) * 2 * UI
+    assert measure.grid_offset(times + 40e-12, 5e-9, 2 * UI, 5e-9, 60e-9) == pytest.approx(40e-12)
+    assert measure.grid_offset(times - 40e-12, 5e-9, 2 * UI, 5e-9, 60e-9) == pytest.approx(-40e-12)
+    # a reference many periods away gives the same offset
+    assert measure.grid_offset(times + 40e-12, 5e-9 - 7 * 2 * UI, 2 * UI, 5e-9, 60e-9) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("case", ["empty window", "nan", "reversed window", "no period"])
+def test_grid_offset_of_garbled_input_fails(case):
+    times = 5e-9 + np.arange(40) * 2 * UI
+    start, stop, period = 5e-9, 60e-9, 2 * UI
+    if case == "empty window":
+        start, stop = 80e-9, 90e-9
+    elif case == "nan":
+        times = np.where(np.arange(times.size) == 3, np.nan, times)
+    elif case == "reversed window":
+        start, stop = stop, start
+    else:
+        period = 0.0
+    with pytest.raises(MeasureError):
+        measure.grid_offset(times, 5e-9, period, start, stop)
+
+
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------

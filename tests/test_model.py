@@ -554,3 +554,47 @@ def test_lane_waveform_needs_its_bits(development):
         lane.lane_pad_waveform(development, [40e-9], victim, 1e-9, victim, victim, 1e-9, 300e-12)
     assert math.isfinite(lane.lane_pad_waveform(development, times, victim, 1e-9, victim,
                                                 victim, 1e-9, 300e-12)[0])
+
+
+# ----------------------------------------------------------------------------
+# Clock path in the lane's time
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start_ui, odd", [(3.6, 0), (3.4, 1)])
+def test_clock_instants_add_each_block_delay(development, quiet_link, start_ui, odd):
+    grid = 0.1e-9 + 150 * PS
+    placed, parity = lane.victim_launch(development, grid + start_ui * link.UI_S, 0.1e-9, 300 * PS)
+    assert parity == odd
+    rise = placed + odd * link.UI_S
+    found = lane.clock_instants(development, 20, grid + start_ui * link.UI_S, 0.1e-9, 300 * PS)
+    assert found["clock_pad_s"] == pytest.approx(rise + link.clock_crossing_s(development), abs=1e-15)
+    assert found["rck_s"] - found["clock_pad_s"] == pytest.approx(250 * PS, abs=1e-15)
+    assert found["cke_s"] - found["rck_s"] == pytest.approx((150 + 8 * 20) * PS, abs=1e-15)
+    assert found["instant_s"] - found["cke_s"] == pytest.approx(60 * PS, abs=1e-15)
+    # the instant is the one that the model's margin samples at
+    delay = quiet_link.sample_delay(0, np.full(link.DQ_COUNT, 20))[5]
+    assert found["instant_s"] - rise == pytest.approx(delay, abs=1e-15)
+
+
+def test_clock_instants_follow_the_deskew_code(development):
+    low = lane.clock_instants(development, 10, 1e-9, 0.1e-9, 300 * PS)
+    high = lane.clock_instants(development, 20, 1e-9, 0.1e-9, 300 * PS)
+    assert high["instant_s"] - low["instant_s"] == pytest.approx(80 * PS, abs=1e-15)
+    assert high["rck_s"] == low["rck_s"]
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_sample_delay_of_the_set_is_the_links(development, quiet_link, parity):
+    codes = np.arange(link.DQ_COUNT) * 7
+    expected = quiet_link.sample_delay(parity, codes)
+    found = link.sample_delay_s(development, quiet_link.clock_s, parity, codes)
+    assert found == pytest.approx(expected, abs=1e-18)
+    # odd: the receiver's duty error and the cko table
+    assert link.sample_delay_s(development, 0.0, 1, 0) - link.sample_delay_s(development, 0.0, 0, 0) == \
+        pytest.approx(3 * PS + 2 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("code", [128, -1, 2.5, True])
+def test_clock_instants_of_a_garbled_code_fail(development, code):
+    with pytest.raises(lane.LaneError):
+        lane.clock_instants(development, code, 1e-9, 0.1e-9, 300 * PS)
