@@ -65,6 +65,10 @@ CKRX_CYCLES       = 4
 # spread of the delay over the measured edges that counts as settled
 CKRX_SETTLED      = 1e-12
 CKRX_STEP         = 10e-12
+# The deskew line's delay error grows with the time step along its length:
+# at code 29 at tt a 10 ps step made it 9 ps long against 2 ps and 1 ps,
+# which agree within 0.2 ps.
+DESKEW_STEP       = 2e-12
 
 # slicer: threshold searches and the sampling instant
 TAP_BIT_CODES     = (0, 1, 2, 4, 8, 16, 31)
@@ -876,7 +880,7 @@ def clock_path_figures(waves, vdd):
 def deskew_table(settings, workdir):
     """cke and cko delay of every code, composed from a short run of the deskew line on kit inverters of the lane's charge."""
     from stelpa import deskew_sim
-    table = deskew_sim.delay_table(settings, workdir)
+    table = deskew_sim.delay_table(settings, workdir, step=DESKEW_STEP)
     even = np.asarray(table["cke_s"], dtype=float)
     odd = np.asarray(table["cko_s"], dtype=float)
     if even.shape != (DESKEW_CODES,) or odd.shape != (DESKEW_CODES,):

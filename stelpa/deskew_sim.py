@@ -207,9 +207,9 @@ def sweep_control(vdd, workdir, codes):
     return _bounded_control(vdd, workdir, set(codes) | {0, deskew_measure.CODES - 1}, END_RISES)
 
 
-def table_control(vdd, workdir, codes):
+def table_control(vdd, workdir, codes, step=MAX_STEP):
     """A burst of RISES at each code, the lowest and highest run first to set the stops of the others."""
-    return _bounded_control(vdd, workdir, codes, RISES)
+    return _bounded_control(vdd, workdir, codes, RISES, step)
 
 
 def burst_stop(delay, rises=RISES):
@@ -217,7 +217,7 @@ def burst_stop(delay, rises=RISES):
     return CLOCK_START + (rises - 1) * CLOCK_PERIOD + STOP_MARGIN + STOP_FACTOR * delay
 
 
-def _bounded_control(vdd, workdir, codes, end_rises):
+def _bounded_control(vdd, workdir, codes, end_rises, step=MAX_STEP):
     """Bursts at codes, each run only as long as its burst needs.
 
     The lowest code runs first, with end_rises rises, to a fixed span after
@@ -238,10 +238,10 @@ def _bounded_control(vdd, workdir, codes, end_rises):
     for code, name in ((first, "first"), (last, "last")):
         lines = clock_lines(vdd, end_rises) + code_lines(vdd, code)
         if code == first:
-            lines.append(f"tran {MAX_STEP:.3e} {burst_stop(0.0, end_rises) + FIRST_SPAN:.4e}")
+            lines.append(f"tran {step:.3e} {burst_stop(0.0, end_rises) + FIRST_SPAN:.4e}")
         else:
             lines.append(f"let stop = {burst_stop(0.0, end_rises):.4e} + {STOP_FACTOR * LAST_RATIO:.4g} * $first")
-            lines.append(f"tran {MAX_STEP:.3e} $&stop")
+            lines.append(f"tran {step:.3e} $&stop")
         for line, source, target in (("e", "cki", "cke"), ("o", "ckib", "cko")):
             lines.append(f"meas tran {name}_{line} trig v({source}) val={level:.4g} rise=1"
                          f" targ v({target}) val={level:.4g} rise=1")
@@ -258,7 +258,7 @@ def _bounded_control(vdd, workdir, codes, end_rises):
         lines = code_lines(vdd, code)
         lines.append(f"let stop = {burst_stop(0.0):.4e} + {STOP_FACTOR}"
                      f" * ($first + {(code - first) / (last - first):.6f} * ($last - $first))")
-        lines.append(f"tran {MAX_STEP:.3e} $&stop")
+        lines.append(f"tran {step:.3e} $&stop")
         lines.append(f"write {raw_path(workdir, code)} {written}")
         lines.append("destroy all")
         blocks.append("\n".join(lines))
@@ -384,7 +384,7 @@ def measured_odd(delays):
     return float(delays[1][RISES - 2])
 
 
-def delay_table(settings, workdir, load="kit"):
+def delay_table(settings, workdir, load="kit", step=MAX_STEP):
     """Delay of every deskew code at the corner of settings, from one short ngspice run.
 
     settings holds corner (a name), vdd and vddq (V), and header and netlist
@@ -398,7 +398,8 @@ def delay_table(settings, workdir, load="kit"):
     from them. The deskew bench prints, at its corner, how far such a
     kit-load table lies from its own table on the lane's load
     (model_table_error_ps). Delays are taken at vdd/2 at the cell's pins, on
-    the last rise of a burst of four from rest. Returned keys:
+    the last rise of a burst of four from rest, with the time step at most
+    step (s). Returned keys:
 
       corner     settings["corner"]
       codes      [0, 1, ... 127]
@@ -413,7 +414,7 @@ def delay_table(settings, workdir, load="kit"):
     run_codes = _checked_codes(deskew_measure.table_codes())
     vdd = settings["vdd"]
     path = workdir / "deskew.sp"
-    path.write_text(deck(settings, workdir, table_control(vdd, workdir, run_codes), load))
+    path.write_text(deck(settings, workdir, table_control(vdd, workdir, run_codes, step), load))
     run_ngspice(path, workdir / "deskew.log")
     delays = _burst_delays(workdir, run_codes, vdd)
 
