@@ -569,3 +569,18 @@ def test_slicer_runs_end_just_after_the_read():
 def test_search_resolution_within_the_threshold_tolerance():
     assert 2 * blocks.SEARCH_SPAN_V / 2 ** blocks.SEARCH_HALVINGS / 2 <= 2e-3
     assert 2 * blocks.APERTURE_SPAN / 2 ** blocks.APERTURE_HALVINGS / 2 <= 1.2e-12
+
+
+def test_deskew_table_runs_on_the_fine_step(monkeypatch, tmp_path):
+    from stelpa import deskew_sim
+    seen = {}
+
+    def table(settings, workdir, load="kit", step=deskew_sim.MAX_STEP):
+        seen.update(load=load, step=step)
+        codes = np.arange(blocks.DESKEW_CODES)
+        return {"cke_s": (2e-9 + codes * 12e-12).tolist(), "cko_s": (2e-9 + codes * 12e-12).tolist()}
+
+    monkeypatch.setattr(deskew_sim, "delay_table", table)
+    even, odd = blocks.deskew_table({}, tmp_path)
+    assert seen == {"load": "kit", "step": 2e-12}
+    assert even[10] == pytest.approx(2.12e-9)

@@ -345,6 +345,14 @@ def test_table_control_runs_the_ends_first_and_every_code_once(tmp_path):
     assert "$&stop" in text
 
 
+def test_table_control_keeps_the_step_it_is_given(tmp_path):
+    codes = dm.table_codes()
+    fine = deskew_sim.table_control(VDD, tmp_path, codes, step=2e-12)
+    assert fine.count("\ntran 2.000e-12 ") == len(codes)
+    assert "tran 1.000e-11" not in fine
+    assert deskew_sim.table_control(VDD, tmp_path, codes).count("\ntran 1.000e-11 ") == len(codes)
+
+
 def test_burst_control_gives_each_code_its_own_burst_and_stop(tmp_path):
     text = deskew_sim.burst_control(VDD, tmp_path, {0: 5e-9, 64: 6e-9}, {0: 6, 64: 4})
     first, second = text.split("\n\n")
