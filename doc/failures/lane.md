@@ -283,3 +283,36 @@ Both runs compared 272 bits from sent bit 48 with no error. Staggering off raise
 Cause. The lane script launches its two neighbours from the victim's rising pad crossing of the middle of the nominal levels in its pre-simulation, and it took the last such crossing of the 1010 run. At ss the falling pad of the driver of e6927b8 pauses on a plateau near that level and crosses it upwards once more, 704 ps after the real rise, so the neighbours ran 79 ps late within the UI. At tt and ff the plateau stays below the middle and the crossing was the real rise (15.0 and 1075.5 ps into the clock period in the pre-simulations of the lane runs on caa8ae9 and 037f23d, schematic). Placed on the real rise at ss, the neighbours' edges meet the victim's, and the receive-pad eye of the same cells falls from 240.6 mV and 0.516 UI to 198.2 mV and 0.422 UI (driver notes, section 23).
 
 Fix. A rise now counts only where the pad stays above the middle for half a UI after it and stayed below it for half a UI before (settled_crossings, with unit tests on a wave with a blip on each plateau). On the pre-simulations above the new rule gives 203.5 ps at ss, the real rise, and the same phases as before at tt and ff. The row pad_eye_width at ss now misses on the driver of e6927b8 and stands in signoff/pending with its attempts.
+
+## 29. Deskew delay of the model on a 10 ps step
+
+Cause. The model's deskew table was taken from bursts through the deskew line with the time step held to at most 10 ps, and the simulator's error adds up along the line. At code 29 at tt the table gave 2512.0 ps from the cki rise to the cke rise, against 2503.3 ps with a 2 ps step and 2503.1 ps with a 1 ps step (kit load, schematic). The clock-path deck of the model's block runs, with the clock receiver driving the line on the same load, gave 2510.5 ps with a 10 ps step and 2503.3 ps with 1 ps. The other suspects moved the delay by little: code 29 run on its own instead of composed gave 2512.2 ps, the slicer pair and deserializer as the load 2511.5 ps, the receiver's drive in place of the kit clock buffers 1.5 ps less, and an 80 mV offset on one side of the forwarded pair's source (a 9 ps duty error at rck) 1.0 ps more. In the lane bench at tt on commit 12d3692 (schematic, 280 ns) the deskew line measured 18.8 ps shorter than the model's table at code 29, and the timing agreement of section 30 missed at 37.5 ps.
+
+Fix. The model's block runs take the deskew table with a 2 ps step, which costs 61 CPU seconds at tt against 20. The deskew bench keeps its 10 ps step. On the waveforms of the lane run above, the model with the new table (2503.1 ps at code 29) puts the agreement at 28.6 ps. The lane's own line, 2493.2 ps from the rck rise to the cke rise on the same waveforms, is still 9.9 ps shorter than the new table. The lane also runs on a 10 ps step, and this rest was not traced.
+
+## 30. Timing agreement and word rotation rows
+
+The lane's sampling instant is taken as the cke rise at the slicer pair plus the even slicer's own sampling delay, the value that the model's slicer run measures (slicer.sample_s of the parameter set, 15.2 ps at tt). The lane prints the median distance of that instant from its receive-pad eye's centre at the reference (sample_offset_ps), and the cke rise alone as before (clock_offset_ps). The model prints the same figure on the same bits, neighbour patterns and phases (model_sample_offset_ps). Its instant is the model's trained one for DQ 5 at the lane's codes, on the ck800 edge where the model places the victim's driver, and its centre is that of its own pad eye at the model's reference for the lane's code. The row lane_sample_offset_agreement holds the model less the lane within -30 to +30 ps, and it is judged only where the transistor eye is open. Because both instants carry the same slicer delay, the row compares the clock path and the eye centre. To find a block that is off, the bench also prints the model less the lane of the eye centre and of each instant of the clock path on the lane's waveforms: the forwarded pair's crossing at the receive pads, the rck rise, the cke rise, and from them the clock receiver's and the deskew line's delays.
+
+The row lane_word_rotation holds the rotation of the locked words at 0 bits. A trained slip that fits the lane's framing returns each word whole, and any other slip locks at the right word delay with no bit error, so the word delay row cannot see it. The figure (word_rotation_error_bits) runs from -8 (early) to +7 bits (late). With a framing that slip 26 fits, slips of 25, 20, 17 and 12 give -1, -6, 7 and 2 bits in the unit tests.
+
+The table below gives the lane bench at tt (schematic, 280 ns) before and after the deskew table of section 29. Each ran as signoff sim at tt, and the training gave Vref, deskew, slip and tap of 56, 29, 26 and 31 on commit 12d3692 and 55, 82, 27 and 31 on commit ca98fea.
+
+| Lane figure at tt | 12d3692 | ca98fea |
+|---|---|---|
+| bits compared / bit errors | 272 / 0 | 272 / 0 |
+| word lock / word delay (words) / rotation left by the slip (bits) | 1 / 7 / 0 | 1 / 7 / 0 |
+| receive-pad eye (mV, UI) | 294.6, 0.500 | 293.8, 0.500 |
+| model's pad eye on the same bits (mV, UI) and its error | 305.5, 0.531, 3.72% | 305.5, 0.531, 3.99% |
+| cke rise from the pad eye's centre (ps) | -82.3 | -43.0 |
+| lane's sampling instant from its pad eye's centre (ps) | -67.1 | -27.8 |
+| model's sampling instant from its pad eye's centre (ps) | -29.6 | -5.8 |
+| model less lane, the row (ps) | +37.5 | +22.0 |
+| eye centre, model less lane (ps) | -29.3 | -19.5 |
+| forwarded pair's crossing at the receive pads, model less lane (ps) | -12.4 | -12.4 |
+| clock receiver's delay, model less lane (ps) | +1.7 | +1.7 |
+| deskew line's delay, model less lane (ps) | +18.8 | +13.2 |
+| energy (pJ/bit) | 49.78 | 50.57 |
+| ngspice CPU, pre-simulation and lane (s) | 1276 | 1554 |
+
+The row is met at tt on ca98fea. The new table moved the trained deskew code by about one UI and the slip by one bit, and the words still came back whole. Three parts of the difference remain and were not mended. The model's pad eye centre lies 19.5 to 29.3 ps before the lane's. On the bits of the first run, the model's rises cross the reference 26.1 ps before the lane's and its falls 5.2 ps before (medians), so the model's driver edges after one or a few bits are early on the rise. The model's forwarded pair crosses 12.4 ps early. The model takes the pair as two alike lines on the driver's long-run edges, while in the first run's lane ckp swings from 0.953 to 1.596 V and ckn from 0.992 to 1.634 V, and the pair's differential is high for 585.1 ps of the 1250 ps period. With the driver's alternating-bit and odd-bit edges instead, the model's pair on the first run's parameter set crosses 24.6 ps earlier still, with levels near the lane's, so the long-run edges hide part of the driver's early rise here. The first run's rck is high for 599.6 ps, against a duty error of -0.5 ps in the model's clock receiver run. That moves only the odd slicer, which no row compares.
