@@ -20,7 +20,7 @@
 * ----------------------------------------------------------------------------
 
 vsup   vdd 0 {vdd}
-ibias  ibias 0 50u
+vsupq  vddq 0 {vddq}
 
 * ----------------------------------------------------------------------------
 * Slicer clocks through kit buffers
@@ -76,8 +76,18 @@ rt4    t4_src t4 1k
 * Devices under test
 * ----------------------------------------------------------------------------
 
-xdac   t0 t1 t2 t3 t4 ibias itap vdd 0 stelpa_tapdac
-xs     din vref cke cko itap de do vdd 0 stelpa_slicer_pair
+xdac   t0 t1 t2 t3 t4 taph tapl vdd vddq 0 stelpa_tapdac
+xs     din vref cke cko taph tapl de do vdd vddq 0 stelpa_slicer_pair
+
+* The odd slicer evaluates at the operating point with din at vref. Left
+* balanced there, it sets both inputs of its latch, which holds all four pass
+* devices of the even slicer on and shorts taph to tapl, and the pair then
+* needs several nanoseconds to recover, longer than a search run. Both
+* slicers therefore start from a decided state. A nodeset held only in the
+* first run, because ngspice starts each later operating point from the last
+* solution, and the searches then moved by up to 120 mV.
+.ic v(xs.o_outm)=0 v(xs.o_outp)={vdd} v(xs.o_q)={vdd} v(xs.o_qb)=0
+.ic v(xs.e_q)=0 v(xs.e_qb)={vdd}
 
 * Deserializer inputs, 10 fF plus 20 um of wire
 xlde   de 0 0 vdd vdd de_load sky130_fd_sc_hd__inv_4
@@ -102,9 +112,9 @@ let tstop       = 0
 let tper        = 1.25e-9
 let tdin        = 80e-12
 let force       = 0.4
-let thr         = vector(8)
-let lo_found    = vector(8)
-let hi_found    = vector(8)
+let thr         = vector(12)
+let lo_found    = vector(12)
+let hi_found    = vector(12)
 let lo_start    = 0
 let hi_start    = 0
 let steps       = 0
@@ -145,11 +155,29 @@ let ampc        = 0
 let tdf3        = 0
 let tap_low     = 0
 let tcheck      = 0
+let span        = 0
+let base        = 0
+let level0      = 0
+let level1      = 0
+let level2      = 0
+let level3      = 0
+let level4      = 0
+let tap_train   = 0
+let tap_high    = 0
+let shift       = vector(4)
+
+* the tap code that training writes
+let train_code  = 14
 
 * search table
-compose cfg_slicer values 0 0 0 0 1 1 1 1
-compose cfg_code   values 0 0 1 1 0 0 1 1
-compose cfg_force  values 1 0 1 0 1 0 1 0
+compose cfg_slicer values 0 0 0 0 1 1 1 1 0 0 1 1
+compose cfg_code   values 0 0 31 31 0 0 31 31 0 0 0 0
+compose cfg_force  values 1 0 1 0 1 0 1 0 1 0 1 0
+compose cfg_base   values 0 0 0 1 0 0 4 5 0 1 4 5
+let cfg_code[8]  = train_code
+let cfg_code[9]  = train_code
+let cfg_code[10] = train_code
+let cfg_code[11] = train_code
 
 * ----------------------------------------------------------------------------
 * Sampling instant
@@ -168,24 +196,30 @@ end
 * Threshold searches
 * ----------------------------------------------------------------------------
 
-* Eight searches over slicer (0 even, 1 odd), code (0 or 31) and the level
-* forced on the other slicer (1 or 0), which steers the tap. Code 0 searches
-* 62.5 mV either side of vref in seven halvings. At code 31 the tap moves
-* the threshold away from its code 0 value, which bounds one side of a
-* 250 mV range searched in eight halvings. Both resolve 0.98 mV, well inside
-* the 100 mV tap row and the 10 mV decision margin. A threshold in the end
-* step of its range lies outside it and voids the figures.
-while c lt 8
+* Twelve searches over slicer (0 even, 1 odd), code (0, 31 or the training
+* code) and the level forced on the other slicer (1 or 0), which steers the
+* tap. Code 0 searches 62.5 mV either side of vref in seven halvings. At the
+* other codes the tap moves the threshold away from its code 0 value, which
+* bounds one side of a range of 500 mV searched in nine halvings. Both
+* resolve 0.98 mV, well inside the 100 mV tap row, the 72 to 98 mV window and
+* the 10 mV decision margin. A threshold in
+* the end step of its range lies outside it and voids the figures.
+while c lt 12
   let slicer = cfg_slicer[c]
   let code   = cfg_code[c]
   let forced = cfg_force[c]
+  let base   = cfg_base[c]
 
-  let vt = vs * code
-  alter vt0 dc = $&vt
-  alter vt1 dc = $&vt
-  alter vt2 dc = $&vt
-  alter vt3 dc = $&vt
-  alter vt4 dc = $&vt
+  let level0 = vs * (floor(code / 1) - 2 * floor(code / 2))
+  let level1 = vs * (floor(code / 2) - 2 * floor(code / 4))
+  let level2 = vs * (floor(code / 4) - 2 * floor(code / 8))
+  let level3 = vs * (floor(code / 8) - 2 * floor(code / 16))
+  let level4 = vs * (floor(code / 16) - 2 * floor(code / 32))
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+  alter vt3 dc = $&level3
+  alter vt4 dc = $&level4
 
   * forcing windows sit on the other slicer's edges, one pulse from each
   * source in the run, so that the two never add
@@ -196,14 +230,15 @@ while c lt 8
   alter @vpb[pulse] = [ 0 $&amp $&tdf2 80p 80p 545p 10n ]
 
   if code gt 0
+    let span = 0.5
+    let steps = 9
     if forced gt 0
-      let lo_start = lo_found[c - 2]
-      let hi_start = lo_start + 0.25
+      let lo_start = lo_found[base]
+      let hi_start = lo_start + span
     else
-      let hi_start = hi_found[c - 2]
-      let lo_start = hi_start - 0.25
+      let hi_start = hi_found[base]
+      let lo_start = hi_start - span
     end
-    let steps = 8
   else
     let lo_start = -0.0625
     let hi_start = 0.0625
@@ -272,6 +307,21 @@ if thr[6] - thr[4] lt tap_low
 end
 if thr[5] - thr[7] lt tap_low
   let tap_low = thr[5] - thr[7]
+end
+
+* At the training code the tap of a slicer is half the distance between its
+* thresholds after a forced 1 and a forced 0. The input pair's gm grows with
+* din, so the falling polarity is the stronger one, and the centre of the two
+* thresholds moves by some 20 mV, which the reference training takes up.
+let shift[0] = (thr[8] - thr[9]) / 2
+let shift[1] = (thr[10] - thr[11]) / 2
+let shift[2] = (thr[8] + thr[9]) / 2
+let shift[3] = (thr[10] + thr[11]) / 2
+let tap_train = shift[0]
+let tap_high  = shift[1]
+if shift[1] lt shift[0]
+  let tap_train = shift[1]
+  let tap_high  = shift[0]
 end
 
 * ----------------------------------------------------------------------------
@@ -408,7 +458,11 @@ if bad gt 0
   echo dfe bench: $&bad forcing or range checks failed, no figures
 else
   let tap_mv = tap_low * 1000
-  print tap_mv
+  let tap_train_mv = tap_train * 1000
+  let tap_train_high_mv = tap_high * 1000
+  let train_centre_even_mv = shift[2] * 1000
+  let train_centre_odd_mv  = shift[3] * 1000
+  print tap_mv tap_train_mv tap_train_high_mv train_centre_even_mv train_centre_odd_mv
   if bad_loop gt 0
     echo dfe bench: $&bad_loop loop measurements failed, no loop figures
   else

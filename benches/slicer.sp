@@ -19,7 +19,7 @@
 * ----------------------------------------------------------------------------
 
 vsup   vdd 0 {vdd}
-ibias  ibias 0 50u
+vsupq  vddq 0 {vddq}
 
 * ----------------------------------------------------------------------------
 * Slicer clocks through kit buffers
@@ -68,8 +68,8 @@ xbt4   t4_src 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
 * Devices under test
 * ----------------------------------------------------------------------------
 
-xdac   t0 t1 t2 t3 t4 ibias itap vdd 0 stelpa_tapdac
-xs     din vref cke cko itap de do vdd 0 stelpa_slicer_pair
+xdac   t0 t1 t2 t3 t4 taph tapl vdd vddq 0 stelpa_tapdac
+xs     din vref cke cko taph tapl de do vdd vddq 0 stelpa_slicer_pair
 
 * Deserializer inputs, 10 fF plus 20 um of wire
 xlde   de 0 0 vdd vdd de_load sky130_fd_sc_hd__inv_4
@@ -97,7 +97,7 @@ let tstep       = 20e-12
 * A threshold beyond the range voids the run, which the 40 mV limit would
 * fail in any case.
 let range       = 0.064
-let steps       = 7
+let steps       = 8
 let nedge       = 12
 let tsample     = 0
 let tstop       = 0
@@ -195,7 +195,8 @@ let tstop = tsample + nedge * tedge + 310e-12
 * ----------------------------------------------------------------------------
 
 * The four searches halve their ranges side by side, one trial each per
-* transient. Seven halvings of 128 mV leave 1 mV.
+* transient. Eight halvings of 128 mV leave 0.5 mV, fine enough for the
+* 3 mV residual tap.
 let k = 0
 while (k lt steps) and (bad eq 0)
   let mid = (lo + hi) / 2
@@ -286,7 +287,11 @@ else
   let offset_even_mv = (thr[0] + thr[1]) / 2 * 1000
   let offset_odd_mv  = (thr[2] + thr[3]) / 2 * 1000
   let offset_mv      = worst * 1000
-  print offset_even_mv offset_odd_mv offset_mv
+  let residual_mv    = abs(thr[0] - thr[1]) * 1000
+  if abs(thr[2] - thr[3]) * 1000 gt residual_mv
+    let residual_mv  = abs(thr[2] - thr[3]) * 1000
+  end
+  print offset_even_mv offset_odd_mv offset_mv residual_mv
 end
 .endc
 

@@ -2,64 +2,72 @@
 * stelpa_slicer_pair.spice  Half-rate StrongARM pair with one-tap DFE
 * ============================================================================
 
-.subckt stelpa_slicer_pair din vref cke cko itap de do vdd vss
+.subckt stelpa_slicer_pair din vref cke cko taph tapl de do vdd vddq vss
 
 * ----------------------------------------------------------------------------
 * Reference decoupling
 * ----------------------------------------------------------------------------
 
 * Each evaluation kicks vref by about 80 mV through a kilohm source, so the
-* cap sits here at the gates and not only at the DAC output.
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF holds the kick near 4 mV
-
-* ----------------------------------------------------------------------------
-* Tap current mirror
-* ----------------------------------------------------------------------------
-
-xmtapd    itap itap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 0.5 for matching, 0.87 V at 62 uA
+* capacitance sits here at the gates and not only at the DAC output. It is
+* split in the ladder's ratio at the trained reference (0.7 VDDQ), because
+* din is referred to VDDQ and vref must follow VDDQ above the ladder's corner.
+xcrefq vddq vref sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.88 pF, 70% of the 1.25 pF that holds the kick near 4 mV
+xcrefs vref vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, the other 30%
 
 * ----------------------------------------------------------------------------
 * Even StrongARM
 * ----------------------------------------------------------------------------
 
 xme_tail  e_tail cke vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode switch for a fast tail turn-on
-xme_in    e_xm din e_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NMOS pair for 0.94 to 1.62 V common mode, Vt sigma 3.5 mV
-xme_ref   e_xp vref e_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xme_in
-xme_nm    e_outm e_outp e_xm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, a third of the input width
+xme_in    e_xm din e_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 8 L 0.3 in two fingers, Vt sigma 2.2 mV a device
+xme_ref   e_xp vref e_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xme_in
+xme_nm    e_outm e_outp e_xm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, a quarter of the input width
 xme_np    e_outp e_outm e_xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xme_nm
 xme_pm    e_outm e_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the losing output, small load
 xme_pp    e_outp e_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xme_pm
 xme_rom   e_outm cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
 xme_rop   e_outp cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
-xme_rxm   e_xm cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.3 V drop at full tap current adds to the tap
-xme_rxp   e_xp cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.3 V drop at full tap current adds to the tap
+xme_rxm   e_xm cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries no tap current, only the precharge
+xme_rxp   e_xp cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries no tap current, only the precharge
 
-* Even tap pair, steered by the odd latch
-* The tap current also flows while in reset, so the reset devices leave the
-* two integration nodes up to 0.3 V apart. That adds to the injected charge
-* and makes the tap stronger at ss than at ff.
-xme_tapm  e_xm o_qb e_tsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing switch, light drain load
-xme_tapp  e_xp o_q e_tsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing switch, light drain load
-xme_tsrc  e_tsrc itap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of xmtapd
+* Even tap pair, gates switched by the odd latch
+* The tap pair shares the clocked tail with the input pair, so its current
+* flows only while the slicer evaluates, and its gm follows the input pair's
+* at every corner. The input-referred tap is taph - tapl times the width
+* ratio. Each gate always sees taph or tapl through one on pass device, so
+* both integration nodes carry the same tap device and the same load
+* whatever the odd slicer decided, which is the balanced dummy, and at code 0
+* (taph equal to tapl) no tap is left. The tail pulls both tap gates down by
+* about 0.2 V through their gate-source capacitance while the slicer
+* integrates, so the tap levels sit above the input common mode, between
+* 0.67 and 0.83 VDDQ, and the pass devices are wide enough to pull the gates
+* back within the integration.
+xme_tapm  e_xm e_gm e_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input width, same L and tail as the input pair
+xme_tapp  e_xp e_gp e_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xme_tapm
+xme_gph   e_gp o_qb taph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taph while o_q is 1, W 3 gave 12 mV more tap and 24 ps less loop slack at ss
+xme_gpl   e_gp o_q  tapl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tapl while o_q is 0
+xme_gmh   e_gm o_q  taph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taph while o_q is 0
+xme_gml   e_gm o_qb tapl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tapl while o_q is 1
 
 * Even output inverters
 * The latch hangs off inverters because a latch gate loads a StrongARM
 * output by a different charge in each stored state, which gave 10 to
 * 20 mV of hysteresis.
-xme_ism   e_set e_outm vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ same light load in every state
-xme_isp   e_set e_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises fast into the NOR input
-xme_irm   e_rst e_outp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ same light load in every state
-xme_irp   e_rst e_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises fast into the NOR input
+xme_ism   e_set e_outm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same light load in every state
+xme_isp   e_set e_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rises fast into the wider NOR input
+xme_irm   e_rst e_outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same light load in every state
+xme_irp   e_rst e_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rises fast into the wider NOR input
 
 * Even SR latch
-xme_s1    e_qb e_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears qb in one stage
-xme_s2    e_qb e_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down
-xme_s3    e_s4 e_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
-xme_s4    e_qb e_set e_s4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
-xme_r1    e_q e_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears q in one stage
-xme_r2    e_q e_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down
-xme_r3    e_r4 e_qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
-xme_r4    e_q e_rst e_r4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
+xme_s1    e_qb e_set vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears qb in one stage, drives two pass gates
+xme_s2    e_qb e_q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold pull-down
+xme_s3    e_s4 e_q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
+xme_s4    e_qb e_set e_s4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
+xme_r1    e_q e_rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears q in one stage, drives two pass gates
+xme_r2    e_q e_qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold pull-down
+xme_r3    e_r4 e_qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
+xme_r4    e_q e_rst e_r4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
 
 * Even output buffer and balancing load
 xme_bn    de e_qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ drives a deserializer input and wire
@@ -72,37 +80,40 @@ xme_dp    e_dum e_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * ----------------------------------------------------------------------------
 
 xmo_tail  o_tail cko vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode switch for a fast tail turn-on
-xmo_in    o_xm din o_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ NMOS pair for 0.94 to 1.62 V common mode, Vt sigma 3.5 mV
-xmo_ref   o_xp vref o_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xmo_in
-xmo_nm    o_outm o_outp o_xm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, a third of the input width
+xmo_in    o_xm din o_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 8 L 0.3 in two fingers, Vt sigma 2.2 mV a device
+xmo_ref   o_xp vref o_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmo_in
+xmo_nm    o_outm o_outp o_xm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, a quarter of the input width
 xmo_np    o_outp o_outm o_xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmo_nm
 xmo_pm    o_outm o_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the losing output, small load
 xmo_pp    o_outp o_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmo_pm
 xmo_rom   o_outm cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
 xmo_rop   o_outp cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
-xmo_rxm   o_xm cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.3 V drop at full tap current adds to the tap
-xmo_rxp   o_xp cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.3 V drop at full tap current adds to the tap
+xmo_rxm   o_xm cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries no tap current, only the precharge
+xmo_rxp   o_xp cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries no tap current, only the precharge
 
-* Odd tap pair, steered by the even latch
-xmo_tapm  o_xm e_qb o_tsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing switch, light drain load
-xmo_tapp  o_xp e_q o_tsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full-swing switch, light drain load
-xmo_tsrc  o_tsrc itap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of xmtapd
+* Odd tap pair, gates switched by the even latch
+xmo_tapm  o_xm o_gm o_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input width, same L and tail as the input pair
+xmo_tapp  o_xp o_gp o_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmo_tapm
+xmo_gph   o_gp e_qb taph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taph while e_q is 1, W 3 gave 12 mV more tap and 24 ps less loop slack at ss
+xmo_gpl   o_gp e_q  tapl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tapl while e_q is 0
+xmo_gmh   o_gm e_q  taph vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taph while e_q is 0
+xmo_gml   o_gm e_qb tapl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tapl while e_q is 1
 
 * Odd output inverters
-xmo_ism   o_set o_outm vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ same light load in every state
-xmo_isp   o_set o_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises fast into the NOR input
-xmo_irm   o_rst o_outp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ same light load in every state
-xmo_irp   o_rst o_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises fast into the NOR input
+xmo_ism   o_set o_outm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same light load in every state
+xmo_isp   o_set o_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rises fast into the wider NOR input
+xmo_irm   o_rst o_outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same light load in every state
+xmo_irp   o_rst o_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rises fast into the wider NOR input
 
 * Odd SR latch
-xmo_s1    o_qb o_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears qb in one stage
-xmo_s2    o_qb o_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down
-xmo_s3    o_s4 o_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
-xmo_s4    o_qb o_set o_s4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
-xmo_r1    o_q o_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears q in one stage
-xmo_r2    o_q o_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down
-xmo_r3    o_r4 o_qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
-xmo_r4    o_q o_rst o_r4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, twice the NMOS
+xmo_s1    o_qb o_set vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears qb in one stage, drives two pass gates
+xmo_s2    o_qb o_q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold pull-down
+xmo_s3    o_s4 o_q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
+xmo_s4    o_qb o_set o_s4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
+xmo_r1    o_q o_rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clears q in one stage, drives two pass gates
+xmo_r2    o_q o_qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold pull-down
+xmo_r3    o_r4 o_qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
+xmo_r4    o_q o_rst o_r4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pull-up, twice the NMOS
 
 * Odd output buffer and balancing load
 xmo_bn    do o_qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ drives a deserializer input and wire
@@ -126,7 +137,12 @@ cw_din     din     vss 3f
 cw_vref    vref    vss 3f
 cw_cke     cke     vss 2f
 cw_cko     cko     vss 2f
-cw_itap    itap    vss 2f
+cw_taph    taph    vss 2f
+cw_tapl    tapl    vss 2f
+cw_e_gm    e_gm    vss 1f
+cw_e_gp    e_gp    vss 1f
+cw_o_gm    o_gm    vss 1f
+cw_o_gp    o_gp    vss 1f
 cw_de      de      vss 1f
 cw_do      do      vss 1f
 

@@ -12,7 +12,7 @@ from stelpa.bench import BenchError, run_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "slicer.sp"
 STUB = ROOT / "tests" / "cases" / "slicer_stub.spice"
-FIGURE = re.compile(r"^(offset_\w*mv)\s*=\s*(\S+)", re.MULTILINE)
+FIGURE = re.compile(r"^(offset_\w*mv|residual_mv)\s*=\s*(\S+)", re.MULTILINE)
 
 
 def run_bench(tmp_path, thresholds, hyst=0.0, edit=None, cells=STUB):
@@ -52,11 +52,23 @@ def test_worst_of_either_sign(tmp_path):
     assert figures["offset_odd_mv"] == pytest.approx(-8.5, abs=0.3)
 
 
+def test_residual_tap_is_the_larger_split(tmp_path):
+    # thresholds after a 0 and after a 1 from the other slicer, even then odd
+    figures = run_bench(tmp_path, (0.00525, 0.00325, 0.01025, 0.00225))
+    assert figures["residual_mv"] == pytest.approx(8.0, abs=0.3)
+    figures = run_bench(tmp_path, (0.01025, 0.00225, 0.00525, 0.00325))
+    assert figures["residual_mv"] == pytest.approx(8.0, abs=0.3)
+    figures = run_bench(tmp_path, (0.00325, 0.00525, 0.00225, 0.00275))
+    assert figures["residual_mv"] == pytest.approx(2.0, abs=0.3)
+
+
 def test_own_last_decision_opposite_to_the_other(tmp_path):
     figures = run_bench(tmp_path, (0.0205, -0.0205, 0.0205, -0.0205), hyst=0.004)
     assert figures["offset_even_mv"] == pytest.approx(0.0, abs=0.3)
     assert figures["offset_odd_mv"] == pytest.approx(0.0, abs=0.3)
     assert figures["offset_mv"] == pytest.approx(24.5, abs=0.3)
+    # the own decision is forced opposite, so it adds twice to the split
+    assert figures["residual_mv"] == pytest.approx(49.0, abs=0.6)
 
 
 # ----------------------------------------------------------------------------

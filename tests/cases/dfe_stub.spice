@@ -30,10 +30,10 @@ ry y vgnd 1meg
 * Tap DAC
 * ----------------------------------------------------------------------------
 
-* itap carries the code as a fraction of full scale, 0 to 1 V.
-.subckt stelpa_tapdac t0 t1 t2 t3 t4 ibias itap vdd vss
-rbias ibias vdd 10k
-btap  itap vss v = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4)) / (31 * v(vdd))
+* taph - tapl carries the code as a fraction of full scale, 0 to 1 V.
+.subckt stelpa_tapdac t0 t1 t2 t3 t4 taph tapl vdd vddq vss
+btaph taph vss v = 1 + (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4)) / (31 * v(vdd))
+btapl tapl vss v = 1
 .ends stelpa_tapdac
 
 * ----------------------------------------------------------------------------
@@ -42,9 +42,10 @@ btap  itap vss v = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4)) / (3
 
 * A slicer's threshold is a1 + b1 * code after a 1 from the other slicer and
 * a0 + b0 * code after a 0 (ea for even, oa for odd), with code 0 to 1.
-.subckt stelpa_slicer_pair din vref cke cko itap de do vdd vss
-bce ce vss v = 1.8 * u(v(din) - v(vref) - ({ea1} + {eb1} * v(itap)) * v(o_q) / 1.8 - ({ea0} + {eb0} * v(itap)) * (1 - v(o_q) / 1.8))
-bco co vss v = 1.8 * u(v(din) - v(vref) - ({oa1} + {ob1} * v(itap)) * v(e_q) / 1.8 - ({oa0} + {ob0} * v(itap)) * (1 - v(e_q) / 1.8))
+.subckt stelpa_slicer_pair din vref cke cko taph tapl de do vdd vddq vss
+btap tap vss v = v(taph) - v(tapl)
+bce ce vss v = 1.8 * u(v(din) - v(vref) - ({ea1} + {eb1} * v(tap)) * v(o_q) / 1.8 - ({ea0} + {eb0} * v(tap)) * (1 - v(o_q) / 1.8))
+bco co vss v = 1.8 * u(v(din) - v(vref) - ({oa1} + {ob1} * v(tap)) * v(e_q) / 1.8 - ({oa0} + {ob0} * v(tap)) * (1 - v(e_q) / 1.8))
 
 aine [ce cke] [dce dcke] tocode
 aino [co cko] [dco dcko] tocode

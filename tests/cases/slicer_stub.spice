@@ -26,9 +26,9 @@ ry y vgnd 1meg
 * Tap DAC
 * ----------------------------------------------------------------------------
 
-.subckt stelpa_tapdac t0 t1 t2 t3 t4 ibias itap vdd vss
-rbias ibias vdd 10k
-rtap  itap  vss 1meg
+.subckt stelpa_tapdac t0 t1 t2 t3 t4 taph tapl vdd vddq vss
+rtaph taph vss 1meg
+rtapl tapl vss 1meg
 .ends stelpa_tapdac
 
 * ----------------------------------------------------------------------------
@@ -37,7 +37,7 @@ rtap  itap  vss 1meg
 
 * Each threshold is the0 or the1 (tho0 or tho1) after a 0 or a 1 from the
 * other slicer, moved by hyst up after an own 1 and down after an own 0.
-.subckt stelpa_slicer_pair din vref cke cko itap de do vdd vss
+.subckt stelpa_slicer_pair din vref cke cko taph tapl de do vdd vddq vss
 bce ce vss v = 1.8 * u(v(din) - v(vref) - {the0} - ({the1} - {the0}) * v(qo) / 1.8 - {hyst} * (2 * v(qe) / 1.8 - 1))
 bco co vss v = 1.8 * u(v(din) - v(vref) - {tho0} - ({tho1} - {tho0}) * v(qe) / 1.8 - {hyst} * (2 * v(qo) / 1.8 - 1))
 
