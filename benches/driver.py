@@ -97,9 +97,8 @@ rckb  ckb_src ck800b {SOURCE_OHM}
 * its other outputs into diode loads on the bench supplies
 ibias_bench vbuf iin 50u
 rbias_bench vbuf iin 1meg
-xbias iin ickrx itapdac drv_bias itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx drv_bias itxckp itxckn vdd 0 stelpa_bias
 xload_ickrx ickrx ickrx vbuf vbuf sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itap itapdac itapdac vbuf vbuf sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_itxckp itxckp itxckp vnbq vnbq sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_itxckn itxckn itxckn vnbq vnbq sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

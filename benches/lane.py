@@ -211,9 +211,8 @@ def bias_levels(settings, workdir):
 .include {settings['header']}
 .include {settings['netlist']}
 {supplies(settings)}
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx itxdq itxckp itxckn vdd 0 stelpa_bias
 vout_ickrx   vdd ickrx   0
-vout_itapdac vdd itapdac 0
 vout_itxdq   vdd itxdq   0
 vout_itxckp  vdd itxckp  0
 vout_itxckn  vdd itxckn  0
@@ -346,9 +345,8 @@ def presimulate(settings, workdir):
 {edge_pattern('dpat', vdd, 1)}
 {edge_pattern('opat', vdd, 0)}
 * bias cell of the slice, its receive and clock outputs into diode loads on bench supplies
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx itxdq itxckp itxckn vdd 0 stelpa_bias
 xload_ickrx ickrx ickrx vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itap itapdac itapdac vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_itxckp itxckp itxckp vddqb vddqb sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_itxckn itxckn itxckn vddqb vddqb sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmux dpat opat ck800 ck800b pu pdn itxdq vdd vddq 0 stelpa_mux2pdrv
@@ -526,7 +524,7 @@ xpad_rxckp rxckp vddq 0 stelpa_pad
 xpad_rxckn rxckn vddq 0 stelpa_pad
 xterm_rxckp rxckp vddq stelpa_term
 xterm_rxckn rxckn vddq stelpa_term
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx itxdq itxckp itxckn vdd 0 stelpa_bias
 
 * receive clock path
 xckrx rxckp rxckn ickrx rck rckb vdd vddq 0 stelpa_ckrx
@@ -534,8 +532,8 @@ xdeskew rck rckb dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 cke cko vdd 0 stelpa_deskew
 
 * reference, tap and slicers
 xvref vrc0 vrc1 vrc2 vrc3 vrc4 vrc5 vrc6 vref vddq 0 stelpa_vrefdac
-xtapdac tap0 tap1 tap2 tap3 tap4 itapdac itap vdd 0 stelpa_tapdac
-xslicer rxpad vref cke cko itap de_rx do_rx vdd 0 stelpa_slicer_pair
+xtapdac tap0 tap1 tap2 tap3 tap4 taph tapl vdd vddq 0 stelpa_tapdac
+xslicer rxpad vref cke cko taph tapl de_rx do_rx vdd vddq 0 stelpa_slicer_pair
 xdes de_rx do_rx cke cko desrst q0 q1 q2 q3 q4 q5 q6 q7 qck vdd 0 stelpa_des2to8
 """)
     parts.append(code_ties("dsk", codes["deskew"], 7))

@@ -129,9 +129,8 @@ xser    d0 d1 d2 d3 d4 d5 d6 d7 ck800 ck800b ck400 ck200 de do vdd 0           s
 * the predriver's step bias from the bias cell, fed by a 50 uA Norton source
 iref_tx vdd iin_tx 50u
 rref_tx vdd iin_tx 1meg
-xbias_tx iin_tx ickrx_tx itap_tx itxdq itxckp_tx itxckn_tx vdd 0 stelpa_bias
+xbias_tx iin_tx ickrx_tx itxdq itxckp_tx itxckn_tx vdd 0 stelpa_bias
 xld_ckrx ickrx_tx ickrx_tx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld_itap itap_tx itap_tx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld_ckp itxckp_tx itxckp_tx vddq vddq sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xld_ckn itxckn_tx itxckn_tx vddq vddq sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmux    de do ck800 ck800b pu pdn itxdq vdd vddq 0  stelpa_mux2pdrv

@@ -59,7 +59,7 @@ rclke clkein cke 50
 rclko clkoin cko 50
 vdin  dinsrc 0 1.26
 rdin  dinsrc din 50
-xslicer din vref cke cko itap de do vdd 0 stelpa_slicer_pair
+xslicer din vref cke cko tap tap de do vdd vddq 0 stelpa_slicer_pair
 
 * ----------------------------------------------------------------------------
 * Termination
@@ -76,22 +76,23 @@ xterm pad vddqterm stelpa_term
 * ----------------------------------------------------------------------------
 
 iref vdd iin 50u
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx itxdq itxckp itxckn vdd 0 stelpa_bias
 * the predriver outputs into the PMOS diode of each stelpa_mux2pdrv, on a
 * supply of their own so that the ladder current reads VDDQ alone
 vvddqtx vddqtx 0 {vddq}
 xloadtxdq  itxdq  itxdq  vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadtxckp itxckp itxckp vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadtxckn itxckn itxckn vddqtx vddqtx sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the clock receiver and tap DAC outputs into copies of their own diodes
+* the clock receiver output into a copy of its own diode
 vmckrx ckrxload ickrx 0
-vmtap  taptload itapdac 0
 xloadckrx ckrxload ckrxload vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xloadtap  taptload taptload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The slicer tap input is fed from the bias tap output in the lane. Here it
-* takes its own 50 uA so that its mirror is biased as in use.
-itap vdd itap 50u
+* The slicer's tap gates sit at one level, as the tap DAC leaves them at
+* code 0, from a divider on a supply of its own so that the ladder current
+* reads VDDQ alone.
+vvddqtap vddqtap 0 {vddq}
+rtaph    vddqtap tap 4k
+rtapl    tap 0 20k
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -102,7 +103,6 @@ let vrefs = 0
 let supply = 0
 let ohms = 0
 let ckrx = 0
-let tap = 0
 let ladder = 0
 let settle = 0
 let kick = 0
@@ -116,7 +116,6 @@ let const.vrefs = v(vref)
 let const.supply = v(vddq)[0]
 let const.ohms = (v(vddqterm)[0] - v(pad)[0]) / i(vpad)[0]
 let const.ckrx = i(vmckrx)[0] * 1e6
-let const.tap = i(vmtap)[0] * 1e6
 let const.ladder = -i(vvddq)[0] * 1e6
 
 * Full-scale step, then both slicers clocked
@@ -170,7 +169,6 @@ echo vref_error_uv = $&error_max
 echo ladder_ua = $&ladder
 echo term_ohm = $&ohms
 echo bias_ckrx_ua = $&ckrx
-echo bias_tap_ua = $&tap
 echo settle_ns = $&settle
 echo kickback_mv = $&kick
 echo startup_ns = $&startup

@@ -2,7 +2,7 @@
 * stelpa_bias.spice  50 uA NMOS sink mirrors for the slice
 * ============================================================================
 
-.subckt stelpa_bias iin ickrx itapdac itxdq itxckp itxckn vdd vss
+.subckt stelpa_bias iin ickrx itxdq itxckp itxckn vdd vss
 
 * Self-cascode mirrors
 * Every leg is a 40 um bottom device under a 160 um top device with the
@@ -19,10 +19,6 @@ xminc  iin    iin    nin    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.4
 xmckrx nck    iin    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xmin, 1:1
 xmckrxc ickrx  iin    nck    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xminc, 1:1
 
-* Tap DAC leg
-xmtap  ntap   iin    vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xmin, 1:1
-xmtapc itapdac iin    ntap   vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy of xminc, 1:1
-
 * Predriver step legs, one for each stelpa_mux2pdrv
 * The predriver's PMOS diode holds each output near 0.65 V, inside the
 * copy range. The predriver's delay step scales with this current.
@@ -36,7 +32,6 @@ xmtxnc itxckn iin    ntxn   vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=32 ad=1.4
 * Wire loads, 0.1 fF/um
 cw_iin     iin     vss 5f    $ 50 um
 cw_ickrx   ickrx   vss 20f   $ 200 um to the clock receiver
-cw_itapdac itapdac vss 20f   $ 200 um to the tap DAC
 cw_itxdq   itxdq   vss 20f   $ 200 um to each predriver
 cw_itxckp  itxckp  vss 20f
 cw_itxckn  itxckn  vss 20f

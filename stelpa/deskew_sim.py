@@ -112,9 +112,11 @@ def code_points(vdd, bit):
 LOADS = {
     "lane": """vvref vref 0 {0.7 * vddq}
 vdin din 0 {0.7 * vddq + 0.2}
-ritap vbench itap 20k
+* taph and tapl at one level, as the tap DAC gives them at code 0
+rtaph vbench tap 5k
+rtapl tap 0 20k
 vpor por 0 {vdd}
-xslicer din vref cke cko itap de do vbench 0 stelpa_slicer_pair
+xslicer din vref cke cko tap tap de do vbench vbench 0 stelpa_slicer_pair
 xdes de do cke cko por q0 q1 q2 q3 q4 q5 q6 q7 qck vbench 0 stelpa_des2to8""",
     "kit": """xload_e8 cke 0 0 vbench vbench load_e8 sky130_fd_sc_hd__inv_8
 xload_o4 cko 0 0 vbench vbench load_o4 sky130_fd_sc_hd__inv_4
