@@ -14,6 +14,7 @@ import numpy as np
 from stelpa import channel, measure, stdcells
 from stelpa.bench import BenchError, corner_settings, run_ngspice
 from stelpa.rawfile import read_raw
+from stelpa.train import TRAIN_TAP_CODE
 
 # ----------------------------------------------------------------------------
 # Timing and levels
@@ -104,9 +105,8 @@ SOLVER_OPTIONS    = ".options klu"
 PREDRIVER_BIAS = """* bias through the bias cell, as in the lane, its other outputs into diode loads
 ibias_bench vbench iin 50u
 rbias_bench vbench iin 1meg
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx itxdq itxckp itxckn vdd 0 stelpa_bias
 xload_ickrx ickrx ickrx vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_itap itapdac itapdac vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_itxckp itxckp itxckp vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_itxckn itxckn itxckn vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 """
@@ -617,30 +617,29 @@ def vref_table(ladder, checked):
 # ----------------------------------------------------------------------------
 
 def slicer_deck(settings, workdir):
-    """Tap current of every code, threshold searches at codes 0 and 31, sampling instant."""
+    """Tap DAC levels of every code, threshold searches at code 0 and the training code, sampling instant."""
     vdd, vddq = settings["vdd"], settings["vddq"]
     vref = 0.7 * vddq
     tsample = 0.5e-9
     # Vectors made before any analysis live in the const plot, which survives
     # every analysis and destroy.
-    names = ["tsample", "tread", "tstop", "tdf", "tdf2", "amp", "lo", "hi", "k", "mid", "vin", "thr", "itap_now",
+    names = ["tsample", "tread", "tstop", "tdf", "tdf2", "amp", "lo", "hi", "k", "mid", "vin", "thr", "tap_now",
              "vlow", "early", "late", "tstep", "aperture"]
     lines = [f"let {name} = 0" for name in names]
-    lines.append("save v(de) v(do) v(cke) i(vitap)")
+    lines.append("save v(de) v(do) v(cke) v(taph) v(tapl)")
 
-    # tap DAC current of every code
+    # tap DAC output of every code
     for index, code in enumerate(TAP_BIT_CODES):
         lines += [f"alter vt{bit} dc={vdd if value else 0}" for bit, value in enumerate(code_bits(code, 5))]
-        lines += ["op", "let itap_now = i(vitap)", f'echo "itap {index} $&itap_now"', "destroy all"]
+        lines += ["op", "let tap_now = v(taph) - v(tapl)", f'echo "tapdac {index} $&tap_now"', "destroy all"]
 
     # measured even clock edge, then threshold searches with the odd decision forced
     lines += ["tran 2p 1.5n", f"meas tran tfirst when v(cke)={vdd / 2:.4f} rise=1",
               "let tsample = tfirst", 'echo "block tsample $&tsample"', "destroy all",
               f"let tread = tsample + {CLOCK_PERIOD + READ_DELAY:.4e}",
               f"let tstop = tread + {SEARCH_TAIL:.4e}"]
-    for case, (code, forced) in enumerate(((0, 1), (0, 0), (TAP_CODES - 1, 1), (TAP_CODES - 1, 0))):
-        level = vdd if code else 0
-        lines += [f"alter vt{bit} dc={level}" for bit in range(5)]
+    for case, (code, forced) in enumerate(((0, 1), (0, 0), (TRAIN_TAP_CODE, 1), (TRAIN_TAP_CODE, 0))):
+        lines += [f"alter vt{bit} dc={vdd if value else 0}" for bit, value in enumerate(code_bits(code, 5))]
         lines += [
             "let tdf = tsample + 300e-12 - 40e-12",
             "let tdf2 = tdf + 1.25e-9",
@@ -699,16 +698,6 @@ def slicer_deck(settings, workdir):
     # The sparse solver is kept here, because KLU moved two threshold decisions
     # across a search step at tt.
     return deck_head("tap DAC and slicer pair", settings, workdir, solver="") + f"""
-* bench bias through the bias cell, as in the lane
-ibias_bench vbench iin 50u
-rbias_bench vbench iin 1meg
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
-* the predriver outputs into diode loads as in the mux
-xload_itxdq itxdq itxdq vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_itxckp itxckp itxckp vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_itxckn itxckn itxckn vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-rckrx_load ickrx vdd 10k
-
 * slicer clocks through kit buffers, even half-period 30 ps short
 vcke cke_src 0 pulse(0 {vdd} {tck - tedge / 2:.4e} {tedge:.3e} {tedge:.3e} {thigh - tedge:.4e} {CLOCK_PERIOD:.4e})
 vcko cko_src 0 pulse({vdd} 0 {tck - tedge / 2:.4e} {tedge:.3e} {tedge:.3e} {thigh - tedge:.4e} {CLOCK_PERIOD:.4e})
@@ -732,9 +721,14 @@ rref vref_s vref 1k
 * tap code from register drivers
 {chr(10).join(f"vt{bit} t{bit}_src 0 0{chr(10)}xbt{bit} t{bit}_src 0 0 vbench vbench t{bit} sky130_fd_sc_hd__buf_1" for bit in range(5))}
 
-xdac t0 t1 t2 t3 t4 itapdac itap_dac vdd 0 stelpa_tapdac
-vitap itap_dac itap 0
-xs din vref cke cko itap de do vdd 0 stelpa_slicer_pair
+xdac t0 t1 t2 t3 t4 taph tapl vdd vddq 0 stelpa_tapdac
+xs din vref cke cko taph tapl de do vdd vddq 0 stelpa_slicer_pair
+
+* Both slicers start decided. A balanced odd slicer at the operating point
+* sets both inputs of its latch and shorts taph to tapl through the even
+* slicer's pass devices for several nanoseconds.
+.ic v(xs.o_outm)=0 v(xs.o_outp)={vdd} v(xs.o_q)={vdd} v(xs.o_qb)=0
+.ic v(xs.e_q)=0 v(xs.e_qb)={vdd}
 xlde de 0 0 vbench vbench de_load sky130_fd_sc_hd__inv_4
 xldo do 0 0 vbench vbench do_load sky130_fd_sc_hd__inv_4
 cw_de de 0 2f
@@ -748,45 +742,49 @@ set num_threads=1
 """
 
 
-def dac_currents(measured):
-    """DAC current of every code from code 0, each bit alone and the full code.
+def dac_levels(measured):
+    """DAC output (taph - tapl) of every code from code 0, each bit alone and the full code.
 
-    Each code's current is code 0's plus the increments of its bits. The full
+    Each code's level is code 0's plus the increments of its bits. The full
     code is measured as well, and a sum more than 2% off it fails.
     """
-    measured = np.abs(np.asarray(measured, dtype=float))
+    measured = np.asarray(measured, dtype=float)
     if measured.shape != (len(TAP_BIT_CODES),) or not np.all(np.isfinite(measured)):
-        raise BlockError(f"{len(TAP_BIT_CODES)} finite tap currents expected")
+        raise BlockError(f"{len(TAP_BIT_CODES)} finite tap DAC levels expected")
     base, steps, full = measured[0], measured[1:6] - measured[0], measured[6]
-    currents = np.array([base + sum(steps[bit] for bit in range(5) if code >> bit & 1)
-                         for code in range(TAP_CODES)])
-    if not full > 0 or abs(currents[-1] - full) > 0.02 * full:
-        raise BlockError(f"bit currents sum to {currents[-1] * 1e6:.2f} uA, the full code draws {full * 1e6:.2f} uA")
-    currents[-1] = full
-    return currents
+    levels = np.array([base + sum(steps[bit] for bit in range(5) if code >> bit & 1)
+                       for code in range(TAP_CODES)])
+    if not full > 0 or abs(levels[-1] - full) > 0.02 * full:
+        raise BlockError(f"bit levels sum to {levels[-1] * 1e3:.2f} mV, the full code gives {full * 1e3:.2f} mV")
+    levels[-1] = full
+    return levels
 
 
-def tap_table(currents, thresholds):
-    """Input-referred tap of every code from the DAC currents and four thresholds.
+def tap_table(levels, thresholds, code=None):
+    """Input-referred tap of every code from the DAC levels and four thresholds.
 
-    thresholds are those of the even slicer at code 0 and at the largest code,
-    each with the odd decision forced to 1 and to 0. The tap at the largest
-    code is the mean threshold shift of both polarities against code 0, and
-    the other codes follow the DAC current between code 0 and the largest.
+    thresholds are those of the even slicer at code 0 and at the measured
+    code (the training code unless given), each with the odd decision forced
+    to 1 and to 0. The tap at the measured code is the mean threshold shift
+    of both polarities against code 0, and the other codes follow the DAC's
+    taph - tapl against the measured code's.
     """
-    currents = np.abs(np.asarray(currents, dtype=float))
-    if currents.shape != (TAP_CODES,) or not np.all(np.isfinite(currents)):
-        raise BlockError(f"{TAP_CODES} finite tap currents expected")
+    code = TRAIN_TAP_CODE if code is None else code
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (TAP_CODES,) or not np.all(np.isfinite(levels)):
+        raise BlockError(f"{TAP_CODES} finite tap DAC levels expected")
+    if not 0 < code < TAP_CODES:
+        raise BlockError(f"tap code {code} cannot be measured against code 0")
     if len(thresholds) != 4 or not all(math.isfinite(value) for value in thresholds):
         raise BlockError("four finite thresholds expected")
-    zero_one, zero_zero, full_one, full_zero = thresholds
-    shift_one = full_one - zero_one
-    shift_zero = zero_zero - full_zero
-    span = currents[-1] - currents[0]
-    if not span > 0:
-        raise BlockError("the tap current does not grow from code 0 to the largest code")
-    tap_full = (shift_one + shift_zero) / 2
-    taps = tap_full * (currents - currents[0]) / span
+    zero_one, zero_zero, code_one, code_zero = thresholds
+    shift_one = code_one - zero_one
+    shift_zero = zero_zero - code_zero
+    span = levels[code] - levels[0]
+    if not span > 0 or not levels[-1] - levels[0] > 0:
+        raise BlockError("the tap DAC output does not grow from code 0")
+    tap_code = (shift_one + shift_zero) / 2
+    taps = tap_code * (levels - levels[0]) / span
     return {"taps": taps, "tap_rising_polarity": shift_one, "tap_falling_polarity": shift_zero,
             "residual_split": zero_one - zero_zero}
 
@@ -808,12 +806,11 @@ def clock_path_deck(settings, workdir):
 * bias as in the lane
 ibias_bench vbench iin 50u
 rbias_bench vbench iin 1meg
-xbias iin ickrx itapdac itxdq itxckp itxckn vdd 0 stelpa_bias
+xbias iin ickrx itxdq itxckp itxckn vdd 0 stelpa_bias
 * the predriver outputs into diode loads as in the mux
 xload_itxdq itxdq itxdq vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_itxckp itxckp itxckp vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_itxckn itxckn itxckn vbench vbench sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vtap_load itapdac 0 0
 
 * 40 ohm pin drivers through two RC sections, levels set so the far end
 * sits at {cm} V common mode with {2 * swing} V pp differential
@@ -1121,9 +1118,9 @@ def measure_blocks(settings, workdir):
     slicer_log = timed("slicer", slicer_deck(settings, workdir))
     if re.search(r"^block forcing_failed", slicer_log, re.M):
         raise BlockError("the forced odd decision did not hold in a threshold search")
-    currents = dac_currents(log_values(slicer_log, "itap"))
+    levels = dac_levels(log_values(slicer_log, "tapdac"))
     thresholds = log_values(slicer_log, "threshold")
-    taps = tap_table(currents, thresholds)
+    taps = tap_table(levels, thresholds)
     aperture = block_value(slicer_log, "aperture")
     if abs(aperture) > 0.95 * APERTURE_SPAN:
         raise BlockError(f"sampling instant {aperture * 1e12:.1f} ps at the end of the search")
@@ -1179,11 +1176,11 @@ def measure_blocks(settings, workdir):
         "slicer": {
             "sample_s": aperture,
             "tap_v": taps["taps"].tolist(),
-            "tap_current_a": currents.tolist(),
+            "tap_dac_v": levels.tolist(),
             "tap_rising_polarity_v": taps["tap_rising_polarity"],
             "tap_falling_polarity_v": taps["tap_falling_polarity"],
             "residual_split_v": taps["residual_split"],
-            "tap_method": "even-slicer thresholds at codes 0 and 31, other codes scaled by the DAC current",
+            "tap_method": f"even-slicer thresholds at codes 0 and {TRAIN_TAP_CODE}, other codes scaled by the DAC's taph - tapl",
         },
         "vref_v": vref,
         "deskew": {"cke_s": cke.tolist(), "cko_s": cko.tolist()},

@@ -24,6 +24,10 @@ BYTE_PERIOD_PS = 5000.0
 WORD_MASK = (1 << (DQ_COUNT * WORD_BITS)) - 1
 TRAIN_LIMIT_WORDS = 40000
 
+# The tap code that software writes before training, one for every corner.
+# The dfe bench searches the same code (train_code in its deck).
+TRAIN_TAP_CODE = 14
+
 
 class TrainError(RuntimeError):
     pass
@@ -652,7 +656,7 @@ class Slice:
                 raise TrainError(f"training still busy after {limit_words} word clocks")
         return self.words - first
 
-    async def train(self, tap=31, timeout_words=None, stagger=None):
+    async def train(self, tap=TRAIN_TAP_CODE, timeout_words=None, stagger=None):
         """Start a training and return its result as the registers hold it.
 
         A stagger other than the present one is written with the start, and
@@ -801,7 +805,7 @@ def run_cocotb(runner, workdir, test_module, testcase=None, extra_env=None):
     return results
 
 
-def train(params_path, workdir, stagger="pairwise", seed=1, timeout_words=None, tap=31):
+def train(params_path, workdir, stagger="pairwise", seed=1, timeout_words=None, tap=TRAIN_TAP_CODE):
     """Train all 16 DQ of the real logic on the model at one parameter set.
 
     Returns vref, deskew, slip (16 each), tap, done, fail, mask and

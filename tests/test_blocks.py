@@ -116,31 +116,39 @@ def test_vref_table_checks_the_decoder():
         blocks.vref_table(ladder[:-1], checked)
 
 
-def test_dac_currents_add_the_bits():
-    unit = 2e-6
-    measured = [-1e-9] + [-(1e-9 + unit * 2 ** bit) for bit in range(5)] + [-(1e-9 + 31 * unit)]
-    currents = blocks.dac_currents(measured)
-    assert currents[5] == pytest.approx(1e-9 + 5 * unit)
-    assert currents[31] == pytest.approx(1e-9 + 31 * unit)
+def test_dac_levels_add_the_bits():
+    unit = 9e-3
+    measured = [1e-5] + [1e-5 + unit * 2 ** bit for bit in range(5)] + [1e-5 + 31 * unit]
+    levels = blocks.dac_levels(measured)
+    assert levels[5] == pytest.approx(1e-5 + 5 * unit)
+    assert levels[31] == pytest.approx(1e-5 + 31 * unit)
     measured[6] *= 2
     with pytest.raises(BlockError):
-        blocks.dac_currents(measured)
+        blocks.dac_levels(measured)
+    with pytest.raises(BlockError):
+        blocks.dac_levels(measured[:-1])
 
 
 def test_tap_table_polarities():
-    currents = np.arange(32) * 2e-6
-    # prior 1 raises the threshold by 100 mV, prior 0 lowers it by 80 mV
-    taps = blocks.tap_table(currents, [0.0, 0.0, 0.100, -0.080])
-    assert taps["taps"][31] == pytest.approx(0.090)
+    levels = np.arange(32) * 9e-3
+    # at code 16, prior 1 raises the threshold by 100 mV, prior 0 lowers it by 80 mV
+    taps = blocks.tap_table(levels, [0.0, 0.0, 0.100, -0.080], code=16)
+    assert taps["taps"][16] == pytest.approx(0.090)
+    assert taps["taps"][31] == pytest.approx(0.090 * 31 / 16)
     assert taps["taps"][0] == 0.0
     assert taps["tap_rising_polarity"] == pytest.approx(0.100)
     assert taps["tap_falling_polarity"] == pytest.approx(0.080)
+    # the training code is the default
+    code = blocks.TRAIN_TAP_CODE
+    assert blocks.tap_table(levels, [0.0, 0.0, 0.100, -0.080])["taps"][code] == pytest.approx(0.090)
     # a tap of the wrong sign comes out negative
-    assert blocks.tap_table(currents, [0.0, 0.0, -0.100, 0.080])["taps"][31] < 0
+    assert blocks.tap_table(levels, [0.0, 0.0, -0.100, 0.080], code=16)["taps"][31] < 0
     with pytest.raises(BlockError):
-        blocks.tap_table(currents[::-1], [0.0, 0.0, 0.1, -0.1])
+        blocks.tap_table(levels[::-1], [0.0, 0.0, 0.1, -0.1], code=16)
     with pytest.raises(BlockError):
-        blocks.tap_table(currents, [0.0, 0.0, 0.1])
+        blocks.tap_table(levels, [0.0, 0.0, 0.1], code=16)
+    with pytest.raises(BlockError):
+        blocks.tap_table(levels, [0.0, 0.0, 0.1, -0.1], code=0)
 
 
 # ----------------------------------------------------------------------------
@@ -544,13 +552,15 @@ def slicer_text():
 
 def test_slicer_threshold_order_and_forcing():
     text = slicer_text()
-    # tap_table takes code 0 forced 1, code 0 forced 0, code 31 forced 1, code 31 forced 0
+    # tap_table takes code 0 forced 1, code 0 forced 0, and the training code
+    # forced 1 and forced 0
     cases = text.split('echo "threshold ')
     assert [int(case.split()[0]) for case in cases[1:]] == [0, 1, 2, 3]
     forced = [float(re.findall(r"let amp = (\S+)", case)[-1]) for case in cases[:4]]
     assert forced == [blocks.FORCE_V, -blocks.FORCE_V, blocks.FORCE_V, -blocks.FORCE_V]
-    codes = [re.findall(r"alter vt4 dc=(\S+)", case)[-1] for case in cases[:4]]
-    assert codes == ["0", "0", "1.8", "1.8"]
+    for case, code in zip(cases[:4], (0, 0, blocks.TRAIN_TAP_CODE, blocks.TRAIN_TAP_CODE)):
+        bits = [re.findall(rf"alter vt{bit} dc=(\S+)", case)[-1] for bit in range(5)]
+        assert bits == ["1.8" if code >> bit & 1 else "0" for bit in range(5)]
     assert all(f"while k lt {blocks.SEARCH_HALVINGS}" in case for case in cases[:4])
     assert f"while k lt {blocks.APERTURE_HALVINGS}" in cases[4]
 

@@ -9,13 +9,13 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from stelpa.train import (DQ_COUNT, ModelChannel, ScriptedChannel, Slice, compare_traffic)
+from stelpa.train import (DQ_COUNT, TRAIN_TAP_CODE, ModelChannel, ScriptedChannel, Slice, compare_traffic)
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests/cases"
 RESULTS = Path(os.environ.get("STELPA_LOGIC_RESULTS", "logic_cases.json"))
 
-TAP_CODE = 31
+TAP_CODE = TRAIN_TAP_CODE
 TRAFFIC_WORDS = 64
 FAIL_DQ = (9, 12)
 CLOSED_DQ = 9
