@@ -24,8 +24,8 @@ xme_in    e_xm din e_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.
 xme_ref   e_xp vref e_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xme_in
 xme_nm    e_outm e_outp e_xm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, a quarter of the input width
 xme_np    e_outp e_outm e_xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xme_nm
-xme_pm    e_outm e_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the losing output, small load
-xme_pp    e_outp e_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xme_pm
+xme_pm    e_outm e_outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the losing output, L 0.3 cut the split at code 0 from 3.5 to 2 mV at ss
+xme_pp    e_outp e_outm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xme_pm
 xme_rom   e_outm cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
 xme_rop   e_outp cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
 xme_rxm   e_xm cke vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries no tap current, only the precharge
@@ -84,8 +84,8 @@ xmo_in    o_xm din o_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.
 xmo_ref   o_xp vref o_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmo_in
 xmo_nm    o_outm o_outp o_xm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration, a quarter of the input width
 xmo_np    o_outp o_outm o_xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmo_nm
-xmo_pm    o_outm o_outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the losing output, small load
-xmo_pp    o_outp o_outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmo_pm
+xmo_pm    o_outm o_outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the losing output, L 0.3 cut the split at code 0 from 3.5 to 2 mV at ss
+xmo_pp    o_outp o_outm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmo_pm
 xmo_rom   o_outm cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
 xmo_rop   o_outp cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ outputs back to vdd well inside the reset phase
 xmo_rxm   o_xm cko vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries no tap current, only the precharge

@@ -29,19 +29,20 @@ xmi4p  b4     t4     vddq   vddq   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as
 * Every resistor of the cell is one unit stripe of res_high_po, 0.35 um wide
 * and 22 um long (about 20 kohm at tt with its head), or several units in
 * parallel, so every ratio holds at each corner and temperature. The 2R arms
-* are single units and the R links two units in parallel. The termination
-* goes to VDDQ, so the ladder leaves VDDQ times (32 - code)/32 behind half a
-* unit at tapl.
-xr0    b0     n0     vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2R arm, LSB
-xrt    n0     vddq   vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2R termination
-xs0    n0     n1     vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ R link
-xr1    b1     n1     vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2R arm
-xs1    n1     n2     vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ R link
-xr2    b2     n2     vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2R arm
-xs2    n2     n3     vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ R link
-xr3    b3     n3     vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2R arm
-xs3    n3     tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ R link
-xr4    b4     tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2R arm, MSB
+* are single units and the R links two units in parallel, and mult gives each
+* group of parallel units the mismatch of its area. The termination goes to
+* VDDQ, so the ladder leaves VDDQ times (32 - code)/32 behind half a unit at
+* tapl.
+xr0    b0     n0     vss    sky130_fd_pr__res_high_po w=0.35 l=22                  $ 2R arm, LSB
+xrt    n0     vddq   vss    sky130_fd_pr__res_high_po w=0.35 l=22                  $ 2R termination
+xs0    n0     n1     vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ R link
+xr1    b1     n1     vss    sky130_fd_pr__res_high_po w=0.35 l=22                  $ 2R arm
+xs1    n1     n2     vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ R link
+xr2    b2     n2     vss    sky130_fd_pr__res_high_po w=0.35 l=22                  $ 2R arm
+xs2    n2     n3     vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ R link
+xr3    b3     n3     vss    sky130_fd_pr__res_high_po w=0.35 l=22                  $ 2R arm
+xs3    n3     tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ R link
+xr4    b4     tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22                  $ 2R arm, MSB
 
 * ----------------------------------------------------------------------------
 * Output dividers
@@ -53,17 +54,17 @@ xr4    b4     tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22            $ 2
 * twelfth of a unit (1.7 kohm) as their source resistance. The levels sit
 * above the slicer's input common mode because the clocked tail pulls the
 * tap gates down by about 0.2 V while the slicer integrates.
-xrla   vddq   tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=8        $ 8 units to VDDQ
-xrlb   tapl   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ 2 units to VSS
-xrha   vddq   taph   vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=8        $ as xrla
-xrhb   taph   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ as xrlb
-xrhc   taph   nhc    vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2        $ the ladder's share at code 0
+xrla   vddq   tapl   vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=8 mult=8       $ 8 units to VDDQ
+xrlb   tapl   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ 2 units to VSS
+xrha   vddq   taph   vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=8 mult=8       $ as xrla
+xrhb   taph   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ as xrlb
+xrhc   taph   nhc    vss    sky130_fd_pr__res_high_po w=0.35 l=22 m=2 mult=2       $ the ladder's share at code 0
 
 * At code 0 the ladder reaches VDDQ through the inverter PMOS, which add about
 * a third of one on resistance to its half unit. This device adds the same
 * to the ladder's share of taph, so taph and tapl stay equal at code 0 and
 * the slicers see no residual tap.
-xmhc   nhc    vss    vddq   vddq   sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ three inverter PMOS in parallel
+xmhc   nhc    vss    vddq   vddq   sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ three inverter PMOS in parallel
 
 * ----------------------------------------------------------------------------
 * Decoupling

@@ -38,3 +38,7 @@ The ff run took 146,049 iterations, as many as tt, and its higher CPU time came 
 ## 2. Forcing pulses that added
 
 The forcing sources of the threshold searches and of the decision-time runs (two pulse sources in series on din) were altered to a 1.25 ns period with the second one clock period after the first, so from the second forced edge on both pulsed together and din was forced with twice the set swing. Each source now gives one pulse in the run (10 ns period). On the dfe bench (schematic) the tap moved from 128.9 to 127.9 mV at ss and from 90.8 to 89.8 mV at tt, and the loop slack at tt from 225.7 to 232.4 ps; no other row moved by more than 0.1 ps.
+
+## 3. Searches for the finished tap
+
+The finished slicer pair's tap moves the threshold after a forced 0 about 1.5 times as far as after a forced 1 (slicer notes, section 12), and at code 31 at ss the falling threshold reached -246 mV, past the end of the 250 mV range, which voided the run (build/h1/dfe_ss4). The code 31 searches now cover 500 mV in nine halvings, and four more searches of the same kind find both slicers' thresholds at the training code, so a run makes 80 search runs instead of 60. The latches are held by .ic through every operating point (slicer notes, section 10). The bench took 67, 66 and 80 CPU seconds at tt, ss and ff (runs build/h1/dfe_tt8, dfe_ss8 and dfe_ff8, timed with /usr/bin/time, three benches sharing the machine), against 65, 63 and 97 before.

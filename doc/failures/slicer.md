@@ -51,3 +51,50 @@ The table below lists every figure before and after, from `signoff sim` of the s
 | ff       |                 2.578 |   3.0 |                2.813 |   3.0 |           24.258 |  24.5 |          142 |    25 |
 
 The two samples ran as one command each way (307 and 45 CPU seconds). With 30 samples at tt the whole bench now takes about 12.3 CPU minutes, against about 84 before.
+
+## 9. Tap pair gates pulled down by the clocked tail
+
+The first cut of the finished tap put the tap pair (W 4, L 0.3, half the input width) on the clocked tail with its gates switched by PMOS pass devices (W 1.5) between taph and tapl at 2/3 VDDQ and below, taph - tapl being VDDQ times code/192. On the dfe bench at tt the tap at code 31 came out at 25.4 mV and at code 19 between 24.4 and 53.7 mV, where the width ratio promised about 145 and 90 mV (runs build/h1/dfe_tt1 and dfe_tt2). A probe of the gates showed why. While the tail fell from 0.7 to 0.2 V, the gate-source capacitance pulled both tap gates down by 0.2 to 0.24 V within the 50 ps of integration, because the pass devices of a few kilohms could not hold them. The tap pair then integrated at a common mode some 0.25 V below the input pair's, near its threshold, and gave little of its width ratio.
+
+Both tap levels were moved up: tapl now runs down from 5/6 VDDQ at code 0 and taph stays at 5/6 VDDQ, so the tap pair's gates sit near the input common mode while the slicer integrates. The tap at code 31 rose to 94.7 mV at tt (build/h1/dfe_tt3). Wider pass devices pull the gates back sooner and give more tap (W 3 gave 120.1 mV at code 19 at ss against 107.9 mV with W 2, variants V1 and V2), but they load the other slicer's latch (section 11).
+
+## 10. Operating point with a balanced odd slicer
+
+The benches start every search run from the operating point, where cko is high and the odd StrongARM evaluates with din at vref. ngspice finds it balanced, both its outputs fall, and both inputs of its NOR latch go high, so o_q and o_qb are both low. All four pass devices of the even slicer are then on, they short taph to tapl, and the pair takes several nanoseconds to recover (1.25 pF across it and 1.7 kohm on each side), longer than a search run. At the trial edge of the first tt run taph - tapl was 191 mV against 287 mV at DC.
+
+A nodeset on the odd outputs and both latches mended the first run of a deck only. ngspice starts each later operating point from the last solution, where the nodeset lapses, and at ff the code 31 threshold after a forced 0 came out at -103 mV in the search against -225 mV in a sweep of the same context run alone (build/h1/dfe_ff4). The dfe bench and the model's slicer deck now hold those nodes with .ic, which every operating point keeps. The lane simulates long enough for the pair to settle before any bit is compared. The slicer bench runs at code 0, where taph equals tapl, and needs no hold.
+
+## 11. Loop slack with the pass devices on the latch
+
+Each latch output drives two pass devices of the other slicer where it drove one W 1 NMOS before. With W 3 pass devices and the latch as it was, the loop slack at ss came out at -3.2 ps (build/h1/dfe_ss5), against 124 ps before, because the StrongARM took 118 ps at the wide margin instead of 81 ps (input pair at L 0.3, tap pair on its nodes) and the latch was slower into the heavier load. Three variants were run at ss on the dfe bench at code 19. The latch and its inverters widened by half (NMOS W 1.5, series PMOS W 3, inverters W 1.5 and 1) with W 3 pass devices gave 55.2 ps, the same latch with W 2 pass devices 79.1 ps, and W 2 pass devices on the old latch 30.1 ps. The cell keeps the wider latch with W 2 pass devices.
+
+## 12. Asymmetric tap polarities
+
+At the same code the threshold after a forced 0 moves about 1.5 times as far as after a forced 1 (at code 19 at tt, +97 and -143 mV). The trial's din lies above vref after a 1 and below after a 0, and the input pair's gm grows with din, so the falling polarity needs more input to balance the same tap. The tap at the training code is therefore taken as half the distance between the two thresholds, which is the step that the DFE removes, and the centre of the two thresholds, which moves by 7 to 13 mV at the training code, is printed as well. The reference training takes a common shift of both slicers up. The locked tap row at code 31 keeps the weaker polarity.
+
+## 13. Offset after the input pair was enlarged
+
+With the input pair at W 8, L 0.3 (two fingers of W 4 with mult 2, so that the kit draws the mismatch of the whole area), the systematic offset at tt fell from 20.5 to 3.25 mV, but the worst of 30 samples only from 38.5 to 32.75 mV at tt and 32.25 mV at ss (runs build/h1/slicer_mc_tt and slicer_mc_ss), with a sample spread of the even offset of 11.7 mV at tt. To find the source, the even slicer's offset was measured on the slicer bench at tt with 10 mV in series with one gate at a time (runs build/h1/slicer_D1 to slicer_D6). The input pair moved it by 10.0 mV, the tap pair by 7.5 mV, the regeneration NMOS by 4.5 mV, and the regeneration PMOS and both reset PMOS by less than the 0.5 mV resolution. The kit scales a small device's threshold mismatch up by its size factors (1.83 for W 2, L 0.15 against 1.29 for W 4, L 0.3). An estimate from the kit's mismatch coefficients and these gains puts the spread from the regeneration NMOS at about 7 mV, from the tap pair at 4 mV and from the input pair at 4 mV.
+
+Wider regeneration NMOS were tried on the slicer bench. W 3, L 0.3 (with the PMOS below and the reference capacitance doubled) cut the spread of the even offset to 9.4 mV over 10 samples at tt, but split the thresholds at code 0 by 6.5 mV at tt with no mismatch (build/h1/slicer_E3_tt), and W 4, L 0.15 split them by 33 mV at ss (slicer_E4_ss). The regeneration NMOS stay at W 2, L 0.15, and the worst offset stays near 32 mV against the row's 40 mV.
+
+## 14. Residual tap at code 0 at ss
+
+With no mismatch the thresholds at code 0 were split by 2.0 mV at tt but 3.5 mV at ss by the other slicer's decision (with the own decision forced opposite), against the 3 mV row, although taph and tapl differ by 0.01 mV at code 0 at every corner. Doubling the reference capacitance lowered the split to 3.0 mV (build/h1/slicer_E1_ss), so the reference's memory of the other slicer's kick is a small part of it. Regeneration PMOS of W 2, L 0.3 in place of W 1, L 0.15 lowered it to 2.0 mV at ss and 1.0 mV at tt (slicer_E2_ss and slicer_E2_tt), and the doubled reference capacitance added nothing to that (slicer_E5_ss). The mismatch samples split the thresholds by up to 18.5 mV at tt, because each group of parallel DAC units was one kit device with the mismatch of a single unit, so taph and tapl differed at code 0. With mult set on every group the largest split over 10 samples fell to 7.5 mV (slicer_E2_tt).
+
+## 15. Finished tap and offset
+
+The tap pair sits on the input pair's clocked tail, so its current flows only during evaluation, the reset devices carry none of it, and its gm follows the input pair's. The tap DAC is an R-2R ladder of res_high_po units summed into a divider, so taph - tapl is VDDQ times code/192 at every corner (287.0 mV at code 31 at tt, 271.9 at ss and 301.7 at ff), taph equals tapl within 0.01 mV at code 0, and the DAC draws 0.26 to 0.39 mA from VDDQ at tt (DC runs of the cell at each corner). Training writes code 14. The figures below come from the dfe bench on the schematic at each corner (runs build/h1/dfe_tt8, dfe_ss8 and dfe_ff8).
+
+| Figure (dfe bench)                          |     tt |     ss |     ff | Row          |
+|---------------------------------------------|-------:|-------:|-------:|--------------|
+| tap at code 31, weaker polarity (mV)        | 106.45 | 108.40 | 104.49 | at least 100 at ss |
+| tap at code 14, weaker slicer (mV)          |  83.98 |  82.03 |  84.47 | 72 to 98     |
+| tap at code 14, stronger slicer (mV)        |  85.45 |  85.45 |  86.43 | at most 98   |
+| centre shift at code 14, even (mV)          |  -9.28 | -11.23 |  -6.84 |              |
+| centre shift at code 14, odd (mV)           | -10.74 | -18.56 |  -6.84 |              |
+| decision time at 10 mV (ps)                 |  98.73 | 140.49 |  73.05 | at most 200  |
+| loop slack (ps)                             | 191.36 |  65.78 | 274.83 | at least 0   |
+| loop errors                                 |      0 |      0 |      0 | 0            |
+| CPU time of the bench (s)                   |     67 |     66 |     80 |              |
+
