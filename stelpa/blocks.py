@@ -629,9 +629,12 @@ def slicer_deck(settings, workdir):
     lines.append("save v(de) v(do) v(cke) v(taph) v(tapl)")
 
     # tap DAC output of every code
+    # A plain op ignores .ic, and its balanced odd slicer shorts taph to tapl,
+    # so the levels are read at the start of a short transient.
     for index, code in enumerate(TAP_BIT_CODES):
         lines += [f"alter vt{bit} dc={vdd if value else 0}" for bit, value in enumerate(code_bits(code, 5))]
-        lines += ["op", "let tap_now = v(taph) - v(tapl)", f'echo "tapdac {index} $&tap_now"', "destroy all"]
+        lines += ["tran 1p 2p", "let tap_now = v(taph)[0] - v(tapl)[0]", f'echo "tapdac {index} $&tap_now"',
+                  "destroy all"]
 
     # measured even clock edge, then threshold searches with the odd decision forced
     lines += ["tran 2p 1.5n", f"meas tran tfirst when v(cke)={vdd / 2:.4f} rise=1",

@@ -571,7 +571,10 @@ def test_slicer_runs_end_just_after_the_read():
     tail = float(re.search(r"let tstop = tread \+ (\S+)", text).group(1))
     assert read == pytest.approx(blocks.CLOCK_PERIOD + blocks.READ_DELAY)
     assert 0 < tail <= 100e-12
-    searches = re.findall(r"^\s*tran (\S+) (\S+)$", text, re.M)[1:]
+    # the DAC levels come from one short transient a code, then the edge run
+    runs = re.findall(r"^\s*tran (\S+) (\S+)$", text, re.M)
+    assert runs[:len(blocks.TAP_BIT_CODES)] == [("1p", "2p")] * len(blocks.TAP_BIT_CODES)
+    searches = runs[len(blocks.TAP_BIT_CODES) + 1:]
     assert len(searches) == 5
     assert all(stop == "$&tstop" for _, stop in searches)
 

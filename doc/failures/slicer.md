@@ -62,7 +62,7 @@ Both tap levels were moved up: tapl now runs down from 5/6 VDDQ at code 0 and ta
 
 The benches start every search run from the operating point, where cko is high and the odd StrongARM evaluates with din at vref. ngspice finds it balanced, both its outputs fall, and both inputs of its NOR latch go high, so o_q and o_qb are both low. All four pass devices of the even slicer are then on, they short taph to tapl, and the pair takes several nanoseconds to recover (1.25 pF across it and 1.7 kohm on each side), longer than a search run. At the trial edge of the first tt run taph - tapl was 191 mV against 287 mV at DC.
 
-A nodeset on the odd outputs and both latches mended the first run of a deck only. ngspice starts each later operating point from the last solution, where the nodeset lapses, and at ff the code 31 threshold after a forced 0 came out at -103 mV in the search against -225 mV in a sweep of the same context run alone (build/h1/dfe_ff4). The dfe bench and the model's slicer deck now hold those nodes with .ic, which every operating point keeps. The lane simulates long enough for the pair to settle before any bit is compared. The slicer bench runs at code 0, where taph equals tapl, and needs no hold.
+A nodeset on the odd outputs and both latches mended the first run of a deck only. ngspice starts each later operating point from the last solution, where the nodeset lapses, and at ff the code 31 threshold after a forced 0 came out at -103 mV in the search against -225 mV in a sweep of the same context run alone (build/h1/dfe_ff4). The dfe bench and the model's slicer deck now hold those nodes with .ic, which the operating point of every transient keeps. A plain op ignores .ic, and the model's slicer deck first read the DAC's taph - tapl with one, at 121.2 mV for code 31 at ss against 271.9 mV, which its check of the bit levels against the full code caught (110.7 mV summed, build/h1/model_ss before the fix). It now reads the levels at the start of a 2 ps transient. The lane simulates long enough for the pair to settle before any bit is compared. The slicer bench runs at code 0, where taph equals tapl, and needs no hold.
 
 ## 11. Loop slack with the pass devices on the latch
 
