@@ -12,8 +12,8 @@
 * capacitance sits here at the gates and not only at the DAC output. It is
 * split in the ladder's ratio at the trained reference (0.7 VDDQ), because
 * din is referred to VDDQ and vref must follow VDDQ above the ladder's corner.
-xcrefq vddq vref sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.88 pF, 70% of the 1.25 pF that holds the kick near 4 mV
-xcrefs vref vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, the other 30%
+xcrefq vddq vref sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, 70% of the 1.93 pF that holds the kick of the W 8 L 0.3 pair under 4 mV
+xcrefs vref vss  sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, the other 30%
 
 * ----------------------------------------------------------------------------
 * Even StrongARM

@@ -41,4 +41,4 @@ The forcing sources of the threshold searches and of the decision-time runs (two
 
 ## 3. Searches for the finished tap
 
-The finished slicer pair's tap moves the threshold after a forced 0 about 1.5 times as far as after a forced 1 (slicer notes, section 12), and at code 31 at ss the falling threshold reached -246 mV, past the end of the 250 mV range, which voided the run (build/h1/dfe_ss4). The code 31 searches now cover 500 mV in nine halvings, and four more searches of the same kind find both slicers' thresholds at the training code, so a run makes 80 search runs instead of 60. The latches are held by .ic through every operating point (slicer notes, section 10). The bench took 67, 66 and 80 CPU seconds at tt, ss and ff (runs build/h1/dfe_tt8, dfe_ss8 and dfe_ff8, timed with /usr/bin/time, three benches sharing the machine), against 65, 63 and 97 before.
+The finished slicer pair's tap moves the threshold after a forced 0 about 1.5 times as far as after a forced 1 (slicer notes, section 12), and at code 31 at ss the falling threshold reached -246 mV, past the end of the 250 mV range, which voided the run (build/h1/dfe_ss4). The code 31 searches now cover 500 mV in nine halvings, and four more searches of the same kind find both slicers' thresholds at the training code, so a run makes 80 search runs instead of 60. The latches are held by .ic through every operating point (slicer notes, section 10). The bench took 79, 68 and 76 CPU seconds at tt, ss and ff (runs build/h1/dfe_tt9, dfe_ss9 and dfe_ff9, timed with /usr/bin/time, three benches sharing the machine), against 65, 63 and 97 before.

@@ -82,19 +82,35 @@ Wider regeneration NMOS were tried on the slicer bench. W 3, L 0.3 (with the PMO
 
 With no mismatch the thresholds at code 0 were split by 2.0 mV at tt but 3.5 mV at ss by the other slicer's decision (with the own decision forced opposite), against the 3 mV row, although taph and tapl differ by 0.01 mV at code 0 at every corner. Doubling the reference capacitance lowered the split to 3.0 mV (build/h1/slicer_E1_ss), so the reference's memory of the other slicer's kick is a small part of it. Regeneration PMOS of W 2, L 0.3 in place of W 1, L 0.15 lowered it to 2.0 mV at ss and 1.0 mV at tt (slicer_E2_ss and slicer_E2_tt), and the doubled reference capacitance added nothing to that (slicer_E5_ss). The mismatch samples split the thresholds by up to 18.5 mV at tt, because each group of parallel DAC units was one kit device with the mismatch of a single unit, so taph and tapl differed at code 0. With mult set on every group the largest split over 10 samples fell to 7.5 mV (slicer_E2_tt).
 
-## 15. Finished tap and offset
+## 15. Reference kickback with the larger input pair
 
-The tap pair sits on the input pair's clocked tail, so its current flows only during evaluation, the reset devices carry none of it, and its gm follows the input pair's. The tap DAC is an R-2R ladder of res_high_po units summed into a divider, so taph - tapl is VDDQ times code/192 at every corner (287.0 mV at code 31 at tt, 271.9 at ss and 301.7 at ff), taph equals tapl within 0.01 mV at code 0, and the DAC draws 0.26 to 0.39 mA from VDDQ at tt (DC runs of the cell at each corner). Training writes code 14. The figures below come from the dfe bench on the schematic at each corner (runs build/h1/dfe_tt8, dfe_ss8 and dfe_ff8).
+The W 8, L 0.3 input pair has 2.7 times the gate area of the W 6, L 0.15 pair, and with the same 1.25 pF at vref the vrefdac bench gave a kickback of 3.19, 2.50 and 4.40 mV at tt, ss and ff against the 5 mV row (runs build/h1/vrefdac_tt, vrefdac_ss and vrefdac_ff), where the old pair gave 1.6 to 2.2 mV. The capacitance is now 1.93 pF, still split 70% to VDDQ and 30% to VSS, which gave 2.63, 2.30 and 3.57 mV at tt, ss and ff, and a full-scale settling of 50.2 ns at ss against 43.9 ns (vrefdac2_tt, vrefdac2_ss and vrefdac2_ff, row 80 ns).
 
-| Figure (dfe bench)                          |     tt |     ss |     ff | Row          |
+## 16. Finished tap and offset
+
+The tap pair sits on the input pair's clocked tail, so its current flows only during evaluation, the reset devices carry none of it, and its gm follows the input pair's. The tap DAC is an R-2R ladder of res_high_po units summed into a divider, so taph - tapl is VDDQ times code/192 at every corner (287.0 mV at code 31 at tt, 271.9 at ss and 301.7 at ff), taph equals tapl within 0.01 mV at code 0, and the DAC draws 0.26 to 0.39 mA from VDDQ at tt (DC runs of the cell at each corner). Training writes code 14. The figures below come from the dfe bench on the schematic at each corner (runs build/h1/dfe_tt9, dfe_ss9 and dfe_ff9, CPU time from /usr/bin/time with three benches sharing the machine).
+
+| Figure (dfe bench)                          |     tt |     ss |     ff | Row                |
+|---------------------------------------------|-------:|-------:|-------:|--------------------|
+| tap at code 31, weaker polarity (mV)        | 105.47 | 107.42 | 104.49 | at least 100 at ss |
+| tap at code 14, weaker slicer (mV)          |  83.98 |  82.03 |  84.47 | 72 to 98           |
+| tap at code 14, stronger slicer (mV)        |  85.45 |  84.96 |  85.94 | at most 98         |
+| centre shift at code 14, even (mV)          |  -8.30 | -11.23 |  -5.86 |                    |
+| centre shift at code 14, odd (mV)           |  -8.79 | -18.07 |  -6.35 |                    |
+| decision time at 10 mV (ps)                 |  98.73 | 140.52 |  73.00 | at most 200        |
+| loop slack (ps)                             | 191.53 |  65.68 | 274.97 | at least 0         |
+| loop errors                                 |      0 |      0 |      0 | 0                  |
+| CPU time of the bench (s)                   |     79 |     68 |     76 |                    |
+
+The offset figures below come from the slicer bench on the schematic at tap code 0 (runs build/h1/slicer_mc3_tt and slicer_mc3_ss with 30 mismatch samples and the nominal run, and slicer_ff3 nominal only). The residual tap is the larger threshold split of the two slicers between the other slicer's forced decisions, with the own decision forced opposite.
+
+| Figure (slicer bench)                       |     tt |     ss |     ff | Row          |
 |---------------------------------------------|-------:|-------:|-------:|--------------|
-| tap at code 31, weaker polarity (mV)        | 106.45 | 108.40 | 104.49 | at least 100 at ss |
-| tap at code 14, weaker slicer (mV)          |  83.98 |  82.03 |  84.47 | 72 to 98     |
-| tap at code 14, stronger slicer (mV)        |  85.45 |  85.45 |  86.43 | at most 98   |
-| centre shift at code 14, even (mV)          |  -9.28 | -11.23 |  -6.84 |              |
-| centre shift at code 14, odd (mV)           | -10.74 | -18.56 |  -6.84 |              |
-| decision time at 10 mV (ps)                 |  98.73 | 140.49 |  73.05 | at most 200  |
-| loop slack (ps)                             | 191.36 |  65.78 | 274.83 | at least 0   |
-| loop errors                                 |      0 |      0 |      0 | 0            |
-| CPU time of the bench (s)                   |     67 |     66 |     80 |              |
+| offset, no mismatch (mV)                    |   3.75 |   2.25 |   6.25 |              |
+| residual tap, no mismatch (mV)              |   1.0  |   2.0  |   1.5  | at most 3    |
+| worst offset of 30 samples (mV)             |  34.25 |  32.25 |        | at most 40   |
+| spread of the even / odd offset (mV)        | 12.1 / 10.3 | 13.0 / 11.0 |  |           |
+| largest residual over 30 samples (mV)       |  11.5  |  13.0  |        |              |
+| CPU time, 30 samples and the nominal run (s)|    316 |    274 |     12 |              |
 
+The worst offset misses the 20 mV that the cell was designed for. The regeneration NMOS set most of the spread (section 13), and widening them split the thresholds at code 0 instead. The mismatch run costs about 10 CPU seconds a sample, eight transients of 8.1 ns at a 20 ps step, one more than before for the finer 0.5 mV bracket.
