@@ -76,7 +76,7 @@ At the same code the threshold after a forced 0 moves about 1.5 times as far as 
 
 With the input pair at W 8, L 0.3 (two fingers of W 4 with mult 2, so that the kit draws the mismatch of the whole area), the systematic offset at tt fell from 20.5 to 3.25 mV, but the worst of 30 samples only from 38.5 to 32.75 mV at tt and 32.25 mV at ss (runs build/h1/slicer_mc_tt and slicer_mc_ss), with a sample spread of the even offset of 11.7 mV at tt. To find the source, the even slicer's offset was measured on the slicer bench at tt with 10 mV in series with one gate at a time (runs build/h1/slicer_D1 to slicer_D6). The input pair moved it by 10.0 mV, the tap pair by 7.5 mV, the regeneration NMOS by 4.5 mV, and the regeneration PMOS and both reset PMOS by less than the 0.5 mV resolution. The kit scales a small device's threshold mismatch up by its size factors (1.83 for W 2, L 0.15 against 1.29 for W 4, L 0.3). An estimate from the kit's mismatch coefficients and these gains puts the spread from the regeneration NMOS at about 7 mV, from the tap pair at 4 mV and from the input pair at 4 mV.
 
-Wider regeneration NMOS were tried on the slicer bench. W 3, L 0.3 (with the PMOS below and the reference capacitance doubled) cut the spread of the even offset to 9.4 mV over 10 samples at tt, but split the thresholds at code 0 by 6.5 mV at tt with no mismatch (build/h1/slicer_E3_tt), and W 4, L 0.15 split them by 33 mV at ss (slicer_E4_ss). The regeneration NMOS stay at W 2, L 0.15, and the worst offset stays near 32 mV against the row's 40 mV.
+Wider regeneration NMOS were tried on the slicer bench. W 3, L 0.3 (with the PMOS below and the reference capacitance doubled) cut the spread of the even offset to 9.4 mV over 10 samples at tt, but split the thresholds at code 0 by 6.5 mV at tt with no mismatch (build/h1/slicer_E3_tt), W 4, L 0.15 split them by 33 mV at ss (slicer_E4_ss), and W 2, L 0.2 by 4.5 mV at ss (slicer_F1_ss). The regeneration NMOS stay at W 2, L 0.15, and the worst offset stays near 32 mV against the row's 40 mV.
 
 ## 14. Residual tap at code 0 at ss
 
