@@ -114,3 +114,5 @@ The offset figures below come from the slicer bench on the schematic at tap code
 | CPU time, 30 samples and the nominal run (s)|    316 |    274 |     12 |              |
 
 The worst offset misses the 20 mV that the cell was designed for. The regeneration NMOS set most of the spread (section 13), and widening them split the thresholds at code 0 instead. The mismatch run costs about 10 CPU seconds a sample, eight transients of 8.1 ns at a 20 ps step, one more than before for the finer 0.5 mV bracket.
+
+The lane bench ran once at tt on the finished cells (run build/h1/lane_tt, schematic, training code 14 and the codes trained on the model). It compared 272 bits with no error, locked the word with no rotation, and gave a receive-pad eye of 293.4 mV and 0.500 UI, 50.10 pJ/bit and a reference error of 0.25 mV. The transistor lane took 1,560 CPU seconds in ngspice against 1,218 s in the clean-clone run of 337cd6d, with about 45 more kit devices in the tap DAC and the slicer pair and other simulations sharing the machine.
