@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/stelpa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= lane
 
-.PHONY: all check tools deps tables rtl test signoff sim lane plots pending crossed model-params deskew-sweep txclk-sweep area clean
+.PHONY: all check tools deps tables rtl gds layout-plot test signoff sim lane plots pending crossed model-params deskew-sweep txclk-sweep area clean
 
 all: rtl
 
@@ -29,7 +30,7 @@ $(DEPS): requirements.txt
 # ----------------------------------------------------------------------------
 
 tools:
-	@for tool in ngspice iverilog signoff $(PYTHON); do \
+	@for tool in ngspice iverilog signoff magic netgen klayout $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
@@ -43,6 +44,15 @@ rtl: tools
 	iverilog -g2012 -s stelpa_slice_logic -o build/rtl/stelpa_slice_logic.vvp \
 	  rtl/stelpa_pkg.sv $(filter-out rtl/stelpa_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
+# The drawn cells, never committed
+gds: tools $(DEPS)
+	mkdir -p build/gds
+	$(PYTHON) layout/stelpa_slicer_pair.py --out build/gds/stelpa_slicer_pair.gds
+
+layout-plot: gds
+	$(PYTHON) tools/plot_layout.py build/gds/stelpa_slicer_pair.gds doc/img/slicer_pair_layout.png \
+	  --commit "$$(git rev-parse --short HEAD)"
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -50,13 +60,13 @@ rtl: tools
 test: rtl $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(DEPS)
+signoff: rtl gds $(DEPS)
 	signoff run $(CONFIG)
 
-sim: rtl $(DEPS)
+sim: rtl gds $(DEPS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-lane: rtl $(DEPS)
+lane: rtl gds $(DEPS)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 LANE_RUN ?= build/signoff/stelpa/spec/lane/tt
@@ -69,9 +79,11 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-check: rtl $(DEPS)
+# Every configuration runs, and the first failure sets the exit status.
+check: rtl gds $(DEPS)
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) -s pending; exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossed corners, outside CI

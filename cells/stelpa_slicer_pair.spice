@@ -26,10 +26,10 @@ xme_nm    e_outm e_outp e_xm   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 a
 xme_np    e_outp e_outm e_xp   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ matched to xme_nm
 xme_pm    e_outm e_outp vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ restores the losing output, small load
 xme_pp    e_outp e_outm vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xme_pm
-xme_rom   e_outm cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
-xme_rop   e_outp cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
-xme_rxm   e_xm   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
-xme_rxp   e_xp   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
+xme_rom   e_outm cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
+xme_rop   e_outp cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
+xme_rxm   e_xm   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
+xme_rxp   e_xp   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
 
 * Even tap gates, steered by the odd latch
 * Each tap gate sits at one of two tap levels, so the pair's tap is the
@@ -77,10 +77,10 @@ xmo_nm    o_outm o_outp o_xm   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 a
 xmo_np    o_outp o_outm o_xp   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ matched to xmo_nm
 xmo_pm    o_outm o_outp vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ as xme_pm
 xmo_pp    o_outp o_outm vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xmo_pm
-xmo_rom   o_outm cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
-xmo_rop   o_outp cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
-xmo_rxm   o_xm   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
-xmo_rxp   o_xp   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
+xmo_rom   o_outm cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
+xmo_rop   o_outp cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
+xmo_rxm   o_xm   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
+xmo_rxp   o_xp   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
 
 * Odd tap gates, steered by the even latch
 xmo_gph   o_gp   e_qb   taph   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ as xme_gph

@@ -104,7 +104,7 @@ VIA3_PITCH = 800
 CAP_MARGIN = 500         # met3 plate beyond capm
 CAP_CLEAR = 2000         # last spine to the capacitor plates
 CAP_GAP = 2500
-FINGER_MAX = 2000
+FINGER_MAX = 4000
 TAP_EVERY = 12           # fingers between substrate or well taps
 
 
@@ -247,6 +247,9 @@ class Strap:
 class Channel:
     straps: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+    shields: list = field(default_factory=list)
+    shield_net: str = ""
+    left: int = 0
 
 
 class Drawing:
@@ -362,12 +365,23 @@ def draw_row(drawing, kind, devices, names, y0):
     if kind == "pfet":
         drawing.box(NWELL, left - WELL, y0 - WELL, right + WELL, y0 + height + WELL)
 
-    # Tracks, one a net, in the order the straps meet them
+    # Tracks, the net with most straps lowest, which keeps the straps short,
+    # each next to a shield of the tap net. Unshielded neighbours coupled up
+    # to 8 fF between tracks and set the offset of the drawn cell.
     base = top + CHANNEL_GAP + TRACK // 2
+    order = []
     for strap in sorted(channel.straps, key=lambda strap: strap.x):
-        if strap.net not in channel.tracks:
-            channel.tracks[strap.net] = base + len(channel.tracks) * TRACK_PITCH
-    channel_top = base + (len(channel.tracks) - 1) * TRACK_PITCH + TRACK // 2
+        if strap.net not in order and strap.net != tap_net:
+            order.append(strap.net)
+    count = {net: sum(strap.net == net for strap in channel.straps) for net in order}
+    order.sort(key=lambda net: -count[net])
+    channel.tracks[tap_net] = base
+    for index, net in enumerate(order):
+        channel.tracks[net] = base + (2 * index + 1) * TRACK_PITCH
+        channel.shields.append(base + (2 * index + 2) * TRACK_PITCH)
+    channel.shield_net = tap_net
+    channel.left = left
+    channel_top = max(channel.shields + [base]) + TRACK // 2
     for strap in channel.straps:
         track = channel.tracks[strap.net]
         drawing.box(MET1, strap.x - STRAP // 2, strap.bottom, strap.x + STRAP // 2,
@@ -420,6 +434,13 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
                 span[0] = min(span[0], track)
                 span[1] = max(span[1], track)
             drawing.box(MET2, lo, track - TRACK // 2, hi, track + TRACK // 2)
+        net = channel.shield_net
+        for track in channel.shields:
+            drawing.square(VIA2, spine_x[net], track, VIA2_SIZE)
+            drawing.box(MET2, channel.left, track - TRACK // 2,
+                        spine_x[net] + VIA2_SIZE // 2 + VIA_EXTENSION, track + TRACK // 2)
+            span = spine_span[net]
+            span[0], span[1] = min(span[0], track), max(span[1], track)
 
     # Capacitors, top plate on met4 over via3, bottom plate on met3
     cap_left = right + SPINE_GAP + len(spine_nets) * SPINE_PITCH + CAP_CLEAR
