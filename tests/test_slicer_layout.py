@@ -1,0 +1,136 @@
+# ============================================================================
+# test_slicer_layout.py  Schematic reading and placement of the slicer layout
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from layout.stelpa_slicer_pair import (CELL, LayoutError, MET3_LABEL, MET3_PIN, PROBES,
+                                       SCHEMATIC, check_placement, draw, fingers,
+                                       read_schematic)
+
+# ----------------------------------------------------------------------------
+# Schematic copies
+# ----------------------------------------------------------------------------
+
+HEAD = f".subckt {CELL} a b vdd vss\n"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def write(tmp_path, body):
+    path = tmp_path / "cell.spice"
+    path.write_text(HEAD + body + f".ends {CELL}\n")
+    return path
+
+
+def schematic_copy(tmp_path, edit):
+    path = tmp_path / "slicer.spice"
+    path.write_text(edit(Path(SCHEMATIC).read_text()))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_reads_sizes_and_skips_wire_loads(tmp_path):
+    path = write(tmp_path, f"xm1 a b vss vss {NFET} w=8 l=0.3 m=2 ad=1 as=1 pd=1 ps=1 $ pair\n"
+                           "+\n"
+                           "cw_a a vss 2f\n"
+                           "xc1 a vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=14\n")
+    ports, devices = read_schematic(path)
+
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert sorted(devices) == ["xc1", "xm1"]
+    assert (devices["xm1"].w, devices["xm1"].l, devices["xm1"].m) == (8000, 300, 2)
+    assert devices["xm1"].nets == ["a", "b", "vss", "vss"]
+    assert (devices["xc1"].kind, devices["xc1"].w, devices["xc1"].l) == ("mim", 21000, 14000)
+    assert devices["xc1"].nets == ["a", "vdd"]
+
+
+def test_fingers_split_equally():
+    _, devices = read_schematic(SCHEMATIC)
+
+    assert fingers(devices["xme_in"]) == [4000, 4000]
+    assert fingers(devices["xme_ism"]) == [650]
+    assert fingers(devices["xme_tail"]) == [4000]
+
+
+def test_multiplier_repeats_fingers(tmp_path):
+    path = write(tmp_path, f"xm1 a b vss vss {NFET} w=6 l=0.15 m=3\n")
+    _, devices = read_schematic(path)
+
+    assert fingers(devices["xm1"]) == [3000] * 6
+
+
+def test_every_port_and_probe_labelled():
+    ports, _ = read_schematic(SCHEMATIC)
+    drawing = draw()
+    labels = {(label.text, (label.layer, label.texttype)) for label in drawing.cell.labels}
+
+    for port in ports:
+        assert (port, MET3_PIN) in labels
+    for probe in PROBES:
+        assert (probe, MET3_LABEL) in labels
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+def test_refuses_device_with_no_place(tmp_path):
+    extra = f"xme_extra e_xm din e_tail vss {NFET} w=1 l=0.15\n.ends"
+    path = schematic_copy(tmp_path, lambda text: text.replace(".ends", extra, 1))
+    _, devices = read_schematic(path)
+
+    with pytest.raises(LayoutError, match="xme_extra: in the schematic but has no place"):
+        check_placement(devices)
+
+
+def test_refuses_placed_device_missing(tmp_path):
+    path = schematic_copy(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith("xmo_dp ")))
+    _, devices = read_schematic(path)
+
+    with pytest.raises(LayoutError, match="xmo_dp: placed but not in the schematic"):
+        check_placement(devices)
+
+
+def test_refuses_device_in_wrong_row(tmp_path):
+    path = schematic_copy(tmp_path, lambda text: text.replace(
+        f"xme_bn    de     e_qb   vss    vss  {NFET}", f"xme_bn    de     e_qb   vss    vdd  {PFET}"))
+    _, devices = read_schematic(path)
+
+    with pytest.raises(LayoutError, match="xme_bn: a pfet in a nfet row"):
+        check_placement(devices)
+
+
+@pytest.mark.parametrize("size", ["8x", "0.6512", "-1", "", "1e"])
+def test_refuses_garbled_size(tmp_path, size):
+    path = write(tmp_path, f"xm1 a b vss vss {NFET} w={size} l=0.15\n")
+
+    with pytest.raises(LayoutError, match="xm1: w="):
+        read_schematic(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    (f"xm1 a b vss vss nokit_nfet w=1 l=0.15\n", "unknown model"),
+    (f"xm1 a b vss {NFET} w=1 l=0.15\n", "3 terminals"),
+    (f"xm1 a b vss vss {NFET} l=0.15\n", "no w"),
+    (f"xm1 a b vss vss {NFET} w=1 l=0.15 m=1.5\n", "m=1.5"),
+    (f"xm1 a b vss vss {NFET} w=1 l=0.15 mult=2\n", "unknown parameter mult"),
+    ("r1 a b 50\n", "no drawn form"),
+])
+def test_refuses_garbled_device(tmp_path, line, message):
+    with pytest.raises(LayoutError, match=message):
+        read_schematic(write(tmp_path, line))
+
+
+def test_refuses_missing_subcircuit(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing\n")
+
+    with pytest.raises(LayoutError, match="no subcircuit"):
+        read_schematic(path)
