@@ -20,21 +20,34 @@ CELL = "stelpa_slicer_pair"
 # Placement
 # ----------------------------------------------------------------------------
 
-# Rows from the bottom up, each followed by its channel. Names are those of
-# the subcircuit with {s} for the slicer (e or o).
-NMOS_ROW = ["tail", "in", "ref", "tapm", "tapp", "nm", "np", "ism", "irm",
-            "s1", "s2", "r1", "r2", "bn", "dn"]
-PMOS_ROW = ["gph", "gpl", "gml", "gmh", "pm", "pp", "rom", "rop", "rxm", "rxp",
-            "isp", "irp", "s3", "s4", "r3", "r4", "bp", "dp"]
-ROWS = [(kind, [f"xm{slicer}_{name}" for name in names])
-        for slicer in "eo"
-        for kind, names in (("nfet", NMOS_ROW), ("pfet", PMOS_ROW))]
+# Rows from the bottom up, each followed by its channel, devices from the
+# left. Names are those of the subcircuit with the slicer's prefix added,
+# and a name ending in * is drawn mirrored, drain left, one ending in +
+# with an even count of fingers, the second half mirrored. Each StrongARM
+# has its nodes in one row, the p side the mirror image of the m side.
+CORE_ROW = ["gml", "gmh", "isp", "rom", "rxm", "pm",
+            "ism", "nm", "tapm", "in", "tail+",
+            "ref*", "tapp*", "np*", "irm*",
+            "pp*", "rxp*", "rop*", "irp*", "gpl*", "gph*"]
+LATCH_ROW = ["s1", "s2", "r1", "r2", "bn", "dn",
+             "s3", "s4", "r3", "r4", "bp", "dp"]
+ROWS = [[f"xm{slicer}_{name}" for name in names]
+        for slicer, names in (("e", LATCH_ROW), ("e", CORE_ROW), ("o", CORE_ROW), ("o", LATCH_ROW))]
+MIRRORED = "*"
+SPLIT = "+"
 
 # Capacitors stacked to the right of the spines, from the bottom up
 CAPACITORS = ["xcrefs", "xcrefq"]
 
 # Inner nets that benches probe, labelled like the ports
 PROBES = [f"{slicer}_{net}" for slicer in "eo" for net in ("outm", "outp", "q", "qb")]
+
+# Nets whose tracks lie side by side, so that each sees the same neighbours
+PAIRS = [("din", "vref"), ("taph", "tapl")] + [
+    (f"{slicer}_{m}", f"{slicer}_{p}") for slicer in "eo"
+    for m, p in (("xm", "xp"), ("outm", "outp"), ("gm", "gp"), ("set", "rst"), ("q", "qb"))]
+SHIELD_NET = "vss"
+SUPPLIES = ("vdd", "vss")
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "nfet",
@@ -56,6 +69,8 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
@@ -86,6 +101,7 @@ STRAP_PITCH = 420
 DIFF_SPACE = 270
 TAP_WIDTH = 410
 TAP_GAP = 500            # tap to diffusion, implant boundary in the middle
+SEGMENT_GAP = 1000       # substrate tap to well tap
 IMPLANT = 125
 WELL = 180
 NPC_ENCLOSURE = 100
@@ -105,6 +121,7 @@ CAP_MARGIN = 500         # met3 plate beyond capm
 CAP_CLEAR = 2000         # last spine to the capacitor plates
 CAP_GAP = 2500
 FINGER_MAX = 4000
+FINGER_MIN = 420
 TAP_EVERY = 12           # fingers between substrate or well taps
 
 
@@ -203,7 +220,7 @@ def read_schematic(path):
 
 
 def check_placement(devices, rows=ROWS, capacitors=CAPACITORS):
-    placed = [name for _, names in rows for name in names] + list(capacitors)
+    placed = [name.rstrip(MIRRORED + SPLIT) for names in rows for name in names] + list(capacitors)
     seen = set()
     for name in placed:
         if name in seen:
@@ -214,21 +231,21 @@ def check_placement(devices, rows=ROWS, capacitors=CAPACITORS):
     for name in devices:
         if name not in seen:
             raise LayoutError(f"{name}: in the schematic but has no place")
-    for kind, names in rows:
+    for names in rows:
         for name in names:
-            if devices[name].kind != kind:
-                raise LayoutError(f"{name}: a {devices[name].kind} in a {kind} row")
+            if devices[name.rstrip(MIRRORED + SPLIT)].kind == "mim":
+                raise LayoutError(f"{name}: a capacitor in a transistor row")
     for name in capacitors:
         if devices[name].kind != "mim":
             raise LayoutError(f"{name}: a {devices[name].kind} among the capacitors")
 
 
-def fingers(device):
-    count = math.ceil(device.w / FINGER_MAX)
+def fingers(device, step=1):
+    count = math.ceil(device.w / FINGER_MAX / step) * step
     while device.w % count or (device.w // count) % GRID:
-        count += 1
-        if device.w // count < 420:
-            raise LayoutError(f"{device.name}: w={device.w} nm splits into no equal fingers")
+        count += step
+    if device.w // count < FINGER_MIN:
+        raise LayoutError(f"{device.name}: w={device.w} nm splits into no equal fingers")
     return [device.w // count] * (count * device.m)
 
 
@@ -248,7 +265,6 @@ class Channel:
     straps: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     shields: list = field(default_factory=list)
-    shield_net: str = ""
     left: int = 0
 
 
@@ -282,13 +298,13 @@ class Drawing:
         self.box(LI1, x - half, first - LI_EXTENSION, x + CONTACT - half, first + span + LI_EXTENSION)
         return first - MET1_EXTENSION
 
-    def finger(self, x, y0, width, length, nets, channel):
+    def finger(self, x, y0, width, length, nets, channel, mirrored=False):
         source_drain = max(STRAP_PITCH, length // 2 + GATE_CLEARANCE + CONTACT // 2)
         half = source_drain + CONTACT // 2 + DIFF_ENCLOSURE
         self.box(DIFF, x - half, y0, x + half, y0 + width)
         drain, gate, source, _ = nets
 
-        for side, net in ((-1, source), (1, drain)):
+        for side, net in ((1, source), (-1, drain)) if mirrored else ((-1, source), (1, drain)):
             bottom = self.contact_column(x + side * source_drain, y0, y0 + width)
             channel.straps.append(Strap(x + side * source_drain, bottom, net))
 
@@ -311,20 +327,14 @@ class Drawing:
         channel.straps.append(Strap(x, bottom, net))
 
 
-def draw_row(drawing, kind, devices, names, y0):
-    channel = Channel()
-    plan = []
-    for name in names:
-        plan.extend((devices[name], width) for width in fingers(devices[name]))
-    height = max(width for _, width in plan)
+def draw_segment(drawing, kind, plan, x, y0, height, channel):
     tap_net = "vss" if kind == "nfet" else "vdd"
     tap_implant, device_implant = (PSDM, NSDM) if kind == "nfet" else (NSDM, PSDM)
-
+    left = x
     taps = []
-    x = 0
     top = y0 + height
     since_tap = None
-    for index, (device, width) in enumerate(plan):
+    for device, width, mirrored in plan:
         if since_tap is None or since_tap >= TAP_EVERY:
             if since_tap is not None:
                 x += TAP_GAP
@@ -333,12 +343,11 @@ def draw_row(drawing, kind, devices, names, y0):
             taps.append(x)
             x += TAP_WIDTH - TAP_WIDTH // 2 + TAP_GAP
             since_tap = 0
-        elif index:
+        else:
             x += DIFF_SPACE
-        length = device.l
-        source_drain = max(STRAP_PITCH, length // 2 + GATE_CLEARANCE + CONTACT // 2)
+        source_drain = max(STRAP_PITCH, device.l // 2 + GATE_CLEARANCE + CONTACT // 2)
         half = source_drain + CONTACT // 2 + DIFF_ENCLOSURE
-        _, pad_top = drawing.finger(x + half, y0, width, length, device.nets, channel)
+        _, pad_top = drawing.finger(x + half, y0, width, device.l, device.nets, channel, mirrored)
         top = max(top, pad_top)
         x += 2 * half
         since_tap += 1
@@ -347,47 +356,89 @@ def draw_row(drawing, kind, devices, names, y0):
     taps.append(x)
     right = x + TAP_WIDTH - TAP_WIDTH // 2
 
-    left = 0
-    implant_left = -IMPLANT
-    implant_right = right + IMPLANT
-    bottom = y0 - IMPLANT
-    upper = y0 + height + IMPLANT
-    row = gdstk.rectangle((implant_left / 1000, bottom / 1000), (implant_right / 1000, upper / 1000))
+    # Implants meet halfway between a tap and its neighbours
+    bottom, upper = y0 - IMPLANT, y0 + height + IMPLANT
+    whole = gdstk.rectangle(((left - IMPLANT) / 1000, bottom / 1000),
+                            ((right + IMPLANT) / 1000, upper / 1000))
     tap_boxes = []
     for centre in taps:
-        lo = max(implant_left, centre - TAP_WIDTH // 2 - TAP_GAP // 2)
-        hi = min(implant_right, centre + TAP_WIDTH - TAP_WIDTH // 2 + TAP_GAP // 2)
+        lo = max(left - IMPLANT, centre - TAP_WIDTH // 2 - TAP_GAP // 2)
+        hi = min(right + IMPLANT, centre + TAP_WIDTH - TAP_WIDTH // 2 + TAP_GAP // 2)
         tap_boxes.append(gdstk.rectangle((lo / 1000, bottom / 1000), (hi / 1000, upper / 1000)))
-    for polygon in gdstk.boolean(row, tap_boxes, "not", layer=device_implant[0], datatype=device_implant[1]):
+    for polygon in gdstk.boolean(whole, tap_boxes, "not", layer=device_implant[0],
+                                 datatype=device_implant[1]):
         drawing.cell.add(polygon)
-    for polygon in gdstk.boolean(tap_boxes, [], "or", layer=tap_implant[0], datatype=tap_implant[1]):
+    for polygon in gdstk.boolean(tap_boxes, [], "or", layer=tap_implant[0],
+                                 datatype=tap_implant[1]):
         drawing.cell.add(polygon)
     if kind == "pfet":
         drawing.box(NWELL, left - WELL, y0 - WELL, right + WELL, y0 + height + WELL)
+    return right, top
 
-    # Tracks, the net with most straps lowest, which keeps the straps short,
-    # each next to a shield of the tap net. Unshielded neighbours coupled up
-    # to 8 fF between tracks and set the offset of the drawn cell.
-    base = top + CHANNEL_GAP + TRACK // 2
-    order = []
+
+def draw_row(drawing, devices, names, y0, pairs=PAIRS):
+    channel = Channel()
+    plan = []
+    for name in names:
+        device = devices[name.rstrip(MIRRORED + SPLIT)]
+        if name.endswith(SPLIT):
+            widths = fingers(device, 2)
+            plan.extend((device, width, index >= len(widths) // 2) for index, width in enumerate(widths))
+        else:
+            plan.extend((device, width, name.endswith(MIRRORED)) for width in fingers(device))
+    height = max(width for _, width, _ in plan)
+
+    # Segments of one device kind, each between its own taps
+    segments = []
+    for device, width, mirrored in plan:
+        if segments and segments[-1][0] == device.kind:
+            segments[-1][1].append((device, width, mirrored))
+        else:
+            segments.append((device.kind, [(device, width, mirrored)]))
+    x = 0
+    top = y0 + height
+    for index, (kind, segment) in enumerate(segments):
+        if index:
+            x += SEGMENT_GAP
+        x, segment_top = draw_segment(drawing, kind, segment, x, y0, height, channel)
+        top = max(top, segment_top)
+    channel.left = 0
+
+    # Tracks in groups, a pair or a lone net, with shields between groups.
+    # The group with most straps lies lowest, which keeps the straps short,
+    # but the supplies lie highest, where their long straps cost nothing.
+    # The lower net of a pair has the shorter straps, so the pairs take turns
+    # to put their m or p net below.
+    # Side by side, unshielded tracks coupled up to 8 fF and gave the drawn
+    # slicer an offset of over 20 mV.
+    nets = []
     for strap in sorted(channel.straps, key=lambda strap: strap.x):
-        if strap.net not in order and strap.net != tap_net:
-            order.append(strap.net)
-    count = {net: sum(strap.net == net for strap in channel.straps) for net in order}
-    order.sort(key=lambda net: -count[net])
-    channel.tracks[tap_net] = base
-    for index, net in enumerate(order):
-        channel.tracks[net] = base + (2 * index + 1) * TRACK_PITCH
-        channel.shields.append(base + (2 * index + 2) * TRACK_PITCH)
-    channel.shield_net = tap_net
-    channel.left = left
-    channel_top = max(channel.shields + [base]) + TRACK // 2
+        if strap.net not in nets:
+            nets.append(strap.net)
+    count = {net: sum(strap.net == net for strap in channel.straps) for net in nets}
+    groups = []
+    for net in nets:
+        if any(net in group for group in groups):
+            continue
+        partner = [b if a == net else a for a, b in pairs if net in (a, b)]
+        group = [net] + [other for other in partner if other in nets]
+        groups.append(group)
+    groups.sort(key=lambda group: (group[0] in SUPPLIES, -sum(count[net] for net in group)))
+    y = top + CHANNEL_GAP + TRACK // 2
+    for index, group in enumerate(groups):
+        channel.shields.append(y)
+        y += TRACK_PITCH
+        for net in group if index % 2 else group[::-1]:
+            channel.tracks[net] = y
+            y += TRACK_PITCH
+    channel.shields.append(y)
+    channel_top = y + TRACK // 2
     for strap in channel.straps:
         track = channel.tracks[strap.net]
         drawing.box(MET1, strap.x - STRAP // 2, strap.bottom, strap.x + STRAP // 2,
                     track + VIA // 2 + VIA_EXTENSION)
         drawing.square(VIA1, strap.x, track, VIA)
-    return channel, right, channel_top + ROW_GAP + IMPLANT
+    return channel, x + TAP_WIDTH, channel_top + ROW_GAP + IMPLANT
 
 
 def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
@@ -398,20 +449,22 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
     channels = []
     y0 = 0
     right = 0
-    for kind, names in rows:
-        channel, row_right, y0 = draw_row(drawing, kind, devices, names, y0)
+    for names in rows:
+        channel, row_right, y0 = draw_row(drawing, devices, names, y0)
         channels.append(channel)
         right = max(right, row_right)
 
-    # Spines: a net on more than one channel, a port or a probe
+    # Spines join the tracks of a net that is in more than one channel
     rows_of = {}
     for index, channel in enumerate(channels):
         for net in channel.tracks:
             rows_of.setdefault(net, set()).add(index)
+    if any(channel.shields for channel in channels):
+        rows_of.setdefault(SHIELD_NET, set()).update({-1, -2})
     top_nets = {devices[name].nets[0] for name in capacitors}
     bottom_nets = {devices[name].nets[1] for name in capacitors}
     spine_nets = [net for net in rows_of
-                  if len(rows_of[net]) > 1 or net in ports or net in probes]
+                  if len(rows_of[net]) > 1 or net in top_nets or net in bottom_nets]
     for net in ports + probes:
         if net not in rows_of and net not in top_nets | bottom_nets:
             raise LayoutError(f"{net}: no terminal to label")
@@ -422,6 +475,10 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
     spine_x = {net: right + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
     spine_span = {}
 
+    def reach(net, y):
+        span = spine_span.setdefault(net, [y, y])
+        span[0], span[1] = min(span[0], y), max(span[1], y)
+
     for channel in channels:
         for net, track in channel.tracks.items():
             xs = [strap.x for strap in channel.straps if strap.net == net]
@@ -430,17 +487,15 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
             if net in spine_x:
                 hi = spine_x[net] + VIA2_SIZE // 2 + VIA_EXTENSION
                 drawing.square(VIA2, spine_x[net], track, VIA2_SIZE)
-                span = spine_span.setdefault(net, [track, track])
-                span[0] = min(span[0], track)
-                span[1] = max(span[1], track)
+                reach(net, track)
+            else:
+                drawing.labels.append((net, MET2_PIN, MET2_LABEL, (lo + hi) // 2 // GRID * GRID, track))
             drawing.box(MET2, lo, track - TRACK // 2, hi, track + TRACK // 2)
-        net = channel.shield_net
         for track in channel.shields:
-            drawing.square(VIA2, spine_x[net], track, VIA2_SIZE)
+            drawing.square(VIA2, spine_x[SHIELD_NET], track, VIA2_SIZE)
             drawing.box(MET2, channel.left, track - TRACK // 2,
-                        spine_x[net] + VIA2_SIZE // 2 + VIA_EXTENSION, track + TRACK // 2)
-            span = spine_span[net]
-            span[0], span[1] = min(span[0], track), max(span[1], track)
+                        spine_x[SHIELD_NET] + VIA2_SIZE // 2 + VIA_EXTENSION, track + TRACK // 2)
+            reach(SHIELD_NET, track)
 
     # Capacitors, top plate on met4 over via3, bottom plate on met3
     cap_left = right + SPINE_GAP + len(spine_nets) * SPINE_PITCH + CAP_CLEAR
@@ -463,32 +518,28 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
                 drawing.square(VIA3, start_x + i * VIA3_PITCH, start_y + j * VIA3_PITCH, VIA3_SIZE)
 
         arm_y = (y0c + y1) // 2 // GRID * GRID
-        if top_net not in spine_x:
-            raise LayoutError(f"{name}: top plate net {top_net} has no spine")
         drawing.box(MET4, spine_x[top_net] - 300, arm_y - 300, x0 + 1000, arm_y + 300)
         drawing.square(VIA3, spine_x[top_net], arm_y, VIA3_SIZE)
-        span = spine_span.setdefault(top_net, [arm_y, arm_y])
-        span[0], span[1] = min(span[0], arm_y), max(span[1], arm_y)
+        reach(top_net, arm_y)
 
         if bottom_net in spine_x:
             drawing.box(MET3, spine_x[bottom_net] - SPINE // 2, arm_y - 300, plate[0] + 100, arm_y + 300)
-            span = spine_span.setdefault(bottom_net, [arm_y, arm_y])
-            span[0], span[1] = min(span[0], arm_y), max(span[1], arm_y)
-        elif bottom_net in ports:
-            drawing.labels.append((bottom_net, plate[0] + 200, plate[1] + 200))
+            reach(bottom_net, arm_y)
+        else:
+            drawing.labels.append((bottom_net, MET3_PIN, MET3_LABEL, plate[0] + 200, plate[1] + 200))
         y = plate[3] + CAP_GAP
 
     for net, x in spine_x.items():
         lo, hi = spine_span[net]
         drawing.box(MET3, x - SPINE // 2, lo - 400, x + SPINE - SPINE // 2, hi + 400)
-        drawing.labels.append((net, x, hi + 200))
+        drawing.labels.append((net, MET3_PIN, MET3_LABEL, x, hi + 200))
 
-    for net, x, y in drawing.labels:
+    for net, pin, text, x, y in drawing.labels:
         if net in ports:
-            drawing.box(MET3_PIN, x - 100, y - 100, x + 100, y + 100)
-            drawing.label(MET3_PIN, x, y, net)
+            drawing.box(pin, x - 100, y - 100, x + 100, y + 100)
+            drawing.label(pin, x, y, net)
         elif net in probes:
-            drawing.label(MET3_LABEL, x, y, net)
+            drawing.label(text, x, y, net)
     return drawing
 
 

@@ -50,12 +50,26 @@ def test_reads_sizes_and_skips_wire_loads(tmp_path):
     assert devices["xc1"].nets == ["a", "vdd"]
 
 
-def test_fingers_split_equally():
-    _, devices = read_schematic(SCHEMATIC)
+def test_fingers_split_equally(tmp_path):
+    path = write(tmp_path, f"xm1 a b vss vss {NFET} w=8 l=0.3\n"
+                           f"xm2 a b vss vss {NFET} w=0.65 l=0.15\n"
+                           f"xm3 a b vss vss {NFET} w=4.5 l=0.15\n")
+    _, devices = read_schematic(path)
 
-    assert fingers(devices["xme_in"]) == [4000, 4000]
-    assert fingers(devices["xme_ism"]) == [650]
-    assert fingers(devices["xme_tail"]) == [4000]
+    assert fingers(devices["xm1"]) == [4000, 4000]
+    assert fingers(devices["xm2"]) == [650]
+    assert fingers(devices["xm3"]) == [2250, 2250]
+    assert fingers(devices["xm3"], 2) == [2250, 2250]
+    with pytest.raises(LayoutError, match="xm2: w=650 nm splits into no equal fingers"):
+        fingers(devices["xm2"], 2)
+
+
+def test_split_fingers_come_in_pairs(tmp_path):
+    path = write(tmp_path, f"xm1 a b vss vss {NFET} w=4 l=0.15\n")
+    _, devices = read_schematic(path)
+
+    assert fingers(devices["xm1"]) == [4000]
+    assert fingers(devices["xm1"], 2) == [2000, 2000]
 
 
 def test_multiplier_repeats_fingers(tmp_path):
@@ -98,13 +112,15 @@ def test_refuses_placed_device_missing(tmp_path):
         check_placement(devices)
 
 
-def test_refuses_device_in_wrong_row(tmp_path):
-    path = schematic_copy(tmp_path, lambda text: text.replace(
-        f"xme_bn    de     e_qb   vss    vss  {NFET}", f"xme_bn    de     e_qb   vss    vdd  {PFET}"))
+def test_refuses_capacitor_in_a_row(tmp_path):
+    path = write(tmp_path, f"xm1 a b vss vss {PFET} w=1 l=0.15\n"
+                           "xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n")
     _, devices = read_schematic(path)
 
-    with pytest.raises(LayoutError, match="xme_bn: a pfet in a nfet row"):
-        check_placement(devices)
+    with pytest.raises(LayoutError, match="xc1: a capacitor in a transistor row"):
+        check_placement(devices, rows=[["xm1", "xc1*"]], capacitors=[])
+    with pytest.raises(LayoutError, match="xm1: a pfet among the capacitors"):
+        check_placement(devices, rows=[], capacitors=["xm1", "xc1"])
 
 
 @pytest.mark.parametrize("size", ["8x", "0.6512", "-1", "", "1e"])
