@@ -59,7 +59,7 @@ xldo   do 0 0 vdd vdd do_load sky130_fd_sc_hd__inv_2
 .control
 set num_threads=1
 save v(cke) v(cko) v(xs.e_outm) v(xs.e_outp) v(xs.o_outm) v(xs.o_outp) v(de) v(do)
-tran 2p 3.9n
+tran 2p 4.4n
 let half = @vsup[dc] / 2
 
 * Edges two and three of each clock, the first being the start-up cycle.

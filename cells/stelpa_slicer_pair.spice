@@ -17,7 +17,7 @@ xcrefs vref vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, top plate on vre
 * Even StrongARM
 * ----------------------------------------------------------------------------
 
-xme_tail  e_tail cke    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.96 as=1.96 pd=9.96 ps=9.96 $ triode switch for a fast tail turn-on
+xme_tail  e_tail cke    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.96 as=1.96 pd=8.98 ps=8.98 $ triode switch for a fast tail turn-on
 xme_in    e_xm   din    e_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ L 0.3 halves the Vt spread of L 0.15
 xme_ref   e_xp   vref   e_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ matched to xme_in
 xme_tapm  e_xm   e_gm   e_tail vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.66 as=1.66 pd=9.66 ps=9.66 $ half the input pair, tap within the pair's range
@@ -26,10 +26,10 @@ xme_nm    e_outm e_outp e_xm   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 a
 xme_np    e_outp e_outm e_xp   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ matched to xme_nm
 xme_pm    e_outm e_outp vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ restores the losing output, small load
 xme_pp    e_outp e_outm vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xme_pm
-xme_rom   e_outm cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
-xme_rop   e_outp cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
-xme_rxm   e_xm   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
-xme_rxp   e_xp   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
+xme_rom   e_outm cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
+xme_rop   e_outp cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
+xme_rxm   e_xm   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
+xme_rxp   e_xp   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
 
 * Even tap gates, steered by the odd latch
 * Each tap gate sits at one of two tap levels, so the pair's tap is the
@@ -68,7 +68,7 @@ xme_dp    e_dum  e_q    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 a
 * Odd StrongARM
 * ----------------------------------------------------------------------------
 
-xmo_tail  o_tail cko    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.96 as=1.96 pd=9.96 ps=9.96 $ as xme_tail
+xmo_tail  o_tail cko    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.96 as=1.96 pd=8.98 ps=8.98 $ as xme_tail
 xmo_in    o_xm   din    o_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ as xme_in
 xmo_ref   o_xp   vref   o_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ matched to xmo_in
 xmo_tapm  o_xm   o_gm   o_tail vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.66 as=1.66 pd=9.66 ps=9.66 $ as xme_tapm
@@ -77,10 +77,10 @@ xmo_nm    o_outm o_outp o_xm   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 a
 xmo_np    o_outp o_outm o_xp   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ matched to xmo_nm
 xmo_pm    o_outm o_outp vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ as xme_pm
 xmo_pp    o_outp o_outm vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xmo_pm
-xmo_rom   o_outm cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
-xmo_rop   o_outp cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn outputs carry about 25 fF of wire
-xmo_rxm   o_xm   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
-xmo_rxp   o_xp   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ drawn integration nodes carry about 28 fF of wire
+xmo_rom   o_outm cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
+xmo_rop   o_outp cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ outputs back to vdd well inside the reset phase
+xmo_rxm   o_xm   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
+xmo_rxp   o_xp   cko    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4116 as=0.4116 pd=2.66 ps=2.66 $ integration nodes back to vdd
 
 * Odd tap gates, steered by the even latch
 xmo_gph   o_gp   e_qb   taph   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ as xme_gph

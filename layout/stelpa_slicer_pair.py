@@ -233,7 +233,8 @@ def check_placement(devices, rows=ROWS, capacitors=CAPACITORS):
             raise LayoutError(f"{name}: in the schematic but has no place")
     for names in rows:
         for name in names:
-            if devices[name.rstrip(MIRRORED + SPLIT)].kind == "mim":
+            name = name.rstrip(MIRRORED + SPLIT)
+            if devices[name].kind == "mim":
                 raise LayoutError(f"{name}: a capacitor in a transistor row")
     for name in capacitors:
         if devices[name].kind != "mim":

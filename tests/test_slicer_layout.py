@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from layout.stelpa_slicer_pair import (CELL, LayoutError, MET3_LABEL, MET3_PIN, PROBES,
-                                       SCHEMATIC, check_placement, draw, fingers,
+from layout.stelpa_slicer_pair import (CELL, MET2_LABEL, MET2_PIN, MET3_LABEL, MET3_PIN,
+                                       PROBES, SCHEMATIC, Drawing, LayoutError,
+                                       check_placement, draw, draw_row, fingers,
                                        read_schematic)
 
 # ----------------------------------------------------------------------------
@@ -79,15 +80,35 @@ def test_multiplier_repeats_fingers(tmp_path):
     assert fingers(devices["xm1"]) == [3000] * 6
 
 
+@pytest.mark.parametrize("name, order", [("xm1", ["s", "g", "d"]), ("xm1*", ["d", "g", "s"])])
+def test_mirrored_finger_puts_drain_left(tmp_path, name, order):
+    _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=1 l=0.15\n"))
+    channel, _, _ = draw_row(Drawing(), devices, [name], 0)
+    straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
+                    key=lambda strap: strap.x)
+
+    assert [strap.net for strap in straps] == order
+
+
+def test_split_device_mirrors_its_second_half(tmp_path):
+    _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=4 l=0.15\n"))
+    channel, _, _ = draw_row(Drawing(), devices, ["xm1+"], 0)
+    straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
+                    key=lambda strap: strap.x)
+
+    assert [strap.net for strap in straps] == ["s", "g", "d", "d", "g", "s"]
+
+
 def test_every_port_and_probe_labelled():
     ports, _ = read_schematic(SCHEMATIC)
     drawing = draw()
     labels = {(label.text, (label.layer, label.texttype)) for label in drawing.cell.labels}
 
     for port in ports:
-        assert (port, MET3_PIN) in labels
+        assert {(port, MET2_PIN), (port, MET3_PIN)} & labels
     for probe in PROBES:
-        assert (probe, MET3_LABEL) in labels
+        assert {(probe, MET2_LABEL), (probe, MET3_LABEL)} & labels
+    assert len(labels) == len(ports) + len(PROBES)
 
 
 # ----------------------------------------------------------------------------
