@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -293,8 +292,8 @@ class Drawing:
         first = y0 + (y1 - y0 - span) // 2 // GRID * GRID
         for index in range(count):
             bottom = first + index * CONTACT_PITCH
-            self.box(LICON, x - CONTACT // 2, bottom, x + CONTACT // 2 + CONTACT % 2, bottom + CONTACT)
-            self.box(MCON, x - CONTACT // 2, bottom, x + CONTACT // 2 + CONTACT % 2, bottom + CONTACT)
+            self.square(LICON, x, bottom + CONTACT // 2, CONTACT)
+            self.square(MCON, x, bottom + CONTACT // 2, CONTACT)
         half = CONTACT // 2
         self.box(LI1, x - half, first - LI_EXTENSION, x + CONTACT - half, first + span + LI_EXTENSION)
         return first - MET1_EXTENSION
@@ -410,8 +409,8 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS):
     # but the supplies lie highest, where their long straps cost nothing.
     # The lower net of a pair has the shorter straps, so the pairs take turns
     # to put their m or p net below.
-    # Side by side, unshielded tracks coupled up to 8 fF and gave the drawn
-    # slicer an offset of over 20 mV.
+    # Side by side, unshielded tracks coupled up to 8 fF between unrelated
+    # nets, and more on one side of a StrongARM than on the other.
     nets = []
     for strap in sorted(channel.straps, key=lambda strap: strap.x):
         if strap.net not in nets:
