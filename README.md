@@ -78,7 +78,7 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 | stelpa_ckrx | ckp ckn ibias rck rckb vdd vddq vss | forwarded-clock receiver; each clock pad carries stelpa_term, 60 ohm to VDDQ, as the DQ does |
 | stelpa_deskew | cki ckib c0..c6 cke cko vdd vss | 7-bit per-bit deskew, thermometer coarse and binary fine MIM loads |
 | stelpa_vrefdac | c0..c6 vref vddq vss | ladder of res_high_po stripes with their heads, 0.55 to 0.90 VDDQ in 127 steps |
-| stelpa_slicer_pair | din vref cke cko itap de do vdd vss | even and odd StrongARM slicers with a current-injected tap and SR latches |
+| stelpa_slicer_pair | din vref cke cko taph tapl de do vdd vddq vss | even and odd StrongARM slicers with a tap pair on each tail, its gates switched between two tap levels by the other slicer, and SR latches |
 | stelpa_tapdac | t0..t4 ibias itap vdd vss | 5-bit tap current DAC |
 | stelpa_des2to8 | de do cke cko por q0..q7 qck vdd vss | 1:4 per phase on its own /4, no retiming |
 | stelpa_bias | iin ickrx itapdac itxdq itxckp itxckn vdd vss | 50 uA mirrors for the clock receiver, the tap DAC and the predrivers of the DQ and of both forwarded-clock legs |
@@ -126,7 +126,7 @@ The test command is:
 make check
 ```
 
-It compiles the logic, runs the unit tests (pytest), runs `signoff run signoff/stelpa.toml` whole and prints signoff/pending. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make deskew-sweep` and `make txclk-sweep` run the full deskew code sweep and the full 16-reset txclk release sweep that CI shortens, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), `make area` writes the device and estimated wiring area of every cell and the logic's synthesised area into doc/area.md, and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
+It compiles the logic, draws the slicer pair's GDS, runs the unit tests (pytest), runs `signoff run` whole on every configuration in signoff/ (signoff/stelpa.toml and the slicer pair's analog configuration, signoff/slicer_pair.toml) and prints signoff/pending. `make gds` draws the slicer pair into build/gds with layout/stelpa_slicer_pair.py, and `make layout-plot` redraws doc/img/slicer_pair_layout.png from it. `make sim BENCH=driver CORNER=ss` runs one bench at one corner, `make tables` sweeps the kit's gm/ID and delay tables into kit/tables, `make model-params` remakes the logic bench's parameter sets, `make deskew-sweep` and `make txclk-sweep` run the full deskew code sweep and the full 16-reset txclk release sweep that CI shortens, `make crossed` runs each block's shortest bench at the crossed corners (outside CI, recorded in doc/crossed_corners.md), `make area` writes the device and estimated wiring area of every cell and the logic's synthesised area into doc/area.md, and `make plots` redraws the figures in doc/img from a lane run. `.ci/run` installs what it uses and calls `make check`.
 
 ## 7. Run time
 
@@ -149,7 +149,7 @@ The whole CI run is set by the transistor lane. The clean-clone run of commit 33
 | channel | not sampled | one run at tt, 41 to 55 CPU s in the channel notes, section 8 |
 | other | 2.9 | processes in the project's root |
 
-The first sampler, which ran from the start, counted 109.5 CPU minutes in the specification check, 2.6 in the faults check and 2.9 in the project's root. Every block bench is within the cost that the plan gives it, and the lane stays above the 12 CPU minutes a corner that it aims at (lane_cost in signoff/pending). The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17).
+The first sampler, which ran from the start, counted 109.5 CPU minutes in the specification check, 2.6 in the faults check and 2.9 in the project's root. Every block bench is within the cost that the plan gives it, and the lane stays above the 12 CPU minutes a corner that it aims at (lane_cost in signoff/pending). The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17). The slicer pair's own configuration (signoff/slicer_pair.toml: DRC in Magic and KLayout, LVS, extraction, the slicer_pair bench at three corners and its layout fault) takes about 16 CPU seconds.
 
 ## 8. Open items
 

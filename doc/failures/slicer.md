@@ -51,3 +51,13 @@ The table below lists every figure before and after, from `signoff sim` of the s
 | ff       |                 2.578 |   3.0 |                2.813 |   3.0 |           24.258 |  24.5 |          142 |    25 |
 
 The two samples ran as one command each way (307 and 45 CPU seconds). With 30 samples at tt the whole bench now takes about 12.3 CPU minutes, against about 84 before.
+
+## 9. Wire load of the drawn cell
+
+The figures in this section come from the slicer_pair bench of the slicer pair's own configuration, run on the capacitance-only extraction of the drawn cell unless the schematic is named.
+
+The first drawing put each slicer's NMOS and PMOS devices in separate rows, every net on its own track in the channel above its row, and the tracks of one net joined by a met3 spine at the right of the rows. Each StrongARM node then carried 25 to 39 fF of wire against the 0.5 to 2 fF estimated, and unrelated tracks side by side coupled up to 8 fF (cke to e_outm 6.8 fF). The drawn pair decided the same way for din 20 mV, and even 150 mV, either side of vref at tt.
+
+Each StrongARM now lies in one row, with a PMOS segment on either side of its NMOS segment, the p side drawn as the mirror image of the m side and the tail split across the middle. The tracks of matched nets lie side by side, a vss shield separates each group of tracks, and the supplies take the highest tracks. The nodes now carry 11 to 18 fF at tt (e_xm 11.2, e_xp 11.7, e_outm 16.6, e_outp 15.9 and e_tail 18.3 fF), and the two sides of a pair differ by at most 0.7 fF.
+
+With the reset devices at 0.84 um the reset phase no longer brings the nodes back to vdd (e_outm 1.66 V and e_outp 1.87 V at its end, tt), so each decision repeats the one before it and the bench finds no decision one way at any corner (commit a076dba). The schematic of the same commit decides in 92.8, 134.6 and 67.4 ps at tt, ss and ff. A trial with 2 um reset devices, a regeneration pair of 4 um (NMOS) and 2 um (PMOS) and an 8 um tail decided in 171.2, 302.2 and 117.1 ps on the drawn cell. The reset and regeneration devices therefore have to be sized for about 15 fF of wire on each StrongARM node.
