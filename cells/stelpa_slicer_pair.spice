@@ -18,9 +18,9 @@ xcrefs vref vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, top plate on vre
 * ----------------------------------------------------------------------------
 
 xme_tail  e_tail cke    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.96 as=1.96 pd=8.98 ps=8.98 $ triode switch for a fast tail turn-on
-xme_in    e_xm   din    e_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ L 0.3 halves the Vt spread of L 0.15
+xme_in    e_xm   din    e_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ a Vt spread 1.6 times smaller than at W 6 L 0.15
 xme_ref   e_xp   vref   e_tail vss  sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=3.32 as=3.32 pd=19.32 ps=19.32 $ matched to xme_in
-xme_tapm  e_xm   e_gm   e_tail vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.66 as=1.66 pd=9.66 ps=9.66 $ half the input pair, tap within the pair's range
+xme_tapm  e_xm   e_gm   e_tail vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.66 as=1.66 pd=9.66 ps=9.66 $ half the input pair, so the tap stays within its range
 xme_tapp  e_xp   e_gp   e_tail vss  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.66 as=1.66 pd=9.66 ps=9.66 $ matched to xme_tapm
 xme_nm    e_outm e_outp e_xm   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ regeneration, a quarter of the input width
 xme_np    e_outp e_outm e_xp   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.98 as=0.98 pd=4.98 ps=4.98 $ matched to xme_nm
@@ -34,7 +34,7 @@ xme_rxp   e_xp   cke    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.4
 * Even tap gates, steered by the odd latch
 * Each tap gate sits at one of two tap levels, so the pair's tap is the
 * difference taph - tapl with the sign of the previous decision.
-xme_gph   e_gp   o_qb   taph   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ pass gate, gate node only
+xme_gph   e_gp   o_qb   taph   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ drives a gate only, so the smallest fast switch
 xme_gpl   e_gp   o_q    tapl   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xme_gph
 xme_gml   e_gm   o_qb   tapl   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xme_gph
 xme_gmh   e_gm   o_q    taph   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.49 as=0.49 pd=2.98 ps=2.98 $ matched to xme_gph
