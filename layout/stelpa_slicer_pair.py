@@ -20,22 +20,24 @@ CELL = "stelpa_slicer_pair"
 # ----------------------------------------------------------------------------
 
 # Rows from the bottom up, each followed by its channel, devices from the
-# left. Names are those of the subcircuit with the slicer's prefix added,
-# and a name ending in * is drawn mirrored, drain left, one ending in +
-# with an even count of fingers, the second half mirrored. Each StrongARM
-# has its nodes in one row, the p side the mirror image of the m side.
-CORE_ROW = ["gml", "gmh", "isp", "rom", "rxm", "pm",
-            "ism", "nm", "tapm", "in", "tail+",
-            "ref*", "tapp*", "np*", "irm*",
-            "pp*", "rxp*", "rop*", "irp*", "gpl*", "gph*"]
-LATCH_ROW = ["s1", "s2", "r1", "r2", "bn", "dn",
-             "s3", "s4", "r3", "r4", "bp", "dp"]
-ROWS = [[f"xm{slicer}_{name}" for name in names]
-        for slicer, names in (("e", LATCH_ROW), ("e", CORE_ROW), ("o", CORE_ROW), ("o", LATCH_ROW))]
+# left. Names are those of the subcircuit with the slicer's prefix added. A
+# device of several fingers turns every other finger, so that neighbours
+# share a source or drain net. A name ending in * starts mirrored, drain
+# left, and one ending in + gets an even count of fingers. A row holds one
+# slicer's tap gates, StrongARM, inverters and latch, the StrongARM's p side
+# the mirror image of its m side. The odd row is the even one drawn from the
+# right, so that each latch lies beside the tap gates that it steers.
+SLICER_ROW = ["gml", "gmh*", "gph", "gpl*", "rxm*", "rom", "pm*",
+              "nm*", "tapm*", "in", "tail*+", "ref", "tapp", "np",
+              "pp", "rop*", "rxp", "isp*", "irp",
+              "ism*", "irm", "s1", "s2*", "r2", "r1*", "bn", "dn*",
+              "s4*", "s3*", "r3", "r4", "bp*", "dp"]
+ROWS = [[f"xm{slicer}_{name}" for name in SLICER_ROW] for slicer in "eo"]
+FLIPPED = (False, True)
 MIRRORED = "*"
 SPLIT = "+"
 
-# Capacitors stacked to the right of the spines, from the bottom up
+# Capacitors side by side to the right of the spines, from the left
 CAPACITORS = ["xcrefs", "xcrefq"]
 
 # Inner nets that benches probe, labelled like the ports
@@ -45,8 +47,11 @@ PROBES = [f"{slicer}_{net}" for slicer in "eo" for net in ("outm", "outp", "q", 
 PAIRS = [("din", "vref"), ("taph", "tapl")] + [
     (f"{slicer}_{m}", f"{slicer}_{p}") for slicer in "eo"
     for m, p in (("xm", "xp"), ("outm", "outp"), ("gm", "gp"), ("set", "rst"), ("q", "qb"))]
-SHIELD_NET = "vss"
-SUPPLIES = ("vdd", "vss")
+SUPPLY_LINES = ("vss", "vdd")
+
+# Pairs whose tracks swap levels at the middle of the split device, the m
+# net over met3 and the p net over met4
+TWISTED = [(f"{slicer}_outm", f"{slicer}_outp") for slicer in "eo"]
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "nfet",
@@ -109,13 +114,18 @@ VIA_EXTENSION = 85
 TRACK = 300
 TRACK_PITCH = 500
 CHANNEL_GAP = 500        # gate pads to the first track
-ROW_GAP = 1000           # last track to the next row's implant
+ROW_GAP = 300            # last track to the next row's supply lines
+SUPPLY_GAP = 600         # diffusion to the first supply line
+TRACK_CLEAR = 300        # strap to the end of a shared track level
+TWIST_INNER = 500        # axis to the met3 jumper's vias
+TWIST_OUTER = 1300       # axis to the met4 jumper's vias, 300 of met3 apart
 VIA2_SIZE = 200
 SPINE = 340
 SPINE_PITCH = 700
 SPINE_GAP = 1000
 VIA3_SIZE = 200
 VIA3_PITCH = 800
+VIA3_PAD = 500           # met3 under a lone via3, its area rule
 CAP_MARGIN = 500         # met3 plate beyond capm
 CAP_CLEAR = 2000         # last spine to the capacitor plates
 CAP_GAP = 2500
@@ -257,6 +267,7 @@ def fingers(device, step=1):
 class Strap:
     x: int
     bottom: int
+    top: int
     net: str
 
 
@@ -264,8 +275,15 @@ class Strap:
 class Channel:
     straps: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
-    shields: list = field(default_factory=list)
-    left: int = 0
+    fingers: list = field(default_factory=list)
+    twists: dict = field(default_factory=dict)
+    axis: int = None
+
+    def track(self, strap):
+        if strap.net in self.twists:
+            left, right = self.twists[strap.net]
+            return left if strap.x < self.axis else right
+        return self.tracks[strap.net]
 
 
 class Drawing:
@@ -296,7 +314,7 @@ class Drawing:
             self.square(MCON, x, bottom + CONTACT // 2, CONTACT)
         half = CONTACT // 2
         self.box(LI1, x - half, first - LI_EXTENSION, x + CONTACT - half, first + span + LI_EXTENSION)
-        return first - MET1_EXTENSION
+        return first - MET1_EXTENSION, first + span + MET1_EXTENSION
 
     def finger(self, x, y0, width, length, nets, channel, mirrored=False):
         source_drain = max(STRAP_PITCH, length // 2 + GATE_CLEARANCE + CONTACT // 2)
@@ -305,8 +323,8 @@ class Drawing:
         drain, gate, source, _ = nets
 
         for side, net in ((1, source), (-1, drain)) if mirrored else ((-1, source), (1, drain)):
-            bottom = self.contact_column(x + side * source_drain, y0, y0 + width)
-            channel.straps.append(Strap(x + side * source_drain, bottom, net))
+            bottom, top = self.contact_column(x + side * source_drain, y0, y0 + width)
+            channel.straps.append(Strap(x + side * source_drain, bottom, top, net))
 
         pad_y = y0 + width + PAD_GAP + CONTACT // 2
         gate_left = x - length // 2
@@ -318,13 +336,14 @@ class Drawing:
         half_li = CONTACT // 2
         self.box(LI1, x - half_li, pad_y - half_li - LI_EXTENSION, x + CONTACT - half_li,
                  pad_y + CONTACT - half_li + LI_EXTENSION)
-        channel.straps.append(Strap(x, pad_y - CONTACT // 2 - MET1_EXTENSION, gate))
+        channel.straps.append(Strap(x, pad_y - CONTACT // 2 - MET1_EXTENSION,
+                                    pad_y + CONTACT - CONTACT // 2 + MET1_EXTENSION, gate))
         return 2 * half, pad_y + POLY_PAD // 2
 
     def tap(self, x, y0, height, net, channel):
         self.box(TAP, x - TAP_WIDTH // 2, y0, x + TAP_WIDTH - TAP_WIDTH // 2, y0 + height)
-        bottom = self.contact_column(x, y0, y0 + height)
-        channel.straps.append(Strap(x, bottom, net))
+        bottom, top = self.contact_column(x, y0, y0 + height)
+        channel.straps.append(Strap(x, bottom, top, net))
 
 
 def draw_segment(drawing, kind, plan, x, y0, height, channel):
@@ -348,6 +367,7 @@ def draw_segment(drawing, kind, plan, x, y0, height, channel):
         source_drain = max(STRAP_PITCH, device.l // 2 + GATE_CLEARANCE + CONTACT // 2)
         half = source_drain + CONTACT // 2 + DIFF_ENCLOSURE
         _, pad_top = drawing.finger(x + half, y0, width, device.l, device.nets, channel, mirrored)
+        channel.fingers.append((device.name, x + half))
         top = max(top, pad_top)
         x += 2 * half
         since_tap += 1
@@ -376,16 +396,20 @@ def draw_segment(drawing, kind, plan, x, y0, height, channel):
     return right, top
 
 
-def draw_row(drawing, devices, names, y0, pairs=PAIRS):
+def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, twisted=TWISTED):
     channel = Channel()
     plan = []
+    split = None
     for name in names:
+        flags = name[len(name.rstrip(MIRRORED + SPLIT)):]
+        if SPLIT in flags:
+            split = name.rstrip(MIRRORED + SPLIT)
         device = devices[name.rstrip(MIRRORED + SPLIT)]
-        if name.endswith(SPLIT):
-            widths = fingers(device, 2)
-            plan.extend((device, width, index >= len(widths) // 2) for index, width in enumerate(widths))
-        else:
-            plan.extend((device, width, name.endswith(MIRRORED)) for width in fingers(device))
+        widths = fingers(device, 2 if SPLIT in flags else 1)
+        plan.extend((device, width, (MIRRORED in flags) != bool(index % 2))
+                    for index, width in enumerate(widths))
+    if flip:
+        plan = [(device, width, not mirrored) for device, width, mirrored in reversed(plan)]
     height = max(width for _, width, _ in plan)
 
     # Segments of one device kind, each between its own taps
@@ -402,77 +426,213 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS):
             x += SEGMENT_GAP
         x, segment_top = draw_segment(drawing, kind, segment, x, y0, height, channel)
         top = max(top, segment_top)
-    channel.left = 0
 
-    # Tracks in groups, a pair or a lone net, with shields between groups.
-    # The group with most straps lies lowest, which keeps the straps short,
-    # but the supplies lie highest, where their long straps cost nothing.
-    # The lower net of a pair has the shorter straps, so the pairs take turns
-    # to put their m or p net below.
-    # Side by side, unshielded tracks coupled up to 8 fF between unrelated
-    # nets, and more on one side of a StrongARM than on the other.
-    nets = []
-    for strap in sorted(channel.straps, key=lambda strap: strap.x):
-        if strap.net not in nets:
-            nets.append(strap.net)
-    count = {net: sum(strap.net == net for strap in channel.straps) for net in nets}
+    # Supplies run on lines under the row, so that their straps go down and
+    # cross no signal track.
+    for index, net in enumerate(SUPPLY_LINES):
+        if any(strap.net == net for strap in channel.straps):
+            channel.tracks[net] = y0 - SUPPLY_GAP - index * TRACK_PITCH
+
+    # Signal tracks. A track runs from a net's first strap to its last and on
+    # to its spine, and nets whose runs do not overlap share a level. The
+    # first levels lie over the devices, from the top of the widest finger
+    # down, and the rest above the gate pads. Each net takes the free level
+    # that adds least to its straps, the nets with most straps first. The two
+    # nets of a pair share a level where the mirrored halves keep them apart.
+    # Else each gets a level with no track next to it, and the two levels are
+    # chosen for equal straps, because a pair on neighbouring levels differed
+    # by 2 fF and its gate straps set the slicer's offset.
+    spines = spines or {}
+    spans = {}
+    for strap in channel.straps:
+        if strap.net not in SUPPLY_LINES:
+            spans.setdefault(strap.net, []).append(strap)
+    runs = {}
+    for net, straps in spans.items():
+        ends = [strap.x for strap in straps] + ([spines[net]] if net in spines else [])
+        runs[net] = (min(ends) - TRACK_CLEAR, max(ends) + TRACK_CLEAR)
+    over = (height - TRACK) // TRACK_PITCH + 1
+    places = [y0 + height - TRACK // 2 - index * TRACK_PITCH for index in range(over)]
+    places += [top + CHANNEL_GAP + TRACK // 2 + index * TRACK_PITCH for index in range(3 * len(spans))]
+    taken = {y: [] for y in places}
+
+    def free(y, net):
+        lo, hi = runs[net]
+        return y not in taken or all(hi < other_lo or other_hi < lo for other_lo, other_hi in taken[y])
+
+    def cost(net, y):
+        low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
+        return sum(max(0, strap.bottom - low) + max(0, high - strap.top) for strap in spans[net])
+
+    def alone(y, net):
+        return free(y, net) and free(y - TRACK_PITCH, net) and free(y + TRACK_PITCH, net)
+
     groups = []
-    for net in nets:
+    for net in sorted(spans, key=lambda net: min(strap.x for strap in spans[net])):
         if any(net in group for group in groups):
             continue
         partner = [b if a == net else a for a, b in pairs if net in (a, b)]
-        group = [net] + [other for other in partner if other in nets]
-        groups.append(group)
-    groups.sort(key=lambda group: (group[0] in SUPPLIES, -sum(count[net] for net in group)))
-    y = top + CHANNEL_GAP + TRACK // 2
-    for index, group in enumerate(groups):
-        channel.shields.append(y)
-        y += TRACK_PITCH
-        for net in group if index % 2 else group[::-1]:
+        groups.append([net] + [other for other in partner if other in spans])
+    groups.sort(key=lambda group: -sum(len(spans[net]) for net in group))
+    if split:
+        centres = [x for name, x in channel.fingers if name == split]
+        channel.axis = (min(centres) + max(centres)) // 2 // GRID * GRID
+    twist = [pair for pair in twisted if split and all(net in spans for net in pair)]
+    for pair in twist:
+        for net in pair:
+            if net in spines:
+                raise LayoutError(f"{net}: a twisted track cannot reach a spine")
+            if any(abs(strap.x - channel.axis) < TWIST_OUTER + TRACK_CLEAR for strap in spans[net]):
+                raise LayoutError(f"{net}: a strap in the way of the twist")
+        union = (min(runs[net][0] for net in pair), max(runs[net][1] for net in pair))
+        for net in pair:
+            runs[net] = union
+
+    def halves(net, left, right):
+        return sum(cost_of(strap, left if strap.x < channel.axis else right) for strap in spans[net])
+
+    def cost_of(strap, y):
+        low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
+        return max(0, strap.bottom - low) + max(0, high - strap.top)
+
+    for group in groups:
+        first, last = group[0], group[-1]
+        if tuple(group) in twist or tuple(group[::-1]) in twist:
+            m, p = group if tuple(group) in twist else group[::-1]
+            choice = min((halves(m, y, other) + halves(p, other, y)
+                          + 2 * abs(halves(m, y, other) - halves(p, other, y)), index, y, other)
+                         for index, y in enumerate(places) if alone(y, m)
+                         for other in places if abs(other - y) > TRACK_PITCH and alone(other, p))
+            _, _, low, high = choice
+            channel.twists[m] = (low, high)
+            channel.twists[p] = (high, low)
+            for y in (low, high):
+                for side in (y - TRACK_PITCH, y, y + TRACK_PITCH):
+                    if side in taken:
+                        taken[side].append(runs[m])
+            continue
+        if len(group) == 1 or runs[first][1] < runs[last][0] or runs[last][1] < runs[first][0]:
+            choice = min((sum(cost(net, y) for net in group), index, (y,) * len(group))
+                         for index, y in enumerate(places) if all(free(y, net) for net in group))
+        else:
+            choice = min((cost(first, y) + cost(last, other) + 2 * abs(cost(first, y) - cost(last, other)),
+                          index, (y, other))
+                         for index, y in enumerate(places) if alone(y, first)
+                         for other in places if abs(other - y) > TRACK_PITCH and alone(other, last))
+        for net, y in zip(group, choice[2]):
+            taken[y].append(runs[net])
             channel.tracks[net] = y
-            y += TRACK_PITCH
-    channel.shields.append(y)
-    channel_top = y + TRACK // 2
+            if len(set(choice[2])) > 1:
+                for side in (y - TRACK_PITCH, y + TRACK_PITCH):
+                    if side in taken:
+                        taken[side].append(runs[net])
+    used = [y for net, y in channel.tracks.items() if net not in SUPPLY_LINES]
+    used += [y for pair in channel.twists.values() for y in pair]
+    channel_top = max([top] + [y + TRACK // 2 for y in used])
     for strap in channel.straps:
-        track = channel.tracks[strap.net]
-        drawing.box(MET1, strap.x - STRAP // 2, strap.bottom, strap.x + STRAP // 2,
-                    track + VIA // 2 + VIA_EXTENSION)
+        track = channel.track(strap)
+        if strap.net in SUPPLY_LINES:
+            drawing.box(MET1, strap.x - STRAP // 2, track - VIA // 2 - VIA_EXTENSION,
+                        strap.x + STRAP // 2, strap.top)
+        else:
+            drawing.box(MET1, strap.x - STRAP // 2, min(strap.bottom, track - VIA // 2 - VIA_EXTENSION),
+                        strap.x + STRAP // 2, max(strap.top, track + VIA // 2 + VIA_EXTENSION))
         drawing.square(VIA1, strap.x, track, VIA)
-    return channel, x + TAP_WIDTH, channel_top + ROW_GAP + IMPLANT
+
+    # Twisted pairs
+    end = VIA // 2 + VIA_EXTENSION + 50
+    cap = VIA2_SIZE // 2 + VIA_EXTENSION
+    half = SPINE // 2
+    for net, gap, layers in [(m, TWIST_INNER, (MET3,)) for m, _ in twist] + \
+                            [(p, TWIST_OUTER, (MET3, VIA3, MET4)) for _, p in twist]:
+        left, right = channel.twists[net]
+        xs = [strap.x for strap in spans[net]]
+        for y, lo, hi in ((left, min(xs) - end, channel.axis - gap + cap),
+                          (right, channel.axis + gap - cap, max(xs) + end)):
+            drawing.box(MET2, lo, y - TRACK // 2, hi, y + TRACK // 2)
+        for x, y in ((channel.axis - gap, left), (channel.axis + gap, right)):
+            drawing.square(VIA2, x, y, VIA2_SIZE)
+            if len(layers) > 1:
+                drawing.square(MET3, x, y, VIA3_PAD)
+                drawing.square(VIA3, x, y, VIA3_SIZE)
+        jumper = layers[-1]
+        if jumper == MET3:
+            drawing.box(jumper, channel.axis - gap - half, min(left, right) - half,
+                        channel.axis - gap + half, max(left, right) + half)
+            drawing.box(jumper, channel.axis - gap - half, right - half, channel.axis + gap + half, right + half)
+        else:
+            drawing.box(jumper, channel.axis - gap - half, left - half, channel.axis + gap + half, left + half)
+            drawing.box(jumper, channel.axis + gap - half, min(left, right) - half,
+                        channel.axis + gap + half, max(left, right) + half)
+        drawing.labels.append((net, MET2_PIN, MET2_LABEL, (min(xs) + channel.axis) // 2 // GRID * GRID, left))
+    next_row = channel_top + ROW_GAP + SUPPLY_GAP + (len(SUPPLY_LINES) - 1) * TRACK_PITCH + TRACK // 2
+    return channel, x + TAP_WIDTH, next_row
 
 
-def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
+def row_nets(devices, names):
+    nets = []
+    for name in names:
+        device = devices[name.rstrip(MIRRORED + SPLIT)]
+        nets.extend(net for net in device.nets if net not in nets)
+    return nets
+
+
+def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES, flipped=FLIPPED):
     ports, devices = read_schematic(schematic)
     check_placement(devices, rows, capacitors)
     drawing = Drawing()
 
-    channels = []
-    y0 = 0
-    right = 0
-    for names in rows:
-        channel, row_right, y0 = draw_row(drawing, devices, names, y0)
-        channels.append(channel)
-        right = max(right, row_right)
-
-    # Spines join the tracks of a net that is in more than one channel
+    # Spines join the tracks of a net that is in more than one channel. The
+    # supplies and the plates' nets have theirs right of the rows, the bottom
+    # plate's last so that its met3 arm crosses no spine. Every other spine
+    # stands at the middle of its net's straps, and crosses the rows on met3.
+    top_nets = [devices[name].nets[0] for name in capacitors]
+    bottom_nets = [devices[name].nets[1] for name in capacitors]
     rows_of = {}
-    for index, channel in enumerate(channels):
-        for net in channel.tracks:
+    for index, names in enumerate(rows):
+        for net in row_nets(devices, names):
             rows_of.setdefault(net, set()).add(index)
-    if any(channel.shields for channel in channels):
-        rows_of.setdefault(SHIELD_NET, set()).update({-1, -2})
-    top_nets = {devices[name].nets[0] for name in capacitors}
-    bottom_nets = {devices[name].nets[1] for name in capacitors}
+    for net in ports + probes:
+        if net not in rows_of and net not in top_nets + bottom_nets:
+            raise LayoutError(f"{net}: no terminal to label")
     spine_nets = [net for net in rows_of
                   if len(rows_of[net]) > 1 or net in top_nets or net in bottom_nets]
-    for net in ports + probes:
-        if net not in rows_of and net not in top_nets | bottom_nets:
-            raise LayoutError(f"{net}: no terminal to label")
     plate_spines = [net for net in spine_nets if net in bottom_nets]
     if len(plate_spines) > 1:
         raise LayoutError("only one bottom plate can reach its spine")
-    spine_nets = [net for net in spine_nets if net not in plate_spines] + plate_spines
-    spine_x = {net: right + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+    outer = [net for net in spine_nets if net in SUPPLY_LINES or net in top_nets and net not in plate_spines]
+    outer += plate_spines
+
+    strap_x = {}
+    right = 0
+    twists = []
+    for names, flip in zip(rows, flipped):
+        channel, row_right, _ = draw_row(Drawing(), devices, names, 0, flip=flip)
+        right = max(right, row_right)
+        for strap in channel.straps:
+            strap_x.setdefault(strap.net, []).append(strap.x)
+        if channel.twists:
+            twists.append((channel.axis - TWIST_OUTER - SPINE_PITCH, channel.axis + TWIST_OUTER + SPINE_PITCH))
+    spine_x = {}
+    last = -math.inf
+    for net in sorted((net for net in spine_nets if net not in outer),
+                      key=lambda net: sorted(strap_x[net])[len(strap_x[net]) // 2]):
+        middle = sorted(strap_x[net])[len(strap_x[net]) // 2]
+        x = max(middle, last + SPINE_PITCH)
+        for lo, hi in sorted(twists):
+            if lo < x < hi:
+                x = hi
+        spine_x[net] = x // GRID * GRID
+        last = spine_x[net]
+    start = max(right, last) + SPINE_GAP
+    for index, net in enumerate(outer):
+        spine_x[net] = start + index * SPINE_PITCH
+
+    channels = []
+    y0 = 0
+    for names, flip in zip(rows, flipped):
+        channel, _, y0 = draw_row(drawing, devices, names, y0, spines=spine_x, flip=flip)
+        channels.append(channel)
     spine_span = {}
 
     def reach(net, y):
@@ -482,28 +642,23 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
     for channel in channels:
         for net, track in channel.tracks.items():
             xs = [strap.x for strap in channel.straps if strap.net == net]
-            lo = min(xs) - VIA // 2 - VIA_EXTENSION - 50
-            hi = max(xs) + VIA // 2 + VIA_EXTENSION + 50
             if net in spine_x:
-                hi = spine_x[net] + VIA2_SIZE // 2 + VIA_EXTENSION
+                xs.append(spine_x[net])
                 drawing.square(VIA2, spine_x[net], track, VIA2_SIZE)
                 reach(net, track)
-            else:
+            lo = min(xs) - VIA // 2 - VIA_EXTENSION - 50
+            hi = max(xs) + VIA // 2 + VIA_EXTENSION + 50
+            if net not in spine_x:
                 drawing.labels.append((net, MET2_PIN, MET2_LABEL, (lo + hi) // 2 // GRID * GRID, track))
             drawing.box(MET2, lo, track - TRACK // 2, hi, track + TRACK // 2)
-        for track in channel.shields:
-            drawing.square(VIA2, spine_x[SHIELD_NET], track, VIA2_SIZE)
-            drawing.box(MET2, channel.left, track - TRACK // 2,
-                        spine_x[SHIELD_NET] + VIA2_SIZE // 2 + VIA_EXTENSION, track + TRACK // 2)
-            reach(SHIELD_NET, track)
 
     # Capacitors, top plate on met4 over via3, bottom plate on met3
-    cap_left = right + SPINE_GAP + len(spine_nets) * SPINE_PITCH + CAP_CLEAR
-    y = 0
+    cap_left = start + len(outer) * SPINE_PITCH + CAP_CLEAR
+    clear = -math.inf
     for name in capacitors:
         device = devices[name]
         top_net, bottom_net = device.nets
-        x0, y0c = cap_left + CAP_MARGIN, y + CAP_MARGIN
+        x0, y0c = cap_left + CAP_MARGIN, CAP_MARGIN
         x1, y1 = x0 + device.w, y0c + device.l
         drawing.box(CAPM, x0, y0c, x1, y1)
         plate = (x0 - CAP_MARGIN, y0c - CAP_MARGIN, x1 + CAP_MARGIN, y1 + CAP_MARGIN)
@@ -517,7 +672,10 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
             for j in range(count_y):
                 drawing.square(VIA3, start_x + i * VIA3_PITCH, start_y + j * VIA3_PITCH, VIA3_SIZE)
 
-        arm_y = (y0c + y1) // 2 // GRID * GRID
+        # A later arm runs clear of the plates before it, past their top edge
+        arm_y = max((y0c + y1) // 2, clear) // GRID * GRID
+        if arm_y > y1 - 1000:
+            raise LayoutError(f"{name}: no room for its arm above the plates before it")
         drawing.box(MET4, spine_x[top_net] - 300, arm_y - 300, x0 + 1000, arm_y + 300)
         drawing.square(VIA3, spine_x[top_net], arm_y, VIA3_SIZE)
         reach(top_net, arm_y)
@@ -527,7 +685,8 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES):
             reach(bottom_net, arm_y)
         else:
             drawing.labels.append((bottom_net, MET3_PIN, MET3_LABEL, plate[0] + 200, plate[1] + 200))
-        y = plate[3] + CAP_GAP
+        cap_left = plate[2] + CAP_GAP
+        clear = max(clear, plate[3] + CAP_GAP)
 
     for net, x in spine_x.items():
         lo, hi = spine_span[net]
