@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from layout.stelpa_slicer_pair import (CELL, MET2_LABEL, MET2_PIN, MET3_LABEL, MET3_PIN,
-                                       PROBES, SCHEMATIC, Drawing, LayoutError,
-                                       check_placement, draw, draw_row, fingers,
+                                       PROBES, ROWS, SCHEMATIC, TRACK_CLEAR, Drawing,
+                                       LayoutError, check_placement, draw, draw_row, fingers,
                                        read_schematic)
 
 # ----------------------------------------------------------------------------
@@ -90,13 +90,72 @@ def test_mirrored_finger_puts_drain_left(tmp_path, name, order):
     assert [strap.net for strap in straps] == order
 
 
-def test_split_device_mirrors_its_second_half(tmp_path):
+def test_split_device_turns_its_second_finger(tmp_path):
     _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=4 l=0.15\n"))
     channel, _, _ = draw_row(Drawing(), devices, ["xm1+"], 0)
     straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
                     key=lambda strap: strap.x)
 
     assert [strap.net for strap in straps] == ["s", "g", "d", "d", "g", "s"]
+
+
+@pytest.mark.parametrize("name, order", [("xm1", "sgddgssgd"), ("xm1*", "dgssgddgs")])
+def test_fingers_take_turns(tmp_path, name, order):
+    _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=9 l=0.15\n"))
+    channel, _, _ = draw_row(Drawing(), devices, [name], 0)
+    straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
+                    key=lambda strap: strap.x)
+
+    assert "".join(strap.net for strap in straps) == order
+
+
+def test_flipped_row_is_drawn_from_the_right(tmp_path):
+    _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=1 l=0.15\n"
+                                                f"xm2 e h s vss {NFET} w=1 l=0.15\n"))
+    channel, _, _ = draw_row(Drawing(), devices, ["xm1", "xm2"], 0, flip=True)
+    straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
+                    key=lambda strap: strap.x)
+
+    assert "".join(strap.net for strap in straps) == "ehsdgs"
+
+
+def test_supplies_below_the_row_signals_above(tmp_path):
+    _, devices = read_schematic(write(tmp_path, f"xm1 d g vss vss {NFET} w=1 l=0.15\n"
+                                                f"xm2 d g vdd vdd {PFET} w=1 l=0.15\n"))
+    channel, _, _ = draw_row(Drawing(), devices, ["xm1", "xm2"], 0)
+
+    assert channel.tracks["vss"] < 0 and channel.tracks["vdd"] < channel.tracks["vss"]
+    assert channel.tracks["d"] > 0 and channel.tracks["g"] > 0
+
+
+def levels(channel):
+    runs = {}
+    for strap in channel.straps:
+        runs.setdefault((strap.net, channel.track(strap)), []).append(strap.x)
+    return runs
+
+
+def test_nets_on_one_level_keep_apart():
+    _, devices = read_schematic(SCHEMATIC)
+    for names in ROWS:
+        channel, _, _ = draw_row(Drawing(), devices, names, 0)
+        runs = sorted((y, min(xs), max(xs), net) for (net, y), xs in levels(channel).items())
+
+        for (y, _, high, net), (other_y, low, _, other) in zip(runs, runs[1:]):
+            assert y != other_y or high + 2 * TRACK_CLEAR <= low, (net, other)
+
+
+def test_output_pair_swaps_levels_at_the_tail():
+    _, devices = read_schematic(SCHEMATIC)
+    channel, _, _ = draw_row(Drawing(), devices, ROWS[0], 0)
+    left, right = channel.twists["e_outm"]
+    tail = [x for name, x in channel.fingers if name == "xme_tail"]
+
+    assert left != right and channel.twists["e_outp"] == (right, left)
+    assert channel.axis == (min(tail) + max(tail)) // 2
+    for (net, y), xs in levels(channel).items():
+        if net in ("e_outm", "e_outp"):
+            assert {x < channel.axis for x in xs} == {y == channel.twists[net][0]}
 
 
 def test_every_port_and_probe_labelled():
@@ -142,6 +201,20 @@ def test_refuses_capacitor_in_a_row(tmp_path):
         check_placement(devices, rows=[["xm1", "xc1*"]], capacitors=[])
     with pytest.raises(LayoutError, match="xm1: a pfet among the capacitors"):
         check_placement(devices, rows=[], capacitors=["xm1", "xc1"])
+
+
+def test_refuses_twist_to_a_spine():
+    _, devices = read_schematic(SCHEMATIC)
+
+    with pytest.raises(LayoutError, match="e_outm: a twisted track cannot reach a spine"):
+        draw_row(Drawing(), devices, ROWS[0], 0, spines={"e_outm": 0})
+
+
+def test_refuses_strap_in_the_twist():
+    _, devices = read_schematic(SCHEMATIC)
+
+    with pytest.raises(LayoutError, match="e_tail: a strap in the way of the twist"):
+        draw_row(Drawing(), devices, ROWS[0], 0, twisted=[("e_tail", "e_xp")])
 
 
 @pytest.mark.parametrize("size", ["8x", "0.6512", "-1", "", "1e"])
