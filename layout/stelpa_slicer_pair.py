@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -117,6 +118,7 @@ CHANNEL_GAP = 500        # gate pads to the first track
 ROW_GAP = 300            # last track to the next row's supply lines
 SUPPLY_GAP = 600         # diffusion to the first supply line
 TRACK_CLEAR = 300        # strap to the end of a shared track level
+CROSSING = 300           # a track over another net's contacts, as strap length
 TWIST_INNER = 500        # axis to the met3 jumper's vias
 TWIST_OUTER = 1300       # axis to the met4 jumper's vias, 300 of met3 apart
 VIA2_SIZE = 200
@@ -460,9 +462,15 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
         lo, hi = runs[net]
         return y not in taken or all(hi < other_lo or other_hi < lo for other_lo, other_hi in taken[y])
 
+    def crossings(net, y, lo, hi):
+        return CROSSING * sum(strap.net != net and lo <= strap.x <= hi and strap.bottom <= y <= strap.top
+                              for strap in channel.straps)
+
+    @functools.cache
     def cost(net, y):
         low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
-        return sum(max(0, strap.bottom - low) + max(0, high - strap.top) for strap in spans[net])
+        return sum(max(0, strap.bottom - low) + max(0, high - strap.top)
+                   for strap in spans[net]) + crossings(net, y, *runs[net])
 
     def alone(y, net):
         return free(y, net) and free(y - TRACK_PITCH, net) and free(y + TRACK_PITCH, net)
@@ -488,12 +496,19 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
         for net in pair:
             runs[net] = union
 
-    def halves(net, left, right):
-        return sum(cost_of(strap, left if strap.x < channel.axis else right) for strap in spans[net])
-
     def cost_of(strap, y):
         low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
         return max(0, strap.bottom - low) + max(0, high - strap.top)
+
+    def side(net, y, left):
+        return sum(cost_of(strap, y) for strap in spans[net] if (strap.x < channel.axis) == left) \
+            + crossings(net, y, *((runs[net][0], channel.axis) if left else (channel.axis, runs[net][1])))
+
+    sides = {(net, y, left): side(net, y, left) for pair in twist for net in pair
+             for y in places for left in (True, False)}
+
+    def halves(net, left, right):
+        return sides[net, left, True] + sides[net, right, False]
 
     for group in groups:
         first, last = group[0], group[-1]
