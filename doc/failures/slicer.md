@@ -61,3 +61,36 @@ The first drawing put each slicer's NMOS and PMOS devices in separate rows, ever
 Each StrongARM now lies in one row, with a PMOS segment on either side of its NMOS segment, the p side drawn as the mirror image of the m side and the tail split across the middle. The tracks of matched nets lie side by side, a vss shield separates each group of tracks, and the supplies take the highest tracks. The nodes now carry 11 to 18 fF at tt (e_xm 11.2, e_xp 11.7, e_outm 16.6, e_outp 15.9 and e_tail 18.3 fF), and the two sides of a pair differ by at most 0.7 fF.
 
 With the reset devices at 0.84 um the reset phase no longer brings the nodes back to vdd (e_outm 1.66 V and e_outp 1.87 V at its end, tt), so each decision repeats the one before it and the bench finds no decision one way at any corner (commit a076dba). The schematic of the same commit decides in 92.8, 134.6 and 67.4 ps at tt, ss and ff. A trial with 2 um reset devices, a regeneration pair of 4 um (NMOS) and 2 um (PMOS) and an 8 um tail decided in 171.2, 302.2 and 117.1 ps on the drawn cell. The reset and regeneration devices therefore have to be sized for about 15 fF of wire on each StrongARM node.
+
+## 10. Compact drawing of the slicer pair
+
+The figures in this section come from the capacitance-only extraction of the drawn cell (`signoff extract` of the slicer pair's configuration) and from its slicer_pair bench, on commit 27caafa unless another commit is named. A node's wire capacitance is the sum of the extracted capacitors on that net.
+
+Each slicer now lies in one row: its tap gates, the StrongARM with the p side mirrored about the tail, the output inverters and the latch. The odd row is the even row drawn from the right, so each latch lies beside the tap gates that it steers and q and qb cross to them over a short met3 spine. The supplies run on two met2 lines under each row and their straps go down, so they cross no signal track. Signal tracks lie over the devices first, and nets whose runs do not overlap share a level. The fingers of one device take turns, so that neighbouring fingers share a net. The vss shields are gone. The cell measures 103.8 by 26.4 um (2,739.7 um2 against 5,143.9 um2 on commit 2193cda), the two MIM capacitors standing side by side to the right of the rows.
+
+The table below sets the wire capacitance of each node before (commit 2193cda) and after (commit 27caafa), even and odd slicer.
+
+| Net | Before, even / odd (fF) | After, even / odd (fF) |
+|-----|------------------------:|-----------------------:|
+| xm  | 11.18 / 11.18 | 4.92 / 5.14 |
+| xp  | 11.71 / 11.71 | 5.05 / 5.11 |
+| outm | 16.60 / 16.60 | 7.28 / 7.48 |
+| outp | 15.90 / 15.90 | 7.11 / 7.27 |
+| tail | 18.34 / 18.34 | 6.88 / 7.12 |
+| set | 31.92 / 31.20 | 5.48 / 5.46 |
+| rst | 27.35 / 27.39 | 5.27 / 5.16 |
+| q   | 38.80 / 39.95 | 12.15 / 10.61 |
+| qb  | 41.75 / 41.63 | 12.40 / 10.85 |
+| gm  | 8.89 / 8.89 | 3.54 / 4.52 |
+| gp  | 9.21 / 9.21 | 4.97 / 5.11 |
+| din | 29.15 | 8.18 |
+| vref, with the MIM parasitics | 92.62 | 76.31 |
+
+The following faults were met on the way.
+
+1. With the lowest free level given to the net with most straps, the tap gate node e_gm landed at the bottom of the row, and its gate strap ran down the whole 4 um of the tap device beside the e_xm drain (1.1 fF against 0.1 fF between e_xp and e_gp). Both slicers then decided one way only for 20 mV at tt. Each net now takes the free level that adds least strap, after which the even slicer decided both ways.
+2. With the output pair on two levels, the upper net's straps were longer and its neighbours differed, and the odd slicer decided one way only at tt (e_outm to vss 1.2 fF against 2.9 fF for e_outp, and the reverse in the odd slicer). Averaging the pair's couplings in the extracted netlist restored both decisions, so the pair now swaps levels at the middle of the tail, the m net over met3 and the p net over met4.
+3. A lone via3 on the 340 nm met3 pad of that crossing broke met3's area and via3 enclosure rules (m3.6 and via3.5 in KLayout, met3.6 in Magic). The pad is now 500 nm square.
+4. After the swap (commit 0ceca11), e_outp still carried 0.6 fF more to vss than e_outm, and at ss the even slicer took 275.1 ps to decide low against 226.5 ps high. A track's crossings over other nets' contacts now count in its choice of level, as 600 nm of strap each, and the four decisions at ss lie between 220.9 and 236.7 ps.
+
+The extracted cell with the provisional sizes decides in 151.7, 236.7 and 107.9 ps at tt, ss and ff, against 92.8, 134.6 and 67.4 ps for the schematic, so it still misses 200 ps at ss. The internal StrongARM nodes carry 5 to 7.5 fF of wire and the latch nodes up to 12.4 fF, and the finished circuit must size its reset and regeneration devices for that.
