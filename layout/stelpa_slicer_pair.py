@@ -20,8 +20,8 @@ CELL = "stelpa_slicer_pair"
 # Placement
 # ----------------------------------------------------------------------------
 
-# Rows from the bottom up, each followed by its channel, devices from the
-# left. Names are those of the subcircuit with the slicer's prefix added. A
+# Rows from the bottom up, devices from the left, each row's tracks over it
+# and above its gate pads. Names are those of the subcircuit with the slicer's prefix added. A
 # device of several fingers turns every other finger, so that neighbours
 # share a source or drain net. A name ending in * starts mirrored, drain
 # left, and one ending in + gets an even count of fingers. A row holds one
@@ -439,11 +439,12 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
     # to its spine, and nets whose runs do not overlap share a level. The
     # first levels lie over the devices, from the top of the widest finger
     # down, and the rest above the gate pads. Each net takes the free level
-    # that adds least to its straps, the nets with most straps first. The two
+    # that adds least strap, with a crossing over another net's contacts
+    # counted as a fixed length, the nets with most straps first. The two
     # nets of a pair share a level where the mirrored halves keep them apart.
-    # Else each gets a level with no track next to it, and the two levels are
-    # chosen for equal straps, because a pair on neighbouring levels differed
-    # by 2 fF and its gate straps set the slicer's offset.
+    # Else each gets a level with no track next to it, and the two are chosen
+    # for equal cost, because a pair on neighbouring levels differed by 2 fF
+    # and such differences set the slicer's offset.
     spines = spines or {}
     spans = {}
     for strap in channel.straps:
@@ -466,11 +467,13 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
         return CROSSING * sum(strap.net != net and lo <= strap.x <= hi and strap.bottom <= y <= strap.top
                               for strap in channel.straps)
 
+    def cost_of(strap, y):
+        low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
+        return max(0, strap.bottom - low) + max(0, high - strap.top)
+
     @functools.cache
     def cost(net, y):
-        low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
-        return sum(max(0, strap.bottom - low) + max(0, high - strap.top)
-                   for strap in spans[net]) + crossings(net, y, *runs[net])
+        return sum(cost_of(strap, y) for strap in spans[net]) + crossings(net, y, *runs[net])
 
     def alone(y, net):
         return free(y, net) and free(y - TRACK_PITCH, net) and free(y + TRACK_PITCH, net)
@@ -496,10 +499,6 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
         for net in pair:
             runs[net] = union
 
-    def cost_of(strap, y):
-        low, high = y - VIA // 2 - VIA_EXTENSION, y + VIA // 2 + VIA_EXTENSION
-        return max(0, strap.bottom - low) + max(0, high - strap.top)
-
     def side(net, y, left):
         return sum(cost_of(strap, y) for strap in spans[net] if (strap.x < channel.axis) == left) \
             + crossings(net, y, *((runs[net][0], channel.axis) if left else (channel.axis, runs[net][1])))
@@ -522,9 +521,9 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
             channel.twists[m] = (low, high)
             channel.twists[p] = (high, low)
             for y in (low, high):
-                for side in (y - TRACK_PITCH, y, y + TRACK_PITCH):
-                    if side in taken:
-                        taken[side].append(runs[m])
+                for level in (y - TRACK_PITCH, y, y + TRACK_PITCH):
+                    if level in taken:
+                        taken[level].append(runs[m])
             continue
         if len(group) == 1 or runs[first][1] < runs[last][0] or runs[last][1] < runs[first][0]:
             choice = min((sum(cost(net, y) for net in group), index, (y,) * len(group))
@@ -538,9 +537,9 @@ def draw_row(drawing, devices, names, y0, pairs=PAIRS, spines=None, flip=False, 
             taken[y].append(runs[net])
             channel.tracks[net] = y
             if len(set(choice[2])) > 1:
-                for side in (y - TRACK_PITCH, y + TRACK_PITCH):
-                    if side in taken:
-                        taken[side].append(runs[net])
+                for level in (y - TRACK_PITCH, y + TRACK_PITCH):
+                    if level in taken:
+                        taken[level].append(runs[net])
     used = [y for net, y in channel.tracks.items() if net not in SUPPLY_LINES]
     used += [y for pair in channel.twists.values() for y in pair]
     channel_top = max([top] + [y + TRACK // 2 for y in used])
