@@ -44,8 +44,8 @@ CAPACITORS = ["xcrefs", "xcrefq"]
 # Inner nets that benches probe, labelled like the ports
 PROBES = [f"{slicer}_{net}" for slicer in "eo" for net in ("outm", "outp", "q", "qb")]
 
-# Nets whose tracks lie side by side, so that each sees the same neighbours
-PAIRS = [("din", "vref"), ("taph", "tapl")] + [
+# Matched nets, whose tracks are placed together for equal wire
+PAIRS = [("din", "vref")] + [
     (f"{slicer}_{m}", f"{slicer}_{p}") for slicer in "eo"
     for m, p in (("xm", "xp"), ("outm", "outp"), ("gm", "gp"), ("set", "rst"), ("q", "qb"))]
 SUPPLY_LINES = ("vss", "vdd")
@@ -318,13 +318,15 @@ class Drawing:
         self.box(LI1, x - half, first - LI_EXTENSION, x + CONTACT - half, first + span + LI_EXTENSION)
         return first - MET1_EXTENSION, first + span + MET1_EXTENSION
 
-    def finger(self, x, y0, width, length, nets, channel, mirrored=False):
+    def finger(self, x, y0, width, length, nets, channel, mirrored=False, shared=False):
         source_drain = max(STRAP_PITCH, length // 2 + GATE_CLEARANCE + CONTACT // 2)
         half = source_drain + CONTACT // 2 + DIFF_ENCLOSURE
         self.box(DIFF, x - half, y0, x + half, y0 + width)
         drain, gate, source, _ = nets
 
         for side, net in ((1, source), (-1, drain)) if mirrored else ((-1, source), (1, drain)):
+            if shared and side < 0:
+                continue
             bottom, top = self.contact_column(x + side * source_drain, y0, y0 + width)
             channel.straps.append(Strap(x + side * source_drain, bottom, top, net))
 
@@ -355,8 +357,19 @@ def draw_segment(drawing, kind, plan, x, y0, height, channel):
     taps = []
     top = y0 + height
     since_tap = None
+    previous = None
     for device, width, mirrored in plan:
-        if since_tap is None or since_tap >= TAP_EVERY:
+        source_drain = max(STRAP_PITCH, device.l // 2 + GATE_CLEARANCE + CONTACT // 2)
+        half = source_drain + CONTACT // 2 + DIFF_ENCLOSURE
+        drain, _, source, _ = device.nets
+        left_net, right_net = (drain, source) if mirrored else (source, drain)
+
+        # Neighbours of one width that meet on one net share that contact
+        shared = since_tap is not None and since_tap < TAP_EVERY and \
+            previous == (width, source_drain, left_net)
+        if shared:
+            x += 2 * source_drain - 2 * half
+        elif since_tap is None or since_tap >= TAP_EVERY:
             if since_tap is not None:
                 x += TAP_GAP
             x += TAP_WIDTH // 2
@@ -366,9 +379,8 @@ def draw_segment(drawing, kind, plan, x, y0, height, channel):
             since_tap = 0
         else:
             x += DIFF_SPACE
-        source_drain = max(STRAP_PITCH, device.l // 2 + GATE_CLEARANCE + CONTACT // 2)
-        half = source_drain + CONTACT // 2 + DIFF_ENCLOSURE
-        _, pad_top = drawing.finger(x + half, y0, width, device.l, device.nets, channel, mirrored)
+        _, pad_top = drawing.finger(x + half, y0, width, device.l, device.nets, channel, mirrored, shared)
+        previous = (width, source_drain, right_net)
         channel.fingers.append((device.name, x + half))
         top = max(top, pad_top)
         x += 2 * half
@@ -626,7 +638,8 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES, f
         for strap in channel.straps:
             strap_x.setdefault(strap.net, []).append(strap.x)
         if channel.twists:
-            twists.append((channel.axis - TWIST_OUTER - SPINE_PITCH, channel.axis + TWIST_OUTER + SPINE_PITCH))
+            margin = TWIST_OUTER + VIA3_PAD // 2 + SPINE_PITCH
+            twists.append((channel.axis - margin, channel.axis + margin))
     spine_x = {}
     last = -math.inf
     for net in sorted((net for net in spine_nets if net not in outer),

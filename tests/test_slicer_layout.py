@@ -96,13 +96,24 @@ def test_split_device_turns_its_second_finger(tmp_path):
     straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
                     key=lambda strap: strap.x)
 
-    assert [strap.net for strap in straps] == ["s", "g", "d", "d", "g", "s"]
+    assert [strap.net for strap in straps] == ["s", "g", "d", "g", "s"]
 
 
-@pytest.mark.parametrize("name, order", [("xm1", "sgddgssgd"), ("xm1*", "dgssgddgs")])
+@pytest.mark.parametrize("name, order", [("xm1", "sgdgsgd"), ("xm1*", "dgsgdgs")])
 def test_fingers_take_turns(tmp_path, name, order):
     _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=9 l=0.15\n"))
     channel, _, _ = draw_row(Drawing(), devices, [name], 0)
+    straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
+                    key=lambda strap: strap.x)
+
+    assert "".join(strap.net for strap in straps) == order
+
+
+@pytest.mark.parametrize("width, order", [("1", "sgdhe"), ("2", "sgddhe")])
+def test_neighbours_share_only_a_net_of_one_width(tmp_path, width, order):
+    _, devices = read_schematic(write(tmp_path, f"xm1 d g s vss {NFET} w=1 l=0.15\n"
+                                                f"xm2 e h d vss {NFET} w={width} l=0.15\n"))
+    channel, _, _ = draw_row(Drawing(), devices, ["xm1", "xm2"], 0)
     straps = sorted((strap for strap in channel.straps if strap.net != "vss"),
                     key=lambda strap: strap.x)
 
