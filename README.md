@@ -149,7 +149,7 @@ The whole CI run is set by the transistor lane. The clean-clone run of commit 33
 | channel | not sampled | one run at tt, 41 to 55 CPU s in the channel notes, section 8 |
 | other | 2.9 | processes in the project's root |
 
-The first sampler, which ran from the start, counted 109.5 CPU minutes in the specification check, 2.6 in the faults check and 2.9 in the project's root. Every block bench is within the cost that the plan gives it, and the lane stays above the 12 CPU minutes a corner that it aims at (lane_cost in signoff/pending). The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17). The slicer pair's own configuration (signoff/slicer_pair.toml: DRC in Magic and KLayout, LVS, extraction, the slicer_pair bench at three corners and its layout fault) takes about 20 CPU seconds.
+The first sampler, which ran from the start, counted 109.5 CPU minutes in the specification check, 2.6 in the faults check and 2.9 in the project's root. Every block bench is within the cost that the plan gives it, and the lane stays above the 12 CPU minutes a corner that it aims at (lane_cost in signoff/pending). The cost of each bench before and after its cut is given in its failure notes. At its 10 ps step the lane costs about 4 CPU s a nanosecond, and the deskew line, whose error adds up stage by stage, does not allow a longer step (lane notes, section 17). The slicer pair's own configuration (signoff/slicer_pair.toml: DRC in Magic and KLayout, LVS, extraction, the slicer_pair bench at three corners and its layout fault) takes about 16 to 21 CPU seconds.
 
 ## 8. Open items
 

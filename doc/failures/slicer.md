@@ -64,33 +64,36 @@ With the reset devices at 0.84 um the reset phase no longer brings the nodes bac
 
 ## 10. Compact drawing of the slicer pair
 
-The figures in this section come from the capacitance-only extraction of the drawn cell (`signoff extract` of the slicer pair's configuration) and from its slicer_pair bench, on commit 27caafa unless another commit is named. A node's wire capacitance is the sum of the extracted capacitors on that net.
+The figures in this section come from the capacitance-only extraction of the drawn cell (`signoff extract` of the slicer pair's configuration) and from its slicer_pair bench, on commit 05944d6 unless another commit is named. A node's wire capacitance is the sum of the extracted capacitors on that net.
 
-Each slicer now lies in one row: its tap gates, the StrongARM with the p side mirrored about the tail, the output inverters and the latch. The odd row is the even row drawn from the right, so each latch lies beside the tap gates that it steers and q and qb cross to them over a short met3 spine. The supplies run on two met2 lines under each row and their straps go down, so they cross no signal track. Signal tracks lie over the devices first, and nets whose runs do not overlap share a level. The fingers of one device take turns, so that neighbouring fingers share a net. The vss shields are gone. The cell measures 103.8 by 26.4 um (2,739.7 um2 against 5,143.9 um2 on commit 2193cda), the two MIM capacitors standing side by side to the right of the rows.
+Each slicer now lies in one row: its tap gates, the StrongARM with the p side mirrored about the tail, the output inverters and the latch. The odd row is the even row drawn from the right, so each latch lies beside the tap gates that it steers and q and qb cross to them over a short met3 spine. The supplies run on two met2 lines under each row and their straps go down, so they cross no signal track. Signal tracks lie over the devices first, and nets whose runs do not overlap share a level. The fingers of one device take turns, and neighbouring fingers of one width that meet on one net share its contact. The vss shields are gone. The cell measures 94.5 by 24.9 um (2,353.9 um2 against 5,143.9 um2 on commit 2193cda), the two MIM capacitors standing side by side to the right of the rows.
 
-The table below sets the wire capacitance of each node before (commit 2193cda) and after (commit 27caafa), even and odd slicer.
+The table below sets the wire capacitance of each node before (commit 2193cda) and after (commit 05944d6), even and odd slicer.
 
 | Net | Before, even / odd (fF) | After, even / odd (fF) |
 |-----|------------------------:|-----------------------:|
-| xm  | 11.18 / 11.18 | 4.92 / 5.14 |
-| xp  | 11.71 / 11.71 | 5.05 / 5.11 |
-| outm | 16.60 / 16.60 | 7.28 / 7.48 |
-| outp | 15.90 / 15.90 | 7.11 / 7.27 |
-| tail | 18.34 / 18.34 | 6.88 / 7.12 |
-| set | 31.92 / 31.20 | 5.48 / 5.46 |
-| rst | 27.35 / 27.39 | 5.27 / 5.16 |
-| q   | 38.80 / 39.95 | 12.15 / 10.61 |
-| qb  | 41.75 / 41.63 | 12.40 / 10.85 |
-| gm  | 8.89 / 8.89 | 3.54 / 4.52 |
-| gp  | 9.21 / 9.21 | 4.97 / 5.11 |
-| din | 29.15 | 8.18 |
-| vref, with the MIM parasitics | 92.62 | 76.31 |
+| xm  | 11.18 / 11.18 | 4.56 / 4.55 |
+| xp  | 11.71 / 11.71 | 4.59 / 4.60 |
+| outm | 16.60 / 16.60 | 6.72 / 6.81 |
+| outp | 15.90 / 15.90 | 6.43 / 6.55 |
+| tail | 18.34 / 18.34 | 6.00 / 6.11 |
+| set | 31.92 / 31.20 | 5.44 / 5.65 |
+| rst | 27.35 / 27.39 | 5.57 / 5.32 |
+| q   | 38.80 / 39.95 | 8.51 / 9.05 |
+| qb  | 41.75 / 41.63 | 8.68 / 9.21 |
+| gm  | 8.89 / 8.89 | 3.76 / 3.22 |
+| gp  | 9.21 / 9.21 | 4.61 / 3.93 |
+| din | 29.15 | 7.40 |
+| vref, with the MIM parasitics | 92.62 | 73.36 |
 
 The following faults were met on the way.
 
 1. With the lowest free level given to the net with most straps, the tap gate node e_gm landed at the bottom of the row, and its gate strap ran down the whole 4 um of the tap device beside the e_xm drain (1.1 fF against 0.1 fF between e_xp and e_gp). Both slicers then decided one way only for 20 mV at tt. Each net now takes the free level that adds least strap, after which the even slicer decided both ways.
 2. With the output pair on two levels, the upper net's straps were longer and its neighbours differed, and the odd slicer decided one way only at tt (e_outm to vss 1.2 fF against 2.9 fF for e_outp, and the reverse in the odd slicer). Averaging the pair's couplings in the extracted netlist restored both decisions, so the pair now swaps levels at the middle of the tail, the m net over met3 and the p net over met4.
 3. A lone via3 on the 340 nm met3 pad of that crossing broke met3's area and via3 enclosure rules (m3.6 and via3.5 in KLayout, met3.6 in Magic). The pad is now 500 nm square.
-4. After the swap (commit 0ceca11), e_outp still carried 0.6 fF more to vss than e_outm, and at ss the even slicer took 275.1 ps to decide low against 226.5 ps high. A track's crossings over other nets' contacts now count in its choice of level, as 600 nm of strap each, and the four decisions at ss lie between 220.9 and 236.7 ps.
+4. After the swap (commit 0ceca11), e_outp still carried 0.6 fF more to vss than e_outm, and at ss the even slicer took 275.1 ps to decide low against 226.5 ps high. A track's crossings over other nets' contacts now count in its choice of level, as a fixed length of strap. At 1,200 nm the four decisions at ss lie within 1.2 ps of each other (212.6 to 213.8 ps). At 600 nm they spread over 5 ps and at 1,500 nm over 42 ps, and at 1,800 nm one decision was lost, so the weight is a tuned value that a changed circuit has to check again.
+5. Drawn as a pair, taph and tapl each needed a level free over the whole row, because their runs reach spines in the middle. Once neighbouring fingers shared contacts, the even row's highest track rose to 16.7 um. The tap levels are static, so they are now drawn as lone nets.
+6. Fingers of at most 2 um, which let the whole StrongARM core share its contacts, raised e_tail to 11.1 fF and lost a decision at ss. The 4 um fingers are kept.
+7. A spine placed just clear of the twist's met4 jumper came within 0.28 um of its met3 pad (met3.2). Spines now keep half a pad and a spine pitch beyond the jumper's vias.
 
-The extracted cell with the provisional sizes decides in 151.7, 236.7 and 107.9 ps at tt, ss and ff, against 92.8, 134.6 and 67.4 ps for the schematic, so it still misses 200 ps at ss. The internal StrongARM nodes carry 5 to 7.5 fF of wire and the latch nodes up to 12.4 fF, and the finished circuit must size its reset and regeneration devices for that.
+The extracted cell with the provisional sizes decides in 139.1, 213.8 and 100.7 ps at tt, ss and ff, against 92.8, 134.6 and 67.4 ps for the schematic, so it still misses 200 ps at ss. The internal StrongARM nodes carry 4.5 to 6.8 fF of wire and the latch nodes up to 9.2 fF, and the finished circuit must size its reset and regeneration devices for that.
