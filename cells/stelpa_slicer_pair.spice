@@ -12,7 +12,7 @@
 * capacitance sits here at the gates and not only at the DAC output. It is
 * split in the ladder's ratio at the trained reference (0.7 VDDQ), because
 * din is referred to VDDQ and vref must follow VDDQ above the ladder's corner.
-xcrefq vddq vref sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, 70% of the 1.93 pF that holds the kick of the W 8 L 0.3 pair under 4 mV
+xcrefq vref vddq sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, 70% of the 1.93 pF that holds the kick of the W 8 L 0.3 pair under 4 mV
 xcrefs vref vss  sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, the other 30%
 
 * ----------------------------------------------------------------------------
@@ -120,30 +120,5 @@ xmo_bn    do o_qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.18
 xmo_bp    do o_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a deserializer input and wire
 xmo_dn    o_dum o_q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ same load on q as on qb
 xmo_dp    o_dum o_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load on q as on qb
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads, 0.1 fF/um
-* ----------------------------------------------------------------------------
-
-cw_e_outm  e_outm  vss 0.5f
-cw_e_outp  e_outp  vss 0.5f
-cw_o_outm  o_outm  vss 0.5f
-cw_o_outp  o_outp  vss 0.5f
-cw_e_q     e_q     vss 2f
-cw_e_qb    e_qb    vss 2f
-cw_o_q     o_q     vss 2f
-cw_o_qb    o_qb    vss 2f
-cw_din     din     vss 3f
-cw_vref    vref    vss 3f
-cw_cke     cke     vss 2f
-cw_cko     cko     vss 2f
-cw_taph    taph    vss 2f
-cw_tapl    tapl    vss 2f
-cw_e_gm    e_gm    vss 1f
-cw_e_gp    e_gp    vss 1f
-cw_o_gm    o_gm    vss 1f
-cw_o_gp    o_gp    vss 1f
-cw_de      de      vss 1f
-cw_do      do      vss 1f
 
 .ends stelpa_slicer_pair
