@@ -111,7 +111,7 @@ def stagger_off_codes(workdir):
         raise BenchError("give the block parameters with --params FILE")
     sys.path.insert(0, str(ROOT / "benches"))
     import link
-    codes, _ = link.trained_codes(sys.argv[sys.argv.index("--params") + 1], Path(workdir) / "train_off", "off")
+    codes, _, _ = link.trained_codes(sys.argv[sys.argv.index("--params") + 1], Path(workdir) / "train_off", "off")
     codes = check_codes(link.lane_codes(codes))
     path.write_text(json.dumps(codes, indent=1) + "\n")
     return codes

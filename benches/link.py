@@ -34,19 +34,29 @@ class LinkBenchError(BenchError):
 # Training
 # ----------------------------------------------------------------------------
 
-def trained_codes(params_path, workdir, stagger):
-    """Codes that the logic found on the model, and its word clocks to done."""
+def trained_codes(params_path, workdir, stagger, allow_fail=False):
+    """Codes that the logic found on the model, its word clocks to done and
+    the mask of DQ that it failed (only where allow_fail is set)."""
     from stelpa.train import TrainError, train
     try:
         result = train(params_path, workdir, stagger=stagger, seed=1)
     except TrainError as error:
         raise LinkBenchError(f"training with staggering {stagger}: {error}") from error
-    if not result["done"] or result["fail"]:
+    if not result["done"] or (result["fail"] and not allow_fail):
         raise LinkBenchError(f"training with staggering {stagger} did not finish: done {result['done']}, "
                              f"fail {result['fail']}, mask {result['mask']:#06x}")
     codes = {key: [int(value) for value in result[key]] for key in ("vref", "deskew", "slip")}
     codes["tap"] = int(result["tap"])
-    return codes, int(result["word_clocks"])
+    mask = int(result["mask"]) if result["fail"] else 0
+    return codes, int(result["word_clocks"]), mask
+
+
+def untrained_margins(per_dq, mask):
+    """Margins of the 16 DQ with every DQ that training failed set to 0 UI,
+    since it has no trained sampling instant."""
+    if len(per_dq) != 16 or not 0 <= int(mask) < 1 << 16:
+        raise LinkBenchError(f"16 margins and a 16-bit mask expected, got {len(per_dq)} and {mask!r}")
+    return [0.0 if int(mask) >> dq & 1 else float(value) for dq, value in enumerate(per_dq)]
 
 
 # ----------------------------------------------------------------------------
@@ -77,22 +87,29 @@ def bus_pad_eye(link):
 # Benches
 # ----------------------------------------------------------------------------
 
-def model_figures(params_path, workdir, staggers):
+def model_figures(params_path, workdir, staggers, allow_fail=False):
     from stelpa.model import margin, params as parameters
     from stelpa.model.link import Link
     params = parameters.load(params_path)
     figures, codes_by_stagger = {}, {}
     for stagger in staggers:
-        codes, word_clocks = trained_codes(params_path, workdir / f"train_{stagger}", stagger)
+        codes, word_clocks, mask = trained_codes(params_path, workdir / f"train_{stagger}", stagger, allow_fail)
         codes_by_stagger[stagger] = codes
         link = Link(params, stagger=stagger, seed=1)
         link.set_codes(codes["vref"], codes["deskew"], codes["tap"])
-        worst, per_dq = margin.timing_margin_ui(link, codes)
+        _, per_dq = margin.timing_margin_ui(link, codes)
+        if mask:
+            print(f"link: training with staggering {stagger} failed on DQ mask {mask:#06x}, "
+                  f"whose margin counts as 0 UI", file=sys.stderr)
+        per_dq = untrained_margins(per_dq, mask)
+        worst = min(per_dq)
         eye = bus_pad_eye(link)
         suffix = "" if stagger == "pairwise" else "_off"
         figures[f"timing_margin{suffix}_ui"] = f"{worst:.4f}"
         figures[f"worst_margin_dq{suffix}"] = str(int(np.argmin(per_dq)))
-        figures[f"train_word_clocks{suffix}"] = str(word_clocks)
+        if not mask:
+            figures[f"train_word_clocks{suffix}"] = str(word_clocks)
+        figures[f"train_fail_mask{suffix}"] = str(mask)
         figures[f"eye_height{suffix}_mv"] = f"{eye['height'] * 1e3:.1f}"
         figures[f"eye_width{suffix}_ui"] = f"{eye['width']:.3f}"
         figures[f"eye_worst_dq{suffix}"] = str(eye["dq"])
@@ -174,7 +191,7 @@ def run(mode):
         return 0
 
     if mode == "model":
-        figures, _ = model_figures(params_path, workdir, STAGGERS)
+        figures, _ = model_figures(params_path, workdir, STAGGERS, allow_fail=True)
         for name, value in figures.items():
             print(f"{name} = {value}")
         return 0

@@ -809,3 +809,18 @@ def test_clock_path_errors_without_the_lane_instants_fail():
     lane_figures["cke_times_s"] = lane_figures["cke_times_s"] + 1e-6
     with pytest.raises(measure.MeasureError):
         link.clock_path_errors(model, lane_figures)
+
+
+@pytest.mark.parametrize("mask, zeroed", [(0, []), (0x0001, [0]), (0x8004, [2, 15])])
+def test_a_dq_that_training_failed_has_no_margin(mask, zeroed):
+    margins = [0.1 + 0.01 * dq for dq in range(16)]
+    found = link.untrained_margins(margins, mask)
+    assert [dq for dq in range(16) if found[dq] == 0] == zeroed
+    assert all(found[dq] == margins[dq] for dq in range(16) if dq not in zeroed)
+    assert min(found) == (0 if zeroed else margins[0])
+
+
+@pytest.mark.parametrize("margins, mask", [([0.2] * 15, 0), ([0.2] * 16, 1 << 16), ([0.2] * 16, -1)])
+def test_untrained_margins_refuse_a_wrong_count_or_mask(margins, mask):
+    with pytest.raises(link.LinkBenchError):
+        link.untrained_margins(margins, mask)
