@@ -210,7 +210,7 @@ def read_schematic(path):
         for key in ("w", "l"):
             if key not in params:
                 raise LayoutError(f"{words[0]}: no {key}")
-        unknown = set(params) - {"w", "l", "m", "ad", "as", "pd", "ps", "nf"}
+        unknown = set(params) - {"w", "l", "m", "mult", "ad", "as", "pd", "ps", "nf"}
         if unknown:
             raise LayoutError(f"{words[0]}: unknown parameter {sorted(unknown)[0]}")
         if "nf" in params and params["nf"] != "1":
@@ -220,6 +220,11 @@ def read_schematic(path):
             raise LayoutError(f"{words[0]}: m={multiplier} is not a whole count")
         if kind == "mim" and multiplier != "1":
             raise LayoutError(f"{words[0]}: a capacitor is drawn as one plate")
+
+        # The kit's mult only scales its mismatch with the device count, and
+        # LVS sees m alone, so the two must agree.
+        if "mult" in params and params["mult"] != multiplier:
+            raise LayoutError(f"{words[0]}: mult={params['mult']} differs from m={multiplier}")
         name = words[0].lower()
         if name in devices:
             raise LayoutError(f"{name}: named twice")

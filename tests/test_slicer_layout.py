@@ -51,6 +51,14 @@ def test_reads_sizes_and_skips_wire_loads(tmp_path):
     assert devices["xc1"].nets == ["a", "vdd"]
 
 
+def test_kit_mult_draws_m_devices(tmp_path):
+    path = write(tmp_path, f"xm1 a b vss vss {NFET} w=4 l=0.3 m=2 mult=2\n")
+    _, devices = read_schematic(path)
+
+    assert devices["xm1"].m == 2
+    assert fingers(devices["xm1"]) == [4000, 4000]
+
+
 def test_fingers_split_equally(tmp_path):
     path = write(tmp_path, f"xm1 a b vss vss {NFET} w=8 l=0.3\n"
                            f"xm2 a b vss vss {NFET} w=0.65 l=0.15\n"
@@ -241,7 +249,9 @@ def test_refuses_garbled_size(tmp_path, size):
     (f"xm1 a b vss {NFET} w=1 l=0.15\n", "3 terminals"),
     (f"xm1 a b vss vss {NFET} l=0.15\n", "no w"),
     (f"xm1 a b vss vss {NFET} w=1 l=0.15 m=1.5\n", "m=1.5"),
-    (f"xm1 a b vss vss {NFET} w=1 l=0.15 mult=2\n", "unknown parameter mult"),
+    (f"xm1 a b vss vss {NFET} w=1 l=0.15 mult=2\n", "mult=2 differs from m=1"),
+    (f"xm1 a b vss vss {NFET} w=1 l=0.15 m=2 mult=1\n", "mult=1 differs from m=2"),
+    (f"xm1 a b vss vss {NFET} w=1 l=0.15 nfin=2\n", "unknown parameter nfin"),
     ("r1 a b 50\n", "no drawn form"),
 ])
 def test_refuses_garbled_device(tmp_path, line, message):
