@@ -162,3 +162,52 @@ The following faults were met on the way.
 7. A spine placed just clear of the twist's met4 jumper came within 0.28 um of its met3 pad (met3.2). Spines now keep half a pad and a spine pitch beyond the jumper's vias.
 
 The extracted cell with the provisional sizes decides in 139.1, 213.8 and 100.7 ps at tt, ss and ff, against 92.8, 134.6 and 67.4 ps for the schematic, so it still misses 200 ps at ss. The internal StrongARM nodes carry 4.5 to 6.8 fF of wire and the latch nodes up to 9.2 fF, and the finished circuit must size its reset and regeneration devices for that.
+
+## 19. Layout script behind the finished circuit
+
+The finished circuit gives the input pair the kit's mult (section 13), and the layout script refused it as an unknown parameter, so `make gds` stopped at xme_in. The script now accepts mult and requires it to equal m, because the kit scales only its mismatch by mult and LVS counts m alone. The resynced drawing of the finished circuit passed DRC and LVS in the slicer pair's configuration (2,922.2 um2), and its fault was still caught. On the extracted cell the slicer_pair bench then found no low decision of the even slicer and no high decision of the odd slicer at ss (168.2 ps at tt, 118.9 ps at ff), and the dfe bench at ss printed no figures (build/h5/dfe_ss0).
+
+## 20. Reset of the drawn StrongARM
+
+A probe of the slicer_pair bench at ss on the extracted cell showed e_outm at 1.30 V 20 ps before the cke edge, where it should have been back at vdd. During the reset the 0.84 um PMOS charges the output, the x node through the regeneration NMOS and the tail through the input pair, some 55 fF with the drawn wire, and 102 uA at ss (kit table, 122 uA/um) needs about 0.9 ns for that. The next decision then started from the last one.
+
+Sizes were first tried on the extracted netlist with the device widths scaled in place, on the slicer_pair bench at ss. Resets of 2 um decided both ways in 232.6 ps, and a tail of W 8, 12 and 16 with the reset of 2 um brought this to 193.7, 180.9 and 174.4 ps. A regeneration NMOS of W 3 saved another 5 to 10 ps. Redrawn with a W 16 tail, W 3 regeneration NMOS and 2 um resets, the cell decided in 116.4, 167.8 and 80.6 ps at tt, ss and ff on the slicer_pair bench.
+
+## 21. Latch slowed by the drawn wire
+
+With those sizes the dfe bench at ss decided in 143.3 ps, but gave a loop slack of -124.5 ps with 4 loop errors, and 66.9 mV of tap at code 14 (build/h5/dfe_ss1). The schematic with the same sizes gave 156.7 ps of slack, no error and 69.8 mV (build/h5/dfe_ss1_schem), so the slack was lost in the wire. A probe of the loop run showed where. The set inverter's switching point sat low, so set rose 125 ps after e_outm had crossed half supply, and q then rose through the series W 3 PMOS into about 9 fF of wire and the other slicer's pass gates, settling 683 ps after the cke edge.
+
+The variants below were redrawn and run on the dfe bench at ss on copies of the working tree, each with the W 16 tail, W 3 regeneration NMOS and 2 um resets unless the table says otherwise. The inverter column gives the PMOS width of the set and rst inverters, and the latch columns the series PMOS and the NMOS that clears q or qb.
+
+| Variant | Inverter PMOS | Series PMOS | Clear NMOS | Other change        | Loop slack (ps) | Decision (ps) | Tap at code 14 (mV) |
+|---------|--------------:|------------:|-----------:|---------------------|----------------:|--------------:|--------------------:|
+| A       | 3             | 6           | 2.5        | tap W 5             |          -14.85 |        155.15 |               76.17 |
+| B       | 3             | 6           | 1.5        | tap W 5             |          -37.34 |        154.80 |               75.20 |
+| C       | 3             | 6           | 2.5        | tap W 5, tail W 12  |          -12.89 |        158.87 |               80.57 |
+| E       | 4.5           | 6           | 2.5        | tap W 5, tail W 12  |            0.14 |        163.96 |               79.10 |
+| F       | 3             | 8           | 3          | tap W 5, tail W 12  |           10.82 |        158.68 |               80.57 |
+| G       | 4.5           | 8           | 3          | tap W 5, tail W 12  |           19.23 |        163.88 |               79.59 |
+| H       | 4.5           | 8           | 3          | tap W 5             |           39.82 |        148.87 |               79.59 |
+| I       | 4.5           | 10          | 3          | tap W 5             |           17.24 |        147.00 |               77.15 |
+| J       | 4.5           | 8           | 3          | tap W 5, tail W 20  |           34.33 |        149.63 |               79.10 |
+| K       | 6             | 8           | 3          | tap W 5             |           52.26 |        151.55 |               79.10 |
+| M       | 6             | 8           | 4          | tap W 5             |           55.06 |        151.13 |               78.61 |
+| O       | 7.5           | 8           | 3          | tap W 5             |           37.75 |        164.46 |               76.66 |
+
+Variants G to O hold the latch's hold NMOS at W 2. The cell takes variant K's latch and inverters. A wider series PMOS than W 8 loads q and qb more than it helps, and a wider tail than W 16 gains nothing.
+
+## 22. Tap pair in two fingers
+
+A tap pair of W 4 gave 66.9 to 70.3 mV at code 14 with the W 16 tail, below the 72 mV row, because the faster tail pulls the tap gates further down (section 9). At W 5 the kit splits each tap device into two fingers of 2.5 um, and the drawn row lost its balance. Variant K gave offsets of -19.0 and +15.25 mV at ss with no mismatch and a residual tap of 13.0 mV (slicer bench), and the slicer_pair bench decided in 164.2 to 226.5 ps at ss. With W 4 the same latch decided within 179.3 ps. The tap pair now stays one 4 um finger at L 0.25, which gave 82.5 mV at code 14 and 127.0 mV at code 31 at ss with 53.4 ps of loop slack (variant T1). L 0.2 gave 106.4 mV at code 14, over the 98 mV limit.
+
+## 23. Systematic offset of the drawn cell
+
+With those sizes the slicer bench at tt found offsets of -10.25 mV (even) and +18.75 mV (odd) with no mismatch, where the schematic had 3.75 mV, and the worst of 30 samples reached 41.75 mV against 40 (build/h5/slicer_tt). Capacitors added to the extracted netlist at tt showed the cause. Balancing e_outm and o_outm against their partners (0.92 and 0.98 fF more, the outp tracks run beside the rst straps) moved both offsets by about +12.5 mV, and 0.74 fF more on o_xp, which couples less to din than o_xm does, moved the odd offset from 18.75 to 6.0 mV. Balancing the tap gates moved them by less than 4 mV. About 13 mV for each femtofarad between the two sides of a pair is more than any drawn track can be matched to.
+
+The fixed length that a crossing counts in the choice of track levels (section 18, fault 4) was swept again on the extraction, with the offsets below (even / odd, mV, tt, no mismatch).
+
+| Crossing (nm) | 600          | 900          | 1,200         | 1,300 to 1,500 | 1,600         | 1,700         | 1,800         |
+|---------------|--------------|--------------|---------------|----------------|---------------|---------------|---------------|
+| Offsets (mV)  | 18.0 / 30.5  | -3.75 / 18.5 | -10.25 / 18.75 | 12.5 / 2.25   | 21.75 / 14.5  | 11.5 / 10.25  | 15.25 / 14.75 |
+
+The weight is now 1,400 nm, in the middle of the one range that gave the same drawing. It costs 12.6 ps of loop slack at ss against 1,200 nm.
