@@ -211,3 +211,34 @@ The fixed length that a crossing counts in the choice of track levels (section 1
 | Offsets (mV)  | 18.0 / 30.5  | -3.75 / 18.5 | -10.25 / 18.75 | 12.5 / 2.25   | 21.75 / 14.5  | 11.5 / 10.25  | 15.25 / 14.75 |
 
 The weight is now 1,400 nm, in the middle of the one range that gave the same drawing. It costs 12.6 ps of loop slack at ss against 1,200 nm.
+
+## 24. Extracted cell at every corner
+
+The figures below come from the capacitance-only extraction of the cell drawn on commit f34a89a (110.1 by 28.5 um, 3,137.7 um2, 343.3 fF of wire), set beside the schematic figures of section 16, which are those of the circuit before it was sized for the wire. The dfe runs are build/h5/dfe2_tt, dfe2_ss and dfe2_ff, with the CPU time of ngspice and the sign-off command from /usr/bin/time and up to four runs sharing the machine.
+
+| Figure (dfe bench)                          | tt, drawn | ss, drawn | ff, drawn | tt, schematic | ss, schematic | ff, schematic | Row                |
+|---------------------------------------------|----------:|----------:|----------:|--------------:|--------------:|--------------:|--------------------|
+| tap at code 31, weaker polarity (mV)        |    127.93 |    127.93 |    130.86 |        105.47 |        107.42 |        104.49 | at least 100 at ss |
+| tap at code 14, weaker slicer (mV)          |     84.47 |     82.52 |     88.38 |         83.98 |         82.03 |         84.47 | 72 to 98           |
+| tap at code 14, stronger slicer (mV)        |     85.94 |     83.01 |     89.36 |         85.45 |         84.96 |         85.94 | at most 98         |
+| centre shift at code 14, even (mV)          |      0.49 |     -0.98 |      3.91 |         -8.30 |        -11.23 |         -5.86 |                    |
+| centre shift at code 14, odd (mV)           |     -8.79 |    -14.16 |     -7.81 |         -8.79 |        -18.07 |         -6.35 |                    |
+| decision time at 10 mV (ps)                 |    105.52 |    148.84 |     72.81 |         98.73 |        140.52 |         73.00 | at most 200        |
+| loop slack (ps)                             |    168.00 |     40.82 |    263.54 |        191.53 |         65.68 |        274.97 | at least 0         |
+| loop errors                                 |         0 |         0 |         0 |             0 |             0 |             0 | 0                  |
+| CPU time of the bench (s)                   |        80 |        85 |        92 |            79 |            68 |            76 |                    |
+
+The slicer bench figures below come from runs build/h5/slicer2_tt and slicer2_ss (30 mismatch samples and the nominal run) and slicer2_ff (nominal only).
+
+| Figure (slicer bench)                        | tt, drawn | ss, drawn | ff, drawn | tt, schematic | ss, schematic | ff, schematic | Row        |
+|----------------------------------------------|----------:|----------:|----------:|--------------:|--------------:|--------------:|------------|
+| offset, no mismatch (mV)                     |     12.75 |     12.25 |     18.25 |          3.75 |          2.25 |          6.25 |            |
+| residual tap, no mismatch (mV)               |       0   |      11.0 |       2.0 |           1.0 |           2.0 |           1.5 | at most 3  |
+| worst offset of 30 samples (mV)              |     44.75 |     45.25 |           |         34.25 |         32.25 |               | at most 40 |
+| spread of the even / odd offset (mV)         | 12.1 / 11.7 | 12.3 / 11.9 |       |   12.1 / 10.3 |   13.0 / 11.0 |               |            |
+| largest residual over 30 samples (mV)        |       9.0 |      20.0 |           |          11.5 |          13.0 |               |            |
+| CPU time (s)                                 |       347 |       323 |        12 |           316 |           274 |            12 |            |
+
+The slicer_pair bench of the slicer pair's own configuration decides in 127.1, 186.8 and 89.4 ps at tt, ss and ff (copy of its sign-off run in build/h5/slicer_pair_final, about 14 CPU seconds for the three corners), where the schematic of commit a076dba decided in 92.8, 134.6 and 67.4 ps.
+
+The drawn cell meets every dfe row at every corner, the decision row of its own configuration and the residual tap at tt and ff. It misses the offset rows by one sample in 30 at tt and at ss, because the wire adds a systematic offset of 12 to 18 mV to the spread that the schematic has (section 23), and it misses the residual tap at ss with 11.0 mV. The schematic with the same sizes gives 2.0 mV of residual and 4.25 mV of offset at ss (build/h5/slicer2_ss_schem). On the extraction at ss the residual stayed between 8.5 and 11.5 mV when the tail was narrowed to W 12 or W 8, the tap gate pass devices were widened by half or halved, the latch was made 40% wider or 30% narrower, and when the wire between the two slicers, the wire to vref and din, or the wire to taph and tapl was removed, or the matched nets were balanced. Wider latch devices raised it to 18.5 mV. Its cause in the drawn wire is not found yet.
