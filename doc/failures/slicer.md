@@ -241,4 +241,4 @@ The slicer bench figures below come from runs build/h5/slicer2_tt and slicer2_ss
 
 The slicer_pair bench of the slicer pair's own configuration decides in 127.1, 186.8 and 89.4 ps at tt, ss and ff (copy of its sign-off run in build/h5/slicer_pair_final, about 14 CPU seconds for the three corners), where the schematic of commit a076dba decided in 92.8, 134.6 and 67.4 ps.
 
-The drawn cell meets every dfe row at every corner, the decision row of its own configuration and the residual tap at tt and ff. It misses the offset rows by one sample in 30 at tt and at ss, because the wire adds a systematic offset of 12 to 18 mV to the spread that the schematic has (section 23), and it misses the residual tap at ss with 11.0 mV. The schematic with the same sizes gives 2.0 mV of residual and 4.25 mV of offset at ss (build/h5/slicer2_ss_schem). On the extraction at ss the residual stayed between 8.5 and 11.5 mV when the tail was narrowed to W 12 or W 8, the tap gate pass devices were widened by half or halved, the latch was made 40% wider or 30% narrower, and when the wire between the two slicers, the wire to vref and din, or the wire to taph and tapl was removed, or the matched nets were balanced. Wider latch devices raised it to 18.5 mV. Its cause in the drawn wire is not found yet.
+The drawn cell meets every dfe row at every corner, the decision row of its own configuration and the residual tap at tt and ff. It misses the offset rows by one sample in 30 at tt and at ss, because the wire adds a systematic offset of 12 to 18 mV to the spread that the schematic has (section 23), and it misses the residual tap at ss with 11.0 mV. The schematic with the same sizes gives 2.0 mV of residual and 4.25 mV of offset at ss (build/h5/slicer2_ss_schem). On the extraction at ss the residual stayed between 8.5 and 11.5 mV when the tail was narrowed to W 12 or W 8, the tap gate pass devices were widened by half or halved, the latch was made 40% wider or 30% narrower, and when the wire between the two slicers, the wire to vref and din, or the wire to taph and tapl was removed, or the matched nets were balanced. Wider latch devices raised it to 18.5 mV. Removing the wire of the latch and inverter nets brought it to 2.0 mV, and removing only the wire between set or rst and the StrongARM nodes to 4.5 mV, so the residual comes mostly from the set and rst straps beside the outputs (1.75 fF from e_outm to e_set against 1.05 fF from e_outp to e_rst). Redrawn with set and rst inverters of W 4 and W 3, one finger each, the residual at ss fell to 5.5 and 5.0 mV, but the nominal offset at tt rose to 14.75 and 15.25 mV, so the cell keeps W 6.
