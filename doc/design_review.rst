@@ -168,7 +168,7 @@ run that shows it or the part that it waits for.
 The first transistor lane was read as a design review of its cells, benches,
 measurement code and results. Each finding below is entered with its fix and the
 bench, row or run that covers it. RV-8, RV-9 and RV-16 sit in the slicer pair,
-which is finished before it is drawn, and wait for that work.
+which was finished before it was drawn (section 4, RV-22, RV-23 and RV-33).
 
 .. list-table::
    :header-rows: 1
@@ -243,13 +243,19 @@ which is finished before it is drawn, and wait for that work.
    * - RV-8
      - The DFE tap is mostly reset-phase IR drop and spreads from 60 to 129 mV.
      - serious
-     - Tap current steered into the integration nodes only during evaluation.
-     - Waits for the slicer pair's finishing, listed in signoff/pending.
+     - The tap is a second NMOS pair on the slicers' own clocked tail, so its current
+       flows only during evaluation and the reset devices carry none of it. Its gates
+       switch between the tap DAC's two ratio-metric levels.
+     - dfe bench at every corner: dfe_tap at ss and the own rows dfe_tap_train and
+       dfe_tap_train_high at training code 14 (RV-22).
    * - RV-9
      - A residual tap of about 35 mV at tap code 0.
      - serious
-     - Balanced dummy switches and an input pair sized for offset, mismatch run at ss.
-     - Waits for the slicer pair's finishing, listed in signoff/pending.
+     - The tap pair hangs the same device on both integration nodes whatever the other
+       slicer decided, and at code 0 its two gate levels are equal. Input pair W 8,
+       L 0.3, mismatch run at tt and ss.
+     - slicer bench: slicer_residual_tap at every corner, slicer_offset (30 samples at
+       tt) and the own row slicer_offset_ss (30 samples at ss) (RV-23).
    * - RV-10
      - The lane took 35 to 50 CPU minutes a corner, which puts CI over 120 minutes on a
        two-core machine.
@@ -301,8 +307,11 @@ which is finished before it is drawn, and wait for that work.
    * - RV-16
      - A tap injected only during evaluation loses most of its strength.
      - serious
-     - Tap current from a replica of the slicer's tail, sized for 170 mV at ss.
-     - Waits for the slicer pair's finishing, listed in signoff/pending.
+     - The tap pair shares the input pair's tail and common mode, so its gm follows
+       the input pair's and the input-referred tap is the DAC's level difference times
+       the width ratio at every corner.
+     - dfe bench at every corner: dfe_tap at ss at code 31 and dfe_loop_slack with the
+       30 ps duty error against the loop (RV-33).
    * - RV-17
      - The energy budget left out the clock terminations' own share.
      - moderate
@@ -329,3 +338,125 @@ which is finished before it is drawn, and wait for that work.
        measured delays at codes 0 and 127. Driving the deserializer through the cell
        cost 18 to 27 CPU minutes a corner more.
      - des2to8 bench at every corner (capture_errors).
+
+4. Findings on the trained lane
+===============================
+
+The landing of the training logic, the link model and the corners was read as a
+design review of its netlists, one driver run at ss, the lane and model benches'
+data flow and comparison, the pending list, the generated files, a clean-clone CI
+run and a fresh clone's main command. The findings below are entered with their
+fix and the bench, row or run that covers them. RV-21, RV-31, RV-32 and RV-34 wait
+for the driver's redesign, and RV-27 to RV-30 for the logic's flow and the
+datasheet. Each of these stands in signoff/pending until its work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-21
+     - Pull-down legs switched on steps of 185 to 335 ps make staircase pad edges,
+       the far end's 1s come out 144 ps long at ss, and the ss pad eye is 0.422 UI.
+     - serious
+     - Seven graded pull-down slices on equal tracked steps, the pull-up as one block,
+       every predriver stage on VDDQ, a far-end duty row.
+     - Waits for the driver's redesign. pad_eye_width and crossed_driver stand in
+       signoff/pending.
+   * - RV-22
+     - The tap followed the reset devices and a fixed current, 134.8, 101.6 and
+       64.5 mV at ss, tt and ff for one code.
+     - serious
+     - A tap pair on the slicers' own clocked tail, its gates switched between two
+       levels of a ratio-metric R-2R tap DAC (VDDQ times code/192). Training writes
+       code 14.
+     - dfe bench at every corner: dfe_tap_train (72 to 98 mV, weaker slicer) and
+       dfe_tap_train_high (at most 98 mV, stronger slicer) at code 14. On the
+       schematic the weaker slicer gives 83.98, 82.03 and 84.47 mV at tt, ss and ff
+       (slicer notes, section 16).
+   * - RV-23
+     - Half of the offset was systematic, and the input pair was W 6, L 0.15.
+     - serious
+     - The tap pair balances the integration nodes, the input pair is W 8, L 0.3, and
+       the mismatch runs at tt and ss.
+     - slicer bench: slicer_offset (30 samples at tt), slicer_offset_ss (30 samples
+       at ss) and slicer_residual_tap at every corner. The worst offset is about
+       33 mV against the 20 mV designed for, set by the regeneration NMOS (slicer
+       notes, section 13). The model keeps +40 and -40 mV.
+   * - RV-24
+     - The reference was decoupled to VSS alone while the POD signal is referred to
+       VDDQ.
+     - moderate
+     - The capacitance at the slicers and at the DAC's output is split 70% to VDDQ
+       and 30% to VSS, the ladder's ratio at the trained reference.
+     - vrefdac bench at every corner: vddq_step_move_mv, the reference's move 0.9 ns
+       after a 50 mV VDDQ step, against vddq_step_move_dc_mv, the ladder's settled
+       move, printed without a row.
+   * - RV-25
+     - The lane sampled 82 to 106 ps from its pad eye's centre, and no row compared
+       the lane's timing with the model's.
+     - serious
+     - The lane and the model print the sampling instant (clock edge at the slicer
+       plus the slicer's own sampling delay) against the pad eye's centre on the same
+       bits. The model's deskew table is measured on a 2 ps step.
+     - lane row lane_sample_offset_agreement, model less lane within 30 ps, at every
+       corner (+22.0 ps at tt on the schematic, lane notes, section 30).
+   * - RV-26
+     - A rotation of a few bits passed every lane row, and a unit test asserted that
+       a rotation of 10 passes.
+     - serious
+     - The rotation against the trained slip is its own figure.
+     - lane row lane_word_rotation (0 bits) at every corner, and tests/test_lane.py,
+       where streams rotated early and late give a non-zero rotation.
+   * - RV-27
+     - Training centres on one cut of the pass region.
+     - moderate
+     - A second Vref pass at the centred phase and a last phase pass.
+     - Waits for the logic's centring work.
+   * - RV-28
+     - The logic bench runs on parameter sets that name no source.
+     - moderate
+     - Each set names its generator and a digest of the cells it measured.
+     - Waits for the logic's centring work.
+   * - RV-29
+     - The README's results are typed between a generator's markers, and a plot is
+       stale.
+     - moderate
+     - The block is written by its generator from the run's logs, or the markers go.
+     - Waits for the datasheet's completion.
+   * - RV-30
+     - The strips' thickness was chosen to fit an estimate.
+     - moderate
+     - The datasheet states the assumption and prints the 35 um channel as a
+       sensitivity.
+     - Waits for the datasheet's completion.
+   * - RV-31
+     - Driver legs, termination and receiver gates lack current-density and CDM
+       checks, and the driver pad reaches 2.30 V at ff.
+     - moderate
+     - Legs and termination to the kit's current-density rules, a secondary
+       protection before the receiver gates, the pad's peak held to the devices'
+       rating.
+     - Waits for the driver's redesign.
+   * - RV-32
+     - Equal pull-down slices make a fall and a rise that are not the same ramp.
+     - serious
+     - Graded slices, released last-on first-off, on tracked steps.
+     - Waits for the driver's redesign.
+   * - RV-33
+     - A replica biased from a fixed current still spreads the tap by x1.6.
+     - serious
+     - The tap pair shares the input pair's clocked tail and common mode, so no
+       fixed current enters the tap.
+     - dfe bench's window rows at every corner, as RV-22.
+   * - RV-34
+     - The timing budget started from a pad eye and a crosstalk picture that the
+       design does not have.
+     - serious
+     - The budget starts from the channel's 1e-12 margin with ideal sources on a cut
+       of five lines at ss, with no slack.
+     - Waits for the driver's redesign; timing_margin stands in signoff/pending.

@@ -79,3 +79,18 @@ Fix. None yet. Model and logic were left unchanged. The steps below would close 
 | Vref and deskew placed on the 1e-12 eye instead of the error-free window | ss off 0.249 to 0.272 UI, ss pair-wise 0.090 to 0.177 UI |
 
 None of these brings pair-wise staggering to 0.25 UI at ss, which needs a higher eye. The transmit de-emphasis held back in the Stelpa architecture (section 4, voltage budget) is the next lever for it and has not been modelled.
+
+## 5. Training with the finished tap, and DQ 0's Vref window at the DAC's floor
+
+With the finished slicer pair and tap DAC (tap pair on the clocked tail, training code 14) and the model's deskew table on a 2 ps step, the model bench on the slicer pair's schematic (commit 0171aa5, `signoff sim --schematic` at each corner) trained every DQ with pair-wise staggering, but training with staggering off failed DQ 0 at tt, ss and ff (STATUS fail, mask 0x0001, VREF left at 127). Until then the bench stopped on the failed training and printed no margin at all. It now prints the margins, counts a DQ that training failed as 0 UI, because it has no trained sampling instant, and prints the fail mask (train_fail_mask and train_fail_mask_off).
+
+| Figure (model, slicer pair's schematic) | tt | ss | ff |
+|---|---|---|---|
+| timing margin pair-wise (UI), worst DQ | 0.234, DQ 6 | 0.095, DQ 9 | 0, DQ 0 |
+| timing margin off (UI) | 0 (DQ 0 not trained) | 0 (DQ 0 not trained) | 0 (DQ 0 not trained) |
+| worst pad eye of 16 DQ, pair-wise / off (mV) | 220 / 359.5 | 174 / 290.7 | 268 / 400.9 |
+| word clocks to train, pair-wise | 13,780 | 13,943 | 13,722 |
+
+Cause. The error count of DQ 0 was mapped over Vref and deskew codes on a grid of 4 codes, 580 random bits a point, with the trained tap and the specification's offsets (ff parameter set of that run, pair-wise). DQ 0, the edge line with one neighbour, passes from Vref code 8 to about 100 at the best phases, and the lowest codes read a few errors in 580 bits. With the DFE the decision threshold moves by the tap after each bit, so the pass region in Vref is taller than the eye at the pad, and at the tap of 84 mV its foot reaches the DAC's floor of 0.55 VDDQ. The 512-bit dwells at the lowest codes then read no error, the Vref window touches code 0 and is never centred, and DQ 0 fails with staggering off, where its eye is widest. With pair-wise staggering at ff, the same DQ trained on a window of the second phase near the last deskew code (Vref 103, deskew 123) and has no margin. Trained at tap codes 10, 20 and 31 on the tt parameter set of the slicer branch, staggering off succeeded, so the failure sits near the edge of the window rule rather than in the eye.
+
+Not fixed here. The Vref window rule is the logic's (a window that touches an end code is never centred), the DAC's range is the plan's, and the centring on the two-dimensional pass region is the next change of the logic. The figures stand in signoff/pending under timing_margin and its stretch row.
