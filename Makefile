@@ -141,7 +141,7 @@ txclk-sweep: tools $(DEPS)
 # ----------------------------------------------------------------------------
 
 # Device area of the cells and synthesised cell area of the logic.
-area: tools
+area: tools gds
 	$(PYTHON) tools/area.py --out doc/area.md
 
 clean:

@@ -82,3 +82,36 @@ def test_unclosed_subckt_fails(tmp_path):
     netlist.write_text(".subckt open a\nxc a a sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n")
     with pytest.raises(AreaError, match="no .ends"):
         cell_areas([netlist])
+
+
+# ----------------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------------
+
+def _gds(path, name, rectangles):
+    import gdstk
+    library = gdstk.Library()
+    cell = library.new_cell(name)
+    for corner, opposite in rectangles:
+        cell.add(gdstk.rectangle(corner, opposite, layer=68, datatype=20))
+    library.write_gds(str(path))
+
+
+def test_drawn_area_is_the_top_cell_bounding_box(tmp_path):
+    from tools.area import drawn_areas
+    _gds(tmp_path / "block.gds", "block", [((0, 0), (10, 2)), ((4, -3), (6, 2))])
+
+    width, height, area = drawn_areas(tmp_path, ["block"])["block"]
+    assert (width, height, area) == pytest.approx((10, 5, 50))
+
+
+def test_drawn_area_needs_its_gds(tmp_path):
+    from tools.area import drawn_areas
+    with pytest.raises(AreaError, match="missing"):
+        drawn_areas(tmp_path, ["block"])
+    (tmp_path / "block.gds").write_bytes(b"not a gds")
+    with pytest.raises(AreaError):
+        drawn_areas(tmp_path, ["block"])
+    _gds(tmp_path / "block.gds", "other", [((0, 0), (1, 1))])
+    with pytest.raises(AreaError, match="no top cell"):
+        drawn_areas(tmp_path, ["block"])

@@ -13,7 +13,7 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
  word[15:0] @100M <- RX gearbox 8:16, FIFO, slip (RTL) <- [stelpa_des2to8] <- [stelpa_slicer_pair] <- [stelpa_pad] + [stelpa_term]
                                                        ^ [stelpa_tapdac]       ^ vref [stelpa_vrefdac]
  forwarded clock: 2 x [stelpa_mux2pdrv] 1010 -> 2 x [stelpa_poddrv] -> pads -> line pair -> [stelpa_ckrx] -> [stelpa_deskew]
- bias: bench 50 uA -> [stelpa_bias] -> clock receiver, tap DAC and the three predriver delay steps
+ bias: bench 50 uA -> [stelpa_bias] -> clock receiver and the three predriver delay steps
  training: PRBS7 generators and checkers, registers, sequencer (RTL, 16 DQ) <-> link model of 16 DQ (Python)
 ```
 
@@ -77,11 +77,11 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 | stelpa_term | pad vddq | 60 ohm res_high_po to VDDQ (71.0 ohm at ss, 50.5 at ff) |
 | stelpa_ckrx | ckp ckn ibias rck rckb vdd vddq vss | forwarded-clock receiver; each clock pad carries stelpa_term, 60 ohm to VDDQ, as the DQ does |
 | stelpa_deskew | cki ckib c0..c6 cke cko vdd vss | 7-bit per-bit deskew, thermometer coarse and binary fine MIM loads |
-| stelpa_vrefdac | c0..c6 vref vddq vss | ladder of res_high_po stripes with their heads, 0.55 to 0.90 VDDQ in 127 steps |
-| stelpa_slicer_pair | din vref cke cko taph tapl de do vdd vddq vss | even and odd StrongARM slicers with a tap pair on each tail, its gates switched between two tap levels by the other slicer, and SR latches |
-| stelpa_tapdac | t0..t4 ibias itap vdd vss | 5-bit tap current DAC |
+| stelpa_vrefdac | c0..c6 vref vddq vss | ladder of res_high_po stripes with their heads, 0.55 to 0.90 VDDQ in 127 steps, output decoupled 70% to VDDQ and 30% to VSS |
+| stelpa_slicer_pair | din vref cke cko taph tapl de do vdd vddq vss | even and odd StrongARM slicers with a tap pair on each clocked tail, its gates switched between taph and tapl by the other slicer's latch, SR latches, and the reference decoupled 70% to VDDQ and 30% to VSS; drawn by layout/stelpa_slicer_pair.py |
+| stelpa_tapdac | t0..t4 taph tapl vdd vddq vss | 5-bit R-2R tap DAC of res_high_po on VDDQ, taph - tapl = VDDQ x code/192 below 5/6 VDDQ, decoupled by MIM capacitors |
 | stelpa_des2to8 | de do cke cko por q0..q7 qck vdd vss | 1:4 per phase on its own /4, no retiming |
-| stelpa_bias | iin ickrx itapdac itxdq itxckp itxckn vdd vss | 50 uA mirrors for the clock receiver, the tap DAC and the predrivers of the DQ and of both forwarded-clock legs |
+| stelpa_bias | iin ickrx itxdq itxckp itxckn vdd vss | 50 uA mirrors for the clock receiver and the predrivers of the DQ and of both forwarded-clock legs |
 
 ## 4. Logic
 
@@ -92,7 +92,7 @@ The registers are listed below.
 | Register | Address | Bits | Function |
 |---|---|---|---|
 | CTRL | 0x00 | start, prbs, stagger | training start, PRBS on, stagger 0 off or 1 pair-wise |
-| TAP | 0x01 | 5 | DFE tap code, set by software |
+| TAP | 0x01 | 5 | DFE tap code, set by software (training writes 14, about 84 mV input-referred at every corner) |
 | TIMEOUT | 0x02 | 16 | word clocks allowed for each training step |
 | STATUS | 0x03 | busy, done, fail, mask[15:0] | result of the last training |
 | VALID | 0x04 | 16 | data valid of each DQ |
