@@ -25,16 +25,16 @@ CELL = "stelpa_slicer_pair"
 # device of several fingers turns every other finger, so that neighbours
 # share a source or drain net. A name ending in * starts mirrored, drain
 # left, and one ending in + gets an even count of fingers. A row holds one
-# slicer's tap gates, StrongARM, inverters and latch, the StrongARM's p side
-# the mirror image of its m side. The odd row is the even one drawn from the
-# right, so that each latch lies beside the tap gates that it steers.
-SLICER_ROW = ["gml", "gmh*", "gph", "gpl*", "rxm*", "rom", "pm*",
-              "nm*", "tapm*", "in", "tail*+", "ref", "tapp", "np",
-              "pp", "rop*", "rxp", "isp*", "irp",
-              "ism*", "irm", "s1", "s2*", "r2", "r1*", "bn", "dn*",
-              "s4*", "s3*", "r3", "r4", "bp*", "dp"]
+# slicer, and its right half, from the tail on, is the mirror image of its
+# left half with every m-side device replaced by its p-side twin. A twin of
+# one finger therefore carries the opposite flag and a twin of two fingers
+# the same one, so that each m-side net and its twin get the same wire.
+SLICER_HALF = ["bp*", "s3*", "s4", "isp*", "gml", "gmh*", "rxm*", "rom", "pm*",
+               "bn", "s2", "s1*", "ism", "nm*", "tapm*", "in"]
+SLICER_ROW = SLICER_HALF + ["tail*+", "ref", "tapp", "np", "irm*", "r1", "r2*", "dn*",
+                            "pp", "rop*", "rxp", "gph", "gpl*", "irp*", "r4", "r3*", "dp"]
 ROWS = [[f"xm{slicer}_{name}" for name in SLICER_ROW] for slicer in "eo"]
-FLIPPED = (False, True)
+FLIPPED = (False, False)
 MIRRORED = "*"
 SPLIT = "+"
 
@@ -47,8 +47,13 @@ PROBES = [f"{slicer}_{net}" for slicer in "eo" for net in ("outm", "outp", "q", 
 # Matched nets, whose tracks are placed together for equal wire
 PAIRS = [("din", "vref")] + [
     (f"{slicer}_{m}", f"{slicer}_{p}") for slicer in "eo"
-    for m, p in (("xm", "xp"), ("outm", "outp"), ("gm", "gp"), ("set", "rst"), ("q", "qb"))]
+    for m, p in (("xm", "xp"), ("outm", "outp"), ("gm", "gp"), ("set", "rst"), ("q", "qb"),
+                 ("s4", "r4"))] + [("de", "e_dum"), ("do", "o_dum")]
 SUPPLY_LINES = ("vss", "vdd")
+
+# Nets whose spine stands left of the rows, the mirror image of their
+# twin's outer spine, so that din and vref run equal tracks
+MIRROR_SPINES = ("din",)
 
 # Pairs whose tracks swap levels at the middle of the split device, the m
 # net over met3 and the p net over met4
@@ -133,7 +138,7 @@ CAP_CLEAR = 2000         # last spine to the capacitor plates
 CAP_GAP = 2500
 FINGER_MAX = 4000
 FINGER_MIN = 420
-TAP_EVERY = 12           # fingers between substrate or well taps
+TAP_EVERY = 20           # fingers between taps, so none falls inside a mirrored segment
 
 
 class LayoutError(Exception):
@@ -637,6 +642,7 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES, f
     strap_x = {}
     right = 0
     twists = []
+    axis = None
     for names, flip in zip(rows, flipped):
         channel, row_right, _ = draw_row(Drawing(), devices, names, 0, flip=flip)
         right = max(right, row_right)
@@ -645,9 +651,11 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES, f
         if channel.twists:
             margin = TWIST_OUTER + VIA3_PAD // 2 + SPINE_PITCH
             twists.append((channel.axis - margin, channel.axis + margin))
+        axis = channel.axis
     spine_x = {}
     last = -math.inf
-    for net in sorted((net for net in spine_nets if net not in outer),
+    mirrored = [net for net in MIRROR_SPINES if net in spine_nets and net not in outer]
+    for net in sorted((net for net in spine_nets if net not in outer + mirrored),
                       key=lambda net: sorted(strap_x[net])[len(strap_x[net]) // 2]):
         middle = sorted(strap_x[net])[len(strap_x[net]) // 2]
         x = max(middle, last + SPINE_PITCH)
@@ -659,6 +667,11 @@ def draw(schematic=SCHEMATIC, rows=ROWS, capacitors=CAPACITORS, probes=PROBES, f
     start = max(right, last) + SPINE_GAP
     for index, net in enumerate(outer):
         spine_x[net] = start + index * SPINE_PITCH
+    for net in mirrored:
+        twin = [b if a == net else a for a, b in PAIRS if net in (a, b)][0]
+        if axis is None or twin not in outer:
+            raise LayoutError(f"{net}: no outer spine of {twin} to mirror")
+        spine_x[net] = 2 * axis - spine_x[twin]
 
     channels = []
     y0 = 0
