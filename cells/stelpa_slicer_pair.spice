@@ -61,13 +61,13 @@ xme_irp   e_rst e_outp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 
 * Even SR latch
 xme_s1    e_qb e_set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clears qb in one stage against the drawn wire on qb
-xme_s2    e_qb e_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pull-down
-xme_s3    e_s4 e_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
-xme_s4    e_qb e_set e_s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
+xme_s2    e_qb e_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down, W 1 loads the rising q and qb least, 4 ps more loop slack at ss than W 1.5
+xme_s3    e_s4 e_q vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
+xme_s4    e_qb e_set e_s4 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
 xme_r1    e_q e_rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clears q in one stage against the drawn wire on q
-xme_r2    e_q e_qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pull-down
-xme_r3    e_r4 e_qb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
-xme_r4    e_q e_rst e_r4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
+xme_r2    e_q e_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down, W 1 loads the rising q and qb least, 4 ps more loop slack at ss than W 1.5
+xme_r3    e_r4 e_qb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
+xme_r4    e_q e_rst e_r4 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
 
 * Even output buffer and balancing load
 xme_bn    de e_qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ drives a deserializer input and wire
@@ -107,13 +107,13 @@ xmo_irp   o_rst o_outp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 
 * Odd SR latch
 xmo_s1    o_qb o_set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clears qb in one stage against the drawn wire on qb
-xmo_s2    o_qb o_q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pull-down
-xmo_s3    o_s4 o_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
-xmo_s4    o_qb o_set o_s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
+xmo_s2    o_qb o_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down, W 1 loads the rising q and qb least, 4 ps more loop slack at ss than W 1.5
+xmo_s3    o_s4 o_q vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
+xmo_s4    o_qb o_set o_s4 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
 xmo_r1    o_q o_rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clears q in one stage against the drawn wire on q
-xmo_r2    o_q o_qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pull-down
-xmo_r3    o_r4 o_qb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
-xmo_r4    o_q o_rst o_r4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up for about 9 fF of drawn wire on q and qb, W 10 loaded them and lost 23 ps
+xmo_r2    o_q o_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold pull-down, W 1 loads the rising q and qb least, 4 ps more loop slack at ss than W 1.5
+xmo_r3    o_r4 o_qb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
+xmo_r4    o_q o_rst o_r4 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ series pull-up, W 14 for the 30 fF of q and qb that run to both mirrored halves, W 8 missed the loop slack at ss by 34 ps
 
 * Odd output buffer and balancing load
 xmo_bn    do o_qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ drives a deserializer input and wire
