@@ -265,3 +265,32 @@ def test_refuses_missing_subcircuit(tmp_path):
 
     with pytest.raises(LayoutError, match="no subcircuit"):
         read_schematic(path)
+
+
+# ----------------------------------------------------------------------------
+# Mirrored halves
+# ----------------------------------------------------------------------------
+
+TWINS = {"xm": "xp", "outm": "outp", "gm": "gp", "set": "rst", "s4": "r4"}
+
+
+def test_twin_nets_have_mirrored_straps_and_one_level():
+    _, devices = read_schematic(SCHEMATIC)
+    for names, slicer in zip(ROWS, "eo"):
+        channel, _, _ = draw_row(Drawing(), devices, names, 0)
+        for m, p in TWINS.items():
+            m, p = f"{slicer}_{m}", f"{slicer}_{p}"
+            left = sorted((2 * channel.axis - s.x, s.bottom, s.top) for s in channel.straps if s.net == m)
+            right = sorted((s.x, s.bottom, s.top) for s in channel.straps if s.net == p)
+
+            assert left and left == right, (m, p)
+            if m not in channel.twists:
+                assert channel.tracks[m] == channel.tracks[p], (m, p)
+
+
+def test_din_spine_mirrors_vref_spine():
+    drawing = draw()
+    spines = {net: x for net, layer, _, x, _ in drawing.labels if layer == MET3_PIN}
+
+    channel, _, _ = draw_row(Drawing(), read_schematic(SCHEMATIC)[1], ROWS[0], 0)
+    assert spines["din"] + spines["vref"] == 2 * channel.axis
