@@ -242,3 +242,69 @@ The slicer bench figures below come from runs build/h5/slicer2_tt and slicer2_ss
 The slicer_pair bench of the slicer pair's own configuration decides in 127.1, 186.8 and 89.4 ps at tt, ss and ff (copy of its sign-off run in build/h5/slicer_pair_final, about 14 CPU seconds for the three corners), where the schematic of commit a076dba decided in 92.8, 134.6 and 67.4 ps.
 
 The drawn cell meets every dfe row at every corner, the decision row of its own configuration and the residual tap at tt and ff. It misses the offset rows by one sample in 30 at tt and at ss, because the wire adds a systematic offset of 12 to 18 mV to the spread that the schematic has (section 23), and it misses the residual tap at ss with 11.0 mV. The schematic with the same sizes gives 2.0 mV of residual and 4.25 mV of offset at ss (build/h5/slicer2_ss_schem). On the extraction at ss the residual stayed between 8.5 and 11.5 mV when the tail was narrowed to W 12 or W 8, the tap gate pass devices were widened by half or halved, the latch was made 40% wider or 30% narrower, and when the wire between the two slicers, the wire to vref and din, or the wire to taph and tapl was removed, or the matched nets were balanced. Wider latch devices raised it to 18.5 mV. Removing the wire of the latch and inverter nets brought it to 2.0 mV, and removing only the wire between set or rst and the StrongARM nodes to 4.5 mV, so the residual comes mostly from the set and rst straps beside the outputs (1.75 fF from e_outm to e_set against 1.05 fF from e_outp to e_rst). Redrawn with set and rst inverters of W 4 and W 3, one finger each, the residual at ss fell to 5.5 and 5.0 mV, but the nominal offset at tt rose to 14.75 and 15.25 mV, so the cell keeps W 6.
+
+## 25. Mirrored rows
+
+The rows of section 24 placed all four tap gate pass devices on the m side of the tail and the inverters and latch on the p side, so no m-side net had the same neighbours as its twin, and the set and rst straps coupled 1.75 and 1.05 fF to the two outputs. Each row is now drawn as a left half, the tail, and the mirror image of the left half in which every m-side device is replaced by its twin (xm by xp, outm by outp, set by rst, gm by gp, s1 to s4 by r1 to r4, q by qb). The right half reverses the left half's fingers, so a twin of one finger carries the opposite orientation flag and a twin of an even count the same one. Both rows are drawn the same way round. Each pair of twin nets then shares one track level, and the output pair keeps its swap of levels at the axis. The faults below were met on the way, with the figures of the slicer bench (nominal) from build/h6.
+
+1. The substrate taps, set every 12 fingers from the left, fell inside the nfet segment right of the tail, so the right half sat 1.7 um further out than the left. The offsets rose to 16.75 and 17.75 mV at tt (slicer_b_tt). Taps now come every 20 fingers, so that none falls inside a mirrored segment.
+2. The spine of din stood at the middle of its straps over the m half, while vref, a capacitor top plate, has its spine right of the rows. e_xm then carried 1.13 fF to din against 0.18 fF from e_xp to vref. The spine of din now stands at the mirror image of vref's, and the offsets at tt fell to 5.0 and 5.0 mV (slicer_c_tt).
+3. The latch outputs now reach both halves of their own row and both halves of the other, so q and qb carry about 30 fF of wire instead of 13.5 fF, and the dfe bench at ss gave a loop slack of -34.2 ps (dfe_ss). The latch was resized on the drawn cell at ss (dfe bench, one run each).
+
+The variants below are listed with their loop slack at ss. The last column marks the variants drawn with the other slicer's q and qb kept above the tap gate tracks (fault 4).
+
+| Series PMOS | Hold NMOS | Other change                            | q above the tap gates | Loop slack (ps) |
+|------------:|----------:|-----------------------------------------|-----------------------|----------------:|
+|           8 |         2 |                                         | no                    |          -34.18 |
+|           8 |         2 |                                         | yes                   |          -38.92 |
+|          12 |         2 |                                         | yes                   |          -11.93 |
+|          14 |         2 |                                         | yes                   |           -5.33 |
+|          16 |         2 |                                         | yes                   |           -5.58 |
+|          20 |         2 |                                         | yes                   |          -21.18 |
+|          10 |         2 | clear NMOS W 4                          | yes                   |          -43.21 |
+|          10 |         2 | set and rst inverter PMOS W 8           | yes                   |          -59.72 |
+|          14 |         2 | pass devices beside the StrongARM PMOS  | yes                   |           -9.39 |
+|          14 |         2 | inverters outermost, pass devices inward| yes                   |          -74.66 |
+|          14 |       1.5 | pass devices beside the StrongARM PMOS  | yes                   |           -5.19 |
+|          14 |       1.5 | pass devices beside the StrongARM PMOS  | no                    |           -5.23 |
+|          14 |       1.5 |                                         | no                    |           -0.04 |
+|          16 |       1.5 |                                         | no                    |           -2.43 |
+|          13 |       1.5 |                                         | no                    |          -38.01 |
+|          14 |       1.5 | clear NMOS W 2.5                        | no                    |          -68.56 |
+|          14 |         1 |                                         | no                    |            3.68 |
+
+The cell takes a series PMOS of W 14 and a hold NMOS of W 1. W 13 splits into fingers of 3.25 um, which reshuffles the track levels, so the margin is narrow and a changed circuit has to check it again.
+
+4. Keeping the other slicer's q and qb tracks above the tap gate tracks balanced e_gm against e_gp within 0.03 fF, but cost 5 ps of loop slack and left the residual tap at ss at 10 mV (slicer_e_ss), so it was dropped. With the din spine mirrored, e_gm and e_gp differ by 0.07 fF without it.
+
+In the extraction at tt every twin pair of the StrongARM agrees within 0.06 fF in total capacitance (xm and xp within 0.02 fF, outm and outp within 0.06 fF, gm and gp within 0.2 fF), and set and rst within 0.36 fF. Only the nets that cross the axis differ by more. q and qb differ by 1.2 to 1.5 fF in total and by up to 0.9 fF in their coupling to one third net, because they run on two levels across the whole row and only the output pair swaps its levels. The residual tap at ss stayed between 9 and 11.5 mV through every step above, and also with the tap gate nodes balanced, so it no longer comes from the set and rst straps, and its cause is still open.
+
+The figures below come from the capacitance-only extraction of the cell drawn on commit ef70889 (103.6 by 30.9 um, 3,201.1 um2, 414.9 fF of wire). The dfe runs are build/h6/dfe_f_tt, dfe_f_ss and dfe_f_ff, with the CPU time of the sign-off command from /usr/bin/time and up to four runs sharing the machine.
+
+| Figure (dfe bench)                          | tt, drawn | ss, drawn | ff, drawn | Row                |
+|---------------------------------------------|----------:|----------:|----------:|--------------------|
+| tap at code 31 (mV)                         |    132.81 |    131.84 |    137.70 | at least 100 at ss |
+| tap at code 14, weaker slicer (mV)          |     87.89 |     82.52 |     92.29 | 72 to 98           |
+| tap at code 14, stronger slicer (mV)        |     87.89 |     84.96 |     92.77 | at most 98         |
+| centre shift at code 14, even (mV)          |     -5.37 |     -4.88 |     -4.39 |                    |
+| centre shift at code 14, odd (mV)           |     -5.37 |    -12.21 |     -3.91 |                    |
+| decision time at 10 mV (ps)                 |    103.68 |    147.09 |     71.61 | at most 200        |
+| loop slack (ps)                             |    142.74 |      3.68 |    242.97 | at least 0         |
+| loop errors                                 |         0 |         0 |         0 | 0                  |
+| CPU time of the bench (s)                   |       102 |       108 |       106 |                    |
+
+The slicer bench figures below come from runs build/h6/slicer_m_tt and slicer_m_ss (30 mismatch samples and the nominal run, four runs at a time) and slicer_f_tt, slicer_f_ss and slicer_f_ff (nominal only). The spread is the standard deviation over the 30 samples.
+
+| Figure (slicer bench)                 | tt, drawn |   ss, drawn |  ff, drawn | Row        |
+|---------------------------------------|----------:|------------:|-----------:|------------|
+| offset, no mismatch (mV)              |      6.25 |        8.75 |       8.75 |            |
+| even / odd offset, no mismatch (mV)   | 6.0 / 5.5 | 3.25 / 3.25 | 8.5 / 8.25 |            |
+| residual tap, no mismatch (mV)        |       1.5 |        11.0 |        0.5 | at most 3  |
+| worst offset of 30 samples (mV)       |     30.25 |       32.25 |            | at most 40 |
+| spread of the even / odd offset (mV)  | 9.6 / 7.7 |  10.0 / 7.9 |            |            |
+| largest residual over 30 samples (mV) |      10.0 |        18.5 |            |            |
+| CPU time (s)                          |       403 |         317 |         13 |            |
+
+The slicer_pair bench of the slicer pair's own configuration decides in 126.0, 182.4 and 89.2 ps at tt, ss and ff (copy of its sign-off run in build/h6/slicer_pair_f, 17 CPU seconds for DRC, LVS, the three corners and the fault), and the run passes with zero DRC errors, an LVS match and its fault caught.
+
+The mirrored cell meets both offset rows at tt and at ss, every dfe row at every corner and the decision row of its own configuration. The nominal offset, 6.25, 8.75 and 8.75 mV at tt, ss and ff, is still above the 5 mV aimed at. At ss most of it is half the residual tap, and at ff the schematic itself gives 6.25 mV (section 24). It misses the residual tap at ss with 11.0 mV, whose cause is open. q and qb are the one matched pair left unequal, and a twisted crossing of q and qb like that of the outputs is the next step.
