@@ -277,7 +277,7 @@ The cell takes a series PMOS of W 14 and a hold NMOS of W 1. W 13 splits into fi
 
 4. Keeping the other slicer's q and qb tracks above the tap gate tracks balanced e_gm against e_gp within 0.03 fF, but cost 5 ps of loop slack and left the residual tap at ss at 10 mV (slicer_e_ss), so it was dropped. With the din spine mirrored, e_gm and e_gp differ by 0.07 fF without it.
 
-In the extraction at tt every twin pair of the StrongARM agrees within 0.06 fF in total capacitance (xm and xp within 0.02 fF, outm and outp within 0.06 fF, gm and gp within 0.2 fF), and set and rst within 0.36 fF. Only the nets that cross the axis differ by more. q and qb differ by 1.2 to 1.5 fF in total and by up to 0.9 fF in their coupling to one third net, because they run on two levels across the whole row and only the output pair swaps its levels. The residual tap at ss stayed between 9 and 11.5 mV through every step above, and also with the tap gate nodes balanced, so it no longer comes from the set and rst straps, and its cause is still open.
+In the extraction at tt the total capacitance of xm and xp agrees within 0.04 fF, that of outm and outp within 0.06 fF, that of gm and gp within 0.2 fF, and that of set and rst within 0.36 fF. Only the nets that cross the axis differ by more. q and qb differ by 1.2 to 1.5 fF in total and by up to 0.9 fF in their coupling to one third net, because they run on two levels across the whole row and only the output pair swaps its levels. The residual tap at ss stayed between 9 and 11.5 mV through every step above, and also with the tap gate nodes balanced, so it no longer comes from the set and rst straps, and its cause is still open.
 
 The figures below come from the capacitance-only extraction of the cell drawn on commit ef70889 (103.6 by 30.9 um, 3,201.1 um2, 414.9 fF of wire). The dfe runs are build/h6/dfe_f_tt, dfe_f_ss and dfe_f_ff, with the CPU time of the sign-off command from /usr/bin/time and up to four runs sharing the machine.
 
@@ -291,20 +291,21 @@ The figures below come from the capacitance-only extraction of the cell drawn on
 | decision time at 10 mV (ps)                 |    103.68 |    147.09 |     71.61 | at most 200        |
 | loop slack (ps)                             |    142.74 |      3.68 |    242.97 | at least 0         |
 | loop errors                                 |         0 |         0 |         0 | 0                  |
-| CPU time of the bench (s)                   |       102 |       108 |       106 |                    |
+| CPU time of the bench (s)                   |       102 |       108 |       107 |                    |
 
-The slicer bench figures below come from runs build/h6/slicer_m_tt and slicer_m_ss (30 mismatch samples and the nominal run, four runs at a time) and slicer_f_tt, slicer_f_ss and slicer_f_ff (nominal only). The spread is the standard deviation over the 30 samples.
+The slicer bench figures below come from runs build/h6/slicer_m_tt, slicer_m_ss and slicer_m_ff (30 mismatch samples and the nominal run, four runs at a time) and slicer_f_tt, slicer_f_ss and slicer_f_ff (nominal only, whose CPU time is given). The spread is the standard deviation over the 30 samples.
 
 | Figure (slicer bench)                 | tt, drawn |   ss, drawn |  ff, drawn | Row        |
 |---------------------------------------|----------:|------------:|-----------:|------------|
 | offset, no mismatch (mV)              |      6.25 |        8.75 |       8.75 |            |
 | even / odd offset, no mismatch (mV)   | 6.0 / 5.5 | 3.25 / 3.25 | 8.5 / 8.25 |            |
 | residual tap, no mismatch (mV)        |       1.5 |        11.0 |        0.5 | at most 3  |
-| worst offset of 30 samples (mV)       |     30.25 |       32.25 |            | at most 40 |
-| spread of the even / odd offset (mV)  | 9.6 / 7.7 |  10.0 / 7.9 |            |            |
-| largest residual over 30 samples (mV) |      10.0 |        18.5 |            |            |
-| CPU time (s)                          |       403 |         317 |         13 |            |
+| worst offset of 30 samples (mV)       |     30.25 |       32.25 |      31.75 | at most 40 |
+| spread of the even / odd offset (mV)  | 9.6 / 7.7 |  10.0 / 7.9 |  9.8 / 7.7 |            |
+| largest residual over 30 samples (mV) |      10.0 |        18.5 |        8.0 |            |
+| CPU time, mismatch run (s)            |       403 |         317 |        371 |            |
+| CPU time, nominal run (s)             |        12 |          11 |         13 |            |
 
 The slicer_pair bench of the slicer pair's own configuration decides in 126.0, 182.4 and 89.2 ps at tt, ss and ff (copy of its sign-off run in build/h6/slicer_pair_f, 17 CPU seconds for DRC, LVS, the three corners and the fault), and the run passes with zero DRC errors, an LVS match and its fault caught.
 
-The mirrored cell meets both offset rows at tt and at ss, every dfe row at every corner and the decision row of its own configuration. The nominal offset, 6.25, 8.75 and 8.75 mV at tt, ss and ff, is still above the 5 mV aimed at. At ss most of it is half the residual tap, and at ff the schematic itself gives 6.25 mV (section 24). It misses the residual tap at ss with 11.0 mV, whose cause is open. q and qb are the one matched pair left unequal, and a twisted crossing of q and qb like that of the outputs is the next step.
+The mirrored cell meets both offset rows at tt and at ss, and the worst of 30 samples at ff is 31.75 mV. It meets every dfe row at every corner and the decision row of its own configuration. The nominal offset, 6.25, 8.75 and 8.75 mV at tt, ss and ff, is still above the 5 mV aimed at. At ss most of it is half the residual tap, and at ff the schematic itself gives 6.25 mV (section 24). It misses the residual tap at ss with 11.0 mV, whose cause is open. q and qb are the one matched pair left unequal, and a twisted crossing of q and qb like that of the outputs is the next step.
