@@ -2,7 +2,7 @@
 
 # Area
 
-The slice's area is given here from its schematic netlists and from synthesis of its logic. No block is drawn yet and no layout is extracted, so every analog figure is the device area of a hand-written SPICE cell (schematic), and the logic's figure is the standard-cell area after synthesis, before placement. All areas are in um2.
+The slice's area is given here from its schematic netlists, from the drawn blocks' layouts and from synthesis of its logic. The device areas come from the hand-written SPICE cells (schematic), a drawn block's area is the bounding box of the GDS that its layout script writes, and the logic's figure is the standard-cell area after synthesis, before placement. All areas are in um2.
 
 ## 1. Analog blocks
 
@@ -10,7 +10,7 @@ The table below gives the device area of every cell in cells/ and an estimate of
 
 | Cell | Devices | MOS gate | MOS diffusion | Resistors | MIM | Diodes | Device area | Estimate (x3) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| stelpa_bias | 240 | 720.0 | 696.0 | 0.0 | 0.0 | 0.0 | 1,416.0 | 4,248.0 |
+| stelpa_bias | 200 | 600.0 | 580.0 | 0.0 | 0.0 | 0.0 | 1,180.0 | 3,540.0 |
 | stelpa_ckrx | 42 | 19.6 | 42.0 | 35.5 | 198.0 | 0.0 | 295.2 | 885.5 |
 | stelpa_des2to8 | 396 | 33.4 | 129.0 | 0.0 | 0.0 | 0.0 | 162.4 | 487.1 |
 | stelpa_deskew | 1100 | 107.6 | 385.9 | 0.0 | 609.6 | 0.0 | 1,103.1 | 3,309.4 |
@@ -18,13 +18,19 @@ The table below gives the device area of every cell in cells/ and an estimate of
 | stelpa_pad | 3 | 0.0 | 0.0 | 0.0 | 29.2 | 120.0 | 149.2 | 447.5 |
 | stelpa_poddrv | 160 | 268.9 | 1,039.9 | 180.5 | 0.0 | 0.0 | 1,489.4 | 4,468.3 |
 | stelpa_ser8to2 | 248 | 23.4 | 90.7 | 0.0 | 0.0 | 0.0 | 114.1 | 342.3 |
-| stelpa_slicer_pair | 62 | 19.8 | 60.3 | 0.0 | 625.0 | 0.0 | 705.1 | 2,115.2 |
-| stelpa_tapdac | 97 | 31.0 | 44.2 | 0.0 | 0.0 | 0.0 | 75.1 | 225.4 |
+| stelpa_slicer_pair | 72 | 51.8 | 170.9 | 0.0 | 965.0 | 0.0 | 1,187.7 | 3,563.0 |
+| stelpa_tapdac | 52 | 6.3 | 24.4 | 329.6 | 1,075.0 | 0.0 | 1,435.3 | 4,305.8 |
 | stelpa_term | 1 | 0.0 | 0.0 | 412.1 | 0.0 | 0.0 | 412.1 | 1,236.3 |
 | stelpa_txclk | 490 | 67.2 | 258.9 | 0.0 | 0.0 | 0.0 | 326.1 | 978.3 |
-| stelpa_vrefdac | 682 | 425.7 | 1,646.0 | 63,850.4 | 394.0 | 0.0 | 66,316.1 | 198,948.4 |
+| stelpa_vrefdac | 683 | 425.7 | 1,646.0 | 63,850.4 | 399.8 | 0.0 | 66,321.9 | 198,965.7 |
 
-The resistor column includes the poly heads, 37,434.6 of the 64,478.5 counted over all cells. The MIM capacitors are counted beside the devices, although they sit in metal 3 and can be placed over them.
+The drawn blocks are given below with their estimate from the table above.
+
+| Cell | Width (um) | Height (um) | Drawn area | Estimate | Drawn over estimate |
+|---|---:|---:|---:|---:|---:|
+| stelpa_slicer_pair | 103.60 | 30.90 | 3,201.1 | 3,563.0 | 0.90 |
+
+The resistor column includes the poly heads, 37,487.0 of the 64,808.1 counted over all cells. The MIM capacitors are counted beside the devices, although they sit in metal 3 and can be placed over them.
 
 ## 2. Logic
 
