@@ -83,6 +83,10 @@ The leaf cells and their ports are listed below. Supplies are vdd (core), vddq (
 | stelpa_des2to8 | de do cke cko por q0..q7 qck vdd vss | 1:4 per phase on its own /4, no retiming |
 | stelpa_bias | iin ickrx itxdq itxckp itxckn vdd vss | 50 uA mirrors for the clock receiver and the predrivers of the DQ and of both forwarded-clock legs |
 
+The slicer pair is the one drawn block. layout/stelpa_slicer_pair.py draws it with gdstk from the devices of its subcircuit: each StrongARM with its inverters and latch is one row, drawn as a left half, the tail and the mirror image of the left half, so that every net and its twin (xm and xp, outm and outp, set and rst) have the same wiring. Each net has its own met2 track over the row and every terminal rises to it on met1, and the two MIM capacitors of the reference sit beside the rows. The cell measures 103.60 by 30.90 um (3,201.1 um2, doc/area.md). Its analog configuration, signoff/slicer_pair.toml, holds it to zero DRC errors in Magic and KLayout, an LVS match in netgen and the decision time of the extracted cell at tt, ss and ff, and plants one layout fault (a via3 of the reference capacitor's arm left out), which LVS must catch. Every bench of signoff/stelpa.toml simulates its capacitance-only extraction in place of the schematic.
+
+![Slicer pair layout](doc/img/slicer_pair_layout.png)
+
 ## 4. Logic
 
 The logic is synthesisable SystemVerilog in rtl/, on the 100 MHz word clock with the gearboxes on 200 MHz. stelpa_slice_logic holds, for 16 DQ, the TX gearbox 16:8, the RX gearbox 8:16 with a 4-entry FIFO for each DQ (written on that DQ's divided bit clock, read on ckr200), a PRBS7 generator and a self-synchronising checker for each DQ, the registers and the training sequencer. Every DQ's generator starts 30 bits further into the sequence than the one before it, so pair mates and neighbours sit far apart. The seeds, polynomial and register map are in rtl/stelpa_pkg.sv. The transistor lane co-simulates the one-DQ gearboxes of stelpa_lane_logic in Icarus through ngspice's d_cosim.
@@ -153,4 +157,4 @@ The first sampler, which ran from the start, counted 109.5 CPU minutes in the sp
 
 ## 8. Open items
 
-signoff/pending lists every row that is not met yet, with its best figure and its attempts, and every part of the specification that is not built yet or not complete: the slicer pair's finishing and layout, the logic's flow, the model-row and layout faults, and what the datasheet (doc/datasheet.md), the comparison of staggering modes (doc/stagger.md) and the area report (doc/area.md) still lack. CI prints it at the end of every run. Design failures met on the way and their fixes are kept in doc/failures, the review of the plan and of the first lane in doc/design_review.rst, and the crossed-corner runs in doc/crossed_corners.md.
+signoff/pending lists every row that is not met yet, with its best figure and its attempts, and every part of the specification that is not built yet or not complete: the logic's flow, the model-row fault, and what the datasheet (doc/datasheet.md), the comparison of staggering modes (doc/stagger.md) and the area report (doc/area.md) still lack. CI prints it at the end of every run. Design failures met on the way and their fixes are kept in doc/failures, the review of the plan, of the first lane and of the trained lane in doc/design_review.rst, and the crossed-corner runs in doc/crossed_corners.md.

@@ -1,6 +1,6 @@
 # Slicer pair and tap DAC: design failures
 
-Each figure in these notes comes from an ngspice simulation of the schematic (no layout is extracted yet) made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it; a figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
+Each figure in these notes comes from an ngspice simulation made while the cell was designed, on the block's own bench or the lane bench as named, at the corner named with it. Sections 1 to 16 simulate the schematic, and from section 17 on a figure is of the capacitance-only extraction of the drawn cell unless it is called a schematic figure. A figure called an estimate comes from a calculation, not from a simulation of the circuit. The sign-off figures are those of the README's results table, with their run.
 
 ## 1. Reference kickback
 
