@@ -75,7 +75,11 @@ DESKEW_STEP       = 2e-12
 TAP_BIT_CODES     = (0, 1, 2, 4, 8, 16, 31)
 SEARCH_HALVINGS   = 7
 SEARCH_SPAN_V     = 0.25
-READ_DELAY        = 450e-12
+# The even decision reaches de about 600 ps after its edge at ss on the drawn
+# cell (StrongARM, inverter, latch and output buffer into the deserializer's
+# pin), and the odd slicer's next decision reaches do no sooner than 250 ps
+# after its edge at ff, so de and do are read 650 ps after the trial edge.
+READ_DELAY        = 650e-12
 SEARCH_TAIL       = 50e-12
 FORCE_V           = 0.4
 APERTURE_SPAN     = 150e-12
