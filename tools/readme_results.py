@@ -21,7 +21,8 @@ def main(table_path, run_name):
     if start < 0 or stop < start:
         sys.exit("README.md has no results block")
     block = (f"{BEGIN}\nThe table below is copied from {run_name}. Every figure comes from a "
-             f"simulation of the schematic (no layout is extracted yet) at the corners named "
+             f"simulation of the schematic, with the slicer pair's capacitance-only extraction in "
+             f"place of its schematic, at the corners named "
              f"under Where, and Status gives the verdict of that run.\n\n{table}\n")
     readme.write_text(text[:start] + block + text[stop:])
 

@@ -20,7 +20,7 @@ The lane is drawn below. Names in brackets are leaf cells, each one hand-written
 ## 2. Results
 
 <!-- results -->
-The figures below come from the clean-clone run of .ci/run on commit 337cd6d with an empty HOME (8 cores). Every figure comes from a simulation of the schematic (no layout is extracted yet), and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF OPEN: the rows that fail (pad_eye_width at ss, timing_margin at ss and ff, and the six flow rows) are on the pending list with their reasons and attempts.
+The figures below come from the clean-clone run of .ci/run on commit 337cd6d with an empty HOME (8 cores), before the slicer pair was redesigned and drawn, with the lane at tap code 31. Every figure comes from a simulation of the schematic, and the model's figures from the link model on parameters that its bench measured on the schematic at the same corner. That run ended SIGNOFF OPEN: the rows that fail (pad_eye_width at ss, timing_margin at ss and ff, and the six flow rows) are on the pending list with their reasons and attempts.
 
 The lane's own figures at each corner are below (schematic, started from its operating point with the reference DAC and the bias cell held at their DC levels, 280 ns a corner). The lane ran on the codes that the logic trained on the model at that corner for DQ 5 (Vref, deskew and slip 56, 29 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap 31). Its two neighbours launch on the victim pad's settled rise (lane notes, section 28). 272 bits a corner show that the lane carries data; they prove no error rate.
 
@@ -105,6 +105,8 @@ The registers are listed below.
 | SLIP[dq] | 0x30 + dq | 5 | bit slip to the one common word delay of 8 words, found by training |
 
 Training runs on all DQ at once: a coarse deskew sweep at mid Vref finds an open phase, a Vref sweep centres the reference, a full deskew sweep centres the phase, and the slip is found against the generator's sequence. Each code dwells 32 words after 8 words of settling and the FIFO reset, and each step has a time-out. A window that touches the first or last deskew code is never centred. A DQ with no complete window sets fail and its mask bit and leaves the others trained. A DESKEW write is walked one code per word clock, drops that DQ's data valid and is followed by a new slip search, and a stagger write runs the whole sequence again.
+
+The trained codes hold only near the supply and temperature at which training ran, so training must be run again after either has moved. Codes trained at 105 C fail at -20 C on slow silicon, and codes trained at nominal supplies fail with VDD at 1.71 V and VDDQ at 1.89 V.
 
 ## 5. Link model
 
