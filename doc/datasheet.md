@@ -58,11 +58,11 @@ The runs that the tables below quote are listed here. A figure marked as a model
 
 | Run | What was run | Netlist | Where recorded |
 |---|---|---|---|
-| clean clone, 337cd6d | every bench of the clean-clone run of 337cd6d: driver of e6927b8, clock receiver measured once its coupling has settled, trimmed deskew line, lane neighbours launched on the victim's settled rise | schematic, model estimates for the model's figures | README, sections 2 and 7 |
+| clean clone, 337cd6d | every bench of the clean-clone run of 337cd6d: driver of e6927b8, clock receiver measured once its coupling has settled, trimmed deskew line, lane neighbours launched on the victim's settled rise | schematic, model estimates for the model's figures; slicer pair before its redesign, tap code 31 | README, sections 2 and 7 |
 | lane, 083337b | lane bench at tt, ss and ff in the clean-clone run of 083337b, repaired driver, from the operating point with the reference DAC and bias held, neighbours launched 79 ps late at ss | schematic, model estimate for the model's eye on the lane's bits | README of that commit |
 | clean clone, ef4e07c | every bench of the clean-clone run of ef4e07c, driver before its repair | schematic, model estimates | README, section 2 |
 | driver, e6927b8 | driver bench at tt, ss and ff on the repaired driver | schematic | driver notes, section 19 |
-| model, 6f34d1e | model bench at tt, ss and ff, block runs of the repaired driver | schematic block runs, model estimates | link notes, section 4 |
+| model, 6f34d1e | model bench at tt, ss and ff, block runs of the repaired driver | schematic block runs, model estimates; slicer pair before its redesign, tap code 31 | link notes, section 4 |
 | crossed | tools/crossed.py run, each bench on a commit whose cells that it instantiates are those of 337cd6d | schematic | Crossed corners, sections 2 to 4 |
 | block notes | the block benches named with each figure, during design | schematic | the failure notes named with each figure |
 
@@ -94,13 +94,13 @@ The cell budgets of the Stelpa architecture (section 3) are set against the bloc
 | stelpa_slicer_pair, offset without mismatch (mV) | 40 | 20.5 | 12.5 | 24.5 | slicer bench (slicer notes, section 8) | met, tt mismatch samples 1 and 2 give 29.5 and 31.5 |
 | stelpa_slicer_pair, residual tap at code 0, no mismatch (mV) | under 3 | 1.5 | 11.0 | 0.5 | slicer bench on the extraction of the cell drawn on ef70889, runs slicer_f_tt, slicer_f_ss and slicer_f_ff (slicer notes, section 25) | met at tt and ff, missed at ss |
 | stelpa_slicer_pair, decision at 10 mV (ps) | 200 at ss | 85.2 | 112.6 | 57.4 | dfe bench (DFE notes, sections 1 and 2) | met |
-| stelpa_tapdac, largest tap, weaker polarity (mV) | 170 at ss, row 100 | 89.8 | 127.9 | 60.6 | dfe bench (DFE notes, sections 1 and 2) | row met, 42 mV short of the plan at ss |
+| stelpa_tapdac, largest tap, weaker polarity (mV) | 170 at ss, row 100 | 132.81 | 131.84 | 137.70 | dfe bench on the extraction of the cell drawn on ef70889, tap at code 31, runs dfe_f_tt, dfe_f_ss and dfe_f_ff (slicer notes, section 25) | row met, 38 mV short of the plan at ss |
 | stelpa_tapdac, tap at code 31 / at code 14, weaker slicer (mV) | 72 to 98 at the code that training uses, every corner | 132.81 / 87.89 | 131.84 / 82.52 | 137.70 / 92.29 | dfe bench on the extraction of the cell drawn on ef70889, runs dfe_f_tt, dfe_f_ss and dfe_f_ff (slicer notes, section 25) | met, code 31 spreads x1.04 over the corners |
 | stelpa_des2to8, setup / hold margin at the gearbox buffers (ps) | no retiming | 2567 / 2394 | 2596 / 2362 | 2538 / 2390 | des2to8 bench (deserializer notes, section 6) | met, 0 capture errors in 80 bytes at each corner |
 | stelpa_bias, output current (uA) | 50 | 48.66 | 47.5 | 48.9 | vrefdac bench on e6927b8 at tt (driver notes, section 19), design runs at ss and ff (reference notes, section 3) | met |
-| DFE loop slack (ps) | 95 at ss | 232.4 | 124.1 | 305.7 | dfe bench (DFE notes, sections 1 and 2) | met, 0 loop errors |
+| DFE loop slack (ps) | 95 at ss | 142.74 | 3.68 | 242.97 | dfe bench on the extraction of the cell drawn on ef70889, runs dfe_f_tt, dfe_f_ss and dfe_f_ff (slicer notes, section 25) | row met, 0 loop errors; plan missed at ss by 91 ps |
 
-At the locked corners the cells miss two budgets: the mux's duty (on purpose) and the slicer's residual tap at code 0 at ss. The tap and the deskew range meet their rows but fall short of the plan's design values at ss and ff.
+At the locked corners the cells miss three budgets: the mux's duty (on purpose), the slicer's residual tap at code 0 at ss, and the plan's 95 ps of DFE loop slack at ss, which the drawn cell misses by 91 ps while it meets the row. The tap and the deskew range meet their rows but fall short of the plan's design values at ss and ff.
 
 At the crossed corners the driver misses the budgets listed below. Every other row holds at every crossing.
 
@@ -139,7 +139,7 @@ The voltage budget of the Stelpa architecture (section 4) is set against the mea
 
 The transistor lane ran from its operating point on the codes that the logic trained on the model for DQ 5 (Vref, deskew and slip 56, 29 and 26 at tt, 55, 44 and 30 at ss, 52, 39 and 25 at ff, tap code 31), with its neighbours launched on the victim pad's settled rise (lane notes, section 28). It compared 272 bits at each corner, from the first word that the FIFO holds by the model's framing (lane notes, section 26), with no bit error. 272 bits prove no error rate. The returned words locked at every corner, their delay less the trained slip was 0 words at each, and the reference stayed within 0.46, 0.37 and 0.19 mV of its final value. With the neighbours launched 79 ps late at ss, the clean-clone run of 083337b had shown 239.9 mV on the same driver. In the clean-clone run of ef4e07c, whose driver predates the repair, the same lane opened 307.8, 162.5 and 401.8 mV with no error in 272, 240 and 272 bits, and the model's eye was 18.9, 44.5 and 8.9% off.
 
-The model's worst pad eye comes from the 16-line bus, in which the second lines away also couple, while the transistor lane has three lines and one late neighbour. The tap row takes the tap DAC at the trained code 31 (101.6, 134.8 and 64.5 mV at tt, ss and ff) against the tap that centres the 1e-12 eye of the 16 DQ at their trained instants (86.6, 87.7 and 84.4 mV). The slicer's 126 mV of the plan is not measured as a sum.
+The model's worst pad eye comes from the 16-line bus, in which the second lines away also couple, while the transistor lane has three lines and one late neighbour. The tap row and its figures belong to the slicer pair before its redesign: it takes the tap DAC at the trained code 31 (101.6, 134.8 and 64.5 mV at tt, ss and ff) against the tap that centres the 1e-12 eye of the 16 DQ at their trained instants (86.6, 87.7 and 84.4 mV). The slicer's 126 mV of the plan is not measured as a sum.
 
 ## 6. Timing budget
 
@@ -162,10 +162,10 @@ The timing budget of the Stelpa architecture (section 5) is set against the meas
 | opening at 1e-12, worst DQ | 257 | not quoted | 198 (even slicer of DQ 1), odd slicer closed | not quoted | model, 6f34d1e, model estimate (link notes, section 4) | missed |
 | training's centring error, twice | 40 | not quoted | 36 (even), 78 (odd), DQ 1 with offsets at 0 | not quoted | model, 6f34d1e, model estimate (link notes, section 4) | missed |
 | lane's clock edge from the pad eye's centre | within 20 | -82.3 | -106.1 | -21.3 | clean clone, 337cd6d | missed |
-| timing margin, pair-wise, worst DQ | 217, row 156 | 161.5 | 0 | 127.6 | clean clone, 337cd6d, model estimate | row met at tt, missed at ss and ff |
+| timing margin, pair-wise, worst DQ | 217, row 156 | 137.5 | 25 | 203.8 | model bench of the clean-clone runs of 58b673d (tt, ff) and 55ffe3f (ss), drawn slicer pair, training code 14, model estimate | row missed at tt and ss, met at ff |
 | timing margin, staggering off, worst DQ | stretch row 156 | 180.3 | 103.2 | 189.3 | clean clone, 337cd6d, model estimate | missed at ss |
 
-The timing margins are 0.2584, 0 and 0.2042 UI pair-wise (worst DQ 7, 1 and 10) and 0.2885, 0.1651 and 0.3029 UI with staggering off at tt, ss and ff (clean clone, 337cd6d). The clock receiver's duty error, which training cannot remove because both slicers of a DQ share one deskew code, was 21.5 ps at ss in the block runs of 6f34d1e and is -4.1 ps now that the receiver is measured once its coupling has settled (clock-path notes, section 18). The specification's jitter, noise and offsets are inputs of the model, not figures of the circuit. Jitter and noise take 0.025 to 0.027 UI of the margin of DQ 1 at ss, so they do not set it (link notes, section 4). The logic trains all 16 DQ within 13,644 to 13,985 word clocks on the model at the three corners, pair-wise and off, against the stretch row's 200,000 (clean clone, 337cd6d).
+With the drawn slicer pair and training code 14, the pair-wise timing margins are 0.220 UI at tt (worst DQ 10) and 0.326 UI at ff (worst DQ 4) in the model bench of the clean-clone run of 58b673d, and 0.04 UI at ss in that of 55ffe3f, so the row is missed at tt and ss and met at ff. With staggering off they were 0.2885, 0.1651 and 0.3029 UI at tt, ss and ff (clean clone, 337cd6d). The clock receiver's duty error, which training cannot remove because both slicers of a DQ share one deskew code, was 21.5 ps at ss in the block runs of 6f34d1e and is -4.1 ps now that the receiver is measured once its coupling has settled (clock-path notes, section 18). The specification's jitter, noise and offsets are inputs of the model, not figures of the circuit. Jitter and noise take 0.025 to 0.027 UI of the margin of DQ 1 at ss, so they do not set it (link notes, section 4). The logic trains all 16 DQ within 13,644 to 13,985 word clocks on the model at the three corners, pair-wise and off, against the stretch row's 200,000 (clean clone, 337cd6d).
 
 ## 7. Energy budget
 
@@ -189,7 +189,7 @@ The driver bench counts its VDD and VDDQ supplies over its own pattern, so its f
 
 Every unmet figure and every part that is not built stands in signoff/pending, with its best figure, its run and its attempts. The budgets missed above belong to these items:
 
-- the timing margin, set at ss by the tap's strength at code 31 and by the pair-wise eye (rows timing_margin and timing_margin_stagger_off_stretch)
+- the timing margin, set at ss by the pair-wise eye (rows timing_margin and timing_margin_stagger_off_stretch)
 - the receive-pad eye width at ss, set by the driver's spread over the corners (pad_eye_width)
 - the driver's misses at the crossed corners (crossed_driver)
 - the slicer's residual tap at code 0 at ss (slicer_residual_tap)
