@@ -162,10 +162,10 @@ The timing budget of the Stelpa architecture (section 5) is set against the meas
 | opening at 1e-12, worst DQ | 257 | not quoted | 198 (even slicer of DQ 1), odd slicer closed | not quoted | model, 6f34d1e, model estimate (link notes, section 4) | missed |
 | training's centring error, twice | 40 | not quoted | 36 (even), 78 (odd), DQ 1 with offsets at 0 | not quoted | model, 6f34d1e, model estimate (link notes, section 4) | missed |
 | lane's clock edge from the pad eye's centre | within 20 | -82.3 | -106.1 | -21.3 | clean clone, 337cd6d | missed |
-| timing margin, pair-wise, worst DQ | 217, row 156 | 137.5 | 25 | 203.8 | model bench of the clean-clone runs of 58b673d (tt, ff) and 55ffe3f (ss), drawn slicer pair, training code 14, model estimate | row missed at tt and ss, met at ff |
+| timing margin, pair-wise, worst DQ | 217, row 156 | 152.1 | 25.0 | 187.2 | model bench of the clean-clone run of b576ea1, drawn slicer pair, training code 14, model estimate | row missed at tt and ss, met at ff |
 | timing margin, staggering off, worst DQ | stretch row 156 | 180.3 | 103.2 | 189.3 | clean clone, 337cd6d, model estimate | missed at ss |
 
-With the drawn slicer pair and training code 14, the pair-wise timing margins are 0.220 UI at tt (worst DQ 10) and 0.326 UI at ff (worst DQ 4) in the model bench of the clean-clone run of 58b673d, and 0.04 UI at ss in that of 55ffe3f, so the row is missed at tt and ss and met at ff. With staggering off they were 0.2885, 0.1651 and 0.3029 UI at tt, ss and ff (clean clone, 337cd6d). The clock receiver's duty error, which training cannot remove because both slicers of a DQ share one deskew code, was 21.5 ps at ss in the block runs of 6f34d1e and is -4.1 ps now that the receiver is measured once its coupling has settled (clock-path notes, section 18). The specification's jitter, noise and offsets are inputs of the model, not figures of the circuit. Jitter and noise take 0.025 to 0.027 UI of the margin of DQ 1 at ss, so they do not set it (link notes, section 4). The logic trains all 16 DQ within 13,644 to 13,985 word clocks on the model at the three corners, pair-wise and off, against the stretch row's 200,000 (clean clone, 337cd6d).
+With the drawn slicer pair and training code 14, the pair-wise timing margins are 0.2433, 0.0400 and 0.2995 UI at tt, ss and ff (worst DQ 6, 7 and 4) in the model bench of the clean-clone run of b576ea1, so the row is missed at tt and ss and met at ff. With staggering off they were 0.2885, 0.1651 and 0.3029 UI at tt, ss and ff (clean clone, 337cd6d). The clock receiver's duty error, which training cannot remove because both slicers of a DQ share one deskew code, was 21.5 ps at ss in the block runs of 6f34d1e and is -4.1 ps now that the receiver is measured once its coupling has settled (clock-path notes, section 18). The specification's jitter, noise and offsets are inputs of the model, not figures of the circuit. Jitter and noise take 0.025 to 0.027 UI of the margin of DQ 1 at ss, so they do not set it (link notes, section 4). The logic trains all 16 DQ within 13,644 to 13,985 word clocks on the model at the three corners, pair-wise and off, against the stretch row's 200,000 (clean clone, 337cd6d).
 
 ## 7. Energy budget
 
